@@ -1,0 +1,4 @@
+pub mod netlist;
+pub mod writers;
+
+pub use netlist::{Circuit, Device, MosKind};

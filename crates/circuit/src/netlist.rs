@@ -1,0 +1,109 @@
+use std::collections::BTreeSet;
+use std::fmt;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum MosKind {
+    HvNmos,
+    HvPmos,
+}
+
+impl MosKind {
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::HvNmos => "sg13_hv_nmos",
+            MosKind::HvPmos => "sg13_hv_pmos",
+        }
+    }
+}
+
+impl fmt::Display for MosKind {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.model())
+    }
+}
+
+/// One transistor. Width is the total over all fingers, in nm.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Device {
+    pub name: String,
+    pub kind: MosKind,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+}
+
+impl Device {
+    pub fn nets(&self) -> [&str; 4] {
+        [&self.drain, &self.gate, &self.source, &self.body]
+    }
+
+    /// Drain, gate and source all on one net: a dummy that carries no current.
+    pub fn is_shorted(&self) -> bool {
+        self.drain == self.gate && self.gate == self.source
+    }
+}
+
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Circuit {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+}
+
+impl Circuit {
+    pub fn new(name: impl Into<String>, ports: &[&str]) -> Self {
+        Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: vec![] }
+    }
+
+    pub fn nets(&self) -> BTreeSet<&str> {
+        self.devices.iter().flat_map(|d| d.nets()).chain(self.ports.iter().map(|p| p.as_str())).collect()
+    }
+
+    /// Refuses a description that no writer should turn into a netlist.
+    pub fn validate(&self) -> Result<(), String> {
+        if !is_name(&self.name) {
+            return Err(format!("'{}' is no cell name", self.name));
+        }
+        if self.ports.is_empty() {
+            return Err(format!("{} has no ports", self.name));
+        }
+        if self.devices.is_empty() {
+            return Err(format!("{} has no devices", self.name));
+        }
+        let mut seen = BTreeSet::new();
+        for port in &self.ports {
+            if !is_name(port) || !seen.insert(port) {
+                return Err(format!("{}: port '{port}' is garbled or repeated", self.name));
+            }
+        }
+        let mut names = BTreeSet::new();
+        for d in &self.devices {
+            if !is_name(&d.name) || !names.insert(&d.name) {
+                return Err(format!("{}: device name '{}' is garbled or repeated", self.name, d.name));
+            }
+            if let Some(net) = d.nets().iter().find(|n| !is_name(n)) {
+                return Err(format!("{}: device {} has a garbled net '{net}'", self.name, d.name));
+            }
+            if d.w <= 0 || d.l <= 0 || d.fingers == 0 {
+                return Err(format!("{}: device {} has no size (w {} nm, l {} nm, {} fingers)", self.name, d.name, d.w, d.l, d.fingers));
+            }
+            if d.w % d.fingers as i64 != 0 {
+                return Err(format!("{}: device {} width {} nm does not split into {} equal fingers", self.name, d.name, d.w, d.fingers));
+            }
+        }
+        let used: BTreeSet<&str> = self.devices.iter().flat_map(|d| d.nets()).collect();
+        if let Some(port) = self.ports.iter().find(|p| !used.contains(p.as_str())) {
+            return Err(format!("{}: port {port} reaches no device", self.name));
+        }
+        Ok(())
+    }
+}
+
+pub fn is_name(text: &str) -> bool {
+    let mut chars = text.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic()) && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}

@@ -1,0 +1,128 @@
+use std::fmt::Write;
+
+use crate::netlist::{Circuit, MosKind};
+
+fn microns(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    format!("{text}u")
+}
+
+fn header(circuit: &Circuit, out: &mut String) {
+    writeln!(out, ".subckt {} {}", circuit.name, circuit.ports.join(" ")).unwrap();
+}
+
+/// The simulation netlist: one kit subcircuit per device, with its finger count.
+pub fn ngspice(circuit: &Circuit) -> Result<String, String> {
+    circuit.validate()?;
+    let mut out = format!("* {} for ngspice, written by olobank\n", circuit.name);
+    header(circuit, &mut out);
+    for d in &circuit.devices {
+        writeln!(
+            out,
+            "X{} {} {} {} {} {} w={} l={} ng={}",
+            d.name, d.drain, d.gate, d.source, d.body, d.kind.model(), microns(d.w), microns(d.l), d.fingers
+        )
+        .unwrap();
+    }
+    out.push_str(".ends\n");
+    Ok(out)
+}
+
+/// The LVS netlist: one device per drawn finger, as the layout extracts it.
+pub fn lvs(circuit: &Circuit) -> Result<String, String> {
+    circuit.validate()?;
+    let mut out = format!("* {} for LVS, written by olobank\n", circuit.name);
+    header(circuit, &mut out);
+    for d in &circuit.devices {
+        let finger = d.w / d.fingers as i64;
+        for n in 0..d.fingers {
+            writeln!(
+                out,
+                "X{}_f{} {} {} {} {} {} w={} l={}",
+                d.name, n, d.drain, d.gate, d.source, d.body, d.kind.model(), microns(finger), microns(d.l)
+            )
+            .unwrap();
+        }
+    }
+    out.push_str(".ends\n");
+    Ok(out)
+}
+
+/// A device read back from either writer, fingers summed.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Summary {
+    pub kind: MosKind,
+    pub nets: [String; 4],
+    pub w: i64,
+    pub l: i64,
+}
+
+/// Reads a netlist of kit devices back, merging lines with equal kind, nets and length.
+pub fn read_back(text: &str) -> Result<(String, Vec<String>, Vec<Summary>), String> {
+    let mut name = None;
+    let mut ports = vec![];
+    let mut devices: Vec<Summary> = vec![];
+    let mut ended = false;
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let garbled = || format!("line {}: cannot read '{line}'", number + 1);
+        match words[0].to_ascii_lowercase().as_str() {
+            ".subckt" => {
+                if name.is_some() || words.len() < 2 {
+                    return Err(garbled());
+                }
+                name = Some(words[1].to_string());
+                ports = words[2..].iter().map(|w| w.to_string()).collect();
+            }
+            ".ends" => ended = true,
+            _ if words[0].starts_with(['X', 'x']) && name.is_some() && !ended => {
+                if words.len() < 8 {
+                    return Err(garbled());
+                }
+                let kind = match words[5] {
+                    "sg13_hv_nmos" => MosKind::HvNmos,
+                    "sg13_hv_pmos" => MosKind::HvPmos,
+                    _ => return Err(garbled()),
+                };
+                let mut w = None;
+                let mut l = None;
+                for word in &words[6..] {
+                    let (key, value) = word.split_once('=').ok_or_else(garbled)?;
+                    match key {
+                        "w" => w = Some(parse_microns(value).ok_or_else(garbled)?),
+                        "l" => l = Some(parse_microns(value).ok_or_else(garbled)?),
+                        "ng" if value.parse::<u32>().map_or(false, |n| n > 0) => {}
+                        _ => return Err(garbled()),
+                    }
+                }
+                let (w, l) = (w.ok_or_else(garbled)?, l.ok_or_else(garbled)?);
+                let nets = [1, 2, 3, 4].map(|i| words[i].to_string());
+                match devices.iter_mut().find(|d| d.kind == kind && d.nets == nets && d.l == l) {
+                    Some(found) => found.w += w,
+                    None => devices.push(Summary { kind, nets, w, l }),
+                }
+            }
+            _ => return Err(garbled()),
+        }
+    }
+    let name = name.ok_or("no .subckt line")?;
+    if !ended {
+        return Err(format!("{name} has no .ends line"));
+    }
+    if devices.is_empty() {
+        return Err(format!("{name} holds no device"));
+    }
+    devices.sort();
+    Ok((name, ports, devices))
+}
+
+fn parse_microns(value: &str) -> Option<i64> {
+    let number: f64 = value.strip_suffix('u')?.parse().ok()?;
+    let nm = (number * 1000.0).round();
+    ((number * 1000.0 - nm).abs() < 1e-6).then_some(nm as i64)
+}

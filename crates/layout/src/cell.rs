@@ -1,0 +1,50 @@
+use crate::geom::Rect;
+use crate::layers::Layer;
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Label {
+    pub layer: Layer,
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+/// A flat cell: boxes on drawn layers and port labels.
+#[derive(Clone, Debug, Default)]
+pub struct Layout {
+    pub name: String,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub labels: Vec<Label>,
+}
+
+impl Layout {
+    pub fn new(name: impl Into<String>) -> Self {
+        Layout { name: name.into(), ..Default::default() }
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect) {
+        self.shapes.push((layer, rect));
+    }
+
+    pub fn label(&mut self, layer: Layer, text: impl Into<String>, rect: &Rect) {
+        self.labels.push(Label { layer, text: text.into(), x: rect.cx(), y: rect.cy() });
+    }
+
+    /// Copies another layout into this one, moved by (dx, dy).
+    pub fn place(&mut self, other: &Layout, dx: i64, dy: i64) {
+        self.shapes.extend(other.shapes.iter().map(|(layer, r)| (*layer, r.shift(dx, dy))));
+        self.labels.extend(other.labels.iter().map(|l| Label { x: l.x + dx, y: l.y + dy, ..l.clone() }));
+    }
+
+    pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
+        self.shapes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.shapes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b))
+    }
+
+    pub fn bbox_of(&self, layer: Layer) -> Option<Rect> {
+        self.on(layer).copied().reduce(|a, b| a.union(&b))
+    }
+}

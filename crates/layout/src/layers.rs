@@ -1,0 +1,71 @@
+/// Drawn layers of SG13G2, with their GDS numbers from the kit's layer map.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Activ,
+    GatPoly,
+    Cont,
+    PSd,
+    Metal1,
+    Via1,
+    Metal2,
+    Via2,
+    Metal3,
+    NWell,
+    ThickGateOx,
+}
+
+pub const DRAWING: i16 = 0;
+pub const PIN: i16 = 2;
+pub const TEXT: i16 = 25;
+
+impl Layer {
+    pub fn gds(self) -> i16 {
+        match self {
+            Layer::Activ => 1,
+            Layer::GatPoly => 5,
+            Layer::Cont => 6,
+            Layer::PSd => 14,
+            Layer::Metal1 => 8,
+            Layer::Via1 => 19,
+            Layer::Metal2 => 10,
+            Layer::Via2 => 29,
+            Layer::Metal3 => 30,
+            Layer::NWell => 31,
+            Layer::ThickGateOx => 44,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Layer::Activ => "Activ",
+            Layer::GatPoly => "GatPoly",
+            Layer::Cont => "Cont",
+            Layer::PSd => "pSD",
+            Layer::Metal1 => "Metal1",
+            Layer::Via1 => "Via1",
+            Layer::Metal2 => "Metal2",
+            Layer::Via2 => "Via2",
+            Layer::Metal3 => "Metal3",
+            Layer::NWell => "NWell",
+            Layer::ThickGateOx => "ThickGateOx",
+        }
+    }
+
+    pub fn is_metal(self) -> bool {
+        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3)
+    }
+
+    pub const ALL: [Layer; 11] = [
+        Layer::Activ,
+        Layer::GatPoly,
+        Layer::Cont,
+        Layer::PSd,
+        Layer::Metal1,
+        Layer::Via1,
+        Layer::Metal2,
+        Layer::Via2,
+        Layer::Metal3,
+        Layer::NWell,
+        Layer::ThickGateOx,
+    ];
+}

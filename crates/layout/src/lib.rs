@@ -1,0 +1,9 @@
+pub mod cell;
+pub mod gds;
+pub mod geom;
+pub mod layers;
+pub mod rules;
+
+pub use cell::{Label, Layout};
+pub use geom::{nm, snap_up, um, Rect};
+pub use layers::Layer;

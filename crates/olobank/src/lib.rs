@@ -1,0 +1,4 @@
+pub mod cells;
+pub mod views;
+
+pub const KIT: &str = "ihp-sg13g2";
