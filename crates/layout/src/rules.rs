@@ -116,9 +116,9 @@ mod tests {
     use super::*;
     use std::path::PathBuf;
 
-    fn kit_table() -> String {
+    fn kit_file(relative: &str) -> String {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kits");
-        let path = PathBuf::from(root).join("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json");
+        let path = PathBuf::from(root).join("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks").join(relative);
         std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()))
     }
 
@@ -130,11 +130,22 @@ mod tests {
         rest[..end].trim().parse().ok()
     }
 
+    /// A value that the deck writes into its own message, as in output("M2.c1", "... = 0.05").
+    fn deck_value(deck: &str, name: &str) -> Option<f64> {
+        let pattern = format!("output(\"{name}\", \"");
+        let start = deck.find(&pattern)? + pattern.len();
+        let message = &deck[start..start + deck[start..].find('"')?];
+        message.rsplit_once("= ")?.1.trim().parse().ok()
+    }
+
     #[test]
     fn every_rule_equals_the_kit_table() {
-        let table = kit_table();
+        let table = kit_file("sg13g2_tech_default.json");
+        let deck = kit_file("sg13g2_maximal.drc");
         for rule in ALL {
-            let kit = kit_value(&table, &rule.kit_key()).unwrap_or_else(|| panic!("{} is not in the kit's table", rule.name));
+            let kit = kit_value(&table, &rule.kit_key())
+                .or_else(|| deck_value(&deck, rule.name))
+                .unwrap_or_else(|| panic!("{} is neither in the kit's table nor in its deck", rule.name));
             let kit_nm = (kit * 1000.0).round() as i64;
             assert_eq!(rule.value, kit_nm, "{} is {} nm here and {} nm in the kit", rule.name, rule.value, kit_nm);
         }
@@ -145,6 +156,9 @@ mod tests {
         assert_eq!(kit_value("{\"Act_a\": 0.15,\n}", "Act_a"), Some(0.15));
         assert_eq!(kit_value("{\"Act_a\": 0.15,\n}", "nokit_a"), None);
         assert_eq!(kit_value("{\"Act_a\": garbled,\n}", "Act_a"), None);
+        assert_eq!(deck_value("x.output(\"M2.c1\", \"Min. endcap = 0.05\")", "M2.c1"), Some(0.05));
+        assert_eq!(deck_value("x.output(\"M2.c1\", \"Min. endcap = wide\")", "M2.c1"), None);
+        assert_eq!(deck_value("x.output(\"M2.c1\", \"Min. endcap = 0.05\")", "nokit.a"), None);
     }
 
     #[test]

@@ -1,3 +1,4 @@
+pub mod area;
 pub mod cells;
 pub mod views;
 

@@ -1,11 +1,13 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use olobank::area::{compare, reported_area};
 use olobank::cells::{build, Sizes, NAMES};
 use olobank::views::write_all;
 use olobank::KIT;
 
 const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=UM ...] [CELL ...]
+       olobank area REPORT CELL ...
 cells: hv_nmos hv_pmos mirror pair replica ota (default: all)
 sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l";
 
@@ -27,9 +29,31 @@ fn main() -> ExitCode {
 
 fn run(args: &[String]) -> Result<Vec<PathBuf>, String> {
     let (command, rest) = args.split_first().ok_or(USAGE)?;
-    if command != "views" {
-        return Err(format!("unknown command '{command}'\n{USAGE}"));
+    match command.as_str() {
+        "views" => views(rest),
+        "area" => area(rest),
+        _ => Err(format!("unknown command '{command}'\n{USAGE}")),
     }
+}
+
+/// Each cell's box from the generator against the area in a signoff report.
+fn area(args: &[String]) -> Result<Vec<PathBuf>, String> {
+    let (report, names) = args.split_first().ok_or(USAGE)?;
+    if names.is_empty() {
+        return Err(format!("name the cells to compare\n{USAGE}"));
+    }
+    for name in names {
+        let cell = build(name, &Sizes::default())?;
+        let bbox = cell.layout.bbox().ok_or_else(|| format!("{name} is empty"))?;
+        let drawn = bbox.area() as f64 / 1e6;
+        let reported = reported_area(std::path::Path::new(report), name)?;
+        let difference = compare(drawn, reported).map_err(|e| format!("{name}: {e}"))?;
+        println!("{name}.area_um2: generator {drawn:.3}, signoff {reported:.3}, {:+.3}%", difference * 100.0);
+    }
+    Ok(vec![])
+}
+
+fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
     let mut kit = KIT.to_string();
     let mut out = PathBuf::from("build");
     let mut sizes = Sizes::default();

@@ -1,0 +1,63 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn folder(tag: &str) -> PathBuf {
+    let path = std::env::temp_dir().join(format!("olobank-cli-{tag}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&path);
+    path
+}
+
+fn files_under(path: &Path) -> usize {
+    match std::fs::read_dir(path) {
+        Err(_) => 0,
+        Ok(entries) => entries.flatten().map(|e| if e.path().is_dir() { files_under(&e.path()) } else { 1 }).sum(),
+    }
+}
+
+fn run(args: &[&str], out: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_olobank")).arg("views").arg("--out").arg(out).args(args).output().unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+#[test]
+fn every_view_of_every_cell_is_written() {
+    let out = folder("all");
+    let (ok, stderr) = run(&[], &out);
+    assert!(ok, "{stderr}");
+    assert_eq!(files_under(&out), 18);
+    for name in ["ota", "replica"] {
+        assert!(out.join("gds").join(format!("{name}.gds")).exists());
+        assert!(out.join("spice").join(format!("{name}.spice")).exists());
+        assert!(out.join("lvs").join(format!("{name}.spice")).exists());
+    }
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn bad_input_writes_nothing_and_says_why() {
+    let cases: [(&[&str], &str); 7] = [
+        (&["--kit", "nokit"], "nokit"),
+        (&["nocell"], "unknown cell"),
+        (&["--set", "pair_l=0.445", "pair"], "Gat.a3"),
+        (&["--set", "mirror_l=0.395", "mirror"], "Gat.a4"),
+        (&["--set", "tail_w=0.295", "replica"], "finger width"),
+        (&["--set", "pair_fingers=3", "pair"], "even finger count"),
+        (&["--set", "pair_fingers=3", "replica", "ota"], "even finger count"),
+    ];
+    for (args, says) in cases {
+        let out = folder("bad");
+        let (ok, stderr) = run(args, &out);
+        assert!(!ok, "{args:?} passed");
+        assert!(stderr.contains(says), "{args:?}: '{stderr}' does not say {says}");
+        assert_eq!(files_under(&out), 0, "{args:?} left files behind");
+    }
+}
+
+#[test]
+fn sizes_just_at_the_minimum_are_taken() {
+    let out = folder("edge");
+    let (ok, stderr) = run(&["--set", "pair_l=0.45", "--set", "tail_w=0.3", "hv_nmos", "replica"], &out);
+    assert!(ok, "{stderr}");
+    assert_eq!(files_under(&out), 6);
+    std::fs::remove_dir_all(&out).unwrap();
+}

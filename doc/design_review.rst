@@ -1,0 +1,186 @@
+Design review
+=============
+
+The design review of the Olobank filterbank plan raised twelve findings. The
+table below gives each finding with its failing case, the change made to the
+plan and the place where this project answers it. That place is a sign-off run
+or test where the part exists, and otherwise the row of ``signoff/pending`` that
+keeps it open until the part is built.
+
+The transconductor is already drawn as the ``ota`` cell (8/2 um input pair and
+diodes, 3/3 um PMOS mirror, 4/4 um tail unit). Its drc, lvs and pex pass in
+``signoff run signoff/channel.toml`` together with ``hv_nmos``, ``hv_pmos``,
+``mirror``, ``pair`` and ``replica``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 26 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Excess phase of gm2 and gm3 raises Q
+     - The PMOS mirror pole delays both gyrator transconductors, and the delay
+       takes away part of the net damping. With the first-cut sizes (8/4 um
+       mirror, 4/4 um inputs) the channel reaches a Q near 13 at 25 kHz.
+     - critical
+     - Inputs and diodes of 8/2 um and a 3/3 um mirror. Both excess-phase
+       terms are carried in the Q budget and in the sizing module.
+     - The sizes are drawn in the signed-off ``ota`` cell. The Q figures are
+       held by ``channel:spec:q_high``, ``channel:spec:q_low`` and
+       ``channel:spec:wc_agreement`` until the sizing module and the ac bench
+       exist.
+   * - 2
+     - A faulted channel breaks the Q measurement
+     - With gm4 at half width the damping almost vanishes. Q rises towards 85
+       and the passband shrinks to about 1 kHz, which a coarse grid can miss,
+       and the bench then stops with an error instead of failing the row.
+     - major
+     - Each -3 dB edge is interpolated on a grid refined around the peak. A
+       bench that cannot find both edges fails.
+     - ``release:fault:gm4_half_mirror``
+   * - 3
+     - Pending list not locked
+     - A lock that holds only the limits allows no pending row, and the first
+       landing with benches still missing ends in SIGNOFF FAIL.
+     - critical
+     - The lock carries a pending list with every row, cell, view and fault
+       not yet built, and ``misses:*`` for listed test misses.
+     - ``signoff/pending`` copied from the lock, the ``lock`` check of every
+       ``signoff run``, and CI printing ``signoff/pending``.
+   * - 4
+     - NMOS-input follower has no headroom
+     - The bottom ladder tap sits at the replica's gate voltage at a few nA,
+       well below what an NMOS input stage needs at slow_cold. The follower
+       turns off and the channels are left running on leakage.
+     - major
+     - Follower with a PMOS input pair and an NMOS sink output sized for I_L.
+     - ``release:cell:bias``
+   * - 5
+     - Tune limits taken from an island
+     - An isolated point far above 100 kHz where Q comes back into the window,
+       or a point with the tail in triode, could be read as fc_high.
+     - major
+     - fc_low and fc_high are the ends of the contiguous in-window run that
+       contains the 50 kHz setting. The bench fails when that setting lies
+       outside the window or when the run touches an end of the I_set sweep
+       (0.05 nA to 1 uA).
+     - ``channel:spec:tune_low`` and ``channel:spec:tune_high``
+   * - 6
+     - PTAT core can rest at zero current
+     - Without a start-up circuit the zero-current state is a valid DC solution
+       in simulation and can persist for a long time on cold silicon. Both
+       I_ref and I_L would then be absent.
+     - major
+     - Start-up branch built from the primitives and turned off by the running
+       current.
+     - ``release:cell:ptat``
+   * - 7
+     - Hand wc uses a single kappa
+     - Kappa grows with gate voltage, and the tail units, inputs and diodes
+       sit at different values of it. One common kappa puts the hand gm off by 9 to 14%
+       before any corner is applied.
+     - major
+     - gm of each transconductor from its own input device and diode at the
+       operating point, gm = gm_in gm_d/(gms_in + gm_d), with C1 and C2 from
+       the corner's netlist.
+     - ``channel:spec:wc_agreement``, ``channel:spec:q_high`` and
+       ``channel:spec:q_low``
+   * - 8
+     - vin and vcm not joined across an array
+     - Only vdd, vss and the ladder cross the channel edges. An array then has
+       one vin and one vcm net per channel, and LVS fails or the gates float.
+     - major
+     - vin and vcm straps run edge to edge at fixed heights, and the plan gives
+       a port table for the array.
+     - ``release:cell:array4``, ``release:cell:array8`` and
+       ``release:cell:array10``
+   * - 9
+     - Shorted ladder tap cannot be detected
+     - A short written into the description alone leaves every drawn segment in
+       place. The extracted netlist holds no short and fc_ratio still passes.
+     - major
+     - The fault is a Metal2 jumper over one segment, drawn by the same tiler
+       code that writes the join into the description.
+     - ``release:fault:shorted_ladder_tap``
+   * - 10
+     - fc ratio fails at fast_hot with a fixed ladder current
+     - With a fixed I_L the tap step follows the rppd sheet resistance while
+       the log of the ratio scales with 1/VT. The spacing ends up 7 to 9% short
+       at fast_hot.
+     - critical
+     - I_L is mirrored from the PTAT core into segments drawn from the same
+       rppd unit as R_ptat, and dV is set from the measured kappa of the tail
+       units. The ratio bench runs the array with its own bias cell.
+     - ``array:spec:fc_ratio``
+   * - 11
+     - Area budget too small
+     - A cap array with a full dummy ring and TopMetal1 buses, megaohm ladder
+       segments for a 5 nA ladder current and one row of OTAs give a channel
+       of about 23,800 um2.
+     - major
+     - I_L mirrored up from the PTAT current (segments near 25 kohm), narrow
+       dummy strips, OTAs placed two by two, and a budget of at most
+       17,000 um2 from drawn block boxes.
+     - ``channel:spec:area`` until the channel layout exists. The
+       ``ota.area_um2`` figure that each sign-off run reports is the first
+       data point.
+   * - 12
+     - CI exceeds 60 minutes on 2 cores
+     - Run one after another, RC extraction of over a thousand MIM units, long
+       THD searches, 40 mismatch samples of the whole ac bench and a long
+       sweep transient need roughly 70 to 93 core-minutes.
+     - major
+     - Time budget per step in the plan, the two sign-off configurations in
+       parallel, a measured ``minutes`` for each bench, mismatch samples on the
+       50 kHz bench only, a 1 ms sweep, and array10 extracted with c only.
+     - The wall time of each check, taken from ``report.json`` and recorded in
+       the test section of the README, and ``make test`` on a clean clone. The
+       channel benches, mismatch samples and array parts remain in the pending
+       list.
+
+Second review
+-------------
+
+A second review of the plan raised two further cases. Neither part exists yet,
+and each is held by the pending rows named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 28 22
+
+   * - Case
+     - Finding
+     - Failing case
+     - Rule adopted
+     - Status
+   * - 1
+     - Channel spacing under mismatch
+     - The adjacent fc ratio (limit 8%) is simulated on nominal devices only.
+       A mirror ratio error d shifts a transconductor's gm by d/2. A 3/3 um
+       PMOS mirror may show 8% sigma per device and the adjacent-ratio sigma
+       may come close to 6%. Many arrays could then exceed the limit while the
+       nominal row passes.
+     - The ratio bench also runs fixed-seed mismatch samples held to the same
+       8%. Mirror, input and capacitor sizes are settled from that bench before
+       the channel is drawn.
+     - The bench is not built yet. The case is held by
+       ``array:spec:fc_ratio``, whose reason now names the mismatch samples.
+   * - 2
+     - Load on the unbuffered output
+     - v1 is the tank node, and any load on it becomes part of the resonator.
+       A 2 pF load moves a 100 kHz channel to 71 kHz and raises Q from 10 to
+       14.1, and a 1 Mohm load brings Q down to about 1. No bench loads the
+       output.
+     - The channel description states a maximum permitted output load, or a
+       small buffer is added within the area and current limits. The ac, dr
+       and ratio benches run both unloaded and at that load.
+     - The channel is not built yet. The case is held by
+       ``channel:spec:q_high`` and ``release:cell:channel``.
