@@ -1,0 +1,36 @@
+CARGO ?= cargo
+OLOBANK := target/release/olobank
+CELLS := hv_nmos hv_pmos mirror pair replica ota
+PYTESTS := $(wildcard tests/python/test_*.py)
+
+.PHONY: all views gds netlists test cargo-test pytest signoff area clean
+
+all: views
+
+$(OLOBANK): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
+	$(CARGO) build --release --locked -p olobank
+
+views: $(OLOBANK)
+	$(OLOBANK) views --out build $(CELLS) > /dev/null
+
+gds netlists: views
+
+test: cargo-test pytest signoff area
+
+cargo-test:
+	$(CARGO) test --workspace --locked
+
+pytest:
+ifneq ($(PYTESTS),)
+	python3 -m pytest -q $(PYTESTS)
+endif
+
+signoff: views
+	signoff run signoff/channel.toml
+
+# the generator's box of each cell against the area that the last signoff run reported
+area: signoff
+	$(OLOBANK) area build/signoff/channel/report.json $(CELLS)
+
+clean:
+	rm -rf build target
