@@ -1,0 +1,81 @@
+# olobank-tiler
+
+Analog layout primitives for the thick-oxide (3.3 V) devices of IHP SG13G2 and a compiler for a tunable bandpass filterbank built from them. The reference channel is the gyrator bandpass of "An Ultrasonic Filterbank with Spiking Neurons" (Section II.A). One typed description per cell feeds its layout (GDS), its ngspice netlist and its LVS netlist, so the views can never disagree on sizes.
+
+## Quick start
+
+On a fresh machine, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view of every cell into `build/` |
+| `make test` | cargo tests, then `signoff run signoff/channel.toml`, then the area comparison |
+
+`bash .ci/run` installs what is missing (make through apt, the crates through `cargo fetch`), runs `make test` and prints `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo) | the generator; crates gds21, lef21, chrono and serde_json from crates.io |
+| `signoff` | the project's sign-off: DRC, LVS and extraction with the kit's decks, Magic and KLayout, and the specification rows. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
+| IHP SG13G2 under `$PDK_ROOT` | rules, decks, device models |
+| KLayout, Magic, ngspice | called by `signoff` |
+| GNU make | the targets below |
+
+Every package that the project names was served by its registry.
+
+## Cells
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `hv_nmos` | sg13_hv_nmos 8/2 um in two fingers, p+ guard ring | d g s vss |
+| `hv_pmos` | sg13_hv_pmos 3/3 um, n+ guard ring in NWell | d g s vdd |
+| `mirror` | PMOS mirror of two 3/3 um units, a dummy at each end, n+ ring | x out vdd |
+| `pair` | input pair and degeneration diodes, 8/2 um each, ABBA on one active strip, dummies, p+ ring | inp inn x out tail vss |
+| `replica` | diode-connected 4/4 um tail unit with dummies in its own ring | vf vss |
+| `ota` | the source-degenerated transconductor: `mirror` above `pair`, a 4/4 um tail unit below | inp inn out vf vdd vss |
+
+The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
+
+Each port is labelled on metal in the top cell: tracks on Metal3, rings on Metal1, the `out` spine of the `ota` on Metal2. Dummies have drain, gate and source on their rail and are written to both netlists.
+
+## Views
+
+`olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=UM ...] [CELL ...]` writes, for each cell:
+
+| File | View |
+|---|---|
+| `build/gds/CELL.gds` | layout, 1 nm database unit |
+| `build/spice/CELL.spice` | ngspice subcircuit with the kit's model names and `ng` |
+| `build/lvs/CELL.spice` | one device per drawn finger, compared by `signoff` |
+
+Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`) can be changed with `--set`. A size outside the kit's range, an odd finger count for the pair, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
+
+`olobank area REPORT CELL ...` compares each cell's box from the generator with `CELL.area_um2` in a signoff report and fails beyond 1%.
+
+## Tests
+
+`make test` runs:
+
+| Step | Contents |
+|---|---|
+| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, garbled descriptions and netlists, the command line |
+| `signoff run signoff/channel.toml` | lock, DRC, LVS and extraction of the six cells; the channel's specification rows stay open in `signoff/pending` |
+| `olobank area` | the generator's box of each cell against the area in the report |
+
+Wall time of each check from `build/signoff/channel/report.json`, at commit eede710 with `make test` on an 8-core machine:
+
+| Check | Seconds |
+|---|---|
+| lock | 0.0 |
+| drc | 6.1 |
+| lvs | 0.7 |
+| pex | 1.2 |
+| spec | 0.1 |
+
+The whole `make test` took 7 s with the crates already built.
+
+## Open items
+
+`signoff/pending` lists every specification row, cell, view and fault that is not built or not met. CI prints it. Nothing is released while it holds a row.
