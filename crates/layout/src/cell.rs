@@ -44,6 +44,14 @@ impl Layout {
         self.shapes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b))
     }
 
+    /// The same layout moved so that its box starts at the origin.
+    pub fn at_origin(&self) -> Layout {
+        let mut moved = Layout::new(self.name.clone());
+        let (x, y) = self.bbox().map_or((0, 0), |b| (b.x0, b.y0));
+        moved.place(self, -x, -y);
+        moved
+    }
+
     pub fn bbox_of(&self, layer: Layer) -> Option<Rect> {
         self.on(layer).copied().reduce(|a, b| a.union(&b))
     }

@@ -2,6 +2,7 @@ pub mod cell;
 pub mod gds;
 pub mod geom;
 pub mod layers;
+pub mod lef;
 pub mod rules;
 
 pub use cell::{Label, Layout};

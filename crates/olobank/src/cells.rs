@@ -74,7 +74,7 @@ fn finish(name: &str, block: Block, ports: &[&str]) -> Result<Cell, String> {
     }
     let circuit = Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: block.devices };
     circuit.validate()?;
-    Ok(Cell { layout, circuit })
+    Ok(Cell { layout: layout.at_origin(), circuit })
 }
 
 /// The source-degenerated transconductor: PMOS mirror above the matched pair, tail unit below,
@@ -128,5 +128,5 @@ pub fn ota(sizes: &Sizes) -> Result<Cell, String> {
     devices.extend(tail.devices);
     let circuit = Circuit { name: "ota".into(), ports: ["inp", "inn", "out", "vf", "vdd", "vss"].map(String::from).to_vec(), devices };
     circuit.validate()?;
-    Ok(Cell { layout, circuit })
+    Ok(Cell { layout: layout.at_origin(), circuit })
 }

@@ -24,9 +24,10 @@ fn every_view_of_every_cell_is_written() {
     let out = folder("all");
     let (ok, stderr) = run(&[], &out);
     assert!(ok, "{stderr}");
-    assert_eq!(files_under(&out), 18);
+    assert_eq!(files_under(&out), 24);
     for name in ["ota", "replica"] {
         assert!(out.join("gds").join(format!("{name}.gds")).exists());
+        assert!(out.join("lef").join(format!("{name}.lef")).exists());
         assert!(out.join("spice").join(format!("{name}.spice")).exists());
         assert!(out.join("lvs").join(format!("{name}.spice")).exists());
     }
@@ -58,6 +59,6 @@ fn sizes_just_at_the_minimum_are_taken() {
     let out = folder("edge");
     let (ok, stderr) = run(&["--set", "pair_l=0.45", "--set", "tail_w=0.3", "hv_nmos", "replica"], &out);
     assert!(ok, "{stderr}");
-    assert_eq!(files_under(&out), 6);
+    assert_eq!(files_under(&out), 8);
     std::fs::remove_dir_all(&out).unwrap();
 }

@@ -17,7 +17,7 @@ On a fresh machine, from the repository root:
 
 | Tool | Used for |
 |---|---|
-| Rust (cargo) | the generator; crates gds21, lef21, chrono and serde_json from crates.io |
+| Rust (cargo) | the generator; crates gds21, lef21, rust_decimal, chrono and serde_json from crates.io |
 | `signoff` | the project's sign-off: DRC, LVS and extraction with the kit's decks, Magic and KLayout, and the specification rows. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
 | IHP SG13G2 under `$PDK_ROOT` | rules, decks, device models |
 | KLayout, Magic, ngspice | called by `signoff` |
@@ -49,6 +49,7 @@ Each port is labelled on metal in the top cell: tracks on Metal3, rings on Metal
 | `build/gds/CELL.gds` | layout, 1 nm database unit |
 | `build/spice/CELL.spice` | ngspice subcircuit with the kit's model names and `ng` |
 | `build/lvs/CELL.spice` | one device per drawn finger, compared by `signoff` |
+| `build/lef/CELL.lef` | CLASS BLOCK abstract: each port on the metal under its label, all other metal as OBS |
 
 Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`) can be changed with `--set`. A size outside the kit's range, an odd finger count for the pair, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
 
@@ -61,7 +62,7 @@ Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `ta
 | Step | Contents |
 |---|---|
 | `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, garbled descriptions and netlists, the command line |
-| `signoff run signoff/channel.toml` | lock, DRC, LVS and extraction of the six cells; the channel's specification rows stay open in `signoff/pending` |
+| `signoff run signoff/channel.toml` | lock, DRC, LVS, extraction and LEF of the six cells; the channel's specification rows stay open in `signoff/pending` |
 | `olobank area` | the generator's box of each cell against the area in the report |
 
 Wall time of each check from `build/signoff/channel/report.json`, at commit eede710 with `make test` on an 8-core machine:
