@@ -1,9 +1,10 @@
 CARGO ?= cargo
 OLOBANK := target/release/olobank
 CELLS := hv_nmos hv_pmos mirror pair replica ota
+PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists test cargo-test pytest signoff area clean
+.PHONY: all views gds netlists test cargo-test pytest guard-ring signoff area clean
 
 all: views
 
@@ -15,15 +16,18 @@ views: $(OLOBANK)
 
 gds netlists: views
 
-test: cargo-test pytest signoff area
+test: cargo-test pytest guard-ring signoff area
 
 cargo-test:
 	$(CARGO) test --workspace --locked
 
 pytest:
 ifneq ($(PYTESTS),)
-	python3 -m pytest -q $(PYTESTS)
+	$(PYTHON) -m pytest -q $(PYTESTS)
 endif
+
+guard-ring: views
+	$(PYTHON) checks/guard_ring.py $(CELLS:%=build/gds/%.gds)
 
 signoff: views
 	signoff run signoff/channel.toml
