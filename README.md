@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
 | `make` | builds every view of every cell into `build/` |
 | `make test` | cargo tests, then `signoff run signoff/channel.toml`, then the area comparison |
 
-`bash .ci/run` installs what is missing (make through apt, the crates through `cargo fetch`), runs `make test` and prints `signoff/pending`.
+`bash .ci/run` installs what is missing (make through apt, the crates through `cargo fetch`, klayout and pytest through pip), runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
@@ -21,6 +21,7 @@ On a fresh machine, from the repository root:
 | `signoff` | the project's sign-off: DRC, LVS and extraction with the kit's decks, Magic and KLayout, and the specification rows. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
 | IHP SG13G2 under `$PDK_ROOT` | rules, decks, device models |
 | KLayout, Magic, ngspice | called by `signoff` |
+| Python 3 with klayout and pytest (PyPI) | the guard-ring check and its tests |
 | GNU make | the targets below |
 
 Every package that the project names was served by its registry.
@@ -61,21 +62,31 @@ Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `ta
 
 | Step | Contents |
 |---|---|
-| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, garbled descriptions and netlists, the command line |
-| `signoff run signoff/channel.toml` | lock, DRC, LVS, extraction and LEF of the six cells; the channel's specification rows stay open in `signoff/pending` |
+| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line |
+| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files |
+| `make guard-ring` | `checks/guard_ring.py` on every cell: each gate inside a closed p+ or n+ ring with contacts within 6 um (LU.d) and Metal1 all round |
+| `signoff run signoff/channel.toml` | lock, DRC, LVS, extraction and LEF of the six cells, and the planted fault `removed_guard_ring`; the channel's specification rows stay open in `signoff/pending` |
 | `olobank area` | the generator's box of each cell against the area in the report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit eede710 with `make test` on an 8-core machine:
+Wall time of each check from `build/signoff/channel/report.json`, at commit 050b147 with `make test` on an 8-core machine:
 
 | Check | Seconds |
 |---|---|
 | lock | 0.0 |
-| drc | 6.1 |
-| lvs | 0.7 |
-| pex | 1.2 |
-| spec | 0.1 |
+| drc | 5.1 |
+| lvs | 0.4 |
+| pex | 1.0 |
+| lef | 0.1 |
+| spec | 0.0 |
+| faults | 4.7 |
 
-The whole `make test` took 7 s with the crates already built.
+The whole `make test` took about 20 s with the crates already built.
+
+## Faults
+
+| Fault | Planted in | Must fail |
+|---|---|---|
+| `removed_guard_ring` | the matched pair loses the active of its guard ring (`tests/faults/removed_guard_ring.patch`) | `make guard-ring` |
 
 ## Open items
 
