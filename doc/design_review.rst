@@ -142,7 +142,7 @@ Findings
        parallel, a measured ``minutes`` for each bench, mismatch samples on the
        50 kHz bench only, a 1 ms sweep, and array10 extracted with c only.
      - The wall time of each check, taken from ``report.json`` and recorded in
-       the test section of the README, and ``make test`` on a clean clone. The
+       the Tests section of the olobank-tiler README, and ``make test`` on a clean clone. The
        channel benches, mismatch samples and array parts remain in the pending
        list.
 
@@ -173,6 +173,10 @@ and each is held by the pending rows named below.
        the channel is drawn.
      - The bench is not built yet. The case is held by
        ``array:spec:fc_ratio``, whose reason now names the mismatch samples.
+       The kit's mismatch model puts the threshold sigma of a 3/3 um
+       sg13_hv_pmos at 4.5 mV um over the square root of its area, 1.5 mV,
+       or about 4% of current per device in weak inversion. That is half the
+       case's figure, and the samples will decide.
    * - 2
      - Load on the unbuffered output
      - v1 is the tank node, and any load on it becomes part of the resonator.
