@@ -103,3 +103,12 @@ fn garbled_or_empty_netlists_are_not_read() {
     }
     assert!(read_back(".subckt a d g s b\nXm d g s b sg13_hv_nmos w=1u l=1u ng=2\n.ends\n").is_ok());
 }
+
+#[test]
+fn single_devices_keep_drain_and_source_on_their_ports() {
+    for (name, body) in [("hv_nmos", "vss"), ("hv_pmos", "vdd")] {
+        let cell = build(name, &Sizes::default()).unwrap();
+        let d = &cell.circuit.devices[0];
+        assert_eq!(d.nets(), ["d", "g", "s", body], "{name}");
+    }
+}

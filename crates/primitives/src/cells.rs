@@ -46,9 +46,7 @@ pub fn hv_device(name: &str, kind: MosKind, w: i64, l: i64, fingers: u32) -> Res
         above: vec!["g".into()],
         ring_net: rail.into(),
     })?;
-    if fingers > 1 {
-        orient(&mut block.devices, "m", "d")?;
-    }
+    orient(&mut block.devices, "m", "d")?;
     Ok(block)
 }
 
