@@ -68,19 +68,19 @@ Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `ta
 | `signoff run signoff/channel.toml` | lock, DRC, LVS, extraction and LEF of the six cells, and the planted fault `removed_guard_ring`; the channel's specification rows stay open in `signoff/pending` |
 | `olobank area` | the generator's box of each cell against the area in the report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit 050b147 with `make test` on an 8-core machine:
+Wall time of each check from `build/signoff/channel/report.json`, at commit 875efa2 with `taskset -c 0,1 make test` (two cores of the machine):
 
 | Check | Seconds |
 |---|---|
 | lock | 0.0 |
-| drc | 5.1 |
-| lvs | 0.4 |
-| pex | 1.0 |
+| drc | 10.8 |
+| lvs | 3.0 |
+| pex | 3.9 |
 | lef | 0.1 |
 | spec | 0.0 |
-| faults | 4.7 |
+| faults | 5.8 |
 
-The whole `make test` took about 20 s with the crates already built.
+The whole `make test` took 19 s with the crates already built. Building the crates and their tests from nothing took 58 s on the same two cores.
 
 ## Faults
 
