@@ -150,6 +150,7 @@ fn mirror_units_in_either_order() {
     assert!(mirror("m", MosKind::HvPmos, 3000, 3000, &["a", "b", "c"], "x", false).is_err());
 }
 
+/// The ring's inner box is the larger of the oxide's keep-out and the track stack, on each side.
 #[test]
 fn every_block_is_closed_by_its_ring() {
     let blocks = [
@@ -164,5 +165,8 @@ fn every_block_is_closed_by_its_ring() {
         assert!(block.ring.inner.contains(&devices));
         assert!(block.tgo.contains(&devices.grow(TGO_C.value)), "TGO.c");
         assert!(block.ring.inner.contains(&block.tgo.grow(TGO_B.value)), "TGO.b");
+        for track in &block.tracks {
+            assert!(block.ring.inner.y0 < track.rect.y0 && track.rect.y1 < block.ring.inner.y1, "track {} outside the ring", track.net);
+        }
     }
 }
