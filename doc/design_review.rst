@@ -171,8 +171,9 @@ and each is held by the pending rows named below.
      - The ratio bench also runs fixed-seed mismatch samples held to the same
        8%. Mirror, input and capacitor sizes are settled from that bench before
        the channel is drawn.
-     - The bench is not built yet. The case is held by
-       ``array:spec:fc_ratio``, whose reason now names the mismatch samples.
+     - The bench is not built yet. The case is held by the locked row
+       ``array:spec:fc_ratio_mismatch`` (10 fixed-seed samples, each held to
+       8%), which stands in ``signoff/pending``.
        The kit's mismatch model puts the threshold sigma of a 3/3 um
        sg13_hv_pmos at 4.5 mV um over the square root of its area, 1.5 mV,
        or about 4% of current per device in weak inversion. That is half the
