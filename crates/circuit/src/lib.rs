@@ -1,4 +1,5 @@
 pub mod netlist;
+pub mod sizing;
 pub mod writers;
 
 pub use netlist::{Circuit, Device, MosKind};
