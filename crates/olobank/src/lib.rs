@@ -1,5 +1,6 @@
 pub mod area;
 pub mod cells;
+pub mod op;
 pub mod views;
 
 pub const KIT: &str = "ihp-sg13g2";

@@ -3,11 +3,14 @@ use std::process::ExitCode;
 
 use olobank::area::{compare, reported_area};
 use olobank::cells::{build, Sizes, NAMES};
+use olobank::op::{corner, run as run_op};
+use circuit::sizing::{q_with_excess_phase, Tank};
 use olobank::views::write_all;
 use olobank::KIT;
 
 const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=UM ...] [CELL ...]
        olobank area REPORT CELL ...
+       olobank op [--limits FILE] [--corner NAME] [--vcm V] [--cap F] [--out DIR] CURRENT ...
 cells: hv_nmos hv_pmos mirror pair replica ota (default: all)
 sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l";
 
@@ -32,6 +35,7 @@ fn run(args: &[String]) -> Result<Vec<PathBuf>, String> {
     match command.as_str() {
         "views" => views(rest),
         "area" => area(rest),
+        "op" => op(rest),
         _ => Err(format!("unknown command '{command}'\n{USAGE}")),
     }
 }
@@ -51,6 +55,79 @@ fn area(args: &[String]) -> Result<Vec<PathBuf>, String> {
         println!("{name}.area_um2: generator {drawn:.3}, signoff {reported:.3}, {:+.3}%", difference * 100.0);
     }
     Ok(vec![])
+}
+
+/// Operating point of the ota at each tail current, and its gm three ways.
+fn op(args: &[String]) -> Result<Vec<PathBuf>, String> {
+    let mut limits = PathBuf::from("signoff/channel.limits.toml");
+    let mut corner_name = "tt".to_string();
+    let mut vcm = 2.0;
+    let mut cap = 2e-12;
+    let mut out = PathBuf::from("build/op");
+    let mut currents = vec![];
+    let mut words = args.iter();
+    let number = |text: Option<&String>, what: &str| -> Result<f64, String> {
+        let text = text.ok_or(format!("{what} needs a value"))?;
+        parse_value(text).ok_or(format!("{what}: '{text}' is not a number"))
+    };
+    while let Some(word) = words.next() {
+        match word.as_str() {
+            "--limits" => limits = PathBuf::from(words.next().ok_or("--limits needs a file")?),
+            "--corner" => corner_name = words.next().ok_or("--corner needs a name")?.clone(),
+            "--vcm" => vcm = number(words.next(), "--vcm")?,
+            "--cap" => cap = number(words.next(), "--cap")?,
+            "--out" => out = PathBuf::from(words.next().ok_or("--out needs a folder")?),
+            flag if flag.starts_with('-') => return Err(format!("unknown option '{flag}'\n{USAGE}")),
+            text => currents.push((text.to_string(), parse_value(text).ok_or(format!("'{text}' is not a current"))?)),
+        }
+    }
+    if currents.is_empty() {
+        return Err(format!("name at least one tail current\n{USAGE}"));
+    }
+    let corner = corner(&limits, &corner_name)?;
+    println!("corner tail ib_nA tail_V kappa_tail kappa_in kappa_diode gm_op_uS gm_kappa_uS gm_ac_uS op_vs_ac_pct kappa_vs_ac_pct fc_kHz phase_mrad q10_predicted");
+    for (text, current) in currents {
+        let point = run_op(&corner, current, vcm, &out.join(format!("{}_{text}", corner.name)))?;
+        let gm = point.transconductance()?;
+        // the excess phase is taken where a channel with this ota as gm2 and gm3 resonates
+        let w = Tank::new(gm.from_ac, gm.from_ac, gm.from_ac, gm.from_ac / 10.0, cap)?.w0();
+        let phase = gm.excess_phase(w)?;
+        let q = q_with_excess_phase(10.0, phase, phase)?;
+        let percent = |value: f64| 100.0 * (value - gm.from_ac) / gm.from_ac;
+        println!(
+            "{} {text} {:.3} {:.4} {:.4} {:.4} {:.4} {:.5} {:.5} {:.5} {:+.2} {:+.2} {:.2} {:.3} {:.2}",
+            corner.name,
+            point.ib * 1e9,
+            point.tail_v,
+            gm.kappa_tail,
+            gm.kappa_in,
+            gm.kappa_diode,
+            gm.from_op * 1e6,
+            gm.from_kappa * 1e6,
+            gm.from_ac * 1e6,
+            percent(gm.from_op),
+            percent(gm.from_kappa),
+            w / (2.0 * std::f64::consts::PI) / 1e3,
+            phase * 1e3,
+            q
+        );
+    }
+    Ok(vec![])
+}
+
+/// A number with an optional SPICE scale suffix (100n, 2.5u, 50k).
+pub fn parse_value(text: &str) -> Option<f64> {
+    let (digits, scale) = match text.char_indices().last()? {
+        (i, 'f') => (&text[..i], 1e-15),
+        (i, 'p') => (&text[..i], 1e-12),
+        (i, 'n') => (&text[..i], 1e-9),
+        (i, 'u') => (&text[..i], 1e-6),
+        (i, 'm') => (&text[..i], 1e-3),
+        (i, 'k') => (&text[..i], 1e3),
+        _ => (text, 1.0),
+    };
+    let value: f64 = digits.parse().ok()?;
+    value.is_finite().then_some(value * scale)
 }
 
 fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
