@@ -4,7 +4,7 @@ CELLS := hv_nmos hv_pmos mirror pair replica ota
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists test cargo-test pytest guard-ring signoff area clean
+.PHONY: all views gds netlists test cargo-test pytest guard-ring signoff area transconductor clean
 
 all: views
 
@@ -35,6 +35,10 @@ signoff: views
 # the generator's box of each cell against the area that the last signoff run reported
 area: signoff
 	$(OLOBANK) area build/signoff/channel/report.json $(CELLS)
+
+# characterisation of the extracted ota at every corner; figures land in each corner's post.log
+transconductor: views
+	signoff sim signoff/channel.toml transconductor
 
 clean:
 	rm -rf build target
