@@ -109,6 +109,17 @@ impl Tank {
         self.gm1 / self.gm4
     }
 
+    /// Q with output conductances g1 on v1 and g2 on v2 and both capacitors equal, from
+    /// s^2 C^2 + s C (gm4 + g1 + g2) + gm2 gm3 + (gm4 + g1) g2.
+    pub fn q_with_losses(&self, g1: f64, g2: f64) -> Result<f64, String> {
+        for (what, value) in [("conductance on v1", g1), ("conductance on v2", g2)] {
+            if !(value.is_finite() && value >= 0.0) {
+                return Err(format!("{what} must be zero or positive, not {value:e} S"));
+            }
+        }
+        Ok((self.gm2 * self.gm3 + (self.gm4 + g1) * g2).sqrt() / (self.gm4 + g1 + g2))
+    }
+
     /// Damped centre frequency sqrt(4 gm2 gm3 - gm4^2) / (2 C), in rad/s.
     pub fn wc(&self) -> Result<f64, String> {
         let margin = 4.0 * self.gm2 * self.gm3 - self.gm4 * self.gm4;
@@ -301,6 +312,19 @@ mod tests {
         let reverse = Tank::new(1e-6, 8e-6, 2e-6, 0.5e-6, 1e-12).unwrap();
         assert!(close(forward.q(), 8.0, 1e-9));
         assert!(close(reverse.q(), 8.0, 1e-9));
+    }
+
+    #[test]
+    fn q_with_output_conductance() {
+        let tank = Tank::new(0.1e-6, 1e-6, 1e-6, 0.1e-6, 2e-12).unwrap();
+        assert!(close(tank.q_with_losses(0.0, 0.0).unwrap(), 10.0, 1e-12));
+        // sqrt(1e-12 + 0.11e-6 * 0.01e-6) / 0.12e-6 = 8.3379
+        assert!(close(tank.q_with_losses(0.01e-6, 0.01e-6).unwrap(), 8.3379, 1e-4));
+        // sqrt(1e-12 + 0.12e-6 * 0.01e-6) / 0.13e-6 = 7.6969, and swapped sqrt(1e-12 + 0.11e-6 * 0.02e-6) / 0.13e-6 = 7.7008
+        assert!(close(tank.q_with_losses(0.02e-6, 0.01e-6).unwrap(), 7.6969, 1e-4));
+        assert!(close(tank.q_with_losses(0.01e-6, 0.02e-6).unwrap(), 7.7008, 1e-4));
+        assert!(tank.q_with_losses(-1e-9, 0.0).is_err());
+        assert!(tank.q_with_losses(0.0, f64::NAN).is_err());
     }
 
     #[test]

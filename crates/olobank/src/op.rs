@@ -96,13 +96,15 @@ impl DeviceOp {
     }
 }
 
-/// The ota at one corner and tail setting: operating point and the .ac transconductance at 10 Hz.
+/// The ota at one corner and tail setting: operating point, and the transconductance and output
+/// conductance from .ac at 10 Hz.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Point {
     pub temp: f64,
     pub ib: f64,
     pub tail_v: f64,
     pub gm_ac: f64,
+    pub go_ac: f64,
     pub devices: BTreeMap<String, DeviceOp>,
 }
 
@@ -151,6 +153,11 @@ print ib v(xdut.tail)
 ac lin 1 10 10
 let gm_ac = real(i(vout))
 print gm_ac
+alter vdiff ac = 0
+alter vout ac = 1
+ac lin 1 10 10
+let go_ac = -real(i(vout))
+print go_ac
 .endc
 .end
 ",
@@ -163,7 +170,7 @@ pub fn parse(stdout: &str, stderr: &str, temp: f64) -> Result<Point, String> {
     if let Some(line) = stderr.lines().chain(stdout.lines()).find(|l| l.to_ascii_lowercase().contains("error")) {
         return Err(format!("ngspice: {}", line.trim()));
     }
-    let mut expected: BTreeMap<String, Option<f64>> = ["ib", "v(xdut.tail)", "gm_ac"].iter().map(|n| (n.to_string(), None)).collect();
+    let mut expected: BTreeMap<String, Option<f64>> = ["ib", "v(xdut.tail)", "gm_ac", "go_ac"].iter().map(|n| (n.to_string(), None)).collect();
     for (device, model) in PROBED {
         for quantity in QUANTITIES {
             expected.insert(probe(device, model, quantity), None);
@@ -198,7 +205,7 @@ pub fn parse(stdout: &str, stderr: &str, temp: f64) -> Result<Point, String> {
             DeviceOp { ids: get("ids"), gm: get("gm"), gmb: get("gmb"), gds: get("gds"), cgg: get("cgg") },
         );
     }
-    Ok(Point { temp, ib: value("ib"), tail_v: value("v(xdut.tail)"), gm_ac: value("gm_ac"), devices })
+    Ok(Point { temp, ib: value("ib"), tail_v: value("v(xdut.tail)"), gm_ac: value("gm_ac"), go_ac: value("go_ac"), devices })
 }
 
 /// Writes the deck into its own folder, runs ngspice there with the kit's .spiceinit and reads the result.
@@ -330,7 +337,7 @@ cap = "wcs"
                 text += &format!("{} = {value:e}\n", probe(device, model, quantity));
             }
         }
-        text + "ib = 9.99e-08\nv(xdut.tail) = 5.438931e-01\nNo. of Data Rows : 1\ngm_ac = 6.673563e-07\n"
+        text + "ib = 9.99e-08\nv(xdut.tail) = 5.438931e-01\nNo. of Data Rows : 1\ngm_ac = 6.673563e-07\ngo_ac = 5.1e-09\n"
     }
 
     #[test]
@@ -372,7 +379,7 @@ cap = "wcs"
         assert_eq!(input.gms(), 1.53e-6 + 0.33e-6 + 4.5e-9);
         // pmos currents read as magnitudes
         assert_eq!(point.device("load_x").unwrap().ids, 50.6e-9);
-        assert_eq!((point.ib, point.tail_v, point.gm_ac), (9.99e-8, 0.5438931, 6.673563e-7));
+        assert_eq!((point.ib, point.tail_v, point.gm_ac, point.go_ac), (9.99e-8, 0.5438931, 6.673563e-7, 5.1e-9));
     }
 
     #[test]

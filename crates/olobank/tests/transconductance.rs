@@ -27,6 +27,13 @@ fn sizing_gm_against_ac() {
         assert!(kappa_error.abs() < 0.10, "{tag}: kappa form {:.4e} S against .ac {:.4e} S", gm.from_kappa, gm.from_ac);
         assert!(op_error.abs() < 0.01, "{tag}: operating-point form {:.4e} S against .ac {:.4e} S", gm.from_op, gm.from_ac);
         assert!((point.ib / current - 1.0).abs() < 0.05, "{tag}: tail carries {:e} A", point.ib);
+
+        // output conductance by hand: the mirror's output device, and the input device's gds
+        // divided down by its degeneration, gds gm_d / (gm_d + gms_in)
+        let (load, input, diode) = (point.device("load_out").unwrap(), point.device("pair_in_n").unwrap(), point.device("pair_deg_n").unwrap());
+        let gm_diode = diode.gm + diode.gds;
+        let go_hand = load.gds + input.gds * gm_diode / (gm_diode + input.gms());
+        assert!((go_hand / point.go_ac - 1.0).abs() < 0.10, "{tag}: go by hand {go_hand:.4e} S against .ac {:.4e} S", point.go_ac);
         std::fs::remove_dir_all(&out).unwrap();
     }
 }
