@@ -33,10 +33,14 @@ Findings
      - critical
      - Inputs and diodes of 8/2 um and a 3/3 um mirror. Both excess-phase
        terms are carried in the Q budget and in the sizing module.
-     - The sizes are drawn in the signed-off ``ota`` cell. The Q figures are
-       held by ``channel:spec:q_high``, ``channel:spec:q_low`` and
-       ``channel:spec:wc_agreement`` until the sizing module and the ac bench
-       exist.
+     - The sizes are drawn in the signed-off ``ota`` cell. The sizing module
+       carries both excess-phase terms (unit tests ``excess_phase_on_q``,
+       ``mirror_lag_at_one_point`` and ``degeneration_lead_at_one_point``), and
+       ``olobank op`` predicts Q from 9.8 to 10.5 between 4.8 and 107 kHz at the
+       three corners (``excess_phase_signs`` checks its phase by hand). The
+       measured Q figures are held by ``channel:spec:q_high``,
+       ``channel:spec:q_low`` and ``channel:spec:wc_agreement`` until the ac
+       bench exists.
    * - 2
      - A faulted channel breaks the Q measurement
      - With gm4 at half width the damping almost vanishes. Q rises towards 85
@@ -91,8 +95,12 @@ Findings
      - gm of each transconductor from its own input device and diode at the
        operating point, gm = gm_in gm_d/(gms_in + gm_d), with C1 and C2 from
        the corner's netlist.
-     - ``channel:spec:wc_agreement``, ``channel:spec:q_high`` and
-       ``channel:spec:q_low``
+     - Sizing unit test ``gm_with_separate_kappas`` (kappa_in and kappa_d
+       unequal, in both orders) and ``sizing_gm_against_ac``, which holds gm
+       from the devices' own kappa within 10% and from gm_in, gms_in and gm_d
+       within 1% of an .ac of the ota at 10, 100 and 200 nA (tt). The measured
+       kappas and the differences are in the transconductor characterisation.
+       The channel figure stays with ``channel:spec:wc_agreement``.
    * - 8
      - vin and vcm not joined across an array
      - Only vdd, vss and the ladder cross the channel edges. An array then has

@@ -9,19 +9,20 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell into `build/` |
-| `make test` | cargo tests, then `signoff run signoff/channel.toml`, then the area comparison |
+| `make test` | cargo tests, pytest, then `signoff run signoff/channel.toml`, then the area comparison |
 
-`bash .ci/run` installs what is missing (make through apt, the crates through `cargo fetch`, klayout and pytest through pip), runs `make test` and prints `signoff/pending`.
+`bash .ci/run` installs what is missing (make through apt, the crates through `cargo fetch`, klayout, pytest, numpy and scipy through pip), runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| Rust (cargo) | the generator; crates gds21, lef21, rust_decimal, chrono and serde_json from crates.io |
+| Rust (cargo) | the generator; crates gds21, lef21, rust_decimal, chrono, serde_json and toml from crates.io |
 | `signoff` | the project's sign-off: DRC, LVS and extraction with the kit's decks, Magic and KLayout, and the specification rows. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
 | IHP SG13G2 under `$PDK_ROOT` | rules, decks, device models |
 | KLayout, Magic, ngspice | called by `signoff` |
 | Python 3 with klayout and pytest (PyPI) | the guard-ring check and its tests |
+| Python 3 with numpy and scipy (PyPI) | the bench measurements in `benches/` |
 | GNU make | the targets below |
 
 Every package that the project names was served by its registry.
@@ -56,14 +57,22 @@ Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `ta
 
 `olobank area REPORT CELL ...` compares each cell's box from the generator with `CELL.area_um2` in a signoff report and fails beyond 1%.
 
+## Sizing and characterisation
+
+The sizing module (`crates/circuit`, `sizing`) holds the transconductor's gm in weak inversion and from operating-point values, the tank's w0, Q, K and damped centre frequency wc, the unit tail current I_f for a target fc at a tail ratio (10:10:1:1 by default), Q with output conductance on v1 and v2, and the excess phase of gm2 and gm3 with the Q it predicts. Bad input (a current, capacitance or gm that is zero or negative, kappa outside 0 to 1, or 4 gm2 gm3 <= gm4^2 for wc) is refused with a message.
+
+`olobank op [--limits signoff/channel.limits.toml] [--corner tt] [--vcm 2.0] [--cap 2p] [--out build/op] CURRENT ...` runs ngspice on the schematic netlist of `ota`, fed from `replica` at each tail current, at a corner of the limits file. It prints each device's kappa, gm three ways (from the operating point, from the weak-inversion equation with each device's kappa, and from .ac), the output conductance and the Q predicted for a channel with this ota as gm2 and gm3. A missing device, an unread or repeated value, or any ngspice error fails with exit code 2.
+
+`make transconductor` runs the bench `benches/transconductor.sp` through `signoff sim` on the extracted `ota` at every corner: gm, gm/Ib, the 1% THD input and the tail node from 1 to 300 nA. `signoff run` does not run it, because no specification row reads it. Its figures, with the runs that made them, are in `doc/transconductor.rst`.
+
 ## Tests
 
 `make test` runs:
 
 | Step | Contents |
 |---|---|
-| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line |
-| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files |
+| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line; each sizing equation against a hand value, wc on either side of the 4 gm2 gm3 = gm4^2 edge, Q with gm2 and gm3 in both orders; the operating-point reader on printed and broken ngspice output; gm of the ota from the sizing module against .ac at 10, 100 and 200 nA (tt), and its output conductance against a hand value |
+| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files; the measurement module (a tanh transfer's 1% THD point against an independent Fourier integral, just inside and just past the search bound, a cubic's exact harmonics, local slope, missing, empty and garbled wrdata files); the transconductor post-script on synthetic runs |
 | `make guard-ring` | `checks/guard_ring.py` on every cell: each gate inside a closed p+ or n+ ring with contacts within 6 um (LU.d) and Metal1 all round |
 | `signoff run signoff/channel.toml` | lock, DRC, LVS, extraction and LEF of the six cells, and the planted fault `removed_guard_ring`; the channel's specification rows stay open in `signoff/pending` |
 | `olobank area` | the generator's box of each cell against the area in the report |
