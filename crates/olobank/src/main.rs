@@ -3,8 +3,7 @@ use std::process::ExitCode;
 
 use olobank::area::{compare, reported_area};
 use olobank::cells::{build, Sizes, NAMES};
-use olobank::op::{corner, run as run_op};
-use circuit::sizing::{q_with_excess_phase, Tank};
+use olobank::op::{corner, predict_q, run as run_op};
 use olobank::views::write_all;
 use olobank::KIT;
 
@@ -85,20 +84,17 @@ fn op(args: &[String]) -> Result<Vec<PathBuf>, String> {
         return Err(format!("name at least one tail current\n{USAGE}"));
     }
     let corner = corner(&limits, &corner_name)?;
-    println!("corner tail ib_nA tail_V kappa_tail kappa_in kappa_diode gm_op_uS gm_kappa_uS gm_ac_uS go_nS op_vs_ac_pct kappa_vs_ac_pct fc_kHz phase_mrad q_losses q_predicted");
+    println!("corner tail ib_nA tail_V kappa_tail kappa_in kappa_diode gm_op_uS gm_kappa_uS gm_ac_uS go_nS op_vs_ac_pct kappa_vs_ac_pct fc_kHz phase_mrad q_ratio q_losses q_predicted");
     for (text, current) in currents {
-        let point = run_op(&corner, current, vcm, &out.join(format!("{}_{text}", corner.name)))?;
+        let folder = out.join(format!("{}_{text}", corner.name));
+        let point = run_op(&corner, current, vcm, &folder)?;
+        // gm1 and gm4 of the same channel run at a tenth of the tail current
+        let damping = run_op(&corner, current / 10.0, vcm, &folder.join("tenth"))?;
         let gm = point.transconductance()?;
-        // a channel with this ota as gm2 and gm3 and a tenth of it as gm1 and gm4, whose output
-        // conductance scales with the tail current; v1 carries gm1, gm2 and gm4, v2 only gm3
-        let tank = Tank::new(gm.from_ac / 10.0, gm.from_ac, gm.from_ac, gm.from_ac / 10.0, cap)?;
-        let w = tank.w0();
-        let phase = gm.excess_phase(w)?;
-        let q_losses = tank.q_with_losses(1.2 * point.go_ac, point.go_ac)?;
-        let q = q_with_excess_phase(q_losses, phase, phase)?;
+        let q = predict_q(&point, &damping, cap)?;
         let percent = |value: f64| 100.0 * (value - gm.from_ac) / gm.from_ac;
         println!(
-            "{} {text} {:.3} {:.4} {:.4} {:.4} {:.4} {:.5} {:.5} {:.5} {:.3} {:+.2} {:+.2} {:.2} {:.3} {:.2} {:.2}",
+            "{} {text} {:.3} {:.4} {:.4} {:.4} {:.4} {:.5} {:.5} {:.5} {:.3} {:+.2} {:+.2} {:.2} {:.3} {:.2} {:.2} {:.2}",
             corner.name,
             point.ib * 1e9,
             point.tail_v,
@@ -111,10 +107,11 @@ fn op(args: &[String]) -> Result<Vec<PathBuf>, String> {
             point.go_ac * 1e9,
             percent(gm.from_op),
             percent(gm.from_kappa),
-            w / (2.0 * std::f64::consts::PI) / 1e3,
-            phase * 1e3,
-            q_losses,
-            q
+            q.fc / 1e3,
+            q.phase * 1e3,
+            q.q_ratio,
+            q.q_losses,
+            q.q
         );
     }
     Ok(vec![])

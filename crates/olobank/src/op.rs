@@ -3,7 +3,7 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use circuit::sizing::{degeneration_lead, gm_from_op, gm_weak_devices, kappa_from_op, mirror_lag, thermal_voltage};
+use circuit::sizing::{degeneration_lead, gm_from_op, gm_weak_devices, kappa_from_op, mirror_lag, q_with_excess_phase, thermal_voltage, Tank};
 use circuit::writers::ngspice;
 
 use crate::cells::{build, Sizes};
@@ -299,6 +299,30 @@ impl Point {
     }
 }
 
+/// Q of a channel predicted from two operating points of the ota.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct QPrediction {
+    pub fc: f64,
+    pub q_ratio: f64,
+    pub q_losses: f64,
+    pub phase: f64,
+    pub q: f64,
+}
+
+/// A channel whose gm2 and gm3 run at `gyrator` and gm1 and gm4 at `damping`, with capacitors of `cap`.
+/// Q is taken from the gm ratio, then with the output conductance of all four on v1 and v2, then with
+/// the excess phase of gm2 and gm3 at w0. The excess phase of gm4 is left out.
+pub fn predict_q(gyrator: &Point, damping: &Point, cap: f64) -> Result<QPrediction, String> {
+    let (large, small) = (gyrator.transconductance()?, damping.transconductance()?);
+    let tank = Tank::new(small.from_ac, large.from_ac, large.from_ac, small.from_ac, cap)?;
+    let w = tank.w0();
+    let phase = large.excess_phase(w)?;
+
+    // v1 carries the outputs of gm1, gm2 and gm4, v2 only that of gm3
+    let q_losses = tank.q_with_losses(gyrator.go_ac + 2.0 * damping.go_ac, gyrator.go_ac)?;
+    Ok(QPrediction { fc: w / (2.0 * std::f64::consts::PI), q_ratio: tank.q(), q_losses, phase, q: q_with_excess_phase(q_losses, phase, phase)? })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -407,6 +431,29 @@ cap = "wcs"
         let phase = gm.excess_phase(w).unwrap();
         assert!((phase / expected - 1.0).abs() < 0.02, "{phase} against {expected}");
         assert!(phase > 0.0);
+    }
+
+    #[test]
+    fn q_prediction_by_hand() {
+        let gyrator = parse(&printed(), "", 27.0).unwrap();
+        let mut damping = gyrator.clone();
+        damping.gm_ac = 0.7e-7;
+        damping.go_ac = 0.5e-9;
+        let predicted = predict_q(&gyrator, &damping, 2e-12).unwrap();
+
+        // 0.6673563 uS / 70 nS
+        assert!((predicted.q_ratio - 9.53366).abs() < 1e-4, "{}", predicted.q_ratio);
+        // g1 = 5.1 + 2 * 0.5 nS, g2 = 5.1 nS: sqrt(0.6673563u^2 + 76.1n * 5.1n) / 81.2n = 8.22225
+        assert!((predicted.q_losses - 8.22225).abs() < 1e-4, "{}", predicted.q_losses);
+        // w0 = 0.6673563 uS / 2 pF
+        assert!((predicted.fc - 0.6673563e-6 / 2e-12 / (2.0 * std::f64::consts::PI)).abs() < 1e-6);
+        let phase = gyrator.transconductance().unwrap().excess_phase(0.6673563e-6 / 2e-12).unwrap();
+        assert_eq!(predicted.phase, phase);
+        assert!((predicted.q - 8.22225 / (1.0 - 8.22225 * 2.0 * phase)).abs() < 1e-3, "{}", predicted.q);
+
+        // the two points swapped give a tank with no resonance worth the name
+        let swapped = predict_q(&damping, &gyrator, 2e-12).unwrap();
+        assert!(swapped.q_ratio < 0.2, "{}", swapped.q_ratio);
     }
 
     #[test]
