@@ -36,8 +36,10 @@ Findings
      - The sizes are drawn in the signed-off ``ota`` cell. The sizing module
        carries both excess-phase terms (unit tests ``excess_phase_on_q``,
        ``mirror_lag_at_one_point`` and ``degeneration_lead_at_one_point``), and
-       ``olobank op`` predicts Q from 9.8 to 10.5 between 4.8 and 107 kHz at the
-       three corners (``excess_phase_signs`` checks its phase by hand). The
+       ``olobank op`` predicts Q from 9.3 to 9.8 between 4.8 and 107 kHz at the
+       three corners with the gm ratio, output conductance and excess phase
+       counted (``excess_phase_signs`` and ``q_prediction_by_hand`` check it
+       by hand). The
        measured Q figures are held by ``channel:spec:q_high``,
        ``channel:spec:q_low`` and ``channel:spec:wc_agreement`` until the ac
        bench exists.

@@ -61,7 +61,7 @@ Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `ta
 
 The sizing module (`crates/circuit`, `sizing`) holds the transconductor's gm in weak inversion and from operating-point values, the tank's w0, Q, K and damped centre frequency wc, the unit tail current I_f for a target fc at a tail ratio (10:10:1:1 by default), Q with output conductance on v1 and v2, and the excess phase of gm2 and gm3 with the Q it predicts. Bad input (a current, capacitance or gm that is zero or negative, kappa outside 0 to 1, or 4 gm2 gm3 <= gm4^2 for wc) is refused with a message.
 
-`olobank op [--limits signoff/channel.limits.toml] [--corner tt] [--vcm 2.0] [--cap 2p] [--out build/op] CURRENT ...` runs ngspice on the schematic netlist of `ota`, fed from `replica` at each tail current, at a corner of the limits file. It prints each device's kappa, gm three ways (from the operating point, from the weak-inversion equation with each device's kappa, and from .ac), the output conductance and the Q predicted for a channel with this ota as gm2 and gm3. A missing device, an unread or repeated value, or any ngspice error fails with exit code 2.
+`olobank op [--limits signoff/channel.limits.toml] [--corner tt] [--vcm 2.0] [--cap 2p] [--out build/op] CURRENT ...` runs ngspice on the schematic netlist of `ota`, fed from `replica` at each tail current, at a corner of the limits file. It prints each device's kappa, gm three ways (from the operating point, from the weak-inversion equation with each device's kappa, and from .ac), the output conductance and the Q predicted for a channel with this ota as gm2 and gm3 and a second run at a tenth of the current as gm1 and gm4. A missing device, an unread or repeated value, or any ngspice error fails with exit code 2.
 
 `make transconductor` runs the bench `benches/transconductor.sp` through `signoff sim` on the extracted `ota` at every corner: gm, gm/Ib, the 1% THD input and the tail node from 1 to 300 nA. `signoff run` does not run it, because no specification row reads it. Its figures, with the runs that made them, are in `doc/transconductor.rst`.
 
