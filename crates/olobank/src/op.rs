@@ -59,7 +59,7 @@ pub fn corner(limits: &Path, name: &str) -> Result<Corner, String> {
     all.into_iter().find(|c| c.name == name).ok_or(format!("no corner '{name}' in {}; it has {names}", limits.display()))
 }
 
-/// The devices of the ota whose operating point is read, with the subcircuit that the kit wraps around each.
+/// The devices of the ota whose operating point is read, with the name of the model instance inside each kit subcircuit.
 pub const PROBED: [(&str, &str); 7] = [
     ("pair_in_p", "nsg13_hv_nmos"),
     ("pair_in_n", "nsg13_hv_nmos"),
