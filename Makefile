@@ -1,6 +1,7 @@
 CARGO ?= cargo
 OLOBANK := target/release/olobank
 CELLS := hv_nmos hv_pmos mirror pair replica ota
+SCHEMATICS := channel
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
@@ -12,7 +13,7 @@ $(OLOBANK): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Car
 	$(CARGO) build --release --locked -p olobank
 
 views: $(OLOBANK)
-	$(OLOBANK) views --out build $(CELLS) > /dev/null
+	$(OLOBANK) views --out build $(CELLS) $(SCHEMATICS) > /dev/null
 
 gds netlists: views
 

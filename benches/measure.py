@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -148,3 +149,293 @@ def slope_at(x, y, x0=0.0, half_width=0.01, degree=3):
     offset = (x[window] - x0) / half_width
     coefficients = np.polynomial.polynomial.polyfit(offset, y[window], degree)
     return float(coefficients[1] / half_width)
+
+
+@dataclass(frozen=True)
+class Resonance:
+    fc: float
+    peak: float
+    f_low: float
+    f_high: float
+    q: float
+
+
+def _spectrum(frequency, values, name):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.ndim != 1 or values.shape != frequency.shape:
+        raise MeasureError(
+            f"frequency and {name} must be 1-D arrays of one length, not {frequency.shape} and {values.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"the frequency or {name} values are not all finite")
+    if len(frequency) >= 1 and not frequency[0] > 0:
+        raise MeasureError(f"frequency must be positive, not {frequency[0]:g} Hz")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be strictly increasing")
+    return frequency, values
+
+
+def _crossing(x0, y0, x1, y1, level):
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def resonance(frequency, magnitude):
+    """Centre, peak and -3 dB edges of a bandpass response given as linear |H| against frequency."""
+    frequency, magnitude = _spectrum(frequency, magnitude, "magnitude")
+    if len(frequency) < 5:
+        raise MeasureError(f"a response of {len(frequency)} points is too short, at least 5 are needed")
+    if np.any(magnitude <= 0):
+        raise MeasureError("the magnitude must be positive at every frequency")
+    x = np.log(frequency)
+    y = 20 * np.log10(magnitude)
+
+    # peak
+    top = int(np.argmax(magnitude))
+    if top == 0 or top == len(frequency) - 1:
+        end = "lower" if top == 0 else "upper"
+        raise MeasureError(f"the peak lies at the {end} end of the grid ({frequency[top]:g} Hz)")
+    # argmax takes the first maximum, so the left point lies strictly lower and the parabola is concave
+    a, b, c = np.polyfit(x[top - 1:top + 2] - x[top], y[top - 1:top + 2], 2)
+    vertex = -b / (2 * a)
+    fc = float(np.exp(x[top] + vertex))
+    peak_db = c - b * b / (4 * a)
+    level = peak_db - 10 * math.log10(2)
+    if y[top] < level:
+        raise MeasureError(
+            f"the peak near {fc:g} Hz is narrower than the grid step (its highest sample lies below the -3 dB level)")
+
+    # -3 dB edges
+    below = np.flatnonzero(y[:top] < level)
+    if len(below) == 0:
+        raise MeasureError(f"lower -3 dB edge beyond the grid (the response at {frequency[0]:g} Hz is still above it)")
+    index = below[-1]
+    f_low = float(np.exp(_crossing(x[index], y[index], x[index + 1], y[index + 1], level)))
+    above = np.flatnonzero(y[top + 1:] < level)
+    if len(above) == 0:
+        raise MeasureError(f"upper -3 dB edge beyond the grid (the response at {frequency[-1]:g} Hz is still above it)")
+    index = top + 1 + above[0]
+    f_high = float(np.exp(_crossing(x[index - 1], y[index - 1], x[index], y[index], level)))
+
+    return Resonance(fc, float(10 ** (peak_db / 20)), f_low, f_high, fc / (f_high - f_low))
+
+
+def refined_grid(res, points=201, span=1.5):
+    """Log-spaced frequencies for a second .ac run that holds both -3 dB edges of res with margin."""
+    if int(points) != points or points < 21:
+        raise MeasureError(f"a refined grid needs at least 21 points, not {points}")
+    if not (math.isfinite(span) and span > 1):
+        raise MeasureError(f"the span factor must exceed 1, not {span:g}")
+    fc, f_low, f_high = float(res.fc), float(res.f_low), float(res.f_high)
+    if not (math.isfinite(f_high) and 0 < f_low < fc < f_high):
+        raise MeasureError(f"the edges {f_low:g} .. {f_high:g} Hz do not enclose the centre {fc:g} Hz")
+
+    start = fc - span * (fc - f_low)
+    # a low Q pushes the stretched edge below zero, so scale the edge down instead
+    if start <= 0:
+        start = f_low / span
+    stop = fc + span * (f_high - fc)
+    return np.geomspace(start, stop, int(points))
+
+
+def in_window_run(fcs, qs, target=50e3, low=7.5, high=12.5):
+    """Centre frequency range of the run of in-window Q points in a tuning sweep that holds the target setting."""
+    fcs = np.asarray(fcs, dtype=float)
+    qs = np.asarray(qs, dtype=float)
+    if fcs.ndim != 1 or qs.shape != fcs.shape:
+        raise MeasureError(f"fcs and qs must be 1-D sequences of one length, not {fcs.shape} and {qs.shape}")
+    if len(fcs) < 2:
+        raise MeasureError(f"a sweep of {len(fcs)} points cannot bracket the target")
+    if not np.all(np.isfinite(fcs)):
+        raise MeasureError("the sweep's centre frequencies are not all finite")
+    if not low <= high:
+        raise MeasureError(f"the Q window {low:g} .. {high:g} is empty")
+
+    # target setting
+    pairs = [index for index in range(len(fcs) - 1) if fcs[index] <= target <= fcs[index + 1]]
+    if not pairs:
+        raise MeasureError(
+            f"no two consecutive points bracket the target {target:g} Hz ({fcs.min():g} .. {fcs.max():g} Hz)")
+    # a point exactly on the target makes two pairs from one crossing
+    crossings = [index for index in pairs if index - 1 not in pairs or fcs[index] != target]
+    if len(crossings) > 1:
+        raise MeasureError(f"the sweep reaches the target {target:g} Hz more than once")
+    first = pairs[0]
+
+    # nan fails both comparisons, so an unmeasured Q counts as outside
+    inside = (qs >= low) & (qs <= high)
+    if not (inside[first] and inside[first + 1]):
+        raise MeasureError(
+            f"the {target / 1e3:g} kHz setting is outside the Q window {low:g} .. {high:g} "
+            f"(Q {qs[first]:g} and {qs[first + 1]:g})")
+
+    # grow the run
+    last = first + 1
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    while last < len(fcs) - 1 and inside[last + 1]:
+        last += 1
+    if first == 0:
+        raise MeasureError("the in-window run reaches the start of the sweep, so its lower end was not seen")
+    if last == len(fcs) - 1:
+        raise MeasureError("the in-window run reaches the end of the sweep, so its upper end was not seen")
+
+    run = fcs[first:last + 1]
+    return float(run.min()), float(run.max()), first, last
+
+
+def least_and_greatest(values):
+    """Smallest and largest of a non-empty sequence of finite numbers."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to take the least and greatest of")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the values are not all finite")
+    return float(values.min()), float(values.max())
+
+
+def thd_transient(time, signal, frequency, periods, settle_periods=20, count=9, samples_per_period=256):
+    """THD over harmonics 2..count of whole periods of a transient record, after settle_periods periods."""
+    time, signal = _curve(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be strictly increasing")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"the frequency must be positive, not {frequency:g}")
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"periods must be a whole number of at least 1, not {periods}")
+    if not settle_periods >= 0:
+        raise MeasureError(f"settle_periods must not be negative, not {settle_periods}")
+    if count < 2:
+        raise MeasureError(f"thd needs at least harmonic 2, not count {count}")
+    if samples_per_period <= 2 * count:
+        raise MeasureError(f"{samples_per_period} samples per period cannot resolve {count} harmonics")
+    periods = int(periods)
+
+    # window
+    period = 1 / frequency
+    stop = time[0] + (settle_periods + periods) * period
+    start = stop - periods * period
+    # the simulator's last step may land a rounding error short of tstop
+    if time[-1] < stop - 1e-9 * period:
+        raise MeasureError(
+            f"the record ends at {time[-1]:g} s, {settle_periods:g} + {periods} periods need it to reach {stop:g} s")
+    first = max(int(np.searchsorted(time, start)) - 3, 0)
+    last = min(int(np.searchsorted(time, stop)) + 3, len(time))
+    if last - first < 4:
+        raise MeasureError("the record holds too few samples in the analysis window")
+
+    # resample and transform
+    points = samples_per_period * periods
+    uniform = start + np.arange(points) * (periods * period / points)
+    resampled = CubicSpline(time[first:last], signal[first:last])(np.minimum(uniform, time[-1]))
+    spectrum = np.fft.rfft(resampled)
+    magnitudes = 2 * np.abs(spectrum[periods * np.arange(1, count + 1)]) / points
+    scale = np.max(np.abs(signal[first:last]))
+    if not magnitudes[0] > 1e-12 * scale:
+        raise MeasureError(f"harmonic 1 at {frequency:g} Hz is zero")
+    return float(np.sqrt(np.sum(magnitudes[1:] ** 2)) / magnitudes[0])
+
+
+def _density_at(frequency, density, point):
+    index = min(max(int(np.searchsorted(frequency, point)), 1), len(frequency) - 1)
+    f0, f1 = frequency[index - 1], frequency[index]
+    d0, d1 = density[index - 1], density[index]
+    # a zero has no logarithm, so fall back to linear interpolation there
+    if d0 <= 0 or d1 <= 0:
+        return d0 + (d1 - d0) * (point - f0) / (f1 - f0)
+    weight = math.log(point / f0) / math.log(f1 / f0)
+    return math.exp(math.log(d0) + weight * math.log(d1 / d0))
+
+
+def band_noise(frequency, density, f_low, f_high):
+    """Rms over f_low .. f_high of a spectral density such as ngspice's onoise_spectrum."""
+    frequency, density = _spectrum(frequency, density, "density")
+    if len(frequency) < 2:
+        raise MeasureError(f"a spectrum of {len(frequency)} points cannot be integrated")
+    if np.any(density < 0):
+        raise MeasureError("the density is negative somewhere")
+    if not f_low < f_high:
+        raise MeasureError(f"the band {f_low:g} .. {f_high:g} Hz is empty")
+    if f_low < frequency[0] or f_high > frequency[-1]:
+        raise MeasureError(
+            f"the band {f_low:g} .. {f_high:g} Hz leaves the grid {frequency[0]:g} .. {frequency[-1]:g} Hz")
+
+    inner = (frequency > f_low) & (frequency < f_high)
+    band = np.concatenate(([f_low], frequency[inner], [f_high]))
+    values = np.concatenate((
+        [_density_at(frequency, density, f_low)], density[inner], [_density_at(frequency, density, f_high)]))
+    power = values ** 2
+    return float(math.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(band)) / 2))
+
+
+def search_amplitude(evaluate, target, low, high, rel_tol=0.01, max_calls=14):
+    """Amplitude at which evaluate(amplitude), a distortion rising with amplitude, reaches target.
+
+    Returns the amplitude, evaluate() measured there and the number of calls made.
+    """
+    if not (math.isfinite(target) and target > 0):
+        raise MeasureError(f"the target must be positive, not {target:g}")
+    if not (math.isfinite(high) and 0 < low < high):
+        raise MeasureError(f"the search bounds {low:g} .. {high:g} must satisfy 0 < low < high")
+    if not rel_tol > 0:
+        raise MeasureError(f"the relative tolerance must be positive, not {rel_tol:g}")
+    if max_calls < 3:
+        raise MeasureError(f"{max_calls} calls leave no room for a search, at least 3 are needed")
+    calls = 0
+
+    def measured(amplitude):
+        nonlocal calls
+        calls += 1
+        value = float(evaluate(amplitude))
+        if not math.isfinite(value):
+            raise MeasureError(f"the evaluation at amplitude {amplitude:g} is not finite ({value})")
+        return value
+
+    def offset(value):
+        return math.log(value / target) if value > 0 else -math.inf
+
+    # ends
+    at_low = measured(low)
+    if not at_low < target:
+        raise MeasureError(f"already above the target at low: {at_low:.4g} at {low:g}, target {target:g}")
+    at_high = measured(high)
+    if not at_high >= target:
+        raise MeasureError(f"target not reached within the search bound: {at_high:.4g} at {high:g}, target {target:g}")
+
+    # regula falsi in (log a, log value) with the Illinois halving
+    x_low, x_high = math.log(low), math.log(high)
+    y_low, y_high = offset(at_low), offset(at_high)
+    weight_low, weight_high = y_low, y_high
+    side = 0
+    while math.expm1(x_high - x_low) >= rel_tol:
+        # the closing measurement at the answer needs one call of its own
+        if calls >= max_calls - 1:
+            raise MeasureError(
+                f"no convergence to {rel_tol:g} within {max_calls} calls "
+                f"(bracket {math.exp(x_low):.4g} .. {math.exp(x_high):.4g})")
+        width = x_high - x_low
+        # a zero value has no logarithm, so halve the bracket instead
+        if math.isinf(y_low):
+            x = x_low + width / 2
+        else:
+            x = _crossing(x_low, weight_low, x_high, weight_high, 0.0)
+            x = min(max(x, x_low + 1e-3 * width), x_high - 1e-3 * width)
+        y = offset(measured(math.exp(x)))
+        if y >= 0:
+            x_high, y_high, weight_high = x, y, y
+            if side > 0:
+                weight_low /= 2
+            side = 1
+        else:
+            x_low, y_low, weight_low = x, y, y
+            if side < 0:
+                weight_high /= 2
+            side = -1
+
+    # answer
+    if math.isinf(y_low):
+        x = (x_low + x_high) / 2
+    else:
+        x = _crossing(x_low, y_low, x_high, y_high, 0.0)
+    amplitude = math.exp(x)
+    value = measured(amplitude)
+    return amplitude, value, calls

@@ -47,20 +47,43 @@ impl Device {
     }
 }
 
+/// One cap_cmim, top plate first, sizes in nm.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Capacitor {
+    pub name: String,
+    pub plus: String,
+    pub minus: String,
+    pub w: i64,
+    pub l: i64,
+}
+
+impl Capacitor {
+    pub const MODEL: &'static str = "cap_cmim";
+
+    pub fn nets(&self) -> [&str; 2] {
+        [&self.plus, &self.minus]
+    }
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Circuit {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    pub capacitors: Vec<Capacitor>,
 }
 
 impl Circuit {
     pub fn new(name: impl Into<String>, ports: &[&str]) -> Self {
-        Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: vec![] }
+        Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: vec![], capacitors: vec![] }
     }
 
     pub fn nets(&self) -> BTreeSet<&str> {
-        self.devices.iter().flat_map(|d| d.nets()).chain(self.ports.iter().map(|p| p.as_str())).collect()
+        self.device_nets().chain(self.ports.iter().map(|p| p.as_str())).collect()
+    }
+
+    fn device_nets(&self) -> impl Iterator<Item = &str> {
+        self.devices.iter().flat_map(|d| d.nets()).chain(self.capacitors.iter().flat_map(|c| c.nets()))
     }
 
     /// Refuses a description that no writer should turn into a netlist.
@@ -71,7 +94,7 @@ impl Circuit {
         if self.ports.is_empty() {
             return Err(format!("{} has no ports", self.name));
         }
-        if self.devices.is_empty() {
+        if self.devices.is_empty() && self.capacitors.is_empty() {
             return Err(format!("{} has no devices", self.name));
         }
         let mut seen = BTreeSet::new();
@@ -81,6 +104,20 @@ impl Circuit {
             }
         }
         let mut names = BTreeSet::new();
+        for c in &self.capacitors {
+            if !is_name(&c.name) || !names.insert(&c.name) {
+                return Err(format!("{}: device name '{}' is garbled or repeated", self.name, c.name));
+            }
+            if let Some(net) = c.nets().iter().find(|n| !is_name(n)) {
+                return Err(format!("{}: capacitor {} has a garbled net '{net}'", self.name, c.name));
+            }
+            if c.plus == c.minus {
+                return Err(format!("{}: capacitor {} has both plates on {}", self.name, c.name, c.plus));
+            }
+            if c.w <= 0 || c.l <= 0 {
+                return Err(format!("{}: capacitor {} has no size (w {} nm, l {} nm)", self.name, c.name, c.w, c.l));
+            }
+        }
         for d in &self.devices {
             if !is_name(&d.name) || !names.insert(&d.name) {
                 return Err(format!("{}: device name '{}' is garbled or repeated", self.name, d.name));
@@ -95,7 +132,7 @@ impl Circuit {
                 return Err(format!("{}: device {} width {} nm does not split into {} equal fingers", self.name, d.name, d.w, d.fingers));
             }
         }
-        let used: BTreeSet<&str> = self.devices.iter().flat_map(|d| d.nets()).collect();
+        let used: BTreeSet<&str> = self.device_nets().collect();
         if let Some(port) = self.ports.iter().find(|p| !used.contains(p.as_str())) {
             return Err(format!("{}: port {port} reaches no device", self.name));
         }

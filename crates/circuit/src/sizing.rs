@@ -122,16 +122,23 @@ impl Tank {
 
     /// Damped centre frequency sqrt(4 gm2 gm3 - gm4^2) / (2 C), in rad/s.
     pub fn wc(&self) -> Result<f64, String> {
-        let margin = 4.0 * self.gm2 * self.gm3 - self.gm4 * self.gm4;
-        if margin <= 0.0 {
-            return Err(format!(
-                "no damped resonance: 4 gm2 gm3 = {:e} S^2 does not exceed gm4^2 = {:e} S^2",
-                4.0 * self.gm2 * self.gm3,
-                self.gm4 * self.gm4
-            ));
-        }
-        Ok(margin.sqrt() / (2.0 * self.c))
+        damped_wc(self.gm2, self.gm3, self.gm4, self.c, self.c)
     }
+}
+
+/// Damped centre frequency with C1 on v1 and C2 on v2, from s^2 + s gm4/C1 + gm2 gm3/(C1 C2),
+/// as sqrt(4 gm2 gm3/(C1 C2) - (gm4/C1)^2) / 2, in rad/s.
+pub fn damped_wc(gm2: f64, gm3: f64, gm4: f64, c1: f64, c2: f64) -> Result<f64, String> {
+    let (gm2, gm3, gm4) = (positive("gm2", gm2, "S")?, positive("gm3", gm3, "S")?, positive("gm4", gm4, "S")?);
+    let (c1, c2) = (positive("C1", c1, "F")?, positive("C2", c2, "F")?);
+    let square = 4.0 * gm2 * gm3 / (c1 * c2);
+    let damping = (gm4 / c1).powi(2);
+    if square <= damping {
+        return Err(format!(
+            "no damped resonance: 4 gm2 gm3/(C1 C2) = {square:e} s^-2 does not exceed (gm4/C1)^2 = {damping:e} s^-2"
+        ));
+    }
+    Ok((square - damping).sqrt() / 2.0)
 }
 
 /// Units of I_f in each tail, in the order gm1, gm2, gm3, gm4.
@@ -426,5 +433,19 @@ mod tests {
         assert!(q_with_excess_phase(10.0, 0.08, 0.04).is_err());
         assert!(q_with_excess_phase(10.0, f64::NAN, 0.0).is_err());
         assert!(q_with_excess_phase(0.0, 0.01, 0.01).is_err());
+    }
+
+    #[test]
+    fn damped_wc_with_unequal_capacitors() {
+        // 4 * 1e-6 * 1e-6 / (2e-12 * 1e-12) = 2e12; (1e-7 / 2e-12)^2 = 2.5e9; sqrt(1.9975e12) / 2 = 706,665 rad/s
+        let wc = damped_wc(1e-6, 1e-6, 1e-7, 2e-12, 1e-12).unwrap();
+        assert!(close(wc, 706_665.0, 1e-5), "{wc}");
+        // swapped: (1e-7 / 1e-12)^2 = 1e10; sqrt(1.99e12) / 2 = 705,337 rad/s
+        let swapped = damped_wc(1e-6, 1e-6, 1e-7, 1e-12, 2e-12).unwrap();
+        assert!(close(swapped, 705_337.0, 1e-5), "{swapped}");
+        let tank = Tank::new(1e-7, 1e-6, 1e-6, 1e-7, 2e-12).unwrap();
+        assert_eq!(damped_wc(1e-6, 1e-6, 1e-7, 2e-12, 2e-12).unwrap(), tank.wc().unwrap());
+        assert!(damped_wc(1e-6, 1e-6, 1e-7, 0.0, 2e-12).is_err());
+        assert!(damped_wc(1e-8, 1e-8, 1e-7, 2e-12, 2e-12).is_err());
     }
 }

@@ -1,6 +1,6 @@
 use std::fmt::Write;
 
-use crate::netlist::{Circuit, MosKind};
+use crate::netlist::{Capacitor, Circuit, MosKind};
 
 fn microns(nm: i64) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
@@ -10,6 +10,12 @@ fn microns(nm: i64) -> String {
 
 fn header(circuit: &Circuit, out: &mut String) {
     writeln!(out, ".subckt {} {}", circuit.name, circuit.ports.join(" ")).unwrap();
+}
+
+fn capacitors(circuit: &Circuit, out: &mut String) {
+    for c in &circuit.capacitors {
+        writeln!(out, "X{} {} {} {} w={} l={}", c.name, c.plus, c.minus, Capacitor::MODEL, microns(c.w), microns(c.l)).unwrap();
+    }
 }
 
 /// The simulation netlist: one kit subcircuit per device, with its finger count.
@@ -25,6 +31,7 @@ pub fn ngspice(circuit: &Circuit) -> Result<String, String> {
         )
         .unwrap();
     }
+    capacitors(circuit, &mut out);
     out.push_str(".ends\n");
     Ok(out)
 }
@@ -45,6 +52,7 @@ pub fn lvs(circuit: &Circuit) -> Result<String, String> {
             .unwrap();
         }
     }
+    capacitors(circuit, &mut out);
     out.push_str(".ends\n");
     Ok(out)
 }
@@ -58,11 +66,31 @@ pub struct Summary {
     pub l: i64,
 }
 
-/// Reads a netlist of kit devices back, merging lines with equal kind, nets and length.
-pub fn read_back(text: &str) -> Result<(String, Vec<String>, Vec<Summary>), String> {
+/// Capacitors of one size between one pair of nets, counted.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct CapacitorSummary {
+    pub nets: [String; 2],
+    pub w: i64,
+    pub l: i64,
+    pub count: u32,
+}
+
+/// A netlist read back: name, ports, transistors and capacitors.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Netlist {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Summary>,
+    pub capacitors: Vec<CapacitorSummary>,
+}
+
+/// Reads a netlist of kit devices back, merging transistors with equal kind, nets and length,
+/// and counting capacitors of equal nets and size.
+pub fn read_back(text: &str) -> Result<Netlist, String> {
     let mut name = None;
     let mut ports = vec![];
     let mut devices: Vec<Summary> = vec![];
+    let mut capacitors: Vec<CapacitorSummary> = vec![];
     let mut ended = false;
     for (number, line) in text.lines().enumerate() {
         let line = line.trim();
@@ -80,6 +108,17 @@ pub fn read_back(text: &str) -> Result<(String, Vec<String>, Vec<Summary>), Stri
                 ports = words[2..].iter().map(|w| w.to_string()).collect();
             }
             ".ends" => ended = true,
+            _ if words[0].starts_with(['X', 'x']) && name.is_some() && !ended && words.get(3) == Some(&Capacitor::MODEL) => {
+                if words.len() != 6 {
+                    return Err(garbled());
+                }
+                let (w, l) = sizes(&words[4..], false).ok_or_else(garbled)?;
+                let nets = [1, 2].map(|i| words[i].to_string());
+                match capacitors.iter_mut().find(|c| c.nets == nets && c.w == w && c.l == l) {
+                    Some(found) => found.count += 1,
+                    None => capacitors.push(CapacitorSummary { nets, w, l, count: 1 }),
+                }
+            }
             _ if words[0].starts_with(['X', 'x']) && name.is_some() && !ended => {
                 if words.len() < 8 {
                     return Err(garbled());
@@ -89,18 +128,7 @@ pub fn read_back(text: &str) -> Result<(String, Vec<String>, Vec<Summary>), Stri
                     "sg13_hv_pmos" => MosKind::HvPmos,
                     _ => return Err(garbled()),
                 };
-                let mut w = None;
-                let mut l = None;
-                for word in &words[6..] {
-                    let (key, value) = word.split_once('=').ok_or_else(garbled)?;
-                    match key {
-                        "w" => w = Some(parse_microns(value).ok_or_else(garbled)?),
-                        "l" => l = Some(parse_microns(value).ok_or_else(garbled)?),
-                        "ng" if value.parse::<u32>().map_or(false, |n| n > 0) => {}
-                        _ => return Err(garbled()),
-                    }
-                }
-                let (w, l) = (w.ok_or_else(garbled)?, l.ok_or_else(garbled)?);
+                let (w, l) = sizes(&words[6..], true).ok_or_else(garbled)?;
                 let nets = [1, 2, 3, 4].map(|i| words[i].to_string());
                 match devices.iter_mut().find(|d| d.kind == kind && d.nets == nets && d.l == l) {
                     Some(found) => found.w += w,
@@ -114,15 +142,32 @@ pub fn read_back(text: &str) -> Result<(String, Vec<String>, Vec<Summary>), Stri
     if !ended {
         return Err(format!("{name} has no .ends line"));
     }
-    if devices.is_empty() {
+    if devices.is_empty() && capacitors.is_empty() {
         return Err(format!("{name} holds no device"));
     }
     devices.sort();
-    Ok((name, ports, devices))
+    capacitors.sort();
+    Ok(Netlist { name, ports, devices, capacitors })
+}
+
+/// w and l from key=value words; ng is taken only where fingers are allowed.
+fn sizes(words: &[&str], fingers: bool) -> Option<(i64, i64)> {
+    let mut w = None;
+    let mut l = None;
+    for word in words {
+        let (key, value) = word.split_once('=')?;
+        match key {
+            "w" if w.is_none() => w = Some(parse_microns(value)?),
+            "l" if l.is_none() => l = Some(parse_microns(value)?),
+            "ng" if fingers && value.parse::<u32>().map_or(false, |n| n > 0) => {}
+            _ => return None,
+        }
+    }
+    Some((w?, l?))
 }
 
 fn parse_microns(value: &str) -> Option<i64> {
     let number: f64 = value.strip_suffix('u')?.parse().ok()?;
     let nm = (number * 1000.0).round();
-    ((number * 1000.0 - nm).abs() < 1e-6).then_some(nm as i64)
+    ((number * 1000.0 - nm).abs() < 1e-6 && nm > 0.0).then_some(nm as i64)
 }

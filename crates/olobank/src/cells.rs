@@ -72,7 +72,7 @@ fn finish(name: &str, block: Block, ports: &[&str]) -> Result<Cell, String> {
             return Err(format!("{name}: port {port} has no metal to carry its label"));
         }
     }
-    let circuit = Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: block.devices };
+    let circuit = Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: block.devices, capacitors: vec![] };
     circuit.validate()?;
     Ok(Cell { layout: layout.at_origin(), circuit })
 }
@@ -126,7 +126,7 @@ pub fn ota(sizes: &Sizes) -> Result<Cell, String> {
     let mut devices = load.devices;
     devices.extend(pair.devices);
     devices.extend(tail.devices);
-    let circuit = Circuit { name: "ota".into(), ports: ["inp", "inn", "out", "vf", "vdd", "vss"].map(String::from).to_vec(), devices };
+    let circuit = Circuit { name: "ota".into(), ports: ["inp", "inn", "out", "vf", "vdd", "vss"].map(String::from).to_vec(), devices, capacitors: vec![] };
     circuit.validate()?;
     Ok(Cell { layout: layout.at_origin(), circuit })
 }

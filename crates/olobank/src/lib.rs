@@ -1,5 +1,6 @@
 pub mod area;
 pub mod cells;
+pub mod channel;
 pub mod op;
 pub mod views;
 

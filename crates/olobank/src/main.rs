@@ -3,14 +3,16 @@ use std::process::ExitCode;
 
 use olobank::area::{compare, reported_area};
 use olobank::cells::{build, Sizes, NAMES};
+use olobank::channel::channel;
 use olobank::op::{corner, predict_q, run as run_op};
 use olobank::views::write_all;
 use olobank::KIT;
 
 const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=UM ...] [CELL ...]
        olobank area REPORT CELL ...
+       olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D (each --gm once for each half)
        olobank op [--limits FILE] [--corner NAME] [--vcm V] [--cap F] [--out DIR] CURRENT ...
-cells: hv_nmos hv_pmos mirror pair replica ota (default: all)
+cells: hv_nmos hv_pmos mirror pair replica ota, and channel (netlists only) (default: all)
 sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l";
 
 fn main() -> ExitCode {
@@ -35,6 +37,7 @@ fn run(args: &[String]) -> Result<Vec<PathBuf>, String> {
         "views" => views(rest),
         "area" => area(rest),
         "op" => op(rest),
+        "wc" => wc(rest),
         _ => Err(format!("unknown command '{command}'\n{USAGE}")),
     }
 }
@@ -117,6 +120,43 @@ fn op(args: &[String]) -> Result<Vec<PathBuf>, String> {
     Ok(vec![])
 }
 
+/// Damped centre frequency of the tank from each transconductor's input device and diode at the operating point.
+fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
+    let mut c1 = None;
+    let mut c2 = None;
+    let mut halves: [Vec<f64>; 3] = Default::default();
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let value = words.next().ok_or(format!("{word} needs a value\n{USAGE}"))?;
+        let number = |text: &str| parse_value(text).ok_or(format!("{word}: '{text}' is not a number"));
+        match word.as_str() {
+            "--c1" => c1 = Some(number(value)?),
+            "--c2" => c2 = Some(number(value)?),
+            "--gm2" | "--gm3" | "--gm4" => {
+                let parts: Vec<&str> = value.split(':').collect();
+                let [gm_in, gms_in, gm_d] = parts[..] else {
+                    return Err(format!("{word}: '{value}' is not IN:GMS:D"));
+                };
+                let gm = circuit::sizing::gm_from_op(number(gm_in)?, number(gms_in)?, number(gm_d)?).map_err(|e| format!("{word}: {e}"))?;
+                halves[word[4..].parse::<usize>().map_err(|_| "no index")? - 2].push(gm);
+            }
+            _ => return Err(format!("unknown option '{word}'\n{USAGE}")),
+        }
+    }
+    let c1 = c1.ok_or("--c1 is missing")?;
+    let c2 = c2.ok_or("--c2 is missing")?;
+    let mut gm = [0.0; 3];
+    for (index, values) in halves.iter().enumerate() {
+        if values.len() != 2 {
+            return Err(format!("--gm{} needs both halves of its pair, given {}", index + 2, values.len()));
+        }
+        gm[index] = (values[0] + values[1]) / 2.0;
+    }
+    let wc = circuit::sizing::damped_wc(gm[0], gm[1], gm[2], c1, c2)?;
+    println!("gm2 = {:e}\ngm3 = {:e}\ngm4 = {:e}\nwc_hz = {:e}", gm[0], gm[1], gm[2], wc / (2.0 * std::f64::consts::PI));
+    Ok(vec![])
+}
+
 /// A number with an optional SPICE scale suffix (100n, 2.5u, 50k).
 pub fn parse_value(text: &str) -> Option<f64> {
     let (digits, scale) = match text.char_indices().last()? {
@@ -131,6 +171,9 @@ pub fn parse_value(text: &str) -> Option<f64> {
     let value: f64 = digits.parse().ok()?;
     value.is_finite().then_some(value * scale)
 }
+
+/// Cells described so far without a layout: their netlists only.
+const SCHEMATICS: [&str; 1] = ["channel"];
 
 fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
     let mut kit = KIT.to_string();
@@ -151,10 +194,12 @@ fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
         return Err(format!("kit '{kit}' is not supported; olobank draws for {KIT} only"));
     }
     if names.is_empty() {
-        names = NAMES.iter().map(|n| n.to_string()).collect();
+        names = NAMES.iter().chain(SCHEMATICS.iter()).map(|n| n.to_string()).collect();
     }
-    let cells = names.iter().map(|n| build(n, &sizes)).collect::<Result<Vec<_>, _>>()?;
-    write_all(&out, &cells)
+    let (schematic_names, drawn): (Vec<String>, Vec<String>) = names.into_iter().partition(|n| SCHEMATICS.contains(&n.as_str()));
+    let cells = drawn.iter().map(|n| build(n, &sizes)).collect::<Result<Vec<_>, _>>()?;
+    let schematics = schematic_names.iter().map(|_| channel(&sizes)).collect::<Result<Vec<_>, _>>()?;
+    write_all(&out, &cells, &schematics)
 }
 
 fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {

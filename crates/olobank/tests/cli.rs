@@ -24,13 +24,16 @@ fn every_view_of_every_cell_is_written() {
     let out = folder("all");
     let (ok, stderr) = run(&[], &out);
     assert!(ok, "{stderr}");
-    assert_eq!(files_under(&out), 24);
+    // four views of six drawn cells, and the channel's two netlists
+    assert_eq!(files_under(&out), 26);
     for name in ["ota", "replica"] {
         assert!(out.join("gds").join(format!("{name}.gds")).exists());
         assert!(out.join("lef").join(format!("{name}.lef")).exists());
         assert!(out.join("spice").join(format!("{name}.spice")).exists());
         assert!(out.join("lvs").join(format!("{name}.spice")).exists());
     }
+    assert!(out.join("spice/channel.spice").exists() && out.join("lvs/channel.spice").exists());
+    assert!(!out.join("gds/channel.gds").exists());
     std::fs::remove_dir_all(&out).unwrap();
 }
 

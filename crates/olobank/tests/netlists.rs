@@ -9,15 +9,16 @@ fn both_writers_give_the_same_devices_sizes_and_nets() {
         let simulated = read_back(&ngspice(&cell.circuit).unwrap()).unwrap();
         let compared = read_back(&lvs(&cell.circuit).unwrap()).unwrap();
         assert_eq!(simulated, compared, "{name}");
-        assert_eq!(simulated.0, name);
-        assert_eq!(simulated.1, cell.circuit.ports);
+        assert_eq!(simulated.name, name);
+        assert_eq!(simulated.ports, cell.circuit.ports);
     }
 }
 
 #[test]
 fn the_ota_holds_the_planned_devices() {
     let ota = build("ota", &Sizes::default()).unwrap();
-    let (_, ports, devices) = read_back(&ngspice(&ota.circuit).unwrap()).unwrap();
+    let netlist = read_back(&ngspice(&ota.circuit).unwrap()).unwrap();
+    let (ports, devices) = (netlist.ports, netlist.devices);
     assert_eq!(ports, ["inp", "inn", "out", "vf", "vdd", "vss"]);
     let find = |nets: [&str; 4]| devices.iter().find(|d| d.nets == nets.map(String::from)).unwrap_or_else(|| panic!("no device on {nets:?}"));
     let pair = [["x", "inp", "sp", "vss"], ["sp", "sp", "tail", "vss"], ["sn", "sn", "tail", "vss"], ["out", "inn", "sn", "vss"]];

@@ -1,0 +1,459 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+VCM = 2.0
+SETTINGS = (20e3, 50e3, 100e3)
+# first guess of I_set from the first-cut sizing, 10 nA at 50 kHz
+AMPS_PER_HZ = 10e-9 / 50e3
+SEARCH_CALLS = 10
+SEARCH_TOLERANCE = 0.002
+TUNE_CURRENTS = np.geomspace(0.05e-9, 1e-6, 87)
+LAW_SETTINGS = (20e3, 30e3, 50e3, 70e3, 100e3)
+LAW_Q = 10.0
+THD_TARGET = 0.01
+SMALL_AMPLITUDE = 1.4e-3
+SETTLE_PERIODS = 20
+THD_PERIODS = 10
+STEPS_PER_PERIOD = 400
+BOLTZMANN = 1.380649e-23
+
+# lines of ngspice output that void a run
+FAILURE = re.compile(r"(?i)\berror\b|no such (device|vector)|could not|singular matrix|timestep too small|aborted|fatal")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run the bench through signoff, or set it as signoff does")
+    return value
+
+
+def subcircuit(text, name):
+    """The lines of one .subckt, with its port list."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    return match.group(1).split(), match.group(2).splitlines()
+
+
+def law_netlist(text):
+    """The channel with the gm4 tail unit's gate taken out to its own port vq, as subcircuit channel_law."""
+    ports, lines = subcircuit(text, "channel")
+    moved = []
+    body = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "Xx" and words[1] == "t4" and words[2] == "vf" and "nmos" in words[5]:
+            words[2] = "vq"
+            moved.append(words[0])
+            line = " ".join(words)
+        body.append(line)
+    if len(moved) != 1:
+        raise BenchError(f"the gm4 tail must be one device on t4 with its gate on vf, found {len(moved)}")
+    return "\n".join([f".subckt channel_law {' '.join(ports + ['vq'])}", *body, ".ends channel_law", ""])
+
+
+def capacitor_units(text):
+    """Names of the cap_cmim units of C1 (on out) and C2 (on v2) in the channel."""
+    _, lines = subcircuit(text, "channel")
+    units = {"out": [], "v2": []}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[3].lower() == "cap_cmim":
+            if words[1] in units and words[2] == "vss":
+                units[words[1]].append(words[0].lower())
+    for net, names in units.items():
+        if not names:
+            raise BenchError(f"the channel has no cap_cmim from {net} to vss")
+    return units["out"], units["v2"]
+
+
+def device_fingers(text, device):
+    """Instance names of one schematic device, one per finger in the LVS form."""
+    _, lines = subcircuit(text, "channel")
+    names = [line.split()[0].lower() for line in lines if re.match(rf"(?i)x{device}(_f\d+)?\s", line)]
+    if not names:
+        raise BenchError(f"the channel netlist has no device {device}; the wc figure needs the schematic's device names")
+    return names
+
+
+class Bench:
+    def __init__(self):
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        self.cells = self.netlist.read_text()
+        subcircuit(self.cells, "channel")
+        subcircuit(self.cells, "replica")
+        self.runs = 0
+        spiceinit = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        shutil.copy(spiceinit, self.folder / ".spiceinit")
+
+    # ngspice
+
+    def simulate(self, name, circuit, control, law=False):
+        """Runs one deck in the bench's folder and fails on any error line or exit code."""
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        cells = self.folder / "channel_law.spice"
+        if law and not cells.exists():
+            cells.write_text(law_netlist(self.cells))
+        lines = [
+            f"channel {name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            *([f".include {cells}"] if law else []),
+            f"vdd vdd 0 {self.vdd}",
+            "vss vss 0 0",
+            f"vbias bias 0 {self.vdd}",
+            f"vcm vcm 0 {VCM}",
+            *circuit,
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            *control,
+            ".endc",
+            ".end",
+            "",
+        ]
+        deck.write_text("\n".join(lines))
+        log = self.folder / f"{name}.log"
+        environ = dict(os.environ, PDK="ihp-sg13g2")
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT, env=environ)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines() if FAILURE.search(line)]
+        if result.returncode != 0 or bad:
+            raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {bad[0] if bad else 'see ' + str(log)}")
+        return self.folder
+
+    def channel_circuit(self, source="vin vin 0 dc {vcm} ac 1"):
+        return [
+            "xrep vf vss replica",
+            "xdut vin out vcm vf vdd vss channel",
+            "iset bias vf dc 10n",
+            source.format(vcm=VCM),
+        ]
+
+    # .ac
+
+    def responses(self, name, points, law=False):
+        """One .ac per (I_set, I_q, f_start, f_stop) point; returns (frequency, |out|) for each."""
+        if law:
+            circuit = [
+                "xrep vf vss replica",
+                "xrepq vq vss replica",
+                "xdut vin out vcm vf vdd vss vq channel_law",
+                "iset bias vf dc 10n",
+                "iq bias vq dc 1n",
+                f"vin vin 0 dc {VCM} ac 1",
+            ]
+        else:
+            circuit = self.channel_circuit()
+        control = []
+        for index, (current, q_current, start, stop) in enumerate(points):
+            per_decade = max(10, math.ceil(200 / math.log10(stop / start)))
+            control += [f"alter iset dc = {current:.6e}"]
+            if law:
+                control += [f"alter iq dc = {q_current:.6e}"]
+            control += [
+                f"ac dec {per_decade} {start:.6e} {stop:.6e}",
+                "let mag = abs(v(out))",
+                f"wrdata {name}_{index}.txt mag",
+            ]
+        folder = self.simulate(name, circuit, control, law)
+        curves = []
+        for index in range(len(points)):
+            data = measure.read_wrdata(folder / f"{name}_{index}.txt", ["frequency", "mag"])
+            curves.append((data["frequency"], data["mag"]))
+        return curves
+
+    def resonances(self, name, currents, q_currents=None, guesses=None, span=4.0):
+        """fc and Q at each I_set: an .ac over span either side of the guess, then one refined around its peak."""
+        q_currents = q_currents or [0.0] * len(currents)
+        guesses = guesses or [current / AMPS_PER_HZ for current in currents]
+        law = any(q_currents)
+        coarse = self.responses(f"{name}_coarse", [(i, q, g / span, g * span) for i, q, g in zip(currents, q_currents, guesses)], law)
+        fine_points = []
+        for (frequency, magnitude), current, q_current in zip(coarse, currents, q_currents):
+            grid = measure.refined_grid(measure.resonance(frequency, magnitude))
+            fine_points.append((current, q_current, grid[0], grid[-1]))
+        fine = self.responses(f"{name}_fine", fine_points, law)
+        return [measure.resonance(frequency, magnitude) for frequency, magnitude in fine]
+
+    def find_settings(self, name, targets):
+        """I_set for each target fc, by secant steps on log I_set against log fc."""
+        currents = [AMPS_PER_HZ * target for target in targets]
+        history = [[] for _ in targets]
+        guesses = list(targets)
+        for call in range(SEARCH_CALLS):
+            found = self.resonances(f"{name}_{call}", currents, guesses=guesses)
+            done = True
+            for index, (target, result) in enumerate(zip(targets, found)):
+                history[index].append((math.log(currents[index]), math.log(result.fc)))
+                if abs(result.fc / target - 1) > SEARCH_TOLERANCE:
+                    done = False
+                slope = 1.0
+                if len(history[index]) > 1:
+                    (x0, y0), (x1, y1) = history[index][-2:]
+                    if x1 != x0 and 0.3 < (y1 - y0) / (x1 - x0) < 3:
+                        slope = (y1 - y0) / (x1 - x0)
+                currents[index] *= math.exp((math.log(target) - math.log(result.fc)) / slope)
+                guesses[index] = target
+            if done:
+                # the last step moved the currents on, so keep the ones that were measured
+                return [math.exp(h[-1][0]) for h in history], found
+        misses = ", ".join(f"{t / 1e3:g} kHz" for t, r in zip(targets, found) if abs(r.fc / t - 1) > SEARCH_TOLERANCE)
+        raise BenchError(f"no I_set within {SEARCH_TOLERANCE:.1%} of {misses} after {SEARCH_CALLS} searches")
+
+    # benches
+
+    def tune(self):
+        currents = list(TUNE_CURRENTS)
+        control_points = [(current, 0.0, 1.0, 1e9) for current in currents]
+        coarse = self.responses("tune_coarse", control_points)
+        fine_points, kept = [], []
+        for index, (frequency, magnitude) in enumerate(coarse):
+            try:
+                grid = measure.refined_grid(measure.resonance(frequency, magnitude))
+            except measure.MeasureError:
+                continue
+            kept.append(index)
+            fine_points.append((currents[index], 0.0, grid[0], grid[-1]))
+        fine = self.responses("tune_fine", fine_points) if fine_points else []
+        fcs = [math.nan] * len(currents)
+        qs = [math.nan] * len(currents)
+        for index, (frequency, magnitude) in zip(kept, fine):
+            try:
+                result = measure.resonance(frequency, magnitude)
+            except measure.MeasureError:
+                continue
+            fcs[index], qs[index] = result.fc, result.q
+        # a point with no measurable peak counts as outside the window; fc is only used inside it
+        fc_filled = np.array(fcs)
+        if np.isnan(fc_filled).any():
+            known = ~np.isnan(fc_filled)
+            if not known.any():
+                raise BenchError("no point of the tune sweep has a measurable peak")
+            fc_filled = np.interp(np.log(currents), np.log(currents)[known], fc_filled[known])
+        with open(self.folder / "tune_sweep.txt", "w") as table:
+            table.write("iset fc q\n")
+            for current, fc, q in zip(currents, fcs, qs):
+                table.write(f"{current:.6e} {fc:.6e} {q:.6e}\n")
+        try:
+            fc_low, fc_high, first, last = measure.in_window_run(list(fc_filled), qs)
+        except measure.MeasureError as error:
+            ends = f"Q {qs[0]:.3g} at {fcs[0]:.4g} Hz and {currents[0]:.3g} A, Q {qs[-1]:.3g} at {fcs[-1]:.4g} Hz and {currents[-1]:.3g} A"
+            raise BenchError(f"{error} (sweep ends: {ends})") from None
+        return [
+            ("fc_low_hz", fc_low),
+            ("fc_high_hz", fc_high),
+            ("iset_low_na", currents[first] * 1e9),
+            ("iset_high_na", currents[last] * 1e9),
+            ("q_at_fc_low", qs[first]),
+            ("q_at_fc_high", qs[last]),
+        ]
+
+    def ac(self):
+        currents, found = self.find_settings("ac", SETTINGS)
+        q_min, q_max = measure.least_and_greatest([r.q for r in found])
+        at_50k = SETTINGS.index(50e3)
+        wc = self.wc_from_op(currents[at_50k])
+        figures = [("q_min", q_min), ("q_max", q_max), ("q_50k", found[at_50k].q)]
+        for target, current, result in zip(SETTINGS, currents, found):
+            tag = f"{target / 1e3:g}k"
+            figures += [(f"fc_{tag}_hz", result.fc), (f"iset_{tag}_na", current * 1e9), (f"gain_{tag}", result.peak)]
+        figures += [
+            ("wc_hz", wc),
+            ("wc_error_pct", 100 * abs(wc - found[at_50k].fc) / found[at_50k].fc),
+        ]
+        return figures
+
+    def wc_from_op(self, current):
+        """The sizing module's damped wc from each transconductor's devices at the operating point."""
+        c1_units, c2_units = capacitor_units(self.cells)
+        devices = {}
+        for gm in ("gm2", "gm3", "gm4"):
+            for half in ("p", "n"):
+                devices[f"{gm}_in_{half}"] = device_fingers(self.cells, f"{gm}_pair_in_{half}")
+                devices[f"{gm}_deg_{half}"] = device_fingers(self.cells, f"{gm}_pair_deg_{half}")
+        control = [f"alter iset dc = {current:.6e}", "op"]
+        vectors = []
+        for key, names in devices.items():
+            for quantity in ("gm", "gmb", "gds"):
+                terms = " + ".join(f"@n.xdut.{n}.nsg13_hv_nmos[{quantity}]" for n in names)
+                control.append(f"let {key}_{quantity} = {terms}")
+                vectors.append(f"{key}_{quantity}")
+        for label, units in (("c1", c1_units), ("c2", c2_units)):
+            control.append(f"let {label} = " + " + ".join(f"@c.xdut.{n}.c1[capacitance]" for n in units))
+            vectors.append(label)
+        control.append("wrdata wc_op.txt " + " ".join(vectors))
+        folder = self.simulate("wc_op", self.channel_circuit(), control)
+        op = measure.read_wrdata(folder / "wc_op.txt", vectors)
+        value = {key: float(column[0]) for key, column in op.items()}
+
+        arguments = ["--c1", f"{value['c1']:.9e}", "--c2", f"{value['c2']:.9e}"]
+        for gm in ("gm2", "gm3", "gm4"):
+            for half in ("p", "n"):
+                gm_in = value[f"{gm}_in_{half}_gm"]
+                gms_in = gm_in + value[f"{gm}_in_{half}_gmb"] + value[f"{gm}_in_{half}_gds"]
+                # gate and drain of the diode move together
+                gm_d = value[f"{gm}_deg_{half}_gm"] + value[f"{gm}_deg_{half}_gds"]
+                arguments += [f"--{gm}", f"{gm_in:.9e}:{gms_in:.9e}:{gm_d:.9e}"]
+        return sizing_wc(arguments)
+
+    def idd(self):
+        currents, _ = self.find_settings("idd", (100e3,))
+        current = currents[0]
+        _, lines = subcircuit(self.cells, "channel")
+        tails = [line.split()[0].lower() for line in lines if re.match(r"(?i)x\S+\s+t[1-4]\s+vf\s+vss\s", line)]
+        if len(tails) < 4:
+            raise BenchError(f"the channel has {len(tails)} tail units on vf, at least 4 are needed")
+        control = [
+            f"alter iset dc = {current:.6e}",
+            "op",
+            "let idd = -i(vdd)",
+            "let tails = " + " + ".join(f"@n.xdut.{n}.nsg13_hv_nmos[ids]" for n in tails),
+            "wrdata idd_op.txt idd tails",
+        ]
+        folder = self.simulate("idd_op", self.channel_circuit(), control)
+        op = measure.read_wrdata(folder / "idd_op.txt", ["idd", "tails"])
+        channel, tail_sum = float(op["idd"][0]), abs(float(op["tails"][0]))
+        if not channel > 0:
+            raise BenchError(f"the channel draws {channel:g} A from vdd")
+        return [
+            # the replica's I_set stands in for the channel's share of the bias
+            ("idd_ua", (channel + current) * 1e6),
+            ("idd_channel_ua", channel * 1e6),
+            ("idd_tails_ua", tail_sum * 1e6),
+            ("iset_100k_na", current * 1e9),
+        ]
+
+    def dr(self):
+        currents, found = self.find_settings("dr", (50e3,))
+        current, res = currents[0], found[0]
+
+        out_band = self.band_noise(current, res)
+        in_band = out_band / res.peak
+
+        # 1% THD amplitude and THD at 1.4 mV
+        def distortion(amplitude):
+            return self.transient_thd(current, res.fc, amplitude)
+
+        amplitude, _, calls = measure.search_amplitude(distortion, THD_TARGET, 0.01, 0.5)
+        small = distortion(SMALL_AMPLITUDE)
+        capacitance = 2e-12
+        kt_over_c = BOLTZMANN * (self.temp + 273.15) / capacitance
+        return [
+            ("dr_db", 20 * math.log10(amplitude / math.sqrt(2) / in_band)),
+            ("thd_1m4_pct", 100 * small),
+            ("vin_thd1_mv", amplitude * 1e3),
+            ("vn_in_band_uv", in_band * 1e6),
+            ("vn_out_band_uv", out_band * 1e6),
+            ("noise_band_per_ktc", out_band ** 2 / kt_over_c),
+            ("fc_50k_hz", res.fc),
+            ("thd_runs", calls + 1),
+        ]
+
+    def band_noise(self, current, res):
+        """Output noise at out, integrated over the -3 dB band of res, in V rms."""
+        start, stop = res.f_low / 1.2, res.f_high * 1.2
+        control = [
+            f"alter iset dc = {current:.6e}",
+            f"noise v(out) vin dec {math.ceil(400 / math.log10(stop / start))} {start:.6e} {stop:.6e}",
+            "setplot noise1",
+            "wrdata noise.txt onoise_spectrum",
+        ]
+        folder = self.simulate("noise", self.channel_circuit(), control)
+        spectrum = measure.read_wrdata(folder / "noise.txt", ["frequency", "onoise_spectrum"])
+        return measure.band_noise(spectrum["frequency"], spectrum["onoise_spectrum"], res.f_low, res.f_high)
+
+    def transient_thd(self, current, frequency, amplitude):
+        period = 1 / frequency
+        periods = SETTLE_PERIODS + THD_PERIODS
+        step = period / STEPS_PER_PERIOD
+        tag = f"tran_{self.runs}"
+        source = f"vin vin 0 dc {VCM} sin({VCM} {amplitude:.6e} {frequency:.6e})"
+        control = [
+            f"alter iset dc = {current:.6e}",
+            # two steps past the last whole period, so that rounding never cuts it short
+            f"tran {step:.9e} {periods * period + 2 * step:.9e} 0 {step:.9e}",
+            f"wrdata {tag}.txt v(out)",
+        ]
+        folder = self.simulate(tag, self.channel_circuit(source), control)
+        data = measure.read_wrdata(folder / f"{tag}.txt", ["time", "v(out)"])
+        return measure.thd_transient(data["time"], data["v(out)"], frequency, THD_PERIODS, SETTLE_PERIODS)
+
+    def law(self):
+        targets = list(LAW_SETTINGS)
+        currents = [AMPS_PER_HZ * t for t in targets]
+        q_currents = [c for c in currents]
+        for call in range(SEARCH_CALLS):
+            found = self.resonances(f"law_{call}", currents, q_currents, guesses=targets)
+            done = all(abs(r.fc / t - 1) <= SEARCH_TOLERANCE and abs(r.q / LAW_Q - 1) <= SEARCH_TOLERANCE for r, t in zip(found, targets))
+            if done:
+                break
+            for index, (result, target) in enumerate(zip(found, targets)):
+                currents[index] *= target / result.fc
+                # Q follows 1/gm4, and gm4 follows its tail current
+                q_currents[index] *= result.q / LAW_Q
+        else:
+            raise BenchError(f"no I_set and I_q hold Q at {LAW_Q:g} within {SEARCH_TOLERANCE:.1%} after {SEARCH_CALLS} searches")
+        slope, _ = np.polyfit(np.log(currents), np.log(q_currents), 1)
+        figures = [("q_exponent", float(slope))]
+        for target, current, q_current in zip(targets, currents, q_currents):
+            figures.append((f"iq_per_if_{target / 1e3:g}k", q_current / current))
+        return figures
+
+
+def sizing_wc(arguments):
+    olobank = Path.cwd() / "target/release/olobank"
+    if not olobank.is_file():
+        raise BenchError(f"{olobank} is missing; make views builds it")
+    result = subprocess.run([str(olobank), "wc", *arguments], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"olobank wc failed: {result.stderr.strip()}")
+    match = re.search(r"(?m)^wc_hz = (\S+)$", result.stdout)
+    if not match:
+        raise BenchError(f"olobank wc printed no wc_hz: {result.stdout!r}")
+    return float(match.group(1))
+
+
+BENCHES = ("tune", "ac", "idd", "dr", "law")
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        sys.exit(f"usage: channel.py {'|'.join(BENCHES)}")
+    try:
+        bench = Bench()
+        figures = getattr(bench, arguments[0])()
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        sys.exit(f"channel {arguments[0]}: {error}")
+    for name, value in figures:
+        if not math.isfinite(value):
+            sys.exit(f"channel {arguments[0]}: {name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,118 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import channel  # noqa: E402
+import measure  # noqa: E402
+
+CHARGE = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/models"
+CELLS = [ROOT / "build/lvs/replica.spice", ROOT / "build/lvs/channel.spice"]
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    """The channel benches at tt on the schematic netlists that make views writes."""
+    for path in CELLS:
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make views first")
+    folder = tmp_path_factory.mktemp("hand")
+    header = folder / "header.spice"
+    header.write_text(
+        "\n".join(
+            [
+                f".lib {MODELS}/cornerMOShv.lib mos_tt",
+                f".lib {MODELS}/cornerRES.lib res_typ",
+                f".lib {MODELS}/cornerCAP.lib cap_typ",
+                ".temp 27",
+                "",
+            ]
+        )
+    )
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in CELLS))
+    run = folder / "run"
+    run.mkdir()
+    environment = {"SIGNOFF_DIR": run, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": 3.3, "SIGNOFF_TEMP": 27}
+    saved = {key: os.environ.get(key) for key in environment}
+    os.environ.update({key: str(value) for key, value in environment.items()})
+    try:
+        yield channel.Bench()
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+
+def test_supply_current_is_the_sum_of_the_tails(bench):
+    figures = dict(bench.idd())
+    # every current from vdd reaches vss through the tails
+    assert figures["idd_channel_ua"] == pytest.approx(figures["idd_tails_ua"], rel=0.01)
+    # 22 units, each mirroring the replica's I_set one to one
+    assert figures["idd_tails_ua"] == pytest.approx(22 * figures["iset_100k_na"] * 1e-3, rel=0.05)
+    assert figures["idd_ua"] == pytest.approx(figures["idd_channel_ua"] + figures["iset_100k_na"] * 1e-3, rel=1e-4)
+
+
+def operating_point(bench, current):
+    """Branch current and small-signal values of each transconductor's input device and diode."""
+    devices = {}
+    for gm in ("gm1", "gm2", "gm3", "gm4"):
+        for half in ("p", "n"):
+            devices[f"{gm}_in_{half}"] = channel.device_fingers(bench.cells, f"{gm}_pair_in_{half}")
+            devices[f"{gm}_deg_{half}"] = channel.device_fingers(bench.cells, f"{gm}_pair_deg_{half}")
+    control = [f"alter iset dc = {current:.6e}", "op"]
+    vectors = []
+    for key, names in devices.items():
+        for quantity in ("ids", "gm", "gmb", "gds"):
+            control.append(f"let {key}_{quantity} = " + " + ".join(f"@n.xdut.{n}.nsg13_hv_nmos[{quantity}]" for n in names))
+            vectors.append(f"{key}_{quantity}")
+    control.append("wrdata hand_op.txt " + " ".join(vectors))
+    folder = bench.simulate("hand_op", bench.channel_circuit(), control)
+    data = measure.read_wrdata(folder / "hand_op.txt", vectors)
+    return {key: abs(float(column[0])) for key, column in data.items()}
+
+
+def hand_band_noise(op, capacitance, temp_c):
+    """Output noise in the -3 dB band from shot noise in every branch and the tank integral 1/(4 gm4 C).
+
+    Each branch carries 2 q I from its input device and its diode, divided at the source node, and the
+    PMOS mirror adds 2 q I from each of its two devices. Half of the tank's noise falls in the -3 dB band.
+    """
+    current_noise = 0.0
+    gm = {}
+    for k in ("gm1", "gm2", "gm3", "gm4"):
+        halves = []
+        for half in ("p", "n"):
+            gm_in = op[f"{k}_in_{half}_gm"]
+            gms_in = gm_in + op[f"{k}_in_{half}_gmb"] + op[f"{k}_in_{half}_gds"]
+            gm_d = op[f"{k}_deg_{half}_gm"] + op[f"{k}_deg_{half}_gds"]
+            split = gm_d / (gm_d + gms_in)
+            branch = op[f"{k}_in_{half}_ids"]
+            current_noise += 2 * CHARGE * branch * (split ** 2 + (1 - split) ** 2)
+            current_noise += 2 * CHARGE * branch
+            halves.append(gm_in * gm_d / (gms_in + gm_d))
+        gm[k] = sum(halves) / 2
+    total = current_noise / (4 * gm["gm4"] * capacitance)
+    kt_over_c = BOLTZMANN * (temp_c + 273.15) / capacitance
+    return math.sqrt(total / 2), total / kt_over_c
+
+
+def test_band_noise_against_the_tank_integral(bench):
+    currents, found = bench.find_settings("hand_noise", (50e3,))
+    simulated = bench.band_noise(currents[0], found[0])
+    c1_units, _ = channel.capacitor_units(bench.cells)
+    capacitance = len(c1_units) * 124.9854e-15
+    hand, tank_factor = hand_band_noise(operating_point(bench, currents[0]), capacitance, 27.0)
+    print(f"band noise {simulated * 1e6:.1f} uV rms simulated, {hand * 1e6:.1f} uV rms by hand, {tank_factor:.1f} kT/C in all")
+    # a factor of 2 in noise power is 41% in rms, so 20% in power catches it either way
+    assert simulated ** 2 == pytest.approx(hand ** 2, rel=0.2), f"tank factor {tank_factor:.1f} kT/C"
+    # the architecture's budget gives about 140 kT/C in all, with kappa_eff 0.29
+    assert 50 < tank_factor < 200

@@ -1,0 +1,281 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import measure  # noqa: E402
+
+FC = 50e3
+COARSE = np.logspace(3, 6, 121)
+# half a coarse step above 50 kHz, the worst place for a sample
+OFF_GRID = FC * 10 ** (1 / 80)
+
+
+def bandpass(frequency, fc, q):
+    s = 2j * np.pi * np.asarray(frequency)
+    w0 = 2 * np.pi * fc
+    return np.abs((w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0))
+
+
+# resonance
+
+@pytest.mark.parametrize("fc", [FC, OFF_GRID])
+@pytest.mark.parametrize("q", [2, 10, 100])
+def test_refined_grid_recovers_centre_and_q(fc, q):
+    coarse = measure.resonance(COARSE, bandpass(COARSE, fc, q))
+    fine = measure.refined_grid(coarse)
+    found = measure.resonance(fine, bandpass(fine, fc, q))
+    assert found.fc == pytest.approx(fc, rel=0.01)
+    assert found.q == pytest.approx(q, rel=0.01)
+    assert found.peak == pytest.approx(1, rel=0.01)
+    assert fine[0] < found.f_low < found.f_high < fine[-1]
+
+
+# only Q 2 is asked of the coarse grid alone, because at Q 10 the 6 % step is wider than half the
+# bandwidth and the chord in dB puts both edges inside, which raises Q by about 5 %
+@pytest.mark.parametrize("fc", [FC, OFF_GRID])
+def test_coarse_grid_alone_recovers_a_low_q(fc):
+    found = measure.resonance(COARSE, bandpass(COARSE, fc, 2))
+    assert found.fc == pytest.approx(fc, rel=0.01)
+    assert found.q == pytest.approx(2, rel=0.01)
+
+
+def test_edges_beyond_the_grid_fail():
+    short = np.geomspace(1e3, 51.5e3, 80)
+    with pytest.raises(measure.MeasureError, match="upper -3 dB edge beyond the grid"):
+        measure.resonance(short, bandpass(short, FC, 10))
+    short = np.geomspace(48.5e3, 1e6, 80)
+    with pytest.raises(measure.MeasureError, match="lower -3 dB edge beyond the grid"):
+        measure.resonance(short, bandpass(short, FC, 10))
+
+
+def test_peak_at_the_grid_end_fails():
+    below = np.geomspace(1e3, 40e3, 60)
+    with pytest.raises(measure.MeasureError, match="upper end of the grid"):
+        measure.resonance(below, bandpass(below, FC, 10))
+    above = np.geomspace(60e3, 1e6, 60)
+    with pytest.raises(measure.MeasureError, match="lower end of the grid"):
+        measure.resonance(above, bandpass(above, FC, 10))
+
+
+def test_resonance_rejects_bad_input():
+    response = bandpass(COARSE, FC, 2)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.resonance(COARSE[:4], response[:4])
+    with pytest.raises(measure.MeasureError, match="strictly increasing"):
+        measure.resonance(COARSE[::-1], response)
+    with pytest.raises(measure.MeasureError, match="one length"):
+        measure.resonance(COARSE, response[1:])
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.resonance(COARSE, -response)
+
+
+def test_refined_grid_rejects_bad_settings():
+    found = measure.resonance(COARSE, bandpass(COARSE, FC, 10))
+    with pytest.raises(measure.MeasureError, match="21 points"):
+        measure.refined_grid(found, points=20)
+    with pytest.raises(measure.MeasureError, match="exceed 1"):
+        measure.refined_grid(found, span=1.0)
+
+
+def test_refined_grid_stays_positive_at_low_q():
+    found = measure.resonance(COARSE, bandpass(COARSE, FC, 0.5))
+    grid = measure.refined_grid(found, span=3)
+    assert 0 < grid[0] < found.f_low and grid[-1] > found.f_high
+
+
+# Q window
+
+SWEEP = [31e3, 36e3, 41e3, 46e3, 51e3, 56e3, 61e3, 66e3, 71e3]
+
+
+def test_island_above_an_out_of_window_stretch_is_not_counted():
+    qs = [5, 8, 9, 10, 11, 13, 10, 11, 14]
+    assert measure.in_window_run(SWEEP, qs) == (36e3, 51e3, 1, 4)
+
+
+def test_island_below_an_out_of_window_stretch_is_not_counted():
+    qs = [5, 10, 3, 9, 10, 11, 12, 13, 14]
+    assert measure.in_window_run(SWEEP, qs) == (46e3, 61e3, 3, 6)
+
+
+def test_run_touching_a_sweep_end_fails():
+    with pytest.raises(measure.MeasureError, match="reaches the end of the sweep"):
+        measure.in_window_run(SWEEP, [5, 8, 9, 10, 11, 12, 12, 12, 12])
+    with pytest.raises(measure.MeasureError, match="reaches the start of the sweep"):
+        measure.in_window_run(SWEEP, [8, 8, 9, 10, 11, 13, 14, 14, 14])
+
+
+@pytest.mark.parametrize("qs", [
+    [5, 8, 9, 10, 13, 12, 11, 14, 14],
+    [5, 8, 9, 7, 10, 11, 12, 14, 14],
+    [5, 8, 9, math.nan, 10, 11, 12, 14, 14],
+])
+def test_target_setting_outside_the_window_fails(qs):
+    with pytest.raises(measure.MeasureError, match="50 kHz setting is outside the Q window"):
+        measure.in_window_run(SWEEP, qs)
+
+
+def test_nan_q_breaks_a_run():
+    qs = [5, 8, math.nan, 10, 11, 12, 13, 14, 14]
+    assert measure.in_window_run(SWEEP, qs) == (46e3, 56e3, 3, 5)
+
+
+@pytest.mark.parametrize("target", [20e3, 80e3])
+def test_target_not_bracketed_fails(target):
+    with pytest.raises(measure.MeasureError, match="bracket the target"):
+        measure.in_window_run(SWEEP, [5, 8, 9, 10, 11, 12, 13, 14, 14], target=target)
+
+
+def test_target_on_a_sweep_point_is_one_crossing():
+    sweep = [31e3, 36e3, 41e3, 46e3, 50e3, 56e3, 61e3, 66e3, 71e3]
+    assert measure.in_window_run(sweep, [5, 8, 9, 10, 11, 12, 13, 14, 14]) == (36e3, 56e3, 1, 5)
+
+
+def test_sweep_crossing_the_target_twice_fails():
+    sweep = [31e3, 41e3, 51e3, 45e3, 55e3, 61e3]
+    with pytest.raises(measure.MeasureError, match="more than once"):
+        measure.in_window_run(sweep, [5, 10, 10, 10, 10, 14])
+
+
+@pytest.mark.parametrize("lower, upper, expected", [
+    (7.5, 12.5, (36e3, 56e3, 1, 5)),
+    (7.49, 12.51, (41e3, 51e3, 2, 4)),
+])
+def test_window_limits_are_inclusive(lower, upper, expected):
+    qs = [5, lower, 10, 10, 10, upper, 14, 14, 14]
+    assert measure.in_window_run(SWEEP, qs) == expected
+
+
+def test_least_and_greatest():
+    assert measure.least_and_greatest([3.0, -1.5, 2.0]) == (-1.5, 3.0)
+    assert measure.least_and_greatest([2.0, -1.5, 3.0]) == (-1.5, 3.0)
+    with pytest.raises(measure.MeasureError, match="no values"):
+        measure.least_and_greatest([])
+    with pytest.raises(measure.MeasureError, match="not all finite"):
+        measure.least_and_greatest([1.0, math.nan])
+
+
+# transient distortion
+
+def transient_record(third, periods, seed=3):
+    period = 1 / FC
+    stop = periods * period
+    steps = np.random.default_rng(seed).uniform(0.2, 1.0, int(periods * 200)) * period / 60
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < stop], stop)
+    phase = 2 * np.pi * FC * time
+    settling = 0.5 * np.exp(-time / (2 * period)) * np.cos(1.3 * phase)
+    return time, 0.3 + np.sin(phase) + third * np.sin(3 * phase + 0.4) + settling
+
+
+@pytest.mark.parametrize("third", [0.010, 0.011])
+def test_thd_of_a_known_third_harmonic(third):
+    time, signal = transient_record(third, 30)
+    assert measure.thd_transient(time, signal, FC, 10) == pytest.approx(third, abs=5e-4)
+    # the settling term must be what the first 20 periods are skipped for
+    assert abs(measure.thd_transient(time, signal, FC, 10, settle_periods=0) - third) > 5e-3
+
+
+def test_thd_of_a_short_record_fails():
+    time, signal = transient_record(0.01, 29)
+    with pytest.raises(measure.MeasureError, match="record ends"):
+        measure.thd_transient(time, signal, FC, 10)
+
+
+def test_thd_transient_rejects_bad_settings():
+    time, signal = transient_record(0.01, 30)
+    with pytest.raises(measure.MeasureError, match="harmonic 2"):
+        measure.thd_transient(time, signal, FC, 10, count=1)
+    with pytest.raises(measure.MeasureError, match="cannot resolve"):
+        measure.thd_transient(time, signal, FC, 10, count=9, samples_per_period=18)
+    with pytest.raises(measure.MeasureError, match="harmonic 1 .* is zero"):
+        measure.thd_transient(time, np.zeros_like(time), FC, 10)
+
+
+# band noise
+
+NOISE_GRID = np.logspace(1, 7, 121)
+
+
+def test_flat_density_over_a_band():
+    density = np.full_like(NOISE_GRID, 1e-8)
+    expected = math.sqrt(1e-8 ** 2 * (97e3 - 1.3e3))
+    assert measure.band_noise(NOISE_GRID, density, 1.3e3, 97e3) == pytest.approx(expected, rel=1e-9)
+
+
+def test_one_over_f_density_against_its_integral():
+    density = np.sqrt(1e-14 / NOISE_GRID)
+    expected = math.sqrt(1e-14 * math.log(97e3 / 1.3e3))
+    assert measure.band_noise(NOISE_GRID, density, 1.3e3, 97e3) == pytest.approx(expected, rel=0.005)
+
+
+@pytest.mark.parametrize("low, high", [(5.0, 1e3), (1e3, 2e7), (2e3, 1e3)])
+def test_band_outside_the_grid_fails(low, high):
+    with pytest.raises(measure.MeasureError, match="band"):
+        measure.band_noise(NOISE_GRID, np.full_like(NOISE_GRID, 1e-8), low, high)
+
+
+def test_negative_density_fails():
+    density = np.full_like(NOISE_GRID, 1e-8)
+    density[40] = -1e-9
+    with pytest.raises(measure.MeasureError, match="negative"):
+        measure.band_noise(NOISE_GRID, density, 1e3, 1e5)
+
+
+# amplitude search
+
+A0 = 0.137
+
+
+class Counted:
+    def __init__(self, function):
+        self.function = function
+        self.calls = 0
+
+    def __call__(self, amplitude):
+        self.calls += 1
+        return self.function(amplitude)
+
+
+def square_law(amplitude):
+    return 0.01 * (amplitude / A0) ** 2
+
+
+def bending_law(amplitude):
+    return square_law(amplitude) * (1 + (amplitude / 0.3) ** 2) / (1 + (A0 / 0.3) ** 2)
+
+
+@pytest.mark.parametrize("law", [square_law, bending_law])
+def test_search_finds_the_one_percent_amplitude(law):
+    evaluate = Counted(law)
+    amplitude, value, calls = measure.search_amplitude(evaluate, 0.01, 0.01, 1.0)
+    assert amplitude == pytest.approx(A0, rel=0.01)
+    assert value == pytest.approx(law(amplitude))
+    assert calls == evaluate.calls <= 14
+
+
+def test_search_bounds_that_miss_the_target_fail():
+    with pytest.raises(measure.MeasureError, match="not reached within the search bound"):
+        measure.search_amplitude(square_law, 0.01, 0.01, 0.9 * A0)
+    with pytest.raises(measure.MeasureError, match="already above the target at low"):
+        measure.search_amplitude(square_law, 0.01, 1.1 * A0, 1.0)
+
+
+def test_search_with_too_few_calls_fails():
+    evaluate = Counted(square_law)
+    with pytest.raises(measure.MeasureError, match="within 4 calls"):
+        measure.search_amplitude(evaluate, 0.01, 0.01, 1.0, max_calls=4)
+    assert evaluate.calls <= 4
+
+
+def test_search_passes_on_a_failed_evaluation():
+    def failing(amplitude):
+        if amplitude > 0.5:
+            raise measure.MeasureError("simulation did not converge")
+        return square_law(amplitude)
+    with pytest.raises(measure.MeasureError, match="did not converge"):
+        measure.search_amplitude(failing, 0.01, 0.01, 1.0)
