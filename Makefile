@@ -22,7 +22,7 @@ test: cargo-test pytest guard-ring signoff area
 cargo-test:
 	$(CARGO) test --workspace --locked
 
-pytest:
+pytest: views
 ifneq ($(PYTESTS),)
 	$(PYTHON) -m pytest -q $(PYTESTS)
 endif
