@@ -5,7 +5,7 @@ SCHEMATICS := channel
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists test cargo-test pytest guard-ring signoff area transconductor clean
+.PHONY: all views gds netlists test cargo-test pytest guard-ring signoff area transconductor studies clean
 
 all: views
 
@@ -40,6 +40,17 @@ area: signoff
 # characterisation of the extracted ota at every corner; figures land in each corner's post.log
 transconductor: views
 	signoff sim signoff/channel.toml transconductor
+
+# schematic studies of the channel, outside sign-off: an 8/4 um mirror, and gm4's tail unit at half width
+STUDY := build/study
+studies: views
+	$(OLOBANK) views --out $(STUDY)/mirror_8_4 --set mirror_w=8 --set mirror_l=4 channel replica > /dev/null
+	$(PYTHON) benches/study.py $(STUDY)/mirror_8_4/lvs ac $(STUDY)/mirror_8_4/ac tt slow_cold fast_hot
+	mkdir -p $(STUDY)/gm4_tail_half/lvs
+	cp build/lvs/replica.spice $(STUDY)/gm4_tail_half/lvs/
+	sed -E 's/^(Xtail_\S+_t4_f0 t4 vf vss vss sg13_hv_nmos) w=4u /\1 w=2u /' build/lvs/channel.spice > $(STUDY)/gm4_tail_half/lvs/channel.spice
+	! cmp -s build/lvs/channel.spice $(STUDY)/gm4_tail_half/lvs/channel.spice
+	$(PYTHON) benches/study.py $(STUDY)/gm4_tail_half/lvs ac $(STUDY)/gm4_tail_half/ac tt slow_cold fast_hot
 
 clean:
 	rm -rf build target

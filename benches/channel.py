@@ -92,9 +92,9 @@ def device_fingers(text, device):
 
 class Bench:
     def __init__(self):
-        self.folder = Path(environment("SIGNOFF_DIR"))
-        self.header = Path(environment("SIGNOFF_HEADER"))
-        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
+        self.header = Path(environment("SIGNOFF_HEADER")).resolve()
+        self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.temp = float(environment("SIGNOFF_TEMP"))
         for path in (self.header, self.netlist):
