@@ -195,7 +195,7 @@ class Bench:
         coarse = self.responses(f"{name}_coarse", [(i, q, g / span, g * span) for i, q, g in zip(currents, q_currents, guesses)], law)
         fine_points = []
         for (frequency, magnitude), current, q_current in zip(coarse, currents, q_currents):
-            grid = measure.refined_grid(measure.resonance(frequency, magnitude))
+            grid = measure.next_grid(frequency, magnitude)
             fine_points.append((current, q_current, grid[0], grid[-1]))
         fine = self.responses(f"{name}_fine", fine_points, law)
         return [measure.resonance(frequency, magnitude) for frequency, magnitude in fine]
@@ -234,7 +234,7 @@ class Bench:
         fine_points, kept = [], []
         for index, (frequency, magnitude) in enumerate(coarse):
             try:
-                grid = measure.refined_grid(measure.resonance(frequency, magnitude))
+                grid = measure.next_grid(frequency, magnitude)
             except measure.MeasureError:
                 continue
             kept.append(index)

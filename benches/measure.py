@@ -11,6 +11,10 @@ class MeasureError(Exception):
     pass
 
 
+class NarrowPeakError(MeasureError):
+    pass
+
+
 def _is_number(token):
     try:
         float(token)
@@ -201,7 +205,7 @@ def resonance(frequency, magnitude):
     peak_db = c - b * b / (4 * a)
     level = peak_db - 10 * math.log10(2)
     if y[top] < level:
-        raise MeasureError(
+        raise NarrowPeakError(
             f"the peak near {fc:g} Hz is narrower than the grid step (its highest sample lies below the -3 dB level)")
 
     # -3 dB edges
@@ -235,6 +239,16 @@ def refined_grid(res, points=201, span=1.5):
         start = f_low / span
     stop = fc + span * (f_high - fc)
     return np.geomspace(start, stop, int(points))
+
+
+def next_grid(frequency, magnitude, points=201, span=1.5):
+    """Frequencies for a second .ac run: around both -3 dB edges of the first, or between the
+    neighbours of its highest sample where the peak is narrower than the first grid's step."""
+    try:
+        return refined_grid(resonance(frequency, magnitude), points, span)
+    except NarrowPeakError:
+        top = int(np.argmax(magnitude))
+        return np.geomspace(frequency[top - 1], frequency[top + 1], int(points))
 
 
 def in_window_run(fcs, qs, target=50e3, low=7.5, high=12.5):

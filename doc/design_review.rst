@@ -10,7 +10,8 @@ keeps it open until the part is built.
 The transconductor is already drawn as the ``ota`` cell (8/2 um input pair and
 diodes, 3/3 um PMOS mirror, 4/4 um tail unit). Its drc, lvs and pex pass in
 ``signoff run signoff/channel.toml`` together with ``hv_nmos``, ``hv_pmos``,
-``mirror``, ``pair`` and ``replica``.
+``mirror``, ``pair`` and ``replica``. The channel is described and its benches
+run on the schematic netlist (the channel report), and its layout follows.
 
 Findings
 --------
@@ -33,16 +34,14 @@ Findings
      - critical
      - Inputs and diodes of 8/2 um and a 3/3 um mirror. Both excess-phase
        terms are carried in the Q budget and in the sizing module.
-     - The sizes are drawn in the signed-off ``ota`` cell. The sizing module
-       carries both excess-phase terms (unit tests ``excess_phase_on_q``,
-       ``mirror_lag_at_one_point`` and ``degeneration_lead_at_one_point``), and
-       ``olobank op`` predicts Q from 9.3 to 9.8 between 4.8 and 107 kHz at the
-       three corners with the gm ratio, output conductance and excess phase
-       counted (``excess_phase_signs`` and ``q_prediction_by_hand`` check it
-       by hand). The
-       measured Q figures are held by ``channel:spec:q_high``,
-       ``channel:spec:q_low`` and ``channel:spec:wc_agreement`` until the ac
-       bench exists.
+     - The sizes are drawn in the signed-off ``ota`` cell and used by the
+       channel's description. The sizing module carries both excess-phase
+       terms (unit tests ``excess_phase_on_q``, ``mirror_lag_at_one_point`` and
+       ``degeneration_lead_at_one_point``). The ac bench on the channel's
+       schematic gives Q from 9.94 to 10.66 at 20, 50 and 100 kHz at the three
+       corners (rows q_low and q_high), and ``make studies`` gives 13.2 to 18.7
+       with an 8/4 um mirror (the channel report). The rows stay in
+       ``signoff/pending`` until they hold after extraction.
    * - 2
      - A faulted channel breaks the Q measurement
      - With gm4 at half width the damping almost vanishes. Q rises towards 85
@@ -51,7 +50,15 @@ Findings
      - major
      - Each -3 dB edge is interpolated on a grid refined around the peak. A
        bench that cannot find both edges fails.
-     - ``release:fault:gm4_half_mirror``
+     - ``resonance`` and ``next_grid`` in ``benches/measure.py``. Their pytest
+       cases recover fc and Q of a synthetic response with Q of 2, 10 and 100
+       within 1% and fail on an edge beyond the grid
+       (``test_refined_grid_recovers_centre_and_q``,
+       ``test_edges_beyond_the_grid_fail``,
+       ``test_next_grid_keeps_a_peak_narrower_than_the_first_step``). With
+       gm4's tail unit at half width the ac bench measures Q of 22.6 to 26.9
+       on the schematic (``make studies``). The planted fault itself stays
+       with ``release:fault:gm4_half_mirror``.
    * - 3
      - Pending list not locked
      - A lock that holds only the limits allows no pending row, and the first
@@ -78,7 +85,16 @@ Findings
        contains the 50 kHz setting. The bench fails when that setting lies
        outside the window or when the run touches an end of the I_set sweep
        (0.05 nA to 1 uA).
-     - ``channel:spec:tune_low`` and ``channel:spec:tune_high``
+     - ``in_window_run`` in ``benches/measure.py``, used by the tune bench,
+       with pytest cases for an island above and below an out-of-window
+       stretch, a run touching either end of the sweep and the 50 kHz setting
+       outside the window (``test_island_above_an_out_of_window_stretch_is_not_counted``,
+       ``test_run_touching_a_sweep_end_fails``,
+       ``test_target_setting_outside_the_window_fails``), and the tune bench on
+       synthetic sweeps in ``test_channel_bench.py``. On the schematic the
+       in-window run reaches the 0.05 nA end of the sweep at every corner, so
+       the tune bench fails by this rule and ``channel:spec:tune_low`` and
+       ``channel:spec:tune_high`` stay open.
    * - 6
      - PTAT core can rest at zero current
      - Without a start-up circuit the zero-current state is a valid DC solution
@@ -102,7 +118,11 @@ Findings
        from the devices' own kappa within 10% and from gm_in, gms_in and gm_d
        within 1% of an .ac of the ota at 10, 100 and 200 nA (tt). The measured
        kappas and the differences are in the transconductor characterisation.
-       The channel figure stays with ``channel:spec:wc_agreement``.
+       In the channel, the ac bench passes each transconductor's gm_in, gms_in
+       and gm_d and the cap_cmim capacitance on out and v2 to ``olobank wc``
+       (``damped_wc_with_unequal_capacitors``), and the row wc_agreement reads
+       1.52 to 1.80% on the schematic at the three corners. It stays in
+       ``signoff/pending`` until it holds after extraction.
    * - 8
      - vin and vcm not joined across an array
      - Only vdd, vss and the ladder cross the channel edges. An array then has

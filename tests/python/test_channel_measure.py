@@ -34,6 +34,36 @@ def test_refined_grid_recovers_centre_and_q(fc, q):
     assert fine[0] < found.f_low < found.f_high < fine[-1]
 
 
+# the ac bench's first grid (a quarter to four times the guess at 167 points per decade) and the
+# tune bench's (1 Hz to 1 GHz at 23 per decade), each with the centre half a step off the samples
+BENCH_GRIDS = [
+    (np.geomspace(FC / 4, FC * 4, 201), [10, 100, 300]),
+    (np.geomspace(1.0, 1e9, 208), [7.5, 10, 12.5]),
+]
+
+
+@pytest.mark.parametrize("grid, qs", BENCH_GRIDS)
+def test_next_grid_keeps_a_peak_narrower_than_the_first_step(grid, qs):
+    step = grid[1] / grid[0]
+    fc = grid[np.searchsorted(grid, FC)] * math.sqrt(step)
+    for q in qs:
+        fine = measure.next_grid(grid, bandpass(grid, fc, q))
+        found = measure.resonance(fine, bandpass(fine, fc, q))
+        assert found.fc == pytest.approx(fc, rel=0.01), q
+        assert found.q == pytest.approx(q, rel=0.01), q
+
+
+def test_next_grid_spans_the_top_samples_neighbours_when_the_peak_is_narrower_than_a_step():
+    # a shoulder 0.5 dB down on one side and a 40 dB fall on the other put the parabola's top 4.8 dB
+    # above the highest sample
+    frequency = np.array([1e3, 2e3, 3e3, 4e3, 5e3, 6e3, 7e3])
+    magnitude = 10 ** (np.array([-60, -50, -0.5, 0, -40, -50, -60]) / 20)
+    with pytest.raises(measure.NarrowPeakError):
+        measure.resonance(frequency, magnitude)
+    grid = measure.next_grid(frequency, magnitude, points=41)
+    assert (grid[0], grid[-1], len(grid)) == pytest.approx((3e3, 5e3, 41))
+
+
 # only Q 2 is asked of the coarse grid alone, because at Q 10 the 6 % step is wider than half the
 # bandwidth and the chord in dB puts both edges inside, which raises Q by about 5 %
 @pytest.mark.parametrize("fc", [FC, OFF_GRID])
