@@ -37,6 +37,7 @@ Every package that the project names was served by its registry.
 | `pair` | input pair and degeneration diodes, 8/2 um each, ABBA on one active strip, dummies, p+ ring | inp inn x out tail vss |
 | `replica` | diode-connected 4/4 um tail unit with dummies in its own ring | vf vss |
 | `ota` | the source-degenerated transconductor: `mirror` above `pair`, a 4/4 um tail unit below | inp inn out vf vdd vss |
+| `channel` | gm1 to gm4, each the `pair` and `mirror` of `ota` without its tail; a bank of 4/4 um tail units on vf in the ratio 10:10:1:1 (gm2, gm3, gm1, gm4) with dummies; C1 and C2 of 16 cap_cmim units each, 9.075 um square, 1999.8 fF from the kit's model. Netlists only until its layout exists. | vin out vcm vf vdd vss |
 
 The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
 
@@ -53,6 +54,8 @@ Each port is labelled on metal in the top cell: tracks on Metal3, rings on Metal
 | `build/lvs/CELL.spice` | one device per drawn finger, compared by `signoff` |
 | `build/lef/CELL.lef` | CLASS BLOCK abstract: each port on the metal under its label, all other metal as OBS |
 
+`channel` has no layout yet, so only its two netlists are written. Its output `out` is the tank node v1.
+
 Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`) can be changed with `--set`. A size outside the kit's range, an odd finger count for the pair, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
 
 `olobank area REPORT CELL ...` compares each cell's box from the generator with `CELL.area_um2` in a signoff report and fails beyond 1%.
@@ -63,7 +66,13 @@ The sizing module (`crates/circuit`, `sizing`) holds the transconductor's gm in 
 
 `olobank op [--limits signoff/channel.limits.toml] [--corner tt] [--vcm 2.0] [--cap 2p] [--out build/op] CURRENT ...` runs ngspice on the schematic netlist of `ota`, fed from `replica` at each tail current, at a corner of the limits file. It prints each device's kappa, gm three ways (from the operating point, from the weak-inversion equation with each device's kappa, and from .ac), the output conductance and the Q predicted for a channel with this ota as gm2 and gm3 and a second run at a tenth of the current as gm1 and gm4. A missing device, an unread or repeated value, or any ngspice error fails with exit code 2.
 
+`olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D` prints the damped centre frequency of the tank from gm_in, gms_in and gm_d of each half of gm2, gm3 and gm4 and the two capacitances. The ac bench calls it for the row wc_agreement.
+
 `make transconductor` runs the bench `benches/transconductor.sp` through `signoff sim` on the extracted `ota` at every corner: gm, gm/Ib, the 1% THD input and the tail node from 1 to 300 nA. `signoff run` does not run it, because no specification row reads it. Its figures, with the runs that made them, are in `doc/transconductor.rst`.
+
+## Channel benches
+
+The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr and law), listed in `signoff/channel.toml` and run by `signoff run` at tt, slow_cold and fast_hot. Each writes ngspice decks with the header and cells that `signoff` supplies, feeds vf from `replica` with a current I_set and vcm from 2.0 V, and measures with `benches/measure.py`. Until the channel is laid out they run on its schematic netlist. The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. `make studies` runs the ac bench on two variants of the schematic (an 8/4 um mirror, gm4's tail unit at half width) through `benches/study.py`. Methods, figures and the runs that made them are in `doc/channel.rst`, and the Q-bias law in `doc/q_law.rst`.
 
 ## Tests
 
@@ -71,25 +80,33 @@ The sizing module (`crates/circuit`, `sizing`) holds the transconductor's gm in 
 
 | Step | Contents |
 |---|---|
-| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line; each sizing equation against a hand value, wc on either side of the 4 gm2 gm3 = gm4^2 edge, Q with gm2 and gm3 in both orders; the operating-point reader on printed and broken ngspice output; gm of the ota from the sizing module against .ac at 10, 100 and 200 nA (tt), and its output conductance against a hand value |
-| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files; the measurement module (a tanh transfer's 1% THD point against an independent Fourier integral, just inside and just past the search bound, a cubic's exact harmonics, local slope, missing, empty and garbled wrdata files); the transconductor post-script on synthetic runs |
+| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line; each sizing equation against a hand value, wc on either side of the 4 gm2 gm3 = gm4^2 edge, Q with gm2 and gm3 in both orders; the operating-point reader on printed and broken ngspice output; gm of the ota from the sizing module against .ac at 10, 100 and 200 nA (tt), and its output conductance against a hand value; the channel's wiring against the topology table, its 10:10:1:1 tail units and dummies, C1 and C2 against the kit's cap_cmim model, garbled capacitors; wc with unequal C1 and C2 in both orders |
+| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files; the measurement module (a tanh transfer's 1% THD point against an independent Fourier integral, just inside and just past the search bound, a cubic's exact harmonics, local slope, missing, empty and garbled wrdata files); the transconductor post-script on synthetic runs; resonance and the refined grid on synthetic bandpass responses with Q of 2, 10, 100 and 300, edges beyond the grid, the tune window rule (islands, sweep ends, the 50 kHz setting outside, NaN Q, limits just inside and outside), least and greatest in both orders, THD of a known third harmonic on a non-uniform time grid, band noise against hand integrals, the amplitude search; the bench script with fake ngspice and olobank programs (error lines, exit codes, missing variables and files, the gm4 tail netlist edit, the search and the tune rule on synthetic responses); at tt on the schematic, the channel's supply current against the sum of its tail currents and 22 I_set, and its band noise against shot noise through the tank integral |
 | `make guard-ring` | `checks/guard_ring.py` on every cell: each gate inside a closed p+ or n+ ring with contacts within 6 um (LU.d) and Metal1 all round |
-| `signoff run signoff/channel.toml` | lock, DRC, LVS, extraction and LEF of the six cells, and the planted fault `removed_guard_ring`; the channel's specification rows stay open in `signoff/pending` |
+| `signoff run signoff/channel.toml` | lock, DRC, LVS, extraction and LEF of the six drawn cells, the planted fault `removed_guard_ring`, and the channel benches on the schematic at three corners; the channel's rows stay open in `signoff/pending` until its layout exists |
 | `olobank area` | the generator's box of each cell against the area in the report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit 875efa2 with `taskset -c 0,1 make test` (two cores of the machine):
+Wall time of each check from `build/signoff/channel/report.json`, at commit 1cd594b with `taskset -c 0,1 make test` (two cores of the machine):
 
 | Check | Seconds |
 |---|---|
-| lock | 0.0 |
-| drc | 10.8 |
-| lvs | 3.0 |
+| lock | 0.1 |
+| drc | 47.6 |
+| lvs | 2.9 |
 | pex | 3.9 |
 | lef | 0.1 |
-| spec | 0.0 |
-| faults | 5.8 |
+| spec | 269.0 |
+| faults | 7.0 |
 
-The whole `make test` took 19 s with the crates already built. Building the crates and their tests from nothing took 58 s on the same two cores.
+drc ran beside the benches on the same two cores. The whole `make test` took 4 min 46 s with the crates already built. Building the crates and their tests from nothing took 58 s at commit 875efa2. Each bench run of that `make test`, in seconds at tt, slow_cold and fast_hot, against the `minutes` it is given:
+
+| Bench | Seconds | minutes |
+|---|---|---|
+| tune | 39, 44, 41 | 2 |
+| ac | 7, 7, 8 | 1 |
+| idd | 5, 4, 5 | 1 |
+| dr | 98, 96, 90 | 4 |
+| law | 10, 9, 11 | 1 |
 
 ## Faults
 
