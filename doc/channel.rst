@@ -207,8 +207,10 @@ Q stays within 9.9 to 10.7 over the three settings and corners, so the
 excess-phase terms of gm2 and gm3 are held by the 3/3 um mirror. The peak gain
 rises with frequency from 1.03 to 1.15, which follows Q, since the gain at the
 peak is gm1 over the net damping. The sizing module's wc lies 1.5 to 1.8% above
-the .ac peak. The capacitance that it takes counts the cap_cmim units only, while
-the gates and drains on out and v2 add about 30 fF to each node.
+the .ac peak. It takes the capacitance of the cap_cmim units only. An offset of
+1.6% in wc equals about 32 fF more on each node, which is of the order of the
+gate and junction capacitance of the devices on out and v2. That capacitance is
+inferred here, not measured.
 
 Tuning range
 ~~~~~~~~~~~~

@@ -65,3 +65,49 @@ fn sizes_just_at_the_minimum_are_taken() {
     assert_eq!(files_under(&out), 8);
     std::fs::remove_dir_all(&out).unwrap();
 }
+
+fn wc(args: &[&str]) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_olobank")).arg("wc").args(args).output().unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+const HALVES: [&str; 12] = [
+    "--gm2", "1u:1.2u:1u", "--gm2", "1u:1.2u:1u", "--gm3", "1u:1.2u:1u", "--gm3", "1u:1.2u:1u", "--gm4", "0.1u:0.12u:0.1u", "--gm4", "0.1u:0.12u:0.1u",
+];
+
+#[test]
+fn wc_from_the_halves_of_each_pair() {
+    // gm = 1u 1u / (1.2u + 1u) = 0.4545 uS, gm4 a tenth of it;
+    // sqrt(4 gm^2 / (2p)^2 - (gm4 / 2p)^2) / 2 / (2 pi) = 36,126 Hz
+    let mut args = vec!["--c1", "2p", "--c2", "2p"];
+    args.extend(HALVES);
+    let (ok, stdout, stderr) = wc(&args);
+    assert!(ok, "{stderr}");
+    let value: f64 = stdout.lines().find_map(|l| l.strip_prefix("wc_hz = ")).expect("no wc_hz line").parse().unwrap();
+    assert!((value / 36_126.3 - 1.0).abs() < 1e-4, "{value}");
+
+    // the halves are averaged, so their order does not matter
+    let mut swapped = vec!["--c1", "2p", "--c2", "2p"];
+    swapped.extend(["--gm2", "1u:1.2u:1u", "--gm2", "2u:1.2u:1u"]);
+    swapped.extend(&HALVES[4..]);
+    let mut reversed = vec!["--c1", "2p", "--c2", "2p"];
+    reversed.extend(["--gm2", "2u:1.2u:1u", "--gm2", "1u:1.2u:1u"]);
+    reversed.extend(&HALVES[4..]);
+    assert_eq!(wc(&swapped).1, wc(&reversed).1);
+}
+
+#[test]
+fn wc_refuses_missing_or_garbled_values() {
+    let cases: [(Vec<&str>, &str); 5] = [
+        (HALVES.to_vec(), "--c1 is missing"),
+        ([&["--c1", "2p", "--c2", "2p"][..], &HALVES[..10]].concat(), "--gm4 needs both halves"),
+        ([&["--c1", "2p", "--c2", "2x"][..], &HALVES[..]].concat(), "'2x' is not a number"),
+        ([&["--c1", "2p", "--c2", "2p", "--gm2", "1u:1u"][..], &HALVES[2..]].concat(), "is not IN:GMS:D"),
+        ([&["--c1", "2p", "--c2", "2p", "--gm2", "1u:1.2u:-1u"][..], &HALVES[2..]].concat(), "positive"),
+    ];
+    for (args, says) in cases {
+        let (ok, _, stderr) = wc(&args);
+        assert!(!ok, "{args:?} passed");
+        assert!(stderr.contains(says), "{args:?}: '{stderr}' does not say {says}");
+    }
+}
