@@ -2,4 +2,4 @@ pub mod netlist;
 pub mod sizing;
 pub mod writers;
 
-pub use netlist::{Capacitor, Circuit, Device, MosKind};
+pub use netlist::{Capacitor, Circuit, Device, MosKind, Resistor};

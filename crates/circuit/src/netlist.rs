@@ -65,17 +65,37 @@ impl Capacitor {
     }
 }
 
+/// One rppd: its two ends, the substrate under it, and the body's width and length in nm.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Resistor {
+    pub name: String,
+    pub a: String,
+    pub b: String,
+    pub body: String,
+    pub w: i64,
+    pub l: i64,
+}
+
+impl Resistor {
+    pub const MODEL: &'static str = "rppd";
+
+    pub fn nets(&self) -> [&str; 3] {
+        [&self.a, &self.b, &self.body]
+    }
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Circuit {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
     pub capacitors: Vec<Capacitor>,
+    pub resistors: Vec<Resistor>,
 }
 
 impl Circuit {
     pub fn new(name: impl Into<String>, ports: &[&str]) -> Self {
-        Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: vec![], capacitors: vec![] }
+        Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), ..Default::default() }
     }
 
     pub fn nets(&self) -> BTreeSet<&str> {
@@ -83,7 +103,11 @@ impl Circuit {
     }
 
     fn device_nets(&self) -> impl Iterator<Item = &str> {
-        self.devices.iter().flat_map(|d| d.nets()).chain(self.capacitors.iter().flat_map(|c| c.nets()))
+        self.devices
+            .iter()
+            .flat_map(|d| d.nets())
+            .chain(self.capacitors.iter().flat_map(|c| c.nets()))
+            .chain(self.resistors.iter().flat_map(|r| r.nets()))
     }
 
     /// Refuses a description that no writer should turn into a netlist.
@@ -94,7 +118,7 @@ impl Circuit {
         if self.ports.is_empty() {
             return Err(format!("{} has no ports", self.name));
         }
-        if self.devices.is_empty() && self.capacitors.is_empty() {
+        if self.devices.is_empty() && self.capacitors.is_empty() && self.resistors.is_empty() {
             return Err(format!("{} has no devices", self.name));
         }
         let mut seen = BTreeSet::new();
@@ -111,11 +135,22 @@ impl Circuit {
             if let Some(net) = c.nets().iter().find(|n| !is_name(n)) {
                 return Err(format!("{}: capacitor {} has a garbled net '{net}'", self.name, c.name));
             }
-            if c.plus == c.minus {
-                return Err(format!("{}: capacitor {} has both plates on {}", self.name, c.name, c.plus));
-            }
             if c.w <= 0 || c.l <= 0 {
                 return Err(format!("{}: capacitor {} has no size (w {} nm, l {} nm)", self.name, c.name, c.w, c.l));
+            }
+        }
+        for r in &self.resistors {
+            if !is_name(&r.name) || !names.insert(&r.name) {
+                return Err(format!("{}: device name '{}' is garbled or repeated", self.name, r.name));
+            }
+            if let Some(net) = r.nets().iter().find(|n| !is_name(n)) {
+                return Err(format!("{}: resistor {} has a garbled net '{net}'", self.name, r.name));
+            }
+            if r.a == r.b {
+                return Err(format!("{}: resistor {} has both ends on {}", self.name, r.name, r.a));
+            }
+            if r.w <= 0 || r.l <= 0 {
+                return Err(format!("{}: resistor {} has no size (w {} nm, l {} nm)", self.name, r.name, r.w, r.l));
             }
         }
         for d in &self.devices {

@@ -1,6 +1,6 @@
 use std::fmt::Write;
 
-use crate::netlist::{Capacitor, Circuit, MosKind};
+use crate::netlist::{Capacitor, Circuit, MosKind, Resistor};
 
 fn microns(nm: i64) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
@@ -12,9 +12,13 @@ fn header(circuit: &Circuit, out: &mut String) {
     writeln!(out, ".subckt {} {}", circuit.name, circuit.ports.join(" ")).unwrap();
 }
 
-fn capacitors(circuit: &Circuit, out: &mut String) {
+/// Capacitors and resistors, written alike in both netlists.
+fn passives(circuit: &Circuit, out: &mut String) {
     for c in &circuit.capacitors {
         writeln!(out, "X{} {} {} {} w={} l={}", c.name, c.plus, c.minus, Capacitor::MODEL, microns(c.w), microns(c.l)).unwrap();
+    }
+    for r in &circuit.resistors {
+        writeln!(out, "X{} {} {} {} {} w={} l={}", r.name, r.a, r.b, r.body, Resistor::MODEL, microns(r.w), microns(r.l)).unwrap();
     }
 }
 
@@ -31,7 +35,7 @@ pub fn ngspice(circuit: &Circuit) -> Result<String, String> {
         )
         .unwrap();
     }
-    capacitors(circuit, &mut out);
+    passives(circuit, &mut out);
     out.push_str(".ends\n");
     Ok(out)
 }
@@ -52,7 +56,7 @@ pub fn lvs(circuit: &Circuit) -> Result<String, String> {
             .unwrap();
         }
     }
-    capacitors(circuit, &mut out);
+    passives(circuit, &mut out);
     out.push_str(".ends\n");
     Ok(out)
 }
@@ -75,13 +79,23 @@ pub struct CapacitorSummary {
     pub count: u32,
 }
 
-/// A netlist read back: name, ports, transistors and capacitors.
+/// Resistors of one size between one pair of ends over one substrate net, counted.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct ResistorSummary {
+    pub nets: [String; 3],
+    pub w: i64,
+    pub l: i64,
+    pub count: u32,
+}
+
+/// A netlist read back: name, ports, transistors, capacitors and resistors.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Netlist {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Summary>,
     pub capacitors: Vec<CapacitorSummary>,
+    pub resistors: Vec<ResistorSummary>,
 }
 
 /// Reads a netlist of kit devices back, merging transistors with equal kind, nets and length,
@@ -91,6 +105,7 @@ pub fn read_back(text: &str) -> Result<Netlist, String> {
     let mut ports = vec![];
     let mut devices: Vec<Summary> = vec![];
     let mut capacitors: Vec<CapacitorSummary> = vec![];
+    let mut resistors: Vec<ResistorSummary> = vec![];
     let mut ended = false;
     for (number, line) in text.lines().enumerate() {
         let line = line.trim();
@@ -119,6 +134,17 @@ pub fn read_back(text: &str) -> Result<Netlist, String> {
                     None => capacitors.push(CapacitorSummary { nets, w, l, count: 1 }),
                 }
             }
+            _ if words[0].starts_with(['X', 'x']) && name.is_some() && !ended && words.get(4) == Some(&Resistor::MODEL) => {
+                if words.len() != 7 {
+                    return Err(garbled());
+                }
+                let (w, l) = sizes(&words[5..], false).ok_or_else(garbled)?;
+                let nets = [1, 2, 3].map(|i| words[i].to_string());
+                match resistors.iter_mut().find(|r| r.nets == nets && r.w == w && r.l == l) {
+                    Some(found) => found.count += 1,
+                    None => resistors.push(ResistorSummary { nets, w, l, count: 1 }),
+                }
+            }
             _ if words[0].starts_with(['X', 'x']) && name.is_some() && !ended => {
                 if words.len() < 8 {
                     return Err(garbled());
@@ -142,12 +168,13 @@ pub fn read_back(text: &str) -> Result<Netlist, String> {
     if !ended {
         return Err(format!("{name} has no .ends line"));
     }
-    if devices.is_empty() && capacitors.is_empty() {
+    if devices.is_empty() && capacitors.is_empty() && resistors.is_empty() {
         return Err(format!("{name} holds no device"));
     }
     devices.sort();
     capacitors.sort();
-    Ok(Netlist { name, ports, devices, capacitors })
+    resistors.sort();
+    Ok(Netlist { name, ports, devices, capacitors, resistors })
 }
 
 /// w and l from key=value words; ng is taken only where fingers are allowed.

@@ -12,6 +12,14 @@ pub enum Layer {
     Metal3,
     NWell,
     ThickGateOx,
+    Metal5,
+    Mim,
+    Vmim,
+    TopVia1,
+    TopMetal1,
+    PolyRes,
+    SalBlock,
+    ExtBlock,
 }
 
 pub const DRAWING: i16 = 0;
@@ -32,6 +40,14 @@ impl Layer {
             Layer::Metal3 => 30,
             Layer::NWell => 31,
             Layer::ThickGateOx => 44,
+            Layer::Metal5 => 67,
+            Layer::Mim => 36,
+            Layer::Vmim => 129,
+            Layer::TopVia1 => 125,
+            Layer::TopMetal1 => 126,
+            Layer::PolyRes => 128,
+            Layer::SalBlock => 28,
+            Layer::ExtBlock => 111,
         }
     }
 
@@ -48,14 +64,22 @@ impl Layer {
             Layer::Metal3 => "Metal3",
             Layer::NWell => "NWell",
             Layer::ThickGateOx => "ThickGateOx",
+            Layer::Metal5 => "Metal5",
+            Layer::Mim => "MIM",
+            Layer::Vmim => "Vmim",
+            Layer::TopVia1 => "TopVia1",
+            Layer::TopMetal1 => "TopMetal1",
+            Layer::PolyRes => "PolyRes",
+            Layer::SalBlock => "SalBlock",
+            Layer::ExtBlock => "EXTBlock",
         }
     }
 
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3)
+        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal5 | Layer::TopMetal1)
     }
 
-    pub const ALL: [Layer; 11] = [
+    pub const ALL: [Layer; 19] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -67,5 +91,13 @@ impl Layer {
         Layer::Metal3,
         Layer::NWell,
         Layer::ThickGateOx,
+        Layer::Metal5,
+        Layer::Mim,
+        Layer::Vmim,
+        Layer::TopVia1,
+        Layer::TopMetal1,
+        Layer::PolyRes,
+        Layer::SalBlock,
+        Layer::ExtBlock,
     ];
 }

@@ -85,6 +85,41 @@ rules! {
     M3_C1 = "M3.c1", 50;
     M3_E = "M3.e", 240;
 
+    M5_A = "M5.a", 200;
+    M5_B = "M5.b", 210;
+
+    TV1_A = "TV1.a", 420;
+    TV1_B = "TV1.b", 420;
+    TV1_C = "TV1.c", 100;
+    TV1_D = "TV1.d", 420;
+
+    TM1_A = "TM1.a", 1640;
+    TM1_B = "TM1.b", 1640;
+
+    MIM_A = "MIM.a", 1140;
+    MIM_B = "MIM.b", 600;
+    MIM_C = "MIM.c", 600;
+    MIM_D = "MIM.d", 360;
+    MIM_E = "MIM.e", 600;
+    MIM_F = "MIM.f", 1_300_000;
+    MIM_G = "MIM.g", 5_625_000_000;
+
+    SAL_A = "Sal.a", 420;
+    SAL_B = "Sal.b", 420;
+    SAL_C = "Sal.c", 200;
+    SAL_D = "Sal.d", 200;
+    SAL_E = "Sal.e", 200;
+
+    EXTB_A = "EXTB.a", 310;
+    EXTB_B = "EXTB.b", 310;
+    EXTB_C = "EXTB.c", 310;
+
+    RPPD_A = "Rppd.a", 500;
+    RPPD_B = "Rppd.b", 180;
+    RPPD_C = "Rppd.c", 200;
+    RPPD_D = "Rppd.d", 180;
+    RPPD_E = "Rppd.e", 500;
+
     LU_A = "LU.a", 20_000;
     LU_B = "LU.b", 20_000;
     LU_D = "LU.d", 6_000;
@@ -96,16 +131,24 @@ pub const HV_W_MAX: i64 = 10_000;
 pub const HV_L_MAX: i64 = 10_000;
 
 impl Rule {
+    /// Whether the value is an area, in square nanometres.
+    pub fn is_area(&self) -> bool {
+        matches!(self.name, "MIM.f" | "MIM.g")
+    }
+
     /// The key of this rule in the kit's DRC table (sg13g2_tech_default.json).
     pub fn kit_key(&self) -> String {
         let key = self.name.replace('.', "_");
-        for prefix in ["M2_", "M3_"] {
+        for prefix in ["M2_", "M3_", "M5_"] {
             if let Some(rest) = key.strip_prefix(prefix) {
                 return format!("Mn_{rest}");
             }
         }
         if let Some(rest) = key.strip_prefix("V2_") {
             return format!("Vn_{rest}");
+        }
+        if let Some(rest) = key.strip_prefix("MIM_") {
+            return format!("Mim_{rest}");
         }
         key
     }
@@ -146,7 +189,8 @@ mod tests {
             let kit = kit_value(&table, &rule.kit_key())
                 .or_else(|| deck_value(&deck, rule.name))
                 .unwrap_or_else(|| panic!("{} is neither in the kit's table nor in its deck", rule.name));
-            let kit_nm = (kit * 1000.0).round() as i64;
+            let scale = if rule.is_area() { 1e6 } else { 1e3 };
+            let kit_nm = (kit * scale).round() as i64;
             assert_eq!(rule.value, kit_nm, "{} is {} nm here and {} nm in the kit", rule.name, rule.value, kit_nm);
         }
     }

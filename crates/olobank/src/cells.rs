@@ -2,15 +2,14 @@ use circuit::{Circuit, MosKind};
 use layout::rules::NW_F;
 use layout::{Layer, Layout, Rect};
 use primitives::block::{Block, VIA, WIRE};
+use primitives::cap_array::cap_array;
 use primitives::cells::{hv_device, matched_pair, mirror};
+use primitives::ladder::ladder_segment;
 use primitives::ring::RING;
+use primitives::tail_bank::{channel_plan, tail_bank};
+pub use primitives::Cell;
 
-/// A cell ready for its views: layout and circuit from one description.
-#[derive(Clone, Debug)]
-pub struct Cell {
-    pub layout: Layout,
-    pub circuit: Circuit,
-}
+use crate::channel::CAP_UNITS;
 
 /// Device sizes of the transconductor, in nm.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -22,15 +21,18 @@ pub struct Sizes {
     pub mirror_l: i64,
     pub tail_w: i64,
     pub tail_l: i64,
+    pub cap_unit: i64,
+    pub segment_w: i64,
+    pub segment_l: i64,
 }
 
 impl Default for Sizes {
     fn default() -> Self {
-        Sizes { pair_w: 8000, pair_l: 2000, pair_fingers: 2, mirror_w: 3000, mirror_l: 3000, tail_w: 4000, tail_l: 4000 }
+        Sizes { pair_w: 8000, pair_l: 2000, pair_fingers: 2, mirror_w: 3000, mirror_l: 3000, tail_w: 4000, tail_l: 4000, cap_unit: crate::channel::CAP_UNIT, segment_w: 800, segment_l: 77_000 }
     }
 }
 
-pub const NAMES: [&str; 6] = ["hv_nmos", "hv_pmos", "mirror", "pair", "replica", "ota"];
+pub const NAMES: [&str; 9] = ["hv_nmos", "hv_pmos", "mirror", "pair", "replica", "ota", "cap_array", "tail_bank", "ladder_segment"];
 
 pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
     match name {
@@ -55,6 +57,9 @@ pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
             finish(name, block, &["vf", "vss"])
         }
         "ota" => ota(sizes),
+        "cap_array" => cap_array(name, sizes.cap_unit, &[("c1", CAP_UNITS), ("c2", CAP_UNITS)]),
+        "tail_bank" => tail_bank(name, sizes.tail_w, sizes.tail_l, &channel_plan()),
+        "ladder_segment" => ladder_segment(name, sizes.segment_w, sizes.segment_l),
         _ => Err(format!("unknown cell '{name}'; the cells are {}", NAMES.join(", "))),
     }
 }
@@ -72,7 +77,7 @@ fn finish(name: &str, block: Block, ports: &[&str]) -> Result<Cell, String> {
             return Err(format!("{name}: port {port} has no metal to carry its label"));
         }
     }
-    let circuit = Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: block.devices, capacitors: vec![] };
+    let circuit = Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: block.devices, ..Default::default() };
     circuit.validate()?;
     Ok(Cell { layout: layout.at_origin(), circuit })
 }
@@ -126,7 +131,7 @@ pub fn ota(sizes: &Sizes) -> Result<Cell, String> {
     let mut devices = load.devices;
     devices.extend(pair.devices);
     devices.extend(tail.devices);
-    let circuit = Circuit { name: "ota".into(), ports: ["inp", "inn", "out", "vf", "vdd", "vss"].map(String::from).to_vec(), devices, capacitors: vec![] };
+    let circuit = Circuit { name: "ota".into(), ports: ["inp", "inn", "out", "vf", "vdd", "vss"].map(String::from).to_vec(), devices, ..Default::default() };
     circuit.validate()?;
     Ok(Cell { layout: layout.at_origin(), circuit })
 }

@@ -1,5 +1,6 @@
 use circuit::{Capacitor, Circuit, Device, MosKind};
 use primitives::cells::{matched_pair, mirror};
+pub use primitives::tail_bank::{channel_plan, Slot, TAILS};
 
 use crate::cells::Sizes;
 
@@ -16,7 +17,7 @@ pub const TRANSCONDUCTORS: [(&str, &str, &str, &str); 4] = [
     ("gm4", "vcm", TANK, TANK),
 ];
 
-/// cap_cmim unit of the two state capacitors: a square of this side, in nm, and the units per capacitor.
+/// Side of the square cap_cmim unit of the two state capacitors by default, in nm, and the units per capacitor.
 pub const CAP_UNIT: i64 = 9075;
 pub const CAP_UNITS: usize = 16;
 
@@ -30,28 +31,9 @@ pub fn cmim(w: i64, l: i64) -> f64 {
     CMIM_AREA * w * l + CMIM_FRINGE * 2.0 * (w + l)
 }
 
-/// One slot of the tail bank: a unit on a tail node, or a dummy.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Slot {
-    Unit(&'static str),
-    Dummy,
-}
-
-/// Tail nets of gm1 to gm4 in the bank.
-pub const TAILS: [&str; 4] = ["t1", "t2", "t3", "t4"];
-
-/// Two rows of 4/4 um units on vf. The gm2 and gm3 units alternate and swap between rows,
-/// so both groups share one centroid; gm1 and gm4 take the slots beside them and dummies close each row.
+/// The tail bank's two rows, as drawn by `tail_bank`.
 pub fn tail_bank_rows() -> [Vec<Slot>; 2] {
-    use Slot::*;
-    let interleaved = |first: &'static str, second: &'static str| (0..10).map(move |i| Unit(if i % 2 == 0 { first } else { second }));
-    let mut upper = vec![Dummy, Unit("t1")];
-    upper.extend(interleaved("t2", "t3"));
-    upper.extend([Unit("t4"), Dummy]);
-    let mut lower = vec![Dummy, Dummy];
-    lower.extend(interleaved("t3", "t2"));
-    lower.extend([Dummy, Dummy]);
-    [upper, lower]
+    channel_plan()
 }
 
 /// Renames the nets of a block's devices and prefixes their names.
@@ -108,7 +90,7 @@ pub fn channel(sizes: &Sizes) -> Result<Circuit, String> {
 
     for (capacitor, top) in [("c1", TANK), ("c2", "v2")] {
         for unit in 0..CAP_UNITS {
-            circuit.capacitors.push(Capacitor { name: format!("{capacitor}_{unit}"), plus: top.into(), minus: "vss".into(), w: CAP_UNIT, l: CAP_UNIT });
+            circuit.capacitors.push(Capacitor { name: format!("{capacitor}_{unit}"), plus: top.into(), minus: "vss".into(), w: sizes.cap_unit, l: sizes.cap_unit });
         }
     }
 

@@ -12,8 +12,8 @@ const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--se
        olobank area REPORT CELL ...
        olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D (each --gm once for each half)
        olobank op [--limits FILE] [--corner NAME] [--vcm V] [--cap F] [--out DIR] CURRENT ...
-cells: hv_nmos hv_pmos mirror pair replica ota, and channel (netlists only) (default: all)
-sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l";
+cells: hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment, and channel (netlists only) (default: all)
+sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l cap_unit segment_w segment_l";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -204,7 +204,10 @@ fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
 
 fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {
     let (key, value) = assignment.split_once('=').ok_or_else(|| format!("'{assignment}' is not NAME=VALUE"))?;
-    let number: f64 = value.parse().map_err(|_| format!("'{value}' is not a number"))?;
+    if value.trim().is_empty() {
+        return Err(format!("{key} has no value; give it in um as {key}=VALUE"));
+    }
+    let number: f64 = value.parse().map_err(|_| format!("{key}: '{value}' is not a number"))?;
     if key == "pair_fingers" {
         if number.fract() != 0.0 || number < 1.0 {
             return Err(format!("pair_fingers must be a whole count, not {value}"));
@@ -220,6 +223,9 @@ fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {
         "mirror_l" => &mut sizes.mirror_l,
         "tail_w" => &mut sizes.tail_w,
         "tail_l" => &mut sizes.tail_l,
+        "cap_unit" => &mut sizes.cap_unit,
+        "segment_w" => &mut sizes.segment_w,
+        "segment_l" => &mut sizes.segment_l,
         _ => return Err(format!("unknown size '{key}'\n{USAGE}")),
     };
     *slot = nm;

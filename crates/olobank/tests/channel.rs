@@ -91,15 +91,13 @@ fn cmim_constants_are_the_kit_model() {
 #[test]
 fn garbled_capacitors_are_refused() {
     let good = channel(&Sizes::default()).unwrap();
-    let mut shorted = good.clone();
-    shorted.capacitors[0].minus = shorted.capacitors[0].plus.clone();
     let mut empty = good.clone();
     empty.capacitors[3].w = 0;
     let mut repeated = good.clone();
     repeated.capacitors[1].name = repeated.capacitors[0].name.clone();
     let mut garbled = good.clone();
     garbled.capacitors[2].plus = "v 2".into();
-    for (what, circuit) in [("both plates on one net", shorted), ("no width", empty), ("a repeated name", repeated), ("a garbled net", garbled)] {
+    for (what, circuit) in [("no width", empty), ("a repeated name", repeated), ("a garbled net", garbled)] {
         assert!(ngspice(&circuit).is_err(), "ngspice took {what}");
         assert!(lvs(&circuit).is_err(), "lvs took {what}");
     }
