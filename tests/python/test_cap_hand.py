@@ -1,0 +1,151 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+NETLIST = Path(os.environ.get("CAP_SPICE", ROOT / "build/spice/cap_array.spice"))
+NGSPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
+MODELS = NGSPICE / "models"
+FREQUENCY = 100e3
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FAILURE = re.compile(r"(?i)\berror\b|no such (device|vector)|could not|singular matrix|aborted|fatal")
+
+
+class OutputError(Exception):
+    pass
+
+
+def read_capacitances(text, names):
+    """The capacitances that the deck prints, refusing any error line or a missing, repeated or garbled value."""
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if bad:
+        raise OutputError(f"ngspice reported: {bad[0]}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise OutputError(f"expected one {name} line, found {len(found)}")
+        if not re.fullmatch(NUMBER, found[0]):
+            raise OutputError(f"{name} is not a number: {found[0]}")
+        value = float(found[0])
+        if not math.isfinite(value) or value <= 0:
+            raise OutputError(f"{name} is no capacitance: {value}")
+        values[name] = value
+    return values
+
+
+def kit_number(text, pattern, what):
+    match = re.search(pattern, text)
+    if not match:
+        raise OutputError(f"cannot find {what} in the kit's models")
+    return float(match.group(1))
+
+
+def size(text):
+    match = re.fullmatch(rf"({NUMBER})([munpf]?)", text.lower())
+    if not match:
+        raise OutputError(f"cannot read the size {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def units(text, net):
+    """(w, l) in metres of every cap_cmim with its top plate on net."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[3].lower() == "cap_cmim" and words[1] == net:
+            values = dict(word.split("=", 1) for word in words[4:])
+            found.append((size(values["w"]), size(values["l"])))
+    return found
+
+
+def hand_capacitance(plates):
+    """cap_cmim at cap_typ from the kit's files: area times cap_carea and perimeter times CJSW."""
+    area = kit_number((MODELS / "cornerCAP.lib").read_text(), rf"(?is)\.lib\s+cap_typ\s.*?cap_carea\s*=\s*({NUMBER})", "cap_carea")
+    fringe = kit_number((MODELS / "capacitors_mod.lib").read_text(), rf"(?i)\.model\s+cmim_core\b.*?CJSW\s*=\s*({NUMBER})", "CJSW")
+    return sum(area * w * l * 1e12 + fringe * 2 * (w + l) * 1e6 for w, l in plates)
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make views first or set CAP_SPICE")
+    text = NETLIST.read_text()
+    ports = re.search(r"(?im)^\.subckt\s+cap_array\s+(.*)$", text)
+    if not ports:
+        raise OutputError("the netlist holds no cap_array subcircuit")
+    folder = tmp_path_factory.mktemp("cap")
+    shutil.copy(NGSPICE / ".spiceinit", folder / ".spiceinit")
+    deck = folder / "cap.sp"
+    deck.write_text(
+        "\n".join(
+            [
+                "cap_array capacitance at tt",
+                f".lib {MODELS}/cornerCAP.lib cap_typ",
+                f".include {NETLIST}",
+                ".temp 27",
+                f"xdut {ports.group(1)} cap_array",
+                "v1 c1 0 dc 0 ac 1",
+                "v2 c2 0 dc 0 ac 1",
+                "vss vss 0 dc 0",
+                ".control",
+                "set num_threads=1",
+                f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                f"let c1_f = mag(i(v1)) / (2 * pi * {FREQUENCY:g})",
+                f"let c2_f = mag(i(v2)) / (2 * pi * {FREQUENCY:g})",
+                "print c1_f c2_f",
+                ".endc",
+                ".end",
+                "",
+            ]
+        )
+    )
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
+    output = result.stdout + result.stderr
+    (folder / "cap.log").write_text(output)
+    assert result.returncode == 0, f"ngspice exited with {result.returncode}:\n{output}"
+    return read_capacitances(output, ["c1_f", "c2_f"]), text
+
+
+def test_each_capacitor_against_the_hand_value(simulated):
+    values, text = simulated
+    for net in ["c1", "c2"]:
+        plates = units(text, net)
+        assert plates, f"no unit on {net}"
+        hand = hand_capacitance(plates)
+        unit = hand_capacitance(plates[:1])
+        print(f"{net}: {len(plates)} units of {unit * 1e15:.2f} fF, {values[net + '_f'] * 1e15:.1f} fF in ngspice, {hand * 1e15:.1f} fF by hand")
+        assert values[net + "_f"] == pytest.approx(hand, rel=0.05)
+
+
+def test_hand_value_of_a_known_unit():
+    # 10 by 10 um: 150 fF of area and 40 um of perimeter at 40 aF/um
+    assert hand_capacitance([(10e-6, 10e-6)]) == pytest.approx(151.6e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "output",
+    [
+        "Error: no such device cap_cmim\nc1_f = 2.0e-12\nc2_f = 2.0e-12\n",
+        "c1_f = 2.0e-12\n",
+        "c1_f = \nc2_f = 2.0e-12\n",
+        "c1_f = garbled\nc2_f = 2.0e-12\n",
+        "c1_f = nan\nc2_f = 2.0e-12\n",
+        "c1_f = 0\nc2_f = 2.0e-12\n",
+        "c1_f = 2.0e-12\nc1_f = 2.0e-12\nc2_f = 2.0e-12\n",
+    ],
+)
+def test_the_reader_refuses_errors_and_missing_values(output):
+    with pytest.raises(OutputError):
+        read_capacitances(output, ["c1_f", "c2_f"])
+
+
+def test_the_reader_takes_clean_values():
+    assert read_capacitances("c1_f = 1.9998e-12\nc2_f = 2.0e-12\n", ["c1_f", "c2_f"]) == {"c1_f": 1.9998e-12, "c2_f": 2.0e-12}
