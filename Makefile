@@ -1,6 +1,6 @@
 CARGO ?= cargo
 OLOBANK := target/release/olobank
-CELLS := hv_nmos hv_pmos mirror pair replica ota
+CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment
 SCHEMATICS := channel
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)

@@ -88,6 +88,7 @@ pub fn channel(sizes: &Sizes) -> Result<Circuit, String> {
         }
     }
 
+    primitives::cap_array::check_unit(sizes.cap_unit)?;
     for (capacitor, top) in [("c1", TANK), ("c2", "v2")] {
         for unit in 0..CAP_UNITS {
             circuit.capacitors.push(Capacitor { name: format!("{capacitor}_{unit}"), plus: top.into(), minus: "vss".into(), w: sizes.cap_unit, l: sizes.cap_unit });

@@ -24,9 +24,9 @@ fn every_view_of_every_cell_is_written() {
     let out = folder("all");
     let (ok, stderr) = run(&[], &out);
     assert!(ok, "{stderr}");
-    // four views of six drawn cells, and the channel's two netlists
-    assert_eq!(files_under(&out), 26);
-    for name in ["ota", "replica"] {
+    // four views of nine drawn cells, and the channel's two netlists
+    assert_eq!(files_under(&out), 38);
+    for name in ["ota", "replica", "cap_array", "tail_bank", "ladder_segment"] {
         assert!(out.join("gds").join(format!("{name}.gds")).exists());
         assert!(out.join("lef").join(format!("{name}.lef")).exists());
         assert!(out.join("spice").join(format!("{name}.spice")).exists());
@@ -39,7 +39,7 @@ fn every_view_of_every_cell_is_written() {
 
 #[test]
 fn bad_input_writes_nothing_and_says_why() {
-    let cases: [(&[&str], &str); 7] = [
+    let cases: [(&[&str], &str); 14] = [
         (&["--kit", "nokit"], "nokit"),
         (&["nocell"], "unknown cell"),
         (&["--set", "pair_l=0.445", "pair"], "Gat.a3"),
@@ -47,6 +47,13 @@ fn bad_input_writes_nothing_and_says_why() {
         (&["--set", "tail_w=0.295", "replica"], "finger width"),
         (&["--set", "pair_fingers=3", "pair"], "even finger count"),
         (&["--set", "pair_fingers=3", "replica", "ota"], "even finger count"),
+        (&["--set", "cap_unit=9.O75", "cap_array"], "cap_unit: '9.O75' is not a number"),
+        (&["--set", "cap_unit=", "cap_array", "ota"], "cap_unit has no value"),
+        (&["--set", "cap_unit", "cap_array"], "not NAME=VALUE"),
+        (&["cap_array", "--set"], "--set needs NAME=VALUE"),
+        (&["--set", "cap_unit=1.135", "cap_array", "channel"], "MIM.a"),
+        (&["--set", "segment_w=0.495", "ladder_segment"], "Rppd.a"),
+        (&["--set", "cap_unit=1.135", "channel"], "MIM.a"),
     ];
     for (args, says) in cases {
         let out = folder("bad");
