@@ -65,6 +65,7 @@ rules! {
     M1_A = "M1.a", 160;
     M1_B = "M1.b", 180;
     M1_C1 = "M1.c1", 50;
+    M1_D = "M1.d", 90_000;
     M1_E = "M1.e", 220;
 
     V1_A = "V1.a", 190;
@@ -74,6 +75,7 @@ rules! {
     M2_A = "M2.a", 200;
     M2_B = "M2.b", 210;
     M2_C1 = "M2.c1", 50;
+    M2_D = "M2.d", 144_000;
     M2_E = "M2.e", 240;
 
     V2_A = "V2.a", 190;
@@ -133,7 +135,7 @@ pub const HV_L_MAX: i64 = 10_000;
 impl Rule {
     /// Whether the value is an area, in square nanometres.
     pub fn is_area(&self) -> bool {
-        matches!(self.name, "MIM.f" | "MIM.g")
+        matches!(self.name, "M1.d" | "M2.d" | "MIM.f" | "MIM.g")
     }
 
     /// The key of this rule in the kit's DRC table (sg13g2_tech_default.json).

@@ -6,7 +6,7 @@ use crate::ring::{draw_ring, RingKind};
 use crate::row::{spread, M1_ENCLOSURE};
 use crate::Cell;
 
-/// Smallest side of the Metal1 and Metal2 pads over each head, so that both keep their minimum area.
+/// Smallest side of the Metal1 and Metal2 pads over each head, so that both keep M1.d and M2.d.
 pub const PAD: i64 = 400;
 
 /// Sheet resistance of rppd at res_typ, in ohm per square.

@@ -124,3 +124,15 @@ fn hand_resistance_against_ngspice() {
     let segment = resistance(800, 77_000, SHEET_TYPICAL);
     assert!((24_000.0..26_000.0).contains(&segment), "the default segment is {segment:.0} ohm");
 }
+
+#[test]
+fn head_pads_keep_their_minimum_area() {
+    for (w, l) in [(800, 77_000), (RPPD_A.value, RPPD_E.value)] {
+        let cell = ladder_segment("ladder_segment", w, l).unwrap();
+        for (layer, rule) in [(Layer::Metal2, M2_D), (Layer::Metal1, M1_D)] {
+            let pads: Vec<&Rect> = cell.layout.on(layer).filter(|r| r.width() < 2 * RING && r.height() < 2 * RING).collect();
+            assert_eq!(pads.len(), 2, "{w}/{l}: {} pads", layer.name());
+            assert!(pads.iter().all(|p| p.area() >= rule.value as i128), "{w}/{l}: {}", rule.name);
+        }
+    }
+}
