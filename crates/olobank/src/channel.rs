@@ -1,5 +1,6 @@
 use circuit::{Capacitor, Circuit, Device, MosKind};
 use primitives::cells::{matched_pair, mirror};
+use primitives::tail_bank::devices;
 pub use primitives::tail_bank::{channel_plan, Slot, TAILS};
 
 use crate::cells::Sizes;
@@ -68,25 +69,7 @@ pub fn channel(sizes: &Sizes) -> Result<Circuit, String> {
         circuit.devices.extend(adopt(pair.devices, name, &nets));
     }
 
-    for (row, slots) in tail_bank_rows().iter().enumerate() {
-        for (column, slot) in slots.iter().enumerate() {
-            let (name, drain, gate) = match slot {
-                Slot::Unit(tail) => (format!("tail_{row}_{column}_{tail}"), *tail, "vf"),
-                Slot::Dummy => (format!("tail_{row}_{column}_dummy"), "vss", "vss"),
-            };
-            circuit.devices.push(Device {
-                name,
-                kind: MosKind::HvNmos,
-                drain: drain.into(),
-                gate: gate.into(),
-                source: "vss".into(),
-                body: "vss".into(),
-                w: sizes.tail_w,
-                l: sizes.tail_l,
-                fingers: 1,
-            });
-        }
-    }
+    circuit.devices.extend(devices(&tail_bank_rows(), sizes.tail_w, sizes.tail_l));
 
     primitives::cap_array::check_unit(sizes.cap_unit)?;
     for (capacitor, top) in [("c1", TANK), ("c2", "v2")] {

@@ -9,9 +9,9 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell into `build/` |
-| `make test` | cargo tests, pytest, then `signoff run signoff/channel.toml`, then the area comparison |
+| `bash scripts/test.sh` | installs what the tests use where it is missing (make through apt, the crates through `cargo fetch`, klayout, pytest, numpy and scipy through pip), then runs `make test`: cargo tests, pytest, `signoff run signoff/channel.toml` and the area comparison |
 
-`bash .ci/run` installs what is missing (make through apt, the crates through `cargo fetch`, klayout, pytest, numpy and scipy through pip), runs `make test` and prints `signoff/pending`.
+`bash .ci/run` runs `bash scripts/test.sh` and prints `signoff/pending`. On a machine that already has everything, `make test` alone runs the same tests.
 
 ## Tools
 
@@ -37,11 +37,14 @@ Every package that the project names was served by its registry.
 | `pair` | input pair and degeneration diodes, 8/2 um each, ABBA on one active strip, dummies, p+ ring | inp inn x out tail vss |
 | `replica` | diode-connected 4/4 um tail unit with dummies in its own ring | vf vss |
 | `ota` | the source-degenerated transconductor: `mirror` above `pair`, a 4/4 um tail unit below | inp inn out vf vdd vss |
+| `cap_array` | C1 and C2 of the channel: 16 cap_cmim units each, 9.075 um square (124.99 fF from the kit's model, 1999.8 fF per capacitor at cap_typ), in columns of four placed mirror-symmetric about the middle so that both share one centroid, on one Metal5 bottom plate; each column joined on TopMetal1 and taken through a gap in the dummy strip to its bus (c1 above, c2 below); narrow dummy strips round the array with their top plates on vss | c1 c2 vss |
+| `tail_bank` | the channel's tail units: 4/4 um sg13_hv_nmos with gates on vf in two rows, five common-centroid quads of t2 and t3 (A B over B A), one unit each of t1 and t4, dummies at both ends of every row, one p+ ring | t1 t2 t3 t4 vf vss |
+| `ladder_segment` | one straight rppd of 0.8 by 77 um (96.25 squares, 24.74 kohm at tt from the kit's model) with contact heads on Metal2 and a p+ ring | a b vss |
 | `channel` | gm1 to gm4, each the `pair` and `mirror` of `ota` without its tail; a bank of 4/4 um tail units on vf in the ratio 10:10:1:1 (gm2, gm3, gm1, gm4) with dummies; C1 and C2 of 16 cap_cmim units each, 9.075 um square, 1999.8 fF from the kit's model. Netlists only until its layout exists. | vin out vcm vf vdd vss |
 
 The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
 
-Each port is labelled on metal in the top cell: tracks on Metal3, rings on Metal1, the `out` spine of the `ota` on Metal2. Dummies have drain, gate and source on their rail and are written to both netlists.
+Each port is labelled on metal in the top cell: tracks on Metal3, rings on Metal1, the `out` spine of the `ota` and the ends of `ladder_segment` on Metal2, the buses of `cap_array` on TopMetal1 and its bottom plate on Metal5. Dummies have drain, gate and source on their rail and are written to both netlists.
 
 ## Views
 
@@ -56,7 +59,7 @@ Each port is labelled on metal in the top cell: tracks on Metal3, rings on Metal
 
 `channel` has no layout yet, so only its two netlists are written. Its output `out` is the tank node v1.
 
-Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`) can be changed with `--set`. A size outside the kit's range, an odd finger count for the pair, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
+Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`, `cap_unit`, `segment_w`, `segment_l`) can be changed with `--set`, in um. `cap_unit` sets the side of the cap_cmim unit in both `cap_array` and the channel's netlists. A missing or garbled value, a size outside the kit's range (for example a cap_cmim unit below MIM.a or an rppd body below Rppd.a or Rppd.e), an odd finger count for the pair, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
 
 `olobank area REPORT CELL ...` compares each cell's box from the generator with `CELL.area_um2` in a signoff report and fails beyond 1%.
 
