@@ -1,6 +1,8 @@
 CARGO ?= cargo
 OLOBANK := target/release/olobank
 CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment
+# cells with transistors, each of which must sit in a guard ring
+TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank
 SCHEMATICS := channel
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
@@ -28,7 +30,7 @@ ifneq ($(PYTESTS),)
 endif
 
 guard-ring: views
-	$(PYTHON) checks/guard_ring.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) checks/guard_ring.py $(TRANSISTOR_CELLS:%=build/gds/%.gds)
 
 signoff: views
 	signoff run signoff/channel.toml
