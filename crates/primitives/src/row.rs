@@ -1,6 +1,6 @@
 use circuit::{Device, MosKind};
 use layout::rules::*;
-use layout::{Layer, Layout, Rect};
+use layout::{snap_up, Layer, Layout, Rect};
 
 use crate::Terminal;
 
@@ -134,7 +134,12 @@ pub fn draw_row(spec: &RowSpec) -> Result<Row, String> {
         for y in &rows {
             layout.add(Layer::Cont, Rect::new(cx - CNT_A.value / 2, *y, cx + CNT_A.value / 2, y + CNT_A.value));
         }
-        let strip = Rect::new(cx - STRIP / 2, rows[0] - M1_ENCLOSURE, cx + STRIP / 2, rows[rows.len() - 1] + CNT_A.value + M1_ENCLOSURE);
+        let mut strip = Rect::new(cx - STRIP / 2, rows[0] - M1_ENCLOSURE, cx + STRIP / 2, rows[rows.len() - 1] + CNT_A.value + M1_ENCLOSURE);
+        // a strip over one contact is too small for M1.d, so it is lengthened about its centre
+        let least = snap_up((M1_D.value + STRIP - 1) / STRIP, 2 * GRID.value);
+        if strip.height() < least {
+            strip = strip.grow_xy(0, (least - strip.height()) / 2);
+        }
         layout.add(Layer::Metal1, strip);
         strips.push(Terminal { net: net.clone(), rect: strip });
     }
@@ -156,12 +161,17 @@ pub fn draw_row(spec: &RowSpec) -> Result<Row, String> {
         for cx in &columns {
             layout.add(Layer::Cont, Rect::new(*cx, y, cx + CNT_A.value, y + CNT_A.value));
         }
-        let patch = Rect::new(
+        let mut patch = Rect::new(
             columns[0] - M1_ENCLOSURE,
             y - M1_ENCLOSURE,
             columns[columns.len() - 1] + CNT_A.value + M1_ENCLOSURE,
             y + CNT_A.value + M1_ENCLOSURE,
         );
+        // a patch over one contact is lengthened for M1.d and for the end caps of the Via1 at its centre
+        let least = snap_up((M1_D.value + patch.width() - 1) / patch.width(), 2 * GRID.value).max(V1_A.value + 2 * V1_C1.value);
+        if patch.width() < least && patch.height() < least {
+            patch = patch.grow_xy(0, (least - patch.height()) / 2);
+        }
         layout.add(Layer::Metal1, patch);
         heads.push(Terminal { net: finger.gate.clone(), rect: patch });
     }

@@ -30,6 +30,10 @@ fn assert_row_keeps_rules(kind: MosKind, w: i64, l: i64) {
     for (_, r) in &row.layout.shapes {
         assert!(r.on_grid(GRID.value), "{r} is off the grid");
     }
+    for metal in row.layout.on(Layer::Metal1) {
+        assert!(metal.area() >= M1_D.value as i128, "M1.d at {metal} of {kind} {w}/{l}");
+        assert!(metal.width().max(metal.height()) >= V1_A.value + 2 * V1_C1.value, "room for a Via1 end cap at {metal}");
+    }
     for contact in row.layout.on(Layer::Cont) {
         assert_eq!((contact.width(), contact.height()), (CNT_A.value, CNT_A.value), "Cnt.a");
         if row.active.contains(contact) {
