@@ -149,7 +149,10 @@ Findings
      - I_L is mirrored from the PTAT core into segments drawn from the same
        rppd unit as R_ptat, and dV is set from the measured kappa of the tail
        units. The ratio bench runs the array with its own bias cell.
-     - ``array:spec:fc_ratio``
+     - ``array:spec:fc_ratio``. The segment exists as the signed-off
+       ``ladder_segment`` cell: one straight rppd of 0.8 by 77 um, 24.74 kohm
+       at tt from the kit's model and from an ngspice .op (the primitives
+       report). R_ptat is to be drawn from the same body width.
    * - 11
      - Area budget too small
      - A cap array with a full dummy ring and TopMetal1 buses, megaohm ladder
@@ -159,9 +162,11 @@ Findings
      - I_L mirrored up from the PTAT current (segments near 25 kohm), narrow
        dummy strips, OTAs placed two by two, and a budget of at most
        17,000 um2 from drawn block boxes.
-     - ``channel:spec:area`` until the channel layout exists. The
-       ``ota.area_um2`` figure that each sign-off run reports is the first
-       data point.
+     - ``channel:spec:area`` until the channel layout exists. The blocks'
+       boxes that each sign-off run reports are the data points so far:
+       ``cap_array`` 4847.8 um2 with its narrow dummy strips and both
+       TopMetal1 buses, ``tail_bank`` 1120.0 um2, ``ota`` 854.2 um2 and
+       ``ladder_segment`` 215.4 um2 (commit 2d2d7e0, the primitives report).
    * - 12
      - CI exceeds 60 minutes on 2 cores
      - Run one after another, RC extraction of over a thousand MIM units, long

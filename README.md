@@ -83,33 +83,41 @@ The benches of the channel's rows are Python commands in `benches/channel.py` (t
 
 | Step | Contents |
 |---|---|
-| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line; each sizing equation against a hand value, wc on either side of the 4 gm2 gm3 = gm4^2 edge, Q with gm2 and gm3 in both orders; the operating-point reader on printed and broken ngspice output; gm of the ota from the sizing module against .ac at 10, 100 and 200 nA (tt), and its output conductance against a hand value; the channel's wiring against the topology table, its 10:10:1:1 tail units and dummies, C1 and C2 against the kit's cap_cmim model, garbled capacitors; wc with unequal C1 and C2 in both orders |
-| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files; the measurement module (a tanh transfer's 1% THD point against an independent Fourier integral, just inside and just past the search bound, a cubic's exact harmonics, local slope, missing, empty and garbled wrdata files); the transconductor post-script on synthetic runs; resonance and the refined grid on synthetic bandpass responses with Q of 2, 10, 100 and 300, edges beyond the grid, the tune window rule (islands, sweep ends, the 50 kHz setting outside, NaN Q, limits just inside and outside), least and greatest in both orders, THD of a known third harmonic on a non-uniform time grid, band noise against hand integrals, the amplitude search; the bench script with fake ngspice and olobank programs (error lines, exit codes, missing variables and files, the gm4 tail netlist edit, the search and the tune rule on synthetic responses); at tt on the schematic, the channel's supply current against the sum of its tail currents and 22 I_set, and its band noise against shot noise through the tank integral |
-| `make guard-ring` | `checks/guard_ring.py` on every cell: each gate inside a closed p+ or n+ ring with contacts within 6 um (LU.d) and Metal1 all round |
-| `signoff run signoff/channel.toml` | lock, DRC, LVS, extraction and LEF of the six drawn cells, the planted fault `removed_guard_ring`, and the channel benches on the schematic at three corners; the channel's rows stay open in `signoff/pending` until its layout exists |
+| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line; each sizing equation against a hand value, wc on either side of the 4 gm2 gm3 = gm4^2 edge, Q with gm2 and gm3 in both orders; the operating-point reader on printed and broken ngspice output; gm of the ota from the sizing module against .ac at 10, 100 and 200 nA (tt), and its output conductance against a hand value; the channel's wiring against the topology table, its 10:10:1:1 tail units and dummies, C1 and C2 against the kit's cap_cmim model, garbled capacitors; wc with unequal C1 and C2 in both orders; `cap_array`: C1 and C2 centroids from the drawn wiring, a moved unit and a column cut from its bus, unit and dummy counts with 16 and 8 units in both orders, mirror-symmetric columns, units just below MIM.a and the generator's smallest unit, the MIM rules on the plates; `tail_bank`: t2 and t3 centroids from the drawn gates, a unit moved by 5 nm, unit and dummy counts with one and two t1 or t4 units in both orders, units just below the kit's minimum; `ladder_segment`: the body as Magic reads it exactly w by l, head contacts exactly Rppd.c from the SalBlock, implant and tie spacings, head pads against M1.d and M2.d, bodies just below Rppd.a and Rppd.e, the resistance function against ngspice; garbled, missing and too small unit sizes on the command line |
+| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files; the measurement module (a tanh transfer's 1% THD point against an independent Fourier integral, just inside and just past the search bound, a cubic's exact harmonics, local slope, missing, empty and garbled wrdata files); the transconductor post-script on synthetic runs; resonance and the refined grid on synthetic bandpass responses with Q of 2, 10, 100 and 300, edges beyond the grid, the tune window rule (islands, sweep ends, the 50 kHz setting outside, NaN Q, limits just inside and outside), least and greatest in both orders, THD of a known third harmonic on a non-uniform time grid, band noise against hand integrals, the amplitude search; the bench script with fake ngspice and olobank programs (error lines, exit codes, missing variables and files, the gm4 tail netlist edit, the search and the tune rule on synthetic responses); at tt on the schematic, the channel's supply current against the sum of its tail currents and 22 I_set, and its band noise against shot noise through the tank integral; at tt, C1 and C2 of `cap_array` from an ngspice .ac against area and perimeter by hand, and the resistance of `ladder_segment` from an ngspice .op against sheet, squares and heads by hand, each within 5%, with the output readers on error lines and missing, repeated or garbled values |
+| `make guard-ring` | `checks/guard_ring.py` on every cell with transistors: each gate inside a closed p+ or n+ ring with contacts within 6 um (LU.d) and Metal1 all round |
+| `signoff run signoff/channel.toml` | lock, DRC, LVS with device sizes, extraction and LEF of the nine drawn cells, the planted fault `removed_guard_ring`, and the channel benches on the schematic at three corners; the channel's rows stay open in `signoff/pending` until its layout exists |
 | `olobank area` | the generator's box of each cell against the area in the report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit 1cd594b with `taskset -c 0,1 make test` (two cores of the machine):
+Wall time of each check from `build/signoff/channel/report.json`, at commit 2d2d7e0 with `taskset -c 0,1 make test` (two cores of the machine):
 
 | Check | Seconds |
 |---|---|
 | lock | 0.1 |
-| drc | 47.6 |
-| lvs | 2.9 |
-| pex | 3.9 |
-| lef | 0.1 |
-| spec | 269.0 |
-| faults | 7.0 |
+| drc | 65.3 |
+| lvs | 57.0 |
+| pex | 57.0 |
+| lef | 0.2 |
+| spec | 275.9 |
+| faults | 11.4 |
 
-drc ran beside the benches on the same two cores. The whole `make test` took 4 min 46 s with the crates already built. Building the crates and their tests from nothing took 58 s at commit 875efa2. Each bench run of that `make test`, in seconds at tt, slow_cold and fast_hot, against the `minutes` it is given:
+drc, lvs and pex ran beside the benches on the same two cores. Each new primitive alone, on one core (`taskset -c 0 signoff run CONFIG --only drc,lvs,pex,lef` with a configuration that lists that cell only, same commit and parasitics as `signoff/channel.toml`), in seconds:
+
+| Cell | drc | lvs | pex | lef |
+|---|---|---|---|---|
+| `cap_array` | 14.8 | 0.5 | 0.5 | 0.0 |
+| `tail_bank` | 15.6 | 0.5 | 9.5 | 0.0 |
+| `ladder_segment` | 13.3 | 0.7 | 0.7 | 0.0 |
+
+The whole `make test` took 5 min 3 s with the crates already built. Building the crates and their tests from nothing took 58 s at commit 875efa2. Each bench run of that `make test`, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Seconds | minutes |
 |---|---|---|
-| tune | 39, 44, 41 | 2 |
-| ac | 7, 7, 8 | 1 |
-| idd | 5, 4, 5 | 1 |
-| dr | 98, 96, 90 | 4 |
-| law | 10, 9, 11 | 1 |
+| tune | 52, 57, 48 | 2 |
+| ac | 11, 8, 7 | 1 |
+| idd | 3, 4, 6 | 1 |
+| dr | 95, 96, 81 | 4 |
+| law | 8, 9, 11 | 1 |
 
 ## Faults
 
