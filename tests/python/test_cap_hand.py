@@ -1,57 +1,14 @@
-import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from kit_sim import MODELS, NUMBER, OutputError, kit_number, read_values, run_deck, size
+
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = Path(os.environ.get("CAP_SPICE", ROOT / "build/spice/cap_array.spice"))
-NGSPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
-MODELS = NGSPICE / "models"
 FREQUENCY = 100e3
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-FAILURE = re.compile(r"(?i)\berror\b|no such (device|vector)|could not|singular matrix|aborted|fatal")
-
-
-class OutputError(Exception):
-    pass
-
-
-def read_capacitances(text, names):
-    """The capacitances that the deck prints, refusing any error line or a missing, repeated or garbled value."""
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
-    if bad:
-        raise OutputError(f"ngspice reported: {bad[0]}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise OutputError(f"expected one {name} line, found {len(found)}")
-        if not re.fullmatch(NUMBER, found[0]):
-            raise OutputError(f"{name} is not a number: {found[0]}")
-        value = float(found[0])
-        if not math.isfinite(value) or value <= 0:
-            raise OutputError(f"{name} is no capacitance: {value}")
-        values[name] = value
-    return values
-
-
-def kit_number(text, pattern, what):
-    match = re.search(pattern, text)
-    if not match:
-        raise OutputError(f"cannot find {what} in the kit's models")
-    return float(match.group(1))
-
-
-def size(text):
-    match = re.fullmatch(rf"({NUMBER})([munpf]?)", text.lower())
-    if not match:
-        raise OutputError(f"cannot read the size {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def units(text, net):
@@ -81,37 +38,29 @@ def simulated(tmp_path_factory):
     if not ports:
         raise OutputError("the netlist holds no cap_array subcircuit")
     folder = tmp_path_factory.mktemp("cap")
-    shutil.copy(NGSPICE / ".spiceinit", folder / ".spiceinit")
-    deck = folder / "cap.sp"
-    deck.write_text(
-        "\n".join(
-            [
-                "cap_array capacitance at tt",
-                f".lib {MODELS}/cornerCAP.lib cap_typ",
-                f".include {NETLIST}",
-                ".temp 27",
-                f"xdut {ports.group(1)} cap_array",
-                "v1 c1 0 dc 0 ac 1",
-                "v2 c2 0 dc 0 ac 1",
-                "vss vss 0 dc 0",
-                ".control",
-                "set num_threads=1",
-                f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                f"let c1_f = mag(i(v1)) / (2 * pi * {FREQUENCY:g})",
-                f"let c2_f = mag(i(v2)) / (2 * pi * {FREQUENCY:g})",
-                "print c1_f c2_f",
-                ".endc",
-                ".end",
-                "",
-            ]
-        )
+    output = run_deck(
+        folder,
+        "cap",
+        [
+            "cap_array capacitance at tt",
+            f".lib {MODELS}/cornerCAP.lib cap_typ",
+            f".include {NETLIST}",
+            ".temp 27",
+            f"xdut {ports.group(1)} cap_array",
+            "v1 c1 0 dc 0 ac 1",
+            "v2 c2 0 dc 0 ac 1",
+            "vss vss 0 dc 0",
+            ".control",
+            "set num_threads=1",
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+            f"let c1_f = mag(i(v1)) / (2 * pi * {FREQUENCY:g})",
+            f"let c2_f = mag(i(v2)) / (2 * pi * {FREQUENCY:g})",
+            "print c1_f c2_f",
+            ".endc",
+            ".end",
+        ],
     )
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
-    output = result.stdout + result.stderr
-    (folder / "cap.log").write_text(output)
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}:\n{output}"
-    return read_capacitances(output, ["c1_f", "c2_f"]), text
+    return read_values(output, ["c1_f", "c2_f"]), text
 
 
 def test_each_capacitor_against_the_hand_value(simulated):
@@ -144,8 +93,8 @@ def test_hand_value_of_a_known_unit():
 )
 def test_the_reader_refuses_errors_and_missing_values(output):
     with pytest.raises(OutputError):
-        read_capacitances(output, ["c1_f", "c2_f"])
+        read_values(output, ["c1_f", "c2_f"])
 
 
 def test_the_reader_takes_clean_values():
-    assert read_capacitances("c1_f = 1.9998e-12\nc2_f = 2.0e-12\n", ["c1_f", "c2_f"]) == {"c1_f": 1.9998e-12, "c2_f": 2.0e-12}
+    assert read_values("c1_f = 1.9998e-12\nc2_f = 2.0e-12\n", ["c1_f", "c2_f"]) == {"c1_f": 1.9998e-12, "c2_f": 2.0e-12}

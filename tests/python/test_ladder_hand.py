@@ -1,50 +1,20 @@
-import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from kit_sim import MODELS, NUMBER, OutputError, kit_number, read_values, run_deck, size
+
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = Path(os.environ.get("LADDER_SPICE", ROOT / "build/spice/ladder_segment.spice"))
-NGSPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
-MODELS = NGSPICE / "models"
 # small enough that the body's field and self-heating terms stay below 1e-5
 PROBE_VOLTS = 0.01
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-
-# lines of ngspice output that void a run
-FAILURE = re.compile(r"(?i)\berror\b|no such (device|vector)|could not|singular matrix|timestep too small|aborted|fatal")
-
-
-class OutputError(Exception):
-    pass
 
 
 def read_resistance(text):
     """The value of r_segment that the deck prints, refusing any error line or a missing or garbled value."""
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
-    if bad:
-        raise OutputError(f"ngspice reported: {bad[0]}")
-    found = re.findall(r"(?m)^\s*r_segment\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise OutputError(f"expected one r_segment line, found {len(found)}")
-    if not re.fullmatch(NUMBER, found[0]):
-        raise OutputError(f"r_segment is not a number: {found[0]}")
-    value = float(found[0])
-    if not math.isfinite(value) or value <= 0:
-        raise OutputError(f"r_segment is no resistance: {value}")
-    return value
-
-
-def kit_number(text, pattern, what):
-    match = re.search(pattern, text)
-    if not match:
-        raise OutputError(f"cannot find {what} in the kit's models")
-    return float(match.group(1))
+    return read_values(text, ["r_segment"])["r_segment"]
 
 
 def block(text, start, end, what):
@@ -67,13 +37,6 @@ def hand_resistance(w, l):
     return sheet * squares + 2 * rzspec / w, sheet, squares
 
 
-def size(text):
-    match = re.fullmatch(rf"({NUMBER})([munp]?)", text.lower())
-    if not match:
-        raise OutputError(f"cannot read the size {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
 def segment(text):
     """Ports of the ladder_segment subcircuit and the w and l of its one rppd, in metres."""
     ports = re.search(r"(?im)^\.subckt\s+ladder_segment\s+(.*)$", text)
@@ -90,34 +53,26 @@ def simulated(tmp_path_factory):
         pytest.fail(f"{NETLIST} is missing; run make views first or set LADDER_SPICE")
     ports, w, l = segment(NETLIST.read_text())
     folder = tmp_path_factory.mktemp("ladder")
-    shutil.copy(NGSPICE / ".spiceinit", folder / ".spiceinit")
     nodes = {"a": "a", "b": "0", "vss": "0"}
-    deck = folder / "segment.sp"
-    deck.write_text(
-        "\n".join(
-            [
-                "ladder_segment resistance at tt",
-                f".lib {MODELS}/cornerRES.lib res_typ",
-                f".include {NETLIST}",
-                ".temp 27",
-                f"xdut {' '.join(nodes[port] for port in ports)} ladder_segment",
-                f"va a 0 dc {PROBE_VOLTS}",
-                ".control",
-                "set num_threads=1",
-                "op",
-                f"let r_segment = {PROBE_VOLTS} / (-i(va))",
-                "print r_segment",
-                ".endc",
-                ".end",
-                "",
-            ]
-        )
+    output = run_deck(
+        folder,
+        "segment",
+        [
+            "ladder_segment resistance at tt",
+            f".lib {MODELS}/cornerRES.lib res_typ",
+            f".include {NETLIST}",
+            ".temp 27",
+            f"xdut {' '.join(nodes[port] for port in ports)} ladder_segment",
+            f"va a 0 dc {PROBE_VOLTS}",
+            ".control",
+            "set num_threads=1",
+            "op",
+            f"let r_segment = {PROBE_VOLTS} / (-i(va))",
+            "print r_segment",
+            ".endc",
+            ".end",
+        ],
     )
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
-    output = result.stdout + result.stderr
-    (folder / "segment.log").write_text(output)
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}:\n{output}"
     return read_resistance(output), w, l
 
 
