@@ -1,9 +1,8 @@
 CARGO ?= cargo
 OLOBANK := target/release/olobank
-CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment
+CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment channel
 # cells with transistors, each of which must sit in a guard ring
-TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank
-SCHEMATICS := channel
+TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
@@ -15,7 +14,7 @@ $(OLOBANK): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Car
 	$(CARGO) build --release --locked -p olobank
 
 views: $(OLOBANK)
-	$(OLOBANK) views --out build $(CELLS) $(SCHEMATICS) > /dev/null
+	$(OLOBANK) views --out build $(CELLS) > /dev/null
 
 gds netlists: views
 

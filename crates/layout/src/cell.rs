@@ -36,6 +36,20 @@ impl Layout {
         self.labels.extend(other.labels.iter().map(|l| Label { x: l.x + dx, y: l.y + dy, ..l.clone() }));
     }
 
+    /// The same layout mirrored about the x axis.
+    pub fn mirrored_y(&self) -> Layout {
+        Layout {
+            name: self.name.clone(),
+            shapes: self.shapes.iter().map(|(layer, r)| (*layer, r.mirror_y())).collect(),
+            labels: self.labels.iter().map(|l| Label { y: -l.y, ..l.clone() }).collect(),
+        }
+    }
+
+    /// Copies the shapes of another layout, moved by (dx, dy), without its labels.
+    pub fn place_shapes(&mut self, other: &Layout, dx: i64, dy: i64) {
+        self.shapes.extend(other.shapes.iter().map(|(layer, r)| (*layer, r.shift(dx, dy))));
+    }
+
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
     }

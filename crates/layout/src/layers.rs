@@ -10,6 +10,9 @@ pub enum Layer {
     Metal2,
     Via2,
     Metal3,
+    Via3,
+    Metal4,
+    Via4,
     NWell,
     ThickGateOx,
     Metal5,
@@ -38,6 +41,9 @@ impl Layer {
             Layer::Metal2 => 10,
             Layer::Via2 => 29,
             Layer::Metal3 => 30,
+            Layer::Via3 => 49,
+            Layer::Metal4 => 50,
+            Layer::Via4 => 66,
             Layer::NWell => 31,
             Layer::ThickGateOx => 44,
             Layer::Metal5 => 67,
@@ -62,6 +68,9 @@ impl Layer {
             Layer::Metal2 => "Metal2",
             Layer::Via2 => "Via2",
             Layer::Metal3 => "Metal3",
+            Layer::Via3 => "Via3",
+            Layer::Metal4 => "Metal4",
+            Layer::Via4 => "Via4",
             Layer::NWell => "NWell",
             Layer::ThickGateOx => "ThickGateOx",
             Layer::Metal5 => "Metal5",
@@ -76,10 +85,10 @@ impl Layer {
     }
 
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal5 | Layer::TopMetal1)
+        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal4 | Layer::Metal5 | Layer::TopMetal1)
     }
 
-    pub const ALL: [Layer; 19] = [
+    pub const ALL: [Layer; 22] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -89,6 +98,9 @@ impl Layer {
         Layer::Metal2,
         Layer::Via2,
         Layer::Metal3,
+        Layer::Via3,
+        Layer::Metal4,
+        Layer::Via4,
         Layer::NWell,
         Layer::ThickGateOx,
         Layer::Metal5,

@@ -87,8 +87,21 @@ rules! {
     M3_C1 = "M3.c1", 50;
     M3_E = "M3.e", 240;
 
+    V3_A = "V3.a", 190;
+    V3_B = "V3.b", 220;
+    V3_C1 = "V3.c1", 50;
+
+    M4_A = "M4.a", 200;
+    M4_B = "M4.b", 210;
+    M4_C1 = "M4.c1", 50;
+
+    V4_A = "V4.a", 190;
+    V4_B = "V4.b", 220;
+    V4_C1 = "V4.c1", 50;
+
     M5_A = "M5.a", 200;
     M5_B = "M5.b", 210;
+    M5_C1 = "M5.c1", 50;
 
     TV1_A = "TV1.a", 420;
     TV1_B = "TV1.b", 420;
@@ -141,13 +154,15 @@ impl Rule {
     /// The key of this rule in the kit's DRC table (sg13g2_tech_default.json).
     pub fn kit_key(&self) -> String {
         let key = self.name.replace('.', "_");
-        for prefix in ["M2_", "M3_", "M5_"] {
+        for prefix in ["M2_", "M3_", "M4_", "M5_"] {
             if let Some(rest) = key.strip_prefix(prefix) {
                 return format!("Mn_{rest}");
             }
         }
-        if let Some(rest) = key.strip_prefix("V2_") {
-            return format!("Vn_{rest}");
+        for prefix in ["V2_", "V3_", "V4_"] {
+            if let Some(rest) = key.strip_prefix(prefix) {
+                return format!("Vn_{rest}");
+            }
         }
         if let Some(rest) = key.strip_prefix("MIM_") {
             return format!("Mim_{rest}");

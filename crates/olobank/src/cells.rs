@@ -24,15 +24,17 @@ pub struct Sizes {
     pub cap_unit: i64,
     pub segment_w: i64,
     pub segment_l: i64,
+    pub follower_w: i64,
+    pub follower_l: i64,
 }
 
 impl Default for Sizes {
     fn default() -> Self {
-        Sizes { pair_w: 8000, pair_l: 2000, pair_fingers: 2, mirror_w: 3000, mirror_l: 3000, tail_w: 4000, tail_l: 4000, cap_unit: crate::channel::CAP_UNIT, segment_w: 800, segment_l: 77_000 }
+        Sizes { pair_w: 8000, pair_l: 2000, pair_fingers: 2, mirror_w: 3000, mirror_l: 3000, tail_w: 4000, tail_l: 4000, cap_unit: crate::channel::CAP_UNIT, segment_w: 800, segment_l: 77_000, follower_w: 8000, follower_l: 2000 }
     }
 }
 
-pub const NAMES: [&str; 9] = ["hv_nmos", "hv_pmos", "mirror", "pair", "replica", "ota", "cap_array", "tail_bank", "ladder_segment"];
+pub const NAMES: [&str; 10] = ["hv_nmos", "hv_pmos", "mirror", "pair", "replica", "ota", "cap_array", "tail_bank", "ladder_segment", "channel"];
 
 pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
     match name {
@@ -60,6 +62,7 @@ pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
         "cap_array" => cap_array(name, sizes.cap_unit, &[("c1", CAP_UNITS), ("c2", CAP_UNITS)]),
         "tail_bank" => tail_bank(name, sizes.tail_w, sizes.tail_l, &channel_plan()),
         "ladder_segment" => ladder_segment(name, sizes.segment_w, sizes.segment_l),
+        "channel" => crate::channel::channel_cell(sizes),
         _ => Err(format!("unknown cell '{name}'; the cells are {}", NAMES.join(", "))),
     }
 }
@@ -80,6 +83,24 @@ fn finish(name: &str, block: Block, ports: &[&str]) -> Result<Cell, String> {
     let circuit = Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: block.devices, ..Default::default() };
     circuit.validate()?;
     Ok(Cell { layout: layout.at_origin(), circuit })
+}
+
+/// Centre of the spine in this column, counted leftward from the rings' left edge at x = 0.
+pub fn spine_x(column: usize) -> i64 {
+    -(column as i64 + 1) * 2 * WIRE - WIRE
+}
+
+/// A vertical Metal2 wire at x joining two Metal3 tracks that start right of it.
+pub fn spine(layout: &mut Layout, x: i64, ends: [Rect; 2]) -> Rect {
+    for track in &ends {
+        layout.add(Layer::Metal3, Rect::new(x - WIRE / 2, track.y0, track.x0, track.y1));
+    }
+    let (low, high) = (ends[0].cy().min(ends[1].cy()), ends[0].cy().max(ends[1].cy()));
+    layout.add(Layer::Via2, Rect::centred(x, low, VIA, VIA));
+    layout.add(Layer::Via2, Rect::centred(x, high, VIA, VIA));
+    let spine = Rect::new(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2);
+    layout.add(Layer::Metal2, spine);
+    spine
 }
 
 /// The source-degenerated transconductor: PMOS mirror above the matched pair, tail unit below,
@@ -105,16 +126,8 @@ pub fn ota(sizes: &Sizes) -> Result<Cell, String> {
     let spines: [(&str, [&Block; 2]); 3] = [("x", [&load, &pair]), ("out", [&load, &pair]), ("tail", [&pair, &tail])];
     let mut out_spine = None;
     for (column, (net, blocks)) in spines.iter().enumerate() {
-        let x = -(column as i64 + 1) * 2 * WIRE - WIRE;
         let ends: Vec<Rect> = blocks.iter().map(|b| b.track(net).map(|t| t.rect).ok_or(format!("ota: no {net} track"))).collect::<Result<_, _>>()?;
-        for track in &ends {
-            layout.add(Layer::Metal3, Rect::new(x - WIRE / 2, track.y0, track.x0, track.y1));
-        }
-        let (low, high) = (ends[0].cy().min(ends[1].cy()), ends[0].cy().max(ends[1].cy()));
-        layout.add(Layer::Via2, Rect::centred(x, low, VIA, VIA));
-        layout.add(Layer::Via2, Rect::centred(x, high, VIA, VIA));
-        let spine = Rect::new(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2);
-        layout.add(Layer::Metal2, spine);
+        let spine = spine(&mut layout, spine_x(column), [ends[0], ends[1]]);
         if *net == "out" {
             out_spine = Some(spine);
         }

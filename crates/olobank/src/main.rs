@@ -3,7 +3,6 @@ use std::process::ExitCode;
 
 use olobank::area::{compare, reported_area};
 use olobank::cells::{build, Sizes, NAMES};
-use olobank::channel::channel;
 use olobank::op::{corner, predict_q, run as run_op};
 use olobank::views::write_all;
 use olobank::KIT;
@@ -12,8 +11,8 @@ const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--se
        olobank area REPORT CELL ...
        olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D (each --gm once for each half)
        olobank op [--limits FILE] [--corner NAME] [--vcm V] [--cap F] [--out DIR] CURRENT ...
-cells: hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment, and channel (netlists only) (default: all)
-sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l cap_unit segment_w segment_l";
+cells: hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment channel (default: all)
+sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l cap_unit segment_w segment_l follower_w follower_l";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -172,9 +171,6 @@ pub fn parse_value(text: &str) -> Option<f64> {
     value.is_finite().then_some(value * scale)
 }
 
-/// Cells described so far without a layout: their netlists only.
-const SCHEMATICS: [&str; 1] = ["channel"];
-
 fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
     let mut kit = KIT.to_string();
     let mut out = PathBuf::from("build");
@@ -194,12 +190,10 @@ fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
         return Err(format!("kit '{kit}' is not supported; olobank draws for {KIT} only"));
     }
     if names.is_empty() {
-        names = NAMES.iter().chain(SCHEMATICS.iter()).map(|n| n.to_string()).collect();
+        names = NAMES.iter().map(|n| n.to_string()).collect();
     }
-    let (schematic_names, drawn): (Vec<String>, Vec<String>) = names.into_iter().partition(|n| SCHEMATICS.contains(&n.as_str()));
-    let cells = drawn.iter().map(|n| build(n, &sizes)).collect::<Result<Vec<_>, _>>()?;
-    let schematics = schematic_names.iter().map(|_| channel(&sizes)).collect::<Result<Vec<_>, _>>()?;
-    write_all(&out, &cells, &schematics)
+    let cells = names.iter().map(|n| build(n, &sizes)).collect::<Result<Vec<_>, _>>()?;
+    write_all(&out, &cells)
 }
 
 fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {
@@ -226,6 +220,8 @@ fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {
         "cap_unit" => &mut sizes.cap_unit,
         "segment_w" => &mut sizes.segment_w,
         "segment_l" => &mut sizes.segment_l,
+        "follower_w" => &mut sizes.follower_w,
+        "follower_l" => &mut sizes.follower_l,
         _ => return Err(format!("unknown size '{key}'\n{USAGE}")),
     };
     *slot = nm;

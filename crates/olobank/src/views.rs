@@ -1,8 +1,6 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use circuit::Circuit;
-
 use crate::cells::Cell;
 
 /// The files of one cell's views, relative to the build folder.
@@ -16,14 +14,8 @@ pub fn paths(out: &Path, name: &str) -> [PathBuf; 4] {
 }
 
 /// Writes every view of the cells, each through a temporary file, so that a failure leaves no partial file.
-/// Cells without a layout yet write their two netlists only.
-pub fn write_all(out: &Path, cells: &[Cell], schematics: &[Circuit]) -> Result<Vec<PathBuf>, String> {
+pub fn write_all(out: &Path, cells: &[Cell]) -> Result<Vec<PathBuf>, String> {
     let mut staged = vec![];
-    for circuit in schematics {
-        let [_, spice, lvs, _] = paths(out, &circuit.name);
-        staged.push((spice, circuit::writers::ngspice(circuit)?.into_bytes()));
-        staged.push((lvs, circuit::writers::lvs(circuit)?.into_bytes()));
-    }
     for cell in cells {
         let [gds, spice, lvs, lef] = paths(out, &cell.layout.name);
         let library = layout::gds::library(&cell.layout.name, &[&cell.layout])?;

@@ -24,16 +24,14 @@ fn every_view_of_every_cell_is_written() {
     let out = folder("all");
     let (ok, stderr) = run(&[], &out);
     assert!(ok, "{stderr}");
-    // four views of nine drawn cells, and the channel's two netlists
-    assert_eq!(files_under(&out), 38);
-    for name in ["ota", "replica", "cap_array", "tail_bank", "ladder_segment"] {
+    // four views of ten drawn cells
+    assert_eq!(files_under(&out), 40);
+    for name in ["ota", "replica", "cap_array", "tail_bank", "ladder_segment", "channel"] {
         assert!(out.join("gds").join(format!("{name}.gds")).exists());
         assert!(out.join("lef").join(format!("{name}.lef")).exists());
         assert!(out.join("spice").join(format!("{name}.spice")).exists());
         assert!(out.join("lvs").join(format!("{name}.spice")).exists());
     }
-    assert!(out.join("spice/channel.spice").exists() && out.join("lvs/channel.spice").exists());
-    assert!(!out.join("gds/channel.gds").exists());
     std::fs::remove_dir_all(&out).unwrap();
 }
 

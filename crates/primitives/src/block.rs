@@ -60,6 +60,19 @@ impl Block {
         }
         self.tgo = self.tgo.shift(dx, dy);
     }
+
+    /// Mirrors the block about the x axis; the ring's bottom and top sides trade places.
+    pub fn flip_y(&mut self) {
+        self.layout = self.layout.mirrored_y();
+        for t in &mut self.tracks {
+            t.rect = t.rect.mirror_y();
+        }
+        let [bottom, top, left, right] = self.ring.sides;
+        self.ring.sides = [top.mirror_y(), bottom.mirror_y(), left.mirror_y(), right.mirror_y()];
+        self.ring.inner = self.ring.inner.mirror_y();
+        self.ring.outer = self.ring.outer.mirror_y();
+        self.tgo = self.tgo.mirror_y();
+    }
 }
 
 pub fn via1(layout: &mut Layout, x: i64, y: i64) {
