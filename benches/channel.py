@@ -1,3 +1,6 @@
+import copy
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -11,6 +14,7 @@ import numpy as np
 import measure
 
 VCM = 2.0
+VB_CURRENT = 200e-9
 SETTINGS = (20e3, 50e3, 100e3)
 # first guess of I_set from the first-cut sizing, 10 nA at 50 kHz
 AMPS_PER_HZ = 10e-9 / 50e3
@@ -25,9 +29,32 @@ SETTLE_PERIODS = 20
 THD_PERIODS = 10
 STEPS_PER_PERIOD = 400
 BOLTZMANN = 1.380649e-23
+MC_TARGET = 50e3
+MC_SPAN = (30e3, 80e3)
+# a step of 0.1% puts about ten samples inside the 1% band of a Q of 100
+MC_PER_DECADE = 2400
+SCHEMATIC = ("build/lvs/channel.spice", "build/lvs/replica.spice")
+
+LOADS = {
+    "open": [],
+    "load": ["cload out vss 1p", "rload out vss 10meg"],
+}
+
+# the sense of each locked figure's row, which picks the worse of the two loads
+WORSE = {
+    "fc_low_hz": "max",
+    "fc_high_hz": "min",
+    "q_min": "min",
+    "q_max": "max",
+    "wc_error_pct": "max",
+    "dr_db": "min",
+    "thd_1m4_pct": "max",
+}
 
 # lines of ngspice output that void a run
 FAILURE = re.compile(r"(?i)\berror\b|no such (device|vector)|could not|singular matrix|timestep too small|aborted|fatal")
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class BenchError(Exception):
@@ -49,6 +76,40 @@ def subcircuit(text, name):
     return match.group(1).split(), match.group(2).splitlines()
 
 
+def elements(lines):
+    """The words of each element line, with continuation lines joined and comments and cards left out."""
+    joined = []
+    for line in lines:
+        stripped = line.strip()
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        elif stripped and stripped[0] not in "*.":
+            joined.append(stripped)
+    return [line.split() for line in joined]
+
+
+def nodes(words):
+    """The nodes of one element: those before the model of a subcircuit call, the first two of a two-terminal one."""
+    if words[0][0] in "Xx":
+        plain = [word for word in words[1:] if "=" not in word]
+        return plain[:-1]
+    if words[0][0] in "Mm":
+        return words[1:5]
+    return words[1:3]
+
+
+def base(node):
+    """The net that an extracted piece such as v1__label3xt0 belongs to."""
+    return node.lower().split("__")[0]
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*", word.lower())
+    if not match:
+        raise BenchError(f"'{word}' is not a number")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
 def law_netlist(text):
     """The channel with the gm4 tail unit's gate taken out to its own port vq, as subcircuit channel_law."""
     ports, lines = subcircuit(text, "channel")
@@ -56,7 +117,7 @@ def law_netlist(text):
     body = []
     for line in lines:
         words = line.split()
-        if len(words) >= 6 and words[0][0] in "Xx" and words[1] == "t4" and words[2] == "vf" and "nmos" in words[5]:
+        if len(words) >= 6 and words[0][0] in "Xx" and base(words[1]) == "t4" and base(words[2]) == "vf" and "nmos" in words[5]:
             words[2] = "vq"
             moved.append(words[0])
             line = " ".join(words)
@@ -67,9 +128,9 @@ def law_netlist(text):
 
 
 def capacitor_units(text):
-    """Names of the cap_cmim units of C1 (on out) and C2 (on v2) in the channel."""
+    """Names of the cap_cmim units of C1 (on v1) and C2 (on v2) in the channel."""
     _, lines = subcircuit(text, "channel")
-    units = {"out": [], "v2": []}
+    units = {"v1": [], "v2": []}
     for line in lines:
         words = line.split()
         if len(words) >= 4 and words[3].lower() == "cap_cmim":
@@ -78,7 +139,25 @@ def capacitor_units(text):
     for net, names in units.items():
         if not names:
             raise BenchError(f"the channel has no cap_cmim from {net} to vss")
-    return units["out"], units["v2"]
+    return units["v1"], units["v2"]
+
+
+def parasitic_capacitance(text, net):
+    """Sum of the channel's capacitor elements with one terminal on net or one of its pieces and the other off it."""
+    _, lines = subcircuit(text, "channel")
+    found = False
+    total = 0.0
+    for words in elements(lines):
+        on = [base(node) == net for node in nodes(words)]
+        found = found or any(on)
+        if words[0][0] in "Cc":
+            if len(words) < 4:
+                raise BenchError(f"the capacitor {words[0]} has no value")
+            if on[0] != on[1]:
+                total += spice_number(words[3].split("=")[-1])
+    if not found:
+        raise BenchError(f"the channel netlist has no net {net}")
+    return total
 
 
 def device_fingers(text, device):
@@ -88,6 +167,87 @@ def device_fingers(text, device):
     if not names:
         raise BenchError(f"the channel netlist has no device {device}; the wc figure needs the schematic's device names")
     return names
+
+
+def transistors_on(text, drain, gate, source):
+    """Names of the channel's transistors whose drain, gate and source nets match the patterns, pieces included."""
+    _, lines = subcircuit(text, "channel")
+    names = []
+    for words in elements(lines):
+        if words[0][0] in "Xx" and len(words) >= 6 and "mos" in words[5].lower():
+            terminals = [base(node) for node in words[1:4]]
+            if all(re.fullmatch(pattern, net) for pattern, net in zip((drain, gate, source), terminals)):
+                names.append(words[0].lower())
+    return names
+
+
+def nominal_header(text):
+    """The header with each _mismatch model section replaced by its nominal one, and the indices of the lines changed."""
+    old = text.splitlines()
+    new = []
+    for line in old:
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().endswith("_mismatch"):
+            line = f"{words[0]} {words[1]} {words[2][:-len('_mismatch')]}"
+        new.append(line)
+    changed = [index for index, (before, after) in enumerate(zip(old, new)) if before != after]
+    if not changed:
+        raise BenchError("the header loads no _mismatch model section, so it holds no mismatch sample")
+    left = [line for line in new if "_mismatch" in line.lower()]
+    if left:
+        raise BenchError(f"the header still names _mismatch once its sections are replaced: {left[0]}")
+    return "\n".join(new) + "\n", changed
+
+
+def setting_key(netlist, header):
+    """A hash of the cells and the nominal header that every sample of one run shares."""
+    # the title and the seed name the sample, and neither acts once the mismatch sections are gone
+    lines = [line for line in header.splitlines() if not line.startswith("*")]
+    lines = [re.sub(r"(?i)\s+seed\s*=\s*\S+", "", line) for line in lines]
+    return hashlib.sha256("\n".join([netlist, *lines]).encode()).hexdigest()
+
+
+def read_setting(path, key):
+    """I_set from a cache file, which must hold exactly its key and a positive current."""
+    words = [line.split() for line in path.read_text().splitlines()]
+    try:
+        if len(words) != 3 or [line[0] for line in words] != ["key", "iset_a", "fc_hz"] or any(len(line) != 2 for line in words):
+            raise ValueError("not the three lines key, iset_a and fc_hz")
+        if words[0][1] != key:
+            raise ValueError("another netlist or header")
+        current, fc = float(words[1][1]), float(words[2][1])
+        if not (math.isfinite(current) and current > 0 and math.isfinite(fc) and fc > 0):
+            raise ValueError("a value that is not a positive number")
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled ({error}); it is not used, delete it to search again") from None
+    return current
+
+
+def cached_setting(path, key, search):
+    """I_set from the cache file at path, or from search() once under an exclusive lock; also tells whether it searched."""
+    with open(path.with_name(path.name + ".lock"), "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            return read_setting(path, key), False
+        current, fc = search()
+        # a sample killed while writing leaves no half file behind
+        partial = path.with_name(f"{path.name}.{os.getpid()}")
+        partial.write_text(f"key {key}\niset_a {current:.9e}\nfc_hz {fc:.9e}\n")
+        os.replace(partial, path)
+        return read_setting(path, key), True
+
+
+def worse_of_loads(figures):
+    """The locked figures as the worse of the loads, then every load's own figures with its name as a suffix."""
+    values = {load: dict(pairs) for load, pairs in figures.items()}
+    names = dict.fromkeys(name for pairs in figures.values() for name, _ in pairs)
+    combined = []
+    for name in names:
+        if name in WORSE:
+            combined.append((name, measure.worse_of([values[load].get(name) for load in figures], WORSE[name])))
+    for load, pairs in figures.items():
+        combined += [(f"{name}_{load}", value) for name, value in pairs]
+    return combined
 
 
 class Bench:
@@ -109,7 +269,7 @@ class Bench:
 
     # ngspice
 
-    def simulate(self, name, circuit, control, law=False):
+    def simulate(self, name, circuit, control, law=False, netlists=None):
         """Runs one deck in the bench's folder and fails on any error line or exit code."""
         self.runs += 1
         deck = self.folder / f"{name}.sp"
@@ -119,7 +279,7 @@ class Bench:
         lines = [
             f"channel {name}",
             f".include {self.header}",
-            f".include {self.netlist}",
+            *(f".include {path}" for path in netlists or [self.netlist]),
             *([f".include {cells}"] if law else []),
             f"vdd vdd 0 {self.vdd}",
             "vss vss 0 0",
@@ -146,37 +306,43 @@ class Bench:
             raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {bad[0] if bad else 'see ' + str(log)}")
         return self.folder
 
-    def channel_circuit(self, source="vin vin 0 dc {vcm} ac 1"):
+    def channel_circuit(self, source="vin vin 0 dc {vcm} ac 1", load="open"):
         return [
             "xrep vf vss replica",
-            "xdut vin out vcm vf vdd vss channel",
+            "xrepb vb vss replica",
+            "xdut vin out vcm vf vb vdd vss channel",
             "iset bias vf dc 10n",
+            f"ivb bias vb dc {VB_CURRENT:.6e}",
+            *LOADS[load],
             source.format(vcm=VCM),
         ]
 
     # .ac
 
-    def responses(self, name, points, law=False):
+    def responses(self, name, points, law=False, load="open", per_decade=None):
         """One .ac per (I_set, I_q, f_start, f_stop) point; returns (frequency, |out|) for each."""
         if law:
             circuit = [
                 "xrep vf vss replica",
                 "xrepq vq vss replica",
-                "xdut vin out vcm vf vdd vss vq channel_law",
+                "xrepb vb vss replica",
+                "xdut vin out vcm vf vb vdd vss vq channel_law",
                 "iset bias vf dc 10n",
                 "iq bias vq dc 1n",
+                f"ivb bias vb dc {VB_CURRENT:.6e}",
+                *LOADS[load],
                 f"vin vin 0 dc {VCM} ac 1",
             ]
         else:
-            circuit = self.channel_circuit()
+            circuit = self.channel_circuit(load=load)
         control = []
         for index, (current, q_current, start, stop) in enumerate(points):
-            per_decade = max(10, math.ceil(200 / math.log10(stop / start)))
+            density = per_decade or max(10, math.ceil(200 / math.log10(stop / start)))
             control += [f"alter iset dc = {current:.6e}"]
             if law:
                 control += [f"alter iq dc = {q_current:.6e}"]
             control += [
-                f"ac dec {per_decade} {start:.6e} {stop:.6e}",
+                f"ac dec {density} {start:.6e} {stop:.6e}",
                 "let mag = abs(v(out))",
                 f"wrdata {name}_{index}.txt mag",
             ]
@@ -187,26 +353,27 @@ class Bench:
             curves.append((data["frequency"], data["mag"]))
         return curves
 
-    def resonances(self, name, currents, q_currents=None, guesses=None, span=4.0):
+    def resonances(self, name, currents, q_currents=None, guesses=None, span=4.0, load="open"):
         """fc and Q at each I_set: an .ac over span either side of the guess, then one refined around its peak."""
         q_currents = q_currents or [0.0] * len(currents)
         guesses = guesses or [current / AMPS_PER_HZ for current in currents]
         law = any(q_currents)
-        coarse = self.responses(f"{name}_coarse", [(i, q, g / span, g * span) for i, q, g in zip(currents, q_currents, guesses)], law)
+        coarse_points = [(i, q, g / span, g * span) for i, q, g in zip(currents, q_currents, guesses)]
+        coarse = self.responses(f"{name}_coarse", coarse_points, law, load)
         fine_points = []
         for (frequency, magnitude), current, q_current in zip(coarse, currents, q_currents):
             grid = measure.next_grid(frequency, magnitude)
             fine_points.append((current, q_current, grid[0], grid[-1]))
-        fine = self.responses(f"{name}_fine", fine_points, law)
+        fine = self.responses(f"{name}_fine", fine_points, law, load)
         return [measure.resonance(frequency, magnitude) for frequency, magnitude in fine]
 
-    def find_settings(self, name, targets):
+    def find_settings(self, name, targets, load="open"):
         """I_set for each target fc, by secant steps on log I_set against log fc."""
         currents = [AMPS_PER_HZ * target for target in targets]
         history = [[] for _ in targets]
         guesses = list(targets)
         for call in range(SEARCH_CALLS):
-            found = self.resonances(f"{name}_{call}", currents, guesses=guesses)
+            found = self.resonances(f"{name}_{call}", currents, guesses=guesses, load=load)
             done = True
             for index, (target, result) in enumerate(zip(targets, found)):
                 history[index].append((math.log(currents[index]), math.log(result.fc)))
@@ -228,9 +395,12 @@ class Bench:
     # benches
 
     def tune(self):
+        return worse_of_loads({load: self.tune_at(load) for load in LOADS})
+
+    def tune_at(self, load):
         currents = list(TUNE_CURRENTS)
         control_points = [(current, 0.0, 1.0, 1e9) for current in currents]
-        coarse = self.responses("tune_coarse", control_points)
+        coarse = self.responses(f"tune_{load}_coarse", control_points, load=load)
         fine_points, kept = [], []
         for index, (frequency, magnitude) in enumerate(coarse):
             try:
@@ -239,7 +409,7 @@ class Bench:
                 continue
             kept.append(index)
             fine_points.append((currents[index], 0.0, grid[0], grid[-1]))
-        fine = self.responses("tune_fine", fine_points) if fine_points else []
+        fine = self.responses(f"tune_{load}_fine", fine_points, load=load) if fine_points else []
         fcs = [math.nan] * len(currents)
         qs = [math.nan] * len(currents)
         for index, (frequency, magnitude) in zip(kept, fine):
@@ -253,9 +423,9 @@ class Bench:
         if np.isnan(fc_filled).any():
             known = ~np.isnan(fc_filled)
             if not known.any():
-                raise BenchError("no point of the tune sweep has a measurable peak")
+                raise BenchError(f"no point of the tune sweep with the {load} output has a measurable peak")
             fc_filled = np.interp(np.log(currents), np.log(currents)[known], fc_filled[known])
-        with open(self.folder / "tune_sweep.txt", "w") as table:
+        with open(self.folder / f"tune_sweep_{load}.txt", "w") as table:
             table.write("iset fc q\n")
             for current, fc, q in zip(currents, fcs, qs):
                 table.write(f"{current:.6e} {fc:.6e} {q:.6e}\n")
@@ -263,7 +433,7 @@ class Bench:
             fc_low, fc_high, first, last = measure.in_window_run(list(fc_filled), qs)
         except measure.MeasureError as error:
             ends = f"Q {qs[0]:.3g} at {fcs[0]:.4g} Hz and {currents[0]:.3g} A, Q {qs[-1]:.3g} at {fcs[-1]:.4g} Hz and {currents[-1]:.3g} A"
-            raise BenchError(f"{error} (sweep ends: {ends})") from None
+            raise BenchError(f"{error} (output {load}; sweep ends: {ends})") from None
         return [
             ("fc_low_hz", fc_low),
             ("fc_high_hz", fc_high),
@@ -274,90 +444,124 @@ class Bench:
         ]
 
     def ac(self):
-        currents, found = self.find_settings("ac", SETTINGS)
-        q_min, q_max = measure.least_and_greatest([r.q for r in found])
         at_50k = SETTINGS.index(50e3)
-        wc = self.wc_from_op(currents[at_50k])
-        figures = [("q_min", q_min), ("q_max", q_max), ("q_50k", found[at_50k].q)]
-        for target, current, result in zip(SETTINGS, currents, found):
-            tag = f"{target / 1e3:g}k"
-            figures += [(f"fc_{tag}_hz", result.fc), (f"iset_{tag}_na", current * 1e9), (f"gain_{tag}", result.peak)]
-        figures += [
-            ("wc_hz", wc),
-            ("wc_error_pct", 100 * abs(wc - found[at_50k].fc) / found[at_50k].fc),
-        ]
-        return figures
+        settings = {load: self.find_settings(f"ac_{load}", SETTINGS, load) for load in LOADS}
+        sized = self.wc_from_op([currents[at_50k] for currents, _ in settings.values()])
+        figures = {}
+        for (load, (currents, found)), wc in zip(settings.items(), sized["wc"]):
+            q_min, q_max = measure.least_and_greatest([r.q for r in found])
+            figures[load] = [("q_min", q_min), ("q_max", q_max), ("q_50k", found[at_50k].q)]
+            for target, current, result in zip(SETTINGS, currents, found):
+                tag = f"{target / 1e3:g}k"
+                figures[load] += [(f"fc_{tag}_hz", result.fc), (f"iset_{tag}_na", current * 1e9), (f"gain_{tag}", result.peak)]
+            figures[load] += [("wc_hz", wc), ("wc_error_pct", 100 * abs(wc - found[at_50k].fc) / found[at_50k].fc)]
+        return worse_of_loads(figures) + [(name, sized[name]) for name in ("c1_f", "c2_f", "c1_parasitic_f", "c2_parasitic_f")]
 
-    def wc_from_op(self, current):
-        """The sizing module's damped wc from each transconductor's devices at the operating point."""
-        c1_units, c2_units = capacitor_units(self.cells)
+    def schematic(self):
+        """The netlists whose device names the operating point reads: the bench's own where it is the schematic."""
+        _, lines = subcircuit(self.cells, "channel")
+        if any(re.match(r"(?i)xgm2_pair_in_p(_f\d+)?\s", line) for line in lines):
+            return [self.netlist], self.cells
+        paths = [Path.cwd() / name for name in SCHEMATIC]
+        for path in paths:
+            if not path.is_file():
+                raise BenchError(f"{path} is missing; the wc figure reads the schematic's device names from it")
+        text = "\n".join(path.read_text() for path in paths)
+        ports, _ = subcircuit(text, "channel")
+        if ports != subcircuit(self.cells, "channel")[0]:
+            raise BenchError(f"the schematic's channel ports {' '.join(ports)} differ from the simulated netlist's")
+        return paths, text
+
+    def wc_from_op(self, currents):
+        """The sizing module's damped wc at each I_set, from each transconductor's devices at the operating point,
+        with C1 and C2 the cap_cmim units at that point and the extracted capacitance on v1 and v2."""
+        parasitic = {"c1": parasitic_capacitance(self.cells, "v1"), "c2": parasitic_capacitance(self.cells, "v2")}
+        netlists, text = self.schematic()
+        c1_units, c2_units = capacitor_units(text)
         devices = {}
         for gm in ("gm2", "gm3", "gm4"):
             for half in ("p", "n"):
-                devices[f"{gm}_in_{half}"] = device_fingers(self.cells, f"{gm}_pair_in_{half}")
-                devices[f"{gm}_deg_{half}"] = device_fingers(self.cells, f"{gm}_pair_deg_{half}")
-        control = [f"alter iset dc = {current:.6e}", "op"]
+                devices[f"{gm}_in_{half}"] = device_fingers(text, f"{gm}_pair_in_{half}")
+                devices[f"{gm}_deg_{half}"] = device_fingers(text, f"{gm}_pair_deg_{half}")
         vectors = []
+        lets = []
         for key, names in devices.items():
             for quantity in ("gm", "gmb", "gds"):
                 terms = " + ".join(f"@n.xdut.{n}.nsg13_hv_nmos[{quantity}]" for n in names)
-                control.append(f"let {key}_{quantity} = {terms}")
+                lets.append(f"let {key}_{quantity} = {terms}")
                 vectors.append(f"{key}_{quantity}")
         for label, units in (("c1", c1_units), ("c2", c2_units)):
-            control.append(f"let {label} = " + " + ".join(f"@c.xdut.{n}.c1[capacitance]" for n in units))
+            lets.append(f"let {label} = " + " + ".join(f"@c.xdut.{n}.c1[capacitance]" for n in units))
             vectors.append(label)
-        control.append("wrdata wc_op.txt " + " ".join(vectors))
-        folder = self.simulate("wc_op", self.channel_circuit(), control)
-        op = measure.read_wrdata(folder / "wc_op.txt", vectors)
-        value = {key: float(column[0]) for key, column in op.items()}
+        # the follower's gate draws no current, so the load on out leaves every transconductor's bias alone
+        control = []
+        for index, current in enumerate(currents):
+            control += [f"alter iset dc = {current:.6e}", "op", *lets, f"wrdata wc_op_{index}.txt " + " ".join(vectors)]
+        folder = self.simulate("wc_op", self.channel_circuit(), control, netlists=netlists)
 
-        arguments = ["--c1", f"{value['c1']:.9e}", "--c2", f"{value['c2']:.9e}"]
-        for gm in ("gm2", "gm3", "gm4"):
-            for half in ("p", "n"):
-                gm_in = value[f"{gm}_in_{half}_gm"]
-                gms_in = gm_in + value[f"{gm}_in_{half}_gmb"] + value[f"{gm}_in_{half}_gds"]
-                # gate and drain of the diode move together
-                gm_d = value[f"{gm}_deg_{half}_gm"] + value[f"{gm}_deg_{half}_gds"]
-                arguments += [f"--{gm}", f"{gm_in:.9e}:{gms_in:.9e}:{gm_d:.9e}"]
-        return sizing_wc(arguments)
+        sized = {"wc": []}
+        for index in range(len(currents)):
+            op = measure.read_wrdata(folder / f"wc_op_{index}.txt", vectors)
+            value = {key: float(column[0]) for key, column in op.items()}
+            for label in ("c1", "c2"):
+                sized[f"{label}_f"] = value[label] + parasitic[label]
+                sized[f"{label}_parasitic_f"] = parasitic[label]
+            arguments = ["--c1", f"{sized['c1_f']:.9e}", "--c2", f"{sized['c2_f']:.9e}"]
+            for gm in ("gm2", "gm3", "gm4"):
+                for half in ("p", "n"):
+                    gm_in = value[f"{gm}_in_{half}_gm"]
+                    gms_in = gm_in + value[f"{gm}_in_{half}_gmb"] + value[f"{gm}_in_{half}_gds"]
+                    # gate and drain of the diode move together
+                    gm_d = value[f"{gm}_deg_{half}_gm"] + value[f"{gm}_deg_{half}_gds"]
+                    arguments += [f"--{gm}", f"{gm_in:.9e}:{gms_in:.9e}:{gm_d:.9e}"]
+            sized["wc"].append(sizing_wc(arguments))
+        return sized
 
     def idd(self):
         currents, _ = self.find_settings("idd", (100e3,))
         current = currents[0]
-        _, lines = subcircuit(self.cells, "channel")
-        tails = [line.split()[0].lower() for line in lines if re.match(r"(?i)x\S+\s+t[1-4]\s+vf\s+vss\s", line)]
+        tails = transistors_on(self.cells, "(?!vss$).*", "vf", "vss")
         if len(tails) < 4:
             raise BenchError(f"the channel has {len(tails)} tail units on vf, at least 4 are needed")
+        followers = transistors_on(self.cells, "vdd", "v1", "out")
+        if not followers:
+            raise BenchError("the channel has no follower from vdd to out with its gate on v1")
         control = [
             f"alter iset dc = {current:.6e}",
             "op",
             "let idd = -i(vdd)",
             "let tails = " + " + ".join(f"@n.xdut.{n}.nsg13_hv_nmos[ids]" for n in tails),
-            "wrdata idd_op.txt idd tails",
+            "let follower = " + " + ".join(f"@n.xdut.{n}.nsg13_hv_nmos[ids]" for n in followers),
+            "wrdata idd_op.txt idd tails follower",
         ]
         folder = self.simulate("idd_op", self.channel_circuit(), control)
-        op = measure.read_wrdata(folder / "idd_op.txt", ["idd", "tails"])
-        channel, tail_sum = float(op["idd"][0]), abs(float(op["tails"][0]))
+        op = measure.read_wrdata(folder / "idd_op.txt", ["idd", "tails", "follower"])
+        channel, tail_sum, follower = float(op["idd"][0]), abs(float(op["tails"][0])), abs(float(op["follower"][0]))
         if not channel > 0:
             raise BenchError(f"the channel draws {channel:g} A from vdd")
         return [
-            # the replica's I_set stands in for the channel's share of the bias
-            ("idd_ua", (channel + current) * 1e6),
+            # the two replica currents stand in for the channel's share of the bias
+            ("idd_ua", (channel + current + VB_CURRENT) * 1e6),
             ("idd_channel_ua", channel * 1e6),
             ("idd_tails_ua", tail_sum * 1e6),
+            ("idd_follower_ua", follower * 1e6),
             ("iset_100k_na", current * 1e9),
+            ("ivb_na", VB_CURRENT * 1e9),
         ]
 
     def dr(self):
-        currents, found = self.find_settings("dr", (50e3,))
+        return worse_of_loads({load: self.dr_at(load) for load in LOADS})
+
+    def dr_at(self, load):
+        currents, found = self.find_settings(f"dr_{load}", (50e3,), load)
         current, res = currents[0], found[0]
 
-        out_band = self.band_noise(current, res)
+        out_band = self.band_noise(current, res, load)
         in_band = out_band / res.peak
 
         # 1% THD amplitude and THD at 1.4 mV
         def distortion(amplitude):
-            return self.transient_thd(current, res.fc, amplitude)
+            return self.transient_thd(current, res.fc, amplitude, load)
 
         amplitude, _, calls = measure.search_amplitude(distortion, THD_TARGET, 0.01, 0.5)
         small = distortion(SMALL_AMPLITUDE)
@@ -374,24 +578,24 @@ class Bench:
             ("thd_runs", calls + 1),
         ]
 
-    def band_noise(self, current, res):
-        """Output noise at out, integrated over the -3 dB band of res, in V rms."""
+    def band_noise(self, current, res, load="open", node="out"):
+        """Output noise at node, integrated over the -3 dB band of res, in V rms."""
         start, stop = res.f_low / 1.2, res.f_high * 1.2
         control = [
             f"alter iset dc = {current:.6e}",
-            f"noise v(out) vin dec {math.ceil(400 / math.log10(stop / start))} {start:.6e} {stop:.6e}",
+            f"noise v({node}) vin dec {math.ceil(400 / math.log10(stop / start))} {start:.6e} {stop:.6e}",
             "setplot noise1",
-            "wrdata noise.txt onoise_spectrum",
+            f"wrdata noise_{load}.txt onoise_spectrum",
         ]
-        folder = self.simulate("noise", self.channel_circuit(), control)
-        spectrum = measure.read_wrdata(folder / "noise.txt", ["frequency", "onoise_spectrum"])
+        folder = self.simulate(f"noise_{load}", self.channel_circuit(load=load), control)
+        spectrum = measure.read_wrdata(folder / f"noise_{load}.txt", ["frequency", "onoise_spectrum"])
         return measure.band_noise(spectrum["frequency"], spectrum["onoise_spectrum"], res.f_low, res.f_high)
 
-    def transient_thd(self, current, frequency, amplitude):
+    def transient_thd(self, current, frequency, amplitude, load="open"):
         period = 1 / frequency
         periods = SETTLE_PERIODS + THD_PERIODS
         step = period / STEPS_PER_PERIOD
-        tag = f"tran_{self.runs}"
+        tag = f"tran_{load}_{self.runs}"
         source = f"vin vin 0 dc {VCM} sin({VCM} {amplitude:.6e} {frequency:.6e})"
         control = [
             f"alter iset dc = {current:.6e}",
@@ -399,7 +603,7 @@ class Bench:
             f"tran {step:.9e} {periods * period + 2 * step:.9e} 0 {step:.9e}",
             f"wrdata {tag}.txt v(out)",
         ]
-        folder = self.simulate(tag, self.channel_circuit(source), control)
+        folder = self.simulate(tag, self.channel_circuit(source, load), control)
         data = measure.read_wrdata(folder / f"{tag}.txt", ["time", "v(out)"])
         return measure.thd_transient(data["time"], data["v(out)"], frequency, THD_PERIODS, SETTLE_PERIODS)
 
@@ -424,6 +628,23 @@ class Bench:
             figures.append((f"iq_per_if_{target / 1e3:g}k", q_current / current))
         return figures
 
+    def mc(self):
+        text, _ = nominal_header(self.header.read_text())
+        nominal = copy.copy(self)
+        nominal.header = self.folder / "nominal_header.spice"
+        nominal.header.write_text(text)
+        key = setting_key(self.cells, text)
+        cache = self.folder.parent / f"mc_iset_{key[:16]}.txt"
+
+        def search():
+            currents, found = nominal.find_settings("nominal", (MC_TARGET,), "load")
+            return currents[0], found[0].fc
+
+        current, _ = cached_setting(cache, key, search)
+        [(frequency, magnitude)] = self.responses("mc", [(current, 0.0, *MC_SPAN)], load="load", per_decade=MC_PER_DECADE)
+        result = measure.resonance(frequency, magnitude)
+        return [("q_50k", result.q), ("fc_50k_hz", result.fc), ("iset_50k_na", current * 1e9)]
+
 
 def sizing_wc(arguments):
     olobank = Path.cwd() / "target/release/olobank"
@@ -438,7 +659,7 @@ def sizing_wc(arguments):
     return float(match.group(1))
 
 
-BENCHES = ("tune", "ac", "idd", "dr", "law")
+BENCHES = ("tune", "ac", "idd", "dr", "law", "mc")
 
 
 def main(arguments):

@@ -307,6 +307,21 @@ def least_and_greatest(values):
     return float(values.min()), float(values.max())
 
 
+def worse_of(values, bound):
+    """The value of one figure that lies nearer its row's bound: the greatest for a max row, the least for a min row."""
+    if bound not in ("max", "min"):
+        raise MeasureError(f"the bound is max or min, not {bound!r}")
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to take the worse of")
+    for value in values:
+        if value is None:
+            raise MeasureError("a value is missing")
+        if not math.isfinite(value):
+            raise MeasureError(f"the value {value} is not finite")
+    return float(max(values) if bound == "max" else min(values))
+
+
 def thd_transient(time, signal, frequency, periods, settle_periods=20, count=9, samples_per_period=256):
     """THD over harmonics 2..count of whole periods of a transient record, after settle_periods periods."""
     time, signal = _curve(time, signal)

@@ -1,6 +1,8 @@
 import math
+import multiprocessing
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +19,7 @@ Xrep_f0 vf vf vss vss sg13_hv_nmos w=4u l=4u
 """
 
 CHANNEL = """\
-.subckt channel vin out vcm vf vdd vss
+.subckt channel vin out vcm vf vb vdd vss
 Xgm2_pair_in_p_f0 x2 vcm sp2 vss sg13_hv_nmos w=4u l=2u
 Xgm2_pair_in_p_f1 x2 vcm sp2 vss sg13_hv_nmos w=4u l=2u
 Xgm2_pair_in_p2_f0 x2 vcm sp2 vss sg13_hv_nmos w=4u l=2u
@@ -25,14 +27,41 @@ Xgm12_pair_in_p_f0 x2 vcm sp2 vss sg13_hv_nmos w=4u l=2u
 Xgm4_pair_deg_p_f0 sp4 sp4 t4 vss sg13_hv_nmos w=4u l=2u
 Xtail_0_3_t3_f0 t3 vf vss vss sg13_hv_nmos w=4u l=4u
 Xtail_0_12_t4_f0 t4 vf vss vss sg13_hv_nmos w=4u l=4u
-XC1_0 out vss cap_cmim w=9.075u l=9.075u
-Xc1_1 out vss cap_cmim w=9.075u l=9.075u
+Xfollower_m_f0 vdd v1 out vss sg13_hv_nmos w=4u l=2u
+Xfollower_m_f1 vdd v1 out vss sg13_hv_nmos w=4u l=2u
+Xsink_out_f0 out vb vss vss sg13_hv_nmos w=4u l=4u
+XC1_0 v1 vss cap_cmim w=9.075u l=9.075u
+Xc1_1 v1 vss cap_cmim w=9.075u l=9.075u
 Xc2_0 v2 vss cap_cmim w=9.075u l=9.075u
 Xc2_shield v2 vdd cap_cmim w=9.075u l=9.075u
 .ends channel
 """
 
 NETLIST = REPLICA + "\n" + CHANNEL
+
+# flat and renumbered, with the nets split into pieces as Magic's rc extraction leaves them
+EXTRACTED = """\
+* channel, extracted by Magic
+.subckt channel vin out vcm vf vb vdd vss
+X0 v1__label3xt0 v2 sn2__a_1358_2646t0 vss__label6xt1 sg13_hv_nmos ad=0.76p pd=4.38u w=4u l=2u pre_layout=0
+X1 t4__a_1758_452t1 vf__label3xt0 vss vss__label6xt2 sg13_hv_nmos ad=1.36p pd=8.68u w=4u l=4u pre_layout=0
+X2 t2 vf vss__label6xt4 vss sg13_hv_nmos ad=1.36p pd=8.68u w=4u l=4u pre_layout=0
+X3 vdd__label4xt0 v1 out__label1xt0 vss sg13_hv_nmos ad=1.36p pd=8.68u w=4u l=2u pre_layout=0
+X4 vss vss vss vss sg13_hv_nmos ad=1.36p pd=8.68u w=4u l=4u pre_layout=0
+X5 v1 vss cap_cmim l=9.075u w=9.075u
+X6 v2__label8xt1 vss cap_cmim l=9.075u w=9.075u
+Rw0 v1 v1__label3xt0 12.5
+Rw1 v2 v2__label8xt1 8.25
+Cw0 v1__label3xt0 vss 1.5e-15
+Cw1 v1 v1__a_1358_2646t0 4e-16
+Cw2 v1__a_1358_2646t0 v2 2e-16
+Cw3 v2__label8xt1 vss__label6xt1 3f
+Cw4 out__label1xt0 vss 7e-16
+Cw5 v10 vss 9e-15
+Cw6 vdd v2
++ 1e-16
+.ends channel
+"""
 TAIL = "Xtail_0_12_t4_f0 t4 vf vss vss sg13_hv_nmos w=4u l=4u"
 HZ_PER_AMP = 5e3 / 1e-9
 
@@ -69,7 +98,7 @@ def script(path, body):
 def test_law_netlist_moves_the_gm4_tail_gate_to_vq():
     text = channel.law_netlist(NETLIST)
     lines = text.splitlines()
-    assert lines[0] == ".subckt channel_law vin out vcm vf vdd vss vq"
+    assert lines[0] == ".subckt channel_law vin out vcm vf vb vdd vss vq"
     assert lines[-1] == ".ends channel_law"
     assert "replica" not in text
 
@@ -109,6 +138,43 @@ def test_capacitor_units_need_c2():
         channel.capacitor_units(text)
 
 
+# parasitic_capacitance
+
+def test_parasitic_capacitance_on_v1_and_v2():
+    # the v1-v2 coupling counts in both, the cap between two pieces of v1 and those off both nets in neither
+    assert channel.parasitic_capacitance(EXTRACTED, "v1") == pytest.approx(1.5e-15 + 2e-16, rel=1e-9, abs=0)
+    assert channel.parasitic_capacitance(EXTRACTED, "v2") == pytest.approx(2e-16 + 3e-15 + 1e-16, rel=1e-9, abs=0)
+
+
+def test_parasitic_capacitance_of_the_schematic_is_zero():
+    assert channel.parasitic_capacitance(NETLIST, "v1") == 0.0
+    assert channel.parasitic_capacitance(NETLIST, "v2") == 0.0
+
+
+@pytest.mark.parametrize("net", ["v1", "v2"])
+def test_parasitic_capacitance_without_the_net_fails(net):
+    text = EXTRACTED.replace(net, "vx")
+    with pytest.raises(channel.BenchError, match=f"no net {net}"):
+        channel.parasitic_capacitance(text, net)
+
+
+def test_parasitic_capacitance_needs_every_value():
+    text = EXTRACTED.replace("Cw0 v1__label3xt0 vss 1.5e-15", "Cw0 v1__label3xt0 vss")
+    with pytest.raises(channel.BenchError, match="Cw0 has no value"):
+        channel.parasitic_capacitance(text, "v1")
+    text = EXTRACTED.replace("1.5e-15", "1.5e-15x7")
+    with pytest.raises(channel.BenchError, match="not a number"):
+        channel.parasitic_capacitance(text, "v1")
+
+
+# transistors_on
+
+def test_transistors_on_named_nets_and_their_pieces():
+    assert channel.transistors_on(NETLIST, "vdd", "v1", "out") == ["xfollower_m_f0", "xfollower_m_f1"]
+    assert channel.transistors_on(EXTRACTED, "vdd", "v1", "out") == ["x3"]
+    assert channel.transistors_on(EXTRACTED, "(?!vss$).*", "vf", "vss") == ["x1", "x2"]
+
+
 # device_fingers
 
 def test_device_fingers_take_only_the_named_device():
@@ -128,6 +194,134 @@ def test_subcircuit_picks_the_named_one():
     assert channel.subcircuit(text, "replica") == (["vf", "vss"], ["Xrep_f0 vf vf vss vss sg13_hv_nmos w=4u l=4u"])
     with pytest.raises(channel.BenchError, match="no subcircuit ota"):
         channel.subcircuit(text, "ota")
+
+
+# nominal_header
+
+SAMPLE_HEADER = """\
+* tt sample 3
+.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/models/cornerMOShv.lib mos_tt_mismatch
+.lib /kit/models/cornerRES.lib res_typ_mismatch
+.lib /kit/models/cornerCAP.lib cap_typ_mismatch
+.lib /kit/models/cornerHBT.lib hbt_typ_mismatch
+.lib /kit/models/cornerDIO.lib dio_tt
+.include /kit/models/sg13g2_bondpad.lib
+.option seed=3 
+.temp 27
+.param vdd=3.3
+"""
+
+
+def test_nominal_header_changes_the_mismatch_sections_alone():
+    text, changed = channel.nominal_header(SAMPLE_HEADER)
+    old, new = SAMPLE_HEADER.splitlines(), text.splitlines()
+    assert changed == [1, 2, 3, 4, 5]
+    assert len(new) == len(old)
+    assert new[2] == ".lib /kit/models/cornerMOShv.lib mos_tt"
+    assert new[5] == ".lib /kit/models/cornerHBT.lib hbt_typ"
+    assert [line for index, line in enumerate(new) if index not in changed] == [
+        line for index, line in enumerate(old) if index not in changed]
+
+
+def test_nominal_header_of_a_header_without_mismatch_fails():
+    text, _ = channel.nominal_header(SAMPLE_HEADER)
+    with pytest.raises(channel.BenchError, match="no _mismatch model section"):
+        channel.nominal_header(text)
+
+
+def test_nominal_header_with_mismatch_left_over_fails():
+    text = SAMPLE_HEADER.replace("/kit/models/cornerCAP.lib", "/kit/models_mismatch/cornerCAP.lib")
+    with pytest.raises(channel.BenchError, match="still names _mismatch"):
+        channel.nominal_header(text)
+
+
+def test_setting_key_is_shared_by_the_samples_of_one_run():
+    first, _ = channel.nominal_header(SAMPLE_HEADER)
+    second, _ = channel.nominal_header(SAMPLE_HEADER.replace("sample 3", "sample 17").replace("seed=3", "seed=17"))
+    assert channel.setting_key(NETLIST, first) == channel.setting_key(NETLIST, second)
+    assert channel.setting_key(NETLIST + "* changed\n", first) != channel.setting_key(NETLIST, first)
+    assert channel.setting_key(NETLIST, first.replace(".temp 27", ".temp 0")) != channel.setting_key(NETLIST, first)
+
+
+# the mc setting cache
+
+def test_cached_setting_searches_once(tmp_path):
+    calls = []
+
+    def search():
+        calls.append(1)
+        return 1.05e-8, 50.02e3
+
+    cache = tmp_path / "mc_iset.txt"
+    assert channel.cached_setting(cache, "k1", search) == (1.05e-8, True)
+    assert channel.cached_setting(cache, "k1", search) == (1.05e-8, False)
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "key k1\niset_a 1.05e-8\n",
+    "key k1\niset_a 1.05e-8\nfc_hz 5e4\nextra 1\n",
+    "key k2\niset_a 1.05e-8\nfc_hz 5e4\n",
+    "key k1\niset_a nan\nfc_hz 5e4\n",
+    "key k1\niset_a -1e-8\nfc_hz 5e4\n",
+    "key k1\niset_a 1.05e-8x\nfc_hz 5e4\n",
+    "key k1\nfc_hz 5e4\niset_a 1.05e-8\n",
+])
+def test_garbled_cache_fails(tmp_path, text):
+    cache = tmp_path / "mc_iset.txt"
+    cache.write_text(text)
+
+    def search():
+        raise AssertionError("a garbled cache must not be searched over")
+
+    with pytest.raises(channel.BenchError, match="garbled"):
+        channel.cached_setting(cache, "k1", search)
+
+
+def slow_sample(cache, log):
+    def search():
+        with open(log, "a") as calls:
+            calls.write("search\n")
+        time.sleep(0.5)
+        return 1.05e-8, 50e3
+    current, _ = channel.cached_setting(cache, "k1", search)
+    with open(log, "a") as calls:
+        calls.write(f"{current:.3e}\n")
+
+
+def test_parallel_samples_search_once(tmp_path):
+    cache, log = tmp_path / "mc_iset.txt", tmp_path / "calls.txt"
+    context = multiprocessing.get_context("fork")
+    samples = [context.Process(target=slow_sample, args=(cache, log)) for _ in range(3)]
+    for sample in samples:
+        sample.start()
+    for sample in samples:
+        sample.join(30)
+    assert [sample.exitcode for sample in samples] == [0, 0, 0]
+    lines = log.read_text().splitlines()
+    assert lines.count("search") == 1
+    assert lines.count("1.050e-08") == 3
+
+
+# worse_of_loads
+
+def test_worse_of_loads_picks_each_rows_worse_and_keeps_both():
+    figures = {
+        "open": [("q_min", 9.4), ("q_max", 10.2), ("gain_50k", 0.81)],
+        "load": [("q_min", 9.1), ("q_max", 10.6), ("gain_50k", 0.79)],
+    }
+    assert channel.worse_of_loads(figures) == [
+        ("q_min", 9.1), ("q_max", 10.6),
+        ("q_min_open", 9.4), ("q_max_open", 10.2), ("gain_50k_open", 0.81),
+        ("q_min_load", 9.1), ("q_max_load", 10.6), ("gain_50k_load", 0.79),
+    ]
+
+
+def test_worse_of_loads_with_a_figure_missing_at_one_load_fails():
+    with pytest.raises(measure.MeasureError, match="missing"):
+        channel.worse_of_loads({"open": [("dr_db", 48.0)], "load": [("thd_1m4_pct", 0.02)]})
 
 
 # Bench construction
@@ -176,6 +370,74 @@ def test_bench_needs_the_replica(signoff):
         channel.Bench()
 
 
+# the schematic that the operating point reads
+
+def test_schematic_is_the_bench_netlist_when_it_holds_the_device_names(signoff):
+    bench = channel.Bench()
+    assert bench.schematic() == ([signoff / "cells.spice"], NETLIST)
+
+
+def test_schematic_of_an_extracted_netlist_comes_from_build(signoff, monkeypatch):
+    (signoff / "cells.spice").write_text(REPLICA + EXTRACTED)
+    lvs = signoff / "project/build/lvs"
+    lvs.mkdir(parents=True)
+    monkeypatch.chdir(signoff / "project")
+    bench = channel.Bench()
+    with pytest.raises(channel.BenchError, match="channel.spice is missing"):
+        bench.schematic()
+    (lvs / "channel.spice").write_text(CHANNEL)
+    (lvs / "replica.spice").write_text(REPLICA)
+    paths, text = bench.schematic()
+    assert paths == [lvs / "channel.spice", lvs / "replica.spice"]
+    assert channel.device_fingers(text, "gm2_pair_in_p") == ["xgm2_pair_in_p_f0", "xgm2_pair_in_p_f1"]
+    (lvs / "channel.spice").write_text(CHANNEL.replace(" vf vb ", " vf "))
+    with pytest.raises(channel.BenchError, match="ports vin out vcm vf vdd vss differ"):
+        bench.schematic()
+
+
+# mc with a fake search and .ac
+
+def test_mc_samples_share_one_nominal_search(signoff, monkeypatch):
+    searched = []
+
+    def find_settings(self, name, targets, load="open"):
+        searched.append((self.header.read_text(), name, targets, load))
+        return [1.05e-8], [measure.Resonance(50.01e3, 0.8, 47.6e3, 52.6e3, 10.0)]
+
+    def responses(self, name, points, law=False, load="open", per_decade=None):
+        [(current, _, start, stop)] = points
+        assert (current, load) == (1.05e-8, "load")
+        frequency = start * 10 ** (np.arange(math.floor(per_decade * math.log10(stop / start)) + 1) / per_decade)
+        # a Q of 100 must be measured, not lost between two samples
+        return [(frequency, 0.8 * bandpass(frequency, 50.4e3, 100.0))]
+
+    monkeypatch.setattr(channel.Bench, "find_settings", find_settings)
+    monkeypatch.setattr(channel.Bench, "responses", responses)
+    figures = []
+    for seed in (1, 2):
+        folder = signoff / "spec/mc" / f"tt_sample_{seed}"
+        folder.mkdir(parents=True)
+        header = folder / "header.spice"
+        header.write_text(SAMPLE_HEADER.replace("seed=3", f"seed={seed}"))
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        figures.append(dict(channel.Bench().mc()))
+    assert len(searched) == 1
+    nominal, name, targets, load = searched[0]
+    assert "mos_tt_mismatch" not in nominal and ".lib /kit/models/cornerMOShv.lib mos_tt\n" in nominal
+    assert (name, targets, load) == ("nominal", (50e3,), "load")
+    for found in figures:
+        assert found["q_50k"] == pytest.approx(100.0, rel=0.01)
+        assert found["fc_50k_hz"] == pytest.approx(50.4e3, rel=1e-4)
+        assert found["iset_50k_na"] == pytest.approx(10.5)
+    assert len(list((signoff / "spec/mc").glob("mc_iset_*.txt"))) == 1
+
+
+def test_mc_without_mismatch_fails(signoff):
+    with pytest.raises(channel.BenchError, match="no _mismatch model section"):
+        channel.Bench().mc()
+
+
 # simulate with a fake ngspice
 
 NORMAL = """\
@@ -212,6 +474,18 @@ def test_simulate_passes_a_clean_run(signoff, monkeypatch, extra):
     assert "set num_threads=1" in deck
 
 
+def test_channel_circuit_feeds_vb_and_loads_out(tmp_path):
+    bench = bare_bench(tmp_path)
+    open_circuit = bench.channel_circuit()
+    assert "xdut vin out vcm vf vb vdd vss channel" in open_circuit
+    assert "xrepb vb vss replica" in open_circuit
+    assert "ivb bias vb dc 2.000000e-07" in open_circuit
+    assert not any(line.split()[0].startswith(("cload", "rload")) for line in open_circuit)
+    loaded = bench.channel_circuit(load="load")
+    assert loaded[:-1] == open_circuit[:-1] + ["cload out vss 1p", "rload out vss 10meg"]
+    assert loaded[-1] == open_circuit[-1] == "vin vin 0 dc 2.0 ac 1"
+
+
 # sizing_wc with a fake olobank
 
 def test_sizing_wc_reads_the_figure(tmp_path, monkeypatch):
@@ -246,7 +520,7 @@ def test_sizing_wc_without_the_binary(tmp_path, monkeypatch):
 def test_main_gives_the_usage(arguments):
     with pytest.raises(SystemExit) as stop:
         channel.main(arguments)
-    assert str(stop.value.code).startswith("usage: channel.py tune|ac|idd|dr|law")
+    assert str(stop.value.code).startswith("usage: channel.py tune|ac|idd|dr|law|mc")
 
 
 def test_main_fails_on_a_nan_figure(monkeypatch, capsys):
@@ -262,7 +536,7 @@ def test_main_fails_on_a_nan_figure(monkeypatch, capsys):
 # tune on synthetic curves
 
 def fake_responses(q_of_current):
-    def responses(self, name, points, law=False):
+    def responses(self, name, points, law=False, load="open", per_decade=None):
         curves = []
         for current, _, start, stop in points:
             frequency = log_grid(start, stop)
@@ -289,15 +563,17 @@ def test_tune_finds_the_window_ends(tmp_path, monkeypatch):
     high = currents[currents <= 200e-9][-1]
     assert figures["fc_low_hz"] == pytest.approx(HZ_PER_AMP * low, rel=1e-3)
     assert figures["fc_high_hz"] == pytest.approx(HZ_PER_AMP * high, rel=1e-3)
-    assert figures["iset_low_na"] == pytest.approx(low * 1e9)
-    assert figures["iset_high_na"] == pytest.approx(high * 1e9)
-    assert figures["q_at_fc_low"] == pytest.approx(10, rel=0.01)
-    assert figures["q_at_fc_high"] == pytest.approx(10, rel=0.01)
-    assert len((tmp_path / "tune_sweep.txt").read_text().splitlines()) == len(currents) + 1
+    assert figures["iset_low_na_open"] == pytest.approx(low * 1e9)
+    assert figures["iset_high_na_open"] == pytest.approx(high * 1e9)
+    assert figures["q_at_fc_low_load"] == pytest.approx(10, rel=0.01)
+    assert figures["q_at_fc_high_load"] == pytest.approx(10, rel=0.01)
+    for load in channel.LOADS:
+        assert len((tmp_path / f"tune_sweep_{load}.txt").read_text().splitlines()) == len(currents) + 1
+    assert figures["fc_low_hz_open"] == figures["fc_low_hz_load"] == figures["fc_low_hz"]
 
 
 def test_tune_fails_when_the_window_covers_the_sweep(tmp_path, monkeypatch):
-    with pytest.raises(channel.BenchError, match=r"start of the sweep.*sweep ends: Q 10 .* 5e-11 A, Q 10 .* 1e-06 A"):
+    with pytest.raises(channel.BenchError, match=r"start of the sweep.*output open; sweep ends: Q 10 .* 5e-11 A, Q 10 .* 1e-06 A"):
         tune_figures(tmp_path, monkeypatch, lambda current: 10.0)
 
 
@@ -310,7 +586,7 @@ def test_tune_ignores_an_island_above_the_window(tmp_path, monkeypatch):
     reference = tune_figures(tmp_path, monkeypatch, window_q)
     figures = tune_figures(tmp_path, monkeypatch, island_q)
     assert figures["fc_high_hz"] == reference["fc_high_hz"]
-    assert figures["iset_high_na"] < 200
+    assert figures["iset_high_na_open"] < 200
 
 
 # find_settings on a fake law
@@ -318,7 +594,7 @@ def test_tune_ignores_an_island_above_the_window(tmp_path, monkeypatch):
 def test_find_settings_converges(tmp_path, monkeypatch):
     measured = []
 
-    def resonances(self, name, currents, q_currents=None, guesses=None, span=4.0):
+    def resonances(self, name, currents, q_currents=None, guesses=None, span=4.0, load="open"):
         measured.append(list(currents))
         fcs = [5e3 * (current / 1e-9) ** 0.9 for current in currents]
         return [measure.Resonance(fc, 1.0, 0.95 * fc, 1.05 * fc, 10.0) for fc in fcs]
@@ -335,7 +611,7 @@ def test_find_settings_converges(tmp_path, monkeypatch):
 def test_find_settings_gives_up_after_the_count(tmp_path, monkeypatch):
     calls = []
 
-    def resonances(self, name, currents, q_currents=None, guesses=None, span=4.0):
+    def resonances(self, name, currents, q_currents=None, guesses=None, span=4.0, load="open"):
         calls.append(name)
         return [measure.Resonance(35e3, 1.0, 33e3, 37e3, 10.0) for _ in currents]
 

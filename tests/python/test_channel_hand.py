@@ -52,13 +52,15 @@ def bench(tmp_path_factory):
                 os.environ[key] = value
 
 
-def test_supply_current_is_the_sum_of_the_tails(bench):
+def test_supply_current_is_the_sum_of_the_tails_and_the_follower(bench):
     figures = dict(bench.idd())
-    # every current from vdd reaches vss through the tails
-    assert figures["idd_channel_ua"] == pytest.approx(figures["idd_tails_ua"], rel=0.01)
-    # 22 units, each mirroring the replica's I_set one to one
+    # every current from vdd reaches vss through the tails or through the follower and its sink
+    assert figures["idd_channel_ua"] == pytest.approx(figures["idd_tails_ua"] + figures["idd_follower_ua"], rel=0.01)
+    # 22 units, each mirroring the replica's I_set one to one, and a sink mirroring the 200 nA on vb
     assert figures["idd_tails_ua"] == pytest.approx(22 * figures["iset_100k_na"] * 1e-3, rel=0.05)
-    assert figures["idd_ua"] == pytest.approx(figures["idd_channel_ua"] + figures["iset_100k_na"] * 1e-3, rel=1e-4)
+    assert figures["idd_follower_ua"] == pytest.approx(figures["ivb_na"] * 1e-3, rel=0.05)
+    shares = figures["iset_100k_na"] + figures["ivb_na"]
+    assert figures["idd_ua"] == pytest.approx(figures["idd_channel_ua"] + shares * 1e-3, rel=1e-4)
 
 
 def operating_point(bench, current):
@@ -107,7 +109,8 @@ def hand_band_noise(op, capacitance, temp_c):
 
 def test_band_noise_against_the_tank_integral(bench):
     currents, found = bench.find_settings("hand_noise", (50e3,))
-    simulated = bench.band_noise(currents[0], found[0])
+    # the tank node itself, ahead of the follower's gain and noise
+    simulated = bench.band_noise(currents[0], found[0], node="xdut.v1")
     c1_units, _ = channel.capacitor_units(bench.cells)
     capacitance = len(c1_units) * 124.9854e-15
     hand, tank_factor = hand_band_noise(operating_point(bench, currents[0]), capacitance, 27.0)

@@ -309,3 +309,32 @@ def test_search_passes_on_a_failed_evaluation():
         return square_law(amplitude)
     with pytest.raises(measure.MeasureError, match="did not converge"):
         measure.search_amplitude(failing, 0.01, 0.01, 1.0)
+
+
+# worse of two loads
+
+@pytest.mark.parametrize("values", [[9.2, 10.4], [10.4, 9.2]])
+def test_worse_of_a_max_row_is_the_greater(values):
+    assert measure.worse_of(values, "max") == 10.4
+
+
+@pytest.mark.parametrize("values", [[9.2, 10.4], [10.4, 9.2]])
+def test_worse_of_a_min_row_is_the_lesser(values):
+    assert measure.worse_of(values, "min") == 9.2
+
+
+@pytest.mark.parametrize("values, says", [
+    ([9.2, None], "missing"),
+    ([math.nan, 9.2], "not finite"),
+    ([9.2, math.inf], "not finite"),
+    ([], "no values"),
+])
+@pytest.mark.parametrize("bound", ["max", "min"])
+def test_worse_of_a_missing_or_non_finite_value_fails(values, says, bound):
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.worse_of(values, bound)
+
+
+def test_worse_of_needs_a_bound():
+    with pytest.raises(measure.MeasureError, match="max or min"):
+        measure.worse_of([1.0, 2.0], "greatest")
