@@ -20,14 +20,20 @@ SETTINGS = (20e3, 50e3, 100e3)
 AMPS_PER_HZ = 10e-9 / 50e3
 SEARCH_CALLS = 10
 SEARCH_TOLERANCE = 0.002
-TUNE_CURRENTS = np.geomspace(0.05e-9, 1e-6, 87)
+# ten points a decade of I_set, each coarse .ac a factor of TUNE_SPAN either side of its first-cut fc
+TUNE_CURRENTS = np.geomspace(0.05e-9, 1e-6, 44)
+TUNE_SPAN = 30.0
+TUNE_PER_DECADE = 23
 LAW_SETTINGS = (20e3, 30e3, 50e3, 70e3, 100e3)
 LAW_Q = 10.0
 THD_TARGET = 0.01
 SMALL_AMPLITUDE = 1.4e-3
 SETTLE_PERIODS = 20
 THD_PERIODS = 10
-STEPS_PER_PERIOD = 400
+STEPS_PER_PERIOD = 200
+THD_RANGE = (0.01, 0.5)
+THD_FIRST_BRACKET = (0.06, 0.2)
+THD_SPREAD = 1.15
 BOLTZMANN = 1.380649e-23
 MC_TARGET = 50e3
 MC_SPAN = (30e3, 80e3)
@@ -117,7 +123,9 @@ def law_netlist(text):
     body = []
     for line in lines:
         words = line.split()
-        if len(words) >= 6 and words[0][0] in "Xx" and base(words[1]) == "t4" and base(words[2]) == "vf" and "nmos" in words[5]:
+        # an extracted device may name its drain and source either way round
+        channel_nets = {base(words[1]), base(words[3])} if len(words) >= 6 else set()
+        if channel_nets == {"t4", "vss"} and words[0][0] in "Xx" and base(words[2]) == "vf" and "nmos" in words[5]:
             words[2] = "vq"
             moved.append(words[0])
             line = " ".join(words)
@@ -176,8 +184,11 @@ def transistors_on(text, drain, gate, source):
     for words in elements(lines):
         if words[0][0] in "Xx" and len(words) >= 6 and "mos" in words[5].lower():
             terminals = [base(node) for node in words[1:4]]
-            if all(re.fullmatch(pattern, net) for pattern, net in zip((drain, gate, source), terminals)):
-                names.append(words[0].lower())
+            # an extracted device may name its drain and source either way round
+            for order in (terminals, terminals[::-1]):
+                if all(re.fullmatch(pattern, net) for pattern, net in zip((drain, gate, source), order)):
+                    names.append(words[0].lower())
+                    break
     return names
 
 
@@ -399,8 +410,8 @@ class Bench:
 
     def tune_at(self, load):
         currents = list(TUNE_CURRENTS)
-        control_points = [(current, 0.0, 1.0, 1e9) for current in currents]
-        coarse = self.responses(f"tune_{load}_coarse", control_points, load=load)
+        control_points = [(current, 0.0, current / AMPS_PER_HZ / TUNE_SPAN, current / AMPS_PER_HZ * TUNE_SPAN) for current in currents]
+        coarse = self.responses(f"tune_{load}_coarse", control_points, load=load, per_decade=TUNE_PER_DECADE)
         fine_points, kept = [], []
         for index, (frequency, magnitude) in enumerate(coarse):
             try:
@@ -550,9 +561,14 @@ class Bench:
         ]
 
     def dr(self):
-        return worse_of_loads({load: self.dr_at(load) for load in LOADS})
+        figures = {}
+        guess = None
+        for load in LOADS:
+            figures[load] = self.dr_at(load, guess)
+            guess = dict(figures[load])["vin_thd1_mv"] * 1e-3
+        return worse_of_loads(figures)
 
-    def dr_at(self, load):
+    def dr_at(self, load, guess=None):
         currents, found = self.find_settings(f"dr_{load}", (50e3,), load)
         current, res = currents[0], found[0]
 
@@ -563,7 +579,7 @@ class Bench:
         def distortion(amplitude):
             return self.transient_thd(current, res.fc, amplitude, load)
 
-        amplitude, _, calls = measure.search_amplitude(distortion, THD_TARGET, 0.01, 0.5)
+        amplitude, calls = self.thd_amplitude(distortion, guess)
         small = distortion(SMALL_AMPLITUDE)
         capacitance = 2e-12
         kt_over_c = BOLTZMANN * (self.temp + 273.15) / capacitance
@@ -577,6 +593,22 @@ class Bench:
             ("fc_50k_hz", res.fc),
             ("thd_runs", calls + 1),
         ]
+
+    @staticmethod
+    def thd_amplitude(distortion, guess=None):
+        """Input amplitude for 1% THD, searched first in a narrow bracket about the guess, then over the whole range."""
+        # each transient of the extracted channel takes tens of seconds, so the search starts near the answer
+        narrow = (guess / THD_SPREAD, guess * THD_SPREAD) if guess else THD_FIRST_BRACKET
+        spent = 0
+        for low, high in (narrow, THD_RANGE):
+            try:
+                amplitude, _, calls = measure.search_amplitude(distortion, THD_TARGET, max(low, THD_RANGE[0]), min(high, THD_RANGE[1]))
+                return amplitude, spent + calls
+            except measure.BracketError as error:
+                spent += error.calls
+                if (low, high) == THD_RANGE:
+                    raise
+        raise BenchError("no bracket holds the 1% THD amplitude")
 
     def band_noise(self, current, res, load="open", node="out"):
         """Output noise at node, integrated over the -3 dB band of res, in V rms."""

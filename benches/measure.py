@@ -396,6 +396,14 @@ def band_noise(frequency, density, f_low, f_high):
     return float(math.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(band)) / 2))
 
 
+class BracketError(MeasureError):
+    """The target lies outside the search bounds; calls says how many evaluations were spent."""
+
+    def __init__(self, message, calls):
+        super().__init__(message)
+        self.calls = calls
+
+
 def search_amplitude(evaluate, target, low, high, rel_tol=0.01, max_calls=14):
     """Amplitude at which evaluate(amplitude), a distortion rising with amplitude, reaches target.
 
@@ -425,10 +433,10 @@ def search_amplitude(evaluate, target, low, high, rel_tol=0.01, max_calls=14):
     # ends
     at_low = measured(low)
     if not at_low < target:
-        raise MeasureError(f"already above the target at low: {at_low:.4g} at {low:g}, target {target:g}")
+        raise BracketError(f"already above the target at low: {at_low:.4g} at {low:g}, target {target:g}", calls)
     at_high = measured(high)
     if not at_high >= target:
-        raise MeasureError(f"target not reached within the search bound: {at_high:.4g} at {high:g}, target {target:g}")
+        raise BracketError(f"target not reached within the search bound: {at_high:.4g} at {high:g}, target {target:g}", calls)
 
     # regula falsi in (log a, log value) with the Illinois halving
     x_low, x_high = math.log(low), math.log(high)

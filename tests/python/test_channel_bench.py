@@ -119,6 +119,13 @@ def test_law_netlist_needs_exactly_one_gm4_tail(count):
         channel.law_netlist(text)
 
 
+def test_law_netlist_takes_an_extracted_tail_named_either_way_round():
+    for nets in ("t4__a_1t0 vf__label2xt0 vss__label6xt3", "vss__label6xt3 vf__label2xt0 t4__a_1t0"):
+        text = f".subckt channel vin out vcm vf vb vdd vss\nX7 {nets} vss sg13_hv_nmos w=4u l=4u\n.ends\n"
+        moved = channel.law_netlist(text).splitlines()[1].split()
+        assert moved[2] == "vq" and {moved[1], moved[3]} == set(nets.split()) - {"vf__label2xt0"}
+
+
 def test_law_netlist_needs_a_channel():
     with pytest.raises(channel.BenchError, match="no subcircuit channel"):
         channel.law_netlist(REPLICA)
@@ -173,6 +180,11 @@ def test_transistors_on_named_nets_and_their_pieces():
     assert channel.transistors_on(NETLIST, "vdd", "v1", "out") == ["xfollower_m_f0", "xfollower_m_f1"]
     assert channel.transistors_on(EXTRACTED, "vdd", "v1", "out") == ["x3"]
     assert channel.transistors_on(EXTRACTED, "(?!vss$).*", "vf", "vss") == ["x1", "x2"]
+
+
+def test_transistors_on_drain_and_source_in_either_order():
+    text = ".subckt channel a b\nX0 out v1 vdd vss sg13_hv_nmos w=4u l=2u\nX1 vdd v1 out vss sg13_hv_nmos w=4u l=2u\nX2 vdd out v1 vss sg13_hv_nmos w=4u l=2u\n.ends\n"
+    assert channel.transistors_on(text, "vdd", "v1", "out") == ["x0", "x1"]
 
 
 # device_fingers
@@ -619,3 +631,44 @@ def test_find_settings_gives_up_after_the_count(tmp_path, monkeypatch):
     with pytest.raises(channel.BenchError, match="of 20 kHz, 50 kHz, 100 kHz after 10 searches"):
         bare_bench(tmp_path).find_settings("ac", (20e3, 50e3, 100e3))
     assert len(calls) == channel.SEARCH_CALLS
+
+
+# thd_amplitude
+
+def square_law_thd(corner):
+    """A distortion that reaches 1% at the amplitude corner, rising as the square of the input."""
+    calls = []
+
+    def distortion(amplitude):
+        calls.append(amplitude)
+        return 0.01 * (amplitude / corner) ** 2
+
+    return distortion, calls
+
+
+def test_thd_amplitude_inside_the_first_bracket():
+    distortion, calls = square_law_thd(0.11)
+    amplitude, counted = channel.Bench.thd_amplitude(distortion)
+    assert amplitude == pytest.approx(0.11, rel=0.01)
+    assert counted == len(calls)
+    assert all(channel.THD_FIRST_BRACKET[0] <= a <= channel.THD_FIRST_BRACKET[1] for a in calls)
+
+
+def test_thd_amplitude_near_a_guess_and_past_it():
+    distortion, calls = square_law_thd(0.11)
+    amplitude, counted = channel.Bench.thd_amplitude(distortion, guess=0.105)
+    assert amplitude == pytest.approx(0.11, rel=0.01) and counted == len(calls)
+    assert max(calls) <= 0.105 * channel.THD_SPREAD
+
+    # a guess whose bracket misses the answer falls back to the whole range and counts every call
+    distortion, calls = square_law_thd(0.3)
+    amplitude, counted = channel.Bench.thd_amplitude(distortion, guess=0.1)
+    assert amplitude == pytest.approx(0.3, rel=0.01) and counted == len(calls)
+    assert min(calls) == channel.THD_RANGE[0] and max(calls) == channel.THD_RANGE[1]
+
+
+@pytest.mark.parametrize("corner", [0.009, 0.6])
+def test_thd_amplitude_outside_the_range_fails(corner):
+    distortion, _ = square_law_thd(corner)
+    with pytest.raises(measure.BracketError):
+        channel.Bench.thd_amplitude(distortion)
