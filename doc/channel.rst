@@ -1,16 +1,17 @@
-Gyrator channel on the schematic
-================================
+Gyrator channel
+===============
 
 The channel is the gm-C resonator of the architecture: four source-degenerated
 transconductors and two cap_cmim capacitors of 2 pF form a parallel RLC tank at
-the output node. Its description is ``olobank::channel``, and both netlists are
-written from it by ``make views`` (``build/spice/channel.spice`` and
-``build/lvs/channel.spice``). No layout exists yet, so ``signoff/channel.toml``
-lists the cell with ``layout = ""`` and every specification row is held on the
-schematic netlist.
+the node v1, and an NMOS source follower buffers v1 onto the output ``out``.
+``olobank::channel`` draws it as one cell from the signed-off primitives and
+writes both netlists from the same description, so ``make views`` gives its GDS,
+LEF and netlists together. ``signoff run signoff/channel.toml`` checks it in drc,
+lvs with device sizes and RC extraction, and every bench runs on the extracted
+netlist.
 
-Description
------------
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +21,20 @@ Description
    * - ``vin``
      - input, biased at vcm
    * - ``out``
-     - the tank node v1 (the output follower follows with the layout)
+     - output, the source of the follower on v1
    * - ``vcm``
      - common-mode reference, 2.0 V in every bench
    * - ``vf``
      - frequency bias, the gate of every tail unit
+   * - ``vb``
+     - follower bias, the gate of the sink unit
    * - ``vdd``, ``vss``
      - supplies
+
+The permitted load on ``out`` is 1 pF in parallel with 10 Mohm to vss.
+
+Circuit
+-------
 
 .. list-table::
    :header-rows: 1
@@ -39,43 +47,92 @@ Description
    * - gm1
      - vin
      - vcm
-     - out
+     - v1
      - 1
    * - gm2
      - vcm
      - v2
-     - out
+     - v1
      - 10
    * - gm3
-     - out
+     - v1
      - vcm
      - v2
      - 10
    * - gm4
      - vcm
-     - out
-     - out
+     - v1
+     - v1
      - 1
 
 Each transconductor is the ``pair`` and ``mirror`` blocks of the signed-off
 ``ota`` (8/2 um inputs and diodes, 3/3 um PMOS mirror, dummies at both ends)
-without its tail unit. The tails come from one bank of 4/4 um units on vf in two
-rows. The gm2 and gm3 units alternate along each row and swap places between the
-rows, gm1 and gm4 take the slots next to them, and every row ends in dummies at
-both sides. C1 (out to vss) and C2 (v2 to vss) are 16 square cap_cmim units each,
-9.075 um on a side, which the kit's model gives as 124.99 fF each and 1999.8 fF
-in all at the typical corner (1.5 fF/um2 and 40 aF/um of perimeter).
+without its tail unit. The tails come from ``tail_bank``, and C1 (v1 to vss) and
+C2 (v2 to vss) from ``cap_array``. The follower is an 8/2 um sg13_hv_nmos in two
+fingers with its drain on vdd, and its sink is one 4/4 um tail unit with
+dummies, mirrored from ``vb``. In the testbench vb comes from a ``replica`` fed
+with 200 nA. The body effect sets the follower's gain to about 0.82, which scales
+the passband gain and leaves fc and Q alone.
+
+Layout
+------
+
+The channel is 88.56 um wide, set by the cap array, and 119.06 um high. From the
+bottom edge up it holds these rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - straps
+     - the vf tap on the bottom edge, then the vss, vb, vin and vcm straps on
+       Metal3, 0.6 um wide at a pitch of 1.2 um, from edge to edge
+   * - tails
+     - ``tail_bank`` on the left; the sink and, above it, the follower on the
+       right, each in its own p+ ring
+   * - lower transconductors
+     - gm2 on the left and gm3 on the right, each mirror above its pair
+   * - vdd strap
+     - Metal3 from edge to edge between the two rows of mirrors, whose NWells
+       are joined across the gap
+   * - upper transconductors
+     - gm1 and gm4, mirrored about the x axis so that their mirrors face the
+       vdd strap
+   * - capacitors
+     - ``cap_array``, with the C1 bus on its upper edge and the C2 bus on its
+       lower edge
+
+Inside each block Metal2 runs vertically and Metal3 horizontally, as in the
+primitives. The nets between blocks rise on Metal4, 0.3 um wide, with a Via3 on
+every Metal3 track of the same net that a riser crosses, because the Metal2 of
+the tail bank and of the pairs fills their interiors. v1 and v2 leave the
+TopMetal1 buses through a TopVia1, a Metal5 pad clear of the array's bottom
+plate and a Via4, two risers each (one over each column of transconductors),
+and the v1 riser on the right goes on to the follower's gate. A Via4 joins the
+array's bottom plate to the vss riser. Every p+ ring is joined to the tail
+bank's ring on Metal1, and each mirror joins the vdd strap through two Metal2
+drops from its ring.
+
+Each mirror's NWell lies exactly NW.f (0.24 um) from the p+ ring of its own
+pair, so the space follows the rule value in the rules module. The drawn area is
+10,544 um2 against the 20,000 um2 of row area.
 
 Testbench
 ---------
 
 Every bench is a Python command in ``benches/channel.py`` that ``signoff`` runs
-once for each corner. It writes ngspice decks with the corner header and the
-cells that ``signoff`` supplies, runs one ngspice thread per deck, and reads the
-results with ``benches/measure.py``. vf comes from the signed-off ``replica``
-cell fed with a current I_set from vdd, vcm is a 2.0 V source, and vin carries
-the ac or sine drive about 2.0 V. The idd bench runs at 3.3 V at every corner,
-the others at the corner's supply.
+once for each corner (mc once for each mismatch sample). It writes ngspice decks
+with the corner header and the extracted cells that ``signoff`` supplies, runs
+one ngspice thread per deck, and reads the results with ``benches/measure.py``.
+vf comes from ``replica`` fed with a current I_set from vdd, vb from a second
+``replica`` fed with 200 nA, vcm is a 2.0 V source, and vin carries the ac or
+sine drive about 2.0 V. The ac, dr and tune benches run every figure with
+``out`` open and at the permitted load, print both with the suffixes ``_open``
+and ``_load``, and give each row the worse of the two: the greater for q_max,
+fc_low_hz, wc_error_pct and thd_1m4_pct, the lesser for q_min, fc_high_hz and
+dr_db. The idd bench runs at 3.3 V at every corner, the others at the corner's
+supply.
 
 .. list-table::
    :header-rows: 1
@@ -84,29 +141,36 @@ the others at the corner's supply.
      - Method
      - Figures
    * - tune
-     - .ac over 1 Hz to 1 GHz at 87 values of I_set from 0.05 nA to 1 uA (20 per
-       decade), then a second .ac of 201 points around each peak. The figures are
-       the ends of the contiguous run with Q inside 7.5 to 12.5 that holds the
-       50 kHz setting. The bench fails when that setting lies outside the window
-       or the run reaches an end of the sweep.
+     - .ac at 44 values of I_set from 0.05 nA to 1 uA (ten a decade), each over
+       a factor of 30 either side of its first-cut fc, then a second .ac of 201
+       points around each peak. The figures are the ends of the contiguous run
+       with Q inside 7.5 to 12.5 that holds the 50 kHz setting. The bench fails
+       when that setting lies outside the window or the run reaches an end of
+       the sweep.
      - fc_low_hz, fc_high_hz
    * - ac
      - secant search on log I_set for 20, 50 and 100 kHz to 0.2%, then the
        refined .ac at each setting. wc_error_pct compares the .ac peak at 50 kHz
        with the damped wc that ``olobank wc`` computes from gm_in, gms_in and
-       gm_d of the input devices and diodes of gm2, gm3 and gm4 at the operating
-       point and the capacitance of the cap_cmim units on out and v2.
-     - q_min, q_max, q_50k, wc_error_pct
+       gm_d of the input devices and diodes of gm2, gm3 and gm4, taken from an
+       .op of the schematic netlist at the same corner and I_set, and C1 and C2
+       as the cap_cmim units plus every extracted capacitance on v1 and v2.
+     - q_min, q_max, wc_error_pct
    * - idd
-     - .op at the 100 kHz setting; the channel's vdd current plus I_set, which
-       stands in for the channel's share of the bias
+     - .op at the 100 kHz setting; the channel's vdd current, which holds the
+       tails and the follower, plus I_set and the 200 nA on vb, which stand in
+       for the channel's share of the bias
      - idd_ua
    * - dr
      - .noise at the 50 kHz setting, integrated over the -3 dB band and divided
-       by the peak gain; amplitude search from 10 mV to 0.5 V for 1% THD of
-       ``out``, each point a transient of 20 settling and 10 measured periods
-       at 400 steps per period
+       by the peak gain; amplitude search for 1% THD of ``out``, each point a
+       transient of 20 settling and 10 measured periods at 200 steps per period
      - dr_db, thd_1m4_pct
+   * - mc
+     - one .ac of 2,400 points a decade from 30 to 80 kHz per mismatch sample, at
+       the permitted load, with I_set fixed at the value that gives 50 kHz at tt
+       without mismatch
+     - q_50k
    * - law
      - the gm4 tail unit's gate taken to its own replica fed with I_q; I_set
        and I_q searched together for fc of 20, 30, 50, 70 and 100 kHz at Q 10;
@@ -118,15 +182,23 @@ and dB. Each -3 dB edge is interpolated in the same coordinates, and a response
 whose edge lies beyond the grid fails. The second grid of 201 points spans 1.5
 times the distance from the centre to each edge found on the first grid, or the
 two samples beside the highest one where the peak is narrower than a step of the
-first grid. Where the first grid places the edges well, about 130 of the points
-fall inside the band at any Q.
+first grid.
+
+The 1% THD search is a regula falsi in log amplitude and log THD. It starts
+between 60 and 200 mV for the open output, and within 15% of the open result
+for the loaded one, and widens to the whole range of 10 mV to 0.5 V when the
+target lies outside. The mc bench takes its fixed I_set from a search with the
+nominal models of the sample's header, made once per run under a file lock and
+shared by every sample.
 
 Results
 -------
 
 All figures below come from ``signoff run signoff/channel.toml`` at commit
-6221a4c. That run ended SIGNOFF OPEN, with every failing item on the pending
-list.
+d662b52, on the netlists that Magic extracted with wire resistance and
+capacitance. That run ended SIGNOFF OPEN: drc, lvs, pex, lef and the three
+planted faults passed, and only the two tune rows failed, both on the pending
+list. The wall time was 9.6 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -138,46 +210,54 @@ list.
      - fast_hot
    * - ac.q_min
      - at least 7.5
-     - 10.23
-     - 9.94
-     - 10.41
+     - 10.63
+     - 10.32
+     - 10.85
    * - ac.q_max
      - at most 12.5
-     - 10.33
-     - 10.10
-     - 10.66
+     - 10.79
+     - 10.50
+     - 11.23
    * - ac.wc_error_pct
      - at most 10
-     - 1.58
-     - 1.52
-     - 1.80
+     - 1.38
+     - 1.34
+     - 1.57
    * - idd.idd_ua (3.3 V)
      - at most 4.0
-     - 0.462
-     - 0.475
-     - 0.487
+     - 0.892
+     - 0.903
+     - 0.921
    * - dr.dr_db
      - at least 34
-     - 48.97
-     - 50.53
-     - 48.61
+     - 45.95
+     - 47.68
+     - 45.64
    * - dr.thd_1m4_pct (stretch)
      - at most 0.1
+     - 0.0224
+     - 0.0223
      - 0.0192
-     - 0.0180
-     - 0.0162
    * - law.q_exponent (stretch)
      - none
-     - 1.004
-     - 0.993
-     - 1.011
+     - 1.006
+     - 0.995
+     - 1.012
    * - tune.fc_low_hz, tune.fc_high_hz
      - at most 20,000 and at least 100,000
      - bench fails
      - bench fails
      - bench fails
 
-The I_set of each setting and the parts of the dynamic range, from the same run:
+The area is 10,544 um2 (limit 20,000). Over 40 mismatch samples at tt, with
+I_set fixed at 10.04 nA, Q at 50 kHz lies between 9.22 and 11.97 (row
+q_window_mismatch, 7.5 to 12.5) and its spread is 5.8% of its mean (row q_sigma,
+stretch, at most 15%). fc spreads with a sigma of 2.8 kHz over the same samples,
+mostly through the replica's own mismatch, because I_set and not vf is held.
+
+In every row the worse load differs from the other by little. The permitted
+load raises Q by at most 0.06 and lowers the 50 kHz gain by about 1%, and the
+open output gives the lesser dynamic range by 0.1 to 0.25 dB.
 
 .. list-table::
    :header-rows: 1
@@ -186,84 +266,105 @@ The I_set of each setting and the parts of the dynamic range, from the same run:
      - tt
      - slow_cold
      - fast_hot
-   * - I_set at 20, 50 and 100 kHz (nA)
-     - 3.69, 9.53, 20.07
-     - 3.76, 9.77, 20.80
-     - 3.91, 10.06, 21.03
-   * - peak gain at 20, 50 and 100 kHz
-     - 1.04, 1.08, 1.13
-     - 1.03, 1.06, 1.10
-     - 1.06, 1.10, 1.15
-   * - input for 1% THD at 50 kHz (mV peak)
-     - 112.4
-     - 123.4
-     - 123.1
-   * - input-referred noise in the -3 dB band (uV rms)
-     - 283.1
-     - 259.7
-     - 322.9
+   * - I_set at 20, 50 and 100 kHz (nA, open output)
+     - 3.88, 10.04, 21.21
+     - 3.94, 10.26, 21.89
+     - 4.14, 10.65, 22.33
+   * - gain at 50 kHz, open and loaded
+     - 0.906, 0.898
+     - 0.887, 0.879
+     - 0.927, 0.918
+   * - C1 and C2 in the wc figure (pF)
+     - 2.135, 2.078
+     - 2.332, 2.275
+     - 1.938, 1.880
+   * - input for 1% THD at 50 kHz (mV peak, open output)
+     - 76.7
+     - 86.1
+     - 84.1
+   * - input-referred noise in the -3 dB band (uV rms, open output)
+     - 273.3
+     - 251.4
+     - 310.6
+   * - supply current of the tails and of the follower (uA)
+     - 0.467, 0.204
+     - 0.477, 0.203
+     - 0.494, 0.205
 
-Q stays within 9.9 to 10.7 over the three settings and corners, so the
-excess-phase terms of gm2 and gm3 are held by the 3/3 um mirror. The peak gain
-rises with frequency from 1.03 to 1.15, which follows Q, since the gain at the
-peak is gm1 over the net damping. The sizing module's wc lies 1.5 to 1.8% above
-the .ac peak. It takes the capacitance of the cap_cmim units only. An offset of
-1.6% in wc equals about 32 fF more on each node, which is of the order of the
-gate and junction capacitance of the devices on out and v2. That capacitance is
-inferred here, not measured.
+The extracted capacitance adds 135 fF to v1 and 78 fF to v2, so C1 and C2 differ
+by 57 fF. v1 carries more wiring than v2 (two risers from the top bus, the
+follower's gate and the outputs of three transconductors), and the 17 fF between
+v1 and v2 counts in both. With this capacitance in the sizing module's wc,
+the .ac peak lies 1.3 to 1.6% below it, against 1.5 to 1.8% on the schematic
+with the cap_cmim units alone. The rest is of the order of the gate and junction
+capacitance of the devices on v1 and v2, which the wc figure leaves out.
+
+Q after extraction sits 0.4 to 0.6 above the schematic's 9.94 to 10.66 (commit
+6221a4c, before the follower), and the 1% THD input falls from 112 to 123 mV to 77 to 86 mV, so the dynamic range
+drops by about 3 dB to 45.6 dB at fast_hot, 11.6 dB above its limit.
 
 Tuning range
 ~~~~~~~~~~~~
 
 The tune bench fails at every corner because the in-window run reaches the
-0.05 nA end of the sweep. Q at the lowest point is 10.13 at 280 Hz (tt), 9.99 at
-276 Hz (slow_cold) and 10.26 at 268 Hz (fast_hot). The window's low end therefore
-lies below 0.05 nA and is never seen, so the bench gives neither figure, as its
-rule requires. The high end is seen. The last in-window points are 741 kHz at
-251 nA (tt), 503 kHz at 158 nA (slow_cold) and 1.03 MHz at 398 nA (fast_hot),
-where the tails leave weak inversion and Q falls through 7.5. Both tune rows stay
-on the pending list with these figures. Each run writes its whole sweep to
-``tune_sweep.txt`` in the bench's folder.
+0.05 nA start of the sweep. Q at the first point is 10.5 at 267 Hz (tt), 10.3 at
+263 Hz (slow_cold) and 10.7 at 254 Hz (fast_hot), so the window's lower end lies
+below the sweep and is never seen, and the bench gives neither figure, as its
+rule requires. At the 1 uA end Q has left the window (5.95 at 1.7 MHz, tt), so
+the upper end lies inside the sweep. Both tune rows stay on the pending list
+until the bound of finding 15 of the design review is built. Each run writes its
+whole sweep to ``tune_sweep_open.txt`` in the bench's folder.
 
 Second looks
 ------------
 
-``tests/python/test_channel_hand.py`` runs the benches at tt on the schematic
-netlists of ``make views`` and compares two figures with hand values.
+``tests/python/test_channel_hand.py`` and
+``tests/python/test_follower_hand.py`` run the benches or the follower alone at
+tt on the schematic netlists of ``make views`` and compare figures with hand
+values.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Simulated
-     - By hand
+     - Held against
      - Held to
    * - channel supply current at 100 kHz
-     - 0.4418 uA
-     - 0.4418 uA from the sum of the 22 tail units' drain currents, and
-       0.4414 uA as 22 times I_set
-     - 1% and 5%
-   * - output noise in the -3 dB band at 50 kHz
-     - 305.9 uV rms
-     - 307.4 uV rms
+     - the sum of the tail and follower drain currents, 22 times I_set for the
+       tails, and the 200 nA on vb for the follower
+     - 1%, 5% and 5%
+   * - noise at v1 in the -3 dB band at 50 kHz
+     - shot noise in every branch through the tank integral 1/(4 gm4 C)
      - 20% in power
+   * - follower gain at 1 kHz, loaded and open
+     - gm / (gm + gmb + gds + gds of the sink + 1/10 Mohm)
+     - 20%
+   * - follower pole with the permitted load
+     - the same conductance over 2 pi (1 pF + cgs + csb)
+     - 20%
 
-The hand noise takes shot noise 2qI in every branch of the four
-transconductors. In each half of a pair, the noise of the input device and of
-its diode divides at the source node in the ratio of gm_d to gms_in, and the two
-PMOS mirror devices add 2qI each. The sum, through the tank integral
-1/(4 gm4 C) with gm4 from its own devices, gives 91 kT/C in all, of which half
-falls in the -3 dB band. The architecture's budget of about 140 kT/C assumed
-kappa_eff of 0.29, while the drawn transconductor reaches gm/Ib near 6.7 at
-100 nA, which is kappa_eff near 0.35. The figures come from
-``python3 -m pytest -q -s tests/python/test_channel_hand.py`` at commit 6221a4c.
-The third second look, wc against the .ac peak, is the row wc_agreement itself.
+At tt the follower's gain is 0.812 loaded and 0.820 open, and its pole with the
+permitted load lies at 1.52 MHz, each within 0.3% of the hand value. The 10 Mohm
+load draws about 114 nA at the output's 1.14 V, so the loaded follower carries
+about 320 nA. The third second look, wc against the .ac peak, is the row
+wc_agreement itself.
+
+Faults
+------
+
+The run above caught each planted fault of the channel. With gm4's tail unit at
+half width in the tail bank (``gm4_half_mirror``) the ac bench measured Q from
+26.5 to 30.6 at the three corners, against 12.5. With NW.f cut to 0.12 um
+(``cut_well_spacing``) drc found the four places where a mirror's NWell meets
+its pair's p+ ring. The ``ota`` keeps a wider space and stays clean under that
+fault.
 
 Studies
 -------
 
 ``make studies`` runs the ac bench outside sign-off on two variants of the
-schematic at the three corners. The figures below are from commit 6221a4c.
+schematic at the three corners. The figures below are from commit 6221a4c,
+before the follower was added.
 
 .. list-table::
    :header-rows: 1
@@ -283,14 +384,10 @@ schematic at the three corners. The figures below are from commit 6221a4c.
 
 The 8/4 um mirror puts its pole closer to the band, and the extra lag of gm2 and
 gm3 takes a quarter to a half of the damping away, so q_high fails at every
-corner. The mirror stays at 3/3 um. With gm4's tail at half width the damping
-falls to a little under half and Q rises to 23 to 27, which the refined grid
-measures at every setting, so the planted fault of the layout issue is caught
-by q_high on the schematic.
+corner. The mirror stays at 3/3 um.
 
 Not run here
 ------------
 
-The channel has no layout, so nothing is extracted and no bench runs at the
-permitted load. The output follower, the mc bench for q_sigma and the crossings
-(sf, fs, 3.6 V, passives against transistors) follow with the layout.
+The crossings of the corners ran once outside CI (the crossings report). The
+ratio bench and every figure of the array wait for the bias cell and the tiler.

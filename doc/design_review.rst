@@ -7,11 +7,11 @@ plan and the place where this project answers it. That place is a sign-off run
 or test where the part exists, and otherwise the row of ``signoff/pending`` that
 keeps it open until the part is built.
 
-The transconductor is already drawn as the ``ota`` cell (8/2 um input pair and
-diodes, 3/3 um PMOS mirror, 4/4 um tail unit). Its drc, lvs and pex pass in
-``signoff run signoff/channel.toml`` together with ``hv_nmos``, ``hv_pmos``,
-``mirror``, ``pair`` and ``replica``. The channel is described and its benches
-run on the schematic netlist (the channel report), and its layout follows.
+The channel is drawn whole from the signed-off primitives, with the output
+follower of the second review. Its drc, lvs and pex pass in ``signoff run
+signoff/channel.toml``, and every bench runs on its extracted netlist (the
+channel report). Figures named below without a commit come from that report's
+run at commit d662b52.
 
 Findings
 --------
@@ -40,8 +40,8 @@ Findings
        ``degeneration_lead_at_one_point``). The ac bench on the channel's
        schematic gives Q from 9.94 to 10.66 at 20, 50 and 100 kHz at the three
        corners (rows q_low and q_high), and ``make studies`` gives 13.2 to 18.7
-       with an 8/4 um mirror (the channel report). The rows stay in
-       ``signoff/pending`` until they hold after extraction.
+       with an 8/4 um mirror (the channel report). On the extracted channel
+       the ac bench gives Q from 10.32 to 11.23, so both rows are met.
    * - 2
      - A faulted channel breaks the Q measurement
      - With gm4 at half width the damping almost vanishes. Q rises towards 85
@@ -57,8 +57,10 @@ Findings
        ``test_edges_beyond_the_grid_fail``,
        ``test_next_grid_keeps_a_peak_narrower_than_the_first_step``). With
        gm4's tail unit at half width the ac bench measures Q of 22.6 to 26.9
-       on the schematic (``make studies``). The planted fault itself stays
-       with ``release:fault:gm4_half_mirror``.
+       on the schematic (``make studies``). The planted fault
+       ``gm4_half_mirror`` (``tests/cases/faults/gm4_half_mirror.patch``)
+       draws that unit at half width in both views, and ``spec:q_high``
+       catches it with Q of 26.5 to 30.6 on the extracted channel.
    * - 3
      - Pending list not locked
      - A lock that holds only the limits allows no pending row, and the first
@@ -91,8 +93,9 @@ Findings
        outside the window (``test_island_above_an_out_of_window_stretch_is_not_counted``,
        ``test_run_touching_a_sweep_end_fails``,
        ``test_target_setting_outside_the_window_fails``), and the tune bench on
-       synthetic sweeps in ``test_channel_bench.py``. On the schematic the
-       in-window run reaches the 0.05 nA end of the sweep at every corner, so
+       synthetic sweeps in ``test_channel_bench.py``. On the schematic and on
+       the extracted channel the in-window run reaches the 0.05 nA end of the
+       sweep at every corner, so
        the tune bench fails by this rule and ``channel:spec:tune_low`` and
        ``channel:spec:tune_high`` stay open.
    * - 6
@@ -119,10 +122,11 @@ Findings
        within 1% of an .ac of the ota at 10, 100 and 200 nA (tt). The measured
        kappas and the differences are in the transconductor characterisation.
        In the channel, the ac bench passes each transconductor's gm_in, gms_in
-       and gm_d and the cap_cmim capacitance on out and v2 to ``olobank wc``
-       (``damped_wc_with_unequal_capacitors``), and the row wc_agreement reads
-       1.52 to 1.80% on the schematic at the three corners. It stays in
-       ``signoff/pending`` until it holds after extraction.
+       and gm_d from an .op of the schematic netlist, and C1 and C2 as the
+       cap_cmim units plus the extracted capacitance on v1 and v2, to
+       ``olobank wc`` (``damped_wc_with_unequal_capacitors``). The row
+       wc_agreement reads 1.34 to 1.57% on the extracted channel at the three
+       corners, with 135 fF of wiring on v1 and 78 fF on v2.
    * - 8
      - vin and vcm not joined across an array
      - Only vdd, vss and the ladder cross the channel edges. An array then has
@@ -162,11 +166,11 @@ Findings
      - I_L mirrored up from the PTAT current (segments near 25 kohm), narrow
        dummy strips, OTAs placed two by two, and a budget of at most
        17,000 um2 from drawn block boxes.
-     - ``channel:spec:area`` until the channel layout exists. The blocks'
-       boxes that each sign-off run reports are the data points so far:
-       ``cap_array`` 4847.8 um2 with its narrow dummy strips and both
-       TopMetal1 buses, ``tail_bank`` 1120.0 um2, ``ota`` 854.2 um2 and
-       ``ladder_segment`` 215.4 um2 (commit 2d2d7e0, the primitives report).
+     - The row ``channel:spec:area`` in ``signoff lvs``: the drawn channel,
+       with its transconductors two by two, the narrow dummy strips of
+       ``cap_array``, the tail bank, the follower and the straps, covers
+       88.56 by 119.06 um, 10,544 um2. ``olobank area`` holds the
+       generator's box of the channel against that figure in ``make test``.
    * - 12
      - CI exceeds 60 minutes on 2 cores
      - Run one after another, RC extraction of over a thousand MIM units, long
@@ -177,15 +181,16 @@ Findings
        parallel, a measured ``minutes`` for each bench, mismatch samples on the
        50 kHz bench only, a 1 ms sweep, and array10 extracted with c only.
      - The wall time of each check, taken from ``report.json`` and recorded in
-       the Tests section of the olobank-tiler README, and ``make test`` on a clean clone. The
-       channel benches, mismatch samples and array parts remain in the pending
+       the Tests section of the olobank-tiler README, and ``make test`` on a
+       clean clone. The channel's benches on its extracted netlist take 8
+       minutes of wall time on 8 cores; the array parts remain in the pending
        list.
 
 Second review
 -------------
 
-A second review of the plan raised two further cases. Neither part exists yet,
-and each is held by the pending rows named below.
+A second review of the plan raised two further cases, numbered here as in the
+design review that the plan carries.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +201,7 @@ and each is held by the pending rows named below.
      - Failing case
      - Rule adopted
      - Status
-   * - 1
+   * - 13
      - Channel spacing under mismatch
      - The adjacent fc ratio (limit 8%) is simulated on nominal devices only.
        A mirror ratio error d shifts a transconductor's gm by d/2. A 3/3 um
@@ -206,14 +211,18 @@ and each is held by the pending rows named below.
      - The ratio bench also runs fixed-seed mismatch samples held to the same
        8%. Mirror, input and capacitor sizes are settled from that bench before
        the channel is drawn.
-     - The bench is not built yet. The case is held by the locked row
-       ``array:spec:fc_ratio_mismatch`` (10 fixed-seed samples, each held to
-       8%), which stands in ``signoff/pending``.
+     - For the channel, the mc bench runs 40 fixed-seed mismatch samples of
+       the extracted channel at the 50 kHz I_set of tt. Q lies between 9.22
+       and 11.97 (row q_window_mismatch) with a spread of 5.8% of its mean
+       (row q_sigma), and fc has a sigma of 2.8 kHz with I_set held. The ratio
+       bench of the array is not built yet, and the case stays held by the
+       locked row ``array:spec:fc_ratio_mismatch`` (10 fixed-seed samples,
+       each held to 8%), which stands in ``signoff/pending``.
        The kit's mismatch model puts the threshold sigma of a 3/3 um
        sg13_hv_pmos at 4.5 mV um over the square root of its area, 1.5 mV,
        or about 4% of current per device in weak inversion. That is half the
        case's figure, and the samples will decide.
-   * - 2
+   * - 14
      - Load on the unbuffered output
      - v1 is the tank node, and any load on it becomes part of the resonator.
        A 2 pF load moves a 100 kHz channel to 71 kHz and raises Q from 10 to
@@ -222,5 +231,10 @@ and each is held by the pending rows named below.
      - The channel description states a maximum permitted output load, or a
        small buffer is added within the area and current limits. The ac, dr
        and ratio benches run both unloaded and at that load.
-     - The channel is not built yet. The case is held by
-       ``channel:spec:q_high`` and ``release:cell:channel``.
+     - The channel drives ``out`` through an 8/2 um NMOS source follower on
+       v1 with a 4/4 um sink on vb, and the permitted load is 1 pF in parallel
+       with 10 Mohm. The ac, dr and tune benches run at the open output and at
+       that load and give each row the worse figure; the load moves Q by at
+       most 0.06 on the extracted channel. ``test_follower_hand.py`` holds the
+       follower's gain and its pole (1.52 MHz at tt) against gm, gmb and the
+       load. The ratio bench of the array is not built yet.

@@ -113,3 +113,41 @@ fn garbled_capacitors_are_refused() {
     assert_eq!(read.capacitors.len(), 1);
     assert_eq!((read.capacitors[0].w, read.capacitors[0].l, read.capacitors[0].count), (2000, 3000, 2));
 }
+
+#[test]
+fn straps_cross_the_whole_channel_at_fixed_heights() {
+    let cell = olobank::channel::channel_cell(&Sizes::default()).unwrap();
+    let bbox = cell.layout.bbox().unwrap();
+    let full: Vec<layout::Rect> = cell.layout.on(layout::Layer::Metal3).filter(|r| r.x0 == bbox.x0 && r.x1 == bbox.x1).copied().collect();
+    for (index, net) in olobank::channel::LOW_STRAPS.iter().enumerate() {
+        let y0 = bbox.y0 + (index as i64 + 1) * olobank::channel::STRAP_PITCH;
+        let label = cell.layout.labels.iter().find(|l| l.text == *net).unwrap_or_else(|| panic!("no {net} label"));
+        assert!(full.iter().any(|r| r.y0 == y0 && r.height() == olobank::channel::STRAP && r.y0 <= label.y && label.y <= r.y1), "{net}");
+    }
+    let vdd = cell.layout.labels.iter().find(|l| l.text == "vdd").unwrap();
+    assert!(full.iter().any(|r| r.y0 <= vdd.y && vdd.y <= r.y1), "vdd strap");
+    for port in olobank::channel::PORTS {
+        let labels: Vec<_> = cell.layout.labels.iter().filter(|l| l.text == port).collect();
+        assert_eq!(labels.len(), 1, "{port}");
+        assert_eq!(labels[0].layer, layout::Layer::Metal3, "{port}");
+    }
+}
+
+#[test]
+fn each_mirror_well_keeps_exactly_nw_f_from_its_pair_ring() {
+    use layout::rules::NW_F;
+    use layout::Layer;
+    let cell = olobank::channel::channel_cell(&Sizes::default()).unwrap();
+    let wells: Vec<layout::Rect> = cell.layout.on(Layer::NWell).copied().collect();
+    let taps: Vec<layout::Rect> = cell.layout.on(Layer::Activ).filter(|a| !wells.iter().any(|w| w.overlaps(a))).copied().collect();
+    let mut nearest: Vec<f64> = vec![];
+    for well in &wells {
+        if let Some(gap) = taps.iter().map(|t| well.gap(t)).reduce(f64::min) {
+            nearest.push(gap);
+        }
+    }
+    let least = nearest.iter().copied().reduce(f64::min).unwrap();
+    assert_eq!(least, NW_F.value as f64);
+    // four mirrors, each above or below its own pair
+    assert_eq!(nearest.iter().filter(|g| **g == NW_F.value as f64).count(), 4);
+}

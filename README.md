@@ -40,11 +40,11 @@ Every package that the project names was served by its registry.
 | `cap_array` | C1 and C2 of the channel: 16 cap_cmim units each, 9.075 um square (124.99 fF from the kit's model, 1999.8 fF per capacitor at cap_typ), in columns of four placed mirror-symmetric about the middle so that both share one centroid, on one Metal5 bottom plate; each column joined on TopMetal1 and taken through a gap in the dummy strip to its bus (c1 above, c2 below); narrow dummy strips round the array with their top plates on vss | c1 c2 vss |
 | `tail_bank` | the channel's tail units: 4/4 um sg13_hv_nmos with gates on vf in two rows, five common-centroid quads of t2 and t3 (A B over B A), one unit each of t1 and t4, dummies at both ends of every row, one p+ ring | t1 t2 t3 t4 vf vss |
 | `ladder_segment` | one straight rppd of 0.8 by 77 um (96.25 squares, 24.74 kohm at tt from the kit's model) with contact heads on Metal2 and a p+ ring | a b vss |
-| `channel` | gm1 to gm4, each the `pair` and `mirror` of `ota` without its tail; a bank of 4/4 um tail units on vf in the ratio 10:10:1:1 (gm2, gm3, gm1, gm4) with dummies; C1 and C2 of 16 cap_cmim units each, 9.075 um square, 1999.8 fF from the kit's model. Netlists only until its layout exists. | vin out vcm vf vdd vss |
+| `channel` | the gyrator bandpass, laid out whole from the cells above: gm1 to gm4, each the `pair` and `mirror` of `ota` without its tail, two by two; their tails from `tail_bank`; C1 and C2 from `cap_array`; an 8/2 um NMOS source follower from the tank node v1 to `out` with a 4/4 um sink unit on `vb`; straps on Metal3 from edge to edge | vin out vcm vf vb vdd vss |
 
 The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
 
-Each port is labelled on metal in the top cell: tracks on Metal3, rings on Metal1, the `out` spine of the `ota` and the ends of `ladder_segment` on Metal2, the buses of `cap_array` on TopMetal1 and its bottom plate on Metal5. Dummies have drain, gate and source on their rail and are written to both netlists.
+Each port is labelled on metal in the top cell: tracks and the straps of `channel` on Metal3, rings on Metal1, the `out` spine of the `ota` and the ends of `ladder_segment` on Metal2, the buses of `cap_array` on TopMetal1 and its bottom plate on Metal5. Dummies have drain, gate and source on their rail and are written to both netlists.
 
 ## Views
 
@@ -57,9 +57,7 @@ Each port is labelled on metal in the top cell: tracks on Metal3, rings on Metal
 | `build/lvs/CELL.spice` | one device per drawn finger, compared by `signoff` |
 | `build/lef/CELL.lef` | CLASS BLOCK abstract: each port on the metal under its label, all other metal as OBS |
 
-`channel` has no layout yet, so only its two netlists are written. Its output `out` is the tank node v1.
-
-Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`, `cap_unit`, `segment_w`, `segment_l`) can be changed with `--set`, in um. `cap_unit` sets the side of the cap_cmim unit in both `cap_array` and the channel's netlists. A missing or garbled value, a size outside the kit's range (for example a cap_cmim unit below MIM.a or an rppd body below Rppd.a or Rppd.e), an odd finger count for the pair, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
+Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`, `cap_unit`, `segment_w`, `segment_l`, `follower_w`, `follower_l`) can be changed with `--set`, in um. `cap_unit` sets the side of the cap_cmim unit in both `cap_array` and `channel`. A missing or garbled value, a size outside the kit's range (for example a cap_cmim unit below MIM.a or an rppd body below Rppd.a or Rppd.e), an odd finger count for the pair, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
 
 `olobank area REPORT CELL ...` compares each cell's box from the generator with `CELL.area_um2` in a signoff report and fails beyond 1%.
 
@@ -75,7 +73,7 @@ The sizing module (`crates/circuit`, `sizing`) holds the transconductor's gm in 
 
 ## Channel benches
 
-The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr and law), listed in `signoff/channel.toml` and run by `signoff run` at tt, slow_cold and fast_hot. Each writes ngspice decks with the header and cells that `signoff` supplies, feeds vf from `replica` with a current I_set and vcm from 2.0 V, and measures with `benches/measure.py`. Until the channel is laid out they run on its schematic netlist. The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. `make studies` runs the ac bench on two variants of the schematic (an 8/4 um mirror, gm4's tail unit at half width) through `benches/study.py`. Methods, figures and the runs that made them are in `doc/channel.rst`, and the Q-bias law in `doc/q_law.rst`.
+The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. Each writes ngspice decks with the header and cells that `signoff` supplies, feeds vf from `replica` with a current I_set, vb from a second `replica` with 200 nA and vcm from 2.0 V, and measures with `benches/measure.py`. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, which the ac bench ran once outside CI (`doc/crossings.rst`). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. `make studies` runs the ac bench on two variants of the schematic (an 8/4 um mirror, gm4's tail unit at half width) through `benches/study.py`. Methods, figures and the runs that made them are in `doc/channel.rst`, and the Q-bias law in `doc/q_law.rst`.
 
 ## Tests
 
@@ -83,10 +81,10 @@ The benches of the channel's rows are Python commands in `benches/channel.py` (t
 
 | Step | Contents |
 |---|---|
-| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line; each sizing equation against a hand value, wc on either side of the 4 gm2 gm3 = gm4^2 edge, Q with gm2 and gm3 in both orders; the operating-point reader on printed and broken ngspice output; gm of the ota from the sizing module against .ac at 10, 100 and 200 nA (tt), and its output conductance against a hand value; the channel's wiring against the topology table, its 10:10:1:1 tail units and dummies, C1 and C2 against the kit's cap_cmim model, garbled capacitors; wc with unequal C1 and C2 in both orders; `cap_array`: C1 and C2 centroids from the drawn wiring, a moved unit and a column cut from its bus, unit and dummy counts with 16 and 8 units in both orders, mirror-symmetric columns, units just below MIM.a and the generator's smallest unit, the MIM rules on the plates; `tail_bank`: t2 and t3 centroids from the drawn gates, a unit moved by 5 nm, unit and dummy counts with one and two t1 or t4 units in both orders, units just below the kit's minimum; `ladder_segment`: the body as Magic reads it exactly w by l, head contacts exactly Rppd.c from the SalBlock, implant and tie spacings, head pads against M1.d and M2.d, bodies just below Rppd.a and Rppd.e, the resistance function against ngspice; garbled, missing and too small unit sizes on the command line |
-| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files; the measurement module (a tanh transfer's 1% THD point against an independent Fourier integral, just inside and just past the search bound, a cubic's exact harmonics, local slope, missing, empty and garbled wrdata files); the transconductor post-script on synthetic runs; resonance and the refined grid on synthetic bandpass responses with Q of 2, 10, 100 and 300, edges beyond the grid, the tune window rule (islands, sweep ends, the 50 kHz setting outside, NaN Q, limits just inside and outside), least and greatest in both orders, THD of a known third harmonic on a non-uniform time grid, band noise against hand integrals, the amplitude search; the bench script with fake ngspice and olobank programs (error lines, exit codes, missing variables and files, the gm4 tail netlist edit, the search and the tune rule on synthetic responses); at tt on the schematic, the channel's supply current against the sum of its tail currents and 22 I_set, and its band noise against shot noise through the tank integral; at tt, C1 and C2 of `cap_array` from an ngspice .ac against area and perimeter by hand, and the resistance of `ladder_segment` from an ngspice .op against sheet, squares and heads by hand, each within 5%, with the output readers on error lines and missing, repeated or garbled values |
+| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line; each sizing equation against a hand value, wc on either side of the 4 gm2 gm3 = gm4^2 edge, Q with gm2 and gm3 in both orders; the operating-point reader on printed and broken ngspice output; gm of the ota from the sizing module against .ac at 10, 100 and 200 nA (tt), and its output conductance against a hand value; the channel's wiring against the topology table, its 10:10:1:1 tail units and dummies, C1 and C2 against the kit's cap_cmim model, garbled capacitors, its straps edge to edge at fixed heights with every port labelled once, and each mirror's NWell exactly NW.f from its pair's ring; wc with unequal C1 and C2 in both orders; `cap_array`: C1 and C2 centroids from the drawn wiring, a moved unit and a column cut from its bus, unit and dummy counts with 16 and 8 units in both orders, mirror-symmetric columns, units just below MIM.a and the generator's smallest unit, the MIM rules on the plates; `tail_bank`: t2 and t3 centroids from the drawn gates, a unit moved by 5 nm, unit and dummy counts with one and two t1 or t4 units in both orders, units just below the kit's minimum; `ladder_segment`: the body as Magic reads it exactly w by l, head contacts exactly Rppd.c from the SalBlock, implant and tie spacings, head pads against M1.d and M2.d, bodies just below Rppd.a and Rppd.e, the resistance function against ngspice; garbled, missing and too small unit sizes on the command line |
+| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files; the measurement module (a tanh transfer's 1% THD point against an independent Fourier integral, just inside and just past the search bound, a cubic's exact harmonics, local slope, missing, empty and garbled wrdata files); the transconductor post-script on synthetic runs; resonance and the refined grid on synthetic bandpass responses with Q of 2, 10, 100 and 300, edges beyond the grid, the tune window rule (islands, sweep ends, the 50 kHz setting outside, NaN Q, limits just inside and outside), least and greatest in both orders, THD of a known third harmonic on a non-uniform time grid, band noise against hand integrals, the amplitude search; the bench script with fake ngspice and olobank programs (error lines, exit codes, missing variables and files, the gm4 tail netlist edit, the search and the tune rule on synthetic responses); the worse of the two loads with unequal values in both orders for a max and a min row, the extracted capacitance on v1 and v2, extracted devices with drain and source either way round, the mc bench's nominal header and its I_set cache, the 1% THD search from its first bracket and from a guess; at tt on the schematic, the channel's supply current against the sum of its tail and follower currents, 22 I_set and the 200 nA on vb, its band noise at v1 against shot noise through the tank integral, and the follower's gain and output pole against gm, gmb and the permitted load within 20%; at tt, C1 and C2 of `cap_array` from an ngspice .ac against area and perimeter by hand, and the resistance of `ladder_segment` from an ngspice .op against sheet, squares and heads by hand, each within 5%, with the output readers on error lines and missing, repeated or garbled values |
 | `make guard-ring` | `checks/guard_ring.py` on every cell with transistors: each gate inside a closed p+ or n+ ring with contacts within 6 um (LU.d) and Metal1 all round |
-| `signoff run signoff/channel.toml` | lock, DRC, LVS with device sizes, extraction and LEF of the nine drawn cells, the planted fault `removed_guard_ring`, and the channel benches on the schematic at three corners; the channel's rows stay open in `signoff/pending` until its layout exists |
+| `signoff run signoff/channel.toml` | lock, DRC, LVS with device sizes, extraction and LEF of the ten drawn cells, the channel benches on the extracted channel at three corners and over 40 mismatch samples, and the planted faults |
 | `olobank area` | the generator's box of each cell against the area in the report |
 
 Wall time of each check from `build/signoff/channel/report.json`, at commit 2d2d7e0 with `taskset -c 0,1 make test` (two cores of the machine):
@@ -123,7 +121,11 @@ The whole `make test` took 5 min 3 s with the crates already built. Building the
 
 | Fault | Planted in | Must fail |
 |---|---|---|
-| `removed_guard_ring` | the matched pair loses the active of its guard ring (`tests/faults/removed_guard_ring.patch`) | `make guard-ring` |
+| `removed_guard_ring` | the matched pair loses the active of its guard ring | `make guard-ring` |
+| `gm4_half_mirror` | the tail bank draws gm4's tail unit at half width, in both views | spec:q_high |
+| `cut_well_spacing` | NW.f cut to half in the rules module, which sets the space between each mirror's NWell and its pair's p+ ring in the channel | drc |
+
+Each fault is a patch in `tests/cases/faults/` named after it.
 
 ## Open items
 
