@@ -87,35 +87,28 @@ The benches of the channel's rows are Python commands in `benches/channel.py` (t
 | `signoff run signoff/channel.toml` | lock, DRC, LVS with device sizes, extraction and LEF of the ten drawn cells, the channel benches on the extracted channel at three corners and over 40 mismatch samples, and the planted faults |
 | `olobank area` | the generator's box of each cell against the area in the report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit 2d2d7e0 with `taskset -c 0,1 make test` (two cores of the machine):
+Wall time of each check from `build/signoff/channel/report.json`, at commit 325b98b with `bash .ci/run` on a clean clone with an empty HOME (eight cores):
 
 | Check | Seconds |
 |---|---|
 | lock | 0.1 |
-| drc | 65.3 |
-| lvs | 57.0 |
-| pex | 57.0 |
-| lef | 0.2 |
-| spec | 275.9 |
-| faults | 11.4 |
+| drc | 6.0 |
+| lvs | 0.9 |
+| pex | 2.0 |
+| lef | 0.4 |
+| spec | 465.8 |
+| faults | 97.4 |
 
-drc, lvs and pex ran beside the benches on the same two cores. Each new primitive alone, on one core (`taskset -c 0 signoff run CONFIG --only drc,lvs,pex,lef` with a configuration that lists that cell only, same commit and parasitics as `signoff/channel.toml`), in seconds:
-
-| Cell | drc | lvs | pex | lef |
-|---|---|---|---|---|
-| `cap_array` | 14.8 | 0.5 | 0.5 | 0.0 |
-| `tail_bank` | 15.6 | 0.5 | 9.5 | 0.0 |
-| `ladder_segment` | 13.3 | 0.7 | 0.7 | 0.0 |
-
-The whole `make test` took 5 min 3 s with the crates already built. Building the crates and their tests from nothing took 58 s at commit 875efa2. Each bench run of that `make test`, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The whole `.ci/run` took 10 min 2 s of wall time and 39 min 21 s of processor time, building the crates from nothing. On two cores the benches alone need about 20 minutes, since their processor time is about 40 minutes. Each bench run of that `.ci/run` on the extracted channel, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Seconds | minutes |
 |---|---|---|
-| tune | 52, 57, 48 | 2 |
-| ac | 11, 8, 7 | 1 |
-| idd | 3, 4, 6 | 1 |
-| dr | 95, 96, 81 | 4 |
-| law | 8, 9, 11 | 1 |
+| tune | 101, 123, 106 (each stops after the open output, where it fails) | 5 |
+| ac | 56, 61, 46 | 3 |
+| idd | 15, 10, 8 | 2 |
+| dr | 375, 445, 404 | 20 |
+| mc | at most 12 a sample, 157 for all 40 | 4 |
+| law | 43, 47, 67 | 3 |
 
 ## Faults
 
