@@ -316,7 +316,7 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         terminals.push(Terminal { net, rect: t.rect });
     }
     terminals.extend(sink.tracks.iter().cloned());
-    let vf_x = RISER_PITCH + 2 * RISER_PITCH;
+    let vf_x = 3 * RISER_PITCH;
     let tap = Rect::new(vf_x - TAP / 2, 0, vf_x + TAP / 2, STRAP);
     layout.add(Layer::Metal3, tap);
     terminals.push(Terminal { net: "vf".into(), rect: tap });
@@ -392,10 +392,15 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         }
     }
 
-    // ports
-    let labelled = |net: &str| terminals.iter().find(|t| t.net == net && (t.rect.width() == width || net == "vf" || net == "out")).map(|t| t.rect);
+    // ports on the straps, the vf tap and the follower's source track
+    let follower_out = terminals.iter().find(|t| t.net == "out" && follower.ring.outer.contains(&t.rect)).map(|t| t.rect);
     for port in PORTS {
-        let rect = labelled(port).ok_or(format!("channel: port {port} has no metal to carry its label"))?;
+        let rect = match port {
+            "vf" => Some(tap),
+            "out" => follower_out,
+            _ => terminals.iter().find(|t| t.net == port && t.rect.width() == width).map(|t| t.rect),
+        };
+        let rect = rect.ok_or(format!("channel: port {port} has no metal to carry its label"))?;
         layout.label(Layer::Metal3, port, &rect);
     }
 
