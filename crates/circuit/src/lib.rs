@@ -1,5 +1,4 @@
 pub mod netlist;
-pub mod sizing;
 pub mod writers;
 
 pub use netlist::{Capacitor, Circuit, Device, MosKind, Resistor};

@@ -1,6 +1,4 @@
 pub mod area;
-pub mod cells;
-pub mod channel;
 pub mod op;
 pub mod views;
 

@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use olobank::area::{compare, reported_area};
-use olobank::cells::{build, Sizes, NAMES};
+use design::{build, Sizes, NAMES};
 use olobank::op::{corner, predict_q, run as run_op};
 use olobank::views::write_all;
 use olobank::KIT;
@@ -136,7 +136,7 @@ fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
                 let [gm_in, gms_in, gm_d] = parts[..] else {
                     return Err(format!("{word}: '{value}' is not IN:GMS:D"));
                 };
-                let gm = circuit::sizing::gm_from_op(number(gm_in)?, number(gms_in)?, number(gm_d)?).map_err(|e| format!("{word}: {e}"))?;
+                let gm = design::sizing::gm_from_op(number(gm_in)?, number(gms_in)?, number(gm_d)?).map_err(|e| format!("{word}: {e}"))?;
                 halves[word[4..].parse::<usize>().map_err(|_| "no index")? - 2].push(gm);
             }
             _ => return Err(format!("unknown option '{word}'\n{USAGE}")),
@@ -151,7 +151,7 @@ fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
         }
         gm[index] = (values[0] + values[1]) / 2.0;
     }
-    let wc = circuit::sizing::damped_wc(gm[0], gm[1], gm[2], c1, c2)?;
+    let wc = design::sizing::damped_wc(gm[0], gm[1], gm[2], c1, c2)?;
     println!("gm2 = {:e}\ngm3 = {:e}\ngm4 = {:e}\nwc_hz = {:e}", gm[0], gm[1], gm[2], wc / (2.0 * std::f64::consts::PI));
     Ok(vec![])
 }

@@ -3,10 +3,10 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use circuit::sizing::{degeneration_lead, gm_from_op, gm_weak_devices, kappa_from_op, mirror_lag, q_with_excess_phase, thermal_voltage, Tank};
+use design::sizing::{degeneration_lead, gm_from_op, gm_weak_devices, kappa_from_op, mirror_lag, q_with_excess_phase, thermal_voltage, Tank};
 use circuit::writers::ngspice;
 
-use crate::cells::{build, Sizes};
+use design::{build, Sizes};
 
 /// One corner of the specification, as the locked limits give it.
 #[derive(Clone, Debug, PartialEq)]

@@ -1,7 +1,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::cells::Cell;
+use design::Cell;
 
 /// The files of one cell's views, relative to the build folder.
 pub fn paths(out: &Path, name: &str) -> [PathBuf; 4] {

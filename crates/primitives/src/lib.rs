@@ -1,6 +1,6 @@
 pub mod block;
 pub mod cap_array;
-pub mod cells;
+pub mod devices;
 pub mod ladder;
 pub mod ring;
 pub mod row;

@@ -1,7 +1,7 @@
 use circuit::MosKind;
 use layout::rules::*;
 use layout::{Layer, Rect};
-use primitives::cells::{hv_device, matched_pair, mirror};
+use primitives::devices::{hv_device, matched_pair, mirror};
 use primitives::ring::{is_closed, RING};
 use primitives::row::{check_size, draw_row, spread, Finger, RowSpec};
 

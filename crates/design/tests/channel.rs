@@ -2,8 +2,9 @@ use std::collections::BTreeMap;
 
 use circuit::writers::{lvs, ngspice, read_back};
 use circuit::{Capacitor, MosKind};
-use olobank::cells::Sizes;
-use olobank::channel::{channel, cmim, tail_bank_rows, Slot, CAP_UNIT, CAP_UNITS, CMIM_AREA, CMIM_FRINGE, PORTS, TANK};
+use design::channel::{channel, tail_bank_rows, Slot, CAP_UNIT, CAP_UNITS, PORTS, TANK};
+use design::sizing::{cmim, CMIM_AREA, CMIM_FRINGE};
+use design::Sizes;
 
 #[test]
 fn both_writers_give_the_same_channel() {
@@ -116,17 +117,17 @@ fn garbled_capacitors_are_refused() {
 
 #[test]
 fn straps_cross_the_whole_channel_at_fixed_heights() {
-    let cell = olobank::channel::channel_cell(&Sizes::default()).unwrap();
+    let cell = design::channel::channel_cell(&Sizes::default()).unwrap();
     let bbox = cell.layout.bbox().unwrap();
     let full: Vec<layout::Rect> = cell.layout.on(layout::Layer::Metal3).filter(|r| r.x0 == bbox.x0 && r.x1 == bbox.x1).copied().collect();
-    for (index, net) in olobank::channel::LOW_STRAPS.iter().enumerate() {
-        let y0 = bbox.y0 + (index as i64 + 1) * olobank::channel::STRAP_PITCH;
+    for (index, net) in design::channel::LOW_STRAPS.iter().enumerate() {
+        let y0 = bbox.y0 + (index as i64 + 1) * design::channel::STRAP_PITCH;
         let label = cell.layout.labels.iter().find(|l| l.text == *net).unwrap_or_else(|| panic!("no {net} label"));
-        assert!(full.iter().any(|r| r.y0 == y0 && r.height() == olobank::channel::STRAP && r.y0 <= label.y && label.y <= r.y1), "{net}");
+        assert!(full.iter().any(|r| r.y0 == y0 && r.height() == design::channel::STRAP && r.y0 <= label.y && label.y <= r.y1), "{net}");
     }
     let vdd = cell.layout.labels.iter().find(|l| l.text == "vdd").unwrap();
     assert!(full.iter().any(|r| r.y0 <= vdd.y && vdd.y <= r.y1), "vdd strap");
-    for port in olobank::channel::PORTS {
+    for port in design::channel::PORTS {
         let labels: Vec<_> = cell.layout.labels.iter().filter(|l| l.text == port).collect();
         assert_eq!(labels.len(), 1, "{port}");
         assert_eq!(labels[0].layer, layout::Layer::Metal3, "{port}");
@@ -137,7 +138,7 @@ fn straps_cross_the_whole_channel_at_fixed_heights() {
 fn each_mirror_well_keeps_exactly_nw_f_from_its_pair_ring() {
     use layout::rules::NW_F;
     use layout::Layer;
-    let cell = olobank::channel::channel_cell(&Sizes::default()).unwrap();
+    let cell = design::channel::channel_cell(&Sizes::default()).unwrap();
     let wells: Vec<layout::Rect> = cell.layout.on(Layer::NWell).copied().collect();
     let taps: Vec<layout::Rect> = cell.layout.on(Layer::Activ).filter(|a| !wells.iter().any(|w| w.overlaps(a))).copied().collect();
     let mut nearest: Vec<f64> = vec![];

@@ -1,6 +1,6 @@
 use circuit::writers::{lvs, ngspice, read_back};
 use circuit::{Circuit, Device, MosKind};
-use olobank::cells::{build, Sizes, NAMES};
+use design::{build, Sizes, NAMES};
 
 #[test]
 fn both_writers_give_the_same_devices_sizes_and_nets() {

@@ -235,6 +235,16 @@ pub fn q_with_excess_phase(q: f64, phi2: f64, phi3: f64) -> Result<f64, String> 
     Ok(q / denominator)
 }
 
+/// Area and fringe capacitance of cap_cmim at the typical corner (cap_carea and CJSW of the kit's model).
+pub const CMIM_AREA: f64 = 1.5e-15;
+pub const CMIM_FRINGE: f64 = 40e-18;
+
+/// Capacitance of one cap_cmim from the kit's model, in F.
+pub fn cmim(w: i64, l: i64) -> f64 {
+    let (w, l) = (w as f64 / 1e3, l as f64 / 1e3);
+    CMIM_AREA * w * l + CMIM_FRINGE * 2.0 * (w + l)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -4,13 +4,14 @@ use layout::rules::*;
 use layout::{Layer, Layout, Rect};
 use primitives::block::{drop, Block, WIRE};
 use primitives::cap_array::cap_array;
-use primitives::cells::{hv_device, matched_pair, mirror};
+use primitives::devices::{hv_device, matched_pair, mirror};
 use primitives::ring::RING;
 use primitives::tail_bank::tail_bank;
 pub use primitives::tail_bank::{channel_plan, Slot, TAILS};
 use primitives::{Cell, Terminal};
 
-use crate::cells::{spine, spine_x, Sizes};
+use crate::ota::{spine, spine_x};
+use crate::Sizes;
 
 pub const PORTS: [&str; 7] = ["vin", "out", "vcm", "vf", "vb", "vdd", "vss"];
 
@@ -31,16 +32,6 @@ pub const CAP_UNITS: usize = 16;
 
 /// Fingers of the output follower, whose size is the pair's 8/2 um by default.
 pub const FOLLOWER_FINGERS: u32 = 2;
-
-/// Area and fringe capacitance of cap_cmim at the typical corner (cap_carea and CJSW of the kit's model).
-pub const CMIM_AREA: f64 = 1.5e-15;
-pub const CMIM_FRINGE: f64 = 40e-18;
-
-/// Capacitance of one cap_cmim from the kit's model, in F.
-pub fn cmim(w: i64, l: i64) -> f64 {
-    let (w, l) = (w as f64 / 1e3, l as f64 / 1e3);
-    CMIM_AREA * w * l + CMIM_FRINGE * 2.0 * (w + l)
-}
 
 /// The tail bank's two rows, as drawn by `tail_bank`.
 pub fn tail_bank_rows() -> [Vec<Slot>; 2] {

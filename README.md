@@ -27,6 +27,18 @@ On a fresh machine, from the repository root:
 
 Every package that the project names was served by its registry.
 
+## Crates
+
+Each crate uses only those above it in the table.
+
+| Crate | Contents |
+|---|---|
+| `layout` | geometry, layers, the kit's rule values, GDS and LEF writers |
+| `circuit` | devices and netlists, the ngspice and LVS writers |
+| `primitives` | guard rings, device rows, mirrors and the matched pair, `cap_array`, `tail_bank`, `ladder_segment` |
+| `design` | the cell list, sizes, `ota` and `channel`, the sizing equations and the cap_cmim model |
+| `olobank` | the command: views, area comparison, `op` and `wc` |
+
 ## Cells
 
 | Cell | Contents | Ports |
@@ -63,7 +75,7 @@ Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `ta
 
 ## Sizing and characterisation
 
-The sizing module (`crates/circuit`, `sizing`) holds the transconductor's gm in weak inversion and from operating-point values, the tank's w0, Q, K and damped centre frequency wc, the unit tail current I_f for a target fc at a tail ratio (10:10:1:1 by default), Q with output conductance on v1 and v2, and the excess phase of gm2 and gm3 with the Q it predicts. Bad input (a current, capacitance or gm that is zero or negative, kappa outside 0 to 1, or 4 gm2 gm3 <= gm4^2 for wc) is refused with a message.
+The sizing module (`crates/design`, `sizing`) holds the transconductor's gm in weak inversion and from operating-point values, the tank's w0, Q, K and damped centre frequency wc, the unit tail current I_f for a target fc at a tail ratio (10:10:1:1 by default), Q with output conductance on v1 and v2, and the excess phase of gm2 and gm3 with the Q it predicts. Bad input (a current, capacitance or gm that is zero or negative, kappa outside 0 to 1, or 4 gm2 gm3 <= gm4^2 for wc) is refused with a message.
 
 `olobank op [--limits signoff/channel.limits.toml] [--corner tt] [--vcm 2.0] [--cap 2p] [--out build/op] CURRENT ...` runs ngspice on the schematic netlist of `ota`, fed from `replica` at each tail current, at a corner of the limits file. It prints each device's kappa, gm three ways (from the operating point, from the weak-inversion equation with each device's kappa, and from .ac), the output conductance and the Q predicted for a channel with this ota as gm2 and gm3 and a second run at a tenth of the current as gm1 and gm4. A missing device, an unread or repeated value, or any ngspice error fails with exit code 2.
 
