@@ -95,11 +95,17 @@ pub struct Circuit {
 
 impl Circuit {
     pub fn new(name: impl Into<String>, ports: &[&str]) -> Self {
-        Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), ..Default::default() }
+        Circuit {
+            name: name.into(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            ..Default::default()
+        }
     }
 
     pub fn nets(&self) -> BTreeSet<&str> {
-        self.device_nets().chain(self.ports.iter().map(|p| p.as_str())).collect()
+        self.device_nets()
+            .chain(self.ports.iter().map(|p| p.as_str()))
+            .collect()
     }
 
     fn device_nets(&self) -> impl Iterator<Item = &str> {
@@ -124,47 +130,83 @@ impl Circuit {
         let mut seen = BTreeSet::new();
         for port in &self.ports {
             if !is_name(port) || !seen.insert(port) {
-                return Err(format!("{}: port '{port}' is garbled or repeated", self.name));
+                return Err(format!(
+                    "{}: port '{port}' is garbled or repeated",
+                    self.name
+                ));
             }
         }
         let mut names = BTreeSet::new();
         for c in &self.capacitors {
             if !is_name(&c.name) || !names.insert(&c.name) {
-                return Err(format!("{}: device name '{}' is garbled or repeated", self.name, c.name));
+                return Err(format!(
+                    "{}: device name '{}' is garbled or repeated",
+                    self.name, c.name
+                ));
             }
             if let Some(net) = c.nets().iter().find(|n| !is_name(n)) {
-                return Err(format!("{}: capacitor {} has a garbled net '{net}'", self.name, c.name));
+                return Err(format!(
+                    "{}: capacitor {} has a garbled net '{net}'",
+                    self.name, c.name
+                ));
             }
             if c.w <= 0 || c.l <= 0 {
-                return Err(format!("{}: capacitor {} has no size (w {} nm, l {} nm)", self.name, c.name, c.w, c.l));
+                return Err(format!(
+                    "{}: capacitor {} has no size (w {} nm, l {} nm)",
+                    self.name, c.name, c.w, c.l
+                ));
             }
         }
         for r in &self.resistors {
             if !is_name(&r.name) || !names.insert(&r.name) {
-                return Err(format!("{}: device name '{}' is garbled or repeated", self.name, r.name));
+                return Err(format!(
+                    "{}: device name '{}' is garbled or repeated",
+                    self.name, r.name
+                ));
             }
             if let Some(net) = r.nets().iter().find(|n| !is_name(n)) {
-                return Err(format!("{}: resistor {} has a garbled net '{net}'", self.name, r.name));
+                return Err(format!(
+                    "{}: resistor {} has a garbled net '{net}'",
+                    self.name, r.name
+                ));
             }
             if r.a == r.b {
-                return Err(format!("{}: resistor {} has both ends on {}", self.name, r.name, r.a));
+                return Err(format!(
+                    "{}: resistor {} has both ends on {}",
+                    self.name, r.name, r.a
+                ));
             }
             if r.w <= 0 || r.l <= 0 {
-                return Err(format!("{}: resistor {} has no size (w {} nm, l {} nm)", self.name, r.name, r.w, r.l));
+                return Err(format!(
+                    "{}: resistor {} has no size (w {} nm, l {} nm)",
+                    self.name, r.name, r.w, r.l
+                ));
             }
         }
         for d in &self.devices {
             if !is_name(&d.name) || !names.insert(&d.name) {
-                return Err(format!("{}: device name '{}' is garbled or repeated", self.name, d.name));
+                return Err(format!(
+                    "{}: device name '{}' is garbled or repeated",
+                    self.name, d.name
+                ));
             }
             if let Some(net) = d.nets().iter().find(|n| !is_name(n)) {
-                return Err(format!("{}: device {} has a garbled net '{net}'", self.name, d.name));
+                return Err(format!(
+                    "{}: device {} has a garbled net '{net}'",
+                    self.name, d.name
+                ));
             }
             if d.w <= 0 || d.l <= 0 || d.fingers == 0 {
-                return Err(format!("{}: device {} has no size (w {} nm, l {} nm, {} fingers)", self.name, d.name, d.w, d.l, d.fingers));
+                return Err(format!(
+                    "{}: device {} has no size (w {} nm, l {} nm, {} fingers)",
+                    self.name, d.name, d.w, d.l, d.fingers
+                ));
             }
             if d.w % d.fingers as i64 != 0 {
-                return Err(format!("{}: device {} width {} nm does not split into {} equal fingers", self.name, d.name, d.w, d.fingers));
+                return Err(format!(
+                    "{}: device {} width {} nm does not split into {} equal fingers",
+                    self.name, d.name, d.w, d.fingers
+                ));
             }
         }
         let used: BTreeSet<&str> = self.device_nets().collect();
@@ -177,5 +219,6 @@ impl Circuit {
 
 pub fn is_name(text: &str) -> bool {
     let mut chars = text.chars();
-    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic()) && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic())
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }

@@ -15,10 +15,31 @@ fn header(circuit: &Circuit, out: &mut String) {
 /// Capacitors and resistors, written alike in both netlists.
 fn passives(circuit: &Circuit, out: &mut String) {
     for c in &circuit.capacitors {
-        writeln!(out, "X{} {} {} {} w={} l={}", c.name, c.plus, c.minus, Capacitor::MODEL, microns(c.w), microns(c.l)).unwrap();
+        writeln!(
+            out,
+            "X{} {} {} {} w={} l={}",
+            c.name,
+            c.plus,
+            c.minus,
+            Capacitor::MODEL,
+            microns(c.w),
+            microns(c.l)
+        )
+        .unwrap();
     }
     for r in &circuit.resistors {
-        writeln!(out, "X{} {} {} {} {} w={} l={}", r.name, r.a, r.b, r.body, Resistor::MODEL, microns(r.w), microns(r.l)).unwrap();
+        writeln!(
+            out,
+            "X{} {} {} {} {} w={} l={}",
+            r.name,
+            r.a,
+            r.b,
+            r.body,
+            Resistor::MODEL,
+            microns(r.w),
+            microns(r.l)
+        )
+        .unwrap();
     }
 }
 
@@ -31,7 +52,15 @@ pub fn ngspice(circuit: &Circuit) -> Result<String, String> {
         writeln!(
             out,
             "X{} {} {} {} {} {} w={} l={} ng={}",
-            d.name, d.drain, d.gate, d.source, d.body, d.kind.model(), microns(d.w), microns(d.l), d.fingers
+            d.name,
+            d.drain,
+            d.gate,
+            d.source,
+            d.body,
+            d.kind.model(),
+            microns(d.w),
+            microns(d.l),
+            d.fingers
         )
         .unwrap();
     }
@@ -51,7 +80,15 @@ pub fn lvs(circuit: &Circuit) -> Result<String, String> {
             writeln!(
                 out,
                 "X{}_f{} {} {} {} {} {} w={} l={}",
-                d.name, n, d.drain, d.gate, d.source, d.body, d.kind.model(), microns(finger), microns(d.l)
+                d.name,
+                n,
+                d.drain,
+                d.gate,
+                d.source,
+                d.body,
+                d.kind.model(),
+                microns(finger),
+                microns(d.l)
             )
             .unwrap();
         }
@@ -123,26 +160,50 @@ pub fn read_back(text: &str) -> Result<Netlist, String> {
                 ports = words[2..].iter().map(|w| w.to_string()).collect();
             }
             ".ends" => ended = true,
-            _ if words[0].starts_with(['X', 'x']) && name.is_some() && !ended && words.get(3) == Some(&Capacitor::MODEL) => {
+            _ if words[0].starts_with(['X', 'x'])
+                && name.is_some()
+                && !ended
+                && words.get(3) == Some(&Capacitor::MODEL) =>
+            {
                 if words.len() != 6 {
                     return Err(garbled());
                 }
                 let (w, l) = sizes(&words[4..], false).ok_or_else(garbled)?;
                 let nets = [1, 2].map(|i| words[i].to_string());
-                match capacitors.iter_mut().find(|c| c.nets == nets && c.w == w && c.l == l) {
+                match capacitors
+                    .iter_mut()
+                    .find(|c| c.nets == nets && c.w == w && c.l == l)
+                {
                     Some(found) => found.count += 1,
-                    None => capacitors.push(CapacitorSummary { nets, w, l, count: 1 }),
+                    None => capacitors.push(CapacitorSummary {
+                        nets,
+                        w,
+                        l,
+                        count: 1,
+                    }),
                 }
             }
-            _ if words[0].starts_with(['X', 'x']) && name.is_some() && !ended && words.get(4) == Some(&Resistor::MODEL) => {
+            _ if words[0].starts_with(['X', 'x'])
+                && name.is_some()
+                && !ended
+                && words.get(4) == Some(&Resistor::MODEL) =>
+            {
                 if words.len() != 7 {
                     return Err(garbled());
                 }
                 let (w, l) = sizes(&words[5..], false).ok_or_else(garbled)?;
                 let nets = [1, 2, 3].map(|i| words[i].to_string());
-                match resistors.iter_mut().find(|r| r.nets == nets && r.w == w && r.l == l) {
+                match resistors
+                    .iter_mut()
+                    .find(|r| r.nets == nets && r.w == w && r.l == l)
+                {
                     Some(found) => found.count += 1,
-                    None => resistors.push(ResistorSummary { nets, w, l, count: 1 }),
+                    None => resistors.push(ResistorSummary {
+                        nets,
+                        w,
+                        l,
+                        count: 1,
+                    }),
                 }
             }
             _ if words[0].starts_with(['X', 'x']) && name.is_some() && !ended => {
@@ -156,7 +217,10 @@ pub fn read_back(text: &str) -> Result<Netlist, String> {
                 };
                 let (w, l) = sizes(&words[6..], true).ok_or_else(garbled)?;
                 let nets = [1, 2, 3, 4].map(|i| words[i].to_string());
-                match devices.iter_mut().find(|d| d.kind == kind && d.nets == nets && d.l == l) {
+                match devices
+                    .iter_mut()
+                    .find(|d| d.kind == kind && d.nets == nets && d.l == l)
+                {
                     Some(found) => found.w += w,
                     None => devices.push(Summary { kind, nets, w, l }),
                 }
@@ -174,7 +238,13 @@ pub fn read_back(text: &str) -> Result<Netlist, String> {
     devices.sort();
     capacitors.sort();
     resistors.sort();
-    Ok(Netlist { name, ports, devices, capacitors, resistors })
+    Ok(Netlist {
+        name,
+        ports,
+        devices,
+        capacitors,
+        resistors,
+    })
 }
 
 /// w and l from key=value words; ng is taken only where fingers are allowed.

@@ -40,7 +40,11 @@ pub fn tail_bank_rows() -> [Vec<Slot>; 2] {
 
 /// Renames the nets of a block's devices and prefixes their names.
 fn adopt(devices: Vec<Device>, prefix: &str, nets: &[(&str, &str)]) -> Vec<Device> {
-    let map = |net: &str| nets.iter().find(|(from, _)| *from == net).map_or(net.to_string(), |(_, to)| to.to_string());
+    let map = |net: &str| {
+        nets.iter()
+            .find(|(from, _)| *from == net)
+            .map_or(net.to_string(), |(_, to)| to.to_string())
+    };
     devices
         .into_iter()
         .map(|d| Device {
@@ -92,25 +96,62 @@ struct Unit {
 
 impl Unit {
     fn new(name: &str, nets: &[(&str, &str)], sizes: &Sizes) -> Result<Unit, String> {
-        let mut load = mirror("load", MosKind::HvPmos, sizes.mirror_w, sizes.mirror_l, &["x", "out"], "x", true)?;
+        let mut load = mirror(
+            "load",
+            MosKind::HvPmos,
+            sizes.mirror_w,
+            sizes.mirror_l,
+            &["x", "out"],
+            "x",
+            true,
+        )?;
         let mut pair = matched_pair("pair", sizes.pair_w, sizes.pair_l, sizes.pair_fingers)?;
         pair.shift(-pair.ring.outer.x0, -pair.ring.outer.y0);
-        let well = load.layout.bbox_of(Layer::NWell).ok_or("the mirror has no NWell")?;
-        load.shift(-load.ring.outer.x0, pair.ring.outer.y1 + NW_F.value - well.y0);
+        let well = load
+            .layout
+            .bbox_of(Layer::NWell)
+            .ok_or("the mirror has no NWell")?;
+        load.shift(
+            -load.ring.outer.x0,
+            pair.ring.outer.y1 + NW_F.value - well.y0,
+        );
 
         let mut layout = Layout::new(name);
         layout.place_shapes(&load.layout, 0, 0);
         layout.place_shapes(&pair.layout, 0, 0);
         for (column, net) in ["x", "out"].into_iter().enumerate() {
-            let end = |block: &Block| block.track(net).map(|t| t.rect).ok_or(format!("{name}: no {net} track"));
+            let end = |block: &Block| {
+                block
+                    .track(net)
+                    .map(|t| t.rect)
+                    .ok_or(format!("{name}: no {net} track"))
+            };
             spine(&mut layout, spine_x(column), [end(&load)?, end(&pair)?]);
         }
 
-        let map = |net: &str| nets.iter().find(|(from, _)| *from == net).map_or(net.to_string(), |(_, to)| to.to_string());
-        let tracks = load.tracks.iter().chain(&pair.tracks).map(|t| Terminal { net: map(&t.net), rect: t.rect }).collect();
+        let map = |net: &str| {
+            nets.iter()
+                .find(|(from, _)| *from == net)
+                .map_or(net.to_string(), |(_, to)| to.to_string())
+        };
+        let tracks = load
+            .tracks
+            .iter()
+            .chain(&pair.tracks)
+            .map(|t| Terminal {
+                net: map(&t.net),
+                rect: t.rect,
+            })
+            .collect();
         let mut devices = adopt(load.devices.clone(), name, nets);
         devices.extend(adopt(pair.devices.clone(), name, nets));
-        Ok(Unit { layout, load, pair, tracks, devices })
+        Ok(Unit {
+            layout,
+            load,
+            pair,
+            tracks,
+            devices,
+        })
     }
 
     fn shift(&mut self, dx: i64, dy: i64) {
@@ -134,11 +175,16 @@ impl Unit {
     }
 
     fn bbox(&self) -> Result<Rect, String> {
-        self.layout.bbox().ok_or_else(|| format!("{} is empty", self.layout.name))
+        self.layout
+            .bbox()
+            .ok_or_else(|| format!("{} is empty", self.layout.name))
     }
 
     fn well(&self) -> Result<Rect, String> {
-        self.load.layout.bbox_of(Layer::NWell).ok_or_else(|| format!("{}: the mirror has no NWell", self.layout.name))
+        self.load
+            .layout
+            .bbox_of(Layer::NWell)
+            .ok_or_else(|| format!("{}: the mirror has no NWell", self.layout.name))
     }
 }
 
@@ -152,7 +198,14 @@ fn moved_to(block: &mut Block, x: i64, y: i64) -> Result<Rect, String> {
 /// A cell's Metal3 tracks, each found under its label, moved by (dx, dy).
 fn labelled_tracks(cell: &Cell, dx: i64, dy: i64) -> Result<Vec<Terminal>, String> {
     let found = pin_shapes(&cell.layout, &cell.circuit.ports)?;
-    Ok(found.into_iter().filter(|(_, layer, _)| *layer == Layer::Metal3).map(|(net, _, rect)| Terminal { net, rect: rect.shift(dx, dy) }).collect())
+    Ok(found
+        .into_iter()
+        .filter(|(_, layer, _)| *layer == Layer::Metal3)
+        .map(|(net, _, rect)| Terminal {
+            net,
+            rect: rect.shift(dx, dy),
+        })
+        .collect())
 }
 
 fn via(layout: &mut Layout, layer: Layer, size: i64, x: i64, y: i64) {
@@ -161,20 +214,42 @@ fn via(layout: &mut Layout, layer: Layer, size: i64, x: i64, y: i64) {
 
 /// A Metal4 riser at x over [low, high], with a Via3 on every Metal3 terminal of its net that it crosses.
 /// Every target must be crossed.
-fn riser(layout: &mut Layout, terminals: &[Terminal], net: &str, x: i64, targets: &[Rect], ends: &[i64]) -> Result<Rect, String> {
+fn riser(
+    layout: &mut Layout,
+    terminals: &[Terminal],
+    net: &str,
+    x: i64,
+    targets: &[Rect],
+    ends: &[i64],
+) -> Result<Rect, String> {
     for target in targets {
         if !(target.x0 + WIRE / 2 <= x && x <= target.x1 - WIRE / 2) {
-            return Err(format!("channel: the {net} riser at x = {:.3} um misses its track at {target}", x as f64 / 1e3));
+            return Err(format!(
+                "channel: the {net} riser at x = {:.3} um misses its track at {target}",
+                x as f64 / 1e3
+            ));
         }
     }
-    let heights: Vec<i64> = targets.iter().map(|t| t.cy()).chain(ends.iter().copied()).collect();
+    let heights: Vec<i64> = targets
+        .iter()
+        .map(|t| t.cy())
+        .chain(ends.iter().copied())
+        .collect();
     let (low, high) = match (heights.iter().min(), heights.iter().max()) {
         (Some(low), Some(high)) if low < high => (*low, *high),
-        _ => return Err(format!("channel: the {net} riser at x = {:.3} um joins nothing", x as f64 / 1e3)),
+        _ => {
+            return Err(format!(
+                "channel: the {net} riser at x = {:.3} um joins nothing",
+                x as f64 / 1e3
+            ))
+        }
     };
     let wire = Rect::new(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2);
     layout.add(Layer::Metal4, wire);
-    for t in terminals.iter().filter(|t| t.net == net && t.rect.x0 + WIRE / 2 <= x && x <= t.rect.x1 - WIRE / 2) {
+    for t in terminals
+        .iter()
+        .filter(|t| t.net == net && t.rect.x0 + WIRE / 2 <= x && x <= t.rect.x1 - WIRE / 2)
+    {
         if low <= t.rect.cy() && t.rect.cy() <= high {
             via(layout, Layer::Via3, V3_A.value, x, t.rect.cy());
         }
@@ -185,9 +260,20 @@ fn riser(layout: &mut Layout, terminals: &[Terminal], net: &str, x: i64, targets
 /// A TopVia1, a Metal5 pad and a Via4 under a TopMetal1 bus at x, clear of the array's Metal5 plate.
 /// Returns the height at which a riser meets the Via4.
 fn bus_drop(layout: &mut Layout, bus: &Rect, plate: &Rect, x: i64) -> Result<i64, String> {
-    let pad = Rect::centred(x, bus.cy(), TV1_A.value + 2 * TV1_C.value, TV1_A.value + 2 * TV1_C.value);
-    if pad.gap(plate) < M5_B.value as f64 || pad.x0 < bus.x0 + TV1_D.value || pad.x1 > bus.x1 - TV1_D.value {
-        return Err(format!("channel: no room for a drop from the bus at {bus} at x = {:.3} um", x as f64 / 1e3));
+    let pad = Rect::centred(
+        x,
+        bus.cy(),
+        TV1_A.value + 2 * TV1_C.value,
+        TV1_A.value + 2 * TV1_C.value,
+    );
+    if pad.gap(plate) < M5_B.value as f64
+        || pad.x0 < bus.x0 + TV1_D.value
+        || pad.x1 > bus.x1 - TV1_D.value
+    {
+        return Err(format!(
+            "channel: no room for a drop from the bus at {bus} at x = {:.3} um",
+            x as f64 / 1e3
+        ));
     }
     via(layout, Layer::TopVia1, TV1_A.value, x, bus.cy());
     layout.add(Layer::Metal5, pad);
@@ -205,13 +291,39 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         let x = format!("x{}", index + 1);
         let sp = format!("sp{}", index + 1);
         let sn = format!("sn{}", index + 1);
-        let nets = [("x", x.as_str()), ("out", output), ("inp", plus), ("inn", minus), ("sp", &sp), ("sn", &sn), ("tail", TAILS[index])];
+        let nets = [
+            ("x", x.as_str()),
+            ("out", output),
+            ("inp", plus),
+            ("inn", minus),
+            ("sp", &sp),
+            ("sn", &sn),
+            ("tail", TAILS[index]),
+        ];
         units.push(Unit::new(name, &nets, sizes)?);
     }
     let bank = tail_bank("tail_bank", sizes.tail_w, sizes.tail_l, &tail_bank_rows())?;
-    let mut follower = hv_device("follower", MosKind::HvNmos, sizes.follower_w, sizes.follower_l, FOLLOWER_FINGERS)?;
-    let mut sink = mirror("sink", MosKind::HvNmos, sizes.tail_w, sizes.tail_l, &["out"], "vb", false)?;
-    let cap = cap_array("cap_array", sizes.cap_unit, &[("c1", CAP_UNITS), ("c2", CAP_UNITS)])?;
+    let mut follower = hv_device(
+        "follower",
+        MosKind::HvNmos,
+        sizes.follower_w,
+        sizes.follower_l,
+        FOLLOWER_FINGERS,
+    )?;
+    let mut sink = mirror(
+        "sink",
+        MosKind::HvNmos,
+        sizes.tail_w,
+        sizes.tail_l,
+        &["out"],
+        "vb",
+        false,
+    )?;
+    let cap = cap_array(
+        "cap_array",
+        sizes.cap_unit,
+        &[("c1", CAP_UNITS), ("c2", CAP_UNITS)],
+    )?;
 
     // channel width from the widest row
     let unit_box = units[0].bbox()?;
@@ -219,12 +331,19 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     let cap_box = cap.layout.bbox().ok_or("the cap array is empty")?;
     let side = |block: &Block| block.layout.bbox().map_or(0, |b| b.width());
     let low_width = bank_box.width() + BLOCK_GAP + side(&sink).max(side(&follower));
-    let width = cap_box.width().max(2 * unit_box.width() + UNIT_GAP).max(low_width);
+    let width = cap_box
+        .width()
+        .max(2 * unit_box.width() + UNIT_GAP)
+        .max(low_width);
 
     // bank, sink and follower above the straps
     let floor = (LOW_STRAPS.len() as i64 + 1) * STRAP_PITCH;
     let bank_at = (0, floor - bank_box.y0);
-    let bank_ring = bank.layout.bbox_of(Layer::Activ).ok_or("the tail bank has no ring")?.shift(bank_at.0, bank_at.1);
+    let bank_ring = bank
+        .layout
+        .bbox_of(Layer::Activ)
+        .ok_or("the tail bank has no ring")?
+        .shift(bank_at.0, bank_at.1);
     let (sink_x, follower_x) = (width - side(&sink), width - side(&follower));
     let sink_box = moved_to(&mut sink, sink_x, floor)?;
     let follower_box = moved_to(&mut follower, follower_x, sink_box.y1 + BLOCK_GAP)?;
@@ -233,7 +352,9 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     let row = (bank_ring.y1.max(follower_box.y1) + BLOCK_GAP) - unit_box.y0;
     let right = width - unit_box.x1;
     let left = right - unit_box.width() - UNIT_GAP;
-    let [gm1, gm2, gm3, gm4] = &mut units[..] else { return Err("channel: four transconductors".into()) };
+    let [gm1, gm2, gm3, gm4] = &mut units[..] else {
+        return Err("channel: four transconductors".into());
+    };
     gm2.shift(left, row);
     gm3.shift(right, row);
     let facing = gm2.load.ring.outer.y1 + VDD_GAP;
@@ -256,12 +377,25 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
 
     // straps
     let mut terminals: Vec<Terminal> = vec![];
-    let strap = |index: usize| Rect::new(0, index as i64 * STRAP_PITCH, width, index as i64 * STRAP_PITCH + STRAP);
+    let strap = |index: usize| {
+        Rect::new(
+            0,
+            index as i64 * STRAP_PITCH,
+            width,
+            index as i64 * STRAP_PITCH + STRAP,
+        )
+    };
     for (index, net) in LOW_STRAPS.iter().enumerate() {
-        terminals.push(Terminal { net: net.to_string(), rect: strap(index + 1) });
+        terminals.push(Terminal {
+            net: net.to_string(),
+            rect: strap(index + 1),
+        });
     }
     let vdd_y = gm2.load.ring.outer.y1 + (VDD_GAP - STRAP) / 2;
-    terminals.push(Terminal { net: "vdd".into(), rect: Rect::new(0, vdd_y, width, vdd_y + STRAP) });
+    terminals.push(Terminal {
+        net: "vdd".into(),
+        rect: Rect::new(0, vdd_y, width, vdd_y + STRAP),
+    });
     for t in &terminals {
         layout.add(Layer::Metal3, t.rect);
     }
@@ -269,13 +403,19 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     // mirrors on the vdd strap, one NWell across the gap
     let vdd_strap = terminals.last().ok_or("no vdd strap")?.rect;
     for (lower, upper) in [(&*gm2, &*gm1), (&*gm3, &*gm4)] {
-        for (side, ring) in [(lower.load.ring.top(), &lower.load.ring), (upper.load.ring.bottom(), &upper.load.ring)] {
+        for (side, ring) in [
+            (lower.load.ring.top(), &lower.load.ring),
+            (upper.load.ring.bottom(), &upper.load.ring),
+        ] {
             for x in [ring.outer.x0 + 3 * RING, ring.outer.x1 - 3 * RING] {
                 drop(&mut layout, x, side.cy(), vdd_strap.cy());
             }
         }
         let (below, above) = (lower.well()?, upper.well()?);
-        layout.add(Layer::NWell, Rect::new(below.x0, below.y1, below.x1, above.y0));
+        layout.add(
+            Layer::NWell,
+            Rect::new(below.x0, below.y1, below.x1, above.y0),
+        );
     }
 
     // p+ rings joined on Metal1
@@ -283,18 +423,38 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         let ring = unit.pair.ring.outer;
         let x = ring.x0.max(bank_ring.x0) + RING;
         if x + 2 * RING > ring.x1.min(bank_ring.x1) {
-            return Err(format!("channel: {} lies beside the tail bank, not above it", unit.layout.name));
+            return Err(format!(
+                "channel: {} lies beside the tail bank, not above it",
+                unit.layout.name
+            ));
         }
-        layout.add(Layer::Metal1, Rect::new(x, bank_ring.y1 - RING, x + RING, ring.y0 + RING));
+        layout.add(
+            Layer::Metal1,
+            Rect::new(x, bank_ring.y1 - RING, x + RING, ring.y0 + RING),
+        );
     }
     for (lower, upper) in [(&*gm2, &*gm1), (&*gm3, &*gm4)] {
         let (below, above) = (lower.pair.ring.outer, upper.pair.ring.outer);
-        layout.add(Layer::Metal1, Rect::new(below.x1 - RING, below.y1 - RING, below.x1, above.y0 + RING));
+        layout.add(
+            Layer::Metal1,
+            Rect::new(below.x1 - RING, below.y1 - RING, below.x1, above.y0 + RING),
+        );
     }
     let y = bank_ring.y0.max(sink.ring.outer.y0) + RING;
-    layout.add(Layer::Metal1, Rect::new(bank_ring.x1 - RING, y, sink.ring.outer.x0 + RING, y + RING));
+    layout.add(
+        Layer::Metal1,
+        Rect::new(bank_ring.x1 - RING, y, sink.ring.outer.x0 + RING, y + RING),
+    );
     let x = follower.ring.outer.x0;
-    layout.add(Layer::Metal1, Rect::new(x, sink.ring.outer.y1 - RING, x + RING, follower.ring.outer.y0 + RING));
+    layout.add(
+        Layer::Metal1,
+        Rect::new(
+            x,
+            sink.ring.outer.y1 - RING,
+            x + RING,
+            follower.ring.outer.y0 + RING,
+        ),
+    );
 
     // every Metal3 track with its channel net
     terminals.extend(labelled_tracks(&bank, bank_at.0, bank_at.1)?);
@@ -303,25 +463,39 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     }
     let follower_nets = [("d", "vdd"), ("g", TANK), ("s", "out")];
     for t in &follower.tracks {
-        let net = follower_nets.iter().find(|(from, _)| *from == t.net).map_or(t.net.clone(), |(_, to)| to.to_string());
+        let net = follower_nets
+            .iter()
+            .find(|(from, _)| *from == t.net)
+            .map_or(t.net.clone(), |(_, to)| to.to_string());
         terminals.push(Terminal { net, rect: t.rect });
     }
     terminals.extend(sink.tracks.iter().cloned());
     let vf_x = 3 * RISER_PITCH;
     let tap = Rect::new(vf_x - TAP / 2, 0, vf_x + TAP / 2, STRAP);
     layout.add(Layer::Metal3, tap);
-    terminals.push(Terminal { net: "vf".into(), rect: tap });
+    terminals.push(Terminal {
+        net: "vf".into(),
+        rect: tap,
+    });
 
     // the cap array's buses and plate
     let cap_pins = pin_shapes(&cap.layout, &cap.circuit.ports)?;
     let pin = |net: &str| {
-        cap_pins.iter().find(|(n, _, _)| n == net).map(|(_, _, r)| r.shift(cap_at.0, cap_at.1)).ok_or(format!("channel: the cap array has no {net}"))
+        cap_pins
+            .iter()
+            .find(|(n, _, _)| n == net)
+            .map(|(_, _, r)| r.shift(cap_at.0, cap_at.1))
+            .ok_or(format!("channel: the cap array has no {net}"))
     };
     let (c1_bus, c2_bus, plate) = (pin("c1")?, pin("c2")?, pin("vss")?);
 
     // risers
     let find = |net: &str, within: &Rect| -> Result<Vec<Rect>, String> {
-        let found: Vec<Rect> = terminals.iter().filter(|t| t.net == net && within.contains(&t.rect)).map(|t| t.rect).collect();
+        let found: Vec<Rect> = terminals
+            .iter()
+            .filter(|t| t.net == net && within.contains(&t.rect))
+            .map(|t| t.rect)
+            .collect();
         if found.is_empty() {
             return Err(format!("channel: no {net} track in {within}"));
         }
@@ -331,33 +505,128 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     let strap_of = |net: &str| find(net, &Rect::new(0, 0, width, floor));
     let in_bank = |net: &str| find(net, &bank_ring);
     let in_unit = |unit: &Unit, net: &str| find(net, &unit.pair.ring.outer);
-    let columns = |from: i64, count: usize| (0..count as i64).map(|k| from + k * RISER_PITCH).collect::<Vec<i64>>();
+    let columns = |from: i64, count: usize| {
+        (0..count as i64)
+            .map(|k| from + k * RISER_PITCH)
+            .collect::<Vec<i64>>()
+    };
     let l = columns(gm2.pair.ring.inner.x0 + RISER_PITCH, 6);
     let r = columns(gm3.pair.ring.inner.x0 + RISER_PITCH / 2, 4);
     let f = columns(follower.ring.inner.x0 + RISER_PITCH, 3);
     let concat = |parts: Vec<Vec<Rect>>| parts.into_iter().flatten().collect::<Vec<Rect>>();
     let mut wires: Vec<(String, Rect)> = vec![];
     let plans: Vec<(&str, i64, Vec<Rect>, Vec<i64>)> = vec![
-        ("t2", l[0], concat(vec![in_bank("t2")?, in_unit(gm2, "t2")?]), vec![]),
-        ("t1", l[1], concat(vec![in_bank("t1")?, in_unit(gm1, "t1")?]), vec![]),
-        ("vcm", l[2], concat(vec![strap_of("vcm")?, in_unit(gm2, "vcm")?, in_unit(gm1, "vcm")?]), vec![]),
-        ("vin", l[3], concat(vec![strap_of("vin")?, in_unit(gm1, "vin")?]), vec![]),
-        ("v2", l[4], in_unit(gm2, "v2")?, vec![bus_drop(&mut layout, &c2_bus, &plate, l[4])?]),
-        (TANK, l[5], concat(vec![in_unit(gm1, TANK)?, in_unit(gm2, TANK)?]), vec![bus_drop(&mut layout, &c1_bus, &plate, l[5])?]),
-        ("t3", r[0], concat(vec![in_bank("t3")?, in_unit(gm3, "t3")?]), vec![]),
-        ("t4", r[1], concat(vec![in_bank("t4")?, in_unit(gm4, "t4")?]), vec![]),
-        ("vcm", r[2], concat(vec![strap_of("vcm")?, in_unit(gm3, "vcm")?, in_unit(gm4, "vcm")?]), vec![]),
-        ("v2", r[3], in_unit(gm3, "v2")?, vec![bus_drop(&mut layout, &c2_bus, &plate, r[3])?]),
+        (
+            "t2",
+            l[0],
+            concat(vec![in_bank("t2")?, in_unit(gm2, "t2")?]),
+            vec![],
+        ),
+        (
+            "t1",
+            l[1],
+            concat(vec![in_bank("t1")?, in_unit(gm1, "t1")?]),
+            vec![],
+        ),
+        (
+            "vcm",
+            l[2],
+            concat(vec![
+                strap_of("vcm")?,
+                in_unit(gm2, "vcm")?,
+                in_unit(gm1, "vcm")?,
+            ]),
+            vec![],
+        ),
+        (
+            "vin",
+            l[3],
+            concat(vec![strap_of("vin")?, in_unit(gm1, "vin")?]),
+            vec![],
+        ),
+        (
+            "v2",
+            l[4],
+            in_unit(gm2, "v2")?,
+            vec![bus_drop(&mut layout, &c2_bus, &plate, l[4])?],
+        ),
+        (
+            TANK,
+            l[5],
+            concat(vec![in_unit(gm1, TANK)?, in_unit(gm2, TANK)?]),
+            vec![bus_drop(&mut layout, &c1_bus, &plate, l[5])?],
+        ),
+        (
+            "t3",
+            r[0],
+            concat(vec![in_bank("t3")?, in_unit(gm3, "t3")?]),
+            vec![],
+        ),
+        (
+            "t4",
+            r[1],
+            concat(vec![in_bank("t4")?, in_unit(gm4, "t4")?]),
+            vec![],
+        ),
+        (
+            "vcm",
+            r[2],
+            concat(vec![
+                strap_of("vcm")?,
+                in_unit(gm3, "vcm")?,
+                in_unit(gm4, "vcm")?,
+            ]),
+            vec![],
+        ),
+        (
+            "v2",
+            r[3],
+            in_unit(gm3, "v2")?,
+            vec![bus_drop(&mut layout, &c2_bus, &plate, r[3])?],
+        ),
         (
             TANK,
             f[0],
-            concat(vec![in_unit(gm4, TANK)?, in_unit(gm3, TANK)?, find(TANK, &follower.ring.outer)?]),
+            concat(vec![
+                in_unit(gm4, TANK)?,
+                in_unit(gm3, TANK)?,
+                find(TANK, &follower.ring.outer)?,
+            ]),
             vec![bus_drop(&mut layout, &c1_bus, &plate, f[0])?],
         ),
-        ("vdd", f[1], concat(vec![find("vdd", &everywhere)?.into_iter().filter(|r| r.width() == width).collect(), find("vdd", &follower.ring.outer)?]), vec![]),
-        ("out", f[2], concat(vec![find("out", &follower.ring.outer)?, find("out", &sink.ring.outer)?]), vec![]),
-        ("vb", sink.ring.inner.x0 + RISER_PITCH, concat(vec![find("vb", &sink.ring.outer)?, strap_of("vb")?]), vec![]),
-        ("vss", RISER_PITCH, concat(vec![strap_of("vss")?, in_bank("vss")?]), vec![]),
+        (
+            "vdd",
+            f[1],
+            concat(vec![
+                find("vdd", &everywhere)?
+                    .into_iter()
+                    .filter(|r| r.width() == width)
+                    .collect(),
+                find("vdd", &follower.ring.outer)?,
+            ]),
+            vec![],
+        ),
+        (
+            "out",
+            f[2],
+            concat(vec![
+                find("out", &follower.ring.outer)?,
+                find("out", &sink.ring.outer)?,
+            ]),
+            vec![],
+        ),
+        (
+            "vb",
+            sink.ring.inner.x0 + RISER_PITCH,
+            concat(vec![find("vb", &sink.ring.outer)?, strap_of("vb")?]),
+            vec![],
+        ),
+        (
+            "vss",
+            RISER_PITCH,
+            concat(vec![strap_of("vss")?, in_bank("vss")?]),
+            vec![],
+        ),
         ("vf", vf_x, concat(vec![vec![tap], in_bank("vf")?]), vec![]),
     ];
     for (net, x, targets, ends) in plans {
@@ -371,27 +640,46 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         return Err("channel: the vss riser passes beside the array's plate".into());
     }
     via(&mut layout, Layer::Via4, V4_A.value, vss_x, plate_y);
-    let vss_wire = wires.iter_mut().find(|(net, _)| net == "vss").ok_or("no vss riser")?;
-    let reach = Rect::new(vss_x - WIRE / 2, vss_wire.1.y1, vss_x + WIRE / 2, plate_y + WIRE / 2);
+    let vss_wire = wires
+        .iter_mut()
+        .find(|(net, _)| net == "vss")
+        .ok_or("no vss riser")?;
+    let reach = Rect::new(
+        vss_x - WIRE / 2,
+        vss_wire.1.y1,
+        vss_x + WIRE / 2,
+        plate_y + WIRE / 2,
+    );
     layout.add(Layer::Metal4, reach);
     vss_wire.1 = vss_wire.1.union(&reach);
     for (i, (net, a)) in wires.iter().enumerate() {
         for (other, b) in &wires[i + 1..] {
             if net != other && a.grow(M4_B.value).overlaps(b) {
-                return Err(format!("channel: the {net} and {other} risers lie closer than {}", M4_B.name));
+                return Err(format!(
+                    "channel: the {net} and {other} risers lie closer than {}",
+                    M4_B.name
+                ));
             }
         }
     }
 
     // ports on the straps, the vf tap and the follower's source track
-    let follower_out = terminals.iter().find(|t| t.net == "out" && follower.ring.outer.contains(&t.rect)).map(|t| t.rect);
+    let follower_out = terminals
+        .iter()
+        .find(|t| t.net == "out" && follower.ring.outer.contains(&t.rect))
+        .map(|t| t.rect);
     for port in PORTS {
         let rect = match port {
             "vf" => Some(tap),
             "out" => follower_out,
-            _ => terminals.iter().find(|t| t.net == port && t.rect.width() == width).map(|t| t.rect),
+            _ => terminals
+                .iter()
+                .find(|t| t.net == port && t.rect.width() == width)
+                .map(|t| t.rect),
         };
-        let rect = rect.ok_or(format!("channel: port {port} has no metal to carry its label"))?;
+        let rect = rect.ok_or(format!(
+            "channel: port {port} has no metal to carry its label"
+        ))?;
         layout.label(Layer::Metal3, port, &rect);
     }
 
@@ -401,13 +689,21 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         circuit.devices.extend(unit.devices.iter().cloned());
     }
     circuit.devices.extend(bank.circuit.devices.iter().cloned());
-    circuit.devices.extend(adopt(follower.devices.clone(), "follower", &follower_nets));
+    circuit
+        .devices
+        .extend(adopt(follower.devices.clone(), "follower", &follower_nets));
     circuit.devices.extend(sink.devices.iter().cloned());
     let tops = [("c1", TANK), ("c2", "v2")];
     for c in &cap.circuit.capacitors {
-        let plus = tops.iter().find(|(from, _)| *from == c.plus).map_or(c.plus.clone(), |(_, to)| to.to_string());
+        let plus = tops
+            .iter()
+            .find(|(from, _)| *from == c.plus)
+            .map_or(c.plus.clone(), |(_, to)| to.to_string());
         circuit.capacitors.push(Capacitor { plus, ..c.clone() });
     }
     circuit.validate()?;
-    Ok(Cell { layout: layout.at_origin(), circuit })
+    Ok(Cell {
+        layout: layout.at_origin(),
+        circuit,
+    })
 }

@@ -33,16 +33,46 @@ pub struct Sizes {
 
 impl Default for Sizes {
     fn default() -> Self {
-        Sizes { pair_w: 8000, pair_l: 2000, pair_fingers: 2, mirror_w: 3000, mirror_l: 3000, tail_w: 4000, tail_l: 4000, cap_unit: crate::channel::CAP_UNIT, segment_w: 800, segment_l: 77_000, follower_w: 8000, follower_l: 2000 }
+        Sizes {
+            pair_w: 8000,
+            pair_l: 2000,
+            pair_fingers: 2,
+            mirror_w: 3000,
+            mirror_l: 3000,
+            tail_w: 4000,
+            tail_l: 4000,
+            cap_unit: crate::channel::CAP_UNIT,
+            segment_w: 800,
+            segment_l: 77_000,
+            follower_w: 8000,
+            follower_l: 2000,
+        }
     }
 }
 
-pub const NAMES: [&str; 10] = ["hv_nmos", "hv_pmos", "mirror", "pair", "replica", "ota", "cap_array", "tail_bank", "ladder_segment", "channel"];
+pub const NAMES: [&str; 10] = [
+    "hv_nmos",
+    "hv_pmos",
+    "mirror",
+    "pair",
+    "replica",
+    "ota",
+    "cap_array",
+    "tail_bank",
+    "ladder_segment",
+    "channel",
+];
 
 pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
     match name {
         "hv_nmos" => {
-            let block = hv_device(name, MosKind::HvNmos, sizes.pair_w, sizes.pair_l, sizes.pair_fingers)?;
+            let block = hv_device(
+                name,
+                MosKind::HvNmos,
+                sizes.pair_w,
+                sizes.pair_l,
+                sizes.pair_fingers,
+            )?;
             finish(name, block, &["d", "g", "s", "vss"])
         }
         "hv_pmos" => {
@@ -50,7 +80,15 @@ pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
             finish(name, block, &["d", "g", "s", "vdd"])
         }
         "mirror" => {
-            let block = mirror(name, MosKind::HvPmos, sizes.mirror_w, sizes.mirror_l, &["x", "out"], "x", true)?;
+            let block = mirror(
+                name,
+                MosKind::HvPmos,
+                sizes.mirror_w,
+                sizes.mirror_l,
+                &["x", "out"],
+                "x",
+                true,
+            )?;
             finish(name, block, &["x", "out", "vdd"])
         }
         "pair" => {
@@ -58,15 +96,30 @@ pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
             finish(name, block, &["inp", "inn", "x", "out", "tail", "vss"])
         }
         "replica" => {
-            let block = mirror(name, MosKind::HvNmos, sizes.tail_w, sizes.tail_l, &["vf"], "vf", true)?;
+            let block = mirror(
+                name,
+                MosKind::HvNmos,
+                sizes.tail_w,
+                sizes.tail_l,
+                &["vf"],
+                "vf",
+                true,
+            )?;
             finish(name, block, &["vf", "vss"])
         }
         "ota" => ota(sizes),
-        "cap_array" => cap_array(name, sizes.cap_unit, &[("c1", CAP_UNITS), ("c2", CAP_UNITS)]),
+        "cap_array" => cap_array(
+            name,
+            sizes.cap_unit,
+            &[("c1", CAP_UNITS), ("c2", CAP_UNITS)],
+        ),
         "tail_bank" => tail_bank(name, sizes.tail_w, sizes.tail_l, &channel_plan()),
         "ladder_segment" => ladder_segment(name, sizes.segment_w, sizes.segment_l),
         "channel" => crate::channel::channel_cell(sizes),
-        _ => Err(format!("unknown cell '{name}'; the cells are {}", NAMES.join(", "))),
+        _ => Err(format!(
+            "unknown cell '{name}'; the cells are {}",
+            NAMES.join(", ")
+        )),
     }
 }
 
@@ -80,11 +133,20 @@ fn finish(name: &str, block: Block, ports: &[&str]) -> Result<Cell, String> {
         } else if block.ring.net == *port {
             layout.label(Layer::Metal1, *port, &block.ring.left());
         } else {
-            return Err(format!("{name}: port {port} has no metal to carry its label"));
+            return Err(format!(
+                "{name}: port {port} has no metal to carry its label"
+            ));
         }
     }
-    let circuit = Circuit { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: block.devices, ..Default::default() };
+    let circuit = Circuit {
+        name: name.into(),
+        ports: ports.iter().map(|p| p.to_string()).collect(),
+        devices: block.devices,
+        ..Default::default()
+    };
     circuit.validate()?;
-    Ok(Cell { layout: layout.at_origin(), circuit })
+    Ok(Cell {
+        layout: layout.at_origin(),
+        circuit,
+    })
 }
-

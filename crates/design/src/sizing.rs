@@ -9,7 +9,9 @@ fn positive(what: &str, value: f64, unit: &str) -> Result<f64, String> {
     if value.is_finite() && value > 0.0 {
         Ok(value)
     } else {
-        Err(format!("{what} must be positive and finite, not {value:e} {unit}"))
+        Err(format!(
+            "{what} must be positive and finite, not {value:e} {unit}"
+        ))
     }
 }
 
@@ -25,7 +27,9 @@ fn kappa_in_range(what: &str, kappa: f64) -> Result<f64, String> {
     if kappa > 0.0 && kappa < 1.0 {
         Ok(kappa)
     } else {
-        Err(format!("{what} must lie strictly between 0 and 1, not {kappa}"))
+        Err(format!(
+            "{what} must lie strictly between 0 and 1, not {kappa}"
+        ))
     }
 }
 
@@ -33,7 +37,9 @@ fn kappa_in_range(what: &str, kappa: f64) -> Result<f64, String> {
 pub fn thermal_voltage(temp_c: f64) -> Result<f64, String> {
     finite("temperature", temp_c, "C")?;
     if temp_c <= -ZERO_CELSIUS {
-        return Err(format!("temperature {temp_c} C is at or below absolute zero"));
+        return Err(format!(
+            "temperature {temp_c} C is at or below absolute zero"
+        ));
     }
     Ok(BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE)
 }
@@ -65,7 +71,10 @@ pub fn gm_from_op(gm_in: f64, gms_in: f64, gm_d: f64) -> Result<f64, String> {
 pub fn kappa_from_op(gm: f64, gms: f64) -> Result<f64, String> {
     positive("gm", gm, "S")?;
     positive("gms", gms, "S")?;
-    kappa_in_range(&format!("kappa from gm {gm:e} S and gms {gms:e} S"), gm / gms)
+    kappa_in_range(
+        &format!("kappa from gm {gm:e} S and gms {gms:e} S"),
+        gm / gms,
+    )
 }
 
 /// The resonator: v1/vin = (gm1/C) s / (s^2 + s gm4/C + gm2 gm3/C^2).
@@ -129,7 +138,11 @@ impl Tank {
 /// Damped centre frequency with C1 on v1 and C2 on v2, from s^2 + s gm4/C1 + gm2 gm3/(C1 C2),
 /// as sqrt(4 gm2 gm3/(C1 C2) - (gm4/C1)^2) / 2, in rad/s.
 pub fn damped_wc(gm2: f64, gm3: f64, gm4: f64, c1: f64, c2: f64) -> Result<f64, String> {
-    let (gm2, gm3, gm4) = (positive("gm2", gm2, "S")?, positive("gm3", gm3, "S")?, positive("gm4", gm4, "S")?);
+    let (gm2, gm3, gm4) = (
+        positive("gm2", gm2, "S")?,
+        positive("gm3", gm3, "S")?,
+        positive("gm4", gm4, "S")?,
+    );
     let (c1, c2) = (positive("C1", c1, "F")?, positive("C2", c2, "F")?);
     let square = 4.0 * gm2 * gm3 / (c1 * c2);
     let damping = (gm4 / c1).powi(2);
@@ -152,14 +165,22 @@ pub struct TailRatio {
 
 impl Default for TailRatio {
     fn default() -> Self {
-        TailRatio { gm1: 1, gm2: 10, gm3: 10, gm4: 1 }
+        TailRatio {
+            gm1: 1,
+            gm2: 10,
+            gm3: 10,
+            gm4: 1,
+        }
     }
 }
 
 impl TailRatio {
     fn check(&self) -> Result<(), String> {
         if [self.gm1, self.gm2, self.gm3, self.gm4].contains(&0) {
-            return Err(format!("tail ratio {}:{}:{}:{} has a zero unit count", self.gm1, self.gm2, self.gm3, self.gm4));
+            return Err(format!(
+                "tail ratio {}:{}:{}:{} has a zero unit count",
+                self.gm1, self.gm2, self.gm3, self.gm4
+            ));
         }
         Ok(())
     }
@@ -169,13 +190,25 @@ impl TailRatio {
         self.check()?;
         positive("unit tail current", unit_current, "A")?;
         let gm = |units: u32| gm_weak(units as f64 * unit_current, kappa, vt);
-        Tank::new(gm(self.gm1)?, gm(self.gm2)?, gm(self.gm3)?, gm(self.gm4)?, c)
+        Tank::new(
+            gm(self.gm1)?,
+            gm(self.gm2)?,
+            gm(self.gm3)?,
+            gm(self.gm4)?,
+            c,
+        )
     }
 }
 
 /// The unit tail current I_f whose damped centre frequency wc/(2 pi) is fc_hz, in weak inversion with one kappa:
 /// I_f = 2 C (2 pi fc) / (g sqrt(4 r2 r3 - r4^2)) with g = kappa^2 / ((1 + kappa) 2 VT).
-pub fn unit_current_for(fc_hz: f64, c: f64, kappa: f64, vt: f64, ratio: TailRatio) -> Result<f64, String> {
+pub fn unit_current_for(
+    fc_hz: f64,
+    c: f64,
+    kappa: f64,
+    vt: f64,
+    ratio: TailRatio,
+) -> Result<f64, String> {
     positive("centre frequency", fc_hz, "Hz")?;
     positive("tank capacitance", c, "F")?;
     kappa_in_range("kappa", kappa)?;
@@ -280,7 +313,10 @@ mod tests {
         let swapped = gm_weak_devices(100e-9, 0.80, 0.85, 0.02585).unwrap();
         assert!(close(swapped, 7.110e-7, 1e-3), "{swapped}");
 
-        assert_eq!(gm_weak_devices(100e-9, 0.7, 0.7, 0.02585).unwrap(), gm_weak(100e-9, 0.7, 0.02585).unwrap());
+        assert_eq!(
+            gm_weak_devices(100e-9, 0.7, 0.7, 0.02585).unwrap(),
+            gm_weak(100e-9, 0.7, 0.02585).unwrap()
+        );
     }
 
     #[test]
@@ -296,12 +332,20 @@ mod tests {
         let (ib, kappa_in, kappa_d, vt) = (100e-9, 0.85, 0.80, 0.02585);
         let branch = ib / 2.0 / vt;
         let gm = gm_from_op(kappa_in * branch, branch, kappa_d * branch).unwrap();
-        assert!(close(gm, gm_weak_devices(ib, kappa_in, kappa_d, vt).unwrap(), 1e-12));
+        assert!(close(
+            gm,
+            gm_weak_devices(ib, kappa_in, kappa_d, vt).unwrap(),
+            1e-12
+        ));
     }
 
     #[test]
     fn kappa_from_operating_point() {
-        assert!(close(kappa_from_op(1.53e-6, 1.865e-6).unwrap(), 0.8204, 1e-3));
+        assert!(close(
+            kappa_from_op(1.53e-6, 1.865e-6).unwrap(),
+            0.8204,
+            1e-3
+        ));
         assert!(kappa_from_op(2e-6, 2e-6).is_err());
         assert!(kappa_from_op(3e-6, 2e-6).is_err());
         assert!(kappa_from_op(0.0, 2e-6).is_err());
@@ -336,10 +380,22 @@ mod tests {
         let tank = Tank::new(0.1e-6, 1e-6, 1e-6, 0.1e-6, 2e-12).unwrap();
         assert!(close(tank.q_with_losses(0.0, 0.0).unwrap(), 10.0, 1e-12));
         // sqrt(1e-12 + 0.11e-6 * 0.01e-6) / 0.12e-6 = 8.3379
-        assert!(close(tank.q_with_losses(0.01e-6, 0.01e-6).unwrap(), 8.3379, 1e-4));
+        assert!(close(
+            tank.q_with_losses(0.01e-6, 0.01e-6).unwrap(),
+            8.3379,
+            1e-4
+        ));
         // sqrt(1e-12 + 0.12e-6 * 0.01e-6) / 0.13e-6 = 7.6969, and swapped sqrt(1e-12 + 0.11e-6 * 0.02e-6) / 0.13e-6 = 7.7008
-        assert!(close(tank.q_with_losses(0.02e-6, 0.01e-6).unwrap(), 7.6969, 1e-4));
-        assert!(close(tank.q_with_losses(0.01e-6, 0.02e-6).unwrap(), 7.7008, 1e-4));
+        assert!(close(
+            tank.q_with_losses(0.02e-6, 0.01e-6).unwrap(),
+            7.6969,
+            1e-4
+        ));
+        assert!(close(
+            tank.q_with_losses(0.01e-6, 0.02e-6).unwrap(),
+            7.7008,
+            1e-4
+        ));
         assert!(tank.q_with_losses(-1e-9, 0.0).is_err());
         assert!(tank.q_with_losses(0.0, f64::NAN).is_err());
     }
@@ -371,8 +427,18 @@ mod tests {
 
     #[test]
     fn default_tail_ratio() {
-        assert_eq!(TailRatio::default(), TailRatio { gm1: 1, gm2: 10, gm3: 10, gm4: 1 });
-        let tank = TailRatio::default().tank(10e-9, 0.8, 0.02585, 2e-12).unwrap();
+        assert_eq!(
+            TailRatio::default(),
+            TailRatio {
+                gm1: 1,
+                gm2: 10,
+                gm3: 10,
+                gm4: 1
+            }
+        );
+        let tank = TailRatio::default()
+            .tank(10e-9, 0.8, 0.02585, 2e-12)
+            .unwrap();
         assert!(close(tank.gm2, 10.0 * tank.gm1, 1e-12));
         assert!(close(tank.q(), 10.0, 1e-12));
     }
@@ -385,8 +451,14 @@ mod tests {
         assert!(gm_weak(100e-9, 0.7, 0.0).is_err());
         for kappa in [0.0, 1.0, 1.2, f64::NAN] {
             assert!(gm_weak(100e-9, kappa, 0.02585).is_err(), "{kappa}");
-            assert!(gm_weak_devices(100e-9, kappa, 0.8, 0.02585).is_err(), "{kappa}");
-            assert!(gm_weak_devices(100e-9, 0.8, kappa, 0.02585).is_err(), "{kappa}");
+            assert!(
+                gm_weak_devices(100e-9, kappa, 0.8, 0.02585).is_err(),
+                "{kappa}"
+            );
+            assert!(
+                gm_weak_devices(100e-9, 0.8, kappa, 0.02585).is_err(),
+                "{kappa}"
+            );
         }
 
         assert!(Tank::new(1e-6, 1e-6, 1e-6, 1e-6, 0.0).is_err());
@@ -399,15 +471,26 @@ mod tests {
         assert!(unit_current_for(50e3, 2e-12, 1.0, 0.02585, TailRatio::default()).is_err());
         assert!(unit_current_for(50e3, 2e-12, 0.8, f64::NAN, TailRatio::default()).is_err());
 
-        let no_gm4 = TailRatio { gm4: 0, ..TailRatio::default() };
+        let no_gm4 = TailRatio {
+            gm4: 0,
+            ..TailRatio::default()
+        };
         assert!(unit_current_for(50e3, 2e-12, 0.8, 0.02585, no_gm4).is_err());
         assert!(no_gm4.tank(10e-9, 0.8, 0.02585, 2e-12).is_err());
         assert!(TailRatio::default().tank(0.0, 0.8, 0.02585, 2e-12).is_err());
-        let heavy_gm4 = TailRatio { gm1: 1, gm2: 1, gm3: 1, gm4: 2 };
+        let heavy_gm4 = TailRatio {
+            gm1: 1,
+            gm2: 1,
+            gm3: 1,
+            gm4: 2,
+        };
         assert!(unit_current_for(50e3, 2e-12, 0.8, 0.02585, heavy_gm4).is_err());
 
         let message = gm_weak(-100e-9, 0.7, 0.02585).unwrap_err();
-        assert!(message.contains("tail current") && message.contains("-1e-7"), "{message}");
+        assert!(
+            message.contains("tail current") && message.contains("-1e-7"),
+            "{message}"
+        );
     }
 
     #[test]
@@ -432,7 +515,11 @@ mod tests {
     #[test]
     fn excess_phase_on_q() {
         // 10 / (1 - 10 * 0.02)
-        assert!(close(q_with_excess_phase(10.0, 0.01, 0.01).unwrap(), 12.5, 1e-12));
+        assert!(close(
+            q_with_excess_phase(10.0, 0.01, 0.01).unwrap(),
+            12.5,
+            1e-12
+        ));
         assert_eq!(q_with_excess_phase(10.0, 0.0, 0.0).unwrap(), 10.0);
 
         // net lead: 10 / (1 + 10 * 0.02)
@@ -454,7 +541,10 @@ mod tests {
         let swapped = damped_wc(1e-6, 1e-6, 1e-7, 1e-12, 2e-12).unwrap();
         assert!(close(swapped, 705_337.0, 1e-5), "{swapped}");
         let tank = Tank::new(1e-7, 1e-6, 1e-6, 1e-7, 2e-12).unwrap();
-        assert_eq!(damped_wc(1e-6, 1e-6, 1e-7, 2e-12, 2e-12).unwrap(), tank.wc().unwrap());
+        assert_eq!(
+            damped_wc(1e-6, 1e-6, 1e-7, 2e-12, 2e-12).unwrap(),
+            tank.wc().unwrap()
+        );
         assert!(damped_wc(1e-6, 1e-6, 1e-7, 0.0, 2e-12).is_err());
         assert!(damped_wc(1e-8, 1e-8, 1e-7, 2e-12, 2e-12).is_err());
     }

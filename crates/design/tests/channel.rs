@@ -19,15 +19,42 @@ fn both_writers_give_the_same_channel() {
 #[test]
 fn each_transconductor_is_wired_as_the_topology_table() {
     let netlist = read_back(&ngspice(&channel(&Sizes::default()).unwrap()).unwrap()).unwrap();
-    let has = |nets: [&str; 4], w: i64, l: i64| netlist.devices.iter().any(|d| d.nets == nets.map(String::from) && d.w == w && d.l == l);
+    let has = |nets: [&str; 4], w: i64, l: i64| {
+        netlist
+            .devices
+            .iter()
+            .any(|d| d.nets == nets.map(String::from) && d.w == w && d.l == l)
+    };
     // non-inverting input drives the diode side x, inverting input the output side
-    let table = [("1", "vin", "vcm", TANK), ("2", "vcm", "v2", TANK), ("3", TANK, "vcm", "v2"), ("4", "vcm", TANK, TANK)];
+    let table = [
+        ("1", "vin", "vcm", TANK),
+        ("2", "vcm", "v2", TANK),
+        ("3", TANK, "vcm", "v2"),
+        ("4", "vcm", TANK, TANK),
+    ];
     for (k, plus, minus, output) in table {
-        let (x, sp, sn, tail) = (format!("x{k}"), format!("sp{k}"), format!("sn{k}"), format!("t{k}"));
-        assert!(has([&x, plus, &sp, "vss"], 8000, 2000), "gm{k} non-inverting input");
-        assert!(has([output, minus, &sn, "vss"], 8000, 2000), "gm{k} inverting input");
-        assert!(has([&sp, &sp, &tail, "vss"], 8000, 2000) && has([&sn, &sn, &tail, "vss"], 8000, 2000), "gm{k} diodes");
-        assert!(has([&x, &x, "vdd", "vdd"], 3000, 3000) && has([output, &x, "vdd", "vdd"], 3000, 3000), "gm{k} mirror");
+        let (x, sp, sn, tail) = (
+            format!("x{k}"),
+            format!("sp{k}"),
+            format!("sn{k}"),
+            format!("t{k}"),
+        );
+        assert!(
+            has([&x, plus, &sp, "vss"], 8000, 2000),
+            "gm{k} non-inverting input"
+        );
+        assert!(
+            has([output, minus, &sn, "vss"], 8000, 2000),
+            "gm{k} inverting input"
+        );
+        assert!(
+            has([&sp, &sp, &tail, "vss"], 8000, 2000) && has([&sn, &sn, &tail, "vss"], 8000, 2000),
+            "gm{k} diodes"
+        );
+        assert!(
+            has([&x, &x, "vdd", "vdd"], 3000, 3000) && has([output, &x, "vdd", "vdd"], 3000, 3000),
+            "gm{k} mirror"
+        );
     }
 }
 
@@ -36,17 +63,35 @@ fn tails_are_ten_ten_one_one_units_on_vf() {
     let circuit = channel(&Sizes::default()).unwrap();
     let mut units = BTreeMap::new();
     for d in circuit.devices.iter().filter(|d| d.gate == "vf") {
-        assert_eq!((d.kind, d.w, d.l, d.source.as_str()), (MosKind::HvNmos, 4000, 4000, "vss"), "{}", d.name);
+        assert_eq!(
+            (d.kind, d.w, d.l, d.source.as_str()),
+            (MosKind::HvNmos, 4000, 4000, "vss"),
+            "{}",
+            d.name
+        );
         *units.entry(d.drain.as_str()).or_insert(0) += 1;
     }
-    assert_eq!(units, BTreeMap::from([("t1", 1), ("t2", 10), ("t3", 10), ("t4", 1)]));
+    assert_eq!(
+        units,
+        BTreeMap::from([("t1", 1), ("t2", 10), ("t3", 10), ("t4", 1)])
+    );
 
     // every row of the bank ends in a dummy at both sides
     for row in tail_bank_rows() {
-        assert_eq!((row.first(), row.last()), (Some(&Slot::Dummy), Some(&Slot::Dummy)));
+        assert_eq!(
+            (row.first(), row.last()),
+            (Some(&Slot::Dummy), Some(&Slot::Dummy))
+        );
     }
-    let dummies = circuit.devices.iter().filter(|d| d.name.starts_with("tail_") && d.is_shorted()).count();
-    let slots: usize = tail_bank_rows().iter().map(|row| row.iter().filter(|s| **s == Slot::Dummy).count()).sum();
+    let dummies = circuit
+        .devices
+        .iter()
+        .filter(|d| d.name.starts_with("tail_") && d.is_shorted())
+        .count();
+    let slots: usize = tail_bank_rows()
+        .iter()
+        .map(|row| row.iter().filter(|s| **s == Slot::Dummy).count())
+        .sum();
     assert_eq!(dummies, slots);
 }
 
@@ -54,9 +99,15 @@ fn tails_are_ten_ten_one_one_units_on_vf() {
 fn each_state_capacitor_is_two_picofarads_of_whole_units() {
     let circuit = channel(&Sizes::default()).unwrap();
     for top in [TANK, "v2"] {
-        let units: Vec<&Capacitor> = circuit.capacitors.iter().filter(|c| c.plus == top).collect();
+        let units: Vec<&Capacitor> = circuit
+            .capacitors
+            .iter()
+            .filter(|c| c.plus == top)
+            .collect();
         assert_eq!(units.len(), CAP_UNITS, "{top}");
-        assert!(units.iter().all(|c| c.minus == "vss" && c.w == CAP_UNIT && c.l == CAP_UNIT));
+        assert!(units
+            .iter()
+            .all(|c| c.minus == "vss" && c.w == CAP_UNIT && c.l == CAP_UNIT));
         let total: f64 = units.iter().map(|c| cmim(c.w, c.l)).sum();
         // 16 (1.5 fF 9.075^2 + 40 aF 4 9.075) = 1999.77 fF
         assert!((total - 1999.77e-15).abs() < 0.01e-15, "{top}: {total:e}");
@@ -71,7 +122,9 @@ fn kit_value(file: &str, section: Option<&str>, key: &str) -> f64 {
     let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
     let body = match section {
         Some(name) => {
-            let start = text.find(&format!(".LIB {name}\n")).unwrap_or_else(|| panic!("{path} has no section {name}"));
+            let start = text
+                .find(&format!(".LIB {name}\n"))
+                .unwrap_or_else(|| panic!("{path} has no section {name}"));
             let end = text[start..].find(".ENDL").unwrap() + start;
             &text[start..end]
         }
@@ -79,13 +132,21 @@ fn kit_value(file: &str, section: Option<&str>, key: &str) -> f64 {
     };
     let at = body.find(key).unwrap_or_else(|| panic!("{path}: no {key}"));
     let rest = body[at + key.len()..].trim_start_matches([' ', '=']);
-    let number: String = rest.chars().take_while(|c| c.is_ascii_digit() || matches!(c, '.' | 'E' | 'e' | '-' | '+')).collect();
-    number.parse().unwrap_or_else(|_| panic!("{path}: cannot read {key} from '{rest:.20}'"))
+    let number: String = rest
+        .chars()
+        .take_while(|c| c.is_ascii_digit() || matches!(c, '.' | 'E' | 'e' | '-' | '+'))
+        .collect();
+    number
+        .parse()
+        .unwrap_or_else(|_| panic!("{path}: cannot read {key} from '{rest:.20}'"))
 }
 
 #[test]
 fn cmim_constants_are_the_kit_model() {
-    assert_eq!(kit_value("cornerCAP.lib", Some("cap_typ"), "cap_carea"), CMIM_AREA);
+    assert_eq!(
+        kit_value("cornerCAP.lib", Some("cap_typ"), "cap_carea"),
+        CMIM_AREA
+    );
     assert_eq!(kit_value("capacitors_mod.lib", None, "CJSW"), CMIM_FRINGE);
 }
 
@@ -98,7 +159,11 @@ fn garbled_capacitors_are_refused() {
     repeated.capacitors[1].name = repeated.capacitors[0].name.clone();
     let mut garbled = good.clone();
     garbled.capacitors[2].plus = "v 2".into();
-    for (what, circuit) in [("no width", empty), ("a repeated name", repeated), ("a garbled net", garbled)] {
+    for (what, circuit) in [
+        ("no width", empty),
+        ("a repeated name", repeated),
+        ("a garbled net", garbled),
+    ] {
         assert!(ngspice(&circuit).is_err(), "ngspice took {what}");
         assert!(lvs(&circuit).is_err(), "lvs took {what}");
     }
@@ -110,25 +175,58 @@ fn garbled_capacitors_are_refused() {
     ] {
         assert!(read_back(text).is_err(), "read {text:?}");
     }
-    let read = read_back(".subckt a p m\nXc1 p m cap_cmim w=2u l=3u\nXc2 p m cap_cmim w=2u l=3u\n.ends\n").unwrap();
+    let read =
+        read_back(".subckt a p m\nXc1 p m cap_cmim w=2u l=3u\nXc2 p m cap_cmim w=2u l=3u\n.ends\n")
+            .unwrap();
     assert_eq!(read.capacitors.len(), 1);
-    assert_eq!((read.capacitors[0].w, read.capacitors[0].l, read.capacitors[0].count), (2000, 3000, 2));
+    assert_eq!(
+        (
+            read.capacitors[0].w,
+            read.capacitors[0].l,
+            read.capacitors[0].count
+        ),
+        (2000, 3000, 2)
+    );
 }
 
 #[test]
 fn straps_cross_the_whole_channel_at_fixed_heights() {
     let cell = design::channel::channel_cell(&Sizes::default()).unwrap();
     let bbox = cell.layout.bbox().unwrap();
-    let full: Vec<layout::Rect> = cell.layout.on(layout::Layer::Metal3).filter(|r| r.x0 == bbox.x0 && r.x1 == bbox.x1).copied().collect();
+    let full: Vec<layout::Rect> = cell
+        .layout
+        .on(layout::Layer::Metal3)
+        .filter(|r| r.x0 == bbox.x0 && r.x1 == bbox.x1)
+        .copied()
+        .collect();
     for (index, net) in design::channel::LOW_STRAPS.iter().enumerate() {
         let y0 = bbox.y0 + (index as i64 + 1) * design::channel::STRAP_PITCH;
-        let label = cell.layout.labels.iter().find(|l| l.text == *net).unwrap_or_else(|| panic!("no {net} label"));
-        assert!(full.iter().any(|r| r.y0 == y0 && r.height() == design::channel::STRAP && r.y0 <= label.y && label.y <= r.y1), "{net}");
+        let label = cell
+            .layout
+            .labels
+            .iter()
+            .find(|l| l.text == *net)
+            .unwrap_or_else(|| panic!("no {net} label"));
+        assert!(
+            full.iter().any(|r| r.y0 == y0
+                && r.height() == design::channel::STRAP
+                && r.y0 <= label.y
+                && label.y <= r.y1),
+            "{net}"
+        );
     }
     let vdd = cell.layout.labels.iter().find(|l| l.text == "vdd").unwrap();
-    assert!(full.iter().any(|r| r.y0 <= vdd.y && vdd.y <= r.y1), "vdd strap");
+    assert!(
+        full.iter().any(|r| r.y0 <= vdd.y && vdd.y <= r.y1),
+        "vdd strap"
+    );
     for port in design::channel::PORTS {
-        let labels: Vec<_> = cell.layout.labels.iter().filter(|l| l.text == port).collect();
+        let labels: Vec<_> = cell
+            .layout
+            .labels
+            .iter()
+            .filter(|l| l.text == port)
+            .collect();
         assert_eq!(labels.len(), 1, "{port}");
         assert_eq!(labels[0].layer, layout::Layer::Metal3, "{port}");
     }
@@ -140,7 +238,12 @@ fn each_mirror_well_keeps_exactly_nw_f_from_its_pair_ring() {
     use layout::Layer;
     let cell = design::channel::channel_cell(&Sizes::default()).unwrap();
     let wells: Vec<layout::Rect> = cell.layout.on(Layer::NWell).copied().collect();
-    let taps: Vec<layout::Rect> = cell.layout.on(Layer::Activ).filter(|a| !wells.iter().any(|w| w.overlaps(a))).copied().collect();
+    let taps: Vec<layout::Rect> = cell
+        .layout
+        .on(Layer::Activ)
+        .filter(|a| !wells.iter().any(|w| w.overlaps(a)))
+        .copied()
+        .collect();
     let mut nearest: Vec<f64> = vec![];
     for well in &wells {
         if let Some(gap) = taps.iter().map(|t| well.gap(t)).reduce(f64::min) {
@@ -150,5 +253,8 @@ fn each_mirror_well_keeps_exactly_nw_f_from_its_pair_ring() {
     let least = nearest.iter().copied().reduce(f64::min).unwrap();
     assert_eq!(least, NW_F.value as f64);
     // four mirrors, each above or below its own pair
-    assert_eq!(nearest.iter().filter(|g| **g == NW_F.value as f64).count(), 4);
+    assert_eq!(
+        nearest.iter().filter(|g| **g == NW_F.value as f64).count(),
+        4
+    );
 }

@@ -20,19 +20,45 @@ fn the_ota_holds_the_planned_devices() {
     let netlist = read_back(&ngspice(&ota.circuit).unwrap()).unwrap();
     let (ports, devices) = (netlist.ports, netlist.devices);
     assert_eq!(ports, ["inp", "inn", "out", "vf", "vdd", "vss"]);
-    let find = |nets: [&str; 4]| devices.iter().find(|d| d.nets == nets.map(String::from)).unwrap_or_else(|| panic!("no device on {nets:?}"));
-    let pair = [["x", "inp", "sp", "vss"], ["sp", "sp", "tail", "vss"], ["sn", "sn", "tail", "vss"], ["out", "inn", "sn", "vss"]];
+    let find = |nets: [&str; 4]| {
+        devices
+            .iter()
+            .find(|d| d.nets == nets.map(String::from))
+            .unwrap_or_else(|| panic!("no device on {nets:?}"))
+    };
+    let pair = [
+        ["x", "inp", "sp", "vss"],
+        ["sp", "sp", "tail", "vss"],
+        ["sn", "sn", "tail", "vss"],
+        ["out", "inn", "sn", "vss"],
+    ];
     for nets in pair {
         let d = find(nets);
-        assert_eq!((d.kind, d.w, d.l), (MosKind::HvNmos, 8000, 2000), "{nets:?}");
+        assert_eq!(
+            (d.kind, d.w, d.l),
+            (MosKind::HvNmos, 8000, 2000),
+            "{nets:?}"
+        );
     }
     for nets in [["x", "x", "vdd", "vdd"], ["out", "x", "vdd", "vdd"]] {
         let d = find(nets);
-        assert_eq!((d.kind, d.w, d.l), (MosKind::HvPmos, 3000, 3000), "{nets:?}");
+        assert_eq!(
+            (d.kind, d.w, d.l),
+            (MosKind::HvPmos, 3000, 3000),
+            "{nets:?}"
+        );
     }
     let tail = find(["tail", "vf", "vss", "vss"]);
     assert_eq!((tail.w, tail.l), (4000, 4000));
-    assert_eq!(ota.circuit.devices.iter().filter(|d| d.is_shorted()).count(), 6, "a dummy at each end of three rows");
+    assert_eq!(
+        ota.circuit
+            .devices
+            .iter()
+            .filter(|d| d.is_shorted())
+            .count(),
+        6,
+        "a dummy at each end of three rows"
+    );
 }
 
 fn device(name: &str, nets: [&str; 4]) -> Device {
@@ -102,7 +128,9 @@ fn garbled_or_empty_netlists_are_not_read() {
     for text in cases {
         assert!(read_back(text).is_err(), "read {text:?}");
     }
-    assert!(read_back(".subckt a d g s b\nXm d g s b sg13_hv_nmos w=1u l=1u ng=2\n.ends\n").is_ok());
+    assert!(
+        read_back(".subckt a d g s b\nXm d g s b sg13_hv_nmos w=1u l=1u ng=2\n.ends\n").is_ok()
+    );
 }
 
 #[test]

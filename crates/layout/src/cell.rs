@@ -19,7 +19,10 @@ pub struct Layout {
 
 impl Layout {
     pub fn new(name: impl Into<String>) -> Self {
-        Layout { name: name.into(), ..Default::default() }
+        Layout {
+            name: name.into(),
+            ..Default::default()
+        }
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
@@ -27,35 +30,71 @@ impl Layout {
     }
 
     pub fn label(&mut self, layer: Layer, text: impl Into<String>, rect: &Rect) {
-        self.labels.push(Label { layer, text: text.into(), x: rect.cx(), y: rect.cy() });
+        self.labels.push(Label {
+            layer,
+            text: text.into(),
+            x: rect.cx(),
+            y: rect.cy(),
+        });
     }
 
     /// Copies another layout into this one, moved by (dx, dy).
     pub fn place(&mut self, other: &Layout, dx: i64, dy: i64) {
-        self.shapes.extend(other.shapes.iter().map(|(layer, r)| (*layer, r.shift(dx, dy))));
-        self.labels.extend(other.labels.iter().map(|l| Label { x: l.x + dx, y: l.y + dy, ..l.clone() }));
+        self.shapes.extend(
+            other
+                .shapes
+                .iter()
+                .map(|(layer, r)| (*layer, r.shift(dx, dy))),
+        );
+        self.labels.extend(other.labels.iter().map(|l| Label {
+            x: l.x + dx,
+            y: l.y + dy,
+            ..l.clone()
+        }));
     }
 
     /// The same layout mirrored about the x axis.
     pub fn mirrored_y(&self) -> Layout {
         Layout {
             name: self.name.clone(),
-            shapes: self.shapes.iter().map(|(layer, r)| (*layer, r.mirror_y())).collect(),
-            labels: self.labels.iter().map(|l| Label { y: -l.y, ..l.clone() }).collect(),
+            shapes: self
+                .shapes
+                .iter()
+                .map(|(layer, r)| (*layer, r.mirror_y()))
+                .collect(),
+            labels: self
+                .labels
+                .iter()
+                .map(|l| Label {
+                    y: -l.y,
+                    ..l.clone()
+                })
+                .collect(),
         }
     }
 
     /// Copies the shapes of another layout, moved by (dx, dy), without its labels.
     pub fn place_shapes(&mut self, other: &Layout, dx: i64, dy: i64) {
-        self.shapes.extend(other.shapes.iter().map(|(layer, r)| (*layer, r.shift(dx, dy))));
+        self.shapes.extend(
+            other
+                .shapes
+                .iter()
+                .map(|(layer, r)| (*layer, r.shift(dx, dy))),
+        );
     }
 
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
-        self.shapes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
+        self.shapes
+            .iter()
+            .filter(move |(l, _)| *l == layer)
+            .map(|(_, r)| r)
     }
 
     pub fn bbox(&self) -> Option<Rect> {
-        self.shapes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b))
+        self.shapes
+            .iter()
+            .map(|(_, r)| *r)
+            .reduce(|a, b| a.union(&b))
     }
 
     /// The same layout moved so that its box starts at the origin.

@@ -11,11 +11,21 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Self {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+        Rect {
+            x0: x0.min(x1),
+            y0: y0.min(y1),
+            x1: x0.max(x1),
+            y1: y0.max(y1),
+        }
     }
 
     pub fn centred(cx: i64, cy: i64, width: i64, height: i64) -> Self {
-        Rect::new(cx - width / 2, cy - height / 2, cx - width / 2 + width, cy - height / 2 + height)
+        Rect::new(
+            cx - width / 2,
+            cy - height / 2,
+            cx - width / 2 + width,
+            cy - height / 2 + height,
+        )
     }
 
     pub fn width(&self) -> i64 {
@@ -55,7 +65,12 @@ impl Rect {
     }
 
     pub fn union(&self, other: &Rect) -> Self {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
     }
 
     /// The same box cut or stretched to the rows y0 to y1.
@@ -84,13 +99,22 @@ impl Rect {
     }
 
     pub fn on_grid(&self, grid: i64) -> bool {
-        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % grid == 0)
+        [self.x0, self.y0, self.x1, self.y1]
+            .iter()
+            .all(|v| v % grid == 0)
     }
 }
 
 impl fmt::Display for Rect {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(f, "({:.3}, {:.3}; {:.3}, {:.3})", um(self.x0), um(self.y0), um(self.x1), um(self.y1))
+        write!(
+            f,
+            "({:.3}, {:.3}; {:.3}, {:.3})",
+            um(self.x0),
+            um(self.y0),
+            um(self.x1),
+            um(self.y1)
+        )
     }
 }
 

@@ -85,7 +85,15 @@ impl Layer {
     }
 
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal4 | Layer::Metal5 | Layer::TopMetal1)
+        matches!(
+            self,
+            Layer::Metal1
+                | Layer::Metal2
+                | Layer::Metal3
+                | Layer::Metal4
+                | Layer::Metal5
+                | Layer::TopMetal1
+        )
     }
 
     pub const ALL: [Layer; 22] = [

@@ -1,6 +1,6 @@
 use lef21::{
-    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort,
-    LefShape,
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 
 use crate::cell::Layout;
@@ -12,11 +12,18 @@ fn micron(nm: i64) -> LefDecimal {
 }
 
 fn rect(r: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(micron(r.x0), micron(r.y0)), LefPoint::new(micron(r.x1), micron(r.y1))))
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(micron(r.x0), micron(r.y0)),
+        LefPoint::new(micron(r.x1), micron(r.y1)),
+    ))
 }
 
 fn geometries(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
-    LefLayerGeometries { layer_name: layer.name().into(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+    LefLayerGeometries {
+        layer_name: layer.name().into(),
+        geometries: rects.iter().map(rect).collect(),
+        ..Default::default()
+    }
 }
 
 /// The metal box under each port's label, in the order of the ports.
@@ -24,11 +31,21 @@ pub fn pin_shapes(layout: &Layout, ports: &[String]) -> Result<Vec<(String, Laye
     ports
         .iter()
         .map(|port| {
-            let label = layout.labels.iter().find(|l| &l.text == port).ok_or_else(|| format!("{}: port {port} has no label", layout.name))?;
+            let label = layout
+                .labels
+                .iter()
+                .find(|l| &l.text == port)
+                .ok_or_else(|| format!("{}: port {port} has no label", layout.name))?;
             let under = layout
                 .on(label.layer)
                 .find(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1)
-                .ok_or_else(|| format!("{}: the label of {port} lies on no {}", layout.name, label.layer.name()))?;
+                .ok_or_else(|| {
+                    format!(
+                        "{}: the label of {port} lies on no {}",
+                        layout.name,
+                        label.layer.name()
+                    )
+                })?;
             Ok((port.clone(), label.layer, *under))
         })
         .collect()
@@ -36,8 +53,15 @@ pub fn pin_shapes(layout: &Layout, ports: &[String]) -> Result<Vec<(String, Laye
 
 /// A CLASS BLOCK abstract: each port on the metal under its label, every other metal box as an obstruction.
 /// The layout must have its lower left corner at the origin.
-pub fn abstract_of(layout: &Layout, ports: &[String], supplies: &[&str], grounds: &[&str]) -> Result<LefLibrary, String> {
-    let bbox = layout.bbox().ok_or_else(|| format!("{} is empty", layout.name))?;
+pub fn abstract_of(
+    layout: &Layout,
+    ports: &[String],
+    supplies: &[&str],
+    grounds: &[&str],
+) -> Result<LefLibrary, String> {
+    let bbox = layout
+        .bbox()
+        .ok_or_else(|| format!("{} is empty", layout.name))?;
     if (bbox.x0, bbox.y0) != (0, 0) {
         return Err(format!("{} does not start at the origin", layout.name));
     }
@@ -55,13 +79,20 @@ pub fn abstract_of(layout: &Layout, ports: &[String], supplies: &[&str], grounds
             name: name.clone(),
             direction: Some(LefPinDirection::Inout),
             use_: Some(use_),
-            ports: vec![LefPort { class: None, layers: vec![geometries(*layer, &[*shape])] }],
+            ports: vec![LefPort {
+                class: None,
+                layers: vec![geometries(*layer, &[*shape])],
+            }],
             ..Default::default()
         });
     }
     let mut obs = vec![];
     for layer in Layer::ALL.into_iter().filter(|l| l.is_metal()) {
-        let rest: Vec<Rect> = layout.on(layer).filter(|r| !pins.iter().any(|(_, l, p)| *l == layer && p == *r)).copied().collect();
+        let rest: Vec<Rect> = layout
+            .on(layer)
+            .filter(|r| !pins.iter().any(|(_, l, p)| *l == layer && p == *r))
+            .copied()
+            .collect();
         if !rest.is_empty() {
             obs.push(geometries(layer, &rest));
         }
@@ -96,14 +127,21 @@ mod tests {
     #[test]
     fn pins_follow_the_port_order_and_the_rest_is_obstruction() {
         let ports = ["vss".to_string(), "a".to_string()];
-        let text = abstract_of(&probe(), &ports, &[], &["vss"]).unwrap().to_string().unwrap();
+        let text = abstract_of(&probe(), &ports, &[], &["vss"])
+            .unwrap()
+            .to_string()
+            .unwrap();
         let vss = text.find("PIN vss").unwrap();
         let a = text.find("PIN a").unwrap();
         assert!(vss < a);
         assert!(text.contains("USE GROUND"));
         assert!(text.contains("SIZE 2.000 BY 2.500"));
         let obs = &text[text.find("OBS").unwrap()..];
-        assert!(obs.contains("LAYER Metal2") && !obs.contains("LAYER Metal3") && !obs.contains("LAYER Metal1"));
+        assert!(
+            obs.contains("LAYER Metal2")
+                && !obs.contains("LAYER Metal3")
+                && !obs.contains("LAYER Metal1")
+        );
     }
 
     #[test]

@@ -178,8 +178,11 @@ mod tests {
 
     fn kit_file(relative: &str) -> String {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kits");
-        let path = PathBuf::from(root).join("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks").join(relative);
-        std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()))
+        let path = PathBuf::from(root)
+            .join("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
+            .join(relative);
+        std::fs::read_to_string(&path)
+            .unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()))
     }
 
     fn kit_value(table: &str, key: &str) -> Option<f64> {
@@ -205,10 +208,19 @@ mod tests {
         for rule in ALL {
             let kit = kit_value(&table, &rule.kit_key())
                 .or_else(|| deck_value(&deck, rule.name))
-                .unwrap_or_else(|| panic!("{} is neither in the kit's table nor in its deck", rule.name));
+                .unwrap_or_else(|| {
+                    panic!(
+                        "{} is neither in the kit's table nor in its deck",
+                        rule.name
+                    )
+                });
             let scale = if rule.is_area() { 1e6 } else { 1e3 };
             let kit_nm = (kit * scale).round() as i64;
-            assert_eq!(rule.value, kit_nm, "{} is {} nm here and {} nm in the kit", rule.name, rule.value, kit_nm);
+            assert_eq!(
+                rule.value, kit_nm,
+                "{} is {} nm here and {} nm in the kit",
+                rule.name, rule.value, kit_nm
+            );
         }
     }
 
@@ -217,15 +229,28 @@ mod tests {
         assert_eq!(kit_value("{\"Act_a\": 0.15,\n}", "Act_a"), Some(0.15));
         assert_eq!(kit_value("{\"Act_a\": 0.15,\n}", "nokit_a"), None);
         assert_eq!(kit_value("{\"Act_a\": garbled,\n}", "Act_a"), None);
-        assert_eq!(deck_value("x.output(\"M2.c1\", \"Min. endcap = 0.05\")", "M2.c1"), Some(0.05));
-        assert_eq!(deck_value("x.output(\"M2.c1\", \"Min. endcap = wide\")", "M2.c1"), None);
-        assert_eq!(deck_value("x.output(\"M2.c1\", \"Min. endcap = 0.05\")", "nokit.a"), None);
+        assert_eq!(
+            deck_value("x.output(\"M2.c1\", \"Min. endcap = 0.05\")", "M2.c1"),
+            Some(0.05)
+        );
+        assert_eq!(
+            deck_value("x.output(\"M2.c1\", \"Min. endcap = wide\")", "M2.c1"),
+            None
+        );
+        assert_eq!(
+            deck_value("x.output(\"M2.c1\", \"Min. endcap = 0.05\")", "nokit.a"),
+            None
+        );
     }
 
     #[test]
     fn names_are_unique() {
         for (i, a) in ALL.iter().enumerate() {
-            assert!(ALL[i + 1..].iter().all(|b| b.name != a.name), "{} twice", a.name);
+            assert!(
+                ALL[i + 1..].iter().all(|b| b.name != a.name),
+                "{} twice",
+                a.name
+            );
         }
     }
 }

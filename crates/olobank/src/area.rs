@@ -5,8 +5,10 @@ pub const AREA_TOLERANCE: f64 = 0.01;
 
 /// Reads CELL.area_um2 from a signoff report.json.
 pub fn reported_area(report: &Path, cell: &str) -> Result<f64, String> {
-    let text = std::fs::read_to_string(report).map_err(|e| format!("cannot read {}: {e}", report.display()))?;
-    let json: serde_json::Value = serde_json::from_str(&text).map_err(|e| format!("{} is no JSON report: {e}", report.display()))?;
+    let text = std::fs::read_to_string(report)
+        .map_err(|e| format!("cannot read {}: {e}", report.display()))?;
+    let json: serde_json::Value = serde_json::from_str(&text)
+        .map_err(|e| format!("{} is no JSON report: {e}", report.display()))?;
     let key = format!("{cell}.area_um2");
     json.get("figures")
         .and_then(|f| f.get(&key))
@@ -17,7 +19,9 @@ pub fn reported_area(report: &Path, cell: &str) -> Result<f64, String> {
 /// Compares the two areas; the relative difference is taken against the reported one.
 pub fn compare(generator_um2: f64, reported_um2: f64) -> Result<f64, String> {
     if !(reported_um2 > 0.0) || !(generator_um2 > 0.0) {
-        return Err(format!("areas must be positive (generator {generator_um2}, signoff {reported_um2})"));
+        return Err(format!(
+            "areas must be positive (generator {generator_um2}, signoff {reported_um2})"
+        ));
     }
     let difference = (generator_um2 - reported_um2) / reported_um2;
     if difference.abs() > AREA_TOLERANCE {

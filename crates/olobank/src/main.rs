@@ -1,8 +1,8 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use olobank::area::{compare, reported_area};
 use design::{build, Sizes, NAMES};
+use olobank::area::{compare, reported_area};
 use olobank::op::{corner, predict_q, run as run_op};
 use olobank::views::write_all;
 use olobank::KIT;
@@ -49,11 +49,17 @@ fn area(args: &[String]) -> Result<Vec<PathBuf>, String> {
     }
     for name in names {
         let cell = build(name, &Sizes::default())?;
-        let bbox = cell.layout.bbox().ok_or_else(|| format!("{name} is empty"))?;
+        let bbox = cell
+            .layout
+            .bbox()
+            .ok_or_else(|| format!("{name} is empty"))?;
         let drawn = bbox.area() as f64 / 1e6;
         let reported = reported_area(std::path::Path::new(report), name)?;
         let difference = compare(drawn, reported).map_err(|e| format!("{name}: {e}"))?;
-        println!("{name}.area_um2: generator {drawn:.3}, signoff {reported:.3}, {:+.3}%", difference * 100.0);
+        println!(
+            "{name}.area_um2: generator {drawn:.3}, signoff {reported:.3}, {:+.3}%",
+            difference * 100.0
+        );
     }
     Ok(vec![])
 }
@@ -78,8 +84,13 @@ fn op(args: &[String]) -> Result<Vec<PathBuf>, String> {
             "--vcm" => vcm = number(words.next(), "--vcm")?,
             "--cap" => cap = number(words.next(), "--cap")?,
             "--out" => out = PathBuf::from(words.next().ok_or("--out needs a folder")?),
-            flag if flag.starts_with('-') => return Err(format!("unknown option '{flag}'\n{USAGE}")),
-            text => currents.push((text.to_string(), parse_value(text).ok_or(format!("'{text}' is not a current"))?)),
+            flag if flag.starts_with('-') => {
+                return Err(format!("unknown option '{flag}'\n{USAGE}"))
+            }
+            text => currents.push((
+                text.to_string(),
+                parse_value(text).ok_or(format!("'{text}' is not a current"))?,
+            )),
         }
     }
     if currents.is_empty() {
@@ -126,8 +137,11 @@ fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
     let mut halves: [Vec<f64>; 3] = Default::default();
     let mut words = args.iter();
     while let Some(word) = words.next() {
-        let value = words.next().ok_or(format!("{word} needs a value\n{USAGE}"))?;
-        let number = |text: &str| parse_value(text).ok_or(format!("{word}: '{text}' is not a number"));
+        let value = words
+            .next()
+            .ok_or(format!("{word} needs a value\n{USAGE}"))?;
+        let number =
+            |text: &str| parse_value(text).ok_or(format!("{word}: '{text}' is not a number"));
         match word.as_str() {
             "--c1" => c1 = Some(number(value)?),
             "--c2" => c2 = Some(number(value)?),
@@ -136,7 +150,8 @@ fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
                 let [gm_in, gms_in, gm_d] = parts[..] else {
                     return Err(format!("{word}: '{value}' is not IN:GMS:D"));
                 };
-                let gm = design::sizing::gm_from_op(number(gm_in)?, number(gms_in)?, number(gm_d)?).map_err(|e| format!("{word}: {e}"))?;
+                let gm = design::sizing::gm_from_op(number(gm_in)?, number(gms_in)?, number(gm_d)?)
+                    .map_err(|e| format!("{word}: {e}"))?;
                 halves[word[4..].parse::<usize>().map_err(|_| "no index")? - 2].push(gm);
             }
             _ => return Err(format!("unknown option '{word}'\n{USAGE}")),
@@ -147,12 +162,22 @@ fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
     let mut gm = [0.0; 3];
     for (index, values) in halves.iter().enumerate() {
         if values.len() != 2 {
-            return Err(format!("--gm{} needs both halves of its pair, given {}", index + 2, values.len()));
+            return Err(format!(
+                "--gm{} needs both halves of its pair, given {}",
+                index + 2,
+                values.len()
+            ));
         }
         gm[index] = (values[0] + values[1]) / 2.0;
     }
     let wc = design::sizing::damped_wc(gm[0], gm[1], gm[2], c1, c2)?;
-    println!("gm2 = {:e}\ngm3 = {:e}\ngm4 = {:e}\nwc_hz = {:e}", gm[0], gm[1], gm[2], wc / (2.0 * std::f64::consts::PI));
+    println!(
+        "gm2 = {:e}\ngm3 = {:e}\ngm4 = {:e}\nwc_hz = {:e}",
+        gm[0],
+        gm[1],
+        gm[2],
+        wc / (2.0 * std::f64::consts::PI)
+    );
     Ok(vec![])
 }
 
@@ -182,26 +207,37 @@ fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
             "--kit" => kit = words.next().ok_or("--kit needs a name")?.clone(),
             "--out" => out = PathBuf::from(words.next().ok_or("--out needs a folder")?),
             "--set" => set(&mut sizes, words.next().ok_or("--set needs NAME=VALUE")?)?,
-            flag if flag.starts_with('-') => return Err(format!("unknown option '{flag}'\n{USAGE}")),
+            flag if flag.starts_with('-') => {
+                return Err(format!("unknown option '{flag}'\n{USAGE}"))
+            }
             name => names.push(name.to_string()),
         }
     }
     if kit != KIT {
-        return Err(format!("kit '{kit}' is not supported; olobank draws for {KIT} only"));
+        return Err(format!(
+            "kit '{kit}' is not supported; olobank draws for {KIT} only"
+        ));
     }
     if names.is_empty() {
         names = NAMES.iter().map(|n| n.to_string()).collect();
     }
-    let cells = names.iter().map(|n| build(n, &sizes)).collect::<Result<Vec<_>, _>>()?;
+    let cells = names
+        .iter()
+        .map(|n| build(n, &sizes))
+        .collect::<Result<Vec<_>, _>>()?;
     write_all(&out, &cells)
 }
 
 fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {
-    let (key, value) = assignment.split_once('=').ok_or_else(|| format!("'{assignment}' is not NAME=VALUE"))?;
+    let (key, value) = assignment
+        .split_once('=')
+        .ok_or_else(|| format!("'{assignment}' is not NAME=VALUE"))?;
     if value.trim().is_empty() {
         return Err(format!("{key} has no value; give it in um as {key}=VALUE"));
     }
-    let number: f64 = value.parse().map_err(|_| format!("{key}: '{value}' is not a number"))?;
+    let number: f64 = value
+        .parse()
+        .map_err(|_| format!("{key}: '{value}' is not a number"))?;
     if key == "pair_fingers" {
         if number.fract() != 0.0 || number < 1.0 {
             return Err(format!("pair_fingers must be a whole count, not {value}"));
@@ -209,7 +245,8 @@ fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {
         sizes.pair_fingers = number as u32;
         return Ok(());
     }
-    let nm = layout::nm(number).ok_or_else(|| format!("{key} = {value} um is not on the 1 nm grid"))?;
+    let nm =
+        layout::nm(number).ok_or_else(|| format!("{key} = {value} um is not on the 1 nm grid"))?;
     let slot = match key {
         "pair_w" => &mut sizes.pair_w,
         "pair_l" => &mut sizes.pair_l,

@@ -20,12 +20,20 @@ pub fn write_all(out: &Path, cells: &[Cell]) -> Result<Vec<PathBuf>, String> {
         let [gds, spice, lvs, lef] = paths(out, &cell.layout.name);
         let library = layout::gds::library(&cell.layout.name, &[&cell.layout])?;
         let mut bytes = vec![];
-        library.write(&mut bytes).map_err(|e| format!("{}: cannot encode GDS: {e:?}", cell.layout.name))?;
+        library
+            .write(&mut bytes)
+            .map_err(|e| format!("{}: cannot encode GDS: {e:?}", cell.layout.name))?;
         staged.push((gds, bytes));
-        staged.push((spice, circuit::writers::ngspice(&cell.circuit)?.into_bytes()));
+        staged.push((
+            spice,
+            circuit::writers::ngspice(&cell.circuit)?.into_bytes(),
+        ));
         staged.push((lvs, circuit::writers::lvs(&cell.circuit)?.into_bytes()));
-        let abstract_view = layout::lef::abstract_of(&cell.layout, &cell.circuit.ports, &["vdd"], &["vss"])?;
-        let text = abstract_view.to_string().map_err(|e| format!("{}: cannot write LEF: {e:?}", cell.layout.name))?;
+        let abstract_view =
+            layout::lef::abstract_of(&cell.layout, &cell.circuit.ports, &["vdd"], &["vss"])?;
+        let text = abstract_view
+            .to_string()
+            .map_err(|e| format!("{}: cannot write LEF: {e:?}", cell.layout.name))?;
         staged.push((lef, text.into_bytes()));
     }
     let mut written = vec![];
@@ -33,8 +41,10 @@ pub fn write_all(out: &Path, cells: &[Cell]) -> Result<Vec<PathBuf>, String> {
         let folder = path.parent().ok_or("no folder")?;
         fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
         let temporary = path.with_extension("partial");
-        fs::write(&temporary, bytes).map_err(|e| format!("cannot write {}: {e}", temporary.display()))?;
-        fs::rename(&temporary, path).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+        fs::write(&temporary, bytes)
+            .map_err(|e| format!("cannot write {}: {e}", temporary.display()))?;
+        fs::rename(&temporary, path)
+            .map_err(|e| format!("cannot write {}: {e}", path.display()))?;
         written.push(path.clone());
     }
     Ok(written)

@@ -10,13 +10,31 @@ fn folder(tag: &str) -> PathBuf {
 fn files_under(path: &Path) -> usize {
     match std::fs::read_dir(path) {
         Err(_) => 0,
-        Ok(entries) => entries.flatten().map(|e| if e.path().is_dir() { files_under(&e.path()) } else { 1 }).sum(),
+        Ok(entries) => entries
+            .flatten()
+            .map(|e| {
+                if e.path().is_dir() {
+                    files_under(&e.path())
+                } else {
+                    1
+                }
+            })
+            .sum(),
     }
 }
 
 fn run(args: &[&str], out: &Path) -> (bool, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_olobank")).arg("views").arg("--out").arg(out).args(args).output().unwrap();
-    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
+    let output = Command::new(env!("CARGO_BIN_EXE_olobank"))
+        .arg("views")
+        .arg("--out")
+        .arg(out)
+        .args(args)
+        .output()
+        .unwrap();
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
 }
 
 #[test]
@@ -26,7 +44,14 @@ fn every_view_of_every_cell_is_written() {
     assert!(ok, "{stderr}");
     // four views of ten drawn cells
     assert_eq!(files_under(&out), 40);
-    for name in ["ota", "replica", "cap_array", "tail_bank", "ladder_segment", "channel"] {
+    for name in [
+        "ota",
+        "replica",
+        "cap_array",
+        "tail_bank",
+        "ladder_segment",
+        "channel",
+    ] {
         assert!(out.join("gds").join(format!("{name}.gds")).exists());
         assert!(out.join("lef").join(format!("{name}.lef")).exists());
         assert!(out.join("spice").join(format!("{name}.spice")).exists());
@@ -44,12 +69,24 @@ fn bad_input_writes_nothing_and_says_why() {
         (&["--set", "mirror_l=0.395", "mirror"], "Gat.a4"),
         (&["--set", "tail_w=0.295", "replica"], "finger width"),
         (&["--set", "pair_fingers=3", "pair"], "even finger count"),
-        (&["--set", "pair_fingers=3", "replica", "ota"], "even finger count"),
-        (&["--set", "cap_unit=9.O75", "cap_array"], "cap_unit: '9.O75' is not a number"),
-        (&["--set", "cap_unit=", "cap_array", "ota"], "cap_unit has no value"),
+        (
+            &["--set", "pair_fingers=3", "replica", "ota"],
+            "even finger count",
+        ),
+        (
+            &["--set", "cap_unit=9.O75", "cap_array"],
+            "cap_unit: '9.O75' is not a number",
+        ),
+        (
+            &["--set", "cap_unit=", "cap_array", "ota"],
+            "cap_unit has no value",
+        ),
         (&["--set", "cap_unit", "cap_array"], "not NAME=VALUE"),
         (&["cap_array", "--set"], "--set needs NAME=VALUE"),
-        (&["--set", "cap_unit=1.135", "cap_array", "channel"], "MIM.a"),
+        (
+            &["--set", "cap_unit=1.135", "cap_array", "channel"],
+            "MIM.a",
+        ),
         (&["--set", "segment_w=0.495", "ladder_segment"], "Rppd.a"),
         (&["--set", "cap_unit=1.135", "channel"], "MIM.a"),
     ];
@@ -57,7 +94,10 @@ fn bad_input_writes_nothing_and_says_why() {
         let out = folder("bad");
         let (ok, stderr) = run(args, &out);
         assert!(!ok, "{args:?} passed");
-        assert!(stderr.contains(says), "{args:?}: '{stderr}' does not say {says}");
+        assert!(
+            stderr.contains(says),
+            "{args:?}: '{stderr}' does not say {says}"
+        );
         assert_eq!(files_under(&out), 0, "{args:?} left files behind");
     }
 }
@@ -65,19 +105,48 @@ fn bad_input_writes_nothing_and_says_why() {
 #[test]
 fn sizes_just_at_the_minimum_are_taken() {
     let out = folder("edge");
-    let (ok, stderr) = run(&["--set", "pair_l=0.45", "--set", "tail_w=0.3", "hv_nmos", "replica"], &out);
+    let (ok, stderr) = run(
+        &[
+            "--set",
+            "pair_l=0.45",
+            "--set",
+            "tail_w=0.3",
+            "hv_nmos",
+            "replica",
+        ],
+        &out,
+    );
     assert!(ok, "{stderr}");
     assert_eq!(files_under(&out), 8);
     std::fs::remove_dir_all(&out).unwrap();
 }
 
 fn wc(args: &[&str]) -> (bool, String, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_olobank")).arg("wc").args(args).output().unwrap();
-    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+    let output = Command::new(env!("CARGO_BIN_EXE_olobank"))
+        .arg("wc")
+        .args(args)
+        .output()
+        .unwrap();
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
 }
 
 const HALVES: [&str; 12] = [
-    "--gm2", "1u:1.2u:1u", "--gm2", "1u:1.2u:1u", "--gm3", "1u:1.2u:1u", "--gm3", "1u:1.2u:1u", "--gm4", "0.1u:0.12u:0.1u", "--gm4", "0.1u:0.12u:0.1u",
+    "--gm2",
+    "1u:1.2u:1u",
+    "--gm2",
+    "1u:1.2u:1u",
+    "--gm3",
+    "1u:1.2u:1u",
+    "--gm3",
+    "1u:1.2u:1u",
+    "--gm4",
+    "0.1u:0.12u:0.1u",
+    "--gm4",
+    "0.1u:0.12u:0.1u",
 ];
 
 #[test]
@@ -88,7 +157,12 @@ fn wc_from_the_halves_of_each_pair() {
     args.extend(HALVES);
     let (ok, stdout, stderr) = wc(&args);
     assert!(ok, "{stderr}");
-    let value: f64 = stdout.lines().find_map(|l| l.strip_prefix("wc_hz = ")).expect("no wc_hz line").parse().unwrap();
+    let value: f64 = stdout
+        .lines()
+        .find_map(|l| l.strip_prefix("wc_hz = "))
+        .expect("no wc_hz line")
+        .parse()
+        .unwrap();
     assert!((value / 36_126.3 - 1.0).abs() < 1e-4, "{value}");
 
     // the halves are averaged, so their order does not matter
@@ -105,14 +179,37 @@ fn wc_from_the_halves_of_each_pair() {
 fn wc_refuses_missing_or_garbled_values() {
     let cases: [(Vec<&str>, &str); 5] = [
         (HALVES.to_vec(), "--c1 is missing"),
-        ([&["--c1", "2p", "--c2", "2p"][..], &HALVES[..10]].concat(), "--gm4 needs both halves"),
-        ([&["--c1", "2p", "--c2", "2x"][..], &HALVES[..]].concat(), "'2x' is not a number"),
-        ([&["--c1", "2p", "--c2", "2p", "--gm2", "1u:1u"][..], &HALVES[2..]].concat(), "is not IN:GMS:D"),
-        ([&["--c1", "2p", "--c2", "2p", "--gm2", "1u:1.2u:-1u"][..], &HALVES[2..]].concat(), "positive"),
+        (
+            [&["--c1", "2p", "--c2", "2p"][..], &HALVES[..10]].concat(),
+            "--gm4 needs both halves",
+        ),
+        (
+            [&["--c1", "2p", "--c2", "2x"][..], &HALVES[..]].concat(),
+            "'2x' is not a number",
+        ),
+        (
+            [
+                &["--c1", "2p", "--c2", "2p", "--gm2", "1u:1u"][..],
+                &HALVES[2..],
+            ]
+            .concat(),
+            "is not IN:GMS:D",
+        ),
+        (
+            [
+                &["--c1", "2p", "--c2", "2p", "--gm2", "1u:1.2u:-1u"][..],
+                &HALVES[2..],
+            ]
+            .concat(),
+            "positive",
+        ),
     ];
     for (args, says) in cases {
         let (ok, _, stderr) = wc(&args);
         assert!(!ok, "{args:?} passed");
-        assert!(stderr.contains(says), "{args:?}: '{stderr}' does not say {says}");
+        assert!(
+            stderr.contains(says),
+            "{args:?}: '{stderr}' does not say {says}"
+        );
     }
 }

@@ -24,16 +24,38 @@ fn sizing_gm_against_ac() {
         let gm = point.transconductance().unwrap();
         let kappa_error = (gm.from_kappa - gm.from_ac) / gm.from_ac;
         let op_error = (gm.from_op - gm.from_ac) / gm.from_ac;
-        assert!(kappa_error.abs() < 0.10, "{tag}: kappa form {:.4e} S against .ac {:.4e} S", gm.from_kappa, gm.from_ac);
-        assert!(op_error.abs() < 0.01, "{tag}: operating-point form {:.4e} S against .ac {:.4e} S", gm.from_op, gm.from_ac);
-        assert!((point.ib / current - 1.0).abs() < 0.05, "{tag}: tail carries {:e} A", point.ib);
+        assert!(
+            kappa_error.abs() < 0.10,
+            "{tag}: kappa form {:.4e} S against .ac {:.4e} S",
+            gm.from_kappa,
+            gm.from_ac
+        );
+        assert!(
+            op_error.abs() < 0.01,
+            "{tag}: operating-point form {:.4e} S against .ac {:.4e} S",
+            gm.from_op,
+            gm.from_ac
+        );
+        assert!(
+            (point.ib / current - 1.0).abs() < 0.05,
+            "{tag}: tail carries {:e} A",
+            point.ib
+        );
 
         // output conductance by hand: the mirror's output device, and the input device's gds
         // divided down by its degeneration, gds gm_d / (gm_d + gms_in)
-        let (load, input, diode) = (point.device("load_out").unwrap(), point.device("pair_in_n").unwrap(), point.device("pair_deg_n").unwrap());
+        let (load, input, diode) = (
+            point.device("load_out").unwrap(),
+            point.device("pair_in_n").unwrap(),
+            point.device("pair_deg_n").unwrap(),
+        );
         let gm_diode = diode.gm + diode.gds;
         let go_hand = load.gds + input.gds * gm_diode / (gm_diode + input.gms());
-        assert!((go_hand / point.go_ac - 1.0).abs() < 0.10, "{tag}: go by hand {go_hand:.4e} S against .ac {:.4e} S", point.go_ac);
+        assert!(
+            (go_hand / point.go_ac - 1.0).abs() < 0.10,
+            "{tag}: go by hand {go_hand:.4e} S against .ac {:.4e} S",
+            point.go_ac
+        );
         std::fs::remove_dir_all(&out).unwrap();
     }
 }
@@ -44,7 +66,10 @@ fn op_command_refuses_bad_input() {
         (&["--corner", "nocorner", "100n"], "no corner 'nocorner'"),
         (&["100x"], "not a current"),
         (&[], "at least one tail current"),
-        (&["--limits", "no/such/limits.toml", "100n"], "no/such/limits.toml"),
+        (
+            &["--limits", "no/such/limits.toml", "100n"],
+            "no/such/limits.toml",
+        ),
         (&["--", "-100n"], "unknown option"),
     ];
     for (args, says) in cases {
@@ -59,7 +84,10 @@ fn op_command_refuses_bad_input() {
             .unwrap();
         let stderr = String::from_utf8_lossy(&output.stderr);
         assert!(!output.status.success(), "{args:?} passed");
-        assert!(stderr.contains(says), "{args:?}: '{stderr}' does not say {says}");
+        assert!(
+            stderr.contains(says),
+            "{args:?}: '{stderr}' does not say {says}"
+        );
         assert!(!out.exists(), "{args:?} left a run folder");
     }
 }

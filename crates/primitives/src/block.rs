@@ -68,7 +68,12 @@ impl Block {
             t.rect = t.rect.mirror_y();
         }
         let [bottom, top, left, right] = self.ring.sides;
-        self.ring.sides = [top.mirror_y(), bottom.mirror_y(), left.mirror_y(), right.mirror_y()];
+        self.ring.sides = [
+            top.mirror_y(),
+            bottom.mirror_y(),
+            left.mirror_y(),
+            right.mirror_y(),
+        ];
         self.ring.inner = self.ring.inner.mirror_y();
         self.ring.outer = self.ring.outer.mirror_y();
         self.tgo = self.tgo.mirror_y();
@@ -87,14 +92,30 @@ pub fn via2(layout: &mut Layout, x: i64, y: i64) {
 pub fn drop(layout: &mut Layout, x: i64, from: i64, to: i64) {
     via1(layout, x, from);
     via2(layout, x, to);
-    layout.add(Layer::Metal2, Rect::new(x - WIRE / 2, from.min(to) - WIRE / 2, x + WIRE / 2, from.max(to) + WIRE / 2));
+    layout.add(
+        Layer::Metal2,
+        Rect::new(
+            x - WIRE / 2,
+            from.min(to) - WIRE / 2,
+            x + WIRE / 2,
+            from.max(to) + WIRE / 2,
+        ),
+    );
 }
 
 /// A vertical Metal2 wire with Via1 at both ends.
 pub fn jumper(layout: &mut Layout, x: i64, from: i64, to: i64) {
     via1(layout, x, from);
     via1(layout, x, to);
-    layout.add(Layer::Metal2, Rect::new(x - WIRE / 2, from.min(to) - WIRE / 2, x + WIRE / 2, from.max(to) + WIRE / 2));
+    layout.add(
+        Layer::Metal2,
+        Rect::new(
+            x - WIRE / 2,
+            from.min(to) - WIRE / 2,
+            x + WIRE / 2,
+            from.max(to) + WIRE / 2,
+        ),
+    );
 }
 
 fn dummy_spec(spec: &RowSpec, name: &str, net: &str) -> RowSpec {
@@ -124,7 +145,11 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
 
     let mut x = 0;
     if spec.dummies {
-        let left = draw_row(&dummy_spec(&spec.row, &format!("{}_dummy_left", spec.name), &spec.ring_net))?;
+        let left = draw_row(&dummy_spec(
+            &spec.row,
+            &format!("{}_dummy_left", spec.name),
+            &spec.ring_net,
+        ))?;
         x = left.active.x1 + DUMMY_GAP;
         rows.push((left, 0));
     }
@@ -133,23 +158,46 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
     let main_index = rows.len();
     rows.push((main, main_x));
     if spec.dummies {
-        let right = draw_row(&dummy_spec(&spec.row, &format!("{}_dummy_right", spec.name), &spec.ring_net))?;
+        let right = draw_row(&dummy_spec(
+            &spec.row,
+            &format!("{}_dummy_right", spec.name),
+            &spec.ring_net,
+        ))?;
         rows.push((right, x));
     }
     for (row, dx) in &rows {
         layout.place(&row.layout, *dx, 0);
         devices.extend(row.devices.iter().cloned());
     }
-    let interior = rows.iter().map(|(r, dx)| r.outline.shift(*dx, 0)).reduce(|a, b| a.union(&b)).ok_or("empty block")?;
+    let interior = rows
+        .iter()
+        .map(|(r, dx)| r.outline.shift(*dx, 0))
+        .reduce(|a, b| a.union(&b))
+        .ok_or("empty block")?;
     let w = spec.row.w;
-    let head_y = (w + HEAD_CONTACT - M1_C1.value, w + HEAD_CONTACT + CNT_A.value + M1_C1.value);
+    let head_y = (
+        w + HEAD_CONTACT - M1_C1.value,
+        w + HEAD_CONTACT + CNT_A.value + M1_C1.value,
+    );
 
     // oxide and implants
     let tgo = interior.grow(TGO_C.value);
     layout.add(Layer::ThickGateOx, tgo);
     if kind == MosKind::HvPmos {
-        let active = rows.iter().map(|(r, dx)| r.active.shift(*dx, 0)).reduce(|a, b| a.union(&b)).unwrap();
-        layout.add(Layer::PSd, Rect::new(active.x0 - PSD_C.value, active.y0 - PSD_I1.value, active.x1 + PSD_C.value, interior.y1 + PSD_I1.value));
+        let active = rows
+            .iter()
+            .map(|(r, dx)| r.active.shift(*dx, 0))
+            .reduce(|a, b| a.union(&b))
+            .unwrap();
+        layout.add(
+            Layer::PSd,
+            Rect::new(
+                active.x0 - PSD_C.value,
+                active.y0 - PSD_I1.value,
+                active.x1 + PSD_C.value,
+                interior.y1 + PSD_I1.value,
+            ),
+        );
     }
 
     // tracks and ring
@@ -164,14 +212,24 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
         clear.x1,
         clear.y1.max(highest + WIRE),
     );
-    let ring_kind = if kind == MosKind::HvNmos { RingKind::PTap } else { RingKind::NTap };
+    let ring_kind = if kind == MosKind::HvNmos {
+        RingKind::PTap
+    } else {
+        RingKind::NTap
+    };
     let ring = draw_ring(&mut layout, ring_kind, &spec.ring_net, inner);
     let mut tracks = vec![];
     for (i, net) in spec.below.iter().enumerate() {
-        tracks.push(Terminal { net: net.clone(), rect: Rect::centred(0, below_y(i), 0, WIRE) });
+        tracks.push(Terminal {
+            net: net.clone(),
+            rect: Rect::centred(0, below_y(i), 0, WIRE),
+        });
     }
     for (i, net) in spec.above.iter().enumerate() {
-        tracks.push(Terminal { net: net.clone(), rect: Rect::centred(0, above_y(i), 0, WIRE) });
+        tracks.push(Terminal {
+            net: net.clone(),
+            rect: Rect::centred(0, above_y(i), 0, WIRE),
+        });
     }
     for t in &mut tracks {
         t.rect = Rect::new(ring.outer.x0, t.rect.y0, ring.outer.x1, t.rect.y1);
@@ -188,41 +246,84 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
                 raise(&mut layout, &strip.rect.shift(*dx, 0), head_y.1);
             }
             let bar = Rect::new(row.active.x0 + dx, head_y.0, row.active.x1 + dx, head_y.1);
-            let reach = if index < main_index { Rect::new(ring.inner.x0, head_y.0, bar.x1, head_y.1) } else { Rect::new(bar.x0, head_y.0, ring.inner.x1, head_y.1) };
+            let reach = if index < main_index {
+                Rect::new(ring.inner.x0, head_y.0, bar.x1, head_y.1)
+            } else {
+                Rect::new(bar.x0, head_y.0, ring.inner.x1, head_y.1)
+            };
             layout.add(Layer::Metal1, reach);
         }
     }
 
     // local Metal1 of the main row
     let main = &rows[main_index].0;
-    let strips: Vec<Terminal> = main.strips.iter().map(|t| Terminal { net: t.net.clone(), rect: t.rect.shift(main_x, 0) }).collect();
-    let heads: Vec<Terminal> = main.heads.iter().map(|t| Terminal { net: t.net.clone(), rect: t.rect.shift(main_x, 0) }).collect();
+    let strips: Vec<Terminal> = main
+        .strips
+        .iter()
+        .map(|t| Terminal {
+            net: t.net.clone(),
+            rect: t.rect.shift(main_x, 0),
+        })
+        .collect();
+    let heads: Vec<Terminal> = main
+        .heads
+        .iter()
+        .map(|t| Terminal {
+            net: t.net.clone(),
+            rect: t.rect.shift(main_x, 0),
+        })
+        .collect();
     let mut strapped_strips = vec![];
     let mut strapped_gates = vec![];
     for &(s, g) in &spec.straps {
-        let (strip, head) = (strips.get(s).ok_or("strap to a missing strip")?, heads.get(g).ok_or("strap to a missing gate")?);
+        let (strip, head) = (
+            strips.get(s).ok_or("strap to a missing strip")?,
+            heads.get(g).ok_or("strap to a missing gate")?,
+        );
         if !main.strappable || (s != g && s != g + 1) {
-            return Err(format!("{}: strip {s} cannot be strapped to gate {g}", spec.name));
+            return Err(format!(
+                "{}: strip {s} cannot be strapped to gate {g}",
+                spec.name
+            ));
         }
         if strip.net != head.net {
-            return Err(format!("{}: strap joins {} to {}", spec.name, strip.net, head.net));
+            return Err(format!(
+                "{}: strap joins {} to {}",
+                spec.name, strip.net, head.net
+            ));
         }
         raise(&mut layout, &strip.rect, head.rect.y1);
-        layout.add(Layer::Metal1, strip.rect.union(&head.rect).intersect_y(head.rect.y0, head.rect.y1));
+        layout.add(
+            Layer::Metal1,
+            strip
+                .rect
+                .union(&head.rect)
+                .intersect_y(head.rect.y0, head.rect.y1),
+        );
         strapped_strips.push(s);
         strapped_gates.push(g);
     }
     let gate_terminals = if spec.gate_bar {
         let net = &heads[0].net;
         if heads.iter().any(|h| &h.net != net) {
-            return Err(format!("{}: a gate bar joins gates of different nets", spec.name));
+            return Err(format!(
+                "{}: a gate bar joins gates of different nets",
+                spec.name
+            ));
         }
-        let mut bar = heads.iter().map(|h| h.rect).reduce(|a, b| a.union(&b)).unwrap();
+        let mut bar = heads
+            .iter()
+            .map(|h| h.rect)
+            .reduce(|a, b| a.union(&b))
+            .unwrap();
         strapped_gates.clear();
         if let Some(s) = spec.bar_strap {
             let strip = strips.get(s).ok_or("bar strap to a missing strip")?;
             if &strip.net != net || !main.strappable {
-                return Err(format!("{}: the gate bar cannot be strapped to strip {s}", spec.name));
+                return Err(format!(
+                    "{}: the gate bar cannot be strapped to strip {s}",
+                    spec.name
+                ));
             }
             raise(&mut layout, &strip.rect, bar.y1);
             bar = bar.union(&strip.rect).intersect_y(bar.y0, bar.y1);
@@ -230,34 +331,59 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
             strapped_gates.push(0);
         }
         layout.add(Layer::Metal1, bar);
-        vec![Terminal { net: net.clone(), rect: heads[heads.len() / 2].rect }]
+        vec![Terminal {
+            net: net.clone(),
+            rect: heads[heads.len() / 2].rect,
+        }]
     } else {
         heads.clone()
     };
 
     // Metal2 down to the tracks below and up to the tracks above
-    let track_y = |net: &str, list: &[String], at: &dyn Fn(usize) -> i64| list.iter().position(|n| n == net).map(at);
+    let track_y = |net: &str, list: &[String], at: &dyn Fn(usize) -> i64| {
+        list.iter().position(|n| n == net).map(at)
+    };
     for (i, strip) in strips.iter().enumerate() {
         match track_y(&strip.net, &spec.below, &below_y) {
             Some(y) => drop(&mut layout, strip.rect.cx(), strip.rect.y0 + WIRE / 2, y),
             None if strapped_strips.contains(&i) => {}
-            None => return Err(format!("{}: strip {i} ({}) reaches no track", spec.name, strip.net)),
+            None => {
+                return Err(format!(
+                    "{}: strip {i} ({}) reaches no track",
+                    spec.name, strip.net
+                ))
+            }
         }
     }
     for (i, head) in gate_terminals.iter().enumerate() {
         match track_y(&head.net, &spec.above, &above_y) {
             Some(y) => drop(&mut layout, head.rect.cx(), head.rect.cy(), y),
             None if strapped_gates.contains(&i) => {}
-            None => return Err(format!("{}: gate {i} ({}) reaches no track", spec.name, head.net)),
+            None => {
+                return Err(format!(
+                    "{}: gate {i} ({}) reaches no track",
+                    spec.name, head.net
+                ))
+            }
         }
     }
 
     // ties from the ring to its own tracks
     let tie_x = ring.inner.x0 + TIE_COLUMN / 2;
     for t in tracks.iter().filter(|t| t.net == spec.ring_net) {
-        let side = if t.rect.cy() < interior.y0 { ring.bottom() } else { ring.top() };
+        let side = if t.rect.cy() < interior.y0 {
+            ring.bottom()
+        } else {
+            ring.top()
+        };
         drop(&mut layout, tie_x, side.cy(), t.rect.cy());
     }
 
-    Ok(Block { layout, devices, tracks, ring, tgo })
+    Ok(Block {
+        layout,
+        devices,
+        tracks,
+        ring,
+        tgo,
+    })
 }

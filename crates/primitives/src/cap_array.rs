@@ -30,7 +30,8 @@ pub struct Plate {
 /// dummy patch with one cut between the necks of two neighbouring columns.
 pub fn smallest_unit() -> i64 {
     let column = TM1_A.value + 2 * INSET;
-    let between_necks = NECK + 2 * TM1_B.value + TM1_A.value.max(TV1_A.value + 2 * TV1_D.value) - GAP;
+    let between_necks =
+        NECK + 2 * TM1_B.value + TM1_A.value.max(TV1_A.value + 2 * TV1_D.value) - GAP;
     column.max(between_necks).max(MIM_A.value)
 }
 
@@ -38,17 +39,32 @@ pub fn smallest_unit() -> i64 {
 pub fn check_unit(unit: i64) -> Result<(), String> {
     let side = unit as f64 / 1e3;
     if unit % GRID.value != 0 {
-        return Err(format!("cap_cmim unit {side:.3} um is off the {} nm grid", GRID.value));
+        return Err(format!(
+            "cap_cmim unit {side:.3} um is off the {} nm grid",
+            GRID.value
+        ));
     }
     if unit < MIM_A.value {
-        return Err(format!("cap_cmim unit {side:.3} um is below {} ({:.2} um)", MIM_A.name, MIM_A.value as f64 / 1e3));
+        return Err(format!(
+            "cap_cmim unit {side:.3} um is below {} ({:.2} um)",
+            MIM_A.name,
+            MIM_A.value as f64 / 1e3
+        ));
     }
     let area = unit as i128 * unit as i128;
     if area < MIM_F.value as i128 {
-        return Err(format!("cap_cmim unit {side:.3} um is below {} ({:.2} um2)", MIM_F.name, MIM_F.value as f64 / 1e6));
+        return Err(format!(
+            "cap_cmim unit {side:.3} um is below {} ({:.2} um2)",
+            MIM_F.name,
+            MIM_F.value as f64 / 1e6
+        ));
     }
     if area > MIM_G.value as i128 {
-        return Err(format!("cap_cmim unit {side:.3} um is above {} ({:.0} um2)", MIM_G.name, MIM_G.value as f64 / 1e6));
+        return Err(format!(
+            "cap_cmim unit {side:.3} um is above {} ({:.0} um2)",
+            MIM_G.name,
+            MIM_G.value as f64 / 1e6
+        ));
     }
     if unit < smallest_unit() {
         return Err(format!(
@@ -68,14 +84,19 @@ pub fn column_order(groups: &[(&str, usize)]) -> Result<Vec<usize>, String> {
     let mut columns = vec![];
     for (name, units) in groups {
         if *units == 0 || units % ROWS != 0 {
-            return Err(format!("{name}: {units} units do not fill whole columns of {ROWS}"));
+            return Err(format!(
+                "{name}: {units} units do not fill whole columns of {ROWS}"
+            ));
         }
         columns.push(units / ROWS);
     }
     let odd: Vec<usize> = (0..groups.len()).filter(|&g| columns[g] % 2 == 1).collect();
     if odd.len() > 1 {
         let names: Vec<&str> = odd.iter().map(|&g| groups[g].0).collect();
-        return Err(format!("{} each have an odd column count, so they cannot share the middle column", names.join(" and ")));
+        return Err(format!(
+            "{} each have an odd column count, so they cannot share the middle column",
+            names.join(" and ")
+        ));
     }
 
     // left half interleaved, each group placed where it lags its share most
@@ -86,7 +107,11 @@ pub fn column_order(groups: &[(&str, usize)]) -> Result<Vec<usize>, String> {
     for _ in 0..total {
         let next = (0..groups.len())
             .filter(|&g| placed[g] < halves[g])
-            .min_by(|&a, &b| (placed[a] * halves[b]).cmp(&(placed[b] * halves[a])).then(a.cmp(&b)))
+            .min_by(|&a, &b| {
+                (placed[a] * halves[b])
+                    .cmp(&(placed[b] * halves[a]))
+                    .then(a.cmp(&b))
+            })
             .ok_or("no group left to place")?;
         placed[next] += 1;
         left.push(next);
@@ -102,13 +127,25 @@ pub fn centroids(plates: &[Plate], groups: &[&str]) -> Result<Vec<(f64, f64)>, S
     groups
         .iter()
         .map(|group| {
-            let mine: Vec<&Rect> = plates.iter().filter(|p| p.group.as_deref() == Some(*group)).map(|p| &p.rect).collect();
+            let mine: Vec<&Rect> = plates
+                .iter()
+                .filter(|p| p.group.as_deref() == Some(*group))
+                .map(|p| &p.rect)
+                .collect();
             if mine.is_empty() {
                 return Err(format!("group {group} has no plate"));
             }
             let weight: f64 = mine.iter().map(|r| r.area() as f64).sum();
-            let x = mine.iter().map(|r| r.area() as f64 * (r.x0 + r.x1) as f64 / 2.0).sum::<f64>() / weight;
-            let y = mine.iter().map(|r| r.area() as f64 * (r.y0 + r.y1) as f64 / 2.0).sum::<f64>() / weight;
+            let x = mine
+                .iter()
+                .map(|r| r.area() as f64 * (r.x0 + r.x1) as f64 / 2.0)
+                .sum::<f64>()
+                / weight;
+            let y = mine
+                .iter()
+                .map(|r| r.area() as f64 * (r.y0 + r.y1) as f64 / 2.0)
+                .sum::<f64>()
+                / weight;
             Ok((x, y))
         })
         .collect()
@@ -162,14 +199,35 @@ pub fn drawn_plates(layout: &Layout) -> Result<Vec<Plate>, String> {
     }
     let mut plates = vec![];
     for plate in layout.on(Layer::Mim) {
-        let cut = layout.on(Layer::Vmim).find(|c| plate.contains(c)).ok_or_else(|| format!("the plate at {plate} has no Vmim cut"))?;
-        let index = metal.iter().position(|r| r.contains(cut)).ok_or_else(|| format!("the cut at {cut} has no TopMetal1 over it"))?;
+        let cut = layout
+            .on(Layer::Vmim)
+            .find(|c| plate.contains(c))
+            .ok_or_else(|| format!("the plate at {plate} has no Vmim cut"))?;
+        let index = metal
+            .iter()
+            .position(|r| r.contains(cut))
+            .ok_or_else(|| format!("the cut at {cut} has no TopMetal1 over it"))?;
         let component = root(&mut parent, index);
-        let groups: Vec<&String> = named.iter().filter(|(c, _)| *c == component).map(|(_, text)| text).collect();
+        let groups: Vec<&String> = named
+            .iter()
+            .filter(|(c, _)| *c == component)
+            .map(|(_, text)| text)
+            .collect();
         match groups[..] {
-            [] => plates.push(Plate { group: None, rect: *plate }),
-            [one] => plates.push(Plate { group: Some(one.clone()), rect: *plate }),
-            _ => return Err(format!("the plate at {plate} reaches {} labels", groups.len())),
+            [] => plates.push(Plate {
+                group: None,
+                rect: *plate,
+            }),
+            [one] => plates.push(Plate {
+                group: Some(one.clone()),
+                rect: *plate,
+            }),
+            _ => {
+                return Err(format!(
+                    "the plate at {plate} reaches {} labels",
+                    groups.len()
+                ))
+            }
         }
     }
     Ok(plates)
@@ -184,7 +242,10 @@ pub fn unit_plates(unit: i64, groups: &[(&str, usize)]) -> Result<Vec<Plate>, St
     for row in 0..ROWS as i64 {
         for (column, group) in order.iter().enumerate() {
             let (x, y) = (column as i64 * pitch, row * pitch);
-            plates.push(Plate { group: Some(groups[*group].0.to_string()), rect: Rect::new(x, y, x + unit, y + unit) });
+            plates.push(Plate {
+                group: Some(groups[*group].0.to_string()),
+                rect: Rect::new(x, y, x + unit, y + unit),
+            });
         }
     }
     Ok(plates)
@@ -205,30 +266,84 @@ const PATCH_REACH: i64 = STRIP + MIM_E.value + TV1_A.value + TV1_D.value;
 /// A dummy strip: its MIM, a line of Vmim cuts under a TopMetal1 patch, and TopVia1 cuts from the patch down
 /// to Metal5 on the side away from the units, so that its top plate sits on vss. The patch covers `span`
 /// along the strip, and the cuts the part of it over the strip.
-fn dummy_strip(layout: &mut Layout, strip: &Rect, span: (i64, i64), horizontal: bool, outward: bool) -> Result<(), String> {
+fn dummy_strip(
+    layout: &mut Layout,
+    strip: &Rect,
+    span: (i64, i64),
+    horizontal: bool,
+    outward: bool,
+) -> Result<(), String> {
     layout.add(Layer::Mim, *strip);
     let (a, b) = span;
     let (cuts, ties, patch) = if horizontal {
-        let cuts = Rect::new(a.max(strip.x0) + TV1_D.value, strip.y0 + MIM_D.value, b.min(strip.x1) - TV1_D.value, strip.y1 - MIM_D.value);
-        let tie_y = if outward { strip.y1 + MIM_E.value } else { strip.y0 - MIM_E.value - TV1_A.value };
-        let patch = if outward {
-            Rect::new(a, strip.y0 + MIM_D.value - TV1_D.value, b, strip.y0 + PATCH_REACH)
+        let cuts = Rect::new(
+            a.max(strip.x0) + TV1_D.value,
+            strip.y0 + MIM_D.value,
+            b.min(strip.x1) - TV1_D.value,
+            strip.y1 - MIM_D.value,
+        );
+        let tie_y = if outward {
+            strip.y1 + MIM_E.value
         } else {
-            Rect::new(a, strip.y1 - PATCH_REACH, b, strip.y1 - MIM_D.value + TV1_D.value)
+            strip.y0 - MIM_E.value - TV1_A.value
         };
-        (cuts, Rect::new(cuts.x0, tie_y, cuts.x1, tie_y + TV1_A.value), patch)
+        let patch = if outward {
+            Rect::new(
+                a,
+                strip.y0 + MIM_D.value - TV1_D.value,
+                b,
+                strip.y0 + PATCH_REACH,
+            )
+        } else {
+            Rect::new(
+                a,
+                strip.y1 - PATCH_REACH,
+                b,
+                strip.y1 - MIM_D.value + TV1_D.value,
+            )
+        };
+        (
+            cuts,
+            Rect::new(cuts.x0, tie_y, cuts.x1, tie_y + TV1_A.value),
+            patch,
+        )
     } else {
-        let cuts = Rect::new(strip.x0 + MIM_D.value, a.max(strip.y0) + TV1_D.value, strip.x1 - MIM_D.value, b.min(strip.y1) - TV1_D.value);
-        let tie_x = if outward { strip.x1 + MIM_E.value } else { strip.x0 - MIM_E.value - TV1_A.value };
-        let patch = if outward {
-            Rect::new(strip.x0 + MIM_D.value - TV1_D.value, a, strip.x0 + PATCH_REACH, b)
+        let cuts = Rect::new(
+            strip.x0 + MIM_D.value,
+            a.max(strip.y0) + TV1_D.value,
+            strip.x1 - MIM_D.value,
+            b.min(strip.y1) - TV1_D.value,
+        );
+        let tie_x = if outward {
+            strip.x1 + MIM_E.value
         } else {
-            Rect::new(strip.x1 - PATCH_REACH, a, strip.x1 - MIM_D.value + TV1_D.value, b)
+            strip.x0 - MIM_E.value - TV1_A.value
         };
-        (cuts, Rect::new(tie_x, cuts.y0, tie_x + TV1_A.value, cuts.y1), patch)
+        let patch = if outward {
+            Rect::new(
+                strip.x0 + MIM_D.value - TV1_D.value,
+                a,
+                strip.x0 + PATCH_REACH,
+                b,
+            )
+        } else {
+            Rect::new(
+                strip.x1 - PATCH_REACH,
+                a,
+                strip.x1 - MIM_D.value + TV1_D.value,
+                b,
+            )
+        };
+        (
+            cuts,
+            Rect::new(tie_x, cuts.y0, tie_x + TV1_A.value, cuts.y1),
+            patch,
+        )
     };
     if cuts.width() < TV1_A.value || cuts.height() < TV1_A.value {
-        return Err(format!("the dummy strip at {strip} is too short for a Vmim cut"));
+        return Err(format!(
+            "the dummy strip at {strip} is too short for a Vmim cut"
+        ));
     }
     vias(layout, Layer::Vmim, &cuts);
     vias(layout, Layer::TopVia1, &ties);
@@ -242,7 +357,10 @@ fn dummy_strip(layout: &mut Layout, strip: &Rect, span: (i64, i64), horizontal: 
 /// below. Narrow dummy strips round the array have their top plates on vss.
 pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell, String> {
     if groups.len() != 2 {
-        return Err(format!("{name}: the array holds two groups, one bus above and one below, not {}", groups.len()));
+        return Err(format!(
+            "{name}: the array holds two groups, one bus above and one below, not {}",
+            groups.len()
+        ));
     }
     let plates = unit_plates(unit, groups)?;
     let names: Vec<&str> = groups.iter().map(|(g, _)| *g).collect();
@@ -265,8 +383,17 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
     let mut counts = vec![0; groups.len()];
     for plate in &plates {
         let group = plate.group.as_deref().ok_or("a unit without a group")?;
-        let index = names.iter().position(|g| *g == group).ok_or("a unit of no group")?;
-        circuit.capacitors.push(Capacitor { name: format!("{group}_{}", counts[index]), plus: group.into(), minus: "vss".into(), w: unit, l: unit });
+        let index = names
+            .iter()
+            .position(|g| *g == group)
+            .ok_or("a unit of no group")?;
+        circuit.capacitors.push(Capacitor {
+            name: format!("{group}_{}", counts[index]),
+            plus: group.into(),
+            minus: "vss".into(),
+            w: unit,
+            l: unit,
+        });
         counts[index] += 1;
     }
 
@@ -285,7 +412,12 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
     let clear = NECK / 2 + MIM_E.value;
     let mut buses = vec![];
     for (index, (y, outward)) in [(high, true), (low, false)].into_iter().enumerate() {
-        let necks: Vec<i64> = order.iter().enumerate().filter(|(_, g)| **g == index).map(|(c, _)| centre(c)).collect();
+        let necks: Vec<i64> = order
+            .iter()
+            .enumerate()
+            .filter(|(_, g)| **g == index)
+            .map(|(c, _)| centre(c))
+            .collect();
         let mut start = ring_x.0;
         let mut pieces = vec![];
         for x in &necks {
@@ -296,8 +428,16 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
         let keep = TM1_B.value - MIM_E.value;
         for (a, b) in pieces {
             let strip = Rect::new(a, y, b, y + STRIP);
-            let from = if a == ring_x.0 { ring_x.0 - PATCH_REACH + STRIP } else { a + keep };
-            let to = if b == ring_x.1 + STRIP { ring_x.1 + PATCH_REACH } else { b - keep };
+            let from = if a == ring_x.0 {
+                ring_x.0 - PATCH_REACH + STRIP
+            } else {
+                a + keep
+            };
+            let to = if b == ring_x.1 + STRIP {
+                ring_x.1 + PATCH_REACH
+            } else {
+                b - keep
+            };
             dummy_strip(&mut layout, &strip, (from, to), true, outward)?;
             dummies.push(strip);
         }
@@ -312,18 +452,34 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
         };
         layout.add(Layer::TopMetal1, bus);
         for x in &necks {
-            let (end, far) = if outward { (height - INSET, bus.y0) } else { (INSET, bus.y1) };
-            layout.add(Layer::TopMetal1, Rect::new(x - NECK / 2, end.min(far), x + NECK / 2, end.max(far)));
+            let (end, far) = if outward {
+                (height - INSET, bus.y0)
+            } else {
+                (INSET, bus.y1)
+            };
+            layout.add(
+                Layer::TopMetal1,
+                Rect::new(x - NECK / 2, end.min(far), x + NECK / 2, end.max(far)),
+            );
         }
         buses.push(bus);
     }
     for (column, _) in order.iter().enumerate() {
         let x = column as i64 * pitch;
-        layout.add(Layer::TopMetal1, Rect::new(x + INSET, INSET, x + unit - INSET, height - INSET));
+        layout.add(
+            Layer::TopMetal1,
+            Rect::new(x + INSET, INSET, x + unit - INSET, height - INSET),
+        );
     }
     for strip in dummies {
         let name = format!("dummy_{}", circuit.capacitors.len() - plates.len());
-        circuit.capacitors.push(Capacitor { name, plus: "vss".into(), minus: "vss".into(), w: strip.width(), l: strip.height() });
+        circuit.capacitors.push(Capacitor {
+            name,
+            plus: "vss".into(),
+            minus: "vss".into(),
+            w: strip.width(),
+            l: strip.height(),
+        });
     }
 
     // one bottom plate under every MIM and tie
@@ -340,11 +496,17 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
     // the drawn wiring must give every group its units about one centroid
     let drawn = drawn_plates(&layout)?;
     for (group, units) in groups {
-        let found = drawn.iter().filter(|p| p.group.as_deref() == Some(*group)).count();
+        let found = drawn
+            .iter()
+            .filter(|p| p.group.as_deref() == Some(*group))
+            .count();
         if found != *units {
             return Err(format!("{name}: {found} plates reach {group}, not {units}"));
         }
     }
     check_common_centroid(&drawn, &names)?;
-    Ok(Cell { layout: layout.at_origin(), circuit })
+    Ok(Cell {
+        layout: layout.at_origin(),
+        circuit,
+    })
 }

@@ -17,7 +17,10 @@ fn finger_width(w: i64, fingers: u32) -> Result<i64, String> {
     }
     let each = w / fingers as i64;
     if each * fingers as i64 != w || each % GRID.value != 0 {
-        return Err(format!("W {:.3} um does not split into {fingers} fingers on the grid", w as f64 / 1e3));
+        return Err(format!(
+            "W {:.3} um does not split into {fingers} fingers on the grid",
+            w as f64 / 1e3
+        ));
     }
     Ok(each)
 }
@@ -26,7 +29,9 @@ fn finger_width(w: i64, fingers: u32) -> Result<i64, String> {
 pub fn hv_device(name: &str, kind: MosKind, w: i64, l: i64, fingers: u32) -> Result<Block, String> {
     let each = finger_width(w, fingers)?;
     let rail = rail_of(kind);
-    let diffusions = (0..=fingers).map(|i| if i % 2 == 0 { "s" } else { "d" }.to_string()).collect();
+    let diffusions = (0..=fingers)
+        .map(|i| if i % 2 == 0 { "s" } else { "d" }.to_string())
+        .collect();
     let row = RowSpec {
         kind,
         w: each,
@@ -52,25 +57,58 @@ pub fn hv_device(name: &str, kind: MosKind, w: i64, l: i64, fingers: u32) -> Res
 
 /// A row of one or two unit devices with gates joined, sources on the rail and a dummy at each end.
 /// With a diode, the first unit's drain is joined to the gates.
-pub fn mirror(name: &str, kind: MosKind, w: i64, l: i64, drains: &[&str], gate: &str, diode: bool) -> Result<Block, String> {
+pub fn mirror(
+    name: &str,
+    kind: MosKind,
+    w: i64,
+    l: i64,
+    drains: &[&str],
+    gate: &str,
+    diode: bool,
+) -> Result<Block, String> {
     let rail = rail_of(kind);
     let (diffusions, fingers): (Vec<&str>, Vec<Finger>) = match drains {
-        [one] => (vec![one, rail], vec![Finger::new(&format!("{name}_{one}"), gate)]),
+        [one] => (
+            vec![one, rail],
+            vec![Finger::new(&format!("{name}_{one}"), gate)],
+        ),
         [first, second] => (
             vec![first, rail, second],
-            vec![Finger::new(&format!("{name}_{first}"), gate), Finger::new(&format!("{name}_{second}"), gate)],
+            vec![
+                Finger::new(&format!("{name}_{first}"), gate),
+                Finger::new(&format!("{name}_{second}"), gate),
+            ],
         ),
-        _ => return Err(format!("{name}: a mirror row holds one or two units, not {}", drains.len())),
+        _ => {
+            return Err(format!(
+                "{name}: a mirror row holds one or two units, not {}",
+                drains.len()
+            ))
+        }
     };
     if diode && drains[0] != gate {
-        return Err(format!("{name}: the diode unit's drain {} is not the gate {gate}", drains[0]));
+        return Err(format!(
+            "{name}: the diode unit's drain {} is not the gate {gate}",
+            drains[0]
+        ));
     }
     let mut below: Vec<String> = drains.iter().map(|d| d.to_string()).collect();
     below.insert(1, rail.into());
-    let above = if diode { vec![] } else { vec![gate.to_string()] };
+    let above = if diode {
+        vec![]
+    } else {
+        vec![gate.to_string()]
+    };
     let mut block = build(&RowBlock {
         name: name.into(),
-        row: RowSpec { kind, w, l, fingers, diffusions: diffusions.iter().map(|d| d.to_string()).collect(), body: rail.into() },
+        row: RowSpec {
+            kind,
+            w,
+            l,
+            fingers,
+            diffusions: diffusions.iter().map(|d| d.to_string()).collect(),
+            body: rail.into(),
+        },
         dummies: true,
         straps: vec![],
         gate_bar: true,
@@ -89,11 +127,22 @@ pub fn mirror(name: &str, kind: MosKind, w: i64, l: i64, drains: &[&str], gate: 
 /// with `fingers` fingers of each device (an even count) and a dummy at each end.
 pub fn matched_pair(name: &str, w: i64, l: i64, fingers: u32) -> Result<Block, String> {
     if fingers == 0 || fingers % 2 != 0 {
-        return Err(format!("{name}: the pair needs an even finger count per device, not {fingers}"));
+        return Err(format!(
+            "{name}: the pair needs an even finger count per device, not {fingers}"
+        ));
     }
     let each = finger_width(w, fingers)?;
     let unit_diffusions = ["x", "sp", "tail", "sn", "out", "sn", "tail", "sp"];
-    let unit_fingers = [("in_p", "inp"), ("deg_p", "sp"), ("deg_n", "sn"), ("in_n", "inn"), ("in_n", "inn"), ("deg_n", "sn"), ("deg_p", "sp"), ("in_p", "inp")];
+    let unit_fingers = [
+        ("in_p", "inp"),
+        ("deg_p", "sp"),
+        ("deg_n", "sn"),
+        ("in_n", "inn"),
+        ("in_n", "inn"),
+        ("deg_n", "sn"),
+        ("deg_p", "sp"),
+        ("in_p", "inp"),
+    ];
     let repeats = (fingers / 2) as usize;
     let mut diffusions: Vec<String> = vec![];
     let mut row_fingers = vec![];
@@ -101,13 +150,29 @@ pub fn matched_pair(name: &str, w: i64, l: i64, fingers: u32) -> Result<Block, S
     for r in 0..repeats {
         let base = r * 8;
         diffusions.extend(unit_diffusions.iter().map(|d| d.to_string()));
-        row_fingers.extend(unit_fingers.iter().map(|(d, g)| Finger::new(&format!("{name}_{d}"), g)));
-        straps.extend([(base + 1, base + 1), (base + 3, base + 2), (base + 5, base + 5), (base + 7, base + 6)]);
+        row_fingers.extend(
+            unit_fingers
+                .iter()
+                .map(|(d, g)| Finger::new(&format!("{name}_{d}"), g)),
+        );
+        straps.extend([
+            (base + 1, base + 1),
+            (base + 3, base + 2),
+            (base + 5, base + 5),
+            (base + 7, base + 6),
+        ]);
     }
     diffusions.push("x".into());
     let mut block = build(&RowBlock {
         name: name.into(),
-        row: RowSpec { kind: MosKind::HvNmos, w: each, l, fingers: row_fingers, diffusions, body: "vss".into() },
+        row: RowSpec {
+            kind: MosKind::HvNmos,
+            w: each,
+            l,
+            fingers: row_fingers,
+            diffusions,
+            body: "vss".into(),
+        },
         dummies: true,
         straps,
         gate_bar: false,

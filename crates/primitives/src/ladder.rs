@@ -27,13 +27,25 @@ pub fn resistance(w: i64, l: i64, sheet: f64) -> f64 {
 pub fn check_body(w: i64, l: i64) -> Result<(), String> {
     let grid = GRID.value;
     if w % grid != 0 || l % grid != 0 {
-        return Err(format!("rppd: w {w} nm and l {l} nm must lie on the {grid} nm grid"));
+        return Err(format!(
+            "rppd: w {w} nm and l {l} nm must lie on the {grid} nm grid"
+        ));
     }
     if w < RPPD_A.value {
-        return Err(format!("rppd: w {:.3} um is below {} ({:.2} um)", w as f64 / 1e3, RPPD_A.name, RPPD_A.value as f64 / 1e3));
+        return Err(format!(
+            "rppd: w {:.3} um is below {} ({:.2} um)",
+            w as f64 / 1e3,
+            RPPD_A.name,
+            RPPD_A.value as f64 / 1e3
+        ));
     }
     if l < RPPD_E.value {
-        return Err(format!("rppd: l {:.3} um is below {} ({:.2} um)", l as f64 / 1e3, RPPD_E.name, RPPD_E.value as f64 / 1e3));
+        return Err(format!(
+            "rppd: l {:.3} um is below {} ({:.2} um)",
+            l as f64 / 1e3,
+            RPPD_E.name,
+            RPPD_E.value as f64 / 1e3
+        ));
     }
     Ok(())
 }
@@ -42,7 +54,10 @@ pub fn check_body(w: i64, l: i64) -> Result<(), String> {
 fn head(layout: &mut Layout, column: i64, w: i64) -> Rect {
     let rows = spread(CNT_D.value, w - CNT_D.value, CNT_A.value, CNT_B.value);
     for y in &rows {
-        layout.add(Layer::Cont, Rect::new(column, *y, column + CNT_A.value, y + CNT_A.value));
+        layout.add(
+            Layer::Cont,
+            Rect::new(column, *y, column + CNT_A.value, y + CNT_A.value),
+        );
     }
     let mut pad = Rect::new(
         column - M1_ENCLOSURE,
@@ -56,8 +71,16 @@ fn head(layout: &mut Layout, column: i64, w: i64) -> Rect {
     layout.add(Layer::Metal2, pad);
 
     let via_x = column + (CNT_A.value - V1_A.value) / 2;
-    for y in spread(pad.y0 + V1_C1.value, pad.y1 - V1_C1.value, V1_A.value, V1_B.value) {
-        layout.add(Layer::Via1, Rect::new(via_x, y, via_x + V1_A.value, y + V1_A.value));
+    for y in spread(
+        pad.y0 + V1_C1.value,
+        pad.y1 - V1_C1.value,
+        V1_A.value,
+        V1_B.value,
+    ) {
+        layout.add(
+            Layer::Via1,
+            Rect::new(via_x, y, via_x + V1_A.value, y + V1_A.value),
+        );
     }
     pad
 }
@@ -96,7 +119,17 @@ pub fn ladder_segment(name: &str, w: i64, l: i64) -> Result<Cell, String> {
     layout.label(Layer::Metal1, "vss", &ring.left());
 
     let mut circuit = Circuit::new(name, &["a", "b", "vss"]);
-    circuit.resistors.push(Resistor { name: "r".into(), a: "a".into(), b: "b".into(), body: "vss".into(), w, l });
+    circuit.resistors.push(Resistor {
+        name: "r".into(),
+        a: "a".into(),
+        b: "b".into(),
+        body: "vss".into(),
+        w,
+        l,
+    });
     circuit.validate()?;
-    Ok(Cell { layout: layout.at_origin(), circuit })
+    Ok(Cell {
+        layout: layout.at_origin(),
+        circuit,
+    })
 }

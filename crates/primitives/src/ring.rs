@@ -64,9 +64,17 @@ pub fn draw_ring(layout: &mut Layout, kind: RingKind, net: &str, inner: Rect) ->
     }
     let offset = (RING - CNT_A.value) / 2;
     let margin = CNT_C.value;
-    for x in spread(outer.x0 + margin, outer.x1 - margin, CNT_A.value, CNT_B.value) {
+    for x in spread(
+        outer.x0 + margin,
+        outer.x1 - margin,
+        CNT_A.value,
+        CNT_B.value,
+    ) {
         for y in [outer.y0 + offset, inner.y1 + offset] {
-            layout.add(Layer::Cont, Rect::new(x, y, x + CNT_A.value, y + CNT_A.value));
+            layout.add(
+                Layer::Cont,
+                Rect::new(x, y, x + CNT_A.value, y + CNT_A.value),
+            );
         }
     }
     // the side columns start clear of the corner contacts above and below
@@ -74,13 +82,22 @@ pub fn draw_ring(layout: &mut Layout, kind: RingKind, net: &str, inner: Rect) ->
     let last = inner.y1 + RING - offset - CNT_A.value - CNT_B.value;
     for y in spread(first, last, CNT_A.value, CNT_B.value) {
         for x in [outer.x0 + offset, inner.x1 + offset] {
-            layout.add(Layer::Cont, Rect::new(x, y, x + CNT_A.value, y + CNT_A.value));
+            layout.add(
+                Layer::Cont,
+                Rect::new(x, y, x + CNT_A.value, y + CNT_A.value),
+            );
         }
     }
     if kind == RingKind::NTap {
         layout.add(Layer::NWell, outer.grow(NW_E.value));
     }
-    Ring { kind, net: net.into(), inner, outer, sides }
+    Ring {
+        kind,
+        net: net.into(),
+        inner,
+        outer,
+        sides,
+    }
 }
 
 /// Whether the ring's active, contacts and metal close round the inner box: the generator's own model of a guard ring.
@@ -90,11 +107,24 @@ pub fn is_closed(layout: &Layout, inner: &Rect) -> Result<(), String> {
     for (side, name) in wanted.iter().zip(names) {
         for layer in [Layer::Activ, Layer::Metal1] {
             if !layout.on(layer).any(|r| r.contains(side)) {
-                return Err(format!("the ring's {name} side has no {} over its whole length", layer.name()));
+                return Err(format!(
+                    "the ring's {name} side has no {} over its whole length",
+                    layer.name()
+                ));
             }
         }
-        let along = |r: &Rect| if side.width() > side.height() { (r.x0, r.x1) } else { (r.y0, r.y1) };
-        let mut contacts: Vec<(i64, i64)> = layout.on(Layer::Cont).filter(|c| side.contains(c)).map(along).collect();
+        let along = |r: &Rect| {
+            if side.width() > side.height() {
+                (r.x0, r.x1)
+            } else {
+                (r.y0, r.y1)
+            }
+        };
+        let mut contacts: Vec<(i64, i64)> = layout
+            .on(Layer::Cont)
+            .filter(|c| side.contains(c))
+            .map(along)
+            .collect();
         contacts.sort();
         let (start, end) = along(side);
         let mut reach = start;
@@ -106,7 +136,10 @@ pub fn is_closed(layout: &Layout, inner: &Rect) -> Result<(), String> {
         }
         let first_gap = contacts.first().map_or(i64::MAX, |c| c.0 - start);
         if contacts.is_empty() || first_gap > LU_D.value || end - reach > LU_D.value {
-            return Err(format!("the ring's {name} side is not contacted all along ({} contacts)", contacts.len()));
+            return Err(format!(
+                "the ring's {name} side is not contacted all along ({} contacts)",
+                contacts.len()
+            ));
         }
     }
     Ok(())

@@ -27,7 +27,10 @@ pub struct Finger {
 
 impl Finger {
     pub fn new(device: &str, gate: &str) -> Self {
-        Finger { device: device.into(), gate: gate.into() }
+        Finger {
+            device: device.into(),
+            gate: gate.into(),
+        }
     }
 }
 
@@ -66,7 +69,9 @@ pub fn min_length(kind: MosKind) -> Rule {
 pub fn check_size(kind: MosKind, w: i64, l: i64) -> Result<(), String> {
     let grid = GRID.value;
     if w % grid != 0 || l % grid != 0 {
-        return Err(format!("{kind}: W {w} nm and L {l} nm must lie on the {grid} nm grid"));
+        return Err(format!(
+            "{kind}: W {w} nm and L {l} nm must lie on the {grid} nm grid"
+        ));
     }
     if w < HV_W_MIN || w > HV_W_MAX {
         return Err(format!(
@@ -78,10 +83,19 @@ pub fn check_size(kind: MosKind, w: i64, l: i64) -> Result<(), String> {
     }
     let rule = min_length(kind);
     if l < rule.value {
-        return Err(format!("{kind}: L {:.3} um is below {} ({:.2} um)", l as f64 / 1e3, rule.name, rule.value as f64 / 1e3));
+        return Err(format!(
+            "{kind}: L {:.3} um is below {} ({:.2} um)",
+            l as f64 / 1e3,
+            rule.name,
+            rule.value as f64 / 1e3
+        ));
     }
     if l > HV_L_MAX {
-        return Err(format!("{kind}: L {:.3} um is above the model's {:.1} um", l as f64 / 1e3, HV_L_MAX as f64 / 1e3));
+        return Err(format!(
+            "{kind}: L {:.3} um is above the model's {:.1} um",
+            l as f64 / 1e3,
+            HV_L_MAX as f64 / 1e3
+        ));
     }
     Ok(())
 }
@@ -95,7 +109,9 @@ pub fn spread(from: i64, to: i64, size: i64, space: i64) -> Vec<i64> {
     let count = (room - size) / (size + space) + 1;
     let used = count * size + (count - 1) * space;
     let margin = (room - used) / 2 / GRID.value * GRID.value;
-    (0..count).map(|i| from + margin + i * (size + space)).collect()
+    (0..count)
+        .map(|i| from + margin + i * (size + space))
+        .collect()
 }
 
 pub fn draw_row(spec: &RowSpec) -> Result<Row, String> {
@@ -105,7 +121,12 @@ pub fn draw_row(spec: &RowSpec) -> Result<Row, String> {
         return Err("a row needs at least one finger".into());
     }
     if spec.diffusions.len() != count + 1 {
-        return Err(format!("{} fingers need {} diffusion nets, not {}", count, count + 1, spec.diffusions.len()));
+        return Err(format!(
+            "{} fingers need {} diffusion nets, not {}",
+            count,
+            count + 1,
+            spec.diffusions.len()
+        ));
     }
     let (w, l) = (spec.w, spec.l);
     let mut layout = Layout::new("row");
@@ -132,16 +153,32 @@ pub fn draw_row(spec: &RowSpec) -> Result<Row, String> {
             gate_x[i - 1] + l + CNT_F.value + CNT_A.value / 2
         };
         for y in &rows {
-            layout.add(Layer::Cont, Rect::new(cx - CNT_A.value / 2, *y, cx + CNT_A.value / 2, y + CNT_A.value));
+            layout.add(
+                Layer::Cont,
+                Rect::new(
+                    cx - CNT_A.value / 2,
+                    *y,
+                    cx + CNT_A.value / 2,
+                    y + CNT_A.value,
+                ),
+            );
         }
-        let mut strip = Rect::new(cx - STRIP / 2, rows[0] - M1_ENCLOSURE, cx + STRIP / 2, rows[rows.len() - 1] + CNT_A.value + M1_ENCLOSURE);
+        let mut strip = Rect::new(
+            cx - STRIP / 2,
+            rows[0] - M1_ENCLOSURE,
+            cx + STRIP / 2,
+            rows[rows.len() - 1] + CNT_A.value + M1_ENCLOSURE,
+        );
         // a strip over one contact is too small for M1.d, so it is lengthened about its centre
         let least = snap_up((M1_D.value + STRIP - 1) / STRIP, 2 * GRID.value);
         if strip.height() < least {
             strip = strip.grow_xy(0, (least - strip.height()) / 2);
         }
         layout.add(Layer::Metal1, strip);
-        strips.push(Terminal { net: net.clone(), rect: strip });
+        strips.push(Terminal {
+            net: net.clone(),
+            rect: strip,
+        });
     }
 
     // gates with a contacted head above the active
@@ -153,13 +190,21 @@ pub fn draw_row(spec: &RowSpec) -> Result<Row, String> {
         layout.add(Layer::GatPoly, poly);
         gates.push(poly);
         let columns = if strappable {
-            spread(gx + HEAD_INSET + M1_ENCLOSURE, gx + l - HEAD_INSET - M1_ENCLOSURE, CNT_A.value, CNT_B.value)
+            spread(
+                gx + HEAD_INSET + M1_ENCLOSURE,
+                gx + l - HEAD_INSET - M1_ENCLOSURE,
+                CNT_A.value,
+                CNT_B.value,
+            )
         } else {
             vec![gx + (l - CNT_A.value) / 2 / GRID.value * GRID.value]
         };
         let y = w + HEAD_CONTACT;
         for cx in &columns {
-            layout.add(Layer::Cont, Rect::new(*cx, y, cx + CNT_A.value, y + CNT_A.value));
+            layout.add(
+                Layer::Cont,
+                Rect::new(*cx, y, cx + CNT_A.value, y + CNT_A.value),
+            );
         }
         let mut patch = Rect::new(
             columns[0] - M1_ENCLOSURE,
@@ -168,17 +213,33 @@ pub fn draw_row(spec: &RowSpec) -> Result<Row, String> {
             y + CNT_A.value + M1_ENCLOSURE,
         );
         // a patch over one contact is lengthened for M1.d and for the end caps of the Via1 at its centre
-        let least = snap_up((M1_D.value + patch.width() - 1) / patch.width(), 2 * GRID.value).max(V1_A.value + 2 * V1_C1.value);
+        let least = snap_up(
+            (M1_D.value + patch.width() - 1) / patch.width(),
+            2 * GRID.value,
+        )
+        .max(V1_A.value + 2 * V1_C1.value);
         if patch.width() < least && patch.height() < least {
             patch = patch.grow_xy(0, (least - patch.height()) / 2);
         }
         layout.add(Layer::Metal1, patch);
-        heads.push(Terminal { net: finger.gate.clone(), rect: patch });
+        heads.push(Terminal {
+            net: finger.gate.clone(),
+            rect: patch,
+        });
     }
 
     let devices = devices_of(spec)?;
     let outline = Rect::new(0, -GAT_C.value, width, w + HEAD_TOP);
-    Ok(Row { layout, active, outline, strips, heads, gates, devices, strappable })
+    Ok(Row {
+        layout,
+        active,
+        outline,
+        strips,
+        heads,
+        gates,
+        devices,
+        strappable,
+    })
 }
 
 /// One device per name, its fingers summed. Every finger of a device must join the same two nets.
@@ -188,9 +249,13 @@ fn devices_of(spec: &RowSpec) -> Result<Vec<Device>, String> {
         let (left, right) = (&spec.diffusions[i], &spec.diffusions[i + 1]);
         match devices.iter_mut().find(|d| d.name == finger.device) {
             Some(d) => {
-                let same = (d.drain == *left && d.source == *right) || (d.drain == *right && d.source == *left);
+                let same = (d.drain == *left && d.source == *right)
+                    || (d.drain == *right && d.source == *left);
                 if !same || d.gate != finger.gate {
-                    return Err(format!("finger {i} of {} joins {left}, {} and {right}, unlike its others", d.name, finger.gate));
+                    return Err(format!(
+                        "finger {i} of {} joins {left}, {} and {right}, unlike its others",
+                        d.name, finger.gate
+                    ));
                 }
                 d.w += spec.w;
                 d.fingers += 1;
@@ -219,7 +284,10 @@ fn devices_of(spec: &RowSpec) -> Result<Vec<Device>, String> {
 
 /// Names which of a device's two channel nets is its drain.
 pub fn orient(devices: &mut [Device], name: &str, drain: &str) -> Result<(), String> {
-    let d = devices.iter_mut().find(|d| d.name == name).ok_or_else(|| format!("no device {name}"))?;
+    let d = devices
+        .iter_mut()
+        .find(|d| d.name == name)
+        .ok_or_else(|| format!("no device {name}"))?;
     if d.source == drain {
         std::mem::swap(&mut d.drain, &mut d.source);
     } else if d.drain != drain {

@@ -122,7 +122,11 @@ fn check_plan(rows: &[Vec<Slot>]) -> Result<(), String> {
         return Err(format!("the bank is drawn in two rows, not {}", rows.len()));
     }
     if rows[0].len() != rows[1].len() {
-        return Err(format!("the rows hold {} and {} slots; the columns must line up", rows[0].len(), rows[1].len()));
+        return Err(format!(
+            "the rows hold {} and {} slots; the columns must line up",
+            rows[0].len(),
+            rows[1].len()
+        ));
     }
     for (index, row) in rows.iter().enumerate() {
         if row.first() != Some(&Slot::Dummy) || row.last() != Some(&Slot::Dummy) {
@@ -135,10 +139,17 @@ fn check_plan(rows: &[Vec<Slot>]) -> Result<(), String> {
         };
         // a dummy's gate reaches the ring at head level, past the row's end
         if let Some(column) = (first..=last).find(|&c| row[c] == Slot::Dummy) {
-            return Err(format!("row {index} has a dummy between its units, in column {column}"));
+            return Err(format!(
+                "row {index} has a dummy between its units, in column {column}"
+            ));
         }
-        if let Some(Slot::Unit(net)) = row.iter().find(|s| matches!(s, Slot::Unit(net) if !TAILS.contains(net))) {
-            return Err(format!("row {index} has a unit on {net}, which is no tail net"));
+        if let Some(Slot::Unit(net)) = row
+            .iter()
+            .find(|s| matches!(s, Slot::Unit(net) if !TAILS.contains(net)))
+        {
+            return Err(format!(
+                "row {index} has a unit on {net}, which is no tail net"
+            ));
         }
     }
     for tail in TAILS {
@@ -151,16 +162,25 @@ fn check_plan(rows: &[Vec<Slot>]) -> Result<(), String> {
 
 /// Columns in twos, each pair on one active with its source between the gates; an odd last column stands alone.
 fn groups(columns: usize) -> Vec<Range<usize>> {
-    (0..columns).step_by(2).map(|start| start..(start + 2).min(columns)).collect()
+    (0..columns)
+        .step_by(2)
+        .map(|start| start..(start + 2).min(columns))
+        .collect()
 }
 
 /// The gap after this group carries the vf wire: units on both sides in both rows, nearest the middle.
 fn vf_gap(rows: &[Vec<Slot>], groups: &[Range<usize>]) -> Result<usize, String> {
     let columns = rows[0].len() as i64;
     (0..groups.len() - 1)
-        .filter(|&g| rows.iter().all(|row| row[groups[g].end - 1] != Slot::Dummy && row[groups[g + 1].start] != Slot::Dummy))
+        .filter(|&g| {
+            rows.iter().all(|row| {
+                row[groups[g].end - 1] != Slot::Dummy && row[groups[g + 1].start] != Slot::Dummy
+            })
+        })
         .min_by_key(|&g| (2 * groups[g].end as i64 - columns).abs())
-        .ok_or_else(|| "no gap between two groups has units on both sides in both rows to pass vf".into())
+        .ok_or_else(|| {
+            "no gap between two groups has units on both sides in both rows to pass vf".into()
+        })
 }
 
 /// One row of the bank, heads up, before it is placed.
@@ -173,7 +193,15 @@ struct Lane {
     channels: Vec<(Slot, Rect)>,
 }
 
-fn draw_lane(row: usize, slots: &[Slot], groups: &[Range<usize>], starts: &[i64], w: i64, l: i64, span: (i64, i64)) -> Result<Lane, String> {
+fn draw_lane(
+    row: usize,
+    slots: &[Slot],
+    groups: &[Range<usize>],
+    starts: &[i64],
+    w: i64,
+    l: i64,
+    span: (i64, i64),
+) -> Result<Lane, String> {
     let mut layout = Layout::new("lane");
     let mut strips = vec![];
     let mut raised = vec![];
@@ -192,9 +220,21 @@ fn draw_lane(row: usize, slots: &[Slot], groups: &[Range<usize>], starts: &[i64]
         let fingers = members
             .iter()
             .enumerate()
-            .map(|(i, slot)| Finger::new(&device_name(row, group.start + i, *slot), if *slot == Slot::Dummy { "vss" } else { "vf" }))
+            .map(|(i, slot)| {
+                Finger::new(
+                    &device_name(row, group.start + i, *slot),
+                    if *slot == Slot::Dummy { "vss" } else { "vf" },
+                )
+            })
             .collect();
-        let drawn = draw_row(&RowSpec { kind: MosKind::HvNmos, w, l, fingers, diffusions, body: "vss".into() })?;
+        let drawn = draw_row(&RowSpec {
+            kind: MosKind::HvNmos,
+            w,
+            l,
+            fingers,
+            diffusions,
+            body: "vss".into(),
+        })?;
         layout.place(&drawn.layout, *start, 0);
 
         for (i, strip) in drawn.strips.iter().enumerate() {
@@ -204,7 +244,10 @@ fn draw_lane(row: usize, slots: &[Slot], groups: &[Range<usize>], starts: &[i64]
             if strip.net == "vss" && dummies_only {
                 raised.push(rect);
             } else {
-                strips.push(Terminal { net: strip.net.clone(), rect });
+                strips.push(Terminal {
+                    net: strip.net.clone(),
+                    rect,
+                });
             }
         }
         for (i, slot) in members.iter().enumerate() {
@@ -215,7 +258,12 @@ fn draw_lane(row: usize, slots: &[Slot], groups: &[Range<usize>], starts: &[i64]
     }
 
     // gate bar over the units
-    let bar = heads.iter().filter(|(s, _)| *s != Slot::Dummy).map(|(_, r)| *r).reduce(|a, b| a.union(&b)).ok_or("a row without units")?;
+    let bar = heads
+        .iter()
+        .filter(|(s, _)| *s != Slot::Dummy)
+        .map(|(_, r)| *r)
+        .reduce(|a, b| a.union(&b))
+        .ok_or("a row without units")?;
     layout.add(Layer::Metal1, bar);
 
     // dummies tied to the ring at head level
@@ -229,19 +277,29 @@ fn draw_lane(row: usize, slots: &[Slot], groups: &[Range<usize>], starts: &[i64]
         }
     }
     for strip in &raised {
-        layout.add(Layer::Metal1, Rect::new(strip.x0, strip.y0, strip.x1, bar.y1));
+        layout.add(
+            Layer::Metal1,
+            Rect::new(strip.x0, strip.y0, strip.x1, bar.y1),
+        );
         if strip.x1 < bar.x0 {
             left = left.max(strip.x1);
         } else if strip.x0 > bar.x1 {
             right = right.min(strip.x0);
         } else {
-            return Err(format!("row {row}: a dummy's strip at {strip} lies among the units"));
+            return Err(format!(
+                "row {row}: a dummy's strip at {strip} lies among the units"
+            ));
         }
     }
     layout.add(Layer::Metal1, Rect::new(span.0, bar.y0, left, bar.y1));
     layout.add(Layer::Metal1, Rect::new(right, bar.y0, span.1, bar.y1));
 
-    Ok(Lane { layout, strips, bar, channels })
+    Ok(Lane {
+        layout,
+        strips,
+        bar,
+        channels,
+    })
 }
 
 #[derive(Clone, Copy, PartialEq, Eq)]
@@ -294,17 +352,34 @@ pub fn tail_bank(name: &str, w: i64, l: i64, rows: &[Vec<Slot>]) -> Result<Cell,
         found
     };
     let (upper_nets, lower_nets) = (nets(&upper), nets(&lower));
-    let shared: Vec<String> = upper_nets.iter().filter(|n| lower_nets.contains(n)).cloned().collect();
+    let shared: Vec<String> = upper_nets
+        .iter()
+        .filter(|n| lower_nets.contains(n))
+        .cloned()
+        .collect();
     if shared.len() > 2 {
-        return Err(format!("{name}: {} nets in both rows; the sides have room for two joiners", shared.len()));
+        return Err(format!(
+            "{name}: {} nets in both rows; the sides have room for two joiners",
+            shared.len()
+        ));
     }
     let mut stack: Vec<(String, Reach)> = vec![];
-    stack.extend(upper_nets.iter().filter(|n| !shared.contains(n)).map(|n| (n.clone(), Reach::Upper)));
+    stack.extend(
+        upper_nets
+            .iter()
+            .filter(|n| !shared.contains(n))
+            .map(|n| (n.clone(), Reach::Upper)),
+    );
     stack.extend(shared.iter().map(|n| (n.clone(), Reach::Upper)));
     stack.push(("vf".into(), Reach::Both));
     stack.push(("vss".into(), Reach::Both));
     stack.extend(shared.iter().rev().map(|n| (n.clone(), Reach::Lower)));
-    stack.extend(lower_nets.iter().filter(|n| !shared.contains(n)).map(|n| (n.clone(), Reach::Lower)));
+    stack.extend(
+        lower_nets
+            .iter()
+            .filter(|n| !shared.contains(n))
+            .map(|n| (n.clone(), Reach::Lower)),
+    );
     let track_y = |k: usize| -GAT_C.value - TRACK_OFFSET - k as i64 * TRACK_PITCH;
     let find = |net: &str, reach: Reach| {
         stack
@@ -323,7 +398,12 @@ pub fn tail_bank(name: &str, w: i64, l: i64, rows: &[Vec<Slot>]) -> Result<Cell,
         layout.add(*layer, flip(r));
     }
     let mut units: Vec<(&str, Rect)> = vec![];
-    for (slot, channel) in upper.channels.iter().map(|(s, c)| (s, *c)).chain(lower.channels.iter().map(|(s, c)| (s, flip(c)))) {
+    for (slot, channel) in upper
+        .channels
+        .iter()
+        .map(|(s, c)| (s, *c))
+        .chain(lower.channels.iter().map(|(s, c)| (s, flip(c))))
+    {
         if let Slot::Unit(net) = slot {
             units.push((net, channel));
         }
@@ -340,18 +420,36 @@ pub fn tail_bank(name: &str, w: i64, l: i64, rows: &[Vec<Slot>]) -> Result<Cell,
     }
     let mut tracks = vec![];
     for (k, (net, _)) in stack.iter().enumerate() {
-        let rect = Rect::new(ring.outer.x0, track_y(k) - WIRE / 2, ring.outer.x1, track_y(k) + WIRE / 2);
+        let rect = Rect::new(
+            ring.outer.x0,
+            track_y(k) - WIRE / 2,
+            ring.outer.x1,
+            track_y(k) + WIRE / 2,
+        );
         layout.add(Layer::Metal3, rect);
-        tracks.push(Terminal { net: net.clone(), rect });
+        tracks.push(Terminal {
+            net: net.clone(),
+            rect,
+        });
     }
 
     // Metal2 from the strips and the gate bars
     for strip in &upper.strips {
-        drop(&mut layout, strip.rect.cx(), strip.rect.y0 + WIRE / 2, find(&strip.net, Reach::Upper)?);
+        drop(
+            &mut layout,
+            strip.rect.cx(),
+            strip.rect.y0 + WIRE / 2,
+            find(&strip.net, Reach::Upper)?,
+        );
     }
     for strip in &lower.strips {
         let rect = flip(&strip.rect);
-        drop(&mut layout, rect.cx(), rect.y1 - WIRE / 2, find(&strip.net, Reach::Lower)?);
+        drop(
+            &mut layout,
+            rect.cx(),
+            rect.y1 - WIRE / 2,
+            find(&strip.net, Reach::Lower)?,
+        );
     }
     let vf_y = find("vf", Reach::Both)?;
     drop(&mut layout, vf_x, upper.bar.cy(), vf_y);
@@ -359,11 +457,23 @@ pub fn tail_bank(name: &str, w: i64, l: i64, rows: &[Vec<Slot>]) -> Result<Cell,
 
     // joiners of the nets in both rows, one on each side
     for (index, net) in shared.iter().enumerate() {
-        let x = if index == 0 { ring.inner.x0 + JOINER } else { ring.inner.x1 - JOINER };
+        let x = if index == 0 {
+            ring.inner.x0 + JOINER
+        } else {
+            ring.inner.x1 - JOINER
+        };
         let (top, bottom) = (find(net, Reach::Upper)?, find(net, Reach::Lower)?);
         via2(&mut layout, x, top);
         via2(&mut layout, x, bottom);
-        layout.add(Layer::Metal2, Rect::new(x - WIRE / 2, bottom - WIRE / 2, x + WIRE / 2, top + WIRE / 2));
+        layout.add(
+            Layer::Metal2,
+            Rect::new(
+                x - WIRE / 2,
+                bottom - WIRE / 2,
+                x + WIRE / 2,
+                top + WIRE / 2,
+            ),
+        );
     }
 
     // ties from the ring to the vss track
@@ -377,10 +487,22 @@ pub fn tail_bank(name: &str, w: i64, l: i64, rows: &[Vec<Slot>]) -> Result<Cell,
         match tracks.iter().find(|t| t.net == port) {
             Some(track) => layout.label(Layer::Metal3, port, &track.rect),
             None if port == ring.net => layout.label(Layer::Metal1, port, &ring.left()),
-            None => return Err(format!("{name}: port {port} has no metal to carry its label")),
+            None => {
+                return Err(format!(
+                    "{name}: port {port} has no metal to carry its label"
+                ))
+            }
         }
     }
-    let circuit = Circuit { name: name.into(), ports: PORTS.map(String::from).to_vec(), devices: devices(rows, w, l), ..Default::default() };
+    let circuit = Circuit {
+        name: name.into(),
+        ports: PORTS.map(String::from).to_vec(),
+        devices: devices(rows, w, l),
+        ..Default::default()
+    };
     circuit.validate()?;
-    Ok(Cell { layout: layout.at_origin(), circuit })
+    Ok(Cell {
+        layout: layout.at_origin(),
+        circuit,
+    })
 }

@@ -22,14 +22,27 @@ fn drawn_rows(cell: &Cell) -> Vec<Vec<(Option<String>, Rect)>> {
     for (row, gates) in rows.iter().enumerate() {
         let mut slots = vec![];
         for (column, gate) in gates.iter().enumerate() {
-            let active = actives.iter().find(|a| a.overlaps(gate)).unwrap_or_else(|| panic!("gate {gate} crosses no active"));
+            let active = actives
+                .iter()
+                .find(|a| a.overlaps(gate))
+                .unwrap_or_else(|| panic!("gate {gate} crosses no active"));
             let channel = Rect::new(gate.x0, active.y0, gate.x1, active.y1);
             let prefix = format!("tail_{row}_{column}_");
-            let device = cell.circuit.devices.iter().find(|d| d.name.starts_with(&prefix)).unwrap_or_else(|| panic!("no device {prefix}*"));
+            let device = cell
+                .circuit
+                .devices
+                .iter()
+                .find(|d| d.name.starts_with(&prefix))
+                .unwrap_or_else(|| panic!("no device {prefix}*"));
             let net = if device.is_shorted() {
                 None
             } else {
-                assert_eq!((device.gate.as_str(), device.source.as_str()), ("vf", "vss"), "{}", device.name);
+                assert_eq!(
+                    (device.gate.as_str(), device.source.as_str()),
+                    ("vf", "vss"),
+                    "{}",
+                    device.name
+                );
                 Some(device.drain.clone())
             };
             slots.push((net, channel));
@@ -54,14 +67,24 @@ fn count(nets: impl Iterator<Item = String>) -> BTreeMap<String, usize> {
 #[test]
 fn t2_and_t3_share_one_centroid_and_a_moved_unit_is_caught() {
     let cell = tail_bank("tail_bank", 4000, 4000, &channel_plan()).unwrap();
-    let mut units: Vec<(String, Rect)> = drawn_rows(&cell).into_iter().flatten().filter_map(|(net, r)| Some((net?, r))).collect();
+    let mut units: Vec<(String, Rect)> = drawn_rows(&cell)
+        .into_iter()
+        .flatten()
+        .filter_map(|(net, r)| Some((net?, r)))
+        .collect();
     check_centroids(&named(&units), MATCHED).unwrap();
 
     let moved = units.iter_mut().find(|(n, _)| n == "t3").unwrap();
     moved.1 = moved.1.shift(GRID.value, 0);
     let error = check_centroids(&named(&units), MATCHED).unwrap_err();
-    assert!(error.contains("t2 and t3") && error.contains("(-0.5, 0.0) nm"), "{error}");
-    assert!(check_centroids(&[], MATCHED).is_err(), "no units, no centroid");
+    assert!(
+        error.contains("t2 and t3") && error.contains("(-0.5, 0.0) nm"),
+        "{error}"
+    );
+    assert!(
+        check_centroids(&[], MATCHED).is_err(),
+        "no units, no centroid"
+    );
 
     // one quad left uncrossed
     let mut uncrossed = channel_plan();
@@ -75,26 +98,60 @@ fn unequal_end_groups_in_both_orders() {
     for (first, last) in [(1, 2), (2, 1)] {
         let rows = plan(5, first, last);
         let cell = tail_bank("tail_bank", 4000, 4000, &rows).unwrap();
-        let expected = BTreeMap::from([("t1".to_string(), first), ("t2".into(), 10), ("t3".into(), 10), ("t4".into(), last)]);
+        let expected = BTreeMap::from([
+            ("t1".to_string(), first),
+            ("t2".into(), 10),
+            ("t3".into(), 10),
+            ("t4".into(), last),
+        ]);
         let dummies = rows.iter().flatten().filter(|s| **s == Slot::Dummy).count();
 
         let devices = &cell.circuit.devices;
-        assert_eq!(count(devices.iter().filter(|d| !d.is_shorted()).map(|d| d.drain.clone())), expected, "circuit of {first}, {last}");
+        assert_eq!(
+            count(
+                devices
+                    .iter()
+                    .filter(|d| !d.is_shorted())
+                    .map(|d| d.drain.clone())
+            ),
+            expected,
+            "circuit of {first}, {last}"
+        );
         assert_eq!(devices.iter().filter(|d| d.is_shorted()).count(), dummies);
 
         let drawn = drawn_rows(&cell);
-        assert_eq!(drawn.iter().map(Vec::len).collect::<Vec<_>>(), rows.iter().map(Vec::len).collect::<Vec<_>>());
-        assert_eq!(count(drawn.iter().flatten().filter_map(|(net, _)| net.clone())), expected, "gates of {first}, {last}");
-        assert_eq!(drawn.iter().flatten().filter(|(net, _)| net.is_none()).count(), dummies);
+        assert_eq!(
+            drawn.iter().map(Vec::len).collect::<Vec<_>>(),
+            rows.iter().map(Vec::len).collect::<Vec<_>>()
+        );
+        assert_eq!(
+            count(drawn.iter().flatten().filter_map(|(net, _)| net.clone())),
+            expected,
+            "gates of {first}, {last}"
+        );
+        assert_eq!(
+            drawn
+                .iter()
+                .flatten()
+                .filter(|(net, _)| net.is_none())
+                .count(),
+            dummies
+        );
         for row in &drawn {
-            assert!(row[0].0.is_none() && row[row.len() - 1].0.is_none(), "a row of {first}, {last} does not end in dummies");
+            assert!(
+                row[0].0.is_none() && row[row.len() - 1].0.is_none(),
+                "a row of {first}, {last} does not end in dummies"
+            );
         }
     }
 }
 
 #[test]
 fn units_below_the_kit_minimum_are_refused() {
-    for (w, l, says) in [(HV_W_MIN - GRID.value, 4000, "width"), (4000, GAT_A3.value - GRID.value, "Gat.a3")] {
+    for (w, l, says) in [
+        (HV_W_MIN - GRID.value, 4000, "width"),
+        (4000, GAT_A3.value - GRID.value, "Gat.a3"),
+    ] {
         match tail_bank("tail_bank", w, l, &channel_plan()) {
             Ok(_) => panic!("{w}/{l} nm was drawn"),
             Err(error) => assert!(error.contains(says), "'{error}' does not name {says}"),
