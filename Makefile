@@ -6,7 +6,7 @@ TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists test cargo-test pytest guard-ring signoff area transconductor studies clean
+.PHONY: all views gds netlists test format clippy cargo-test pytest guard-ring signoff area transconductor studies clean
 
 all: views
 
@@ -18,7 +18,13 @@ views: $(OLOBANK)
 
 gds netlists: views
 
-test: cargo-test pytest guard-ring signoff area
+test: format clippy cargo-test pytest guard-ring signoff area
+
+format:
+	$(CARGO) fmt --all --check
+
+clippy:
+	$(CARGO) clippy --workspace --all-targets --locked -- -D warnings
 
 cargo-test:
 	$(CARGO) test --workspace --locked

@@ -14,6 +14,10 @@ if ! command -v make >/dev/null; then
 fi
 command -v signoff >/dev/null || { echo "signoff is not installed on this machine" >&2; exit 1; }
 command -v ngspice >/dev/null || { echo "ngspice is not installed on this machine" >&2; exit 1; }
+installed=$(rustup component list --installed)
+for component in rustfmt clippy; do
+    grep -q "^$component" <<< "$installed" || rustup component add "$component"
+done
 cargo fetch --locked
 python3 -m pip install --quiet --disable-pip-version-check klayout pytest numpy scipy
 

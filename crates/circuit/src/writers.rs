@@ -256,7 +256,7 @@ fn sizes(words: &[&str], fingers: bool) -> Option<(i64, i64)> {
         match key {
             "w" if w.is_none() => w = Some(parse_microns(value)?),
             "l" if l.is_none() => l = Some(parse_microns(value)?),
-            "ng" if fingers && value.parse::<u32>().map_or(false, |n| n > 0) => {}
+            "ng" if fingers && value.parse::<u32>().is_ok_and(|n| n > 0) => {}
             _ => return None,
         }
     }

@@ -18,7 +18,11 @@ pub fn reported_area(report: &Path, cell: &str) -> Result<f64, String> {
 
 /// Compares the two areas; the relative difference is taken against the reported one.
 pub fn compare(generator_um2: f64, reported_um2: f64) -> Result<f64, String> {
-    if !(reported_um2 > 0.0) || !(generator_um2 > 0.0) {
+    if !(reported_um2.is_finite()
+        && reported_um2 > 0.0
+        && generator_um2.is_finite()
+        && generator_um2 > 0.0)
+    {
         return Err(format!(
             "areas must be positive (generator {generator_um2}, signoff {reported_um2})"
         ));

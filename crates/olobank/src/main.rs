@@ -11,8 +11,12 @@ const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--se
        olobank area REPORT CELL ...
        olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D (each --gm once for each half)
        olobank op [--limits FILE] [--corner NAME] [--vcm V] [--cap F] [--out DIR] CURRENT ...
-cells: hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment channel (default: all)
+cells: {cells} (default: all)
 sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l cap_unit segment_w segment_l follower_w follower_l";
+
+fn usage() -> String {
+    USAGE.replace("{cells}", &NAMES.join(" "))
+}
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -31,21 +35,21 @@ fn main() -> ExitCode {
 }
 
 fn run(args: &[String]) -> Result<Vec<PathBuf>, String> {
-    let (command, rest) = args.split_first().ok_or(USAGE)?;
+    let (command, rest) = args.split_first().ok_or_else(usage)?;
     match command.as_str() {
         "views" => views(rest),
         "area" => area(rest),
         "op" => op(rest),
         "wc" => wc(rest),
-        _ => Err(format!("unknown command '{command}'\n{USAGE}")),
+        _ => Err(format!("unknown command '{command}'\n{}", usage())),
     }
 }
 
 /// Each cell's box from the generator against the area in a signoff report.
 fn area(args: &[String]) -> Result<Vec<PathBuf>, String> {
-    let (report, names) = args.split_first().ok_or(USAGE)?;
+    let (report, names) = args.split_first().ok_or_else(usage)?;
     if names.is_empty() {
-        return Err(format!("name the cells to compare\n{USAGE}"));
+        return Err(format!("name the cells to compare\n{}", usage()));
     }
     for name in names {
         let cell = build(name, &Sizes::default())?;
@@ -85,7 +89,7 @@ fn op(args: &[String]) -> Result<Vec<PathBuf>, String> {
             "--cap" => cap = number(words.next(), "--cap")?,
             "--out" => out = PathBuf::from(words.next().ok_or("--out needs a folder")?),
             flag if flag.starts_with('-') => {
-                return Err(format!("unknown option '{flag}'\n{USAGE}"))
+                return Err(format!("unknown option '{flag}'\n{}", usage()))
             }
             text => currents.push((
                 text.to_string(),
@@ -94,7 +98,7 @@ fn op(args: &[String]) -> Result<Vec<PathBuf>, String> {
         }
     }
     if currents.is_empty() {
-        return Err(format!("name at least one tail current\n{USAGE}"));
+        return Err(format!("name at least one tail current\n{}", usage()));
     }
     let corner = corner(&limits, &corner_name)?;
     println!("corner tail ib_nA tail_V kappa_tail kappa_in kappa_diode gm_op_uS gm_kappa_uS gm_ac_uS go_nS op_vs_ac_pct kappa_vs_ac_pct fc_kHz phase_mrad q_ratio q_losses q_predicted");
@@ -139,7 +143,7 @@ fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
     while let Some(word) = words.next() {
         let value = words
             .next()
-            .ok_or(format!("{word} needs a value\n{USAGE}"))?;
+            .ok_or(format!("{word} needs a value\n{}", usage()))?;
         let number =
             |text: &str| parse_value(text).ok_or(format!("{word}: '{text}' is not a number"));
         match word.as_str() {
@@ -154,7 +158,7 @@ fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
                     .map_err(|e| format!("{word}: {e}"))?;
                 halves[word[4..].parse::<usize>().map_err(|_| "no index")? - 2].push(gm);
             }
-            _ => return Err(format!("unknown option '{word}'\n{USAGE}")),
+            _ => return Err(format!("unknown option '{word}'\n{}", usage())),
         }
     }
     let c1 = c1.ok_or("--c1 is missing")?;
@@ -208,7 +212,7 @@ fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
             "--out" => out = PathBuf::from(words.next().ok_or("--out needs a folder")?),
             "--set" => set(&mut sizes, words.next().ok_or("--set needs NAME=VALUE")?)?,
             flag if flag.starts_with('-') => {
-                return Err(format!("unknown option '{flag}'\n{USAGE}"))
+                return Err(format!("unknown option '{flag}'\n{}", usage()))
             }
             name => names.push(name.to_string()),
         }
@@ -259,7 +263,7 @@ fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {
         "segment_l" => &mut sizes.segment_l,
         "follower_w" => &mut sizes.follower_w,
         "follower_l" => &mut sizes.follower_l,
-        _ => return Err(format!("unknown size '{key}'\n{USAGE}")),
+        _ => return Err(format!("unknown size '{key}'\n{}", usage())),
     };
     *slot = nm;
     Ok(())

@@ -38,7 +38,7 @@ pub struct Block {
     pub devices: Vec<Device>,
     pub tracks: Vec<Terminal>,
     pub ring: Ring,
-    pub tgo: Rect,
+    pub thick_oxide: Rect,
 }
 
 impl Block {
@@ -58,7 +58,7 @@ impl Block {
         for side in &mut self.ring.sides {
             *side = side.shift(dx, dy);
         }
-        self.tgo = self.tgo.shift(dx, dy);
+        self.thick_oxide = self.thick_oxide.shift(dx, dy);
     }
 
     /// Mirrors the block about the x axis; the ring's bottom and top sides trade places.
@@ -76,7 +76,7 @@ impl Block {
         ];
         self.ring.inner = self.ring.inner.mirror_y();
         self.ring.outer = self.ring.outer.mirror_y();
-        self.tgo = self.tgo.mirror_y();
+        self.thick_oxide = self.thick_oxide.mirror_y();
     }
 }
 
@@ -92,21 +92,6 @@ pub fn via2(layout: &mut Layout, x: i64, y: i64) {
 pub fn drop(layout: &mut Layout, x: i64, from: i64, to: i64) {
     via1(layout, x, from);
     via2(layout, x, to);
-    layout.add(
-        Layer::Metal2,
-        Rect::new(
-            x - WIRE / 2,
-            from.min(to) - WIRE / 2,
-            x + WIRE / 2,
-            from.max(to) + WIRE / 2,
-        ),
-    );
-}
-
-/// A vertical Metal2 wire with Via1 at both ends.
-pub fn jumper(layout: &mut Layout, x: i64, from: i64, to: i64) {
-    via1(layout, x, from);
-    via1(layout, x, to);
     layout.add(
         Layer::Metal2,
         Rect::new(
@@ -181,8 +166,8 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
     );
 
     // oxide and implants
-    let tgo = interior.grow(TGO_C.value);
-    layout.add(Layer::ThickGateOx, tgo);
+    let thick_oxide = interior.grow(TGO_C.value);
+    layout.add(Layer::ThickGateOx, thick_oxide);
     if kind == MosKind::HvPmos {
         let active = rows
             .iter()
@@ -205,7 +190,7 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
     let above_y = |i: usize| interior.y1 + TRACK_OFFSET + i as i64 * TRACK_PITCH;
     let lowest = below_y(spec.below.len()) + TRACK_PITCH - WIRE;
     let highest = above_y(spec.above.len()) - TRACK_PITCH + WIRE;
-    let clear = tgo.grow(TGO_B.value);
+    let clear = thick_oxide.grow(TGO_B.value);
     let inner = Rect::new(
         clear.x0 - TIE_COLUMN,
         clear.y0.min(lowest - WIRE),
@@ -384,6 +369,6 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
         devices,
         tracks,
         ring,
-        tgo,
+        thick_oxide,
     })
 }

@@ -99,7 +99,7 @@ pub fn column_order(groups: &[(&str, usize)]) -> Result<Vec<usize>, String> {
         ));
     }
 
-    // left half interleaved, each group placed where it lags its share most
+    // left half, each group where it lags its share most
     let halves: Vec<usize> = columns.iter().map(|c| c / 2).collect();
     let total: usize = halves.iter().sum();
     let mut placed = vec![0; groups.len()];
@@ -127,21 +127,21 @@ pub fn centroids(plates: &[Plate], groups: &[&str]) -> Result<Vec<(f64, f64)>, S
     groups
         .iter()
         .map(|group| {
-            let mine: Vec<&Rect> = plates
+            let group_plates: Vec<&Rect> = plates
                 .iter()
                 .filter(|p| p.group.as_deref() == Some(*group))
                 .map(|p| &p.rect)
                 .collect();
-            if mine.is_empty() {
+            if group_plates.is_empty() {
                 return Err(format!("group {group} has no plate"));
             }
-            let weight: f64 = mine.iter().map(|r| r.area() as f64).sum();
-            let x = mine
+            let weight: f64 = group_plates.iter().map(|r| r.area() as f64).sum();
+            let x = group_plates
                 .iter()
                 .map(|r| r.area() as f64 * (r.x0 + r.x1) as f64 / 2.0)
                 .sum::<f64>()
                 / weight;
-            let y = mine
+            let y = group_plates
                 .iter()
                 .map(|r| r.area() as f64 * (r.y0 + r.y1) as f64 / 2.0)
                 .sum::<f64>()
@@ -374,7 +374,7 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
     let mut layout = Layout::new(name);
     let mut circuit = Circuit::new(name, &[groups[0].0, groups[1].0, "vss"]);
 
-    // units and their columns of TopMetal1
+    // units
     for plate in &plates {
         layout.add(Layer::Mim, plate.rect);
         let cuts = plate.rect.grow(-(INSET + TV1_D.value));
@@ -397,12 +397,12 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
         counts[index] += 1;
     }
 
-    // dummy strips: left and right whole, above and below broken where a neck passes
+    // dummy strips, broken above and below for the necks
     let low = -GAP - STRIP;
     let high = height + GAP;
-    let ring_x = (-GAP - STRIP, width + GAP);
+    let (left_x, right_x) = (-GAP - STRIP, width + GAP);
     let mut dummies = vec![];
-    for (x, outward) in [(ring_x.0, false), (ring_x.1, true)] {
+    for (x, outward) in [(left_x, false), (right_x, true)] {
         let strip = Rect::new(x, low + STRIP + MIM_B.value, x + STRIP, high - MIM_B.value);
         // the patch runs on to join the patches above and below
         dummy_strip(&mut layout, &strip, (low, high + STRIP), false, outward)?;
@@ -418,23 +418,23 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
             .filter(|(_, g)| **g == index)
             .map(|(c, _)| centre(c))
             .collect();
-        let mut start = ring_x.0;
+        let mut start = left_x;
         let mut pieces = vec![];
         for x in &necks {
             pieces.push((start, x - clear));
             start = x + clear;
         }
-        pieces.push((start, ring_x.1 + STRIP));
+        pieces.push((start, right_x + STRIP));
         let keep = TM1_B.value - MIM_E.value;
         for (a, b) in pieces {
             let strip = Rect::new(a, y, b, y + STRIP);
-            let from = if a == ring_x.0 {
-                ring_x.0 - PATCH_REACH + STRIP
+            let from = if a == left_x {
+                left_x - PATCH_REACH + STRIP
             } else {
                 a + keep
             };
-            let to = if b == ring_x.1 + STRIP {
-                ring_x.1 + PATCH_REACH
+            let to = if b == right_x + STRIP {
+                right_x + PATCH_REACH
             } else {
                 b - keep
             };
@@ -442,13 +442,13 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
             dummies.push(strip);
         }
 
-        // bus beyond the patches, and a neck from each column's end to it
+        // bus and necks
         let bus = if outward {
             let y0 = y + PATCH_REACH + TM1_B.value;
-            Rect::new(ring_x.0, y0, ring_x.1 + STRIP, y0 + BUS)
+            Rect::new(left_x, y0, right_x + STRIP, y0 + BUS)
         } else {
             let y1 = y + STRIP - PATCH_REACH - TM1_B.value;
-            Rect::new(ring_x.0, y1 - BUS, ring_x.1 + STRIP, y1)
+            Rect::new(left_x, y1 - BUS, right_x + STRIP, y1)
         };
         layout.add(Layer::TopMetal1, bus);
         for x in &necks {
@@ -482,7 +482,7 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
         });
     }
 
-    // one bottom plate under every MIM and tie
+    // bottom plate
     let mim = layout.bbox_of(Layer::Mim).ok_or("no MIM")?;
     let ties = layout.bbox_of(Layer::TopVia1).ok_or("no TopVia1")?;
     let plate = mim.grow(MIM_C.value).union(&ties.grow(TV1_C.value));
@@ -493,7 +493,7 @@ pub fn cap_array(name: &str, unit: i64, groups: &[(&str, usize)]) -> Result<Cell
     layout.label(Layer::Metal5, "vss", &plate);
     circuit.validate()?;
 
-    // the drawn wiring must give every group its units about one centroid
+    // centroids from the drawn wiring
     let drawn = drawn_plates(&layout)?;
     for (group, units) in groups {
         let found = drawn

@@ -126,7 +126,7 @@ pub fn mirror(
 /// The input pair and its degeneration diodes on one active strip, ABBA about the output,
 /// with `fingers` fingers of each device (an even count) and a dummy at each end.
 pub fn matched_pair(name: &str, w: i64, l: i64, fingers: u32) -> Result<Block, String> {
-    if fingers == 0 || fingers % 2 != 0 {
+    if fingers == 0 || !fingers.is_multiple_of(2) {
         return Err(format!(
             "{name}: the pair needs an even finger count per device, not {fingers}"
         ));

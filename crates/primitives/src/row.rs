@@ -73,7 +73,7 @@ pub fn check_size(kind: MosKind, w: i64, l: i64) -> Result<(), String> {
             "{kind}: W {w} nm and L {l} nm must lie on the {grid} nm grid"
         ));
     }
-    if w < HV_W_MIN || w > HV_W_MAX {
+    if !(HV_W_MIN..=HV_W_MAX).contains(&w) {
         return Err(format!(
             "{kind}: finger width {:.3} um is outside the model's {:.2} to {:.1} um",
             w as f64 / 1e3,

@@ -89,23 +89,33 @@ pub fn devices(rows: &[Vec<Slot>], w: i64, l: i64) -> Vec<Device> {
 
 /// Fails unless the units of both groups share one centroid. Each unit is given by its channel box.
 pub fn check_centroids(units: &[(&str, Rect)], groups: [&str; 2]) -> Result<(), String> {
+    // sums of doubled centres, so that the comparison stays exact in integers
+    struct Sums {
+        x: i128,
+        y: i128,
+        count: i128,
+    }
     let sum = |group: &str| {
-        let mut total = (0i128, 0i128, 0i128);
+        let mut sums = Sums {
+            x: 0,
+            y: 0,
+            count: 0,
+        };
         for (_, r) in units.iter().filter(|(net, _)| *net == group) {
-            total.0 += (r.x0 + r.x1) as i128;
-            total.1 += (r.y0 + r.y1) as i128;
-            total.2 += 1;
+            sums.x += (r.x0 + r.x1) as i128;
+            sums.y += (r.y0 + r.y1) as i128;
+            sums.count += 1;
         }
-        if total.2 == 0 {
+        if sums.count == 0 {
             return Err(format!("no {group} units to take a centroid of"));
         }
-        Ok(total)
+        Ok(sums)
     };
     let (a, b) = (sum(groups[0])?, sum(groups[1])?);
-    let dx = a.0 * b.2 - b.0 * a.2;
-    let dy = a.1 * b.2 - b.1 * a.2;
+    let dx = a.x * b.count - b.x * a.count;
+    let dy = a.y * b.count - b.y * a.count;
     if dx != 0 || dy != 0 {
-        let scale = (2 * a.2 * b.2) as f64;
+        let scale = (2 * a.count * b.count) as f64;
         return Err(format!(
             "the centroids of {} and {} lie ({:.1}, {:.1}) nm apart",
             groups[0],
@@ -412,9 +422,14 @@ pub fn tail_bank(name: &str, w: i64, l: i64, rows: &[Vec<Slot>]) -> Result<Cell,
 
     // oxide and ring
     let interior = Rect::new(0, lower_top - w - HEAD_TOP, width, w + HEAD_TOP);
-    let tgo = interior.grow(TGO_C.value);
-    layout.add(Layer::ThickGateOx, tgo);
-    let ring = draw_ring(&mut layout, RingKind::PTap, "vss", tgo.grow(TGO_B.value));
+    let thick_oxide = interior.grow(TGO_C.value);
+    layout.add(Layer::ThickGateOx, thick_oxide);
+    let ring = draw_ring(
+        &mut layout,
+        RingKind::PTap,
+        "vss",
+        thick_oxide.grow(TGO_B.value),
+    );
     if (ring.inner.x0, ring.inner.x1) != span {
         return Err(format!("{name}: the ring does not meet the dummies' ties"));
     }

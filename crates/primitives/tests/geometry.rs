@@ -200,7 +200,7 @@ fn a_ring_with_too_few_contacts_fails() {
     });
     let long = bottom.width() - 2000 > 2 * LU_D.value;
     assert_eq!(is_closed(&sparse, &block.ring.inner).is_err(), long);
-    assert!(RING >= CNT_A.value + 2 * CNT_C.value);
+    const { assert!(RING >= CNT_A.value + 2 * CNT_C.value) };
 }
 
 #[test]
@@ -271,9 +271,15 @@ fn every_block_is_closed_by_its_ring() {
         is_closed(&block.layout, &block.ring.inner).unwrap();
         let devices = block.layout.bbox_of(Layer::GatPoly).unwrap();
         assert!(block.ring.inner.contains(&devices));
-        assert!(block.tgo.contains(&devices.grow(TGO_C.value)), "TGO.c");
         assert!(
-            block.ring.inner.contains(&block.tgo.grow(TGO_B.value)),
+            block.thick_oxide.contains(&devices.grow(TGO_C.value)),
+            "TGO.c"
+        );
+        assert!(
+            block
+                .ring
+                .inner
+                .contains(&block.thick_oxide.grow(TGO_B.value)),
             "TGO.b"
         );
         for track in &block.tracks {
