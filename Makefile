@@ -44,9 +44,11 @@ signoff: views
 area: signoff
 	$(OLOBANK) area build/signoff/channel/report.json $(CELLS)
 
-# characterisation of the extracted ota at every corner; figures land in each corner's post.log
+# characterisation of the extracted ota at every corner, failing on any missing figure
 transconductor: views
-	signoff sim signoff/channel.toml transconductor
+	rm -f build/transconductor.csv
+	bash -o pipefail -c 'signoff sim signoff/channel.toml transconductor | tee build/transconductor.txt'
+	$(PYTHON) benches/sim_figures.py transconductor build/transconductor.txt --csv build/transconductor.csv
 
 # schematic studies of the channel, outside sign-off: an 8/4 um mirror, and gm4's tail unit at half width
 STUDY := build/study

@@ -6,6 +6,7 @@ from pathlib import Path
 import measure
 
 CURRENTS = ["1n", "2n", "5n", "10n", "20n", "50n", "100n", "200n", "300n"]
+KINDS = ["ib", "gm", "gm_per_ib", "kappa_eff", "vd_thd1", "tail"]
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -14,6 +15,10 @@ def kappa_from_gm(gm, ib, vt):
     """Solves kappa^2 / (1 + kappa) = 2 VT gm / Ib for the one kappa that the tanh model would need."""
     ratio = 2 * vt * gm / ib
     return (ratio + math.sqrt(ratio * ratio + 4 * ratio)) / 2
+
+
+def figure_names():
+    return [f"{kind}_{tag}" for tag in CURRENTS for kind in KINDS]
 
 
 def measure_run(folder, temp_c):

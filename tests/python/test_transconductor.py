@@ -37,6 +37,7 @@ def test_tanh_run_is_measured(tmp_path):
     write_run(tmp_path)
     figures = dict(transconductor.measure_run(tmp_path, 27.0))
     assert len(figures) == 6 * len(transconductor.CURRENTS)
+    assert sorted(figures) == sorted(transconductor.figure_names())
     assert figures["ib_100n"] == pytest.approx(1e-7)
     assert figures["gm_per_ib_100n"] == pytest.approx(6.68, rel=1e-3)
     assert figures["gm_1n"] == pytest.approx(6.68e-9, rel=1e-3)
