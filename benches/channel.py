@@ -21,7 +21,7 @@ AMPS_PER_HZ = 10e-9 / 50e3
 SEARCH_CALLS = 10
 SEARCH_TOLERANCE = 0.002
 # ten points a decade of I_set, each coarse .ac a factor of TUNE_SPAN either side of its first-cut fc
-TUNE_CURRENTS = np.geomspace(0.05e-9, 1e-6, 44)
+TUNE_CURRENTS = np.geomspace(0.5e-9, 1e-6, 34)
 TUNE_SPAN = 30.0
 TUNE_PER_DECADE = 23
 LAW_SETTINGS = (20e3, 30e3, 50e3, 70e3, 100e3)
@@ -406,6 +406,7 @@ class Bench:
     # benches
 
     def tune(self):
+        # max keeps an upper bound of fc_low valid for the worse load, as min does a lower bound of fc_high
         return worse_of_loads({load: self.tune_at(load) for load in LOADS})
 
     def tune_at(self, load):
@@ -441,17 +442,28 @@ class Bench:
             for current, fc, q in zip(currents, fcs, qs):
                 table.write(f"{current:.6e} {fc:.6e} {q:.6e}\n")
         try:
-            fc_low, fc_high, first, last = measure.in_window_run(list(fc_filled), qs)
+            run = measure.in_window_run(list(fc_filled), qs)
         except measure.MeasureError as error:
             ends = f"Q {qs[0]:.3g} at {fcs[0]:.4g} Hz and {currents[0]:.3g} A, Q {qs[-1]:.3g} at {fcs[-1]:.4g} Hz and {currents[-1]:.3g} A"
             raise BenchError(f"{error} (output {load}; sweep ends: {ends})") from None
+
+        # bounds
+        edges = [("fc_low_hz", "an upper", "start", run.first, run.low_is_bound),
+                 ("fc_high_hz", "a lower", "end", run.last, run.high_is_bound)]
+        for name, sense, end, index, is_bound in edges:
+            if is_bound:
+                print(f"{name}_{load} is {sense} bound because the in-window run reaches the sweep {end} "
+                      f"at {currents[index] * 1e9:.4g} nA (Q {qs[index]:.3g} at {fcs[index]:.0f} Hz)", flush=True)
+
         return [
-            ("fc_low_hz", fc_low),
-            ("fc_high_hz", fc_high),
-            ("iset_low_na", currents[first] * 1e9),
-            ("iset_high_na", currents[last] * 1e9),
-            ("q_at_fc_low", qs[first]),
-            ("q_at_fc_high", qs[last]),
+            ("fc_low_hz", run.fc_low),
+            ("fc_high_hz", run.fc_high),
+            ("fc_low_is_bound", float(run.low_is_bound)),
+            ("fc_high_is_bound", float(run.high_is_bound)),
+            ("iset_low_na", currents[run.first] * 1e9),
+            ("iset_high_na", currents[run.last] * 1e9),
+            ("q_at_fc_low", qs[run.first]),
+            ("q_at_fc_high", qs[run.last]),
         ]
 
     def ac(self):
@@ -570,14 +582,14 @@ class Bench:
 
     def dr_at(self, load, guess=None):
         currents, found = self.find_settings(f"dr_{load}", (50e3,), load)
-        current, res = currents[0], found[0]
+        current, resonance = currents[0], found[0]
 
-        out_band = self.band_noise(current, res, load)
-        in_band = out_band / res.peak
+        out_band = self.band_noise(current, resonance, load)
+        in_band = out_band / resonance.peak
 
         # 1% THD amplitude and THD at 1.4 mV
         def distortion(amplitude):
-            return self.transient_thd(current, res.fc, amplitude, load)
+            return self.transient_thd(current, resonance.fc, amplitude, load)
 
         amplitude, calls = self.thd_amplitude(distortion, guess)
         small = distortion(SMALL_AMPLITUDE)
@@ -590,7 +602,7 @@ class Bench:
             ("vn_in_band_uv", in_band * 1e6),
             ("vn_out_band_uv", out_band * 1e6),
             ("noise_band_per_ktc", out_band ** 2 / kt_over_c),
-            ("fc_50k_hz", res.fc),
+            ("fc_50k_hz", resonance.fc),
             ("thd_runs", calls + 1),
         ]
 
@@ -610,9 +622,9 @@ class Bench:
                     raise
         raise BenchError("no bracket holds the 1% THD amplitude")
 
-    def band_noise(self, current, res, load="open", node="out"):
-        """Output noise at node, integrated over the -3 dB band of res, in V rms."""
-        start, stop = res.f_low / 1.2, res.f_high * 1.2
+    def band_noise(self, current, resonance, load="open", node="out"):
+        """Output noise at node, integrated over the -3 dB band of a resonance, in V rms."""
+        start, stop = resonance.f_low / 1.2, resonance.f_high * 1.2
         control = [
             f"alter iset dc = {current:.6e}",
             f"noise v({node}) vin dec {math.ceil(400 / math.log10(stop / start))} {start:.6e} {stop:.6e}",
@@ -621,7 +633,7 @@ class Bench:
         ]
         folder = self.simulate(f"noise_{load}", self.channel_circuit(load=load), control)
         spectrum = measure.read_wrdata(folder / f"noise_{load}.txt", ["frequency", "onoise_spectrum"])
-        return measure.band_noise(spectrum["frequency"], spectrum["onoise_spectrum"], res.f_low, res.f_high)
+        return measure.band_noise(spectrum["frequency"], spectrum["onoise_spectrum"], resonance.f_low, resonance.f_high)
 
     def transient_thd(self, current, frequency, amplitude, load="open"):
         period = 1 / frequency

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -223,13 +224,13 @@ def resonance(frequency, magnitude):
     return Resonance(fc, float(10 ** (peak_db / 20)), f_low, f_high, fc / (f_high - f_low))
 
 
-def refined_grid(res, points=201, span=1.5):
-    """Log-spaced frequencies for a second .ac run that holds both -3 dB edges of res with margin."""
+def refined_grid(resonance, points=201, span=1.5):
+    """Log-spaced frequencies for a second .ac run that holds both -3 dB edges of a resonance with margin."""
     if int(points) != points or points < 21:
         raise MeasureError(f"a refined grid needs at least 21 points, not {points}")
     if not (math.isfinite(span) and span > 1):
         raise MeasureError(f"the span factor must exceed 1, not {span:g}")
-    fc, f_low, f_high = float(res.fc), float(res.f_low), float(res.f_high)
+    fc, f_low, f_high = float(resonance.fc), float(resonance.f_low), float(resonance.f_high)
     if not (math.isfinite(f_high) and 0 < f_low < fc < f_high):
         raise MeasureError(f"the edges {f_low:g} .. {f_high:g} Hz do not enclose the centre {fc:g} Hz")
 
@@ -251,10 +252,27 @@ def next_grid(frequency, magnitude, points=201, span=1.5):
         return np.geomspace(frequency[top - 1], frequency[top + 1], int(points))
 
 
+class Run(NamedTuple):
+    fc_low: float
+    fc_high: float
+    first: int
+    last: int
+    low_is_bound: bool
+    high_is_bound: bool
+
+
 def in_window_run(fcs, qs, target=50e3, low=7.5, high=12.5):
-    """Centre frequency range of the run of in-window Q points in a tuning sweep that holds the target setting."""
-    fcs = np.asarray(fcs, dtype=float)
-    qs = np.asarray(qs, dtype=float)
+    """Centre frequency range of the run of in-window Q points in a tuning sweep that holds the target setting.
+
+    The window may go on past either end of the sweep. Where the run reaches the start, fc_low is an upper
+    bound of the window's lower end and low_is_bound is set. Where it reaches the end, fc_high is a lower
+    bound of its upper end and high_is_bound is set.
+    """
+    try:
+        fcs = np.asarray(fcs, dtype=float)
+        qs = np.asarray(qs, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"the sweep holds a value that is not a number ({error})") from None
     if fcs.ndim != 1 or qs.shape != fcs.shape:
         raise MeasureError(f"fcs and qs must be 1-D sequences of one length, not {fcs.shape} and {qs.shape}")
     if len(fcs) < 2:
@@ -288,13 +306,9 @@ def in_window_run(fcs, qs, target=50e3, low=7.5, high=12.5):
         first -= 1
     while last < len(fcs) - 1 and inside[last + 1]:
         last += 1
-    if first == 0:
-        raise MeasureError("the in-window run reaches the start of the sweep, so its lower end was not seen")
-    if last == len(fcs) - 1:
-        raise MeasureError("the in-window run reaches the end of the sweep, so its upper end was not seen")
 
     run = fcs[first:last + 1]
-    return float(run.min()), float(run.max()), first, last
+    return Run(float(run.min()), float(run.max()), first, last, first == 0, last == len(fcs) - 1)
 
 
 def least_and_greatest(values):

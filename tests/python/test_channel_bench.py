@@ -558,7 +558,7 @@ def fake_responses(q_of_current):
 
 
 def window_q(current):
-    if current < 0.2e-9:
+    if current < 2e-9:
         return 5.0
     return 10.0 if current <= 200e-9 else 6.0
 
@@ -568,10 +568,11 @@ def tune_figures(tmp_path, monkeypatch, q_of_current):
     return dict(bare_bench(tmp_path).tune())
 
 
-def test_tune_finds_the_window_ends(tmp_path, monkeypatch):
+def test_tune_finds_the_window_ends(tmp_path, monkeypatch, capsys):
     figures = tune_figures(tmp_path, monkeypatch, window_q)
+    assert capsys.readouterr().out == ""
     currents = channel.TUNE_CURRENTS
-    low = currents[currents >= 0.2e-9][0]
+    low = currents[currents >= 2e-9][0]
     high = currents[currents <= 200e-9][-1]
     assert figures["fc_low_hz"] == pytest.approx(HZ_PER_AMP * low, rel=1e-3)
     assert figures["fc_high_hz"] == pytest.approx(HZ_PER_AMP * high, rel=1e-3)
@@ -582,11 +583,54 @@ def test_tune_finds_the_window_ends(tmp_path, monkeypatch):
     for load in channel.LOADS:
         assert len((tmp_path / f"tune_sweep_{load}.txt").read_text().splitlines()) == len(currents) + 1
     assert figures["fc_low_hz_open"] == figures["fc_low_hz_load"] == figures["fc_low_hz"]
+    for load in channel.LOADS:
+        assert figures[f"fc_low_is_bound_{load}"] == figures[f"fc_high_is_bound_{load}"] == 0
 
 
-def test_tune_fails_when_the_window_covers_the_sweep(tmp_path, monkeypatch):
-    with pytest.raises(channel.BenchError, match=r"start of the sweep.*output open; sweep ends: Q 10 .* 5e-11 A, Q 10 .* 1e-06 A"):
-        tune_figures(tmp_path, monkeypatch, lambda current: 10.0)
+def test_tune_gives_bounds_when_the_window_covers_the_sweep(tmp_path, monkeypatch, capsys):
+    figures = tune_figures(tmp_path, monkeypatch, lambda current: 10.0)
+    currents = channel.TUNE_CURRENTS
+    assert figures["fc_low_hz"] == pytest.approx(HZ_PER_AMP * currents[0], rel=1e-3)
+    assert figures["fc_high_hz"] == pytest.approx(HZ_PER_AMP * currents[-1], rel=1e-3)
+    for load in channel.LOADS:
+        assert figures[f"fc_low_is_bound_{load}"] == figures[f"fc_high_is_bound_{load}"] == 1
+        assert figures[f"iset_low_na_{load}"] == pytest.approx(0.5)
+        assert figures[f"iset_high_na_{load}"] == pytest.approx(1000)
+    assert capsys.readouterr().out.splitlines() == [
+        "fc_low_hz_open is an upper bound because the in-window run reaches the sweep start at 0.5 nA (Q 10 at 2500 Hz)",
+        "fc_high_hz_open is a lower bound because the in-window run reaches the sweep end at 1000 nA (Q 10 at 5000000 Hz)",
+        "fc_low_hz_load is an upper bound because the in-window run reaches the sweep start at 0.5 nA (Q 10 at 2500 Hz)",
+        "fc_high_hz_load is a lower bound because the in-window run reaches the sweep end at 1000 nA (Q 10 at 5000000 Hz)",
+    ]
+
+
+def test_tune_bounds_only_the_end_that_the_run_reaches(tmp_path, monkeypatch, capsys):
+    figures = tune_figures(tmp_path, monkeypatch, lambda current: 10.0 if current <= 200e-9 else 6.0)
+    high = channel.TUNE_CURRENTS[channel.TUNE_CURRENTS <= 200e-9][-1]
+    assert figures["fc_low_hz"] == pytest.approx(HZ_PER_AMP * channel.TUNE_CURRENTS[0], rel=1e-3)
+    assert figures["fc_high_hz"] == pytest.approx(HZ_PER_AMP * high, rel=1e-3)
+    assert (figures["fc_low_is_bound_open"], figures["fc_high_is_bound_open"]) == (1, 0)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2
+    assert all(line.startswith("fc_low_hz_") and "upper bound" in line for line in lines)
+
+
+def test_tune_takes_the_worse_load_past_a_bound(tmp_path, monkeypatch, capsys):
+    def responses(self, name, points, law=False, load="open", per_decade=None):
+        q_of_current = (lambda current: 10.0) if load == "open" else window_q
+        return fake_responses(q_of_current)(self, name, points, law, load, per_decade)
+
+    monkeypatch.setattr(channel.Bench, "responses", responses)
+    figures = dict(bare_bench(tmp_path).tune())
+    assert figures["fc_low_hz"] == figures["fc_low_hz_load"] > figures["fc_low_hz_open"]
+    assert figures["fc_high_hz"] == figures["fc_high_hz_load"] < figures["fc_high_hz_open"]
+    assert (figures["fc_low_is_bound_open"], figures["fc_low_is_bound_load"]) == (1, 0)
+    assert [line.split()[0] for line in capsys.readouterr().out.splitlines()] == ["fc_low_hz_open", "fc_high_hz_open"]
+
+
+def test_tune_fails_when_the_target_setting_is_outside_the_window(tmp_path, monkeypatch):
+    with pytest.raises(channel.BenchError, match=r"50 kHz setting is outside .*output open; sweep ends: Q 10 .* 5e-10 A, Q 10 .* 1e-06 A"):
+        tune_figures(tmp_path, monkeypatch, lambda current: 14.0 if 5e-9 <= current <= 20e-9 else 10.0)
 
 
 def test_tune_ignores_an_island_above_the_window(tmp_path, monkeypatch):
@@ -599,6 +643,22 @@ def test_tune_ignores_an_island_above_the_window(tmp_path, monkeypatch):
     figures = tune_figures(tmp_path, monkeypatch, island_q)
     assert figures["fc_high_hz"] == reference["fc_high_hz"]
     assert figures["iset_high_na_open"] < 200
+
+
+def test_main_prints_the_bound_lines_ahead_of_the_figures(tmp_path, monkeypatch, capsys):
+    def construct(self):
+        self.folder, self.cells, self.runs = tmp_path, NETLIST, 0
+
+    monkeypatch.setattr(channel.Bench, "__init__", construct)
+    monkeypatch.setattr(channel.Bench, "responses", fake_responses(lambda current: 10.0))
+    channel.main(["tune"])
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[:3] for line in lines[:4]] == [
+        [f"fc_{end}_hz_{load}", "is", "an" if end == "low" else "a"] for load in channel.LOADS for end in ("low", "high")]
+    assert all("=" not in line for line in lines[:4])
+    figures = dict(line.split(" = ") for line in lines[4:])
+    assert float(figures["fc_low_hz"]) == pytest.approx(2500, rel=1e-3)
+    assert figures["fc_high_is_bound_load"] == "1"
 
 
 # find_settings on a fake law

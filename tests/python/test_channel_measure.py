@@ -122,27 +122,45 @@ def test_refined_grid_stays_positive_at_low_q():
 SWEEP = [31e3, 36e3, 41e3, 46e3, 51e3, 56e3, 61e3, 66e3, 71e3]
 
 
-def test_island_above_an_out_of_window_stretch_is_not_counted():
-    qs = [5, 8, 9, 10, 11, 13, 10, 11, 14]
-    assert measure.in_window_run(SWEEP, qs) == (36e3, 51e3, 1, 4)
+@pytest.mark.parametrize("qs, expected", [
+    ([5, 8, 9, 10, 11, 12, 13, 14, 14], (36e3, 56e3, 1, 5, False, False)),
+    ([8, 8, 9, 10, 11, 13, 14, 14, 14], (31e3, 51e3, 0, 4, True, False)),
+    ([5, 8, 9, 10, 11, 12, 12, 12, 12], (36e3, 71e3, 1, 8, False, True)),
+    ([10, 10, 10, 10, 10, 10, 10, 10, 10], (31e3, 71e3, 0, 8, True, True)),
+])
+def test_run_reaching_a_sweep_end_gives_a_bound(qs, expected):
+    assert measure.in_window_run(SWEEP, qs) == expected
 
 
-def test_island_below_an_out_of_window_stretch_is_not_counted():
-    qs = [5, 10, 3, 9, 10, 11, 12, 13, 14]
-    assert measure.in_window_run(SWEEP, qs) == (46e3, 61e3, 3, 6)
+def test_run_fields_by_name():
+    run = measure.in_window_run(SWEEP, [8, 8, 9, 10, 11, 13, 14, 14, 14])
+    assert (run.fc_low, run.fc_high, run.first, run.last) == (31e3, 51e3, 0, 4)
+    assert run.low_is_bound and not run.high_is_bound
 
 
-def test_run_touching_a_sweep_end_fails():
-    with pytest.raises(measure.MeasureError, match="reaches the end of the sweep"):
-        measure.in_window_run(SWEEP, [5, 8, 9, 10, 11, 12, 12, 12, 12])
-    with pytest.raises(measure.MeasureError, match="reaches the start of the sweep"):
-        measure.in_window_run(SWEEP, [8, 8, 9, 10, 11, 13, 14, 14, 14])
+@pytest.mark.parametrize("qs, expected", [
+    ([5, 8, 9, 10, 11, 13, 10, 11, 14], (36e3, 51e3, 1, 4, False, False)),
+    ([5, 8, 9, 10, 11, 13, 10, 11, 12], (36e3, 51e3, 1, 4, False, False)),
+])
+def test_island_above_an_out_of_window_stretch_is_not_counted(qs, expected):
+    assert measure.in_window_run(SWEEP, qs) == expected
+
+
+@pytest.mark.parametrize("qs, expected", [
+    ([5, 10, 3, 9, 10, 11, 12, 13, 14], (46e3, 61e3, 3, 6, False, False)),
+    ([10, 3, 9, 10, 11, 12, 13, 14, 14], (41e3, 56e3, 2, 5, False, False)),
+])
+def test_island_below_an_out_of_window_stretch_is_not_counted(qs, expected):
+    assert measure.in_window_run(SWEEP, qs) == expected
 
 
 @pytest.mark.parametrize("qs", [
     [5, 8, 9, 10, 13, 12, 11, 14, 14],
     [5, 8, 9, 7, 10, 11, 12, 14, 14],
     [5, 8, 9, math.nan, 10, 11, 12, 14, 14],
+    [10, 10, 10, 10, 13, 10, 10, 10, 10],
+    [10, 10, 10, 7.49, 10, 10, 10, 10, 10],
+    [10, 10, 10, 10, 12.51, 10, 10, 10, 10],
 ])
 def test_target_setting_outside_the_window_fails(qs):
     with pytest.raises(measure.MeasureError, match="50 kHz setting is outside the Q window"):
@@ -151,7 +169,7 @@ def test_target_setting_outside_the_window_fails(qs):
 
 def test_nan_q_breaks_a_run():
     qs = [5, 8, math.nan, 10, 11, 12, 13, 14, 14]
-    assert measure.in_window_run(SWEEP, qs) == (46e3, 56e3, 3, 5)
+    assert measure.in_window_run(SWEEP, qs) == (46e3, 56e3, 3, 5, False, False)
 
 
 @pytest.mark.parametrize("target", [20e3, 80e3])
@@ -162,7 +180,7 @@ def test_target_not_bracketed_fails(target):
 
 def test_target_on_a_sweep_point_is_one_crossing():
     sweep = [31e3, 36e3, 41e3, 46e3, 50e3, 56e3, 61e3, 66e3, 71e3]
-    assert measure.in_window_run(sweep, [5, 8, 9, 10, 11, 12, 13, 14, 14]) == (36e3, 56e3, 1, 5)
+    assert measure.in_window_run(sweep, [5, 8, 9, 10, 11, 12, 13, 14, 14]) == (36e3, 56e3, 1, 5, False, False)
 
 
 def test_sweep_crossing_the_target_twice_fails():
@@ -171,13 +189,36 @@ def test_sweep_crossing_the_target_twice_fails():
         measure.in_window_run(sweep, [5, 10, 10, 10, 10, 14])
 
 
+@pytest.mark.parametrize("fcs, qs, says", [
+    (SWEEP, [10] * 8, "one length"),
+    (SWEEP[:-1], [10] * 9, "one length"),
+    ([SWEEP, SWEEP], [[10] * 9] * 2, "one length"),
+    ([50e3], [10], "cannot bracket"),
+    (SWEEP[:4] + [math.nan] + SWEEP[5:], [10] * 9, "not all finite"),
+    (SWEEP[:8] + [math.inf], [10] * 9, "not all finite"),
+    (SWEEP, [10, 10, 10, 10, "ten", 10, 10, 10, 10], "not a number"),
+    (SWEEP[:3] + ["46 kHz"] + SWEEP[4:], [10] * 9, "not a number"),
+    (SWEEP, [10, 10, 10, [10, 11], 10, 10, 10, 10, 10], "not a number"),
+])
+def test_garbled_sweep_fails(fcs, qs, says):
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.in_window_run(fcs, qs)
+
+
 @pytest.mark.parametrize("lower, upper, expected", [
-    (7.5, 12.5, (36e3, 56e3, 1, 5)),
-    (7.49, 12.51, (41e3, 51e3, 2, 4)),
+    (7.5, 12.5, (36e3, 56e3, 1, 5, False, False)),
+    (7.49, 12.51, (41e3, 51e3, 2, 4, False, False)),
 ])
 def test_window_limits_are_inclusive(lower, upper, expected):
     qs = [5, lower, 10, 10, 10, upper, 14, 14, 14]
     assert measure.in_window_run(SWEEP, qs) == expected
+
+
+@pytest.mark.parametrize("q, inside", [(7.5, True), (7.49, False), (12.5, True), (12.51, False)])
+def test_window_limits_at_the_sweep_ends(q, inside):
+    run = measure.in_window_run(SWEEP, [q, 10, 10, 10, 10, 10, 10, 10, q])
+    assert (run.low_is_bound, run.high_is_bound) == (inside, inside)
+    assert (run.fc_low, run.fc_high) == ((31e3, 71e3) if inside else (36e3, 66e3))
 
 
 def test_least_and_greatest():
