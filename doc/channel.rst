@@ -141,12 +141,13 @@ supply.
      - Method
      - Figures
    * - tune
-     - .ac at 44 values of I_set from 0.05 nA to 1 uA (ten a decade), each over
+     - .ac at 34 values of I_set from 0.5 nA to 1 uA (ten a decade), each over
        a factor of 30 either side of its first-cut fc, then a second .ac of 201
        points around each peak. The figures are the ends of the contiguous run
        with Q inside 7.5 to 12.5 that holds the 50 kHz setting. The bench fails
-       when that setting lies outside the window or the run reaches an end of
-       the sweep.
+       when that setting lies outside the window. Where the run reaches an end
+       of the sweep, the fc at that end is the figure and is printed as a
+       bound.
      - fc_low_hz, fc_high_hz
    * - ac
      - secant search on log I_set for 20, 50 and 100 kHz to 0.2%, then the
@@ -195,10 +196,9 @@ Results
 -------
 
 All figures below come from ``signoff run signoff/channel.toml`` at commit
-d662b52, on the netlists that Magic extracted with wire resistance and
-capacitance. That run ended SIGNOFF OPEN: drc, lvs, pex, lef and the three
-planted faults passed, and only the two tune rows failed, both on the pending
-list. The wall time was 9.6 minutes on 8 cores.
+b851de5, on the netlists that Magic extracted with wire resistance and
+capacitance. That run ended SIGNOFF PASS: drc, lvs, pex, lef, every row and the
+three planted faults passed. The wall time was 12.4 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -235,19 +235,24 @@ list. The wall time was 9.6 minutes on 8 cores.
      - 45.64
    * - dr.thd_1m4_pct (stretch)
      - at most 0.1
-     - 0.0224
-     - 0.0223
-     - 0.0192
+     - 0.0229
+     - 0.0231
+     - 0.0188
    * - law.q_exponent (stretch)
      - none
      - 1.006
      - 0.995
      - 1.012
-   * - tune.fc_low_hz, tune.fc_high_hz
-     - at most 20,000 and at least 100,000
-     - bench fails
-     - bench fails
-     - bench fails
+   * - tune.fc_low_hz (a bound)
+     - at most 20,000
+     - 2,641
+     - 2,612
+     - 2,474
+   * - tune.fc_high_hz
+     - at least 100,000
+     - 704,345
+     - 562,212
+     - 1,127,680
 
 The area is 10,544 um2 (limit 20,000). Over 40 mismatch samples at tt, with
 I_set fixed at 10.04 nA, Q at 50 kHz lies between 9.22 and 11.97 (row
@@ -306,14 +311,17 @@ drops by about 3 dB to 45.6 dB at fast_hot, 11.6 dB above its limit.
 Tuning range
 ~~~~~~~~~~~~
 
-The tune bench fails at every corner because the in-window run reaches the
-0.05 nA start of the sweep. Q at the first point is 10.5 at 267 Hz (tt), 10.3 at
-263 Hz (slow_cold) and 10.7 at 254 Hz (fast_hot), so the window's lower end lies
-below the sweep and is never seen, and the bench gives neither figure, as its
-rule requires. At the 1 uA end Q has left the window (5.95 at 1.7 MHz, tt), so
-the upper end lies inside the sweep. Both tune rows stay on the pending list
-until the bound of finding 15 of the design review is built. Each run writes its
-whole sweep to ``tune_sweep_open.txt`` in the bench's folder.
+The channel holds Q inside its window from below the start of the sweep up to
+several hundred kHz. At the 0.5 nA start Q is 10.5 (tt), 10.3 (slow_cold) and
+10.7 (fast_hot), so the window's lower end lies below the sweep, and fc_low is
+the fc of the first point, printed as an upper bound. In the run of
+``bash .ci/run`` at commit 74b61f0, whose sweep started at 0.05 nA, Q was still
+10.5 at 267 Hz (tt). The upper end lies inside the sweep at every corner. The
+last point inside the window is at 251 nA and 704 kHz (tt, open output), 199 nA
+and 562 kHz (slow_cold) and 501 nA and 1.13 MHz (fast_hot). The permitted load moves the
+upper end at tt to 821 kHz. Both rows are met with a margin of more than a
+factor of 5. Each run writes its whole sweep to ``tune_sweep_open.txt`` and
+``tune_sweep_load.txt`` in the bench's folder.
 
 Second looks
 ------------

@@ -85,19 +85,17 @@ Findings
      - major
      - fc_low and fc_high are the ends of the contiguous in-window run that
        contains the 50 kHz setting. The bench fails when that setting lies
-       outside the window or when the run touches an end of the I_set sweep
-       (0.05 nA to 1 uA).
+       outside the window. A run that reaches an end of the I_set sweep is
+       handled as in case 15.
      - ``in_window_run`` in ``benches/measure.py``, used by the tune bench,
        with pytest cases for an island above and below an out-of-window
-       stretch, a run touching either end of the sweep and the 50 kHz setting
-       outside the window (``test_island_above_an_out_of_window_stretch_is_not_counted``,
-       ``test_run_touching_a_sweep_end_fails``,
-       ``test_target_setting_outside_the_window_fails``), and the tune bench on
-       synthetic sweeps in ``test_channel_bench.py``. On the schematic and on
-       the extracted channel the in-window run reaches the 0.05 nA end of the
-       sweep at every corner, so
-       the tune bench fails by this rule and ``channel:spec:tune_low`` and
-       ``channel:spec:tune_high`` stay open.
+       stretch and for the 50 kHz setting outside the window
+       (``test_island_above_an_out_of_window_stretch_is_not_counted``,
+       ``test_island_below_an_out_of_window_stretch_is_not_counted``,
+       ``test_target_setting_outside_the_window_fails``). The tune bench on
+       synthetic sweeps skips an island and fails on the setting outside the
+       window (``test_tune_ignores_an_island_above_the_window``,
+       ``test_tune_fails_when_the_target_setting_is_outside_the_window``).
    * - 6
      - PTAT core can rest at zero current
      - Without a start-up circuit the zero-current state is a valid DC solution
@@ -238,3 +236,52 @@ design review that the plan carries.
        most 0.06 on the extracted channel. ``test_follower_hand.py`` holds the
        follower's gain and its pole (1.52 MHz at tt) against gm, gmb and the
        load. The ratio bench of the array is not built yet.
+
+Third review
+------------
+
+A third review, of the channel's schematic figures, raised further cases.
+Case 15 changes the tune rule of finding 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 28 22
+
+   * - Case
+     - Finding
+     - Failing case
+     - Rule adopted
+     - Status
+   * - 15
+     - The tune bench refuses a channel that tunes past its sweep
+     - The in-window run reaches the 0.05 nA start of the sweep at every
+       corner (Q 10.5 at 267 Hz at tt on the extracted channel). The rule of
+       finding 5 then gives neither figure, and ``channel:spec:tune_low`` and
+       ``channel:spec:tune_high`` stay open.
+     - Where the in-window run reaches an end of the sweep, the fc at that end
+       is given as a bound in the row's own sense. The start of the sweep
+       bounds fc_low from above and its end bounds fc_high from below. The
+       bench prints such a figure as a bound. The 50 kHz setting outside the
+       window still fails the bench, and an island still does not count.
+     - ``in_window_run`` marks each end of the run that reaches the sweep.
+       Its pytest cases cover a run that reaches the start, the end, both and
+       neither, Q just inside and just outside the window at the sweep ends,
+       garbled sweeps, the islands of finding 5 and the 50 kHz setting outside
+       the window (``test_run_reaching_a_sweep_end_gives_a_bound``,
+       ``test_window_limits_at_the_sweep_ends``,
+       ``test_garbled_sweep_fails``,
+       ``test_island_above_an_out_of_window_stretch_is_not_counted``,
+       ``test_island_below_an_out_of_window_stretch_is_not_counted``,
+       ``test_target_setting_outside_the_window_fails``). The tune bench on
+       synthetic sweeps gives bounds at both ends or at one, takes the worse
+       load past a bound, fails on the setting outside the window and prints
+       a line for each bound ahead of the figures
+       (``test_tune_gives_bounds_when_the_window_covers_the_sweep``,
+       ``test_tune_bounds_only_the_end_that_the_run_reaches``,
+       ``test_tune_takes_the_worse_load_past_a_bound``,
+       ``test_tune_fails_when_the_target_setting_is_outside_the_window``,
+       ``test_main_prints_the_bound_lines_ahead_of_the_figures``). On the
+       extracted channel (``signoff run signoff/channel.toml`` at commit
+       b851de5) fc_low is bounded by the sweep start at 2.47 to 2.64 kHz and
+       fc_high is 562 kHz to 1.13 MHz, both rows met at every corner
+       (*Gyrator channel*, Tuning range).

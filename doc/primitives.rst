@@ -172,8 +172,8 @@ three cells passing drc, lvs, pex and lef:
 
 The passive values were checked a second time at tt by pytest in the same
 run. ``tests/python/test_cap_hand.py`` runs ngspice .ac at 100 kHz on the
-array's netlist and gives 1999.8 fF for each of C1 and C2, against 1999.8 fF
-from area and perimeter by hand (16 units of 124.99 fF).
+array's netlist and gives 1999.8 fF for each of C1 and C2, equal to the hand
+value from area and perimeter under Capacitor array.
 ``tests/python/test_ladder_hand.py`` runs ngspice .op and gives 24742.7 ohm,
 against 24742.7 ohm from 94.83 effective squares of 260 ohm and two heads.
 Both are held to 5%. LVS compares the area of every cap_cmim, the W and L of

@@ -9,7 +9,7 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell into `build/` |
-| `bash scripts/test.sh` | installs what the tests use where it is missing (make through apt, the crates through `cargo fetch`, klayout, pytest, numpy and scipy through pip), then runs `make test`: cargo tests, pytest, `signoff run signoff/channel.toml` and the area comparison |
+| `bash scripts/test.sh` | installs what the tests use where it is missing (make through apt, rustfmt and clippy through rustup, the crates through `cargo fetch`, klayout, pytest, numpy and scipy through pip), then runs `make test` |
 
 `bash .ci/run` runs `bash scripts/test.sh` and prints `signoff/pending`. On a machine that already has everything, `make test` alone runs the same tests.
 
@@ -17,12 +17,13 @@ On a fresh machine, from the repository root:
 
 | Tool | Used for |
 |---|---|
-| Rust (cargo) | the generator; crates gds21, lef21, rust_decimal, chrono, serde_json and toml from crates.io |
+| Rust (cargo) | the generator, with the crates gds21, lef21, rust_decimal, chrono, serde_json and toml from the Rust registry |
+| rustfmt and clippy (rustup components) | `make format` and `make clippy` in `make test` |
 | `signoff` | the project's sign-off: DRC, LVS and extraction with the kit's decks, Magic and KLayout, and the specification rows. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
 | IHP SG13G2 under `$PDK_ROOT` | rules, decks, device models |
 | KLayout, Magic, ngspice | called by `signoff` |
-| Python 3 with klayout and pytest (PyPI) | the guard-ring check and its tests |
-| Python 3 with numpy and scipy (PyPI) | the bench measurements in `benches/` |
+| Python 3 with klayout and pytest from the Python registry | the guard-ring check and the tests |
+| Python 3 with numpy and scipy from the Python registry | the bench measurements in `benches/` |
 | GNU make | the targets below |
 
 Every package that the project names was served by its registry.
@@ -43,16 +44,16 @@ Each crate uses only those above it in the table.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `hv_nmos` | sg13_hv_nmos 8/2 um in two fingers, p+ guard ring | d g s vss |
-| `hv_pmos` | sg13_hv_pmos 3/3 um, n+ guard ring in NWell | d g s vdd |
-| `mirror` | PMOS mirror of two 3/3 um units, a dummy at each end, n+ ring | x out vdd |
-| `pair` | input pair and degeneration diodes, 8/2 um each, ABBA on one active strip, dummies, p+ ring | inp inn x out tail vss |
+| `hv_nmos` | sg13_hv_nmos 8/2 um in two fingers, p+ ring | d g s vss |
+| `hv_pmos` | sg13_hv_pmos 3/3 um, n+ ring in NWell | d g s vdd |
+| `mirror` | PMOS mirror of two 3/3 um units with dummies, n+ ring | x out vdd |
+| `pair` | 8/2 um input pair and degeneration diodes in ABBA with dummies, p+ ring | inp inn x out tail vss |
 | `replica` | diode-connected 4/4 um tail unit with dummies in its own ring | vf vss |
-| `ota` | the source-degenerated transconductor: `mirror` above `pair`, a 4/4 um tail unit below | inp inn out vf vdd vss |
-| `cap_array` | C1 and C2 of the channel: 16 cap_cmim units each, 9.075 um square (124.99 fF from the kit's model, 1999.8 fF per capacitor at cap_typ), in columns of four placed mirror-symmetric about the middle so that both share one centroid, on one Metal5 bottom plate; each column joined on TopMetal1 and taken through a gap in the dummy strip to its bus (c1 above, c2 below); narrow dummy strips round the array with their top plates on vss | c1 c2 vss |
-| `tail_bank` | the channel's tail units: 4/4 um sg13_hv_nmos with gates on vf in two rows, five common-centroid quads of t2 and t3 (A B over B A), one unit each of t1 and t4, dummies at both ends of every row, one p+ ring | t1 t2 t3 t4 vf vss |
-| `ladder_segment` | one straight rppd of 0.8 by 77 um (96.25 squares, 24.74 kohm at tt from the kit's model) with contact heads on Metal2 and a p+ ring | a b vss |
-| `channel` | the gyrator bandpass, laid out whole from the cells above: gm1 to gm4, each the `pair` and `mirror` of `ota` without its tail, two by two; their tails from `tail_bank`; C1 and C2 from `cap_array`; an 8/2 um NMOS source follower from the tank node v1 to `out` with a 4/4 um sink unit on `vb`; straps on Metal3 from edge to edge | vin out vcm vf vb vdd vss |
+| `ota` | the source-degenerated transconductor, `mirror` above `pair` above a 4/4 um tail unit | inp inn out vf vdd vss |
+| `cap_array` | C1 and C2 in mirror-symmetric columns of cap_cmim units on one centroid (*Channel primitives*, Capacitor array) | c1 c2 vss |
+| `tail_bank` | the tail units of gm1 to gm4 (1:10:10:1) with t2 and t3 in common-centroid quads, p+ ring | t1 t2 t3 t4 vf vss |
+| `ladder_segment` | one straight rppd of 0.8 by 77 um with Metal2 heads, p+ ring (*Channel primitives*, Ladder segment) | a b vss |
+| `channel` | the gyrator bandpass drawn from the cells above, with a source follower on `out` (*Gyrator channel*) | vin out vcm vf vb vdd vss |
 
 The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
 
@@ -81,23 +82,28 @@ The sizing module (`crates/design`, `sizing`) holds the transconductor's gm in w
 
 `olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D` prints the damped centre frequency of the tank from gm_in, gms_in and gm_d of each half of gm2, gm3 and gm4 and the two capacitances. The ac bench calls it for the row wc_agreement.
 
-`make transconductor` runs the bench `benches/transconductor.sp` through `signoff sim` on the extracted `ota` at every corner: gm, gm/Ib, the 1% THD input and the tail node from 1 to 300 nA. `signoff run` does not run it, because no specification row reads it. Its figures, with the runs that made them, are in `doc/transconductor.rst`.
+`make transconductor` runs the bench `benches/transconductor.sp` through `signoff sim` on the extracted `ota` at every corner: gm, gm/Ib, the 1% THD input and the tail node from 1 to 300 nA. `signoff run` does not run it, because no specification row reads it. The output of `signoff sim` is kept in `build/transconductor.txt`. Because `signoff sim` prints only the first 30 figures of a corner, `benches/sim_figures.py` reads every figure from each corner's `post.log`. The target fails on a failed run or post-script, a missing corner or figure, or a garbled value, and otherwise writes every figure at every corner to `build/transconductor.csv`. The figures, with the runs that made them, are in *Transconductor characterisation*.
 
 ## Channel benches
 
-The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. Each writes ngspice decks with the header and cells that `signoff` supplies, feeds vf from `replica` with a current I_set, vb from a second `replica` with 200 nA and vcm from 2.0 V, and measures with `benches/measure.py`. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, which the ac bench ran once outside CI (`doc/crossings.rst`). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. `make studies` runs the ac bench on two variants of the schematic (an 8/4 um mirror, gm4's tail unit at half width) through `benches/study.py`. Methods, figures and the runs that made them are in `doc/channel.rst`, and the Q-bias law in `doc/q_law.rst`.
+The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. Each writes ngspice decks with the header and cells that `signoff` supplies, feeds vf from `replica` with a current I_set, vb from a second `replica` with 200 nA and vcm from 2.0 V, and measures with `benches/measure.py`. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, which the ac bench ran once outside CI (*Channel at the crossings of the corners*). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. `make studies` runs the ac bench on two variants of the schematic (an 8/4 um mirror, gm4's tail unit at half width) through `benches/study.py`. Methods, figures and the runs that made them are in *Gyrator channel*, and the Q-bias law is described in *Q-bias law*.
 
 ## Tests
 
-`make test` runs:
+`make test` runs these steps in order and stops at the first that fails. The crates are tested in one `cargo test --workspace`, and the netlist writers of `circuit` are tested through the cells of `design`.
 
 | Step | Contents |
 |---|---|
-| `cargo test` | rule values against the kit's DRC table and deck, device rows just above and below each minimum, ring closure with a side or its contacts removed, pair and mirror counts, both netlist writers on every cell, LEF pins, garbled descriptions and netlists, the command line; each sizing equation against a hand value, wc on either side of the 4 gm2 gm3 = gm4^2 edge, Q with gm2 and gm3 in both orders; the operating-point reader on printed and broken ngspice output; gm of the ota from the sizing module against .ac at 10, 100 and 200 nA (tt), and its output conductance against a hand value; the channel's wiring against the topology table, its 10:10:1:1 tail units and dummies, C1 and C2 against the kit's cap_cmim model, garbled capacitors, its straps edge to edge at fixed heights with every port labelled once, and each mirror's NWell exactly NW.f from its pair's ring; wc with unequal C1 and C2 in both orders; `cap_array`: C1 and C2 centroids from the drawn wiring, a moved unit and a column cut from its bus, unit and dummy counts with 16 and 8 units in both orders, mirror-symmetric columns, units just below MIM.a and the generator's smallest unit, the MIM rules on the plates; `tail_bank`: t2 and t3 centroids from the drawn gates, a unit moved by 5 nm, unit and dummy counts with one and two t1 or t4 units in both orders, units just below the kit's minimum; `ladder_segment`: the body as Magic reads it exactly w by l, head contacts exactly Rppd.c from the SalBlock, implant and tie spacings, head pads against M1.d and M2.d, bodies just below Rppd.a and Rppd.e, the resistance function against ngspice; garbled, missing and too small unit sizes on the command line |
-| `pytest` | the guard-ring check on small drawn cases: a closed ring, each side removed, Metal1 missing, contact reach just inside and just past 6 um, a bare device in either order, missing and garbled files; the measurement module (a tanh transfer's 1% THD point against an independent Fourier integral, just inside and just past the search bound, a cubic's exact harmonics, local slope, missing, empty and garbled wrdata files); the transconductor post-script on synthetic runs; resonance and the refined grid on synthetic bandpass responses with Q of 2, 10, 100 and 300, edges beyond the grid, the tune window rule (islands, sweep ends, the 50 kHz setting outside, NaN Q, limits just inside and outside), least and greatest in both orders, THD of a known third harmonic on a non-uniform time grid, band noise against hand integrals, the amplitude search; the bench script with fake ngspice and olobank programs (error lines, exit codes, missing variables and files, the gm4 tail netlist edit, the search and the tune rule on synthetic responses); the worse of the two loads with unequal values in both orders for a max and a min row, the extracted capacitance on v1 and v2, extracted devices with drain and source either way round, the mc bench's nominal header and its I_set cache, the 1% THD search from its first bracket and from a guess; at tt on the schematic, the channel's supply current against the sum of its tail and follower currents, 22 I_set and the 200 nA on vb, its band noise at v1 against shot noise through the tank integral, and the follower's gain and output pole against gm, gmb and the permitted load within 20%; at tt, C1 and C2 of `cap_array` from an ngspice .ac against area and perimeter by hand, and the resistance of `ladder_segment` from an ngspice .op against sheet, squares and heads by hand, each within 5%, with the output readers on error lines and missing, repeated or garbled values |
-| `make guard-ring` | `checks/guard_ring.py` on every cell with transistors: each gate inside a closed p+ or n+ ring with contacts within 6 um (LU.d) and Metal1 all round |
-| `signoff run signoff/channel.toml` | lock, DRC, LVS with device sizes, extraction and LEF of the ten drawn cells, the channel benches on the extracted channel at three corners and over 40 mismatch samples, and the planted faults |
-| `olobank area` | the generator's box of each cell against the area in the report |
+| `make format` | `cargo fmt --check` over the workspace |
+| `make clippy` | clippy on every target, with warnings as errors |
+| `cargo test -p layout` | rule values against the kit's table, the grid and LEF pins |
+| `cargo test -p primitives` | device rows and rings at the rule limits, and the rules and centroids of `cap_array`, `tail_bank` and `ladder_segment` |
+| `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, both netlist writers and the cell lists |
+| `cargo test -p olobank` | the command line, `op`, `wc` and `area`, and the ota's gm against .ac |
+| `pytest` | the guard-ring check, the measurement and bench scripts, and ngspice figures at tt against hand values |
+| `make guard-ring` | every gate of the cells with transistors inside a closed ring |
+| `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells, the channel benches and the planted faults |
+| `olobank area` | each cell's box against the area in the signoff report |
 
 Wall time of each check from `build/signoff/channel/report.json`, at commit 325b98b with `bash .ci/run` on a clean clone with an empty HOME (eight cores):
 
