@@ -4,7 +4,7 @@ use layout::rules::*;
 use layout::{Layer, Layout, Rect};
 use primitives::block::{drop, Block, WIRE};
 use primitives::cap_array::cap_array;
-use primitives::devices::{hv_device, matched_pair, mirror};
+use primitives::devices::{hv_device, mirror};
 use primitives::ring::RING;
 use primitives::tail_bank::tail_bank;
 pub use primitives::tail_bank::{channel_plan, Slot, TAILS};
@@ -96,16 +96,8 @@ struct Unit {
 
 impl Unit {
     fn new(name: &str, nets: &[(&str, &str)], sizes: &Sizes) -> Result<Unit, String> {
-        let mut load = mirror(
-            "load",
-            MosKind::HvPmos,
-            sizes.mirror_w,
-            sizes.mirror_l,
-            &["x", "out"],
-            "x",
-            true,
-        )?;
-        let mut pair = matched_pair("pair", sizes.pair_w, sizes.pair_l, sizes.pair_fingers)?;
+        let mut load = sizes.load_mirror("load")?;
+        let mut pair = sizes.input_pair("pair")?;
         pair.shift(-pair.ring.outer.x0, -pair.ring.outer.y0);
         let well = load
             .layout

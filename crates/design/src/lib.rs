@@ -50,6 +50,26 @@ impl Default for Sizes {
     }
 }
 
+impl Sizes {
+    /// The transconductor's PMOS load mirror, diode on x.
+    pub fn load_mirror(&self, name: &str) -> Result<Block, String> {
+        mirror(
+            name,
+            MosKind::HvPmos,
+            self.mirror_w,
+            self.mirror_l,
+            &["x", "out"],
+            "x",
+            true,
+        )
+    }
+
+    /// The transconductor's input pair and degeneration diodes.
+    pub fn input_pair(&self, name: &str) -> Result<Block, String> {
+        matched_pair(name, self.pair_w, self.pair_l, self.pair_fingers)
+    }
+}
+
 pub const NAMES: [&str; 10] = [
     "hv_nmos",
     "hv_pmos",
@@ -80,19 +100,11 @@ pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
             finish(name, block, &["d", "g", "s", "vdd"])
         }
         "mirror" => {
-            let block = mirror(
-                name,
-                MosKind::HvPmos,
-                sizes.mirror_w,
-                sizes.mirror_l,
-                &["x", "out"],
-                "x",
-                true,
-            )?;
+            let block = sizes.load_mirror(name)?;
             finish(name, block, &["x", "out", "vdd"])
         }
         "pair" => {
-            let block = matched_pair(name, sizes.pair_w, sizes.pair_l, sizes.pair_fingers)?;
+            let block = sizes.input_pair(name)?;
             finish(name, block, &["inp", "inn", "x", "out", "tail", "vss"])
         }
         "replica" => {

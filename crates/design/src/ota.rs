@@ -2,7 +2,7 @@ use circuit::{Circuit, MosKind};
 use layout::rules::NW_F;
 use layout::{Layer, Layout, Rect};
 use primitives::block::{Block, VIA, WIRE};
-use primitives::devices::{matched_pair, mirror};
+use primitives::devices::mirror;
 use primitives::ring::RING;
 
 use crate::{Cell, Sizes};
@@ -34,16 +34,8 @@ pub fn spine(layout: &mut Layout, x: i64, ends: [Rect; 2]) -> Rect {
 /// The source-degenerated transconductor: PMOS mirror above the matched pair, tail unit below,
 /// with the nets between blocks carried by Metal2 spines left of the rings.
 pub fn ota(sizes: &Sizes) -> Result<Cell, String> {
-    let mut load = mirror(
-        "load",
-        MosKind::HvPmos,
-        sizes.mirror_w,
-        sizes.mirror_l,
-        &["x", "out"],
-        "x",
-        true,
-    )?;
-    let mut pair = matched_pair("pair", sizes.pair_w, sizes.pair_l, sizes.pair_fingers)?;
+    let mut load = sizes.load_mirror("load")?;
+    let mut pair = sizes.input_pair("pair")?;
     let mut tail = mirror(
         "tail",
         MosKind::HvNmos,
