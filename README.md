@@ -105,28 +105,28 @@ The benches of the channel's rows are Python commands in `benches/channel.py` (t
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells, the channel benches and the planted faults |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit 325b98b with `bash .ci/run` on a clean clone with an empty HOME (eight cores):
+Wall time of each check from `build/signoff/channel/report.json`, at commit 76c32d4 with `bash .ci/run` on a clean clone with an empty HOME (eight cores):
 
 | Check | Seconds |
 |---|---|
 | lock | 0.1 |
-| drc | 6.0 |
-| lvs | 0.9 |
-| pex | 2.0 |
-| lef | 0.4 |
-| spec | 465.8 |
-| faults | 97.4 |
+| drc | 8.2 |
+| lvs | 1.2 |
+| pex | 2.8 |
+| lef | 0.5 |
+| spec | 515.8 |
+| faults | 110.5 |
 
-The whole `.ci/run` took 10 min 2 s of wall time and 39 min 21 s of processor time, building the crates from nothing. On two cores the benches alone need about 20 minutes, since their processor time is about 40 minutes. Each bench run of that `.ci/run` on the extracted channel, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The whole `.ci/run` took 11 min 31 s of wall time, building the crates from nothing. Each bench runs one ngspice process at a time, and the bench runs below add up to about 41 minutes, so on two cores the benches alone need about 21 minutes. Each bench run of that `.ci/run` on the extracted channel, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Seconds | minutes |
 |---|---|---|
-| tune | 101, 123, 106 (each stops after the open output, where it fails) | 5 |
-| ac | 56, 61, 46 | 3 |
-| idd | 15, 10, 8 | 2 |
-| dr | 375, 445, 404 | 20 |
-| mc | at most 12 a sample, 157 for all 40 | 4 |
-| law | 43, 47, 67 | 3 |
+| tune | 160, 197, 177 | 5 |
+| ac | 64, 70, 53 | 3 |
+| idd | 18, 15, 12 | 2 |
+| dr | 439, 486, 443 | 20 |
+| mc | at most 10 a sample, 81 for all 40 | 4 |
+| law | 41, 45, 66 | 3 |
 
 ## Faults
 
