@@ -30,28 +30,7 @@ RUN_FAILED = (
     "see build/signoff/channel.sim.transconductor/spec/transconductor/tt/run.log"
 )
 
-LIMITS = """\
-kind = "analog"
-kit = "ihp-sg13g2"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-
-[[corner]]
-name = "slow_cold"
-process = "ss"
-vdd = 3.0
-temp = 0
-
-[[corner]]
-name = "fast_hot"
-process = "ff"
-vdd = 3.0
-temp = 85
-"""
+LIMITS = BENCHES.parent / "signoff/channel.limits.toml"
 
 
 def write_logs(root, change=None):
@@ -148,15 +127,13 @@ def test_empty_input_fails(tmp_path, printed):
     assert problems == ["transconductor: signoff sim printed nothing"]
 
 
-def test_corners_come_from_the_limits(tmp_path):
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    assert sim_figures.read_corners(tmp_path / "limits.toml") == CORNERS
+def test_corners_come_from_the_limits():
+    assert sim_figures.read_corners(LIMITS) == CORNERS
 
 
 def run_script(tmp_path, printed, *options):
-    (tmp_path / "limits.toml").write_text(LIMITS)
     command = [sys.executable, str(BENCHES / "sim_figures.py"), "transconductor", "-",
-               "--root", str(tmp_path), "--limits", str(tmp_path / "limits.toml"), *options]
+               "--root", str(tmp_path), "--limits", str(LIMITS), *options]
     return subprocess.run(command, input=printed, capture_output=True, text=True)
 
 
