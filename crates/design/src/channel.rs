@@ -34,8 +34,8 @@ pub const CAP_UNITS: usize = 16;
 pub const FOLLOWER_FINGERS: u32 = 2;
 
 /// The tail bank's two rows, as drawn by `tail_bank`.
-pub fn tail_bank_rows() -> [Vec<Slot>; 2] {
-    channel_plan()
+pub fn tail_bank_rows(sizes: &Sizes) -> Result<[Vec<Slot>; 2], String> {
+    channel_plan(sizes.tail_units as usize)
 }
 
 /// Renames the nets of a block's devices and prefixes their names.
@@ -294,7 +294,12 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         ];
         units.push(Unit::new(name, &nets, sizes)?);
     }
-    let bank = tail_bank("tail_bank", sizes.tail_w, sizes.tail_l, &tail_bank_rows())?;
+    let bank = tail_bank(
+        "tail_bank",
+        sizes.tail_w,
+        sizes.tail_l,
+        &tail_bank_rows(sizes)?,
+    )?;
     let mut follower = hv_device(
         "follower",
         MosKind::HvNmos,
@@ -411,18 +416,22 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     }
 
     // p+ rings joined on Metal1
+    // each lower pair on the ring below it: the tail bank's, or the follower's where a wide bank pushes it right
     for unit in [&*gm2, &*gm3] {
         let ring = unit.pair.ring.outer;
-        let x = ring.x0.max(bank_ring.x0) + RING;
-        if x + 2 * RING > ring.x1.min(bank_ring.x1) {
+        let below = [bank_ring, follower.ring.outer]
+            .into_iter()
+            .map(|under| (under, ring.x0.max(under.x0) + RING))
+            .find(|(under, x)| x + 2 * RING <= ring.x1.min(under.x1));
+        let Some((under, x)) = below else {
             return Err(format!(
-                "channel: {} lies beside the tail bank, not above it",
+                "channel: {} lies above neither the tail bank nor the follower",
                 unit.layout.name
             ));
-        }
+        };
         layout.add(
             Layer::Metal1,
-            Rect::new(x, bank_ring.y1 - RING, x + RING, ring.y0 + RING),
+            Rect::new(x, under.y1 - RING, x + RING, ring.y0 + RING),
         );
     }
     for (lower, upper) in [(&*gm2, &*gm1), (&*gm3, &*gm4)] {
@@ -503,6 +512,8 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
             .collect::<Vec<i64>>()
     };
     let l = columns(gm2.pair.ring.inner.x0 + RISER_PITCH, 6);
+    // the vss riser climbs from the straps to the array's plate near its left edge
+    let vss_x = cap_at.0 + RISER_PITCH;
     let r = columns(gm3.pair.ring.inner.x0 + RISER_PITCH / 2, 4);
     let f = columns(follower.ring.inner.x0 + RISER_PITCH, 3);
     let concat = |parts: Vec<Vec<Rect>>| parts.into_iter().flatten().collect::<Vec<Rect>>();
@@ -615,7 +626,7 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         ),
         (
             "vss",
-            RISER_PITCH,
+            vss_x,
             concat(vec![strap_of("vss")?, in_bank("vss")?]),
             vec![],
         ),
@@ -627,7 +638,7 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     }
 
     // the array's Metal5 plate on the vss riser
-    let (vss_x, plate_y) = (RISER_PITCH, plate.y0 + RISER_PITCH);
+    let plate_y = plate.y0 + RISER_PITCH;
     if !(plate.x0 + V4_A.value < vss_x && vss_x < plate.x1 - V4_A.value) {
         return Err("channel: the vss riser passes beside the array's plate".into());
     }

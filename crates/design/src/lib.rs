@@ -14,7 +14,7 @@ pub mod sizing;
 use crate::channel::CAP_UNITS;
 use crate::ota::ota;
 
-/// Device sizes of the transconductor, in nm.
+/// Device sizes of the channel, in nm, and its counts of fingers and tail units.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Sizes {
     pub pair_w: i64,
@@ -24,6 +24,8 @@ pub struct Sizes {
     pub mirror_l: i64,
     pub tail_w: i64,
     pub tail_l: i64,
+    /// Tail units of gm1 and of gm4 each; gm2 and gm3 take ten times as many.
+    pub tail_units: u32,
     pub cap_unit: i64,
     pub segment_w: i64,
     pub segment_l: i64,
@@ -41,6 +43,7 @@ impl Default for Sizes {
             mirror_l: 3000,
             tail_w: 4000,
             tail_l: 4000,
+            tail_units: 1,
             cap_unit: crate::channel::CAP_UNIT,
             segment_w: 800,
             segment_l: 77_000,
@@ -125,7 +128,12 @@ pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
             sizes.cap_unit,
             &[("c1", CAP_UNITS), ("c2", CAP_UNITS)],
         ),
-        "tail_bank" => tail_bank(name, sizes.tail_w, sizes.tail_l, &channel_plan()),
+        "tail_bank" => tail_bank(
+            name,
+            sizes.tail_w,
+            sizes.tail_l,
+            &channel_plan(sizes.tail_units as usize)?,
+        ),
         "ladder_segment" => ladder_segment(name, sizes.segment_w, sizes.segment_l),
         "channel" => crate::channel::channel_cell(sizes),
         _ => Err(format!(

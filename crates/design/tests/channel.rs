@@ -77,7 +77,7 @@ fn tails_are_ten_ten_one_one_units_on_vf() {
     );
 
     // every row of the bank ends in a dummy at both sides
-    for row in tail_bank_rows() {
+    for row in tail_bank_rows(&Sizes::default()).unwrap() {
         assert_eq!(
             (row.first(), row.last()),
             (Some(&Slot::Dummy), Some(&Slot::Dummy))
@@ -88,7 +88,8 @@ fn tails_are_ten_ten_one_one_units_on_vf() {
         .iter()
         .filter(|d| d.name.starts_with("tail_") && d.is_shorted())
         .count();
-    let slots: usize = tail_bank_rows()
+    let slots: usize = tail_bank_rows(&Sizes::default())
+        .unwrap()
         .iter()
         .map(|row| row.iter().filter(|s| **s == Slot::Dummy).count())
         .sum();
@@ -257,4 +258,45 @@ fn each_mirror_well_keeps_exactly_nw_f_from_its_pair_ring() {
         nearest.iter().filter(|g| **g == NW_F.value as f64).count(),
         4
     );
+}
+
+#[test]
+fn a_wider_bank_widens_the_channel_around_it() {
+    let default = design::channel::channel_cell(&Sizes::default()).unwrap();
+    let width = |cell: &design::Cell| cell.layout.bbox().unwrap().width();
+    for (sizes, tails) in [
+        (
+            Sizes {
+                tail_units: 2,
+                ..Sizes::default()
+            },
+            [("t1", 2), ("t2", 20), ("t3", 20), ("t4", 2)],
+        ),
+        (
+            Sizes {
+                tail_w: 6000,
+                tail_l: 6000,
+                ..Sizes::default()
+            },
+            [("t1", 1), ("t2", 10), ("t3", 10), ("t4", 1)],
+        ),
+    ] {
+        let cell = design::channel::channel_cell(&sizes).unwrap();
+        assert!(width(&cell) > width(&default), "{sizes:?}");
+        let mut units = BTreeMap::new();
+        for d in cell.circuit.devices.iter().filter(|d| d.gate == "vf") {
+            *units.entry(d.drain.as_str()).or_insert(0) += 1;
+        }
+        assert_eq!(units, BTreeMap::from(tails), "{sizes:?}");
+    }
+
+    // 8/8 um units push gm3 past the bank's tracks
+    let error = design::channel::channel_cell(&Sizes {
+        tail_w: 8000,
+        tail_l: 8000,
+        ..Sizes::default()
+    })
+    .map(|_| ())
+    .unwrap_err();
+    assert!(error.contains("misses its track"), "{error}");
 }

@@ -7,12 +7,13 @@ use olobank::op::{corner, predict_q, run as run_op};
 use olobank::views::write_all;
 use olobank::KIT;
 
-const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=UM ...] [CELL ...]
+const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=VALUE ...] [CELL ...]
        olobank area REPORT CELL ...
        olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D (each --gm once for each half)
        olobank op [--limits FILE] [--corner NAME] [--vcm V] [--cap F] [--out DIR] CURRENT ...
 cells: {cells} (default: all)
-sizes (um): pair_w pair_l pair_fingers mirror_w mirror_l tail_w tail_l cap_unit segment_w segment_l follower_w follower_l";
+sizes (um): pair_w pair_l mirror_w mirror_l tail_w tail_l cap_unit segment_w segment_l follower_w follower_l
+counts: pair_fingers tail_units (units on each of gm1 and gm4: 1 or even)";
 
 fn usage() -> String {
     USAGE.replace("{cells}", &NAMES.join(" "))
@@ -242,11 +243,15 @@ fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {
     let number: f64 = value
         .parse()
         .map_err(|_| format!("{key}: '{value}' is not a number"))?;
-    if key == "pair_fingers" {
+    if key == "pair_fingers" || key == "tail_units" {
         if number.fract() != 0.0 || number < 1.0 {
-            return Err(format!("pair_fingers must be a whole count, not {value}"));
+            return Err(format!("{key} must be a whole count, not {value}"));
         }
-        sizes.pair_fingers = number as u32;
+        let count = number as u32;
+        match key {
+            "pair_fingers" => sizes.pair_fingers = count,
+            _ => sizes.tail_units = count,
+        }
         return Ok(());
     }
     let nm =

@@ -62,7 +62,7 @@ fn every_view_of_every_cell_is_written() {
 
 #[test]
 fn bad_input_writes_nothing_and_says_why() {
-    let cases: [(&[&str], &str); 14] = [
+    let cases: [(&[&str], &str); 17] = [
         (&["--kit", "nokit"], "nokit"),
         (&["nocell"], "unknown cell"),
         (&["--set", "pair_l=0.445", "pair"], "Gat.a3"),
@@ -89,6 +89,9 @@ fn bad_input_writes_nothing_and_says_why() {
         ),
         (&["--set", "segment_w=0.495", "ladder_segment"], "Rppd.a"),
         (&["--set", "cap_unit=1.135", "channel"], "MIM.a"),
+        (&["--set", "tail_units=3", "tail_bank"], "even count"),
+        (&["--set", "tail_units=2.5", "channel"], "whole count"),
+        (&["--set", "tail_units=0", "channel"], "whole count"),
     ];
     for (args, says) in cases {
         let out = folder("bad");

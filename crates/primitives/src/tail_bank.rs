@@ -49,9 +49,40 @@ pub fn plan(quads: usize, first: usize, last: usize) -> [Vec<Slot>; 2] {
     [upper, lower]
 }
 
-/// The bank of the channel: five quads of t2 and t3, one unit each of t1 and t4.
-pub fn channel_plan() -> [Vec<Slot>; 2] {
-    plan(5, 1, 1)
+/// Two rows for an even count of units on each of t1 and t4, with ten times as many on t2 and t3 in
+/// cross-coupled quads. Half of the t4 units close the upper row on each side and half of the t1 units the
+/// lower row, so each tail's slots are mirror images about the middle column and no row needs a dummy
+/// inside. The drawn centroids share one axis where the vf gap falls in the middle too, as at two units.
+pub fn symmetric_plan(units: usize) -> Result<[Vec<Slot>; 2], String> {
+    if units == 0 || !units.is_multiple_of(2) {
+        return Err(format!(
+            "a symmetric bank takes an even count of gm1 and gm4 units, not {units}"
+        ));
+    }
+    use Slot::*;
+    let side = units / 2;
+    let mut upper = vec![Dummy];
+    let mut lower = vec![Dummy];
+    upper.extend((0..side).map(|_| Unit("t4")));
+    lower.extend((0..side).map(|_| Unit("t1")));
+    for _ in 0..5 * units {
+        upper.extend([Unit("t2"), Unit("t3")]);
+        lower.extend([Unit("t3"), Unit("t2")]);
+    }
+    upper.extend((0..side).map(|_| Unit("t4")));
+    lower.extend((0..side).map(|_| Unit("t1")));
+    upper.push(Dummy);
+    lower.push(Dummy);
+    Ok([upper, lower])
+}
+
+/// The channel's bank at `units` units on each of gm1 and gm4 and ten times as many on gm2 and gm3, so the
+/// tails stay 10:10:1:1 in current. One unit each takes `plan(5, 1, 1)`; an even count the symmetric plan.
+pub fn channel_plan(units: usize) -> Result<[Vec<Slot>; 2], String> {
+    match units {
+        1 => Ok(plan(5, 1, 1)),
+        _ => symmetric_plan(units),
+    }
 }
 
 /// Name of the device in a slot; row 0 is the upper row.

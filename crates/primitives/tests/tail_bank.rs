@@ -3,7 +3,9 @@ use std::collections::BTreeMap;
 
 use layout::rules::{GAT_A3, GRID, HV_W_MIN};
 use layout::{Layer, Rect};
-use primitives::tail_bank::{channel_plan, check_centroids, plan, tail_bank, Slot, MATCHED};
+use primitives::tail_bank::{
+    channel_plan, check_centroids, plan, symmetric_plan, tail_bank, Slot, MATCHED,
+};
 use primitives::Cell;
 
 /// The drawn gates row by row from the top, each as its channel and the drain net of its device (None for a dummy).
@@ -66,7 +68,7 @@ fn count(nets: impl Iterator<Item = String>) -> BTreeMap<String, usize> {
 
 #[test]
 fn t2_and_t3_share_one_centroid_and_a_moved_unit_is_caught() {
-    let cell = tail_bank("tail_bank", 4000, 4000, &channel_plan()).unwrap();
+    let cell = tail_bank("tail_bank", 4000, 4000, &channel_plan(1).unwrap()).unwrap();
     let mut units: Vec<(String, Rect)> = drawn_rows(&cell)
         .into_iter()
         .flatten()
@@ -87,7 +89,7 @@ fn t2_and_t3_share_one_centroid_and_a_moved_unit_is_caught() {
     );
 
     // one quad left uncrossed
-    let mut uncrossed = channel_plan();
+    let mut uncrossed = channel_plan(1).unwrap();
     uncrossed[1].swap(2, 3);
     let error = tail_bank("tail_bank", 4000, 4000, &uncrossed).unwrap_err();
     assert!(error.contains("centroids"), "{error}");
@@ -152,10 +154,86 @@ fn units_below_the_kit_minimum_are_refused() {
         (HV_W_MIN - GRID.value, 4000, "width"),
         (4000, GAT_A3.value - GRID.value, "Gat.a3"),
     ] {
-        match tail_bank("tail_bank", w, l, &channel_plan()) {
+        match tail_bank("tail_bank", w, l, &channel_plan(1).unwrap()) {
             Ok(_) => panic!("{w}/{l} nm was drawn"),
             Err(error) => assert!(error.contains(says), "'{error}' does not name {says}"),
         }
     }
-    assert!(tail_bank("tail_bank", HV_W_MIN, GAT_A3.value, &channel_plan()).is_ok());
+    assert!(tail_bank(
+        "tail_bank",
+        HV_W_MIN,
+        GAT_A3.value,
+        &channel_plan(1).unwrap()
+    )
+    .is_ok());
+}
+
+#[test]
+fn a_symmetric_bank_mirrors_every_tail_about_its_middle() {
+    for units in [2, 4] {
+        let rows = symmetric_plan(units).unwrap();
+        for row in &rows {
+            let mut mirrored = row.clone();
+            mirrored.reverse();
+            for (a, b) in row.iter().zip(&mirrored) {
+                if matches!(a, Slot::Unit("t1" | "t4") | Slot::Dummy) {
+                    assert_eq!(a, b, "{units} units: {row:?}");
+                }
+            }
+        }
+        let cell = tail_bank("tail_bank", 4000, 4000, &rows).unwrap();
+        let drawn: Vec<(String, Rect)> = drawn_rows(&cell)
+            .into_iter()
+            .flatten()
+            .filter_map(|(net, r)| Some((net?, r)))
+            .collect();
+        assert_eq!(
+            count(drawn.iter().map(|(net, _)| net.clone())),
+            BTreeMap::from([
+                ("t1".to_string(), units),
+                ("t2".into(), 10 * units),
+                ("t3".into(), 10 * units),
+                ("t4".into(), units),
+            ]),
+            "{units} units"
+        );
+        assert_eq!(
+            rows.iter().flatten().filter(|s| **s == Slot::Dummy).count(),
+            4,
+            "a dummy at each end of both rows"
+        );
+    }
+}
+
+#[test]
+fn at_two_units_every_drawn_tail_shares_the_axis_of_t2() {
+    let cell = tail_bank("tail_bank", 4000, 4000, &symmetric_plan(2).unwrap()).unwrap();
+    let drawn: Vec<(String, Rect)> = drawn_rows(&cell)
+        .into_iter()
+        .flatten()
+        .filter_map(|(net, r)| Some((net?, r)))
+        .collect();
+    // doubled x centres summed per net, so the test stays in integers
+    let axis = |net: &str| {
+        let xs: Vec<i64> = drawn
+            .iter()
+            .filter(|(n, _)| n == net)
+            .map(|(_, r)| r.x0 + r.x1)
+            .collect();
+        (xs.iter().sum::<i64>(), xs.len() as i64)
+    };
+    let (t2_sum, t2_count) = axis("t2");
+    for net in ["t1", "t3", "t4"] {
+        let (sum, count) = axis(net);
+        assert_eq!(sum * t2_count, t2_sum * count, "{net} off the axis of t2");
+    }
+}
+
+#[test]
+fn odd_unit_counts_above_one_are_refused() {
+    assert_eq!(channel_plan(1).unwrap(), plan(5, 1, 1));
+    for units in [0, 3, 5] {
+        let error = channel_plan(units).unwrap_err();
+        assert!(error.contains("even count"), "{units}: {error}");
+    }
 }

@@ -61,7 +61,7 @@ Each port is labelled on metal in the top cell: tracks and the straps of `channe
 
 ## Views
 
-`olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=UM ...] [CELL ...]` writes, for each cell:
+`olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=VALUE ...] [CELL ...]` writes, for each cell:
 
 | File | View |
 |---|---|
