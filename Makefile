@@ -6,7 +6,7 @@ TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists test format clippy cargo-test pytest guard-ring signoff area transconductor studies clean
+.PHONY: all views gds netlists test format clippy cargo-test pytest guard-ring signoff area transconductor studies mismatch clean
 
 all: views
 
@@ -50,16 +50,21 @@ transconductor: views
 	bash -o pipefail -c 'signoff sim signoff/channel.toml transconductor | tee build/transconductor.txt'
 	$(PYTHON) benches/sim_figures.py transconductor build/transconductor.txt --csv build/transconductor.csv
 
-# schematic studies of the channel, outside sign-off: an 8/4 um mirror, and gm4's tail unit at half width
+# schematic studies of the channel, outside sign-off: an 8/4 um mirror at the three corners, and THD
+# with vf fed through the replica against vf held, for the 4/4 um bank and the drawn channel at tt
 STUDY := build/study
 studies: views
 	$(OLOBANK) views --out $(STUDY)/mirror_8_4 --set mirror_w=8 --set mirror_l=4 channel replica > /dev/null
 	$(PYTHON) benches/study.py $(STUDY)/mirror_8_4/lvs ac $(STUDY)/mirror_8_4/ac tt slow_cold fast_hot
-	mkdir -p $(STUDY)/gm4_tail_half/lvs
-	cp build/lvs/replica.spice $(STUDY)/gm4_tail_half/lvs/
-	sed -E 's/^(Xtail_\S+_t4_f0 t4 vf vss vss sg13_hv_nmos) w=4u /\1 w=2u /' build/lvs/channel.spice > $(STUDY)/gm4_tail_half/lvs/channel.spice
-	! cmp -s build/lvs/channel.spice $(STUDY)/gm4_tail_half/lvs/channel.spice
-	$(PYTHON) benches/study.py $(STUDY)/gm4_tail_half/lvs ac $(STUDY)/gm4_tail_half/ac tt slow_cold fast_hot
+	$(OLOBANK) views --out $(STUDY)/bank_4_4 --set tail_w=4 --set mirror_w=3 --set mirror_l=3 channel replica > /dev/null
+	$(PYTHON) benches/study.py $(STUDY)/bank_4_4/lvs feed $(STUDY)/bank_4_4/feed tt
+	$(PYTHON) benches/study.py build/lvs feed $(STUDY)/drawn/feed tt
+
+# the tail bank against mismatch: 40 fixed-seed samples of each variant's schematic at tt
+JOBS ?= $(shell nproc)
+mismatch: views
+	$(PYTHON) benches/mismatch.py benches/mismatch_variants.toml $(STUDY)/mismatch 40 $(JOBS)
+	cp $(STUDY)/mismatch/mismatch.csv doc/mismatch.csv
 
 clean:
 	rm -rf build target

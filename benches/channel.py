@@ -28,6 +28,7 @@ LAW_SETTINGS = (20e3, 30e3, 50e3, 70e3, 100e3)
 LAW_Q = 10.0
 THD_TARGET = 0.01
 SMALL_AMPLITUDE = 1.4e-3
+FEED_AMPLITUDES = (0.03, 0.05, 0.07, 0.1)
 SETTLE_PERIODS = 20
 THD_PERIODS = 10
 STEPS_PER_PERIOD = 200
@@ -37,6 +38,8 @@ THD_SPREAD = 1.15
 BOLTZMANN = 1.380649e-23
 MC_TARGET = 50e3
 MC_SPAN = (30e3, 80e3)
+# the hold path's resistance while I_set feeds vf; it leaks a femtoamp at 1 V
+HOLD_OPEN = 1e15
 # a step of 0.1% puts about ten samples inside the 1% band of a Q of 100
 MC_PER_DECADE = 2400
 SCHEMATIC = ("build/lvs/channel.spice", "build/lvs/replica.spice")
@@ -219,31 +222,31 @@ def setting_key(netlist, header):
 
 
 def read_setting(path, key):
-    """I_set from a cache file, which must hold exactly its key and a positive current."""
+    """I_set and the tap voltage vf at it from a cache file, which must hold exactly its key and positive values."""
     words = [line.split() for line in path.read_text().splitlines()]
     try:
-        if len(words) != 3 or [line[0] for line in words] != ["key", "iset_a", "fc_hz"] or any(len(line) != 2 for line in words):
-            raise ValueError("not the three lines key, iset_a and fc_hz")
+        if len(words) != 4 or [line[0] for line in words] != ["key", "iset_a", "fc_hz", "vf_v"] or any(len(line) != 2 for line in words):
+            raise ValueError("not the four lines key, iset_a, fc_hz and vf_v")
         if words[0][1] != key:
             raise ValueError("another netlist or header")
-        current, fc = float(words[1][1]), float(words[2][1])
-        if not (math.isfinite(current) and current > 0 and math.isfinite(fc) and fc > 0):
+        current, fc, vf = (float(line[1]) for line in words[1:])
+        if not all(math.isfinite(value) and value > 0 for value in (current, fc, vf)):
             raise ValueError("a value that is not a positive number")
     except ValueError as error:
         raise BenchError(f"{path} is garbled ({error}); it is not used, delete it to search again") from None
-    return current
+    return current, vf
 
 
 def cached_setting(path, key, search):
-    """I_set from the cache file at path, or from search() once under an exclusive lock; also tells whether it searched."""
+    """(I_set, vf) from the cache file at path, or from search() once under an exclusive lock; also tells whether it searched."""
     with open(path.with_name(path.name + ".lock"), "a") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if path.exists():
             return read_setting(path, key), False
-        current, fc = search()
+        current, fc, vf = search()
         # a sample killed while writing leaves no half file behind
         partial = path.with_name(f"{path.name}.{os.getpid()}")
-        partial.write_text(f"key {key}\niset_a {current:.9e}\nfc_hz {fc:.9e}\n")
+        partial.write_text(f"key {key}\niset_a {current:.9e}\nfc_hz {fc:.9e}\nvf_v {vf:.9e}\n")
         os.replace(partial, path)
         return read_setting(path, key), True
 
@@ -317,7 +320,8 @@ class Bench:
             raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {bad[0] if bad else 'see ' + str(log)}")
         return self.folder
 
-    def channel_circuit(self, source="vin vin 0 dc {vcm} ac 1", load="open"):
+    def channel_circuit(self, source="vin vin 0 dc {vcm} ac 1", load="open", held=None):
+        """The channel with vf fed by I_set through the replica, or also held at the voltage held through 1 ohm."""
         return [
             "xrep vf vss replica",
             "xrepb vb vss replica",
@@ -326,6 +330,7 @@ class Bench:
             f"ivb bias vb dc {VB_CURRENT:.6e}",
             *LOADS[load],
             source.format(vcm=VCM),
+            *([] if held is None else ["rhold vf vhold 1", f"vhold vhold 0 dc {held:.9e}"]),
         ]
 
     # .ac
@@ -635,7 +640,19 @@ class Bench:
         spectrum = measure.read_wrdata(folder / f"noise_{load}.txt", ["frequency", "onoise_spectrum"])
         return measure.band_noise(spectrum["frequency"], spectrum["onoise_spectrum"], resonance.f_low, resonance.f_high)
 
-    def transient_thd(self, current, frequency, amplitude, load="open"):
+    def feed(self):
+        """THD at 50 kHz at fixed input amplitudes, with vf fed through the replica and with vf held at its tap voltage."""
+        currents, found = self.find_settings("feed", (MC_TARGET,))
+        current, fc = currents[0], found[0].fc
+        vf = self.tap_voltage(current)
+        figures = []
+        for amplitude in FEED_AMPLITUDES:
+            for mode, held in (("fed", None), ("held", vf)):
+                thd = self.transient_thd(current, fc, amplitude, held=held)
+                figures.append((f"thd_{amplitude * 1e3:g}mv_{mode}_pct", 100 * thd))
+        return [*figures, ("iset_50k_na", current * 1e9), ("vf_50k_v", vf)]
+
+    def transient_thd(self, current, frequency, amplitude, load="open", held=None):
         period = 1 / frequency
         periods = SETTLE_PERIODS + THD_PERIODS
         step = period / STEPS_PER_PERIOD
@@ -647,7 +664,7 @@ class Bench:
             f"tran {step:.9e} {periods * period + 2 * step:.9e} 0 {step:.9e}",
             f"wrdata {tag}.txt v(out)",
         ]
-        folder = self.simulate(tag, self.channel_circuit(source, load), control)
+        folder = self.simulate(tag, self.channel_circuit(source, load, held), control)
         data = measure.read_wrdata(folder / f"{tag}.txt", ["time", "v(out)"])
         return measure.thd_transient(data["time"], data["v(out)"], frequency, THD_PERIODS, SETTLE_PERIODS)
 
@@ -673,6 +690,7 @@ class Bench:
         return figures
 
     def mc(self):
+        """Q and fc of one mismatch sample at the nominal 50 kHz I_set, then fc and Q with vf held at the nominal tap voltage."""
         text, _ = nominal_header(self.header.read_text())
         nominal = copy.copy(self)
         nominal.header = self.folder / "nominal_header.spice"
@@ -682,12 +700,45 @@ class Bench:
 
         def search():
             currents, found = nominal.find_settings("nominal", (MC_TARGET,), "load")
-            return currents[0], found[0].fc
+            return currents[0], found[0].fc, nominal.tap_voltage(currents[0])
 
-        current, _ = cached_setting(cache, key, search)
-        [(frequency, magnitude)] = self.responses("mc", [(current, 0.0, *MC_SPAN)], load="load", per_decade=MC_PER_DECADE)
-        result = measure.resonance(frequency, magnitude)
-        return [("q_50k", result.q), ("fc_50k_hz", result.fc), ("iset_50k_na", current * 1e9)]
+        (current, vf), _ = cached_setting(cache, key, search)
+        fed, held = (measure.resonance(frequency, magnitude) for frequency, magnitude in self.mc_curves(current, vf))
+        return [
+            ("q_50k", fed.q),
+            ("fc_50k_hz", fed.fc),
+            ("iset_50k_na", current * 1e9),
+            ("q_50k_held", held.q),
+            ("fc_50k_held_hz", held.fc),
+            ("vf_50k_v", vf),
+        ]
+
+    def tap_voltage(self, current):
+        """vf of the replica at I_set, as the ladder tap that sets this fc would hold it."""
+        control = [f"alter iset dc = {current:.6e}", "op", "let tap = v(vf)", "wrdata tap_op.txt tap"]
+        folder = self.simulate("tap_op", self.channel_circuit(load="load"), control)
+        vf = float(measure.read_wrdata(folder / "tap_op.txt", ["tap"])["tap"][0])
+        if not 0 < vf < self.vdd:
+            raise BenchError(f"vf at {current * 1e9:.3g} nA is {vf:g} V, outside the supply")
+        return vf
+
+    def mc_curves(self, current, vf):
+        """|out| over the mc span fed by I_set through the replica, then with vf held at the tap voltage by a 1 ohm path."""
+        circuit = [*self.channel_circuit(load="load"), f"rhold vf vhold {HOLD_OPEN:g}", f"vhold vhold 0 dc {vf:.9e}"]
+        control = [f"alter iset dc = {current:.6e}"]
+        for index, resistance in enumerate((HOLD_OPEN, 1.0)):
+            control += [
+                f"alter rhold = {resistance:g}",
+                f"ac dec {MC_PER_DECADE} {MC_SPAN[0]:.6e} {MC_SPAN[1]:.6e}",
+                "let mag = abs(v(out))",
+                f"wrdata mc_{index}.txt mag",
+            ]
+        folder = self.simulate("mc", circuit, control)
+        curves = []
+        for index in range(2):
+            data = measure.read_wrdata(folder / f"mc_{index}.txt", ["frequency", "mag"])
+            curves.append((data["frequency"], data["mag"]))
+        return curves
 
 
 def sizing_wc(arguments):
@@ -703,7 +754,8 @@ def sizing_wc(arguments):
     return float(match.group(1))
 
 
-BENCHES = ("tune", "ac", "idd", "dr", "law", "mc")
+# feed is a study of the testbench and not a sign-off bench
+BENCHES = ("tune", "ac", "idd", "dr", "law", "mc", "feed")
 
 
 def main(arguments):

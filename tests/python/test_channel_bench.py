@@ -263,23 +263,24 @@ def test_cached_setting_searches_once(tmp_path):
 
     def search():
         calls.append(1)
-        return 1.05e-8, 50.02e3
+        return 1.05e-8, 50.02e3, 0.467
 
     cache = tmp_path / "mc_iset.txt"
-    assert channel.cached_setting(cache, "k1", search) == (1.05e-8, True)
-    assert channel.cached_setting(cache, "k1", search) == (1.05e-8, False)
+    assert channel.cached_setting(cache, "k1", search) == ((1.05e-8, 0.467), True)
+    assert channel.cached_setting(cache, "k1", search) == ((1.05e-8, 0.467), False)
     assert len(calls) == 1
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "key k1\niset_a 1.05e-8\n",
-    "key k1\niset_a 1.05e-8\nfc_hz 5e4\nextra 1\n",
-    "key k2\niset_a 1.05e-8\nfc_hz 5e4\n",
-    "key k1\niset_a nan\nfc_hz 5e4\n",
-    "key k1\niset_a -1e-8\nfc_hz 5e4\n",
-    "key k1\niset_a 1.05e-8x\nfc_hz 5e4\n",
-    "key k1\nfc_hz 5e4\niset_a 1.05e-8\n",
+    "key k1\niset_a 1.05e-8\nfc_hz 5e4\n",
+    "key k1\niset_a 1.05e-8\nfc_hz 5e4\nvf_v 0.47\nextra 1\n",
+    "key k2\niset_a 1.05e-8\nfc_hz 5e4\nvf_v 0.47\n",
+    "key k1\niset_a nan\nfc_hz 5e4\nvf_v 0.47\n",
+    "key k1\niset_a -1e-8\nfc_hz 5e4\nvf_v 0.47\n",
+    "key k1\niset_a 1.05e-8\nfc_hz 5e4\nvf_v -0.47\n",
+    "key k1\niset_a 1.05e-8x\nfc_hz 5e4\nvf_v 0.47\n",
+    "key k1\nfc_hz 5e4\niset_a 1.05e-8\nvf_v 0.47\n",
 ])
 def test_garbled_cache_fails(tmp_path, text):
     cache = tmp_path / "mc_iset.txt"
@@ -297,8 +298,8 @@ def slow_sample(cache, log):
         with open(log, "a") as calls:
             calls.write("search\n")
         time.sleep(0.5)
-        return 1.05e-8, 50e3
-    current, _ = channel.cached_setting(cache, "k1", search)
+        return 1.05e-8, 50e3, 0.467
+    (current, _), _ = channel.cached_setting(cache, "k1", search)
     with open(log, "a") as calls:
         calls.write(f"{current:.3e}\n")
 
@@ -416,15 +417,21 @@ def test_mc_samples_share_one_nominal_search(signoff, monkeypatch):
         searched.append((self.header.read_text(), name, targets, load))
         return [1.05e-8], [measure.Resonance(50.01e3, 0.8, 47.6e3, 52.6e3, 10.0)]
 
-    def responses(self, name, points, law=False, load="open", per_decade=None):
-        [(current, _, start, stop)] = points
-        assert (current, load) == (1.05e-8, "load")
+    def tap_voltage(self, current):
+        assert current == 1.05e-8 and "mos_tt_mismatch" not in self.header.read_text()
+        return 0.467
+
+    def mc_curves(self, current, vf):
+        assert (current, vf) == (1.05e-8, 0.467)
+        start, stop = channel.MC_SPAN
+        per_decade = channel.MC_PER_DECADE
         frequency = start * 10 ** (np.arange(math.floor(per_decade * math.log10(stop / start)) + 1) / per_decade)
         # a Q of 100 must be measured, not lost between two samples
-        return [(frequency, 0.8 * bandpass(frequency, 50.4e3, 100.0))]
+        return [(frequency, 0.8 * bandpass(frequency, 50.4e3, 100.0)), (frequency, 0.8 * bandpass(frequency, 49.9e3, 9.0))]
 
     monkeypatch.setattr(channel.Bench, "find_settings", find_settings)
-    monkeypatch.setattr(channel.Bench, "responses", responses)
+    monkeypatch.setattr(channel.Bench, "tap_voltage", tap_voltage)
+    monkeypatch.setattr(channel.Bench, "mc_curves", mc_curves)
     figures = []
     for seed in (1, 2):
         folder = signoff / "spec/mc" / f"tt_sample_{seed}"
@@ -442,7 +449,45 @@ def test_mc_samples_share_one_nominal_search(signoff, monkeypatch):
         assert found["q_50k"] == pytest.approx(100.0, rel=0.01)
         assert found["fc_50k_hz"] == pytest.approx(50.4e3, rel=1e-4)
         assert found["iset_50k_na"] == pytest.approx(10.5)
+        # the held run is the second curve, not the first again
+        assert found["q_50k_held"] == pytest.approx(9.0, rel=0.01)
+        assert found["fc_50k_held_hz"] == pytest.approx(49.9e3, rel=1e-4)
+        assert found["vf_50k_v"] == 0.467
     assert len(list((signoff / "spec/mc").glob("mc_iset_*.txt"))) == 1
+
+
+def test_mc_deck_feeds_vf_then_holds_it(signoff, monkeypatch):
+    decks = []
+
+    def simulate(self, name, circuit, control, law=False, netlists=None):
+        decks.append((name, circuit, control))
+        frequency = np.geomspace(*channel.MC_SPAN, 500)
+        for index, fc in enumerate((50e3, 51e3)):
+            magnitude = bandpass(frequency, fc, 10.0)
+            (self.folder / f"mc_{index}.txt").write_text("frequency mag\n" + "".join(f"{f:.9e} {m:.9e}\n" for f, m in zip(frequency, magnitude)))
+        return self.folder
+
+    monkeypatch.setattr(channel.Bench, "simulate", simulate)
+    curves = channel.Bench().mc_curves(1.05e-8, 0.467)
+    [(name, circuit, control)] = decks
+    assert "iset bias vf dc 10n" in circuit and "vhold vhold 0 dc 4.670000000e-01" in circuit
+    assert f"rhold vf vhold {channel.HOLD_OPEN:g}" in circuit
+    alters = [line for line in control if line.startswith("alter")]
+    assert alters == ["alter iset dc = 1.050000e-08", f"alter rhold = {channel.HOLD_OPEN:g}", "alter rhold = 1"]
+    # the fed run comes before the held one
+    assert control.index("wrdata mc_0.txt mag") < control.index("alter rhold = 1") < control.index("wrdata mc_1.txt mag")
+    assert [measure.resonance(f, m).fc for f, m in curves] == pytest.approx([50e3, 51e3], rel=2e-3)
+
+
+@pytest.mark.parametrize("vf", ["0", "3.4", "-0.1"])
+def test_tap_voltage_outside_the_supply_fails(signoff, monkeypatch, vf):
+    def simulate(self, name, circuit, control, law=False, netlists=None):
+        (self.folder / "tap_op.txt").write_text(f"tap\n{vf}\n")
+        return self.folder
+
+    monkeypatch.setattr(channel.Bench, "simulate", simulate)
+    with pytest.raises(channel.BenchError, match="outside the supply"):
+        channel.Bench().tap_voltage(1e-8)
 
 
 def test_mc_without_mismatch_fails(signoff):
@@ -498,6 +543,38 @@ def test_channel_circuit_feeds_vb_and_loads_out(tmp_path):
     assert loaded[-1] == open_circuit[-1] == "vin vin 0 dc 2.0 ac 1"
 
 
+def test_channel_circuit_holds_vf_only_when_asked(tmp_path):
+    bench = bare_bench(tmp_path)
+    fed = bench.channel_circuit()
+    held = bench.channel_circuit(held=0.4325)
+    assert held == fed + ["rhold vf vhold 1", "vhold vhold 0 dc 4.325000000e-01"]
+    assert "iset bias vf dc 10n" in held
+
+
+def test_feed_gives_thd_fed_and_held_at_each_amplitude(signoff, monkeypatch):
+    runs = []
+
+    def find_settings(self, name, targets, load="open"):
+        return [9.56e-9], [measure.Resonance(50.01e3, 0.9, 47.6e3, 52.6e3, 10.0)]
+
+    def transient_thd(self, current, frequency, amplitude, load="open", held=None):
+        runs.append((current, frequency, amplitude, load, held))
+        # the fed runs distort three times more, so a swap of the two would show
+        return amplitude * (0.1 if held is None else 0.03)
+
+    monkeypatch.setattr(channel.Bench, "find_settings", find_settings)
+    monkeypatch.setattr(channel.Bench, "tap_voltage", lambda self, current: 0.4325)
+    monkeypatch.setattr(channel.Bench, "transient_thd", transient_thd)
+    figures = dict(channel.Bench().feed())
+    assert [run[4] for run in runs] == [None, 0.4325] * len(channel.FEED_AMPLITUDES)
+    assert all(run[:2] == (9.56e-9, 50.01e3) and run[3] == "open" for run in runs)
+    assert figures["thd_30mv_fed_pct"] == pytest.approx(0.3)
+    assert figures["thd_30mv_held_pct"] == pytest.approx(0.09)
+    assert figures["thd_100mv_fed_pct"] == pytest.approx(1.0)
+    assert figures["thd_100mv_held_pct"] == pytest.approx(0.3)
+    assert (figures["iset_50k_na"], figures["vf_50k_v"]) == (pytest.approx(9.56), 0.4325)
+
+
 # sizing_wc with a fake olobank
 
 def test_sizing_wc_reads_the_figure(tmp_path, monkeypatch):
@@ -532,7 +609,7 @@ def test_sizing_wc_without_the_binary(tmp_path, monkeypatch):
 def test_main_gives_the_usage(arguments):
     with pytest.raises(SystemExit) as stop:
         channel.main(arguments)
-    assert str(stop.value.code).startswith("usage: channel.py tune|ac|idd|dr|law|mc")
+    assert str(stop.value.code).startswith("usage: channel.py tune|ac|idd|dr|law|mc|feed")
 
 
 def test_main_fails_on_a_nan_figure(monkeypatch, capsys):
