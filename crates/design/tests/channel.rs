@@ -52,7 +52,7 @@ fn each_transconductor_is_wired_as_the_topology_table() {
             "gm{k} diodes"
         );
         assert!(
-            has([&x, &x, "vdd", "vdd"], 3000, 3000) && has([output, &x, "vdd", "vdd"], 3000, 3000),
+            has([&x, &x, "vdd", "vdd"], 4000, 2000) && has([output, &x, "vdd", "vdd"], 4000, 2000),
             "gm{k} mirror"
         );
     }
@@ -65,7 +65,7 @@ fn tails_are_ten_ten_one_one_units_on_vf() {
     for d in circuit.devices.iter().filter(|d| d.gate == "vf") {
         assert_eq!(
             (d.kind, d.w, d.l, d.source.as_str()),
-            (MosKind::HvNmos, 4000, 4000, "vss"),
+            (MosKind::HvNmos, 10000, 4000, "vss"),
             "{}",
             d.name
         );

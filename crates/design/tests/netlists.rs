@@ -44,12 +44,12 @@ fn the_ota_holds_the_planned_devices() {
         let d = find(nets);
         assert_eq!(
             (d.kind, d.w, d.l),
-            (MosKind::HvPmos, 3000, 3000),
+            (MosKind::HvPmos, 4000, 2000),
             "{nets:?}"
         );
     }
     let tail = find(["tail", "vf", "vss", "vss"]);
-    assert_eq!((tail.w, tail.l), (4000, 4000));
+    assert_eq!((tail.w, tail.l), (10000, 4000));
     assert_eq!(
         ota.circuit
             .devices
