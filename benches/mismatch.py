@@ -2,7 +2,6 @@
 sizes, then the mc bench runs on fixed-seed mismatch samples at tt, and the idd bench once at nominal tt."""
 
 import math
-import os
 import re
 import statistics
 import subprocess
@@ -115,18 +114,9 @@ def sample_header(limits, corner, seed):
 
 def run_bench(netlists, folder, header, bench_name, row):
     """Runs one bench of channel.py in folder and writes its figures to figures.txt, or the failure to failed.txt."""
-    folder.mkdir(parents=True, exist_ok=True)
+    study.prepare(netlists, folder, header, row)
     for old in ("figures.txt", "failed.txt"):
         (folder / old).unlink(missing_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text("\n".join((netlists / f"{cell}.spice").read_text() for cell in ("replica", "channel")))
-    os.environ.update(
-        SIGNOFF_DIR=str(folder),
-        SIGNOFF_HEADER=str(folder / "header.spice"),
-        SIGNOFF_NETLIST=str(folder / "cells.spice"),
-        SIGNOFF_VDD=str(row["vdd"]),
-        SIGNOFF_TEMP=str(row["temp"]),
-    )
     try:
         figures = getattr(channel.Bench(), bench_name)()
     except (channel.BenchError, channel.measure.MeasureError, OSError, ValueError) as error:

@@ -14,7 +14,6 @@ sqrt(2) delvto_mm_p/sqrt(W L). gm2 and gm3 are held at balance by the loop and g
 
 import csv
 import math
-import os
 import re
 import sys
 import tempfile
@@ -71,17 +70,8 @@ def device_size(cells, name):
 
 def operating_point(folder, netlists, current):
     """gm/Id of a gm4 tail unit and of gm4's mirror output device at I_set, the devices' sizes and the tails' units."""
-    folder.mkdir(parents=True, exist_ok=True)
     text, row = mismatch.study.header(mismatch.LIMITS, mismatch.CORNER)
-    (folder / "header.spice").write_text(text)
-    (folder / "cells.spice").write_text("\n".join((netlists / f"{cell}.spice").read_text() for cell in ("replica", "channel")))
-    os.environ.update(
-        SIGNOFF_DIR=str(folder),
-        SIGNOFF_HEADER=str(folder / "header.spice"),
-        SIGNOFF_NETLIST=str(folder / "cells.spice"),
-        SIGNOFF_VDD=str(row["vdd"]),
-        SIGNOFF_TEMP=str(row["temp"]),
-    )
+    mismatch.study.prepare(netlists, folder, text, row)
     bench = channel.Bench()
     tail = channel.transistors_on(bench.cells, "t4", "vf", "vss")[0]
     mirror = channel.transistors_on(bench.cells, "v1", "x4", "vdd")[0]

@@ -25,6 +25,20 @@ def header(limits, name):
     return "\n".join(lines), corner
 
 
+def prepare(cells, folder, header, corner):
+    """Writes a run's header and cells into folder and points the bench's environment at them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text("\n".join((cells / f"{cell}.spice").read_text() for cell in ("replica", "channel")))
+    os.environ.update(
+        SIGNOFF_DIR=str(folder),
+        SIGNOFF_HEADER=str(folder / "header.spice"),
+        SIGNOFF_NETLIST=str(folder / "cells.spice"),
+        SIGNOFF_VDD=str(corner["vdd"]),
+        SIGNOFF_TEMP=str(corner["temp"]),
+    )
+
+
 def main(arguments):
     if len(arguments) < 4 or arguments[1] not in channel.BENCHES:
         sys.exit(USAGE)
@@ -32,17 +46,7 @@ def main(arguments):
     try:
         for corner_name in arguments[3:]:
             text, corner = header("signoff/channel.limits.toml", corner_name)
-            folder = out / corner_name
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "header.spice").write_text(text)
-            (folder / "cells.spice").write_text("\n".join((cells / f"{cell}.spice").read_text() for cell in ("replica", "channel")))
-            os.environ.update(
-                SIGNOFF_DIR=str(folder),
-                SIGNOFF_HEADER=str(folder / "header.spice"),
-                SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                SIGNOFF_VDD=str(corner["vdd"]),
-                SIGNOFF_TEMP=str(corner["temp"]),
-            )
+            prepare(cells, out / corner_name, text, corner)
             figures = getattr(channel.Bench(), bench_name)()
             for name, value in figures:
                 print(f"{corner_name} {name} = {value:.6g}")
