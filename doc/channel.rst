@@ -66,10 +66,10 @@ Circuit
      - 1
 
 Each transconductor is the ``pair`` and ``mirror`` blocks of the signed-off
-``ota`` (8/2 um inputs and diodes, 3/3 um PMOS mirror, dummies at both ends)
+``ota`` (8/2 um inputs and diodes, 4/2 um PMOS mirror, dummies at both ends)
 without its tail unit. The tails come from ``tail_bank``, and C1 (v1 to vss) and
 C2 (v2 to vss) from ``cap_array``. The follower is an 8/2 um sg13_hv_nmos in two
-fingers with its drain on vdd, and its sink is one 4/4 um tail unit with
+fingers with its drain on vdd, and its sink is one 10/4 um tail unit with
 dummies, mirrored from ``vb``. In the testbench vb comes from a ``replica`` fed
 with 200 nA. The body effect sets the follower's gain to about 0.82, which scales
 the passband gain and leaves fc and Q alone.
@@ -77,7 +77,7 @@ the passband gain and leaves fc and Q alone.
 Layout
 ------
 
-The channel is 88.56 um wide, set by the cap array, and 119.06 um high. From the
+The channel is 88.56 um wide, set by the cap array, and 132.09 um high. From the
 bottom edge up it holds these rows.
 
 .. list-table::
@@ -116,7 +116,7 @@ drops from its ring.
 
 Each mirror's NWell lies exactly NW.f (0.24 um) from the p+ ring of its own
 pair, so the space follows the rule value in the rules module. The drawn area is
-10,544 um2 against the 20,000 um2 of row area.
+11,698 um2 against the 20,000 um2 of row area.
 
 Testbench
 ---------
@@ -170,8 +170,9 @@ supply.
    * - mc
      - one .ac of 2,400 points a decade from 30 to 80 kHz per mismatch sample, at
        the permitted load, with I_set fixed at the value that gives 50 kHz at tt
-       without mismatch
-     - q_50k
+       without mismatch, then the same .ac with vf also held at the tap voltage
+       of that setting through 1 ohm
+     - q_50k, and fc_50k_held_hz for the mismatch study
    * - law
      - the gm4 tail unit's gate taken to its own replica fed with I_q; I_set
        and I_q searched together for fc of 20, 30, 50, 70 and 100 kHz at Q 10;
@@ -188,17 +189,17 @@ first grid.
 The 1% THD search is a regula falsi in log amplitude and log THD. It starts
 between 60 and 200 mV for the open output, and within 15% of the open result
 for the loaded one, and widens to the whole range of 10 mV to 0.5 V when the
-target lies outside. The mc bench takes its fixed I_set from a search with the
-nominal models of the sample's header, made once per run under a file lock and
-shared by every sample.
+target lies outside. The mc bench takes its fixed I_set, and the tap voltage vf
+that the replica gives at it, from a search with the nominal models of the
+sample's header, made once per run under a file lock and shared by every sample.
 
 Results
 -------
 
 All figures below come from ``signoff run signoff/channel.toml`` at commit
-b851de5, on the netlists that Magic extracted with wire resistance and
+e20b0a1, on the netlists that Magic extracted with wire resistance and
 capacitance. That run ended SIGNOFF PASS: drc, lvs, pex, lef, every row and the
-three planted faults passed. The wall time was 12.4 minutes on 8 cores.
+three planted faults passed. The wall time was 16 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -210,59 +211,62 @@ three planted faults passed. The wall time was 12.4 minutes on 8 cores.
      - fast_hot
    * - ac.q_min
      - at least 7.5
-     - 10.63
-     - 10.32
-     - 10.85
+     - 9.88
+     - 9.57
+     - 10.16
    * - ac.q_max
      - at most 12.5
-     - 10.79
-     - 10.50
-     - 11.23
+     - 10.21
+     - 10.06
+     - 10.38
    * - ac.wc_error_pct
      - at most 10
-     - 1.38
-     - 1.34
-     - 1.57
+     - 1.36
+     - 1.36
+     - 1.56
    * - idd.idd_ua (3.3 V)
      - at most 4.0
      - 0.892
-     - 0.903
+     - 0.902
      - 0.921
    * - dr.dr_db
      - at least 34
-     - 45.95
-     - 47.68
-     - 45.64
+     - 42.64
+     - 43.58
+     - 42.85
    * - dr.thd_1m4_pct (stretch)
      - at most 0.1
-     - 0.0229
-     - 0.0231
-     - 0.0188
+     - 0.0291
+     - 0.0290
+     - 0.0239
    * - law.q_exponent (stretch)
      - none
-     - 1.006
-     - 0.995
-     - 1.012
+     - 0.982
+     - 0.974
+     - 0.989
    * - tune.fc_low_hz (a bound)
      - at most 20,000
-     - 2,641
-     - 2,612
-     - 2,474
+     - 2,645
+     - 2,614
+     - 2,480
    * - tune.fc_high_hz
      - at least 100,000
-     - 704,345
-     - 562,212
-     - 1,127,680
+     - 511,933
+     - 408,983
+     - 710,727
 
-The area is 10,544 um2 (limit 20,000). Over 40 mismatch samples at tt, with
-I_set fixed at 10.04 nA, Q at 50 kHz lies between 9.22 and 11.97 (row
-q_window_mismatch, 7.5 to 12.5) and its spread is 5.8% of its mean (row q_sigma,
-stretch, at most 15%). fc spreads with a sigma of 2.8 kHz over the same samples,
-mostly through the replica's own mismatch, because I_set and not vf is held.
+The area is 11,698 um2 (limit 20,000). Over 40 mismatch samples at tt, with
+I_set fixed at 10.03 nA, Q at 50 kHz lies between 9.35 and 11.46 (row
+q_window_mismatch, 7.5 to 12.5), its mean is 10.22 and its spread is 5.4% of
+its mean (row q_sigma, stretch, at most 15%). fc spreads by 3.9% of its mean
+over the same samples, mostly through the replica's own mismatch, because I_set
+and not vf is held. With vf held at the tap voltage of 0.434 V it spreads by
+1.6%. The choice of the tail units and the mirror, and the figures of the
+earlier 4/4 um bank, are in *Channel Q under mismatch*.
 
 In every row the worse load differs from the other by little. The permitted
 load raises Q by at most 0.06 and lowers the 50 kHz gain by about 1%, and the
-open output gives the lesser dynamic range by 0.1 to 0.25 dB.
+open output gives the lesser dynamic range by 0.3 to 0.5 dB.
 
 .. list-table::
    :header-rows: 1
@@ -272,55 +276,59 @@ open output gives the lesser dynamic range by 0.1 to 0.25 dB.
      - slow_cold
      - fast_hot
    * - I_set at 20, 50 and 100 kHz (nA, open output)
-     - 3.88, 10.04, 21.21
-     - 3.94, 10.26, 21.89
-     - 4.14, 10.65, 22.33
+     - 3.88, 10.03, 21.18
+     - 3.94, 10.24, 21.84
+     - 4.13, 10.65, 22.33
    * - gain at 50 kHz, open and loaded
-     - 0.906, 0.898
-     - 0.887, 0.879
-     - 0.927, 0.918
+     - 0.852, 0.844
+     - 0.837, 0.830
+     - 0.865, 0.856
    * - C1 and C2 in the wc figure (pF)
-     - 2.135, 2.078
+     - 2.134, 2.078
      - 2.332, 2.275
-     - 1.938, 1.880
+     - 1.937, 1.880
    * - input for 1% THD at 50 kHz (mV peak, open output)
-     - 76.7
-     - 86.1
-     - 84.1
+     - 55.5
+     - 57.0
+     - 64.8
    * - input-referred noise in the -3 dB band (uV rms, open output)
-     - 273.3
-     - 251.4
-     - 310.6
+     - 289.8
+     - 266.6
+     - 329.8
    * - supply current of the tails and of the follower (uA)
-     - 0.467, 0.204
-     - 0.477, 0.203
-     - 0.494, 0.205
+     - 0.466, 0.204
+     - 0.477, 0.204
+     - 0.494, 0.204
 
 The extracted capacitance adds 135 fF to v1 and 78 fF to v2, so C1 and C2 differ
 by 57 fF. v1 carries more wiring than v2 (two risers from the top bus, the
 follower's gate and the outputs of three transconductors), and the 17 fF between
 v1 and v2 counts in both. With this capacitance in the sizing module's wc,
-the .ac peak lies 1.3 to 1.6% below it, against 1.5 to 1.8% on the schematic
+the .ac peak lies 1.4 to 1.6% below it, against 1.5 to 1.8% on the schematic
 with the cap_cmim units alone. The rest is of the order of the gate and junction
 capacitance of the devices on v1 and v2, which the wc figure leaves out.
 
-Q after extraction sits 0.4 to 0.6 above the schematic's 9.94 to 10.66 (commit
-6221a4c, before the follower), and the 1% THD input falls from 112 to 123 mV to 77 to 86 mV, so the dynamic range
-drops by about 3 dB to 45.6 dB at fast_hot, 11.6 dB above its limit.
+Against the 4/4 um bank and 3/3 um mirror of commit b851de5, Q sits 0.4 to 0.9
+lower at every corner (10.32 to 11.23 there), and the 1% THD input falls from
+77 to 86 mV to 56 to 65 mV, so the dynamic range drops by 2.8 to 4.1 dB to
+42.6 dB at tt, 8.6 dB above its limit. The larger tail units couple more of the
+input into vf, whose replica feed is a high impedance (*Channel Q under
+mismatch*, Cost in THD).
 
 Tuning range
 ~~~~~~~~~~~~
 
 The channel holds Q inside its window from below the start of the sweep up to
-several hundred kHz. At the 0.5 nA start Q is 10.5 (tt), 10.3 (slow_cold) and
-10.7 (fast_hot), so the window's lower end lies below the sweep, and fc_low is
+several hundred kHz. At the 0.5 nA start Q is 10.25 (tt), 10.12 (slow_cold) and
+10.40 (fast_hot), so the window's lower end lies below the sweep, and fc_low is
 the fc of the first point, printed as an upper bound. In the run of
 ``bash .ci/run`` at commit 74b61f0, whose sweep started at 0.05 nA, Q was still
-10.5 at 267 Hz (tt). The upper end lies inside the sweep at every corner. The
-last point inside the window is at 251 nA and 704 kHz (tt, open output), 199 nA
-and 562 kHz (slow_cold) and 501 nA and 1.13 MHz (fast_hot). The permitted load moves the
-upper end at tt to 821 kHz. Both rows are met with a margin of more than a
-factor of 5. Each run writes its whole sweep to ``tune_sweep_open.txt`` and
+10.5 at 267 Hz (tt). The upper end lies inside the sweep at every corner, where
+Q falls below 7.5. The last point inside the window is at 158 nA and 512 kHz
+(tt, open output), 126 nA and 409 kHz (slow_cold) and 251 nA and 712 kHz
+(fast_hot), with Q of 7.5 to 7.7 there. The permitted load moves the upper end
+by under 0.1%. Both rows are met with a margin of more than a factor of 4. Each
+run writes its whole sweep to ``tune_sweep_open.txt`` and
 ``tune_sweep_load.txt`` in the bench's folder.
 
 Second looks
@@ -351,8 +359,9 @@ values.
      - the same conductance over 2 pi (1 pF + cgs + csb)
      - 20%
 
-At tt the follower's gain is 0.812 loaded and 0.820 open, and its pole with the
-permitted load lies at 1.52 MHz, each within 0.3% of the hand value. The 10 Mohm
+At tt the follower's gain is 0.812 loaded and 0.820 open, within 0.1% of the
+hand values, and its pole with the permitted load lies at 1.51 MHz, 1% below the
+hand value (``pytest -s tests/python/test_follower_hand.py`` at commit e20b0a1). The 10 Mohm
 load draws about 114 nA at the output's 1.14 V, so the loaded follower carries
 about 320 nA. The third second look, wc against the .ac peak, is the row
 wc_agreement itself.
@@ -362,7 +371,7 @@ Faults
 
 The run above caught each planted fault of the channel. With gm4's tail unit at
 half width in the tail bank (``gm4_half_mirror``) the ac bench measured Q from
-26.5 to 30.6 at the three corners, against 12.5. With NW.f cut to 0.12 um
+21.1 to 23.4 at the three corners, against 12.5. With NW.f cut to 0.12 um
 (``cut_well_spacing``) drc found the four places where a mirror's NWell meets
 its pair's p+ ring. The ``ota`` keeps a wider space and stays clean under that
 fault.
@@ -370,9 +379,12 @@ fault.
 Studies
 -------
 
-``make studies`` runs the ac bench outside sign-off on two variants of the
-schematic at the three corners. The figures below are from commit 6221a4c,
-before the follower was added.
+``make studies`` runs the ac bench outside sign-off on a schematic with an
+8/4 um mirror at the three corners. The first figures below are from commit
+6221a4c, before the follower was added, with 4/4 um tail units and the 3/3 um
+mirror. The gm4 tail unit at half width was then a variant made by editing the
+netlist, and the planted fault ``gm4_half_mirror`` now holds that case on the
+extracted channel.
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +404,10 @@ before the follower was added.
 
 The 8/4 um mirror puts its pole closer to the band, and the extra lag of gm2 and
 gm3 takes a quarter to a half of the damping away, so q_high fails at every
-corner. The mirror stays at 3/3 um.
+corner. At commit e20b0a1, with 10/4 um tail units, the same variant gives Q of
+13.18 to 18.70. The mirror of the drawn channel is 4/2 um, chosen with the tail
+units in *Channel Q under mismatch*, which also gives the feed bench's THD with
+vf fed and held.
 
 Not run here
 ------------

@@ -40,8 +40,10 @@ Findings
        ``degeneration_lead_at_one_point``). The ac bench on the channel's
        schematic gives Q from 9.94 to 10.66 at 20, 50 and 100 kHz at the three
        corners (rows q_low and q_high), and ``make studies`` gives 13.2 to 18.7
-       with an 8/4 um mirror (the channel report). On the extracted channel
-       the ac bench gives Q from 10.32 to 11.23, so both rows are met.
+       with an 8/4 um mirror (the channel report). The mirror is now 4/2 um,
+       chosen with the tail units against mismatch (finding 16). On the
+       extracted channel (``signoff run signoff/channel.toml`` at commit
+       e20b0a1) the ac bench gives Q from 9.57 to 10.38, so both rows are met.
    * - 2
      - A faulted channel breaks the Q measurement
      - With gm4 at half width the damping almost vanishes. Q rises towards 85
@@ -56,11 +58,12 @@ Findings
        (``test_refined_grid_recovers_centre_and_q``,
        ``test_edges_beyond_the_grid_fail``,
        ``test_next_grid_keeps_a_peak_narrower_than_the_first_step``). With
-       gm4's tail unit at half width the ac bench measures Q of 22.6 to 26.9
-       on the schematic (``make studies``). The planted fault
+       gm4's tail unit at half width the ac bench measured Q of 22.6 to 26.9
+       on the schematic at commit 6221a4c. The planted fault
        ``gm4_half_mirror`` (``tests/cases/faults/gm4_half_mirror.patch``)
        draws that unit at half width in both views, and ``spec:q_high``
-       catches it with Q of 26.5 to 30.6 on the extracted channel.
+       catches it with Q of 21.1 to 23.4 on the extracted channel at commit
+       e20b0a1.
    * - 3
      - Pending list not locked
      - A lock that holds only the limits allows no pending row, and the first
@@ -167,7 +170,7 @@ Findings
      - The row ``channel:spec:area`` in ``signoff lvs``: the drawn channel,
        with its transconductors two by two, the narrow dummy strips of
        ``cap_array``, the tail bank, the follower and the straps, covers
-       88.56 by 119.06 um, 10,544 um2. ``olobank area`` holds the
+       88.56 by 132.09 um, 11,698 um2 at commit e20b0a1. ``olobank area`` holds the
        generator's box of the channel against that figure in ``make test``.
    * - 12
      - CI exceeds 60 minutes on 2 cores
@@ -210,16 +213,18 @@ design review that the plan carries.
        8%. Mirror, input and capacitor sizes are settled from that bench before
        the channel is drawn.
      - For the channel, the mc bench runs 40 fixed-seed mismatch samples of
-       the extracted channel at the 50 kHz I_set of tt. Q lies between 9.22
-       and 11.97 (row q_window_mismatch) with a spread of 5.8% of its mean
-       (row q_sigma), and fc has a sigma of 2.8 kHz with I_set held. The ratio
-       bench of the array is not built yet, and the case stays held by the
-       locked row ``array:spec:fc_ratio_mismatch`` (10 fixed-seed samples,
-       each held to 8%), which stands in ``signoff/pending``.
-       The kit's mismatch model puts the threshold sigma of a 3/3 um
-       sg13_hv_pmos at 4.5 mV um over the square root of its area, 1.5 mV,
-       or about 4% of current per device in weak inversion. That is half the
-       case's figure, and the samples will decide.
+       the extracted channel at the 50 kHz I_set of tt (``signoff run
+       signoff/channel.toml`` at commit e20b0a1). Q lies between 9.35 and
+       11.46 (row q_window_mismatch) with a spread of 5.4% of its mean (row
+       q_sigma). fc spreads by 3.9% with I_set held and by 1.6% with vf held
+       at its tap voltage, which is what a ladder tap leaves to each channel.
+       The ratio bench of the array is not built yet, and the case stays held
+       by the locked row ``array:spec:fc_ratio_mismatch`` (10 fixed-seed
+       samples, each held to 8%), which stands in ``signoff/pending``.
+       The kit's mismatch model puts the threshold sigma of the 4/2 um
+       sg13_hv_pmos of the mirror at 4.5 mV um over the square root of its
+       area, 1.6 mV, or about 5.6% of a mirror's gain at its gm/Id of 25 /V.
+       That moves gm4 by 2.8% (*Channel Q under mismatch*, Hand estimate).
    * - 14
      - Load on the unbuffered output
      - v1 is the tank node, and any load on it becomes part of the resonator.
@@ -230,18 +235,19 @@ design review that the plan carries.
        small buffer is added within the area and current limits. The ac, dr
        and ratio benches run both unloaded and at that load.
      - The channel drives ``out`` through an 8/2 um NMOS source follower on
-       v1 with a 4/4 um sink on vb, and the permitted load is 1 pF in parallel
+       v1 with a 10/4 um sink on vb, and the permitted load is 1 pF in parallel
        with 10 Mohm. The ac, dr and tune benches run at the open output and at
        that load and give each row the worse figure; the load moves Q by at
        most 0.06 on the extracted channel. ``test_follower_hand.py`` holds the
-       follower's gain and its pole (1.52 MHz at tt) against gm, gmb and the
+       follower's gain and its pole (1.51 MHz at tt) against gm, gmb and the
        load. The ratio bench of the array is not built yet.
 
 Third review
 ------------
 
 A third review, of the channel's schematic figures, raised further cases.
-Case 15 changes the tune rule of finding 5.
+Case 15 changes the tune rule of finding 5, and case 16 the tail units and the
+load mirror.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +291,25 @@ Case 15 changes the tune rule of finding 5.
        b851de5) fc_low is bounded by the sweep start at 2.47 to 2.64 kHz and
        fc_high is 562 kHz to 1.13 MHz, both rows met at every corner
        (*Gyrator channel*, Tuning range).
+   * - 16
+     - Q leaves its window under mismatch
+     - A probe of the schematic channel, 40 fixed-seed samples at tt with
+       I_set held at the 50 kHz value, gave Q mean 10.45, sigma 6.7% and one
+       sample at 12.83. The single 4/4 um gm4 tail unit carried 11% less
+       current there.
+     - Row q_window_mismatch: every one of 40 samples inside 7.5 to 12.5.
+       gm4's and gm1's tails get more area than one unit, or the Q centre
+       moves down, with the area budget held.
+     - Both. Tail units of 10/4 um keep the bank's row length and take 2.5
+       times the area, and a 4/2 um load mirror moves the centre down
+       (*Channel Q under mismatch*). On the schematic the spread falls from
+       5.40% to 4.29% and the mean from 10.59 to 10.05 (``make mismatch``).
+       On the extracted channel (``signoff run signoff/channel.toml`` at
+       commit e20b0a1) the 40 samples of the mc bench lie between 9.35 and
+       11.46 with a spread of 5.37%, against 9.22 to 11.97 and 5.79% at
+       commit b851de5, and the channel covers 11,698 um2. The mc reader
+       and the study script fail on a sample with no peak, a garbled or
+       missing sample file, fewer samples than asked and a missing or
+       garbled variant (``tests/python/test_mismatch.py``), and
+       ``tests/python/test_mismatch_hand.py`` holds the spread against a
+       hand estimate from the kit's coefficients within 30%.

@@ -65,9 +65,9 @@ one grid step.
 Tail bank
 ---------
 
-``tail_bank`` holds the tail units of the four transconductors: 4/4 um
-sg13_hv_nmos with their gates on vf and sources on vss, in two rows of 14
-slots in one p+ guard ring.
+``tail_bank`` holds the tail units of the four transconductors: 10/4 um
+sg13_hv_nmos (``tail_w``, ``tail_l``) with their gates on vf and sources on vss,
+in two rows of 14 slots in one p+ guard ring.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +109,13 @@ The plan is ``tail_bank::plan(quads, first, last)``, and the channel's
 schematic takes its tail devices from the same plan and device names. The
 generator reads the drawn gates back, maps each to its tail net and refuses a
 plan whose t2 and t3 centroids differ by any amount.
+
+``tail_units`` sets the units of gm1 and of gm4 (one by default), and gm2 and gm3
+take ten times as many. An even count is drawn by
+``tail_bank::symmetric_plan``: half of the t4 units close the upper row on each
+side and half of the t1 units the lower row, with no dummy inside either row.
+At two units every tail's centroid lies on the bank's vertical axis. An odd
+count above one is refused.
 
 Ladder segment
 --------------

@@ -45,11 +45,11 @@ Each crate uses only those above it in the table.
 | Cell | Contents | Ports |
 |---|---|---|
 | `hv_nmos` | sg13_hv_nmos 8/2 um in two fingers, p+ ring | d g s vss |
-| `hv_pmos` | sg13_hv_pmos 3/3 um, n+ ring in NWell | d g s vdd |
-| `mirror` | PMOS mirror of two 3/3 um units with dummies, n+ ring | x out vdd |
+| `hv_pmos` | sg13_hv_pmos 4/2 um, n+ ring in NWell | d g s vdd |
+| `mirror` | PMOS mirror of two 4/2 um units with dummies, n+ ring | x out vdd |
 | `pair` | 8/2 um input pair and degeneration diodes in ABBA with dummies, p+ ring | inp inn x out tail vss |
-| `replica` | diode-connected 4/4 um tail unit with dummies in its own ring | vf vss |
-| `ota` | the source-degenerated transconductor, `mirror` above `pair` above a 4/4 um tail unit | inp inn out vf vdd vss |
+| `replica` | diode-connected 10/4 um tail unit with dummies in its own ring | vf vss |
+| `ota` | the source-degenerated transconductor, `mirror` above `pair` above a 10/4 um tail unit | inp inn out vf vdd vss |
 | `cap_array` | C1 and C2 in mirror-symmetric columns of cap_cmim units on one centroid (*Channel primitives*, Capacitor array) | c1 c2 vss |
 | `tail_bank` | the tail units of gm1 to gm4 (1:10:10:1) with t2 and t3 in common-centroid quads, p+ ring | t1 t2 t3 t4 vf vss |
 | `ladder_segment` | one straight rppd of 0.8 by 77 um with Metal2 heads, p+ ring (*Channel primitives*, Ladder segment) | a b vss |
@@ -70,7 +70,7 @@ Each port is labelled on metal in the top cell: tracks and the straps of `channe
 | `build/lvs/CELL.spice` | one device per drawn finger, compared by `signoff` |
 | `build/lef/CELL.lef` | CLASS BLOCK abstract: each port on the metal under its label, all other metal as OBS |
 
-Sizes (`pair_w`, `pair_l`, `pair_fingers`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`, `cap_unit`, `segment_w`, `segment_l`, `follower_w`, `follower_l`) can be changed with `--set`, in um. `cap_unit` sets the side of the cap_cmim unit in both `cap_array` and `channel`. A missing or garbled value, a size outside the kit's range (for example a cap_cmim unit below MIM.a or an rppd body below Rppd.a or Rppd.e), an odd finger count for the pair, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
+Sizes (`pair_w`, `pair_l`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`, `cap_unit`, `segment_w`, `segment_l`, `follower_w`, `follower_l`) can be changed with `--set` in um, and the counts `pair_fingers` and `tail_units` (units of gm1 and of gm4, one or an even number) as whole numbers. `cap_unit` sets the side of the cap_cmim unit in both `cap_array` and `channel`. A missing or garbled value, a size outside the kit's range (for example a cap_cmim unit below MIM.a or an rppd body below Rppd.a or Rppd.e), an odd finger count for the pair, an odd tail unit count above one, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
 
 `olobank area REPORT CELL ...` compares each cell's box from the generator with `CELL.area_um2` in a signoff report and fails beyond 1%.
 
@@ -86,7 +86,7 @@ The sizing module (`crates/design`, `sizing`) holds the transconductor's gm in w
 
 ## Channel benches
 
-The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. Each writes ngspice decks with the header and cells that `signoff` supplies, feeds vf from `replica` with a current I_set, vb from a second `replica` with 200 nA and vcm from 2.0 V, and measures with `benches/measure.py`. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, which the ac bench ran once outside CI (*Channel at the crossings of the corners*). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. `make studies` runs the ac bench on two variants of the schematic (an 8/4 um mirror, gm4's tail unit at half width) through `benches/study.py`. Methods, figures and the runs that made them are in *Gyrator channel*, and the Q-bias law is described in *Q-bias law*.
+The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. Each writes ngspice decks with the header and cells that `signoff` supplies, feeds vf from `replica` with a current I_set, vb from a second `replica` with 200 nA and vcm from 2.0 V, and measures with `benches/measure.py`. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, which the ac bench ran once outside CI (*Channel at the crossings of the corners*). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. The mc bench gives Q and fc at the nominal 50 kHz I_set, and again with vf held at the nominal tap voltage. `make studies` runs the ac bench on a schematic with an 8/4 um mirror, and the feed bench (THD with vf fed through the replica and with vf held) on the drawn channel and on the earlier 4/4 um bank, through `benches/study.py`. `make mismatch` builds each variant of `benches/mismatch_variants.toml` from its sizes and runs the mc bench on 40 fixed-seed mismatch samples of its schematic (`benches/mismatch.py`), and writes `doc/mismatch.csv`. `benches/mismatch_hand.py` gives the same spread by hand from the kit's mismatch coefficients. Methods, figures and the runs that made them are in *Gyrator channel*, *Channel Q under mismatch* and *Q-bias law*.
 
 ## Tests
 
@@ -100,7 +100,7 @@ The benches of the channel's rows are Python commands in `benches/channel.py` (t
 | `cargo test -p primitives` | device rows and rings at the rule limits, and the rules and centroids of `cap_array`, `tail_bank` and `ladder_segment` |
 | `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, both netlist writers and the cell lists |
 | `cargo test -p olobank` | the command line, `op`, `wc` and `area`, and the ota's gm against .ac |
-| `pytest` | the guard-ring check, the measurement and bench scripts, and ngspice figures at tt against hand values |
+| `pytest` | the guard-ring check, the measurement, bench and study scripts, and ngspice figures at tt against hand values, the Q spread under mismatch among them |
 | `make guard-ring` | every gate of the cells with transistors inside a closed ring |
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells, the channel benches and the planted faults |
 | `olobank area` | each cell's box against the area in the signoff report |
