@@ -105,28 +105,28 @@ The benches of the channel's rows are Python commands in `benches/channel.py` (t
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells, the channel benches and the planted faults |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit 76c32d4 with `bash .ci/run` on a clean clone with an empty HOME (eight cores):
+Wall time of each check from `build/signoff/channel/report.json`, at commit ef2ed93 with `bash .ci/run` on a clean clone with an empty HOME (eight cores):
 
 | Check | Seconds |
 |---|---|
-| lock | 0.1 |
-| drc | 8.2 |
-| lvs | 1.2 |
-| pex | 2.8 |
-| lef | 0.5 |
-| spec | 515.8 |
-| faults | 110.5 |
+| lock | 0.0 |
+| drc | 9.6 |
+| lvs | 1.3 |
+| pex | 2.9 |
+| lef | 0.3 |
+| spec | 693.6 |
+| faults | 128.5 |
 
-The whole `.ci/run` took 11 min 31 s of wall time, building the crates from nothing. Each bench runs one ngspice process at a time, and the bench runs below add up to about 41 minutes, so on two cores the benches alone need about 21 minutes. Each bench run of that `.ci/run` on the extracted channel, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The whole `.ci/run` took 14 min 44 s of wall time, building the crates from nothing. Each bench runs one ngspice process at a time, and the bench runs below add up to about 52 minutes, so on two cores the benches alone need about 26 minutes. Each bench run of that `.ci/run` on the extracted channel, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Seconds | minutes |
 |---|---|---|
-| tune | 160, 197, 177 | 5 |
-| ac | 64, 70, 53 | 3 |
-| idd | 18, 15, 12 | 2 |
-| dr | 439, 486, 443 | 20 |
-| mc | at most 10 a sample, 81 for all 40 | 4 |
-| law | 41, 45, 66 | 3 |
+| tune | 184, 206, 187 | 8 |
+| ac | 72, 62, 54 | 3 |
+| idd | 16, 15, 14 | 2 |
+| dr | 643, 662, 513 | 20 |
+| mc | at most 18 a sample, 316 for all 40 | 4 |
+| law | 37, 66, 41 | 3 |
 
 ## Faults
 
