@@ -183,9 +183,9 @@ Findings
        50 kHz bench only, a 1 ms sweep, and array10 extracted with c only.
      - The wall time of each check, taken from ``report.json`` and recorded in
        the Tests section of the olobank-tiler README, and ``make test`` on a
-       clean clone. The channel's benches on its extracted netlist take 8
-       minutes of wall time on 8 cores; the array parts remain in the pending
-       list.
+       clean clone. The channel's benches on its extracted netlist take 12
+       minutes of wall time on 8 cores (commit ef2ed93), and the array parts
+       remain in the pending list.
 
 Second review
 -------------
