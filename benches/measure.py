@@ -336,8 +336,8 @@ def worse_of(values, bound):
     return float(max(values) if bound == "max" else min(values))
 
 
-def thd_transient(time, signal, frequency, periods, settle_periods=20, count=9, samples_per_period=256):
-    """THD over harmonics 2..count of whole periods of a transient record, after settle_periods periods."""
+def transient_harmonics(time, signal, frequency, periods, settle_periods=20, count=9, samples_per_period=256):
+    """Magnitudes of harmonics 1..count of whole periods of a transient record, after settle_periods periods."""
     time, signal = _curve(time, signal)
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must be strictly increasing")
@@ -375,6 +375,12 @@ def thd_transient(time, signal, frequency, periods, settle_periods=20, count=9, 
     scale = np.max(np.abs(signal[first:last]))
     if not magnitudes[0] > 1e-12 * scale:
         raise MeasureError(f"harmonic 1 at {frequency:g} Hz is zero")
+    return magnitudes
+
+
+def thd_transient(time, signal, frequency, periods, settle_periods=20, count=9, samples_per_period=256):
+    """THD over harmonics 2..count of whole periods of a transient record, after settle_periods periods."""
+    magnitudes = transient_harmonics(time, signal, frequency, periods, settle_periods, count, samples_per_period)
     return float(np.sqrt(np.sum(magnitudes[1:] ** 2)) / magnitudes[0])
 
 
@@ -490,3 +496,106 @@ def search_amplitude(evaluate, target, low, high, rel_tol=0.01, max_calls=14):
     amplitude = math.exp(x)
     value = measured(amplitude)
     return amplitude, value, calls
+
+
+class Fit(NamedTuple):
+    amplitude: float
+    points: dict
+    nearest: float
+    partner: float
+
+
+def _log_crossing(first, second, points, target):
+    """Amplitude where the line through two points in log amplitude and log value reaches target."""
+    x0, x1 = math.log(first), math.log(second)
+    y0, y1 = math.log(points[first] / target), math.log(points[second] / target)
+    return math.exp(_crossing(x0, y0, x1, y1, 0.0))
+
+
+def _slope(first, second, points):
+    return math.log(points[second] / points[first]) / math.log(second / first)
+
+
+def fit_amplitude(evaluate, target, points, low, high, slope=None, tolerance=0.005, max_calls=4):
+    """Amplitude at which a distortion rising with amplitude reaches target, fitted from points near the answer.
+
+    points maps the amplitudes already measured to their values. A line in log amplitude and log value through
+    the bracketing pair, or else through the two points nearest the target, or through a single point at the
+    given slope, predicts the answer, and evaluate(amplitude) measures it there. The fit ends when a measured
+    value lies within tolerance of the target, and the answer is interpolated between that point and its
+    partner (the nearest point across the target, else the next nearest). At most max_calls new points are
+    measured; a search that needs more, or whose line does not rise, fails.
+    """
+    if not (math.isfinite(target) and target > 0):
+        raise MeasureError(f"the target must be positive, not {target:g}")
+    if not (math.isfinite(high) and 0 < low < high):
+        raise MeasureError(f"the search bounds {low:g} .. {high:g} must satisfy 0 < low < high")
+    if not tolerance > 0:
+        raise MeasureError(f"the tolerance must be positive, not {tolerance:g}")
+    if slope is not None and not (math.isfinite(slope) and slope > 0):
+        raise MeasureError(f"the slope must be positive, not {slope:g}")
+    points = dict(points)
+    if not points:
+        raise MeasureError("the fit needs at least one measured point")
+    for amplitude, value in points.items():
+        if not (math.isfinite(amplitude) and amplitude > 0):
+            raise MeasureError(f"the amplitude {amplitude} is not a positive number")
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"the value {value} at amplitude {amplitude:g} is not a positive number")
+    calls = 0
+
+    def distance(amplitude):
+        return abs(math.log(points[amplitude] / target))
+
+    def ranked():
+        # ties go to the lower amplitude, so the order of the points never matters
+        return sorted(points, key=lambda amplitude: (distance(amplitude), amplitude))
+
+    def partner_of(nearest):
+        side = points[nearest] >= target
+        across = [amplitude for amplitude in ranked() if (points[amplitude] >= target) != side]
+        if across:
+            return across[0]
+        others = [amplitude for amplitude in ranked() if amplitude != nearest]
+        return others[0] if others else None
+
+    while True:
+        nearest = ranked()[0]
+        partner = partner_of(nearest)
+        if partner is None:
+            if slope is None:
+                raise MeasureError("one point and no slope cannot predict the answer")
+            line = slope
+        else:
+            line = _slope(nearest, partner, points)
+            if not (math.isfinite(line) and line > 0):
+                raise MeasureError(
+                    f"the points at {nearest:g} and {partner:g} do not rise with amplitude "
+                    f"({points[nearest]:.4g} and {points[partner]:.4g})")
+
+        # answer
+        if distance(nearest) <= math.log1p(tolerance):
+            if partner is None:
+                answer = nearest * (target / points[nearest]) ** (1 / line)
+            else:
+                answer = _log_crossing(nearest, partner, points, target)
+            return Fit(answer, points, nearest, partner)
+
+        # next point
+        if calls >= max_calls:
+            raise MeasureError(
+                f"no point within {tolerance:.1%} of the target after {calls} more points "
+                f"(nearest {points[nearest]:.4g} at {nearest:g})")
+        guess = nearest * (target / points[nearest]) ** (1 / line)
+        # an extrapolated line is trusted over a factor of two at most
+        span = (min(points) / 2, max(points) * 2)
+        guess = min(max(guess, span[0]), span[1])
+        if not low <= guess <= high:
+            raise MeasureError(f"the fit puts the target at {guess:g}, outside the search bounds {low:g} .. {high:g}")
+        if any(abs(math.log(guess / amplitude)) < 1e-4 for amplitude in points):
+            raise MeasureError(f"the fit repeats the point at {guess:g}")
+        calls += 1
+        value = float(evaluate(guess))
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"the value {value} at amplitude {guess:g} is not a positive number")
+        points[guess] = value

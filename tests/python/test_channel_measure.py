@@ -352,6 +352,128 @@ def test_search_passes_on_a_failed_evaluation():
         measure.search_amplitude(failing, 0.01, 0.01, 1.0)
 
 
+# amplitude fit
+
+def bending_thd(amplitude):
+    """A distortion that reaches 1% at 55.5 mV, rising as the input to the power 0.9 at 10 mV and 0.5 near 1%."""
+    x = math.log(amplitude / 0.0555)
+    return 0.01 * math.exp(0.5 * x - 0.1 * x * x)
+
+
+def test_fit_from_two_points_confirms_the_answer_with_one_more():
+    evaluate = Counted(bending_thd)
+    fit = measure.fit_amplitude(evaluate, 0.01, {a: bending_thd(a) for a in (0.05, 0.07)}, 0.01, 0.5)
+    assert fit.amplitude == pytest.approx(0.0555, rel=1e-3)
+    assert evaluate.calls == len(fit.points) - 2 <= 2
+    assert abs(fit.points[fit.nearest] / 0.01 - 1) <= 0.005
+    assert (fit.points[fit.nearest] - 0.01) * (fit.points[fit.partner] - 0.01) < 0
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.07), (0.07, 0.05)])
+def test_fit_does_not_depend_on_the_order_of_the_points(order):
+    fits = [measure.fit_amplitude(bending_thd, 0.01, {a: bending_thd(a) for a in pair}, 0.01, 0.5)
+            for pair in (order, order[::-1])]
+    assert fits[0].amplitude == fits[1].amplitude
+
+
+@pytest.mark.parametrize("amplitudes", [(0.05, 0.06), (0.06, 0.05)])
+def test_fit_takes_the_lower_amplitude_of_two_points_at_the_same_distance(amplitudes):
+    # half and twice the target lie at one distance in log value
+    points = {amplitudes[0]: 0.5, amplitudes[1]: 2.0} if amplitudes[0] < amplitudes[1] else {amplitudes[1]: 0.5, amplitudes[0]: 2.0}
+    fit = measure.fit_amplitude(lambda a: pytest.fail("no point was needed"), 1.0, points, 0.01, 0.5, tolerance=1.5)
+    assert fit.nearest == 0.05 and fit.partner == 0.06
+
+
+@pytest.mark.parametrize("points, nearest", [({0.05: 0.0098, 0.06: 0.0104, 0.07: 0.0108}, 0.05),
+                                             ({0.05: 0.0092, 0.06: 0.0097, 0.07: 0.0102}, 0.07)])
+def test_fit_interpolates_from_the_nearest_point_and_its_partner_across(points, nearest):
+    fit = measure.fit_amplitude(lambda a: pytest.fail("no point was needed"), 0.01, points, 0.01, 0.5, tolerance=0.025)
+    assert fit.nearest == nearest and fit.partner == 0.06
+
+
+def test_fit_accepts_a_point_just_inside_the_tolerance_and_measures_past_it():
+    def law(amplitude):
+        return 0.01 * (amplitude / 0.06) ** 0.5
+
+    inside = 0.06 * 1.0049 ** 2
+    fit = measure.fit_amplitude(lambda a: pytest.fail("no point was needed"), 0.01, {inside: law(inside)}, 0.01, 0.5,
+                                slope=0.5)
+    assert fit.amplitude == pytest.approx(0.06)
+    outside = 0.06 * 1.0051 ** 2
+    evaluate = Counted(law)
+    fit = measure.fit_amplitude(evaluate, 0.01, {outside: law(outside)}, 0.01, 0.5, slope=0.5)
+    assert evaluate.calls == 1 and fit.amplitude == pytest.approx(0.06)
+
+
+def test_fit_of_one_point_needs_a_slope():
+    with pytest.raises(measure.MeasureError, match="no slope"):
+        measure.fit_amplitude(bending_thd, 0.01, {0.05: bending_thd(0.05)}, 0.01, 0.5)
+    fit = measure.fit_amplitude(bending_thd, 0.01, {0.05: bending_thd(0.05)}, 0.01, 0.5, slope=0.5)
+    assert fit.amplitude == pytest.approx(0.0555, rel=1e-3)
+
+
+def test_fit_of_points_that_do_not_rise_fails():
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        measure.fit_amplitude(bending_thd, 0.01, {0.05: 0.012, 0.07: 0.011}, 0.01, 0.5)
+
+
+def test_fit_beyond_the_bounds_fails():
+    with pytest.raises(measure.MeasureError, match="outside the search bounds"):
+        measure.fit_amplitude(bending_thd, 0.01, {0.4: 0.004, 0.45: 0.0045}, 0.01, 0.5)
+
+
+def test_fit_trusts_an_extrapolated_line_over_a_factor_of_two():
+    calls = []
+
+    def evaluate(amplitude):
+        calls.append(amplitude)
+        return square_law(amplitude)
+
+    fit = measure.fit_amplitude(evaluate, 0.01, {0.02: square_law(0.02), 0.021: square_law(0.021)}, 0.01, 1.0, max_calls=8)
+    # the line reaches the target at A0, over three times the greater point
+    assert calls[0] == pytest.approx(0.042)
+    assert fit.amplitude == pytest.approx(A0, rel=1e-3)
+
+
+def test_fit_past_its_call_count_fails():
+    evaluate = Counted(bending_thd)
+    with pytest.raises(measure.MeasureError, match="after 1 more points"):
+        measure.fit_amplitude(evaluate, 0.01, {0.02: bending_thd(0.02), 0.03: bending_thd(0.03)}, 0.01, 0.5,
+                              tolerance=1e-6, max_calls=1)
+    assert evaluate.calls == 1
+
+
+@pytest.mark.parametrize("points, says", [({}, "at least one"), ({0.05: math.nan}, "not a positive number"),
+                                          ({0.05: 0.0}, "not a positive number"), ({-0.05: 0.01}, "not a positive number")])
+def test_fit_of_garbled_points_fails(points, says):
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.fit_amplitude(bending_thd, 0.01, points, 0.01, 0.5, slope=0.5)
+
+
+def test_fit_of_a_garbled_evaluation_fails():
+    with pytest.raises(measure.MeasureError, match="not a positive number"):
+        measure.fit_amplitude(lambda a: math.nan, 0.01, {0.05: 0.009, 0.07: 0.0095}, 0.01, 0.5)
+
+
+@pytest.mark.parametrize("settings, says", [(dict(target=0.0), "target"), (dict(low=0.5, high=0.01), "bounds"),
+                                            (dict(tolerance=0.0), "tolerance"), (dict(slope=-0.5), "slope")])
+def test_fit_rejects_bad_settings(settings, says):
+    arguments = dict(target=0.01, low=0.01, high=0.5)
+    arguments.update(settings)
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.fit_amplitude(bending_thd, points={0.05: 0.009}, **arguments)
+
+
+# transient harmonics
+
+def test_transient_harmonics_give_the_fundamental_and_the_thd():
+    time, signal = transient_record(0.01, 30)
+    magnitudes = measure.transient_harmonics(time, signal, FC, 10)
+    assert magnitudes[0] == pytest.approx(1.0, rel=1e-3)
+    assert magnitudes[2] == pytest.approx(0.01, abs=5e-4)
+    assert measure.thd_transient(time, signal, FC, 10) == pytest.approx(np.sqrt(np.sum(magnitudes[1:] ** 2)) / magnitudes[0])
+
+
 # worse of two loads
 
 @pytest.mark.parametrize("values", [[9.2, 10.4], [10.4, 9.2]])
