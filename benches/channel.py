@@ -20,8 +20,10 @@ SETTINGS = (20e3, 50e3, 100e3)
 AMPS_PER_HZ = 10e-9 / 50e3
 SEARCH_CALLS = 10
 SEARCH_TOLERANCE = 0.002
-# ten points a decade of I_set, each coarse .ac a factor of TUNE_SPAN either side of its first-cut fc
+# ten points a decade of I_set, each coarse .ac a factor of TUNE_SPAN either side of its first-cut fc; the window
+# is followed on every TUNE_STRIDE-th point and each of its ends is then found on the whole grid
 TUNE_CURRENTS = np.geomspace(0.5e-9, 1e-6, 34)
+TUNE_STRIDE = 3
 TUNE_SPAN = 30.0
 TUNE_PER_DECADE = 23
 LAW_SETTINGS = (20e3, 30e3, 50e3, 70e3, 100e3)
@@ -33,8 +35,10 @@ SETTLE_PERIODS = 20
 THD_PERIODS = 10
 STEPS_PER_PERIOD = 200
 THD_RANGE = (0.01, 0.5)
-THD_FIRST_BRACKET = (0.06, 0.2)
-THD_SPREAD = 1.15
+# the first two points hold the 1% THD input of every corner, 55 to 65 mV at e20b0a1
+THD_FIRST = (0.05, 0.07)
+THD_TOLERANCE = 0.01
+THD_FIT_CALLS = 4
 BOLTZMANN = 1.380649e-23
 MC_TARGET = 50e3
 MC_SPAN = (30e3, 80e3)
@@ -416,60 +420,88 @@ class Bench:
 
     def tune_at(self, load):
         currents = list(TUNE_CURRENTS)
-        control_points = [(current, 0.0, current / AMPS_PER_HZ / TUNE_SPAN, current / AMPS_PER_HZ * TUNE_SPAN) for current in currents]
-        coarse = self.responses(f"tune_{load}_coarse", control_points, load=load, per_decade=TUNE_PER_DECADE)
-        fine_points, kept = [], []
-        for index, (frequency, magnitude) in enumerate(coarse):
-            try:
-                grid = measure.next_grid(frequency, magnitude)
-            except measure.MeasureError:
-                continue
-            kept.append(index)
-            fine_points.append((currents[index], 0.0, grid[0], grid[-1]))
-        fine = self.responses(f"tune_{load}_fine", fine_points, load=load) if fine_points else []
-        fcs = [math.nan] * len(currents)
-        qs = [math.nan] * len(currents)
-        for index, (frequency, magnitude) in zip(kept, fine):
-            try:
-                result = measure.resonance(frequency, magnitude)
-            except measure.MeasureError:
-                continue
-            fcs[index], qs[index] = result.fc, result.q
-        # a point with no measurable peak counts as outside the window; fc is only used inside it
-        fc_filled = np.array(fcs)
-        if np.isnan(fc_filled).any():
-            known = ~np.isnan(fc_filled)
-            if not known.any():
-                raise BenchError(f"no point of the tune sweep with the {load} output has a measurable peak")
-            fc_filled = np.interp(np.log(currents), np.log(currents)[known], fc_filled[known])
+        measured = {}
+        stage = sorted({*range(0, len(currents), TUNE_STRIDE), len(currents) - 1})
+        measured.update(self.tune_points(f"tune_{load}", stage, load))
+        run, grid = self.tune_run(measured, load)
+        # grid points between each end of the run and the next point out of it
+        refine = []
+        if not run.low_is_bound:
+            refine += range(grid[run.first - 1] + 1, grid[run.first])
+        if not run.high_is_bound:
+            refine += range(grid[run.last] + 1, grid[run.last + 1])
+        if refine:
+            measured.update(self.tune_points(f"tune_{load}_ends", refine, load))
+            run, grid = self.tune_run(measured, load)
+        fcs = [measured[index][0] for index in grid]
+        qs = [measured[index][1] for index in grid]
+        first, last = grid[run.first], grid[run.last]
+
         with open(self.folder / f"tune_sweep_{load}.txt", "w") as table:
             table.write("iset fc q\n")
-            for current, fc, q in zip(currents, fcs, qs):
-                table.write(f"{current:.6e} {fc:.6e} {q:.6e}\n")
-        try:
-            run = measure.in_window_run(list(fc_filled), qs)
-        except measure.MeasureError as error:
-            ends = f"Q {qs[0]:.3g} at {fcs[0]:.4g} Hz and {currents[0]:.3g} A, Q {qs[-1]:.3g} at {fcs[-1]:.4g} Hz and {currents[-1]:.3g} A"
-            raise BenchError(f"{error} (output {load}; sweep ends: {ends})") from None
+            for index, fc, q in zip(grid, fcs, qs):
+                table.write(f"{currents[index]:.6e} {fc:.6e} {q:.6e}\n")
 
         # bounds
         edges = [("fc_low_hz", "an upper", "start", run.first, run.low_is_bound),
                  ("fc_high_hz", "a lower", "end", run.last, run.high_is_bound)]
-        for name, sense, end, index, is_bound in edges:
+        for name, sense, end, position, is_bound in edges:
             if is_bound:
                 print(f"{name}_{load} is {sense} bound because the in-window run reaches the sweep {end} "
-                      f"at {currents[index] * 1e9:.4g} nA (Q {qs[index]:.3g} at {fcs[index]:.0f} Hz)", flush=True)
+                      f"at {currents[grid[position]] * 1e9:.4g} nA (Q {qs[position]:.3g} at {fcs[position]:.0f} Hz)", flush=True)
 
         return [
             ("fc_low_hz", run.fc_low),
             ("fc_high_hz", run.fc_high),
             ("fc_low_is_bound", float(run.low_is_bound)),
             ("fc_high_is_bound", float(run.high_is_bound)),
-            ("iset_low_na", currents[run.first] * 1e9),
-            ("iset_high_na", currents[run.last] * 1e9),
-            ("q_at_fc_low", qs[run.first]),
-            ("q_at_fc_high", qs[run.last]),
+            ("iset_low_na", currents[first] * 1e9),
+            ("iset_high_na", currents[last] * 1e9),
+            ("q_at_fc_low", measured[first][1]),
+            ("q_at_fc_high", measured[last][1]),
+            ("tune_points", float(len(measured))),
         ]
+
+    def tune_points(self, name, indices, load):
+        """fc and Q at the grid points of the tune sweep given by index, nan where a response has no measurable peak."""
+        currents = [TUNE_CURRENTS[index] for index in indices]
+        control_points = [(current, 0.0, current / AMPS_PER_HZ / TUNE_SPAN, current / AMPS_PER_HZ * TUNE_SPAN) for current in currents]
+        coarse = self.responses(f"{name}_coarse", control_points, load=load, per_decade=TUNE_PER_DECADE)
+        fine_points, kept = [], []
+        for index, current, (frequency, magnitude) in zip(indices, currents, coarse):
+            try:
+                grid = measure.next_grid(frequency, magnitude)
+            except measure.MeasureError:
+                continue
+            kept.append(index)
+            fine_points.append((current, 0.0, grid[0], grid[-1]))
+        fine = self.responses(f"{name}_fine", fine_points, load=load) if fine_points else []
+        found = {index: (math.nan, math.nan) for index in indices}
+        for index, (frequency, magnitude) in zip(kept, fine):
+            try:
+                result = measure.resonance(frequency, magnitude)
+            except measure.MeasureError:
+                continue
+            found[index] = (result.fc, result.q)
+        return found
+
+    def tune_run(self, measured, load):
+        """The in-window run over the grid points measured so far, and those points' grid indices in order."""
+        grid = sorted(measured)
+        currents = TUNE_CURRENTS[grid]
+        fcs = np.array([measured[index][0] for index in grid])
+        qs = [measured[index][1] for index in grid]
+        # a point with no measurable peak counts as outside the window; fc is only used inside it
+        if np.isnan(fcs).any():
+            known = ~np.isnan(fcs)
+            if not known.any():
+                raise BenchError(f"no point of the tune sweep with the {load} output has a measurable peak")
+            fcs = np.interp(np.log(currents), np.log(currents)[known], fcs[known])
+        try:
+            return measure.in_window_run(list(fcs), qs), grid
+        except measure.MeasureError as error:
+            ends = f"Q {qs[0]:.3g} at {fcs[0]:.4g} Hz and {currents[0]:.3g} A, Q {qs[-1]:.3g} at {fcs[-1]:.4g} Hz and {currents[-1]:.3g} A"
+            raise BenchError(f"{error} (output {load}; sweep ends: {ends})") from None
 
     def ac(self):
         at_50k = SETTINGS.index(50e3)
@@ -579,53 +611,63 @@ class Bench:
 
     def dr(self):
         figures = {}
-        guess = None
+        guess = slope = None
         for load in LOADS:
-            figures[load] = self.dr_at(load, guess)
-            guess = dict(figures[load])["vin_thd1_mv"] * 1e-3
+            figures[load], guess, slope = self.dr_at(load, guess, slope)
         return worse_of_loads(figures)
 
-    def dr_at(self, load, guess=None):
+    def dr_at(self, load, guess=None, slope=None):
+        """Dynamic range at one load, with the 1% THD input and the local slope of THD for the next load's search."""
         currents, found = self.find_settings(f"dr_{load}", (50e3,), load)
         current, resonance = currents[0], found[0]
 
         out_band = self.band_noise(current, resonance, load)
         in_band = out_band / resonance.peak
 
-        # 1% THD amplitude and THD at 1.4 mV
-        def distortion(amplitude):
-            return self.transient_thd(current, resonance.fc, amplitude, load)
+        # first points and the small-signal run in one ngspice process
+        first = (guess,) if guess else THD_FIRST
+        runs = dict(zip([*first, SMALL_AMPLITUDE], self.transient_runs(current, resonance.fc, [*first, SMALL_AMPLITUDE], load)))
+        small = runs.pop(SMALL_AMPLITUDE)
+        count = len(first) + 1
 
-        amplitude, calls = self.thd_amplitude(distortion, guess)
-        small = distortion(SMALL_AMPLITUDE)
+        def distortion(amplitude):
+            nonlocal count
+            count += 1
+            runs[amplitude] = self.transient_runs(current, resonance.fc, [amplitude], load)[0]
+            return harmonic_distortion(runs[amplitude])
+
+        amplitude, slope = self.thd_amplitude(distortion, {a: harmonic_distortion(h) for a, h in runs.items()}, slope)
+        compression = 20 * math.log10(small[0] / SMALL_AMPLITUDE / gain_at(runs, amplitude))
         capacitance = 2e-12
         kt_over_c = BOLTZMANN * (self.temp + 273.15) / capacitance
-        return [
+        figures = [
             ("dr_db", 20 * math.log10(amplitude / math.sqrt(2) / in_band)),
-            ("thd_1m4_pct", 100 * small),
+            ("thd_1m4_pct", 100 * harmonic_distortion(small)),
             ("vin_thd1_mv", amplitude * 1e3),
+            ("gain_compression_db", compression),
             ("vn_in_band_uv", in_band * 1e6),
             ("vn_out_band_uv", out_band * 1e6),
             ("noise_band_per_ktc", out_band ** 2 / kt_over_c),
             ("fc_50k_hz", resonance.fc),
-            ("thd_runs", calls + 1),
+            ("thd_runs", count),
         ]
+        return figures, amplitude, slope
 
     @staticmethod
-    def thd_amplitude(distortion, guess=None):
-        """Input amplitude for 1% THD, searched first in a narrow bracket about the guess, then over the whole range."""
-        # each transient of the extracted channel takes tens of seconds, so the search starts near the answer
-        narrow = (guess / THD_SPREAD, guess * THD_SPREAD) if guess else THD_FIRST_BRACKET
-        spent = 0
-        for low, high in (narrow, THD_RANGE):
-            try:
-                amplitude, _, calls = measure.search_amplitude(distortion, THD_TARGET, max(low, THD_RANGE[0]), min(high, THD_RANGE[1]))
-                return amplitude, spent + calls
-            except measure.BracketError as error:
-                spent += error.calls
-                if (low, high) == THD_RANGE:
-                    raise
-        raise BenchError("no bracket holds the 1% THD amplitude")
+    def thd_amplitude(distortion, points, slope=None):
+        """Input amplitude for 1% THD and the local slope of log THD against log amplitude there.
+
+        A fit from the points near the answer comes first; where it fails, a search over the whole range."""
+        try:
+            fit = measure.fit_amplitude(distortion, THD_TARGET, points, *THD_RANGE, slope=slope,
+                                        tolerance=THD_TOLERANCE, max_calls=THD_FIT_CALLS)
+            if fit.partner is not None:
+                slope = math.log(fit.points[fit.partner] / fit.points[fit.nearest]) / math.log(fit.partner / fit.nearest)
+            return fit.amplitude, slope
+        except measure.MeasureError as error:
+            print(f"the fit found no 1% THD input ({error}), so the whole range is searched", flush=True)
+        amplitude, _, _ = measure.search_amplitude(distortion, THD_TARGET, *THD_RANGE)
+        return amplitude, slope
 
     def band_noise(self, current, resonance, load="open", node="out"):
         """Output noise at node, integrated over the -3 dB band of a resonance, in V rms."""
@@ -653,20 +695,30 @@ class Bench:
         return [*figures, ("iset_50k_na", current * 1e9), ("vf_50k_v", vf)]
 
     def transient_thd(self, current, frequency, amplitude, load="open", held=None):
+        return harmonic_distortion(self.transient_runs(current, frequency, [amplitude], load, held)[0])
+
+    def transient_runs(self, current, frequency, amplitudes, load="open", held=None):
+        """Harmonics of out for each input amplitude, one transient each in a single ngspice process."""
         period = 1 / frequency
         periods = SETTLE_PERIODS + THD_PERIODS
         step = period / STEPS_PER_PERIOD
         tag = f"tran_{load}_{self.runs}"
-        source = f"vin vin 0 dc {VCM} sin({VCM} {amplitude:.6e} {frequency:.6e})"
-        control = [
-            f"alter iset dc = {current:.6e}",
-            # two steps past the last whole period, so that rounding never cuts it short
-            f"tran {step:.9e} {periods * period + 2 * step:.9e} 0 {step:.9e}",
-            f"wrdata {tag}.txt v(out)",
-        ]
+        source = f"vin vin 0 dc {VCM} sin({VCM} {amplitudes[0]:.6e} {frequency:.6e})"
+        control = [f"alter iset dc = {current:.6e}"]
+        for index, amplitude in enumerate(amplitudes):
+            control += [
+                f"alter @vin[sin] = [ {VCM} {amplitude:.6e} {frequency:.6e} ]",
+                # two steps past the last whole period, so that rounding never cuts it short
+                f"tran {step:.9e} {periods * period + 2 * step:.9e} 0 {step:.9e}",
+                f"wrdata {tag}_{index}.txt v(out)",
+                "destroy all",
+            ]
         folder = self.simulate(tag, self.channel_circuit(source, load, held), control)
-        data = measure.read_wrdata(folder / f"{tag}.txt", ["time", "v(out)"])
-        return measure.thd_transient(data["time"], data["v(out)"], frequency, THD_PERIODS, SETTLE_PERIODS)
+        runs = []
+        for index in range(len(amplitudes)):
+            data = measure.read_wrdata(folder / f"{tag}_{index}.txt", ["time", "v(out)"])
+            runs.append(measure.transient_harmonics(data["time"], data["v(out)"], frequency, THD_PERIODS, SETTLE_PERIODS))
+        return runs
 
     def law(self):
         targets = list(LAW_SETTINGS)
@@ -739,6 +791,20 @@ class Bench:
             data = measure.read_wrdata(folder / f"mc_{index}.txt", ["frequency", "mag"])
             curves.append((data["frequency"], data["mag"]))
         return curves
+
+
+def harmonic_distortion(magnitudes):
+    return float(np.sqrt(np.sum(magnitudes[1:] ** 2)) / magnitudes[0])
+
+
+def gain_at(runs, amplitude):
+    """Gain of harmonic 1 at an amplitude, interpolated in log gain and log amplitude between the two nearest runs."""
+    if len(runs) < 2:
+        raise BenchError(f"{len(runs)} transient runs cannot give the gain at {amplitude * 1e3:.4g} mV")
+    # ties go to the lower amplitude, so the order of the runs never matters
+    nearest = sorted(runs, key=lambda a: (abs(math.log(a / amplitude)), a))[:2]
+    (a0, a1), (g0, g1) = nearest, [math.log(runs[a][0] / a) for a in nearest]
+    return math.exp(g0 + (g1 - g0) * math.log(amplitude / a0) / math.log(a1 / a0))
 
 
 def sizing_wc(arguments):

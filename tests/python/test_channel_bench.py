@@ -658,7 +658,8 @@ def test_tune_finds_the_window_ends(tmp_path, monkeypatch, capsys):
     assert figures["q_at_fc_low_load"] == pytest.approx(10, rel=0.01)
     assert figures["q_at_fc_high_load"] == pytest.approx(10, rel=0.01)
     for load in channel.LOADS:
-        assert len((tmp_path / f"tune_sweep_{load}.txt").read_text().splitlines()) == len(currents) + 1
+        rows = (tmp_path / f"tune_sweep_{load}.txt").read_text().splitlines()
+        assert len(rows) == figures[f"tune_points_{load}"] + 1 < len(currents) + 1
     assert figures["fc_low_hz_open"] == figures["fc_low_hz_load"] == figures["fc_low_hz"]
     for load in channel.LOADS:
         assert figures[f"fc_low_is_bound_{load}"] == figures[f"fc_high_is_bound_{load}"] == 0
@@ -722,6 +723,43 @@ def test_tune_ignores_an_island_above_the_window(tmp_path, monkeypatch):
     assert figures["iset_high_na_open"] < 200
 
 
+def measured_currents(tmp_path, load="open"):
+    rows = (tmp_path / f"tune_sweep_{load}.txt").read_text().splitlines()[1:]
+    return [float(row.split()[0]) for row in rows]
+
+
+@pytest.mark.parametrize("edge", [0, 1, 2])
+def test_tune_finds_each_end_on_the_whole_grid(tmp_path, monkeypatch, edge):
+    # the upper end at each of the three grid points from one followed point to the next
+    currents = channel.TUNE_CURRENTS
+    last = 21 + edge
+    figures = tune_figures(tmp_path, monkeypatch, lambda current: 10.0 if current <= currents[last] * 1.001 else 6.0)
+    assert figures["iset_high_na_open"] == pytest.approx(currents[last] * 1e9)
+    measured = measured_currents(tmp_path)
+    assert all(any(math.isclose(current, m, rel_tol=1e-5) for m in measured) for current in currents[21:25])
+
+
+def test_tune_refines_the_lower_end_where_the_run_does_not_reach_the_start(tmp_path, monkeypatch):
+    currents = channel.TUNE_CURRENTS
+    figures = tune_figures(tmp_path, monkeypatch, lambda current: 6.0 if current < currents[5] * 0.999 else 10.0)
+    assert figures["iset_low_na_open"] == pytest.approx(currents[5] * 1e9)
+    assert figures["fc_low_is_bound_open"] == 0
+
+
+def test_tune_measures_only_the_followed_points_and_one_gap_an_end():
+    assert channel.TUNE_STRIDE == 3
+    followed = sorted({*range(0, len(channel.TUNE_CURRENTS), channel.TUNE_STRIDE), len(channel.TUNE_CURRENTS) - 1})
+    assert followed[0] == 0 and followed[-1] == len(channel.TUNE_CURRENTS) - 1
+    assert max(b - a for a, b in zip(followed, followed[1:])) <= channel.TUNE_STRIDE
+
+
+@pytest.mark.xfail(strict=True, reason="misses:tune_dip_between_followed_points in signoff/pending")
+def test_tune_sees_a_dip_out_of_the_window_between_followed_points(tmp_path, monkeypatch):
+    currents = channel.TUNE_CURRENTS
+    figures = tune_figures(tmp_path, monkeypatch, lambda current: 6.0 if math.isclose(current, currents[10]) else 10.0)
+    assert figures["iset_high_na_open"] == pytest.approx(currents[9] * 1e9)
+
+
 def test_main_prints_the_bound_lines_ahead_of_the_figures(tmp_path, monkeypatch, capsys):
     def construct(self):
         self.folder, self.cells, self.runs = tmp_path, NETLIST, 0
@@ -783,29 +821,37 @@ def square_law_thd(corner):
     return distortion, calls
 
 
-def test_thd_amplitude_inside_the_first_bracket():
-    distortion, calls = square_law_thd(0.11)
-    amplitude, counted = channel.Bench.thd_amplitude(distortion)
-    assert amplitude == pytest.approx(0.11, rel=0.01)
-    assert counted == len(calls)
-    assert all(channel.THD_FIRST_BRACKET[0] <= a <= channel.THD_FIRST_BRACKET[1] for a in calls)
+def first_points(distortion, amplitudes=channel.THD_FIRST):
+    return {a: distortion(a) for a in amplitudes}
 
 
-def test_thd_amplitude_near_a_guess_and_past_it():
-    distortion, calls = square_law_thd(0.11)
-    amplitude, counted = channel.Bench.thd_amplitude(distortion, guess=0.105)
-    assert amplitude == pytest.approx(0.11, rel=0.01) and counted == len(calls)
-    assert max(calls) <= 0.105 * channel.THD_SPREAD
+def test_thd_amplitude_from_the_first_points(capsys):
+    distortion, calls = square_law_thd(0.058)
+    amplitude, slope = channel.Bench.thd_amplitude(distortion, first_points(distortion))
+    assert amplitude == pytest.approx(0.058, rel=1e-3)
+    assert slope == pytest.approx(2.0, rel=1e-6)
+    assert len(calls) - len(channel.THD_FIRST) <= 2
+    assert capsys.readouterr().out == ""
 
-    # a guess whose bracket misses the answer falls back to the whole range and counts every call
+
+def test_thd_amplitude_from_a_guess_at_the_slope_of_the_last_load():
+    distortion, calls = square_law_thd(0.06)
+    amplitude, slope = channel.Bench.thd_amplitude(distortion, first_points(distortion, (0.058,)), slope=2.0)
+    assert amplitude == pytest.approx(0.06, rel=1e-3)
+    assert len(calls) == 2 and slope == pytest.approx(2.0)
+
+
+def test_thd_amplitude_falls_back_to_the_whole_range(capsys):
     distortion, calls = square_law_thd(0.3)
-    amplitude, counted = channel.Bench.thd_amplitude(distortion, guess=0.1)
-    assert amplitude == pytest.approx(0.3, rel=0.01) and counted == len(calls)
+    # points that fall with amplitude give the fit no line, so the whole range is searched
+    amplitude, _ = channel.Bench.thd_amplitude(distortion, {0.05: 0.004, 0.07: 0.003})
+    assert amplitude == pytest.approx(0.3, rel=0.01)
     assert min(calls) == channel.THD_RANGE[0] and max(calls) == channel.THD_RANGE[1]
+    assert "the whole range is searched" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("corner", [0.009, 0.6])
 def test_thd_amplitude_outside_the_range_fails(corner):
     distortion, _ = square_law_thd(corner)
     with pytest.raises(measure.BracketError):
-        channel.Bench.thd_amplitude(distortion)
+        channel.Bench.thd_amplitude(distortion, first_points(distortion))
