@@ -157,8 +157,9 @@ def capacitor_units(text):
     return units["v1"], units["v2"]
 
 
-def parasitic_capacitance(text, net):
-    """Sum of the channel's capacitor elements with one terminal on net or one of its pieces and the other off it."""
+def parasitic_capacitance(text, net, *, schematic=False):
+    """Sum of the channel's capacitor elements with one terminal on net or one of its pieces and the other off it.
+    Only the schematic, which carries no wiring, may give zero."""
     _, lines = subcircuit(text, "channel")
     found = False
     total = 0.0
@@ -172,6 +173,8 @@ def parasitic_capacitance(text, net):
                 total += spice_number(words[3].split("=")[-1])
     if not found:
         raise BenchError(f"the channel netlist has no net {net}")
+    if not schematic and not total > 0:
+        raise BenchError(f"the extracted channel holds no capacitance on {net}, so wc would leave out its wiring; the extraction must keep its C lines")
     return total
 
 
@@ -534,9 +537,10 @@ class Bench:
 
     def wc_from_op(self, currents):
         """The sizing module's damped wc at each I_set, from each transconductor's devices at the operating point,
-        with C1 and C2 the cap_cmim units at that point and the extracted capacitance on v1 and v2."""
-        parasitic = {"c1": parasitic_capacitance(self.cells, "v1"), "c2": parasitic_capacitance(self.cells, "v2")}
+        with C1 and C2 the cap_cmim units at that point and the extracted capacitance on v1 and v2, none on the schematic."""
         netlists, text = self.schematic()
+        on_schematic = netlists == [self.netlist]
+        parasitic = {label: parasitic_capacitance(self.cells, net, schematic=on_schematic) for label, net in (("c1", "v1"), ("c2", "v2"))}
         c1_units, c2_units = capacitor_units(text)
         devices = {}
         for gm in ("gm2", "gm3", "gm4"):

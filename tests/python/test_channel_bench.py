@@ -62,6 +62,7 @@ Cw6 vdd v2
 + 1e-16
 .ends channel
 """
+NO_CAPACITORS = "".join(line for line in EXTRACTED.splitlines(keepends=True) if not line.startswith(("C", "+")))
 TAIL = "Xtail_0_12_t4_f0 t4 vf vss vss sg13_hv_nmos w=4u l=4u"
 HZ_PER_AMP = 5e3 / 1e-9
 
@@ -154,8 +155,22 @@ def test_parasitic_capacitance_on_v1_and_v2():
 
 
 def test_parasitic_capacitance_of_the_schematic_is_zero():
-    assert channel.parasitic_capacitance(NETLIST, "v1") == 0.0
-    assert channel.parasitic_capacitance(NETLIST, "v2") == 0.0
+    assert channel.parasitic_capacitance(NETLIST, "v1", schematic=True) == 0.0
+    assert channel.parasitic_capacitance(NETLIST, "v2", schematic=True) == 0.0
+
+
+@pytest.mark.parametrize("net", ["v1", "v2"])
+def test_parasitic_capacitance_of_an_extracted_channel_without_c_lines_fails(net):
+    with pytest.raises(channel.BenchError, match=f"no capacitance on {net}"):
+        channel.parasitic_capacitance(NO_CAPACITORS, net)
+
+
+def test_parasitic_capacitance_with_a_capacitor_only_on_v2_fails_for_v1():
+    # Cw1 joins two pieces of v1, so it is no capacitance on v1
+    text = EXTRACTED.replace("Cw0 v1__label3xt0 vss 1.5e-15\n", "").replace("Cw2 v1__a_1358_2646t0 v2 2e-16\n", "")
+    assert channel.parasitic_capacitance(text, "v2") == pytest.approx(3e-15 + 1e-16, rel=1e-9, abs=0)
+    with pytest.raises(channel.BenchError, match="no capacitance on v1"):
+        channel.parasitic_capacitance(text, "v1")
 
 
 @pytest.mark.parametrize("net", ["v1", "v2"])
@@ -406,6 +421,64 @@ def test_schematic_of_an_extracted_netlist_comes_from_build(signoff, monkeypatch
     (lvs / "channel.spice").write_text(CHANNEL.replace(" vf vb ", " vf "))
     with pytest.raises(channel.BenchError, match="ports vin out vcm vf vdd vss differ"):
         bench.schematic()
+
+
+# wc_from_op with a fake operating point and sizing module
+
+GM_DEVICES = [f"{gm}_pair_{role}_{half}" for gm in ("gm2", "gm3", "gm4") for role in ("in", "deg") for half in ("p", "n")]
+# every transconductor device that the operating point reads
+FULL_CHANNEL = CHANNEL.replace(".ends channel", "".join(
+    f"X{device}_f0 d{index} vcm s{index} vss sg13_hv_nmos w=8u l=2u\n"
+    for index, device in enumerate(GM_DEVICES) if f"X{device}_f0 " not in CHANNEL) + ".ends channel")
+
+
+def op_bench(signoff, monkeypatch, channel_text):
+    """A bench on channel_text whose operating point gives 2 pF on each capacitor, and the arguments it gives the sizing module."""
+    (signoff / "cells.spice").write_text(REPLICA + channel_text)
+    lvs = signoff / "project/build/lvs"
+    lvs.mkdir(parents=True)
+    (lvs / "channel.spice").write_text(FULL_CHANNEL)
+    (lvs / "replica.spice").write_text(REPLICA)
+    monkeypatch.chdir(signoff / "project")
+    passed = []
+
+    def simulate(self, name, circuit, control, law=False, netlists=None):
+        for line in control:
+            if line.startswith("wrdata"):
+                _, file, *vectors = line.split()
+                values = ["2e-12" if vector in ("c1", "c2") else "1e-9" for vector in vectors]
+                (self.folder / file).write_text(" ".join(vectors) + "\n" + " ".join(values) + "\n")
+        return self.folder
+
+    def sizing_wc(arguments):
+        passed.append(dict(zip(arguments[0::2], arguments[1::2])))
+        return 50e3
+
+    monkeypatch.setattr(channel.Bench, "simulate", simulate)
+    monkeypatch.setattr(channel, "sizing_wc", sizing_wc)
+    return channel.Bench(), passed
+
+
+def test_wc_from_op_on_the_schematic_adds_no_parasitic(signoff, monkeypatch):
+    bench, passed = op_bench(signoff, monkeypatch, FULL_CHANNEL)
+    sized = bench.wc_from_op([1e-8])
+    assert (sized["c1_parasitic_f"], sized["c2_parasitic_f"]) == (0.0, 0.0)
+    assert float(passed[0]["--c1"]) == float(passed[0]["--c2"]) == 2e-12
+
+
+def test_wc_from_op_adds_the_extracted_capacitance(signoff, monkeypatch):
+    bench, passed = op_bench(signoff, monkeypatch, EXTRACTED)
+    sized = bench.wc_from_op([1e-8])
+    assert sized["c1_parasitic_f"] == pytest.approx(1.7e-15, rel=1e-9, abs=0)
+    assert float(passed[0]["--c1"]) == pytest.approx(2e-12 + 1.7e-15, rel=1e-9)
+    assert float(passed[0]["--c2"]) == pytest.approx(2e-12 + 3.3e-15, rel=1e-9)
+
+
+def test_wc_from_op_on_an_extracted_channel_without_c_lines_fails(signoff, monkeypatch):
+    bench, passed = op_bench(signoff, monkeypatch, NO_CAPACITORS)
+    with pytest.raises(channel.BenchError, match="extracted channel holds no capacitance on v1"):
+        bench.wc_from_op([1e-8])
+    assert passed == []
 
 
 # mc with a fake search and .ac
