@@ -3,12 +3,14 @@ import multiprocessing
 import os
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
 import channel  # noqa: E402
 import measure  # noqa: E402
 
@@ -352,6 +354,26 @@ def test_worse_of_loads_with_a_figure_missing_at_one_load_fails():
         channel.worse_of_loads({"open": [("dr_db", 48.0)], "load": [("thd_1m4_pct", 0.02)]})
 
 
+@pytest.mark.parametrize("order", [("open", "load"), ("load", "open")])
+@pytest.mark.parametrize("worse", ["open", "load"])
+def test_worse_of_loads_takes_the_worse_load_in_either_order(order, worse):
+    rows = {load: [("q_min", 9.4), ("q_max", 10.2)] for load in order}
+    rows[worse] = [("q_min", 9.1), ("q_max", 10.6)]
+    figures = dict(channel.worse_of_loads({load: rows[load] for load in order}))
+    assert (figures["q_min"], figures["q_max"]) == (9.1, 10.6)
+    assert (figures[f"q_min_{worse}"], figures[f"q_max_{worse}"]) == (9.1, 10.6)
+
+
+def test_worse_senses_follow_the_limits():
+    specs = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())["spec"]
+    bounds = {}
+    for spec in specs:
+        bench, figure = spec["figure"].split(".")
+        if bench in ("tune", "ac", "dr") and ("min" in spec) != ("max" in spec):
+            bounds[figure] = "min" if "min" in spec else "max"
+    assert channel.WORSE == bounds
+
+
 # Bench construction
 
 @pytest.fixture
@@ -624,6 +646,21 @@ def test_channel_circuit_holds_vf_only_when_asked(tmp_path):
     assert "iset bias vf dc 10n" in held
 
 
+def test_responses_take_two_hundred_points_a_span_and_at_least_ten_a_decade(tmp_path, monkeypatch):
+    controls = []
+
+    def simulate(self, name, circuit, control, law=False, netlists=None):
+        controls.extend(control)
+        for index in range(2):
+            (self.folder / f"{name}_{index}.txt").write_text("frequency mag\n1e3 1\n")
+        return self.folder
+
+    monkeypatch.setattr(channel.Bench, "simulate", simulate)
+    # a span of 16 takes 200 / log10(16) = 166.1 a decade, one of 1e30 would take 6.7
+    bare_bench(tmp_path).responses("probe", [(1e-8, 0.0, 12.5e3, 200e3), (1e-8, 0.0, 1e-10, 1e20)])
+    assert [line.split()[2] for line in controls if line.startswith("ac ")] == ["167", "10"]
+
+
 def test_feed_gives_thd_fed_and_held_at_each_amplitude(signoff, monkeypatch):
     runs = []
 
@@ -849,6 +886,25 @@ def test_main_prints_the_bound_lines_ahead_of_the_figures(tmp_path, monkeypatch,
     assert figures["fc_high_is_bound_load"] == "1"
 
 
+# ac on fake settings
+
+def test_ac_takes_the_least_and_greatest_q_over_the_settings_and_the_loads(tmp_path, monkeypatch):
+    qs = {"open": [10.4, 9.3, 10.9], "load": [9.6, 11.2, 9.8]}
+
+    def find_settings(self, name, targets, load="open"):
+        found = [measure.Resonance(target, 0.9, 0.95 * target, 1.05 * target, q) for target, q in zip(targets, qs[load])]
+        return [channel.AMPS_PER_HZ * target for target in targets], found
+
+    sized = {"wc": [52e3, 50.5e3], "c1_f": 2e-12, "c2_f": 2e-12, "c1_parasitic_f": 1.7e-15, "c2_parasitic_f": 3.3e-15}
+    monkeypatch.setattr(channel.Bench, "find_settings", find_settings)
+    monkeypatch.setattr(channel.Bench, "wc_from_op", lambda self, currents: sized)
+    figures = dict(bare_bench(tmp_path).ac())
+    assert (figures["q_min_open"], figures["q_max_open"]) == (9.3, 10.9)
+    assert (figures["q_min_load"], figures["q_max_load"]) == (9.6, 11.2)
+    assert (figures["q_min"], figures["q_max"]) == (9.3, 11.2)
+    assert figures["wc_error_pct"] == figures["wc_error_pct_open"] == pytest.approx(4.0)
+
+
 # find_settings on a fake law
 
 def test_find_settings_converges(tmp_path, monkeypatch):
@@ -928,3 +984,12 @@ def test_thd_amplitude_outside_the_range_fails(corner):
     distortion, _ = square_law_thd(corner)
     with pytest.raises(measure.BracketError):
         channel.Bench.thd_amplitude(distortion, first_points(distortion))
+
+
+@pytest.mark.parametrize("corner", [0.0105, 0.105, 0.48])
+def test_thd_amplitude_asks_for_no_amplitude_outside_the_range(corner):
+    distortion, calls = square_law_thd(corner)
+    first = min(corner * 1.3, channel.THD_RANGE[1])
+    amplitude, _ = channel.Bench.thd_amplitude(distortion, first_points(distortion, (first,)), slope=2.0)
+    assert amplitude == pytest.approx(corner, rel=0.01)
+    assert channel.THD_RANGE[0] <= min(calls) and max(calls) <= channel.THD_RANGE[1]
