@@ -91,6 +91,27 @@ def test_peak_at_the_grid_end_fails():
         measure.resonance(above, bandpass(above, FC, 10))
 
 
+@pytest.mark.parametrize("higher, lower", [(80e3, 20e3), (20e3, 80e3)])
+def test_resonance_takes_the_higher_of_two_peaks(higher, lower):
+    frequency = np.geomspace(2e3, 1e6, 400)
+    found = measure.resonance(frequency, bandpass(frequency, higher, 10) + 0.5 * bandpass(frequency, lower, 10))
+    assert found.fc == pytest.approx(higher, rel=0.01)
+    assert found.q == pytest.approx(10, rel=0.05)
+
+
+@pytest.mark.parametrize("levels, top", [
+    ([-60, -20, -50, -0.5, 0, -40, -60], 4),
+    ([-70, -60, 0, -0.5, -50, -20, -60], 2),
+])
+def test_next_grid_spans_the_neighbours_of_the_highest_sample_past_a_lower_hump(levels, top):
+    frequency = np.array([1e3, 2e3, 3e3, 4e3, 5e3, 6e3, 7e3])
+    magnitude = 10 ** (np.array(levels) / 20)
+    with pytest.raises(measure.NarrowPeakError):
+        measure.resonance(frequency, magnitude)
+    grid = measure.next_grid(frequency, magnitude, points=41)
+    assert (grid[0], grid[-1]) == pytest.approx((frequency[top - 1], frequency[top + 1]))
+
+
 def test_resonance_rejects_bad_input():
     response = bandpass(COARSE, FC, 2)
     with pytest.raises(measure.MeasureError, match="too short"):
@@ -130,6 +151,12 @@ SWEEP = [31e3, 36e3, 41e3, 46e3, 51e3, 56e3, 61e3, 66e3, 71e3]
 ])
 def test_run_reaching_a_sweep_end_gives_a_bound(qs, expected):
     assert measure.in_window_run(SWEEP, qs) == expected
+
+
+def test_run_ends_are_its_least_and_greatest_fc_not_its_first_and_last():
+    sweep = [31e3, 38e3, 36e3, 46e3, 51e3, 56e3, 62e3, 60e3, 71e3]
+    run = measure.in_window_run(sweep, [5, 10, 10, 10, 10, 10, 10, 10, 14])
+    assert (run.fc_low, run.fc_high, run.first, run.last) == (36e3, 62e3, 1, 7)
 
 
 def test_run_fields_by_name():
@@ -257,6 +284,14 @@ def test_thd_of_a_short_record_fails():
         measure.thd_transient(time, signal, FC, 10)
 
 
+def test_thd_transient_judges_harmonic_1_against_the_peak_of_the_window():
+    # sin^40 holds only even harmonics and almost nothing at the window's ends
+    period = 1 / FC
+    time = np.arange(30 * 256 + 1) * period / 256
+    with pytest.raises(measure.MeasureError, match="harmonic 1 .* is zero"):
+        measure.thd_transient(time, np.sin(2 * np.pi * FC * time) ** 40, FC, 10)
+
+
 def test_thd_transient_rejects_bad_settings():
     time, signal = transient_record(0.01, 30)
     with pytest.raises(measure.MeasureError, match="harmonic 2"):
@@ -282,6 +317,13 @@ def test_one_over_f_density_against_its_integral():
     density = np.sqrt(1e-14 / NOISE_GRID)
     expected = math.sqrt(1e-14 * math.log(97e3 / 1.3e3))
     assert measure.band_noise(NOISE_GRID, density, 1.3e3, 97e3) == pytest.approx(expected, rel=0.005)
+
+
+def test_band_over_the_whole_grid_takes_the_end_densities_as_they_are():
+    frequency = np.array([1e3, 2e3, 4e3, 8e3, 16e3])
+    density = np.array([1.0, 1.0, 1.0, 1.0, 4.0]) * 1e-8
+    expected = math.sqrt(np.sum((density[1:] ** 2 + density[:-1] ** 2) * np.diff(frequency)) / 2)
+    assert measure.band_noise(frequency, density, 1e3, 16e3) == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("low, high", [(5.0, 1e3), (1e3, 2e7), (2e3, 1e3)])

@@ -49,6 +49,12 @@ def test_search_bound_beyond_the_sweep_fails():
         measure.amplitude_for_thd(GRID, np.tanh(GRID / 0.3), 0.01, high=0.7)
 
 
+@pytest.mark.parametrize("grid", [np.linspace(-0.4, 0.6, 501), np.linspace(-0.6, 0.4, 501)])
+def test_search_bound_beyond_the_shorter_side_of_the_sweep_fails(grid):
+    with pytest.raises(measure.MeasureError, match=r"exceeds the curve's range of \+-0.4"):
+        measure.amplitude_for_thd(grid, np.tanh(grid / 0.3), 0.01, high=0.5)
+
+
 def test_distortion_already_above_target_at_low_fails():
     with pytest.raises(measure.MeasureError, match="already above"):
         measure.amplitude_for_thd(GRID, np.tanh(GRID / 0.01), 0.01)
@@ -76,10 +82,24 @@ def test_harmonics_reject_bad_input():
         measure.thd(GRID, np.zeros_like(GRID), 0.1)
 
 
+def test_thd_judges_harmonic_1_against_the_peak_of_the_curve():
+    # an even curve has no harmonic 1, and this one is almost zero at both ends of the sweep
+    with pytest.raises(measure.MeasureError, match="harmonic 1 is zero"):
+        measure.thd(GRID, np.exp(-(GRID / 0.05) ** 2), 0.1)
+
+
 def test_slope_at_zero():
     assert measure.slope_at(GRID, 2 * GRID + 5 * GRID ** 3) == pytest.approx(2, rel=1e-3)
     with pytest.raises(measure.MeasureError, match="fit needs"):
         measure.slope_at(GRID, 2 * GRID, half_width=0.003)
+
+
+@pytest.mark.parametrize("sweep", [GRID, GRID[::-1]])
+def test_slope_at_takes_the_range_of_a_sweep_in_either_direction(sweep):
+    assert measure.slope_at(sweep, 2 * sweep) == pytest.approx(2, rel=1e-9)
+    for x0 in (-0.61, 0.61):
+        with pytest.raises(measure.MeasureError, match="outside the curve's range -0.6 .. 0.6"):
+            measure.slope_at(sweep, 2 * sweep, x0)
 
 
 def test_read_wrdata_reads_a_good_file(tmp_path):
