@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -156,6 +157,14 @@ def test_a_gap_in_the_seeds_fails(tmp_path):
         mismatch.read_samples(folder, 4)
 
 
+def test_the_lowest_missing_seed_is_named(tmp_path):
+    folder = samples(tmp_path, [10.0] * 6)
+    for seed in (5, 3):
+        shutil.rmtree(folder / f"tt_sample_{seed}")
+    with pytest.raises(mismatch.StudyError, match="holds 4 of 6 samples; sample 3 is missing"):
+        mismatch.read_samples(folder, 6)
+
+
 def test_a_sample_without_its_figures_file_fails(tmp_path):
     folder = samples(tmp_path, [10.0] * 3)
     (folder / "tt_sample_3/figures.txt").unlink()
@@ -215,6 +224,13 @@ def test_spread_in_both_orders():
         assert found["mean"] == pytest.approx(10.1666667)
         # sigma over n - 1: deviations -1.1667, -0.1667, 1.3333
         assert found["sigma"] == pytest.approx(1.2583057)
+
+
+@pytest.mark.parametrize("qs", [[7.9, 10.0, 12.1, 9.5], [9.5, 12.1, 10.0, 7.9]])
+def test_summary_takes_the_least_and_greatest_q_in_either_order(tmp_path, qs):
+    folder = samples(tmp_path, qs)
+    row = mismatch.summarise("base", mismatch.read_samples(folder, 4), {"idd_ua": 0.87}, (88.56, 119.06), (67.47, 16.6))
+    assert (row["q_least"], row["q_greatest"]) == (7.9, 12.1)
 
 
 def test_summary_counts_the_samples_outside_the_window(tmp_path):
