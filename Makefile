@@ -1,4 +1,17 @@
 CARGO ?= cargo
+
+# an empty HOME (as in CI) hides cargo in /root/.cargo/bin and the toolchains in /root/.rustup
+ifeq ($(shell command -v cargo),)
+export PATH := /root/.cargo/bin:$(PATH)
+endif
+ifndef RUSTUP_HOME
+ifeq ($(wildcard $(HOME)/.rustup/toolchains/*),)
+ifneq ($(wildcard /root/.rustup/toolchains/*),)
+export RUSTUP_HOME := /root/.rustup
+endif
+endif
+endif
+
 OLOBANK := target/release/olobank
 CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment channel
 # cells with transistors, each of which must sit in a guard ring
@@ -6,7 +19,7 @@ TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists test format clippy cargo-test pytest guard-ring signoff area transconductor studies mismatch clean
+.PHONY: all views gds netlists toolchain test format clippy cargo-test pytest guard-ring signoff area transconductor studies mismatch clean
 
 all: views
 
@@ -17,6 +30,12 @@ views: $(OLOBANK)
 	$(OLOBANK) views --out build $(CELLS) > /dev/null
 
 gds netlists: views
+
+# rustfmt and clippy for make test, and every crate in Cargo.lock
+toolchain:
+	rustup component list --installed | grep -q '^rustfmt' || rustup component add rustfmt
+	rustup component list --installed | grep -q '^clippy' || rustup component add clippy
+	$(CARGO) fetch --locked
 
 test: format clippy cargo-test pytest guard-ring signoff area
 
