@@ -863,7 +863,7 @@ def test_tune_measures_only_the_followed_points_and_one_gap_an_end():
     assert max(b - a for a, b in zip(followed, followed[1:])) <= channel.TUNE_STRIDE
 
 
-@pytest.mark.xfail(strict=True, reason="misses:tune_dip_between_followed_points in signoff/pending")
+@pytest.mark.xfail(strict=True, reason="misses:tune_dip_inside_window in signoff/pending")
 def test_tune_sees_a_dip_out_of_the_window_between_followed_points(tmp_path, monkeypatch):
     currents = channel.TUNE_CURRENTS
     figures = tune_figures(tmp_path, monkeypatch, lambda current: 6.0 if math.isclose(current, currents[10]) else 10.0)

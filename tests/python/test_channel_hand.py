@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -119,3 +120,39 @@ def test_band_noise_against_the_tank_integral(bench):
     assert simulated ** 2 == pytest.approx(hand ** 2, rel=0.2), f"tank factor {tank_factor:.1f} kT/C"
     # the architecture's budget gives about 140 kT/C in all, with kappa_eff 0.29
     assert 50 < tank_factor < 200
+
+
+def fourier_fundamental(text, count):
+    """Magnitude of harmonic 1 in each of count Fourier tables that ngspice printed for v(out)."""
+    tables = re.findall(r"(?ims)^Fourier analysis for v\(out\):.*?^\s*1\s+\S+\s+(\S+)\s", text)
+    if len(tables) != count:
+        raise AssertionError(f"expected {count} Fourier tables of v(out), found {len(tables)}")
+    return [float(value) for value in tables]
+
+
+def test_gain_compression_against_the_fourier_of_ngspice_and_the_ac_gain(bench):
+    currents, found = bench.find_settings("hand_compression", (50e3,))
+    current, resonance = currents[0], found[0]
+    amplitudes = (channel.SMALL_AMPLITUDE, 0.056)
+    runs = bench.transient_runs(current, resonance.fc, list(amplitudes))
+
+    # the same transients again, each measured over its last period by ngspice's fourier
+    period = 1 / resonance.fc
+    step = period / channel.STEPS_PER_PERIOD
+    stop = (channel.SETTLE_PERIODS + channel.THD_PERIODS) * period + 2 * step
+    control = [f"alter iset dc = {current:.6e}"]
+    for amplitude in amplitudes:
+        control += [
+            f"alter @vin[sin] = [ {channel.VCM} {amplitude:.6e} {resonance.fc:.6e} ]",
+            f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
+            f"fourier {resonance.fc:.6e} v(out)",
+        ]
+    source = f"vin vin 0 dc {channel.VCM} sin({channel.VCM} {amplitudes[0]:.6e} {resonance.fc:.6e})"
+    folder = bench.simulate("hand_fourier", bench.channel_circuit(source), control)
+    small, large = fourier_fundamental((folder / "hand_fourier.log").read_text(), 2)
+
+    compression = 20 * math.log10(runs[0][0] / amplitudes[0] / (runs[1][0] / amplitudes[1]))
+    assert compression == pytest.approx(20 * math.log10(small / amplitudes[0] / (large / amplitudes[1])), abs=0.05)
+    # a compression of 0.9 dB near the 1% input, as an outside probe found, and no gain at 1.4 mV
+    assert 0.3 < compression < 2.0
+    assert 20 * math.log10(runs[0][0] / amplitudes[0] / resonance.peak) == pytest.approx(0.0, abs=0.05)

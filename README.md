@@ -106,7 +106,7 @@ The benches of the channel's rows are Python commands in `benches/channel.py` (t
 | `cargo test -p primitives` | device rows and rings at the rule limits, and the rules and centroids of `cap_array`, `tail_bank` and `ladder_segment` |
 | `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, both netlist writers and the cell lists |
 | `cargo test -p olobank` | the command line, `op`, `wc` and `area`, and the ota's gm against .ac |
-| `pytest` | the guard-ring check, the measurement, bench and study scripts, and ngspice figures at tt against hand values, the Q spread under mismatch among them |
+| `pytest` | the guard-ring check, the measurement, bench and study scripts, ngspice figures at tt against hand values, and the hand estimate of the Q spread against the schematic spreads of the mismatch study |
 | `make guard-ring` | every gate of the cells with transistors inside a closed ring |
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells, the channel benches and the planted faults |
 | `olobank area` | each cell's box against the area in the signoff report |
