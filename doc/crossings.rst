@@ -4,21 +4,31 @@ Channel at the crossings of the corners
 The locked corners of the channel move the process, the supply, the
 temperature and the passives together. Five crossings pull them apart. The
 skewed processes sf and fs run at 3.3 V and 27 C, tt runs at 3.6 V, and the
-passives are set against the transistors at the slow and fast ends. The ac bench
-ran once at each crossing on the extracted channel and replica, outside CI, at
-commit f78d829, with the views that ``make views`` writes at that commit. Extraction matched the
-schematic uniquely for both cells in every run. ``signoff/crossings.toml`` holds
-the five corners, the library and the ac bench of the channel's configuration,
-and no specification rows. The runs were these.
+passives are set against the transistors at the slow and fast ends (ss with
+bcs, ff with wcs). ``signoff/crossings.toml`` holds the five corners, the
+library and the ac bench of the channel's configuration, and no specification
+rows. Every cell is extracted with wire resistance and capacitance.
+
+The crossings are run again whenever the channel's sizes or floorplan change.
+The figures below describe the channel with 10/4 um tail units and a 4/2 um load
+mirror. They come from commit ad92fbb, outside CI, on two cores, with the views
+that ``make views`` writes at that commit. Those views are byte for byte the
+ones of the sign-off run at commit df0e488.
 
 .. code-block:: sh
 
-   signoff validate signoff/crossings.toml
-   taskset -c 6,7 signoff sim signoff/crossings.toml ac --corner sf --out /tmp/crossings/sf
-   taskset -c 6,7 signoff sim signoff/crossings.toml ac --corner fs --out /tmp/crossings/fs
-   taskset -c 6,7 signoff sim signoff/crossings.toml ac --corner tt_3v6 --out /tmp/crossings/tt_3v6
-   taskset -c 6,7 signoff sim signoff/crossings.toml ac --corner slow_bcs --out /tmp/crossings/slow_bcs
-   taskset -c 6,7 signoff sim signoff/crossings.toml ac --corner fast_wcs --out /tmp/crossings/fast_wcs
+   make views
+   taskset -c 2,3 signoff run signoff/crossings.toml -v
+   taskset -c 2,3 signoff sim -j 2 signoff/crossings.toml ac
+
+``signoff run`` passed drc, lvs, pex and lef on all ten cells in 12 s, with
+cap_array and ladder_segment extracted with resistance (136 and 3 resistors of
+wiring). The run ends SIGNOFF FAIL at its spec check, because the configuration
+holds no specification row, and for the same reason it runs no bench.
+``signoff sim`` then ran the ac bench at the five crossings on the extracted
+channel and replica in 156 s and exited 0. Extraction matched the schematic
+uniquely for both cells, and every figure below is taken from the bench's log at
+each crossing (``build/signoff/crossings.sim.ac/spec/ac``).
 
 Results
 -------
@@ -45,52 +55,64 @@ the open output first and the load second.
      - 3.3
      - 27
      - typ/typ
-     - 10.607
-     - 10.747
-     - 10.723, 10.747
-     - 1.3666
-     - 10.137, 10.138
+     - 9.840
+     - 10.193
+     - 10.084, 10.105
+     - 1.337
+     - 10.124, 10.124
    * - fs
      - fs
      - 3.3
      - 27
      - typ/typ
-     - 10.651
-     - 10.841
-     - 10.789, 10.814
-     - 1.3958
-     - 9.9418, 9.9422
+     - 9.918
+     - 10.230
+     - 10.137, 10.159
+     - 1.375
+     - 9.934, 9.934
    * - tt_3v6
      - tt
      - 3.6
      - 27
      - typ/typ
-     - 10.639
-     - 10.806
-     - 10.769, 10.794
-     - 1.3251
-     - 10.03, 10.03
+     - 9.896
+     - 10.224
+     - 10.125, 10.147
+     - 1.268
+     - 10.016, 10.016
    * - slow_bcs
      - ss
      - 3.0
      - 0
      - bcs/bcs
-     - 10.739
-     - 10.973
-     - 10.898, 10.925
-     - 1.6296
-     - 8.4252, 8.4256
+     - 9.994
+     - 10.294
+     - 10.208, 10.232
+     - 1.656
+     - 8.414, 8.415
    * - fast_wcs
      - ff
      - 3.0
      - 85
      - wcs/wcs
-     - 10.524
-     - 10.639
-     - 10.616, 10.639
-     - 1.2848
-     - 12.946, 12.947
+     - 9.735
+     - 10.119
+     - 9.993, 10.014
+     - 1.274
+     - 12.943, 12.944
 
 Every crossing holds the locked Q window of 7.5 to 12.5 (rows q_low and q_high)
-and the 10% of wc_agreement. Q lies between 10.524 (fast_wcs) and 10.973
-(slow_bcs), and wc_error_pct is at most 1.6296 (slow_bcs). No bench failed.
+and the 10% of wc_agreement. Q lies between 9.735 (fast_wcs) and 10.294
+(slow_bcs), inside the 9.57 to 10.38 that ``signoff run signoff/channel.toml``
+gives at the three locked corners at commit df0e488. wc_error_pct is at most
+1.656 (slow_bcs). At every crossing Q is highest at the 20 kHz setting and
+lowest at 100 kHz. No bench failed.
+
+With the passives against the transistors, C1 in the wc figure is 1.937 pF at
+slow_bcs and 2.333 pF at fast_wcs, against 2.134 pF at typical. I_set at 50 kHz
+is then 8.41 nA at slow_bcs (0 C) and 12.94 nA at fast_wcs (85 C), while q_min
+and q_max stay within 0.2 of their values at tt_3v6.
+
+At commit f78d829, with 4/4 um tail units and a 3/3 um mirror, the same
+crossings gave Q of 10.52 to 10.97. Those figures belong to that earlier
+channel and close nothing for the present one.
