@@ -14,7 +14,8 @@ log I_set over the five points. The row is a stretch row and gates nothing.
 Result
 ------
 
-From ``signoff run signoff/channel.toml`` at commit 6221a4c, on the schematic:
+From ``signoff run signoff/channel.toml`` at commit df0e488, on the extracted
+channel with 10/4 um tail units and a 4/2 um load mirror:
 
 .. list-table::
    :header-rows: 1
@@ -24,21 +25,23 @@ From ``signoff run signoff/channel.toml`` at commit 6221a4c, on the schematic:
      - I_q / I_set at 20 kHz
      - I_q / I_set at 100 kHz
    * - tt
-     - 1.004
-     - 1.020
-     - 1.025
+     - 0.982
+     - 1.019
+     - 0.987
    * - slow_cold
-     - 0.993
-     - 1.006
-     - 0.993
+     - 0.974
+     - 1.004
+     - 0.958
    * - fast_hot
-     - 1.011
-     - 1.038
-     - 1.056
+     - 0.989
+     - 1.036
+     - 1.015
 
-The power is 1.00 within 1.1% at every corner, and the damping tail needs a
-current within 6% of one unit at every setting. The 10:10:1:1 bank already holds
-Q at 10, so the channel keeps gm4's tail on vf with the others.
+The power lies 1.1 to 2.6% below 1 at every corner, and the damping tail needs
+a current within 4.2% of one unit at every setting. The 10:10:1:1 bank already
+holds Q near 10, so the channel keeps gm4's tail on vf with the others. On the
+schematic of commit 6221a4c, with 4/4 um tail units and a 3/3 um mirror, the
+power was 0.993 to 1.011.
 
 Why the power differs from 0.41
 -------------------------------
@@ -49,9 +52,13 @@ the first power, and gm4 must follow I_f to the first power too. In the paper's
 channel only part of the gyrator is set from the ladder, while *feedbackbias* and
 *offset* are common to all filters. With one of gm2 and gm3 fixed, sqrt(gm2 gm3)
 follows the ladder current to the power 0.5, and a power near 0.5 is what holds
-Q. The paper gives 0.41 without a derivation. The 1.00
-measured here is the same argument with both gyrator tails on the ladder.
+Q. The paper gives 0.41 without a derivation. The power near 1 measured here is
+the same argument with both gyrator tails on the ladder.
 
-The residue from 1 is at most 1.1% and changes sign between the corners. It
-follows the small change of Q with frequency at a fixed 10:1 ratio (9.94 to
-10.66 over the settings in the ac bench), which this study does not take apart.
+The residue from 1 has the same sign at every corner and follows the small fall
+of Q with frequency at a fixed 10:1 ratio. In the ac bench of the same run, at
+the open output, Q falls from 10.20 at 20 kHz to 9.88 at 100 kHz at tt, from
+10.05 to 9.57 at slow_cold and from 10.37 to 10.16 at fast_hot. If Q goes as
+f to the power s at a fixed ratio, gm4 must follow I_set to the power 1 + s to
+hold it, and these falls give 0.980, 0.970 and 0.987, within 0.004 of the law
+bench.
