@@ -149,9 +149,9 @@ square). The generator refuses a body below Rppd.a or Rppd.e or off the grid.
 Figures
 -------
 
-From ``taskset -c 0,1 make test`` at commit 2d2d7e0 (``signoff run
-signoff/channel.toml``, report ``build/signoff/channel/report.json``), all
-three cells passing drc, lvs, pex and lef:
+From ``signoff run signoff/channel.toml`` at commit df0e488 (report
+``build/signoff/channel/report.json``), with 10/4 um tail units in the bank and
+all three cells passing drc, lvs, pex and lef:
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +167,9 @@ three cells passing drc, lvs, pex and lef:
      - 129.5
      - 32 units and 12 dummy pieces
    * - ``tail_bank``
-     - 67.47 by 16.60
-     - 1120.0
-     - 154.3
+     - 67.47 by 28.60
+     - 1929.6
+     - 223.0
      - 22 units and 6 dummies
    * - ``ladder_segment``
      - 79.76 by 2.70
@@ -177,14 +177,15 @@ three cells passing drc, lvs, pex and lef:
      - 15.6
      - one rppd
 
-The passive values were checked a second time at tt by pytest in the same
-run. ``tests/python/test_cap_hand.py`` runs ngspice .ac at 100 kHz on the
-array's netlist and gives 1999.8 fF for each of C1 and C2, equal to the hand
-value from area and perimeter under Capacitor array.
-``tests/python/test_ladder_hand.py`` runs ngspice .op and gives 24742.7 ohm,
-against 24742.7 ohm from 94.83 effective squares of 260 ohm and two heads.
-Both are held to 5%. LVS compares the area of every cap_cmim, the W and L of
-the rppd and of every transistor within 1%, after parallel devices are merged.
+The passive values were checked a second time at tt by ``pytest -s
+tests/python/test_cap_hand.py tests/python/test_ladder_hand.py`` at commit
+ad92fbb, whose views are those of df0e488. ``tests/python/test_cap_hand.py``
+runs ngspice .ac at 100 kHz on the array's netlist and gives 1999.8 fF for each
+of C1 and C2, equal to the hand value from area and perimeter under Capacitor
+array. ``tests/python/test_ladder_hand.py`` runs ngspice .op and gives 24742.7
+ohm, against 24742.7 ohm from 94.83 effective squares of 260 ohm and two heads.
+Both are held to 5%. LVS compares the area of every cap_cmim, the W and L of the
+rppd and of every transistor within 1%, after parallel devices are merged.
 Because the 16 units of a capacitor merge into one, a single unit that is 2.5%
 larger passes, while all 16 units of C1 at 9.2 um fail.
 
