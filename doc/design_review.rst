@@ -1,17 +1,25 @@
 Design review
 =============
 
-The design review of the Olobank filterbank plan raised twelve findings. The
-table below gives each finding with its failing case, the change made to the
-plan and the place where this project answers it. That place is a sign-off run
-or test where the part exists, and otherwise the row of ``signoff/pending`` that
-keeps it open until the part is built.
+The design review of the Olobank filterbank plan raised twelve findings, and
+three later reviews raised further cases. The tables below give each finding
+with its failing case, the change made to the plan and the place where this
+project answers it. That place is a sign-off run or test where the part exists,
+and otherwise the row of ``signoff/pending`` that keeps it open until the part
+is built. The failing cases give the reviewers' own figures for the sizes that
+the plan had at the time, as the review states them, and carry no commit of
+this project.
 
 The channel is drawn whole from the signed-off primitives, with the output
 follower of the second review. Its drc, lvs and pex pass in ``signoff run
 signoff/channel.toml``, and every bench runs on its extracted netlist (the
-channel report). Figures named below without a commit come from that report's
-run at commit d662b52.
+channel report). Every figure of a run below names its commit. Those at commit
+df0e488 come from ``signoff run signoff/channel.toml`` there, which ended
+SIGNOFF PASS, and describe the channel with 10/4 um tail units and a 4/2 um load
+mirror. A figure at an earlier commit belongs to the earlier design named with
+it. Such a figure closes nothing for the present channel, and a block's
+crossings of the corners are run again whenever the block's sizes or floorplan
+change (finding 19).
 
 Findings
 --------
@@ -37,13 +45,15 @@ Findings
      - The sizes are drawn in the signed-off ``ota`` cell and used by the
        channel's description. The sizing module carries both excess-phase
        terms (unit tests ``excess_phase_on_q``, ``mirror_lag_at_one_point`` and
-       ``degeneration_lead_at_one_point``). The ac bench on the channel's
-       schematic gives Q from 9.94 to 10.66 at 20, 50 and 100 kHz at the three
-       corners (rows q_low and q_high), and ``make studies`` gives 13.2 to 18.7
-       with an 8/4 um mirror (the channel report). The mirror is now 4/2 um,
-       chosen with the tail units against mismatch (finding 16). On the
-       extracted channel (``signoff run signoff/channel.toml`` at commit
-       e20b0a1) the ac bench gives Q from 9.57 to 10.38, so both rows are met.
+       ``degeneration_lead_at_one_point``). The mirror is now 4/2 um, chosen with
+       the tail units against mismatch (finding 16). On the extracted channel
+       at commit df0e488 the ac bench gives Q from 9.57 to 10.38 at 20, 50 and
+       100 kHz at the three corners, so rows q_low and q_high are met, and
+       9.74 to 10.29 at the crossings of the corners at commit ad92fbb. With an
+       8/4 um mirror ``make studies`` gives 13.2 to 18.7 on the schematic at
+       commit e20b0a1 (the channel report). On the schematic of commit
+       6221a4c, with 4/4 um tail units and the 3/3 um mirror, Q was 9.94 to
+       10.66.
    * - 2
      - A faulted channel breaks the Q measurement
      - With gm4 at half width the damping almost vanishes. Q rises towards 85
@@ -59,11 +69,11 @@ Findings
        ``test_edges_beyond_the_grid_fail``,
        ``test_next_grid_keeps_a_peak_narrower_than_the_first_step``). With
        gm4's tail unit at half width the ac bench measured Q of 22.6 to 26.9
-       on the schematic at commit 6221a4c. The planted fault
-       ``gm4_half_mirror`` (``tests/cases/faults/gm4_half_mirror.patch``)
+       on the schematic of commit 6221a4c, with 4/4 um tail units. The planted
+       fault ``gm4_half_mirror`` (``tests/cases/faults/gm4_half_mirror.patch``)
        draws that unit at half width in both views, and ``spec:q_high``
-       catches it with Q of 21.1 to 23.4 on the extracted channel at commit
-       e20b0a1.
+       catches it with Q of 21.5 to 23.4 on the extracted channel at commit
+       df0e488.
    * - 3
      - Pending list not locked
      - A lock that holds only the limits allows no pending row, and the first
@@ -126,8 +136,9 @@ Findings
        and gm_d from an .op of the schematic netlist, and C1 and C2 as the
        cap_cmim units plus the extracted capacitance on v1 and v2, to
        ``olobank wc`` (``damped_wc_with_unequal_capacitors``). The row
-       wc_agreement reads 1.34 to 1.57% on the extracted channel at the three
-       corners, with 135 fF of wiring on v1 and 78 fF on v2.
+       wc_agreement reads 1.36 to 1.56% on the extracted channel at the three
+       corners at commit df0e488, with 135 fF of wiring on v1 and 78 fF on v2,
+       and 1.27 to 1.66% at the crossings of the corners at commit ad92fbb.
    * - 8
      - vin and vcm not joined across an array
      - Only vdd, vss and the ladder cross the channel edges. An array then has
@@ -156,8 +167,8 @@ Findings
        units. The ratio bench runs the array with its own bias cell.
      - ``array:spec:fc_ratio``. The segment exists as the signed-off
        ``ladder_segment`` cell: one straight rppd of 0.8 by 77 um, 24.74 kohm
-       at tt from the kit's model and from an ngspice .op (the primitives
-       report). R_ptat is to be drawn from the same body width.
+       at tt from the kit's model and from an ngspice .op at commit ad92fbb
+       (the primitives report). R_ptat is to be drawn from the same body width.
    * - 11
      - Area budget too small
      - A cap array with a full dummy ring and TopMetal1 buses, megaohm ladder
@@ -170,7 +181,7 @@ Findings
      - The row ``channel:spec:area`` in ``signoff lvs``: the drawn channel,
        with its transconductors two by two, the narrow dummy strips of
        ``cap_array``, the tail bank, the follower and the straps, covers
-       88.56 by 132.09 um, 11,698 um2 at commit e20b0a1. ``olobank area`` holds the
+       88.56 by 132.09 um, 11,698 um2 at commit df0e488. ``olobank area`` holds the
        generator's box of the channel against that figure in ``make test``.
    * - 12
      - CI exceeds 60 minutes on 2 cores
@@ -214,7 +225,7 @@ design review that the plan carries.
        the channel is drawn.
      - For the channel, the mc bench runs 40 fixed-seed mismatch samples of
        the extracted channel at the 50 kHz I_set of tt (``signoff run
-       signoff/channel.toml`` at commit e20b0a1). Q lies between 9.35 and
+       signoff/channel.toml`` at commit df0e488). Q lies between 9.35 and
        11.46 (row q_window_mismatch) with a spread of 5.4% of its mean (row
        q_sigma). fc spreads by 3.9% with I_set held and by 1.6% with vf held
        at its tap voltage, which is what a ladder tap leaves to each channel.
@@ -237,10 +248,10 @@ design review that the plan carries.
      - The channel drives ``out`` through an 8/2 um NMOS source follower on
        v1 with a 10/4 um sink on vb, and the permitted load is 1 pF in parallel
        with 10 Mohm. The ac, dr and tune benches run at the open output and at
-       that load and give each row the worse figure; the load moves Q by at
-       most 0.06 on the extracted channel. ``test_follower_hand.py`` holds the
-       follower's gain and its pole (1.51 MHz at tt) against gm, gmb and the
-       load. The ratio bench of the array is not built yet.
+       that load and give each row the worse figure. The load moves Q by at
+       most 0.05 on the extracted channel at commit df0e488.
+       ``test_follower_hand.py`` holds the follower's gain and its pole
+       (1.51 MHz at tt at commit ad92fbb) against gm, gmb and the load. The ratio bench of the array is not built yet.
 
 Third review
 ------------
@@ -261,7 +272,8 @@ load mirror.
    * - 15
      - The tune bench refuses a channel that tunes past its sweep
      - The in-window run reaches the 0.05 nA start of the sweep at every
-       corner (Q 10.5 at 267 Hz at tt on the extracted channel). The rule of
+       corner (Q 10.5 at 267 Hz at tt on the extracted channel of commit
+       74b61f0, with 4/4 um tail units). The rule of
        finding 5 then gives neither figure, and ``channel:spec:tune_low`` and
        ``channel:spec:tune_high`` stay open.
      - Where the in-window run reaches an end of the sweep, the fc at that end
@@ -287,10 +299,9 @@ load mirror.
        ``test_tune_takes_the_worse_load_past_a_bound``,
        ``test_tune_fails_when_the_target_setting_is_outside_the_window``,
        ``test_main_prints_the_bound_lines_ahead_of_the_figures``). On the
-       extracted channel (``signoff run signoff/channel.toml`` at commit
-       b851de5) fc_low is bounded by the sweep start at 2.47 to 2.64 kHz and
-       fc_high is 562 kHz to 1.13 MHz, both rows met at every corner
-       (*Gyrator channel*, Tuning range).
+       extracted channel at commit df0e488 fc_low is bounded by the sweep
+       start at 2.48 to 2.64 kHz and fc_high is 409 to 711 kHz, both rows met
+       at every corner (*Gyrator channel*, Tuning range).
    * - 16
      - Q leaves its window under mismatch
      - A probe of the schematic channel, 40 fixed-seed samples at tt with
@@ -303,11 +314,11 @@ load mirror.
      - Both. Tail units of 10/4 um keep the bank's row length and take 2.5
        times the area, and a 4/2 um load mirror moves the centre down
        (*Channel Q under mismatch*). On the schematic the spread falls from
-       5.40% to 4.29% and the mean from 10.59 to 10.05 (``make mismatch``).
-       On the extracted channel (``signoff run signoff/channel.toml`` at
-       commit e20b0a1) the 40 samples of the mc bench lie between 9.35 and
-       11.46 with a spread of 5.37%, against 9.22 to 11.97 and 5.79% at
-       commit b851de5, and the channel covers 11,698 um2. The mc reader
+       5.40% to 4.29% and the mean from 10.59 to 10.05 (``make mismatch`` at
+       commit e20b0a1). On the extracted channel at commit df0e488 the 40
+       samples of the mc bench lie between 9.35 and 11.46 with a spread of
+       5.37%, against 9.22 to 11.97 and 5.79% with the 4/4 um tails and
+       3/3 um mirror of commit b851de5, and the channel covers 11,698 um2. The mc reader
        and the study script fail on a sample with no peak, a garbled or
        missing sample file, fewer samples than asked and a missing or
        garbled variant (``tests/python/test_mismatch.py``), and
