@@ -324,3 +324,49 @@ load mirror.
        garbled variant (``tests/python/test_mismatch.py``), and
        ``tests/python/test_mismatch_hand.py`` holds the spread against a
        hand estimate from the kit's coefficients within 30%.
+
+Fourth review
+-------------
+
+A fourth review ran the signed-off channel on two cores from a clean clone and
+probed its extracted netlist with its own decks. It raised two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 28 22
+
+   * - Case
+     - Finding
+     - Failing case
+     - Rule adopted
+     - Status
+   * - 18
+     - No run holds the time budget on two cores
+     - A clean clone pinned to two cores passed in 28 min 52 s with the
+       channel configuration alone. Its benches took 23.6 minutes against the
+       16 of the budget (dr 438 to 611 s and tune 175 to 202 s a corner). The
+       plan held the budget from ``report.json`` on every landing, which only
+       a timed test could do, and the project has none.
+     - Every change that adds or alters a bench is followed by a whole run on
+       a clean clone pinned with ``taskset -c 0,1``, and the wall time of each
+       check and bench goes into the README with its commit. A step over its
+       budget is repaired before the next bench is added.
+     - Open. The README gives each check's and bench's time from a run on
+       eight cores at commit ef2ed93, whose bench runs add up to about
+       26 minutes on two cores against the 16 of the budget. No run pinned to
+       two cores is recorded yet.
+   * - 19
+     - The crossings describe an earlier channel
+     - The crossings report gave Q of 10.52 to 10.97 at commit f78d829, with
+       4/4 um tail units and a 3/3 um mirror. The locked corners of the
+       resized channel give 9.57 to 10.38, so no run showed it at sf, fs,
+       3.6 V or with the passives against the transistors.
+     - A block's crossings are run again whenever its sizes or floorplan
+       change, because a figure of an earlier design closes nothing.
+     - Run again at commit ad92fbb on the extracted channel with 10/4 um
+       tail units and the 4/2 um mirror. Q lies between 9.74 and 10.29 and
+       wc_error_pct is at most 1.66% at the five crossings, inside every
+       locked limit of the ac bench (*Channel at the crossings of the
+       corners*). The bias cell, the ladder and the arrays are not built, and
+       ``release:study:crossings`` in ``signoff/pending`` holds their
+       crossings open.
