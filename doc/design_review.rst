@@ -257,8 +257,9 @@ Third review
 ------------
 
 A third review, of the channel's schematic figures, raised further cases.
-Case 15 changes the tune rule of finding 5, and case 16 the tail units and the
-load mirror.
+Case 15 changes the tune rule of finding 5, case 16 the tail units and the
+load mirror, and case 17 gives the bias benches of findings 4 and 6 their
+limits.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +325,17 @@ load mirror.
        garbled variant (``tests/python/test_mismatch.py``), and
        ``tests/python/test_mismatch_hand.py`` holds the spread against a
        hand estimate from the kit's coefficients within 30%.
+   * - 17
+     - Bias start-up and bottom-tap tracking have no limit
+     - Findings 4 and 6 named benches for the zero-current state and for the
+       tap follower, but no row held their figures. A bias cell that starts in
+       1 ms, or follows the replica with 5 mV of error, would pass.
+     - Rows bias_startup (the ladder and reference currents within 1% of
+       their steady values 100 us after a ramp of vdd, and in a .op started
+       from the zero state) and tap_follow (1 mV) in the array's limits.
+     - Both rows are locked in the array's limits. The bias cell is not built
+       yet, and the rows stand in ``signoff/pending`` as
+       ``array:spec:bias_startup`` and ``array:spec:tap_follow``.
 
 Fourth review
 -------------
