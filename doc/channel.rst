@@ -141,13 +141,15 @@ supply.
      - Method
      - Figures
    * - tune
-     - .ac at 34 values of I_set from 0.5 nA to 1 uA (ten a decade), each over
-       a factor of 30 either side of its first-cut fc, then a second .ac of 201
-       points around each peak. The figures are the ends of the contiguous run
-       with Q inside 7.5 to 12.5 that holds the 50 kHz setting. The bench fails
-       when that setting lies outside the window. Where the run reaches an end
-       of the sweep, the fc at that end is the figure and is printed as a
-       bound.
+     - a grid of 34 values of I_set from 0.5 nA to 1 uA (ten a decade); at
+       each point measured, an .ac over a factor of 30 either side of its
+       first-cut fc, then a second .ac of 201 points around its peak. The
+       window is followed on every third point of the grid and both ends of
+       the sweep, and each end of the run inside it is then found on the whole
+       grid. The figures are the ends of the contiguous run with Q inside 7.5
+       to 12.5 that holds the 50 kHz setting. The bench fails when that
+       setting lies outside the window. Where the run reaches an end of the
+       sweep, the fc at that end is the figure and is printed as a bound.
      - fc_low_hz, fc_high_hz
    * - ac
      - secant search on log I_set for 20, 50 and 100 kHz to 0.2%, then the
@@ -164,9 +166,10 @@ supply.
      - idd_ua
    * - dr
      - .noise at the 50 kHz setting, integrated over the -3 dB band and divided
-       by the peak gain; amplitude search for 1% THD of ``out``, each point a
-       transient of 20 settling and 10 measured periods at 200 steps per period
-     - dr_db, thd_1m4_pct
+       by the peak gain; the input amplitude for 1% THD of ``out``, fitted from
+       transients of 20 settling and 10 measured periods at 200 steps per
+       period; THD at 1.4 mV; the gain compression at the 1% THD input
+     - dr_db, thd_1m4_pct, gain_compression_db
    * - mc
      - one .ac of 2,400 points a decade from 30 to 80 kHz per mismatch sample, at
        the permitted load, with I_set fixed at the value that gives 50 kHz at tt
@@ -186,10 +189,26 @@ times the distance from the centre to each edge found on the first grid, or the
 two samples beside the highest one where the peak is narrower than a step of the
 first grid.
 
-The 1% THD search is a regula falsi in log amplitude and log THD. It starts
-between 60 and 200 mV for the open output, and within 15% of the open result
-for the loaded one, and widens to the whole range of 10 mV to 0.5 V when the
-target lies outside. The mc bench takes its fixed I_set, and the tap voltage vf
+The 1% THD input is fitted in log amplitude and log THD. For the open output,
+one ngspice process runs the transients at 50 and 70 mV, which hold the answer
+at every corner, and at 1.4 mV. A line through the two points nearest the
+target (the pair across it where there is one) predicts the answer, and one
+more transient measures THD there. The fit ends when a measured THD lies within
+1% of the target, and the answer is interpolated between that point and its
+partner across the target. Near the 1% point THD rises only as the input to
+the power 0.5 to 0.6, so an error of 1% in THD is one of about 2% in amplitude
+before the interpolation, which brings it well under 0.1%. The loaded output
+starts from the open result and slope, with its 1.4 mV point in the same
+process. A fit that does not end within four more transients, or whose line
+does not rise, gives way to the earlier search, a regula falsi over the whole
+range of 10 mV to 0.5 V. The settling time is not shortened. In the records of
+the sign-off run at df0e488 at tt, measuring periods 16 to 25 in place of 21 to
+30 moved THD by 1.8% at 55.5 mV and from 0.029% to 0.022% at 1.4 mV, so the
+transients are still settling after 15 periods.
+
+gain_compression_db is the gain of harmonic 1 at 1.4 mV against its gain at
+the 1% THD input, in dB, the latter interpolated in log gain and log amplitude
+between the two transients nearest that input. It is not a row. The mc bench takes its fixed I_set, and the tap voltage vf
 that the replica gives at it, from a search with the nominal models of the
 sample's header, made once per run under a file lock and shared by every sample.
 

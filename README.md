@@ -92,7 +92,7 @@ The sizing module (`crates/design`, `sizing`) holds the transconductor's gm in w
 
 ## Channel benches
 
-The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. These are the corners of the locked limits, in which slow_cold takes the kit's worst-case resistor and capacitor corners (wcs) and fast_hot its best-case ones (bcs). The tune and ac rows hold the channel at the Q-10 setting, the 10:10:1:1 ratio of the tails of gm2, gm3, gm4 and gm1, which is fixed in layout and gives Q = 10 to first order. Each bench writes ngspice decks with the header and cells that `signoff` supplies and measures with `benches/measure.py`. It feeds `replica` with a testbench current I_set, which sets vf and so the centre frequency, feeds vb from a second `replica` with 200 nA and holds vcm at 2.0 V. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, which the ac bench ran once outside CI (*Channel at the crossings of the corners*). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. The mc bench gives Q and fc at the nominal 50 kHz I_set, and again with vf held at the nominal tap voltage. A tap is a node of the ladder, and in the array its voltage is the vf of one channel. `make studies` runs the ac bench on a schematic with an 8/4 um mirror, and the feed bench (THD with vf fed through the replica and with vf held) on the drawn channel and on the earlier 4/4 um bank, through `benches/study.py`. `make mismatch` builds each variant of `benches/mismatch_variants.toml` from its sizes and runs the mc bench on 40 fixed-seed mismatch samples of its schematic (`benches/mismatch.py`), and writes `doc/mismatch.csv`. `benches/mismatch_hand.py` gives the same spread by hand from the kit's mismatch coefficients. Methods, figures and the runs that made them are in *Gyrator channel*, *Channel Q under mismatch* and *Q-bias law*.
+The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. These are the corners of the locked limits, in which slow_cold takes the kit's worst-case resistor and capacitor corners (wcs) and fast_hot its best-case ones (bcs). The tune and ac rows hold the channel at the Q-10 setting, the 10:10:1:1 ratio of the tails of gm2, gm3, gm4 and gm1, which is fixed in layout and gives Q = 10 to first order. Each bench writes ngspice decks with the header and cells that `signoff` supplies and measures with `benches/measure.py`. It feeds `replica` with a testbench current I_set, which sets vf and so the centre frequency, feeds vb from a second `replica` with 200 nA and holds vcm at 2.0 V. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, at which `signoff sim signoff/crossings.toml ac` runs the ac bench outside CI, again whenever the channel's sizes or floorplan change (*Channel at the crossings of the corners*). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. The mc bench gives Q and fc at the nominal 50 kHz I_set, and again with vf held at the nominal tap voltage. A tap is a node of the ladder, and in the array its voltage is the vf of one channel. `make studies` runs the ac bench on a schematic with an 8/4 um mirror, and the feed bench (THD with vf fed through the replica and with vf held) on the drawn channel and on the earlier 4/4 um bank, through `benches/study.py`. `make mismatch` builds each variant of `benches/mismatch_variants.toml` from its sizes and runs the mc bench on 40 fixed-seed mismatch samples of its schematic (`benches/mismatch.py`), and writes `doc/mismatch.csv`. `benches/mismatch_hand.py` gives the same spread by hand from the kit's mismatch coefficients. Methods, figures and the runs that made them are in *Gyrator channel*, *Channel Q under mismatch* and *Q-bias law*.
 
 ## Tests
 
