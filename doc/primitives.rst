@@ -6,10 +6,8 @@ the two state capacitors in one array, the shared tail bank, and one ladder
 segment. Each is a function in ``crates/primitives`` that returns its layout
 and its circuit from one description, so ``make views`` writes its GDS, both
 netlists and its LEF from the same sizes. ``signoff/channel.toml`` lists all
-three, and ``signoff run`` checks DRC, LVS with device sizes, extraction and
-LEF on every run. ``cap_array`` and ``ladder_segment`` hold no transistor and
-are extracted with ``parasitics = "c"``, because Magic's resistance extraction
-can fail on such cells.
+three, and ``signoff run`` checks DRC, LVS with device sizes, extraction with
+wire resistance (``parasitics = "rc"``) and LEF on every run.
 
 Capacitor array
 ---------------
