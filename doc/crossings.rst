@@ -11,22 +11,22 @@ rows. Every cell is extracted with wire resistance and capacitance.
 
 The crossings are run again whenever the channel's sizes or floorplan change.
 The figures below describe the channel with 10/4 um tail units and a 4/2 um load
-mirror. They come from commit ad92fbb, outside CI, on two cores, with the views
+mirror. They come from commit ab42d0b, outside CI, on two cores, with the views
 that ``make views`` writes at that commit. Those views are byte for byte the
 ones of the sign-off run at commit df0e488.
 
 .. code-block:: sh
 
    make views
-   taskset -c 2,3 signoff run signoff/crossings.toml -v
-   taskset -c 2,3 signoff sim -j 2 signoff/crossings.toml ac
+   taskset -c 6,7 signoff run signoff/crossings.toml -v
+   taskset -c 6,7 signoff sim -j 2 signoff/crossings.toml ac
 
-``signoff run`` passed drc, lvs, pex and lef on all ten cells in 12 s, with
+``signoff run`` passed drc, lvs, pex and lef on all ten cells in 11 s, with
 cap_array and ladder_segment extracted with resistance (136 and 3 resistors of
 wiring). The run ends SIGNOFF FAIL at its spec check, because the configuration
 holds no specification row, and for the same reason it runs no bench.
 ``signoff sim`` then ran the ac bench at the five crossings on the extracted
-channel and replica in 156 s and exited 0. Extraction matched the schematic
+channel and replica in 152 s and exited 0. Extraction matched the schematic
 uniquely for both cells, and every figure below is taken from the bench's log at
 each crossing (``build/signoff/crossings.sim.ac/spec/ac``).
 

@@ -49,7 +49,7 @@ Findings
        the tail units against mismatch (finding 16). On the extracted channel
        at commit df0e488 the ac bench gives Q from 9.57 to 10.38 at 20, 50 and
        100 kHz at the three corners, so rows q_low and q_high are met, and
-       9.74 to 10.29 at the crossings of the corners at commit ad92fbb. With an
+       9.74 to 10.29 at the crossings of the corners at commit ab42d0b. With an
        8/4 um mirror ``make studies`` gives 13.2 to 18.7 on the schematic at
        commit e20b0a1 (the channel report). On the schematic of commit
        6221a4c, with 4/4 um tail units and the 3/3 um mirror, Q was 9.94 to
@@ -138,7 +138,7 @@ Findings
        ``olobank wc`` (``damped_wc_with_unequal_capacitors``). The row
        wc_agreement reads 1.36 to 1.56% on the extracted channel at the three
        corners at commit df0e488, with 135 fF of wiring on v1 and 78 fF on v2,
-       and 1.27 to 1.66% at the crossings of the corners at commit ad92fbb.
+       and 1.27 to 1.66% at the crossings of the corners at commit ab42d0b.
    * - 8
      - vin and vcm not joined across an array
      - Only vdd, vss and the ladder cross the channel edges. An array then has
@@ -167,7 +167,7 @@ Findings
        units. The ratio bench runs the array with its own bias cell.
      - ``array:spec:fc_ratio``. The segment exists as the signed-off
        ``ladder_segment`` cell: one straight rppd of 0.8 by 77 um, 24.74 kohm
-       at tt from the kit's model and from an ngspice .op at commit ad92fbb
+       at tt from the kit's model and from an ngspice .op at commit ab42d0b
        (the primitives report). R_ptat is to be drawn from the same body width.
    * - 11
      - Area budget too small
@@ -251,7 +251,7 @@ design review that the plan carries.
        that load and give each row the worse figure. The load moves Q by at
        most 0.05 on the extracted channel at commit df0e488.
        ``test_follower_hand.py`` holds the follower's gain and its pole
-       (1.51 MHz at tt at commit ad92fbb) against gm, gmb and the load. The ratio bench of the array is not built yet.
+       (1.51 MHz at tt at commit ab42d0b) against gm, gmb and the load. The ratio bench of the array is not built yet.
 
 Third review
 ------------
@@ -375,7 +375,7 @@ probed its extracted netlist with its own decks. It raised two more cases.
        3.6 V or with the passives against the transistors.
      - A block's crossings are run again whenever its sizes or floorplan
        change, because a figure of an earlier design closes nothing.
-     - Run again at commit ad92fbb on the extracted channel with 10/4 um
+     - Run again at commit ab42d0b on the extracted channel with 10/4 um
        tail units and the 4/2 um mirror. Q lies between 9.74 and 10.29 and
        wc_error_pct is at most 1.66% at the five crossings, inside every
        locked limit of the ac bench (*Channel at the crossings of the

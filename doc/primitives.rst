@@ -177,7 +177,7 @@ all three cells passing drc, lvs, pex and lef:
 
 The passive values were checked a second time at tt by ``pytest -s
 tests/python/test_cap_hand.py tests/python/test_ladder_hand.py`` at commit
-ad92fbb, whose views are those of df0e488. ``tests/python/test_cap_hand.py``
+ab42d0b, whose views are those of df0e488. ``tests/python/test_cap_hand.py``
 runs ngspice .ac at 100 kHz on the array's netlist and gives 1999.8 fF for each
 of C1 and C2, equal to the hand value from area and perimeter under Capacitor
 array. ``tests/python/test_ladder_hand.py`` runs ngspice .op and gives 24742.7
