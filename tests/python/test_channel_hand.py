@@ -152,7 +152,11 @@ def test_gain_compression_against_the_fourier_of_ngspice_and_the_ac_gain(bench):
     small, large = fourier_fundamental((folder / "hand_fourier.log").read_text(), 2)
 
     compression = 20 * math.log10(runs[0][0] / amplitudes[0] / (runs[1][0] / amplitudes[1]))
-    assert compression == pytest.approx(20 * math.log10(small / amplitudes[0] / (large / amplitudes[1])), abs=0.05)
+    by_fourier = 20 * math.log10(small / amplitudes[0] / (large / amplitudes[1]))
+    small_signal = 20 * math.log10(runs[0][0] / amplitudes[0] / resonance.peak)
+    print(f"compression at {amplitudes[1] * 1e3:g} mV {compression:.3f} dB, {by_fourier:.3f} dB by ngspice's fourier; "
+          f"gain at 1.4 mV {small_signal:+.3f} dB from the .ac peak of {resonance.peak:.4f}")
+    assert compression == pytest.approx(by_fourier, abs=0.05)
     # a compression of 0.9 dB near the 1% input, as an outside probe found, and no gain at 1.4 mV
     assert 0.3 < compression < 2.0
-    assert 20 * math.log10(runs[0][0] / amplitudes[0] / resonance.peak) == pytest.approx(0.0, abs=0.05)
+    assert small_signal == pytest.approx(0.0, abs=0.05)
