@@ -215,10 +215,13 @@ sample's header, made once per run under a file lock and shared by every sample.
 Results
 -------
 
-All figures below come from ``signoff run signoff/channel.toml`` at commit
-e20b0a1, on the netlists that Magic extracted with wire resistance and
-capacitance. That run ended SIGNOFF PASS: drc, lvs, pex, lef, every row and the
-three planted faults passed. The wall time was 16 minutes on 8 cores.
+All figures below come from ``signoff run signoff/channel.toml`` in ``bash
+.ci/run`` on a clean clone at commit 8722e46, pinned to two cores, on the
+netlists that Magic extracted with wire resistance and capacitance. That run
+ended SIGNOFF PASS: drc, lvs, pex, lef, every row and the three planted faults
+passed. Every figure equals that of the sign-off run at commit df0e488 except
+those of the dr bench, whose fitted 1% THD input moves dr_db by at most 0.02 dB
+against the earlier search.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +254,8 @@ three planted faults passed. The wall time was 16 minutes on 8 cores.
    * - dr.dr_db
      - at least 34
      - 42.64
-     - 43.58
-     - 42.85
+     - 43.59
+     - 42.87
    * - dr.thd_1m4_pct (stretch)
      - at most 0.1
      - 0.0291
@@ -287,6 +290,12 @@ In every row the worse load differs from the other by little. The permitted
 load raises Q by at most 0.06 and lowers the 50 kHz gain by about 1%, and the
 open output gives the lesser dynamic range by 0.3 to 0.5 dB.
 
+At the 1% THD input the passband gain already lies 1.2 to 1.6 dB below its
+small-signal value (gain_compression_db, not a row). The tank filters the
+harmonics of the transconductors out of ``out``, from which THD is taken, so
+the channel compresses well before its output shows 1% of distortion. The
+dynamic range is taken at the 1% THD input regardless.
+
 .. list-table::
    :header-rows: 1
 
@@ -307,9 +316,13 @@ open output gives the lesser dynamic range by 0.3 to 0.5 dB.
      - 2.332, 2.275
      - 1.937, 1.880
    * - input for 1% THD at 50 kHz (mV peak, open output)
-     - 55.5
+     - 55.6
      - 57.0
-     - 64.8
+     - 64.9
+   * - gain compression at the 1% THD input (dB, open and loaded)
+     - 1.23, 1.33
+     - 1.45, 1.56
+     - 1.28, 1.44
    * - input-referred noise in the -3 dB band (uV rms, open output)
      - 289.8
      - 266.6
@@ -356,7 +369,7 @@ Second looks
 ``tests/python/test_channel_hand.py`` and
 ``tests/python/test_follower_hand.py`` run the benches or the follower alone at
 tt on the schematic netlists of ``make views`` and compare figures with hand
-values.
+values or with a second simulation.
 
 .. list-table::
    :header-rows: 1
@@ -377,20 +390,27 @@ values.
    * - follower pole with the permitted load
      - the same conductance over 2 pi (1 pF + cgs + csb)
      - 20%
+   * - gain compression at 56 mV and 50 kHz
+     - ngspice's fourier of the last period of the same transients, and the
+       gain at 1.4 mV against the .ac peak
+     - 0.05 dB
 
 At tt the follower's gain is 0.812 loaded and 0.820 open, within 0.1% of the
 hand values, and its pole with the permitted load lies at 1.51 MHz, 1% below the
 hand value (``pytest -s tests/python/test_follower_hand.py`` at commit e20b0a1). The 10 Mohm
 load draws about 114 nA at the output's 1.14 V, so the loaded follower carries
-about 320 nA. The third second look, wc against the .ac peak, is the row
-wc_agreement itself.
+about 320 nA. The compression at 56 mV is 1.153 dB from the bench's harmonics
+and 1.152 dB from ngspice's fourier, and the gain at 1.4 mV lies 0.005 dB below
+the .ac peak of 0.844 (``pytest -s tests/python/test_channel_hand.py -k
+compression`` at commit 3e029db). The third second look, wc against the .ac
+peak, is the row wc_agreement itself.
 
 Faults
 ------
 
 The run above caught each planted fault of the channel. With gm4's tail unit at
 half width in the tail bank (``gm4_half_mirror``) the ac bench measured Q from
-21.1 to 23.4 at the three corners, against 12.5. With NW.f cut to 0.12 um
+21.5 to 23.4 at the three corners, against 12.5. With NW.f cut to 0.12 um
 (``cut_well_spacing``) drc found the four places where a mirror's NWell meets
 its pair's p+ ring. The ``ota`` keeps a wider space and stays clean under that
 fault.
