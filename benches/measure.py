@@ -424,15 +424,19 @@ class BracketError(MeasureError):
         self.calls = calls
 
 
+def _check_target(target, low, high):
+    if not (math.isfinite(target) and target > 0):
+        raise MeasureError(f"the target must be positive, not {target:g}")
+    if not (math.isfinite(high) and 0 < low < high):
+        raise MeasureError(f"the search bounds {low:g} .. {high:g} must satisfy 0 < low < high")
+
+
 def search_amplitude(evaluate, target, low, high, rel_tol=0.01, max_calls=14):
     """Amplitude at which evaluate(amplitude), a distortion rising with amplitude, reaches target.
 
     Returns the amplitude, evaluate() measured there and the number of calls made.
     """
-    if not (math.isfinite(target) and target > 0):
-        raise MeasureError(f"the target must be positive, not {target:g}")
-    if not (math.isfinite(high) and 0 < low < high):
-        raise MeasureError(f"the search bounds {low:g} .. {high:g} must satisfy 0 < low < high")
+    _check_target(target, low, high)
     if not rel_tol > 0:
         raise MeasureError(f"the relative tolerance must be positive, not {rel_tol:g}")
     if max_calls < 3:
@@ -526,10 +530,7 @@ def fit_amplitude(evaluate, target, points, low, high, slope=None, tolerance=0.0
     partner (the nearest point across the target, else the next nearest). At most max_calls new points are
     measured; a search that needs more, or whose line does not rise, fails.
     """
-    if not (math.isfinite(target) and target > 0):
-        raise MeasureError(f"the target must be positive, not {target:g}")
-    if not (math.isfinite(high) and 0 < low < high):
-        raise MeasureError(f"the search bounds {low:g} .. {high:g} must satisfy 0 < low < high")
+    _check_target(target, low, high)
     if not tolerance > 0:
         raise MeasureError(f"the tolerance must be positive, not {tolerance:g}")
     if slope is not None and not (math.isfinite(slope) and slope > 0):
