@@ -993,3 +993,67 @@ def test_thd_amplitude_asks_for_no_amplitude_outside_the_range(corner):
     amplitude, _ = channel.Bench.thd_amplitude(distortion, first_points(distortion, (first,)), slope=2.0)
     assert amplitude == pytest.approx(corner, rel=0.01)
     assert channel.THD_RANGE[0] <= min(calls) and max(calls) <= channel.THD_RANGE[1]
+
+
+# gain at the 1% THD input
+
+def harmonics_of(gain, thd=0.01):
+    return np.array([gain, thd * gain, 0.0])
+
+
+@pytest.mark.parametrize("order", [(0.04, 0.05, 0.08), (0.08, 0.05, 0.04)])
+def test_gain_at_interpolates_between_the_two_nearest_runs(order):
+    # gain falls as the log of the amplitude, so the interpolation in log amplitude is exact
+    gains = {0.04: 0.80, 0.05: 0.78, 0.08: 0.50}
+    runs = {a: harmonics_of(a * gains[a]) for a in order}
+    expected = math.exp(math.log(0.80) + (math.log(0.78) - math.log(0.80)) * math.log(0.045 / 0.04) / math.log(0.05 / 0.04))
+    assert channel.gain_at(runs, 0.045) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.06), (0.06, 0.05)])
+def test_gain_at_extrapolates_past_both_runs(order):
+    runs = {0.05: harmonics_of(0.05 * 0.8), 0.06: harmonics_of(0.06 * 0.7)}
+    runs = {a: runs[a] for a in order}
+    assert channel.gain_at(runs, 0.07) < 0.7 < channel.gain_at(runs, 0.055) < 0.8 < channel.gain_at(runs, 0.045)
+
+
+def test_gain_at_of_one_run_fails():
+    with pytest.raises(channel.BenchError, match="1 transient runs"):
+        channel.gain_at({0.05: harmonics_of(0.04)}, 0.05)
+
+
+# dr at two loads on synthetic transients
+
+def fake_dr(monkeypatch, corners):
+    """A channel whose THD reaches 1% at corners[load] with a slope of 0.5, and whose gain falls by 1 dB there."""
+    batches = []
+
+    def find_settings(self, name, targets, load="open"):
+        return [10e-9], [measure.Resonance(50e3, 0.85, 47.5e3, 52.5e3, 10.0)]
+
+    def transient_runs(self, current, frequency, amplitudes, load="open", held=None):
+        batches.append((load, list(amplitudes)))
+        corner = corners[load]
+        return [harmonics_of(0.85 * a * 10 ** (-a / corner / 20), 0.01 * (a / corner) ** 0.5) for a in amplitudes]
+
+    monkeypatch.setattr(channel.Bench, "find_settings", find_settings)
+    monkeypatch.setattr(channel.Bench, "band_noise", lambda self, current, resonance, load="open": 250e-6)
+    monkeypatch.setattr(channel.Bench, "transient_runs", transient_runs)
+    return batches
+
+
+def test_dr_runs_the_first_points_with_the_small_signal_and_hands_its_answer_to_the_load(tmp_path, monkeypatch):
+    batches = fake_dr(monkeypatch, {"open": 0.0555, "load": 0.0575})
+    bench = bare_bench(tmp_path)
+    bench.temp = 27.0
+    figures = dict(bench.dr())
+    assert batches[0] == ("open", [*channel.THD_FIRST, channel.SMALL_AMPLITUDE])
+    assert figures["vin_thd1_mv_open"] == pytest.approx(55.5, rel=1e-3)
+    assert figures["vin_thd1_mv_load"] == pytest.approx(57.5, rel=1e-3)
+    load_batches = [amplitudes for load, amplitudes in batches if load == "load"]
+    assert load_batches[0] == [pytest.approx(figures["vin_thd1_mv_open"] * 1e-3), channel.SMALL_AMPLITUDE]
+    # a slope of 0.5 carried over from the open output lands the loaded search in one more run
+    assert figures["thd_runs_load"] == 3
+    assert figures["gain_compression_db_open"] == pytest.approx(1.0 - 1.4e-3 / 0.0555, abs=1e-3)
+    assert figures["dr_db"] == figures["dr_db_open"] < figures["dr_db_load"]
+    assert figures["thd_runs_open"] == len(channel.THD_FIRST) + 1 + sum(1 for load, _ in batches[1:] if load == "open")

@@ -32,7 +32,7 @@ An empty HOME, as in CI, is allowed. Where `RUSTUP_HOME` is unset and `$HOME/.ru
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN is the verdict when every failing item stands in `signoff/pending`. A specification row marked stretch in the locked limits is measured and printed and gates nothing.
 
-At commit 4beead1, `make toolchain` followed by `python3 -m pip download --no-deps --dest DIR klayout pytest numpy scipy`, both run from an empty HOME, fetched all 103 registry crates in `Cargo.lock` and the four Python packages from their registries.
+At commit c2a6fa0, `make toolchain` followed by `python3 -m pip download --no-deps --dest DIR klayout pytest numpy scipy`, both run from an empty HOME, fetched all 103 registry crates in `Cargo.lock` and the four Python packages from their registries.
 
 ## Crates
 
