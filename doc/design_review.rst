@@ -194,9 +194,10 @@ Findings
        50 kHz bench only, a 1 ms sweep, and array10 extracted with c only.
      - The wall time of each check, taken from ``report.json`` and recorded in
        the Tests section of the olobank-tiler README, and ``make test`` on a
-       clean clone. The channel's benches on its extracted netlist take 12
-       minutes of wall time on 8 cores (commit ef2ed93), and the array parts
-       remain in the pending list.
+       clean clone. On a clean clone pinned to two cores at commit 8722e46,
+       ``.ci/run`` took 17 min 23 s, the channel's benches with their 40
+       mismatch samples 12.8 minutes against 16 and the faults 2.7 minutes
+       against 8. The array parts remain in the pending list.
 
 Second review
 -------------
@@ -363,10 +364,15 @@ probed its extracted netlist with its own decks. It raised two more cases.
        a clean clone pinned with ``taskset -c 0,1``, and the wall time of each
        check and bench goes into the README with its commit. A step over its
        budget is repaired before the next bench is added.
-     - Open. The README gives each check's and bench's time from a run on
-       eight cores at commit ef2ed93, whose bench runs add up to about
-       26 minutes on two cores against the 16 of the budget. No run pinned to
-       two cores is recorded yet.
+     - The dr bench fits its 1% THD input from two transients and confirms
+       it with one more, the loaded output starting from the open result (7
+       transients a corner, 14 to 18 before), and the tune bench follows its
+       window on every third grid point and finds each end on the whole grid.
+       Every row but dr is unchanged and dr_db moved by at most 0.02 dB. On a
+       clean clone pinned to two cores at commit 8722e46 the benches took 12.8
+       minutes against 16 (dr 223 to 236 s and tune 67 to 87 s a corner), the
+       faults 2.7 minutes and ``.ci/run`` 17 min 23 s. The README gives each
+       time.
    * - 19
      - The crossings describe an earlier channel
      - The crossings report gave Q of 10.52 to 10.97 at commit f78d829, with

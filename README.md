@@ -111,28 +111,28 @@ The benches of the channel's rows are Python commands in `benches/channel.py` (t
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells, the channel benches and the planted faults |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit ef2ed93 with `bash .ci/run` on a clean clone with an empty HOME (eight cores):
+Wall time of each check from `build/signoff/channel/report.json`, at commit 8722e46 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
 
 | Check | Seconds |
 |---|---|
 | lock | 0.0 |
-| drc | 9.6 |
-| lvs | 1.3 |
-| pex | 2.9 |
-| lef | 0.3 |
-| spec | 693.6 |
-| faults | 128.5 |
+| drc | 11.4 |
+| lvs | 82.7 |
+| pex | 93.8 |
+| lef | 0.2 |
+| spec | 768.9 |
+| faults | 159.6 |
 
-The whole `.ci/run` took 14 min 44 s of wall time, building the crates from nothing. Each bench runs one ngspice process at a time, and the bench runs below add up to about 52 minutes, so on two cores the benches alone need about 26 minutes. Each bench run of that `.ci/run` on the extracted channel, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The whole `.ci/run` took 17 min 23 s, building the crates from nothing. The channel's benches and its 40 mismatch samples (spec) took 12.8 minutes against the 16 of the time budget, and the faults 2.7 minutes against 8. Magic extracts each cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 (ota, tail_bank, cap_array and channel) on a core of the run's pool, so once the channel's benches have started it waits for a bench run to end. lvs and pex are that wait, which overlaps the benches and adds nothing to the total. On eight cores both take a few seconds. Each bench run of the same `.ci/run`, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Seconds | minutes |
 |---|---|---|
-| tune | 184, 206, 187 | 8 |
-| ac | 72, 62, 54 | 3 |
-| idd | 16, 15, 14 | 2 |
-| dr | 643, 662, 513 | 20 |
-| mc | at most 18 a sample, 316 for all 40 | 4 |
-| law | 37, 66, 41 | 3 |
+| tune | 75, 87, 67 | 5 |
+| ac | 57, 53, 41 | 3 |
+| idd | 12, 11, 13 | 2 |
+| dr | 223, 228, 236 | 10 |
+| mc | at most 15 a sample, 256 for all 40 | 4 |
+| law | 34, 53, 35 | 3 |
 
 ## Faults
 
