@@ -354,14 +354,16 @@ The channel holds Q inside its window from below the start of the sweep up to
 several hundred kHz. At the 0.5 nA start Q is 10.25 (tt), 10.12 (slow_cold) and
 10.40 (fast_hot), so the window's lower end lies below the sweep, and fc_low is
 the fc of the first point, printed as an upper bound. In the run of
-``bash .ci/run`` at commit 74b61f0, whose sweep started at 0.05 nA, Q was still
-10.5 at 267 Hz (tt). The upper end lies inside the sweep at every corner, where
+``bash .ci/run`` at commit 74b61f0, with the earlier 4/4 um tail units and a
+sweep that started at 0.05 nA, Q was still 10.5 at 267 Hz (tt). The upper end lies inside the sweep at every corner, where
 Q falls below 7.5. The last point inside the window is at 158 nA and 512 kHz
 (tt, open output), 126 nA and 409 kHz (slow_cold) and 251 nA and 712 kHz
 (fast_hot), with Q of 7.5 to 7.7 there. The permitted load moves the upper end
 by under 0.1%. Both rows are met with a margin of more than a factor of 4. Each
-run writes its whole sweep to ``tune_sweep_open.txt`` and
-``tune_sweep_load.txt`` in the bench's folder.
+run writes the 14 points that it measured, 12 followed and 2 at the upper end,
+to ``tune_sweep_open.txt`` and ``tune_sweep_load.txt`` in the bench's folder.
+Every point agrees to the last printed digit with the same point of the full
+sweep of 34 in the sign-off run at commit df0e488.
 
 Second looks
 ------------
