@@ -13,9 +13,9 @@ endif
 endif
 
 OLOBANK := target/release/olobank
-CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment channel
+CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment channel bias
 # cells with transistors, each of which must sit in a guard ring
-TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel
+TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel bias
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 

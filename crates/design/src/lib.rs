@@ -7,6 +7,7 @@ use primitives::ladder::ladder_segment;
 use primitives::tail_bank::{channel_plan, tail_bank};
 pub use primitives::Cell;
 
+pub mod bias;
 pub mod channel;
 pub mod ota;
 pub mod sizing;
@@ -73,7 +74,7 @@ impl Sizes {
     }
 }
 
-pub const NAMES: [&str; 10] = [
+pub const NAMES: [&str; 11] = [
     "hv_nmos",
     "hv_pmos",
     "mirror",
@@ -84,6 +85,7 @@ pub const NAMES: [&str; 10] = [
     "tail_bank",
     "ladder_segment",
     "channel",
+    "bias",
 ];
 
 pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
@@ -136,6 +138,7 @@ pub fn build(name: &str, sizes: &Sizes) -> Result<Cell, String> {
         ),
         "ladder_segment" => ladder_segment(name, sizes.segment_w, sizes.segment_l),
         "channel" => crate::channel::channel_cell(sizes),
+        "bias" => crate::bias::bias_cell(sizes),
         _ => Err(format!(
             "unknown cell '{name}'; the cells are {}",
             NAMES.join(", ")

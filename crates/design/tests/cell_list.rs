@@ -57,10 +57,21 @@ fn makefile_and_signoff_list_the_generator_cells() {
         make_list(&project_file("Makefile"), "CELLS").unwrap(),
         names
     );
-    assert_eq!(
-        signoff_cells(&project_file("signoff/channel.toml")).unwrap(),
-        names
-    );
+
+    // every cell is signed off in one configuration or both, and none is listed that the generator lacks
+    let mut signed: Vec<String> = vec![];
+    for config in ["signoff/channel.toml", "signoff/array.toml"] {
+        for cell in signoff_cells(&project_file(config)).unwrap() {
+            assert!(names.contains(&cell), "{config} lists {cell}");
+            if !signed.contains(&cell) {
+                signed.push(cell);
+            }
+        }
+    }
+    signed.sort();
+    let mut wanted = names.clone();
+    wanted.sort();
+    assert_eq!(signed, wanted);
 }
 
 #[test]

@@ -42,8 +42,8 @@ fn every_view_of_every_cell_is_written() {
     let out = folder("all");
     let (ok, stderr) = run(&[], &out);
     assert!(ok, "{stderr}");
-    // four views of ten drawn cells
-    assert_eq!(files_under(&out), 40);
+    // four views of eleven drawn cells
+    assert_eq!(files_under(&out), 44);
     for name in [
         "ota",
         "replica",
@@ -51,6 +51,7 @@ fn every_view_of_every_cell_is_written() {
         "tail_bank",
         "ladder_segment",
         "channel",
+        "bias",
     ] {
         assert!(out.join("gds").join(format!("{name}.gds")).exists());
         assert!(out.join("lef").join(format!("{name}.lef")).exists());

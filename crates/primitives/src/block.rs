@@ -30,6 +30,8 @@ pub struct RowBlock {
     pub below: Vec<String>,
     pub above: Vec<String>,
     pub ring_net: String,
+    /// nets whose strips join nothing outside the row, such as the inner nodes of a series stack
+    pub local: Vec<String>,
 }
 
 #[derive(Clone, Debug)]
@@ -331,7 +333,7 @@ pub fn build(spec: &RowBlock) -> Result<Block, String> {
     for (i, strip) in strips.iter().enumerate() {
         match track_y(&strip.net, &spec.below, &below_y) {
             Some(y) => drop(&mut layout, strip.rect.cx(), strip.rect.y0 + WIRE / 2, y),
-            None if strapped_strips.contains(&i) => {}
+            None if strapped_strips.contains(&i) || spec.local.contains(&strip.net) => {}
             None => {
                 return Err(format!(
                     "{}: strip {i} ({}) reaches no track",

@@ -50,6 +50,7 @@ pub fn hv_device(name: &str, kind: MosKind, w: i64, l: i64, fingers: u32) -> Res
         below: vec!["d".into(), "s".into()],
         above: vec!["g".into()],
         ring_net: rail.into(),
+        local: vec![],
     })?;
     orient(&mut block.devices, "m", "d")?;
     Ok(block)
@@ -116,6 +117,7 @@ pub fn mirror(
         below,
         above,
         ring_net: rail.into(),
+        local: vec![],
     })?;
     for drain in drains {
         orient(&mut block.devices, &format!("{name}_{drain}"), drain)?;
@@ -180,6 +182,7 @@ pub fn matched_pair(name: &str, w: i64, l: i64, fingers: u32) -> Result<Block, S
         below: ["x", "sp", "tail", "sn", "out"].map(String::from).to_vec(),
         above: ["inp", "inn"].map(String::from).to_vec(),
         ring_net: "vss".into(),
+        local: vec![],
     })?;
     orient(&mut block.devices, &format!("{name}_in_p"), "x")?;
     orient(&mut block.devices, &format!("{name}_in_n"), "out")?;
