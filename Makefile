@@ -58,6 +58,7 @@ guard-ring: views
 
 signoff: views
 	signoff run signoff/channel.toml
+	signoff run signoff/array.toml
 
 # the generator's box of each cell against the area that the last signoff run reported
 area: signoff
