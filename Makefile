@@ -19,7 +19,7 @@ TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel bi
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists toolchain test format clippy cargo-test pytest guard-ring signoff area transconductor studies mismatch clean
+.PHONY: all views gds netlists toolchain test format clippy cargo-test pytest guard-ring signoff area transconductor bias-temperature studies mismatch clean
 
 all: views
 
@@ -69,6 +69,10 @@ transconductor: views
 	rm -f build/transconductor.csv
 	bash -o pipefail -c 'signoff sim signoff/channel.toml transconductor | tee build/transconductor.txt'
 	$(PYTHON) benches/sim_figures.py transconductor build/transconductor.txt --csv build/transconductor.csv
+
+# the bias cell's I_ref and segment step at 0, 27 and 85 C at tt; no row reads them, so signoff run leaves them out
+bias-temperature: views
+	bash -o pipefail -c 'signoff sim signoff/array.toml temperature --corner tt | tee build/bias_temperature.txt'
 
 # schematic studies of the channel, outside sign-off: an 8/4 um mirror at the three corners, and THD
 # with vf fed through the replica against vf held, for the 4/4 um bank and the drawn channel at tt
