@@ -94,6 +94,30 @@ The sizing module (`crates/design`, `sizing`) holds the transconductor's gm in w
 
 The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. These are the corners of the locked limits, in which slow_cold takes the kit's worst-case resistor and capacitor corners (wcs) and fast_hot its best-case ones (bcs). The tune and ac rows hold the channel at the Q-10 setting, the 10:10:1:1 ratio of the tails of gm2, gm3, gm4 and gm1, which is fixed in layout and gives Q = 10 to first order. Each bench writes ngspice decks with the header and cells that `signoff` supplies and measures with `benches/measure.py`. It feeds `replica` with a testbench current I_set, which sets vf and so the centre frequency, feeds vb from a second `replica` with 200 nA and holds vcm at 2.0 V. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, at which `signoff sim signoff/crossings.toml ac` runs the ac bench outside CI, again whenever the channel's sizes or floorplan change (*Channel at the crossings of the corners*). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. The mc bench gives Q and fc at the nominal 50 kHz I_set, and again with vf held at the nominal tap voltage. A tap is a node of the ladder, and in the array its voltage is the vf of one channel. `make studies` runs the ac bench on a schematic with an 8/4 um mirror, and the feed bench (THD with vf fed through the replica and with vf held) on the drawn channel and on the earlier 4/4 um bank, through `benches/study.py`. `make mismatch` builds each variant of `benches/mismatch_variants.toml` from its sizes and runs the mc bench on 40 fixed-seed mismatch samples of its schematic (`benches/mismatch.py`), and writes `doc/mismatch.csv`. `benches/mismatch_hand.py` gives the same spread by hand from the kit's mismatch coefficients. Methods, figures and the runs that made them are in *Gyrator channel*, *Channel Q under mismatch* and *Q-bias law*.
 
+## Bias benches
+
+The benches of the bias cell are Python commands in `benches/bias.py` (bias, startup and temperature), listed in `signoff/array.toml`, in which `bias` and `ladder_segment` are extracted with wire resistance. Each testbench holds the bias cell at the corner's supply and a ladder of seven `ladder_segment` cells in series from `top` down to `bottom`, with the taps t1 to t6 between them. A 0 V source between `top` and the first segment measures I_L, and no other source feeds the cell. The replica (the NMOS with drain and gate on vref and source on vss) and the degenerated core device (every NMOS finger with gate na and source ns) are found by their nets, so the benches read the schematic and the extracted netlist alike.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| bias | .op | iref_na, il_na, icore_na, dv1_mv to dv7_mv, dv_mean_mv, tap_error_mv (row tap_follow), v_bottom_v, v_vref_v, v_vb_v, idd_ua |
+| startup | vdd ramped from 0 in 10 us, and a .op with .nodeset at the zero-current state | current_error_pct (row bias_startup), il_ramp_pct, iref_ramp_pct, il_nodeset_pct, iref_nodeset_pct, il_steady_na, iref_steady_na |
+| temperature | .op at 0, 27 and 85 C in one ngspice run | iref_0c_na, dv_mean_0c_mv and the same at 27 and 85 C |
+
+The steady currents of the startup bench come from a plain .op at the full supply, and current_error_pct is the worst of the four deviations. The transient runs to 105 us with a step of at most 0.1 us, and the pwl of vdd has a corner at 100 us, so ngspice places a point there and I_L and I_ref are read at 100 us itself. The zero-current state holds na, ns, vref, vb, top and bottom at 0 V and pb at the supply, on every piece of each extracted net.
+
+No row reads the temperature bench, so `signoff run` leaves it out. `make bias-temperature` runs it at tt through `signoff sim` and keeps the output in `build/bias_temperature.txt`. The corner's process and resistor sections act on it, so it runs at any corner that `signoff sim` is given.
+
+The `minutes` of each bench come from runs on the stand-in schematic `tests/cases/bias_standin.spice`, because the cell is not drawn yet. At commit dd33667, with the stand-in copied to `build/lvs/bias.spice`, each run of `taskset -c 2 signoff sim signoff/array.toml BENCH --schematic --corner CORNER` took the seconds below at tt, slow_cold and fast_hot. They must be measured again on the extracted cell.
+
+| Bench | Seconds | minutes |
+|---|---|---|
+| bias | 1.5, 1.5, 1.5 | 1 |
+| startup | 2.3, 2.4, 2.3 | 1 |
+| temperature | 1.9, 2.1, 1.8 | 1 |
+
+`tests/python/test_bias_hand.py` runs the bias and temperature benches at tt on `build/lvs/bias.spice`, or on the stand-in until `make views` draws the cell. It holds each segment's dV to VT ln(M) (I_L/I_core) R_seg/R_ptat, with the design values M = 8, I_L/I_core = 2 and R_ptat of 14 segments, and I_ref at 0 and 85 C to the PTAT ratio (T/300.15) R(27 C)/R(T), each within 5%. R(T) applies the tc1 and tc2 of the rppd's r3_cmc card to the body and its tc1rc and tc2rc to the two heads.
+
 ## Tests
 
 `make test` runs these steps in order and stops at the first that fails. The crates are tested in one `cargo test --workspace`, and the netlist writers of `circuit` are tested through the cells of `design`.
