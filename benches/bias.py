@@ -202,6 +202,9 @@ class Bench:
             *circuit,
             ".control",
             "set num_threads=1",
+            # the plain Newton start meets a singular matrix on the extracted ladder at fast_hot before gmin
+            # stepping recovers, so gmin stepping runs from the start
+            "option noopiter",
             "set wr_singlescale",
             "set wr_vecnames",
             *control,

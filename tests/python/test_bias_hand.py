@@ -17,7 +17,6 @@ CHARGE = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 DRAWN = ROOT / "build/lvs/bias.spice"
-STAND_IN = ROOT / "tests/cases/bias_standin.spice"
 LADDER = ROOT / "build/lvs/ladder_segment.spice"
 
 # core area ratio, mirror ratio I_L / I_core and the segments of R_ptat, by design
@@ -67,10 +66,10 @@ def ptat_ratio(card, width, length, temp_c):
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     """The bias and temperature benches at tt on the schematic, with the header that signoff writes for tt."""
-    cell = DRAWN if DRAWN.is_file() else STAND_IN
-    if not LADDER.is_file():
-        pytest.fail(f"{LADDER} is missing; run make views first")
-    print(f"bias cell from {cell.relative_to(ROOT)}")
+    cell = DRAWN
+    for path in (DRAWN, LADDER):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make views first")
     folder = tmp_path_factory.mktemp("bias_hand")
     header = folder / "header.spice"
     header.write_text(
