@@ -90,7 +90,12 @@ Findings
        turns off and the channels are left running on leakage.
      - major
      - Follower with a PMOS input pair and an NMOS sink output sized for I_L.
-     - ``release:cell:bias``
+     - Row tap_follow on the extracted ``bias`` cell, run by the bias bench
+       of ``signoff run signoff/array.toml`` at commit 411bcf6: the bottom tap
+       lies 0.042, 0.036 and 0.055 mV from the replica's gate at tt, slow_cold
+       and fast_hot, at 0.40, 0.48 and 0.27 V. The reader takes the magnitude
+       (``test_tap_error_is_a_magnitude``). The small-step response of the
+       follower is a study in the bias report.
    * - 5
      - Tune limits taken from an island
      - An isolated point far above 100 kHz where Q comes back into the window,
@@ -117,7 +122,14 @@ Findings
      - major
      - Start-up branch built from the primitives and turned off by the running
        current.
-     - ``release:cell:ptat``
+     - Row bias_startup on the extracted ``bias`` cell (the startup bench of
+       ``signoff run signoff/array.toml`` at commit 411bcf6, at most 0.0007%
+       at the three corners), and the planted fault
+       ``removed_startup_injector``, which the same run catches on
+       spec:bias_startup. The readers are tested at 99.5 and 100.5 us
+       (``test_startup_settling_just_past_and_just_inside_100_us``). The .op
+       from the zero state reaches the running state even without the
+       injector, so only the supply ramp catches a missing start-up.
    * - 7
      - Hand wc uses a single kappa
      - Kappa grows with gate voltage, and the tail units, inputs and diodes
@@ -168,7 +180,13 @@ Findings
      - ``array:spec:fc_ratio``. The segment exists as the signed-off
        ``ladder_segment`` cell: one straight rppd of 0.8 by 77 um, 24.74 kohm
        at tt from the kit's model and from an ngspice .op at commit ab42d0b
-       (the primitives report). R_ptat is to be drawn from the same body width.
+       (the primitives report). R_ptat in ``bias`` is 14 of the same units, and
+       I_L is twice the core current, so dV = VT ln(8)/7 by hand
+       (``test_segment_step_against_the_ptat_hand_value``: 7.90 mV on the
+       schematic at tt against 7.68 mV). The extracted bias cell gives 7.90,
+       7.17 and 9.42 mV at tt, slow_cold and fast_hot at commit 411bcf6, each
+       in proportion to the corner's VT to within 0.3%. The ratio row waits
+       for the array.
    * - 11
      - Area budget too small
      - A cap array with a full dummy ring and TopMetal1 buses, megaohm ladder
@@ -334,9 +352,9 @@ limits.
      - Rows bias_startup (the ladder and reference currents within 1% of
        their steady values 100 us after a ramp of vdd, and in a .op started
        from the zero state) and tap_follow (1 mV) in the array's limits.
-     - Both rows are locked in the array's limits. The bias cell is not built
-       yet, and the rows stand in ``signoff/pending`` as
-       ``array:spec:bias_startup`` and ``array:spec:tap_follow``.
+     - Both rows are met on the extracted ``bias`` cell at tt, slow_cold and
+       fast_hot in ``signoff run signoff/array.toml`` (commit 411bcf6), as in
+       findings 4 and 6, and at the crossings of the corners (the bias report).
 
 Fourth review
 -------------

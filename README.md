@@ -43,7 +43,7 @@ Each crate uses only those above it in the table.
 | `layout` | geometry, layers, the kit's rule values, GDS and LEF writers |
 | `circuit` | devices and netlists, the ngspice and LVS writers |
 | `primitives` | guard rings, device rows, mirrors and the matched pair, `cap_array`, `tail_bank`, `ladder_segment` |
-| `design` | the cell list, sizes, `ota` and `channel`, the sizing equations and the cap_cmim model |
+| `design` | the cell list, sizes, `ota`, `channel` and `bias`, the sizing equations and the cap_cmim model |
 | `olobank` | the command: views, area comparison, `op` and `wc` |
 
 ## Cells
@@ -60,10 +60,11 @@ Each crate uses only those above it in the table.
 | `tail_bank` | the tail units of gm1 to gm4 (1:10:10:1) with t2 and t3 in common-centroid quads, p+ ring | t1 t2 t3 t4 vf vss |
 | `ladder_segment` | one straight rppd of 0.8 by 77 um with Metal2 heads, p+ ring (*Channel primitives*, Ladder segment) | a b vss |
 | `channel` | the gyrator bandpass drawn from the cells above, with a source follower on `out` (*Gyrator channel*) | vin out vcm vf vb vdd vss |
+| `bias` | the PTAT core on 14 ladder units, its start-up, the mirrors into the ladder, the replica and vb, and the bottom-tap follower (*Bias cell*) | top bottom vref vb vdd vss |
 
 The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
 
-Each port is labelled on metal in the top cell: tracks and the straps of `channel` on Metal3, rings on Metal1, the `out` spine of the `ota` and the ends of `ladder_segment` on Metal2, the buses of `cap_array` on TopMetal1 and its bottom plate on Metal5. Dummies have drain, gate and source on their rail and are written to both netlists.
+Each port is labelled on metal in the top cell: tracks and the straps of `channel` and `bias` on Metal3, rings on Metal1, the `out` spine of the `ota` and the ends of `ladder_segment` on Metal2, the buses of `cap_array` on TopMetal1 and its bottom plate on Metal5. Dummies have drain, gate and source on their rail and are written to both netlists.
 
 ## Views
 
@@ -116,7 +117,7 @@ The `minutes` of each bench come from runs on the stand-in schematic `tests/case
 | startup | 2.3, 2.4, 2.3 | 1 |
 | temperature | 1.9, 2.1, 1.8 | 1 |
 
-`tests/python/test_bias_hand.py` runs the bias and temperature benches at tt on `build/lvs/bias.spice`, or on the stand-in until `make views` draws the cell. It holds each segment's dV to VT ln(M) (I_L/I_core) R_seg/R_ptat, with the design values M = 8, I_L/I_core = 2 and R_ptat of 14 segments, and I_ref at 0 and 85 C to the PTAT ratio (T/300.15) R(27 C)/R(T), each within 5%. R(T) applies the tc1 and tc2 of the rppd's r3_cmc card to the body and its tc1rc and tc2rc to the two heads.
+`tests/python/test_bias_hand.py` runs the bias and temperature benches at tt on the schematic `build/lvs/bias.spice`. It holds each segment's dV to VT ln(M) (I_L/I_core) R_seg/R_ptat, with the design values M = 8, I_L/I_core = 2 and R_ptat of 14 segments, and I_ref at 0 and 85 C to the PTAT ratio (T/300.15) R(27 C)/R(T), each within 5%. R(T) applies the tc1 and tc2 of the rppd's r3_cmc card to the body and its tc1rc and tc2rc to the two heads.
 
 ## Tests
 
@@ -132,7 +133,8 @@ The `minutes` of each bench come from runs on the stand-in schematic `tests/case
 | `cargo test -p olobank` | the command line, `op`, `wc` and `area`, and the ota's gm against .ac |
 | `pytest` | the guard-ring check, the measurement, bench and study scripts, ngspice figures at tt against hand values, and the hand estimate of the Q spread against the schematic spreads of the mismatch study |
 | `make guard-ring` | every gate of the cells with transistors inside a closed ring |
-| `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells, the channel benches and the planted faults |
+| `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells of the channel, the channel benches and the planted faults |
+| `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias` and `ladder_segment`, the bias and startup benches and the bias cell's fault |
 | `olobank area` | each cell's box against the area in the signoff report |
 
 Wall time of each check from `build/signoff/channel/report.json`, at commit 8722e46 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
@@ -165,6 +167,7 @@ The whole `.ci/run` took 17 min 23 s, building the crates from nothing. The chan
 | `removed_guard_ring` | the matched pair loses the active of its guard ring | `make guard-ring` |
 | `gm4_half_mirror` | the tail bank draws gm4's tail unit at half width, in both views | spec:q_high |
 | `cut_well_spacing` | NW.f cut to half in the rules module, which sets the space between each mirror's NWell and its pair's p+ ring in the channel | drc |
+| `removed_startup_injector` | the bias cell is drawn without the start-up's injector, in both views | spec:bias_startup (array) |
 
 Each fault is a patch in `tests/cases/faults/` named after it.
 
