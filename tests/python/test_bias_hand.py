@@ -63,14 +63,8 @@ def ptat_ratio(card, width, length, temp_c):
     return (temp_c + KELVIN) / (27 + KELVIN) * resistance(27) / resistance(temp_c)
 
 
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    """The bias and temperature benches at tt on the schematic, with the header that signoff writes for tt."""
-    cell = DRAWN
-    for path in (DRAWN, LADDER):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing; run make views first")
-    folder = tmp_path_factory.mktemp("bias_hand")
+def run_benches(folder, cell, names):
+    """The named benches at tt on one bias netlist, with the header that signoff writes for tt."""
     header = folder / "header.spice"
     header.write_text(
         "\n".join(
@@ -91,9 +85,9 @@ def figures(tmp_path_factory):
         )
     )
     netlist = folder / "cells.spice"
-    netlist.write_text(cell.read_text() + "\n" + LADDER.read_text())
+    netlist.write_text(cell + "\n" + LADDER.read_text())
     found = {}
-    for name in ("bias", "temperature"):
+    for name in names:
         run = folder / name
         run.mkdir()
         environment = {"SIGNOFF_DIR": run, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": 3.3, "SIGNOFF_TEMP": 27}
@@ -108,6 +102,39 @@ def figures(tmp_path_factory):
                 else:
                     os.environ[key] = value
     return found
+
+
+
+
+def drawn():
+    for path in (DRAWN, LADDER):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make views first")
+    return DRAWN.read_text()
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    """The bias and temperature benches at tt on the schematic."""
+    return run_benches(tmp_path_factory.mktemp("bias_hand"), drawn(), ("bias", "temperature"))
+
+
+@pytest.fixture(scope="module")
+def without_injector(tmp_path_factory):
+    """The startup bench at tt on the schematic with the start-up's injector taken out."""
+    lines = drawn().splitlines()
+    kept = [line for line in lines if not line.lower().startswith("xn_inject")]
+    assert len(kept) == len(lines) - 1, "the schematic has no single injector instance"
+    return run_benches(tmp_path_factory.mktemp("bias_no_injector"), "\n".join(kept), ("startup",))
+
+
+def test_the_ramp_finds_a_missing_injector(without_injector):
+    assert without_injector["il_ramp_pct"] > 50
+
+
+@pytest.mark.xfail(strict=True, reason="misses:startup_nodeset_blind .op from the zero state reaches the running state without the injector")
+def test_the_zero_state_op_finds_a_missing_injector(without_injector):
+    assert without_injector["il_nodeset_pct"] > 1
 
 
 def test_segment_step_against_the_ptat_hand_value(figures):
