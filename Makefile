@@ -14,6 +14,9 @@ endif
 
 OLOBANK := target/release/olobank
 CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment channel bias
+# the cells of each sign-off configuration
+ARRAY_CELLS := bias ladder_segment
+CHANNEL_CELLS := $(filter-out bias,$(CELLS))
 # cells with transistors, each of which must sit in a guard ring
 TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel bias
 PYTHON ?= python3
@@ -62,7 +65,8 @@ signoff: views
 
 # the generator's box of each cell against the area that the last signoff run reported
 area: signoff
-	$(OLOBANK) area build/signoff/channel/report.json $(CELLS)
+	$(OLOBANK) area build/signoff/channel/report.json $(CHANNEL_CELLS)
+	$(OLOBANK) area build/signoff/array/report.json $(ARRAY_CELLS)
 
 # characterisation of the extracted ota at every corner, failing on any missing figure
 transconductor: views

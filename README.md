@@ -109,13 +109,14 @@ The steady currents of the startup bench come from a plain .op at the full suppl
 
 No row reads the temperature bench, so `signoff run` leaves it out. `make bias-temperature` runs it at tt through `signoff sim` and keeps the output in `build/bias_temperature.txt`. The corner's process and resistor sections act on it, so it runs at any corner that `signoff sim` is given.
 
-The `minutes` of each bench come from runs on the stand-in schematic `tests/cases/bias_standin.spice`, because the cell is not drawn yet. At commit dd33667, with the stand-in copied to `build/lvs/bias.spice`, each run of `taskset -c 2 signoff sim signoff/array.toml BENCH --schematic --corner CORNER` took the seconds below at tt, slow_cold and fast_hot. They must be measured again on the extracted cell.
+Each run of the extracted cell, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), in the two-core `.ci/run` at commit 1c56314 described under Tests, against the `minutes` it is given:
 
 | Bench | Seconds | minutes |
 |---|---|---|
-| bias | 1.5, 1.5, 1.5 | 1 |
-| startup | 2.3, 2.4, 2.3 | 1 |
-| temperature | 1.9, 2.1, 1.8 | 1 |
+| bias | 5.1, 4.6, 4.9 | 1 |
+| startup | 18.9, 18.8, 20.0 | 1 |
+
+The temperature bench on the extracted cell at tt, from `make bias-temperature` at commit 1c56314, gives I_ref of 3.68, 4.02 and 4.75 nA and a mean segment step of 7.20, 7.90 and 9.42 mV at 0, 27 and 85 C.
 
 `tests/python/test_bias_hand.py` runs the bias and temperature benches at tt on the schematic `build/lvs/bias.spice`. It holds each segment's dV to VT ln(M) (I_L/I_core) R_seg/R_ptat, with the design values M = 8, I_L/I_core = 2 and R_ptat of 14 segments, and I_ref at 0 and 85 C to the PTAT ratio (T/300.15) R(27 C)/R(T), each within 5%. R(T) applies the tc1 and tc2 of the rppd's r3_cmc card to the body and its tc1rc and tc2rc to the two heads.
 
@@ -137,19 +138,19 @@ The `minutes` of each bench come from runs on the stand-in schematic `tests/case
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias` and `ladder_segment`, the bias and startup benches and the bias cell's fault |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json`, at commit 8722e46 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
+Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 1c56314 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
 
-| Check | Seconds |
-|---|---|
-| lock | 0.0 |
-| drc | 11.4 |
-| lvs | 82.7 |
-| pex | 93.8 |
-| lef | 0.2 |
-| spec | 768.9 |
-| faults | 159.6 |
+| Check | channel (s) | array (s) |
+|---|---|---|
+| lock | 0.0 | 0.2 |
+| drc | 11.8 | 10.5 |
+| lvs | 90.4 | 1.2 |
+| pex | 105.7 | 11.6 |
+| lef | 0.3 | 0.2 |
+| spec | 784.6 | 50.7 |
+| faults | 164.1 | 39.9 |
 
-The whole `.ci/run` took 17 min 23 s, building the crates from nothing. The channel's benches and its 40 mismatch samples (spec) took 12.8 minutes against the 16 of the time budget, and the faults 2.7 minutes against 8. Magic extracts each cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 (ota, tail_bank, cap_array and channel) on a core of the run's pool, so once the channel's benches have started it waits for a bench run to end. lvs and pex are that wait, which overlaps the benches and adds nothing to the total. On eight cores both take a few seconds. Each bench run of the same `.ci/run`, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The run took 19 min 19 s up to the last step, building the crates from nothing. That step, `make area`, then failed, because it looked for the bias cell in the channel's report. It has taken each configuration's own report since. The channel's benches and its 40 mismatch samples (spec) took 13.1 minutes against the 16 of the time budget, the array's benches 0.8 minutes, and the faults of both 3.4 minutes against 8. Magic extracts each cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 (ota, tail_bank, cap_array and channel) on a core of the run's pool, so once the channel's benches have started it waits for a bench run to end. lvs and pex are that wait, which overlaps the benches and adds nothing to the total. On eight cores both take a few seconds. The channel's bench runs at commit 8722e46, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` each is given:
 
 | Bench | Seconds | minutes |
 |---|---|---|
