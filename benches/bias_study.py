@@ -59,6 +59,7 @@ VARIANTS = {
         "remove": ["xmc", "xmc1", "xpc", "xvc"],
         "nodes": {"xm1": ("nac", "na"), "xm2": ("nbc", "pb")},
     },
+    "ptat_13": {"remove": ["xr13"], "nodes": {"xr12": ("r13", "vss")}},
     "no_injector": {"remove": ["xsi"]},
     "injector_to_vss": {"nodes": {"xsi": ("na", "vss")}},
     "no_cc": {"remove": ["xcc"]},
@@ -346,7 +347,7 @@ def study_kappa(runner, corner_name, corner):
 
 
 def study_op(runner, corner_name, corner):
-    for name in ("drawn", "no_cascode"):
+    for name in ("drawn", "no_cascode", "ptat_13"):
         values = operating_point(runner, corner, name, f"op_{name}_{corner_name}", probes=True)
         report(f"{corner_name} {name}", op_figures(values, corner))
 

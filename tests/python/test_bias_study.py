@@ -41,6 +41,13 @@ def test_without_cascodes_the_core_drains_move_and_nothing_else_changes():
     assert after["xm1"][2:] == before["xm1"][2:] and after["xm2"][2:] == before["xm2"][2:]
 
 
+def test_thirteen_units_of_r_ptat_end_on_vss():
+    before, after, removed, added, edited = changed("ptat_13")
+    assert (removed, added, edited) == (["xr13"], [], ["xr12"])
+    assert after["xr12"][1:4] == ["r12", "vss", "vss"]
+    assert sum(1 for words in after.values() if "rppd" in words) == 13
+
+
 def test_the_injector_variants_touch_only_the_injector():
     assert changed("no_injector")[2:] == (["xsi"], [], [])
     before, after, removed, added, edited = changed("injector_to_vss")
