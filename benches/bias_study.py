@@ -262,6 +262,8 @@ def operating_point(runner, corner, variant_name, name, probes=False, temp=None)
     control += ["let r_segment = 0.01 / (-i(vseg))", "print r_segment"]
     values = printed(runner.run(name, lines, control), names + ["r_segment"])
     values["m1_drain"], values["m2_drain"] = (values[f"v(xbias.{node})"] for node in drains)
+    subcircuit = netlist.read_text().lower().split(".subckt ladder_segment")[0]
+    values["ptat_units"] = sum(1 for line in subcircuit.splitlines() if line.split()[-3:-2] == ["rppd"])
     return values
 
 
@@ -274,9 +276,11 @@ def op_figures(values, corner, temp=None):
     celsius = corner["temp"] if temp is None else temp
     thermal = thermal_voltage(celsius)
     segment = hand_segment(corner, celsius)
-    hand_core = thermal * math.log(AREA_RATIO) / (PTAT_UNITS * segment)
+    units = values.get("ptat_units", PTAT_UNITS)
+    hand_core = thermal * math.log(AREA_RATIO) / (units * segment)
     steps = [values[f"dv_{k + 1}"] for k in range(SEGMENTS)]
     figures = [
+        ("ptat_units", units),
         ("i_core_na", values["i_core"] * 1e9),
         ("i_core_hand_na", hand_core * 1e9),
         ("i_m1_na", values["i_m1"] * 1e9),
@@ -290,7 +294,7 @@ def op_figures(values, corner, temp=None):
         ("dv_mean_mv", sum(steps) / SEGMENTS * 1e3),
         ("dv_min_mv", min(steps) * 1e3),
         ("dv_max_mv", max(steps) * 1e3),
-        ("dv_hand_mv", LADDER_GAIN * thermal * math.log(AREA_RATIO) / PTAT_UNITS * 1e3),
+        ("dv_hand_mv", LADDER_GAIN * thermal * math.log(AREA_RATIO) / units * 1e3),
         ("r_segment_ohm", values["r_segment"]),
         ("r_segment_hand_ohm", segment),
         ("tap_error_mv", values["tap_error"] * 1e3),
