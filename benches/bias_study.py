@@ -426,6 +426,29 @@ def startup_figures(label, wave, steady):
     ]
 
 
+def full_nodeset(runner, corner_name, ramp_lines, steady_lines, control, names, steady):
+    """An .op from a nodeset of every node at the state that the ramp without injector reaches at 150 us."""
+    data = runner.folder / f"nodes_{corner_name}.txt"
+    runner.run(f"nodes_{corner_name}", ramp_lines + [GEAR], [f"tran 20n {RAMP_STOP:.3e} 0 50n", f"wrdata {data.name} all"])
+    lines = data.read_text().splitlines()
+    last = dict(zip(lines[0].split(), lines[-1].split()))
+    nodes = [name for name in last if name != "time" and "#" not in name and not name.startswith("i(") and name not in ("vdd", "vss")]
+    # the rppd thermal nodes stay at 0 with self-heating off
+    nodes = [name for name in nodes if not name.endswith(".dt")]
+    nodeset = ".nodeset " + " ".join(f"v({name})={float(last[name]):.6g}" for name in nodes)
+
+    figures = [("full_nodeset_nodes", len(nodes))]
+    # the default reltol leaves I_ref up to 0.35% off the steady .op when Newton starts this far away
+    for label, options in (("full_nodeset", []), ("full_nodeset_tight", [".option reltol=1e-5"])):
+        text = runner.run(f"{label}_{corner_name}", steady_lines + [nodeset, *options], control)
+        held = printed(text, names)
+        error = max(abs(held["i_l"] / steady["i_l"] - 1), abs(held["i_ref"] / steady["i_ref"] - 1)) * 100
+        figures += [(f"{label}_i_l_na", held["i_l"] * 1e9), (f"{label}_supply_ua", held["supply"] * 1e6), (f"{label}_error_pct", error)]
+        # ngspice falls back to a pseudo-transient when gmin and source stepping fail, and prints its end as the .op
+        figures += [(f"{label}_gmin_stepping", int("gmin stepping" in text)), (f"{label}_transient_op", int("Transient op started" in text))]
+    return figures
+
+
 def study_startup(runner, corner_name, corner):
     for name in ("drawn", "no_injector", "injector_to_vss"):
         netlist = runner.netlist(name)
@@ -433,12 +456,13 @@ def study_startup(runner, corner_name, corner):
         steady_lines = header(corner) + testbench(netlist, f"vdd vdd 0 {corner['vdd']}")
         control, names = op_control(drains)
         steady = printed(runner.run(f"steady_{name}_{corner_name}", steady_lines, control), names)
-        zero = printed(runner.run(f"zero_{name}_{corner_name}", steady_lines + [zero_state(corner, ".nodeset")], control), names)
+        zero_text = runner.run(f"zero_{name}_{corner_name}", steady_lines + [zero_state(corner, ".nodeset")], control)
+        zero = printed(zero_text, names)
 
         figures = [("steady_i_l_na", steady["i_l"] * 1e9), ("steady_i_ref_na", steady["i_ref"] * 1e9)]
         figures += [("zero_op_i_l_na", zero["i_l"] * 1e9), ("zero_op_i_ref_na", zero["i_ref"] * 1e9)]
         zero_error = max(abs(zero["i_l"] / steady["i_l"] - 1), abs(zero["i_ref"] / steady["i_ref"] - 1)) * 100
-        figures.append(("zero_op_error_pct", zero_error))
+        figures += [("zero_op_error_pct", zero_error), ("zero_op_gmin_stepping", int("gmin stepping" in zero_text))]
 
         ramp_lines = header(corner) + testbench(netlist, f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {corner['vdd']})")
         figures += startup_figures("ramp", transient(runner, f"ramp_{name}_{corner_name}", ramp_lines, RAMP_STOP, 50e-9), steady)
@@ -446,6 +470,9 @@ def study_startup(runner, corner_name, corner):
         # the zero state held by .ic with vdd already up, the transient counterpart of the .nodeset case
         held_lines = steady_lines + [zero_state(corner, ".ic")]
         figures += startup_figures("held", transient(runner, f"held_{name}_{corner_name}", held_lines, RAMP_STOP, 50e-9, " uic"), steady)
+
+        if name == "no_injector":
+            figures += full_nodeset(runner, corner_name, ramp_lines, steady_lines, control, names, steady)
 
         if name != "injector_to_vss":
             long_lines = held_lines if name == "drawn" else ramp_lines
