@@ -36,8 +36,9 @@ pub const MIRROR_PAIRS: [&str; 10] = [
 /// Units in series from vdd to the replica, so that it carries a tenth of one unit's current.
 pub const STACK: usize = 10;
 
-/// Side of the compensation capacitor from the follower's output to the bottom tap, in nm.
-pub const MILLER_SIDE: i64 = 20_000;
+/// Side of the compensation capacitor from the follower's output to the bottom tap, in nm: 800 um2, about
+/// 1.2 pF, which holds the overshoot of a step under 3% with 4 pF of tail gates on the bottom tap.
+pub const MILLER_SIDE: i64 = 28_280;
 
 /// Space between the boxes of stacked blocks.
 const BLOCK_GAP: i64 = 2_000;
@@ -288,7 +289,9 @@ fn blocks() -> Result<Vec<Block>, String> {
         cascodes()?,
         core()?,
         gated_row("sense", (CORE_W, CORE_L), 2, "na", ("st", "vss"), "st")?,
-        gated_row("inject", (1_000, 1_000), 1, "st", ("pb", "na"), "pb")?,
+        // the injector pulls pb down to vss, so that vcas starts with the mirror; into na it could leave the
+        // cascodes off for 0.7 ms at slow_cold after a start from the zero state with vdd already up
+        gated_row("inject", (1_000, 1_000), 1, "st", ("pb", "vss"), "pb")?,
         mirror(
             "vcas",
             MosKind::HvNmos,
