@@ -1,4 +1,4 @@
-* bias cell as sized in the schematic study, with the same devices and nets as the drawn cell's build/lvs/bias.spice less its dummies and separators; the two give the same I_L and ladder span at tt, slow_cold and fast_hot
+* bias cell as first sized in the schematic study; the drawn cell's build/lvs/bias.spice adds dummies and separators, takes its injector to vss and not na, and has a 1.2 pF Miller capacitor in place of 0.6 pF, and its I_L and ladder span lie within 0.02% of these at tt, slow_cold and fast_hot
 .subckt bias top bottom vref vb vdd vss
 xm1 nac na vss vss sg13_hv_nmos w=40u l=2u ng=4
 xm2 nbc na ns vss sg13_hv_nmos w=320u l=2u ng=32
