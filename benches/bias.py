@@ -1,15 +1,13 @@
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import measure
-from channel import FAILURE, BenchError, base, elements, environment, nodes, subcircuit
+from channel import BenchError, base, elements, environment, nodes, run_deck, subcircuit
 
 PORTS = {
     "bias": ("top", "bottom", "vref", "vb", "vdd", "vss"),
@@ -194,7 +192,6 @@ class Bench:
 
     def simulate(self, name, circuit, control):
         """Runs one deck in the bench's folder and fails on any error line or exit code."""
-        deck = self.folder / f"{name}.sp"
         lines = [
             f"bias {name}",
             f".include {self.header}",
@@ -212,15 +209,7 @@ class Bench:
             ".end",
             "",
         ]
-        deck.write_text("\n".join(lines))
-        log = self.folder / f"{name}.log"
-        environ = dict(os.environ, PDK="ihp-sg13g2")
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT, env=environ)
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines() if FAILURE.search(line)]
-        if result.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {bad[0] if bad else 'see ' + str(log)}")
+        run_deck(self.folder, name, lines)
         return self.folder
 
     def circuit(self, supply=None):

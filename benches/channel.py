@@ -74,6 +74,20 @@ class BenchError(Exception):
     pass
 
 
+def run_deck(folder, name, lines):
+    """Writes a deck into folder and runs ngspice on it; any error line or exit code fails."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    log = folder / f"{name}.log"
+    environ = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, env=environ)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {bad[0] if bad else 'see ' + str(log)}")
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -293,7 +307,6 @@ class Bench:
     def simulate(self, name, circuit, control, law=False, netlists=None):
         """Runs one deck in the bench's folder and fails on any error line or exit code."""
         self.runs += 1
-        deck = self.folder / f"{name}.sp"
         cells = self.folder / "channel_law.spice"
         if law and not cells.exists():
             cells.write_text(law_netlist(self.cells))
@@ -316,15 +329,7 @@ class Bench:
             ".end",
             "",
         ]
-        deck.write_text("\n".join(lines))
-        log = self.folder / f"{name}.log"
-        environ = dict(os.environ, PDK="ihp-sg13g2")
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT, env=environ)
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines() if FAILURE.search(line)]
-        if result.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {bad[0] if bad else 'see ' + str(log)}")
+        run_deck(self.folder, name, lines)
         return self.folder
 
     def channel_circuit(self, source="vin vin 0 dc {vcm} ac 1", load="open", held=None):
