@@ -46,6 +46,7 @@ SETTLE_BAND = 0.02
 
 RAMP = 10e-6
 RAMP_STOP = 150e-6
+FAST_RAMP = 100e-9
 LONG_STOP = 100e-3
 LONG_STEP = 1e-6
 STARTUP_BAND = 0.01
@@ -71,6 +72,7 @@ VARIANTS = {
 # trapezoidal integration rings from point to point on the ladder's top, where only a current source and the
 # rppd meet, and moved i(vil) by 3% at 100 us after a 100 ns ramp at slow_cold
 GEAR = ".option method=gear"
+TRAPEZOIDAL = ".option method=trap"
 
 FAILURE = re.compile(r"(?i)\berror\b|no such (device|vector)|could not|singular matrix|timestep too small|aborted|fatal")
 
@@ -389,10 +391,10 @@ def zero_state(corner, card):
     return f"{card} " + " ".join(f"v({node})={value}" for node, value in levels.items())
 
 
-def transient(runner, name, lines, stop, step, extra=""):
+def transient(runner, name, lines, stop, step, extra="", method=GEAR):
     data = runner.folder / f"{name}.txt"
     control = [f"tran 20n {stop:.3e} 0 {step:.3e}{extra}", f"let i_ref = {CURRENTS['i_ref']}", f"wrdata {data.name} i(vil) i_ref v(xbias.st)"]
-    runner.run(name, lines + [GEAR, f".save i(vil) {CURRENTS['i_ref']} v(xbias.st)"], control)
+    runner.run(name, lines + [method, f".save i(vil) {CURRENTS['i_ref']} v(xbias.st)"], control)
     return measure.read_wrdata(data, ["time", "i(vil)", "i_ref", "v(xbias.st)"])
 
 
@@ -471,6 +473,14 @@ def study_startup(runner, corner_name, corner):
         held_lines = steady_lines + [zero_state(corner, ".ic")]
         figures += startup_figures("held", transient(runner, f"held_{name}_{corner_name}", held_lines, RAMP_STOP, 50e-9, " uic"), steady)
 
+        if name == "drawn":
+            fast_lines = header(corner) + testbench(netlist, f"vdd vdd 0 pwl(0 0 {FAST_RAMP:.3e} {corner['vdd']})")
+            for label, method in (("fast_ramp_gear", GEAR), ("fast_ramp_trap", TRAPEZOIDAL)):
+                wave = transient(runner, f"{label}_{corner_name}", fast_lines, RAMP_STOP, 50e-9, method=method)
+                late = wave["time"] >= 90e-6
+                swing = np.ptp(wave["i(vil)"][late]) / steady["i_l"] * 100
+                figures += startup_figures(label, wave, steady)[1:2] + [(f"{label}_swing_after_90us_pct", swing)]
+
         if name == "no_injector":
             figures += full_nodeset(runner, corner_name, ramp_lines, steady_lines, control, names, steady)
 
@@ -499,6 +509,19 @@ def step_response(time, deviation):
     return final, peak, overshoot, time[outside[-1] + 1] - time[0]
 
 
+def step_figures(wave):
+    time, tap = wave["time"], wave["tap"]
+    before = np.interp(STEP_START, time, tap)
+    on = (time >= STEP_START) & (time <= STEP_START + STEP_WIDTH)
+    off = time >= STEP_START + STEP_WIDTH
+    figures = [("tap_error_before_mv", before * 1e3)]
+    for edge, window in (("on", on), ("off", off)):
+        final, peak, overshoot, settle = step_response(time[window], tap[window] - before)
+        figures += [(f"{edge}_shift_uv", final * 1e6), (f"{edge}_peak_uv", peak * 1e6)]
+        figures += [(f"{edge}_overshoot_pct", overshoot), (f"{edge}_settle_us", settle * 1e6)]
+    return figures
+
+
 def study_step(runner, corner_name, corner):
     for name in ("no_cc", "drawn", "cc_1p2", "cc_2p4", "cc_4p8"):
         netlist = runner.netlist(name)
@@ -506,19 +529,13 @@ def study_step(runner, corner_name, corner):
             case = f"step_{name}_{load_name}_{corner_name}"
             lines = header(corner) + testbench(netlist, f"vdd vdd 0 {corner['vdd']}", tap_load=load)
             lines.append(f"istep 0 bottom pulse(0 {STEP_CURRENT:.3e} {STEP_START:.3e} 1n 1n {STEP_WIDTH:.3e} 1)")
-            lines += [GEAR, ".save v(bottom) v(vref)"]
-            data = runner.folder / f"{case}.txt"
-            runner.run(case, lines, [f"tran 1n {STEP_STOP:.3e} 0 {STEP_MAX:.3e}", "let tap = v(bottom) - v(vref)", f"wrdata {data.name} tap"])
-            wave = measure.read_wrdata(data, ["time", "tap"])
-            time, tap = wave["time"], wave["tap"]
-            before = np.interp(STEP_START, time, tap)
-            on = (time >= STEP_START) & (time <= STEP_START + STEP_WIDTH)
-            off = time >= STEP_START + STEP_WIDTH
-            figures = [("tap_error_before_mv", before * 1e3)]
-            for edge, window in (("on", on), ("off", off)):
-                final, peak, overshoot, settle = step_response(time[window], tap[window] - before)
-                figures += [(f"{edge}_shift_uv", final * 1e6), (f"{edge}_peak_uv", peak * 1e6)]
-                figures += [(f"{edge}_overshoot_pct", overshoot), (f"{edge}_settle_us", settle * 1e6)]
+            methods = [("", GEAR)] + ([("trap_", TRAPEZOIDAL)] if (name, load_name) == ("drawn", "4pf") else [])
+            figures = []
+            for prefix, method in methods:
+                data = runner.folder / f"{prefix}{case}.txt"
+                control = [f"tran 1n {STEP_STOP:.3e} 0 {STEP_MAX:.3e}", "let tap = v(bottom) - v(vref)", f"wrdata {data.name} tap"]
+                runner.run(f"{prefix}{case}", lines + [method, ".save v(bottom) v(vref)"], control)
+                figures += [(prefix + figure, value) for figure, value in step_figures(measure.read_wrdata(data, ["time", "tap"]))]
             report(f"{corner_name} {name} {load_name}", figures)
 
 
