@@ -257,7 +257,8 @@ class Bench:
             "let il = i(vil)",
             "wrdata ramp.txt il iref",
         ]
-        folder = self.simulate("startup", self.circuit(ramp), control)
+        # the trapezoidal rule rings on i(vil) at the current-fed top tap after a fast ramp, so Gear integrates
+        folder = self.simulate("startup", [*self.circuit(ramp), ".option method=gear"], control)
 
         state = zero_state(self.cells, self.vdd)
         nodeset = [".nodeset " + " ".join(f"{node}={volts:g}" for node, volts in state.items())]

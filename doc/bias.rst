@@ -721,7 +721,7 @@ value`` for each figure. ``PDK_ROOT`` must name the kits. Variants of the cell
 are built from the study netlist by edits of named devices, and each edit must
 hit exactly one device and node, or the study stops
 (``tests/python/test_bias_study.py``). Every figure above comes from commit
-d889f06, pinned with ``taskset -c 5,6`` on this machine.
+97e8310, pinned with ``taskset -c 5,6`` on this machine.
 
 .. list-table::
    :header-rows: 1
