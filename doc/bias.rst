@@ -59,7 +59,7 @@ b head to the next unit's a head. The Miller capacitor (28.28 by 28.28 um of
 cap_cmim, plate on bottom and top on g) closes the column. Each net that
 leaves a block runs on its Metal3 track to a Metal4 riser in a channel of 15
 risers on the left. The cell is 30,741 um2 (``signoff run
-signoff/array.toml`` at commit 5b5c4ef, figure bias.area_um2).
+signoff/array.toml`` at commit 2124a64, figure bias.area_um2).
 
 Circuit
 -------
@@ -601,7 +601,7 @@ error stays between 0.039 and 0.054 mV.
 Figures
 -------
 
-``signoff run signoff/array.toml`` at commit 5b5c4ef ran the bias and startup
+``signoff run signoff/array.toml`` at commit 2124a64 ran the bias and startup
 benches on the extracted cell (wire resistance and capacitance) with seven
 extracted ladder_segment cells as the ladder. It ended SIGNOFF OPEN, with only
 the rows that wait for the array open, and the fault removed_startup_injector
@@ -644,15 +644,15 @@ was caught on spec:bias_startup.
      - 0.055
    * - current_error_pct (row bias_startup, at most 1)
      - 0.00046
-     - 0.00132
-     - 0.00017
+     - 0.00072
+     - 0.00018
    * - supply current of the cell with the ladder (uA)
      - 0.891
      - 0.731
      - 1.166
 
 Both rows hold with more than 94% of their limit to spare. The worst start-up
-case is a current 100 us after the ramp, and the .op from the zero
+case is the reference current 100 us after the ramp, and the .op from the zero
 state lands on the steady values to within 2e-6 %. dV / VT is 0.3055 at tt,
 0.3046 at slow_cold and 0.3051 at fast_hot, so the step follows VT to within
 0.3% across the corners, and lies 2.9% above the hand value VT ln(8)/7.
@@ -668,7 +668,7 @@ Crossings of the corners
 ------------------------
 
 ``signoff sim signoff/crossings.toml bias`` and ``... startup`` at commit
-5b5c4ef ran both benches on the extracted cell at the five crossings of
+5b5c4ef, with the trapezoidal rule on the ramp before 2124a64 took Gear, ran both benches on the extracted cell at the five crossings of
 *Channel at the crossings of the corners*. Both rows hold at each.
 
 .. list-table::

@@ -91,7 +91,7 @@ Findings
      - major
      - Follower with a PMOS input pair and an NMOS sink output sized for I_L.
      - Row tap_follow on the extracted ``bias`` cell, run by the bias bench
-       of ``signoff run signoff/array.toml`` at commit 5b5c4ef: the bottom tap
+       of ``signoff run signoff/array.toml`` at commit 2124a64: the bottom tap
        lies 0.042, 0.036 and 0.055 mV from the replica's gate at tt, slow_cold
        and fast_hot, at 0.40, 0.48 and 0.27 V. The reader takes the magnitude
        (``test_tap_error_is_a_magnitude``). The small-step response of the
@@ -123,7 +123,7 @@ Findings
      - Start-up branch built from the primitives and turned off by the running
        current.
      - Row bias_startup on the extracted ``bias`` cell (the startup bench of
-       ``signoff run signoff/array.toml`` at commit 5b5c4ef, at most 0.0014%
+       ``signoff run signoff/array.toml`` at commit 2124a64, at most 0.0008%
        at the three corners), and the planted fault
        ``removed_startup_injector``, which the same run catches on
        spec:bias_startup. The readers are tested at 99.5 and 100.5 us
@@ -184,7 +184,7 @@ Findings
        I_L is twice the core current, so dV = VT ln(8)/7 by hand
        (``test_segment_step_against_the_ptat_hand_value``: 7.90 mV on the
        schematic at tt against 7.68 mV). The extracted bias cell gives 7.90,
-       7.17 and 9.42 mV at tt, slow_cold and fast_hot at commit 5b5c4ef, each
+       7.17 and 9.42 mV at tt, slow_cold and fast_hot at commit 2124a64, each
        in proportion to the corner's VT to within 0.3%. The ratio row waits
        for the array.
    * - 11
@@ -353,7 +353,7 @@ limits.
        their steady values 100 us after a ramp of vdd, and in a .op started
        from the zero state) and tap_follow (1 mV) in the array's limits.
      - Both rows are met on the extracted ``bias`` cell at tt, slow_cold and
-       fast_hot in ``signoff run signoff/array.toml`` (commit 5b5c4ef), as in
+       fast_hot in ``signoff run signoff/array.toml`` (commit 2124a64), as in
        findings 4 and 6, and at the crossings of the corners (the bias report).
 
 Fourth review
