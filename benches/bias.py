@@ -1,5 +1,4 @@
 import math
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from channel import BenchError, base, elements, environment, nodes, run_deck, subcircuit
+from channel import BenchError, base, elements, environment, nodes, run_deck, subcircuit, transistors_on
 
 PORTS = {
     "bias": ("top", "bottom", "vref", "vb", "vdd", "vss"),
@@ -51,17 +50,7 @@ def instance(text, cell, name, nets):
 
 def nmos_on(text, drain, gate, source):
     """Names of the bias cell's NMOS whose drain, gate and source nets match the patterns, pieces included."""
-    _, lines = subcircuit(text, "bias")
-    names = []
-    for words in elements(lines):
-        if words[0][0] in "Xx" and len(words) >= 6 and "nmos" in words[5].lower():
-            terminals = [base(node) for node in words[1:4]]
-            # an extracted device may name its drain and source either way round
-            for order in (terminals, terminals[::-1]):
-                if all(re.fullmatch(pattern, net) for pattern, net in zip((drain, gate, source), order)):
-                    names.append(words[0].lower())
-                    break
-    return names
+    return transistors_on(text, drain, gate, source, cell="bias", model="nmos")
 
 
 def zero_state(text, vdd):

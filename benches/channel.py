@@ -201,12 +201,12 @@ def device_fingers(text, device):
     return names
 
 
-def transistors_on(text, drain, gate, source):
-    """Names of the channel's transistors whose drain, gate and source nets match the patterns, pieces included."""
-    _, lines = subcircuit(text, "channel")
+def transistors_on(text, drain, gate, source, cell="channel", model="mos"):
+    """Names of a cell's transistors whose drain, gate and source nets match the patterns, pieces included."""
+    _, lines = subcircuit(text, cell)
     names = []
     for words in elements(lines):
-        if words[0][0] in "Xx" and len(words) >= 6 and "mos" in words[5].lower():
+        if words[0][0] in "Xx" and len(words) >= 6 and model in words[5].lower():
             terminals = [base(node) for node in words[1:4]]
             # an extracted device may name its drain and source either way round
             for order in (terminals, terminals[::-1]):
