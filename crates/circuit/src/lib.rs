@@ -1,4 +1,4 @@
 pub mod netlist;
 pub mod writers;
 
-pub use netlist::{Capacitor, Circuit, Device, MosKind, Resistor};
+pub use netlist::{Capacitor, Circuit, Device, Instance, MosKind, Resistor};

@@ -84,6 +84,14 @@ impl Resistor {
     }
 }
 
+/// One instance of another circuit: its name and the nets on the other circuit's ports, in their order.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Circuit {
     pub name: String,
@@ -91,6 +99,9 @@ pub struct Circuit {
     pub devices: Vec<Device>,
     pub capacitors: Vec<Capacitor>,
     pub resistors: Vec<Resistor>,
+    pub instances: Vec<Instance>,
+    /// The circuits that the instances name, each once.
+    pub children: Vec<Circuit>,
 }
 
 impl Circuit {
@@ -114,6 +125,78 @@ impl Circuit {
             .flat_map(|d| d.nets())
             .chain(self.capacitors.iter().flat_map(|c| c.nets()))
             .chain(self.resistors.iter().flat_map(|r| r.nets()))
+            .chain(
+                self.instances
+                    .iter()
+                    .flat_map(|i| i.nets.iter().map(|n| n.as_str())),
+            )
+    }
+
+    /// The circuit that an instance names.
+    pub fn child(&self, cell: &str) -> Option<&Circuit> {
+        self.children.iter().find(|c| c.name == cell)
+    }
+
+    /// The same circuit with every instance replaced by its devices. A device or inner net of an instance
+    /// takes the instance's name and an underscore before its own, as an extracted netlist names it.
+    pub fn flatten(&self) -> Result<Circuit, String> {
+        let mut flat = Circuit {
+            name: self.name.clone(),
+            ports: self.ports.clone(),
+            devices: self.devices.clone(),
+            capacitors: self.capacitors.clone(),
+            resistors: self.resistors.clone(),
+            ..Default::default()
+        };
+        for instance in &self.instances {
+            let child = self
+                .child(&instance.cell)
+                .ok_or_else(|| format!("{}: no circuit {}", self.name, instance.cell))?
+                .flatten()?;
+            if child.ports.len() != instance.nets.len() {
+                return Err(format!(
+                    "{}: instance {} gives {} nets to the {} ports of {}",
+                    self.name,
+                    instance.name,
+                    instance.nets.len(),
+                    child.ports.len(),
+                    child.name
+                ));
+            }
+            let net = |inner: &str| match child.ports.iter().position(|p| p == inner) {
+                Some(k) => instance.nets[k].clone(),
+                None => format!("{}_{inner}", instance.name),
+            };
+            let name = |inner: &str| format!("{}_{inner}", instance.name);
+            for d in &child.devices {
+                flat.devices.push(Device {
+                    name: name(&d.name),
+                    drain: net(&d.drain),
+                    gate: net(&d.gate),
+                    source: net(&d.source),
+                    body: net(&d.body),
+                    ..d.clone()
+                });
+            }
+            for c in &child.capacitors {
+                flat.capacitors.push(Capacitor {
+                    name: name(&c.name),
+                    plus: net(&c.plus),
+                    minus: net(&c.minus),
+                    ..c.clone()
+                });
+            }
+            for r in &child.resistors {
+                flat.resistors.push(Resistor {
+                    name: name(&r.name),
+                    a: net(&r.a),
+                    b: net(&r.b),
+                    body: net(&r.body),
+                    ..r.clone()
+                });
+            }
+        }
+        Ok(flat)
     }
 
     /// Refuses a description that no writer should turn into a netlist.
@@ -124,8 +207,22 @@ impl Circuit {
         if self.ports.is_empty() {
             return Err(format!("{} has no ports", self.name));
         }
-        if self.devices.is_empty() && self.capacitors.is_empty() && self.resistors.is_empty() {
+        if self.devices.is_empty()
+            && self.capacitors.is_empty()
+            && self.resistors.is_empty()
+            && self.instances.is_empty()
+        {
             return Err(format!("{} has no devices", self.name));
+        }
+        let mut defined = BTreeSet::new();
+        for child in &self.children {
+            child.validate()?;
+            if child.name == self.name || !defined.insert(&child.name) {
+                return Err(format!(
+                    "{}: circuit {} is defined twice",
+                    self.name, child.name
+                ));
+            }
         }
         let mut seen = BTreeSet::new();
         for port in &self.ports {
@@ -206,6 +303,36 @@ impl Circuit {
                 return Err(format!(
                     "{}: device {} width {} nm does not split into {} equal fingers",
                     self.name, d.name, d.w, d.fingers
+                ));
+            }
+        }
+        for i in &self.instances {
+            if !is_name(&i.name) || !names.insert(&i.name) {
+                return Err(format!(
+                    "{}: instance name '{}' is garbled or repeated",
+                    self.name, i.name
+                ));
+            }
+            let child = self.child(&i.cell).ok_or_else(|| {
+                format!(
+                    "{}: instance {} names {}, which is not defined",
+                    self.name, i.name, i.cell
+                )
+            })?;
+            if child.ports.len() != i.nets.len() {
+                return Err(format!(
+                    "{}: instance {} gives {} nets to the {} ports of {}",
+                    self.name,
+                    i.name,
+                    i.nets.len(),
+                    child.ports.len(),
+                    child.name
+                ));
+            }
+            if let Some(net) = i.nets.iter().find(|n| !is_name(n)) {
+                return Err(format!(
+                    "{}: instance {} has a garbled net '{net}'",
+                    self.name, i.name
                 ));
             }
         }

@@ -43,11 +43,32 @@ fn passives(circuit: &Circuit, out: &mut String) {
     }
 }
 
-/// The simulation netlist: one kit subcircuit per device, with its finger count.
-pub fn ngspice(circuit: &Circuit) -> Result<String, String> {
-    circuit.validate()?;
-    let mut out = format!("* {} for ngspice, written by olobank\n", circuit.name);
-    header(circuit, &mut out);
+/// Instances of the circuit's own subcircuits, written out one by one, never with m=.
+fn instances(circuit: &Circuit, out: &mut String) {
+    for i in &circuit.instances {
+        writeln!(out, "X{} {} {}", i.name, i.nets.join(" "), i.cell).unwrap();
+    }
+}
+
+/// Each subcircuit that the circuit instantiates, below it first, each once.
+fn definitions<'a>(
+    circuit: &'a Circuit,
+    done: &mut Vec<&'a str>,
+    write: &dyn Fn(&Circuit, &mut String),
+    out: &mut String,
+) {
+    for child in &circuit.children {
+        if done.contains(&child.name.as_str()) {
+            continue;
+        }
+        definitions(child, done, write, out);
+        done.push(&child.name);
+        write(child, out);
+    }
+}
+
+fn ngspice_body(circuit: &Circuit, out: &mut String) {
+    header(circuit, out);
     for d in &circuit.devices {
         writeln!(
             out,
@@ -64,16 +85,13 @@ pub fn ngspice(circuit: &Circuit) -> Result<String, String> {
         )
         .unwrap();
     }
-    passives(circuit, &mut out);
+    passives(circuit, out);
+    instances(circuit, out);
     out.push_str(".ends\n");
-    Ok(out)
 }
 
-/// The LVS netlist: one device per drawn finger, as the layout extracts it.
-pub fn lvs(circuit: &Circuit) -> Result<String, String> {
-    circuit.validate()?;
-    let mut out = format!("* {} for LVS, written by olobank\n", circuit.name);
-    header(circuit, &mut out);
+fn lvs_body(circuit: &Circuit, out: &mut String) {
+    header(circuit, out);
     for d in &circuit.devices {
         let finger = d.w / d.fingers as i64;
         for n in 0..d.fingers {
@@ -93,8 +111,28 @@ pub fn lvs(circuit: &Circuit) -> Result<String, String> {
             .unwrap();
         }
     }
-    passives(circuit, &mut out);
+    passives(circuit, out);
+    instances(circuit, out);
     out.push_str(".ends\n");
+}
+
+/// The simulation netlist: one kit subcircuit per device, with its finger count, and the subcircuits that
+/// the circuit instantiates before it.
+pub fn ngspice(circuit: &Circuit) -> Result<String, String> {
+    circuit.validate()?;
+    let mut out = format!("* {} for ngspice, written by olobank\n", circuit.name);
+    definitions(circuit, &mut vec![], &ngspice_body, &mut out);
+    ngspice_body(circuit, &mut out);
+    Ok(out)
+}
+
+/// The LVS netlist: one device per drawn finger, as the layout extracts it, and the subcircuits that the
+/// circuit instantiates before it.
+pub fn lvs(circuit: &Circuit) -> Result<String, String> {
+    circuit.validate()?;
+    let mut out = format!("* {} for LVS, written by olobank\n", circuit.name);
+    definitions(circuit, &mut vec![], &lvs_body, &mut out);
+    lvs_body(circuit, &mut out);
     Ok(out)
 }
 
