@@ -2,9 +2,11 @@ use std::path::Path;
 
 use chrono::NaiveDate;
 use gds21::{
-    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct,
+    GdsStructRef, GdsTextElem, GdsUnits,
 };
 
+use crate::assembly::Assembly;
 use crate::cell::Layout;
 use crate::layers::{DRAWING, TEXT};
 
@@ -57,6 +59,45 @@ pub fn library(name: &str, layouts: &[&Layout]) -> Result<GdsLibrary, String> {
     Ok(lib)
 }
 
+/// A library for an assembly: one structure for each sub-cell, named after the top cell and the sub-cell and
+/// without the sub-cell's labels, and the top structure with its shapes, labels and references.
+pub fn hierarchy(assembly: &Assembly) -> Result<GdsLibrary, String> {
+    let top = &assembly.top.name;
+    let subcells: Vec<Layout> = assembly
+        .cells
+        .iter()
+        .map(|c| Layout {
+            name: format!("{top}_{}", c.name),
+            shapes: c.shapes.clone(),
+            labels: vec![],
+        })
+        .collect();
+    let mut layouts: Vec<&Layout> = subcells.iter().collect();
+    layouts.push(&assembly.top);
+    let mut lib = library(top, &layouts)?;
+    let structure = lib.structs.last_mut().ok_or("no top structure")?;
+    for placement in &assembly.placements {
+        let cell = subcells
+            .get(placement.cell)
+            .ok_or_else(|| format!("{top}: a placement names a cell that is not there"))?;
+        // a reflection about the x axis turned by 180 degrees mirrors about the y axis
+        let strans = placement.mirror_x.then_some(GdsStrans {
+            reflected: true,
+            abs_mag: false,
+            abs_angle: false,
+            mag: None,
+            angle: Some(180.0),
+        });
+        structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: cell.name.clone(),
+            xy: GdsPoint::new(coordinate(placement.x)?, coordinate(placement.y)?),
+            strans,
+            ..Default::default()
+        }));
+    }
+    Ok(lib)
+}
+
 fn coordinate(value: i64) -> Result<i32, String> {
     i32::try_from(value).map_err(|_| format!("coordinate {value} nm does not fit a GDS record"))
 }
@@ -65,4 +106,13 @@ pub fn write(path: &Path, layout: &Layout) -> Result<(), String> {
     let lib = library(&layout.name, &[layout])?;
     lib.save(path)
         .map_err(|e| format!("cannot write {}: {e:?}", path.display()))
+}
+
+/// The bytes of a library as a GDS file.
+pub fn encode(library: &GdsLibrary) -> Result<Vec<u8>, String> {
+    let mut bytes = vec![];
+    library
+        .write(&mut bytes)
+        .map_err(|e| format!("{}: cannot encode GDS: {e:?}", library.name))?;
+    Ok(bytes)
 }

@@ -1,3 +1,4 @@
+pub mod assembly;
 pub mod cell;
 pub mod gds;
 pub mod geom;
@@ -5,6 +6,7 @@ pub mod layers;
 pub mod lef;
 pub mod rules;
 
+pub use assembly::{Assembly, Placement};
 pub use cell::{Label, Layout};
 pub use geom::{nm, snap_up, um, Rect};
 pub use layers::Layer;

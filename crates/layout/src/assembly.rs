@@ -1,0 +1,149 @@
+use crate::cell::Layout;
+use crate::geom::Rect;
+
+/// One copy of a sub-cell: mirrored about its own y axis (x to -x) when asked, then moved by (x, y).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Placement {
+    /// index into the assembly's cells
+    pub cell: usize,
+    pub x: i64,
+    pub y: i64,
+    pub mirror_x: bool,
+}
+
+impl Placement {
+    /// A box of the sub-cell where this copy puts it.
+    pub fn apply(&self, r: &Rect) -> Rect {
+        if self.mirror_x {
+            Rect::new(self.x - r.x1, self.y + r.y0, self.x - r.x0, self.y + r.y1)
+        } else {
+            r.shift(self.x, self.y)
+        }
+    }
+}
+
+/// A cell built from copies of other cells and its own shapes, written to GDS as a hierarchy. The
+/// sub-cells' labels stay out of it: only the top cell's labels name nets.
+#[derive(Clone, Debug, Default)]
+pub struct Assembly {
+    pub top: Layout,
+    pub cells: Vec<Layout>,
+    pub placements: Vec<Placement>,
+}
+
+impl Assembly {
+    /// The box of one placed copy.
+    pub fn placed_box(&self, placement: &Placement) -> Option<Rect> {
+        self.cells
+            .get(placement.cell)?
+            .bbox()
+            .map(|b| placement.apply(&b))
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.placements
+            .iter()
+            .filter_map(|p| self.placed_box(p))
+            .chain(self.top.bbox())
+            .reduce(|a, b| a.union(&b))
+    }
+
+    /// Every shape of every copy and of the top cell in one flat layout, with the top cell's labels.
+    pub fn flatten(&self) -> Result<Layout, String> {
+        let mut flat = Layout::new(self.top.name.clone());
+        for placement in &self.placements {
+            let cell = self.cells.get(placement.cell).ok_or_else(|| {
+                format!(
+                    "{}: a placement names cell {} of {}",
+                    self.top.name,
+                    placement.cell,
+                    self.cells.len()
+                )
+            })?;
+            flat.shapes.extend(
+                cell.shapes
+                    .iter()
+                    .map(|(layer, r)| (*layer, placement.apply(r))),
+            );
+        }
+        flat.shapes.extend(self.top.shapes.iter().cloned());
+        flat.labels = self.top.labels.clone();
+        Ok(flat)
+    }
+
+    /// The same assembly moved so that its box starts at the origin.
+    pub fn at_origin(&self) -> Assembly {
+        let (x, y) = self.bbox().map_or((0, 0), |b| (b.x0, b.y0));
+        let mut top = Layout::new(self.top.name.clone());
+        top.place(&self.top, -x, -y);
+        Assembly {
+            top,
+            cells: self.cells.clone(),
+            placements: self
+                .placements
+                .iter()
+                .map(|p| Placement {
+                    x: p.x - x,
+                    y: p.y - y,
+                    ..*p
+                })
+                .collect(),
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layers::Layer;
+
+    #[test]
+    fn a_mirrored_copy_turns_about_its_own_y_axis_and_keeps_only_top_labels() {
+        let mut cell = Layout::new("unit");
+        cell.add(Layer::Metal1, Rect::new(0, 0, 1000, 200));
+        cell.add(Layer::Metal2, Rect::new(800, 0, 1000, 500));
+        cell.label(Layer::Metal1, "inner", &Rect::new(0, 0, 1000, 200));
+        let mut top = Layout::new("top");
+        top.label(Layer::Metal2, "a", &Rect::new(0, 0, 10, 10));
+        let assembly = Assembly {
+            top,
+            cells: vec![cell],
+            placements: vec![
+                Placement {
+                    cell: 0,
+                    x: 0,
+                    y: 0,
+                    mirror_x: false,
+                },
+                Placement {
+                    cell: 0,
+                    x: 3000,
+                    y: 100,
+                    mirror_x: true,
+                },
+            ],
+        };
+        let flat = assembly.flatten().unwrap();
+        let metal2: Vec<Rect> = flat.on(Layer::Metal2).copied().collect();
+        // the mirrored copy spans 2000 to 3000, with its Metal2 at its left end
+        assert_eq!(
+            metal2,
+            vec![
+                Rect::new(800, 0, 1000, 500),
+                Rect::new(2000, 100, 2200, 600)
+            ]
+        );
+        assert_eq!(assembly.bbox(), Some(Rect::new(0, 0, 3000, 600)));
+        assert_eq!(flat.labels.len(), 1);
+        let bad = Assembly {
+            placements: vec![Placement {
+                cell: 1,
+                x: 0,
+                y: 0,
+                mirror_x: false,
+            }],
+            ..assembly.clone()
+        };
+        assert!(bad.flatten().is_err());
+    }
+}
