@@ -67,6 +67,10 @@ pub fn channel(sizes: &Sizes) -> Result<Circuit, String> {
 pub const STRAP: i64 = 600;
 pub const STRAP_PITCH: i64 = 1200;
 
+/// Length of the straps past every other shape at each side, so that channels abut on their straps alone and
+/// the cap arrays of neighbours keep TM1.b (1.64 um) between them.
+pub const EDGE: i64 = 1_000;
+
 /// Straps under the tail bank, from the bottom edge up, above the row of the vf tap.
 pub const LOW_STRAPS: [&str; 4] = ["vss", "vb", "vin", "vcm"];
 
@@ -376,9 +380,9 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     let mut terminals: Vec<Terminal> = vec![];
     let strap = |index: usize| {
         Rect::new(
-            0,
+            -EDGE,
             index as i64 * STRAP_PITCH,
-            width,
+            width + EDGE,
             index as i64 * STRAP_PITCH + STRAP,
         )
     };
@@ -391,7 +395,7 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     let vdd_y = gm2.load.ring.outer.y1 + (VDD_GAP - STRAP) / 2;
     terminals.push(Terminal {
         net: "vdd".into(),
-        rect: Rect::new(0, vdd_y, width, vdd_y + STRAP),
+        rect: Rect::new(-EDGE, vdd_y, width + EDGE, vdd_y + STRAP),
     });
     for t in &terminals {
         layout.add(Layer::Metal3, t.rect);
@@ -502,8 +506,8 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
         }
         Ok(found)
     };
-    let everywhere = Rect::new(0, 0, width, cap_at.1 + cap_box.y1);
-    let strap_of = |net: &str| find(net, &Rect::new(0, 0, width, floor));
+    let everywhere = Rect::new(-EDGE, 0, width + EDGE, cap_at.1 + cap_box.y1);
+    let strap_of = |net: &str| find(net, &Rect::new(-EDGE, 0, width + EDGE, floor));
     let in_bank = |net: &str| find(net, &bank_ring);
     let in_unit = |unit: &Unit, net: &str| find(net, &unit.pair.ring.outer);
     let columns = |from: i64, count: usize| {
@@ -603,7 +607,7 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
             concat(vec![
                 find("vdd", &everywhere)?
                     .into_iter()
-                    .filter(|r| r.width() == width)
+                    .filter(|r| r.width() == width + 2 * EDGE)
                     .collect(),
                 find("vdd", &follower.ring.outer)?,
             ]),
@@ -677,7 +681,7 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
             "out" => follower_out,
             _ => terminals
                 .iter()
-                .find(|t| t.net == port && t.rect.width() == width)
+                .find(|t| t.net == port && t.rect.width() == width + 2 * EDGE)
                 .map(|t| t.rect),
         };
         let rect = rect.ok_or(format!(
