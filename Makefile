@@ -15,7 +15,8 @@ endif
 OLOBANK := target/release/olobank
 CELLS := hv_nmos hv_pmos mirror pair replica ota cap_array tail_bank ladder_segment channel bias
 # the cells of each sign-off configuration
-ARRAY_CELLS := bias ladder_segment
+ARRAYS := array4 array8 array10
+ARRAY_CELLS := bias ladder_segment $(ARRAYS)
 CHANNEL_CELLS := $(filter-out bias,$(CELLS))
 # cells with transistors, each of which must sit in a guard ring
 TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel bias
@@ -30,7 +31,7 @@ $(OLOBANK): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Car
 	$(CARGO) build --release --locked -p olobank
 
 views: $(OLOBANK)
-	$(OLOBANK) views --out build $(CELLS) > /dev/null
+	$(OLOBANK) views --out build $(CELLS) $(ARRAYS) > /dev/null
 
 gds netlists: views
 

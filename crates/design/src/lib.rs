@@ -7,6 +7,7 @@ use primitives::ladder::ladder_segment;
 use primitives::tail_bank::{channel_plan, tail_bank};
 pub use primitives::Cell;
 
+pub mod array;
 pub mod bias;
 pub mod channel;
 pub mod ota;

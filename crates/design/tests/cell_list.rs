@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use design::array::SIGNED;
 use design::{build, Sizes, NAMES};
 
 fn project_file(name: &str) -> String {
@@ -52,13 +53,20 @@ fn signoff_cells(config: &str) -> Result<Vec<String>, String> {
 
 #[test]
 fn makefile_and_signoff_list_the_generator_cells() {
-    let names: Vec<String> = NAMES.map(String::from).to_vec();
+    let mut names: Vec<String> = NAMES.map(String::from).to_vec();
     assert_eq!(
         make_list(&project_file("Makefile"), "CELLS").unwrap(),
         names
     );
+    let arrays: Vec<String> = SIGNED.iter().map(|n| format!("array{n}")).collect();
+    assert_eq!(
+        make_list(&project_file("Makefile"), "ARRAYS").unwrap(),
+        arrays
+    );
+    names.extend(arrays);
 
-    // every cell is signed off in one configuration or both, and none is listed that the generator lacks
+    // every cell and array is signed off in one configuration or both, and none is listed that the generator
+    // lacks
     let mut signed: Vec<String> = vec![];
     for config in ["signoff/channel.toml", "signoff/array.toml"] {
         for cell in signoff_cells(&project_file(config)).unwrap() {

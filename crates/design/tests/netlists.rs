@@ -141,3 +141,55 @@ fn single_devices_keep_drain_and_source_on_their_ports() {
         assert_eq!(d.nets(), ["d", "g", "s", body], "{name}");
     }
 }
+
+#[test]
+fn an_array_writes_each_subcircuit_once_before_it_and_flattens_to_its_cells() {
+    let array = design::array::array(3, &Sizes::default()).unwrap();
+    let text = ngspice(&array.circuit).unwrap();
+    let defined: Vec<&str> = text
+        .lines()
+        .filter_map(|l| l.strip_prefix(".subckt "))
+        .map(|l| l.split_whitespace().next().unwrap())
+        .collect();
+    assert_eq!(defined, ["channel", "ladder_segment", "bias", "array3"]);
+    assert!(text.contains("Xs1 tap1 trim_top vss ladder_segment\n"));
+    assert!(text.contains("Xc0 vin out0 vcm trim_bottom vb vdd vss channel\n"));
+
+    // the flat circuit holds every device of every instance, with its inner nets named after the instance
+    let flat = array.circuit.flatten().unwrap();
+    let count = |name: &str| {
+        build(name, &Sizes::default())
+            .unwrap()
+            .circuit
+            .devices
+            .len()
+    };
+    assert_eq!(flat.devices.len(), 3 * count("channel") + count("bias"));
+    assert_eq!(flat.resistors.len(), 2 + design::bias::PTAT_SEGMENTS);
+    assert!(flat
+        .devices
+        .iter()
+        .any(|d| d.gate == "trim_top" && d.drain == "c2_t1"));
+    let simulated = read_back(&ngspice(&flat).unwrap()).unwrap();
+    let compared = read_back(&lvs(&flat).unwrap()).unwrap();
+    assert_eq!(simulated, compared);
+}
+
+#[test]
+fn an_instance_of_an_undefined_or_mismatched_circuit_is_refused() {
+    let array = design::array::array(2, &Sizes::default()).unwrap();
+    let mut unknown = array.circuit.clone();
+    unknown.instances[0].cell = "nocell".into();
+    assert!(unknown.validate().unwrap_err().contains("not defined"));
+    let mut short = array.circuit.clone();
+    short.instances[1].nets.pop();
+    assert!(short.validate().unwrap_err().contains("nets to the"));
+    let mut twice = array.circuit.clone();
+    let first = twice.children[0].clone();
+    twice.children.push(first);
+    assert!(twice.validate().unwrap_err().contains("defined twice"));
+    let mut garbled = array.circuit.clone();
+    garbled.instances[0].nets[0] = "v in".into();
+    assert!(garbled.validate().unwrap_err().contains("garbled net"));
+    assert!(ngspice(&short).is_err() && lvs(&short).is_err());
+}

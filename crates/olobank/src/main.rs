@@ -1,22 +1,29 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use design::array::{array, channels_of, MAX_CHANNELS, MIN_CHANNELS, SIGNED};
 use design::{build, Sizes, NAMES};
 use olobank::area::{compare, reported_area};
 use olobank::op::{corner, predict_q, run as run_op};
-use olobank::views::write_all;
+use olobank::views::{write_all, Design};
 use olobank::KIT;
 
-const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=VALUE ...] [CELL ...]
+const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=VALUE ...] [CELL ... | arrayN ...]
        olobank area REPORT CELL ...
        olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D (each --gm once for each half)
        olobank op [--limits FILE] [--corner NAME] [--vcm V] [--cap F] [--out DIR] CURRENT ...
-cells: {cells} (default: all)
+cells: {cells} (default: all, and the arrays {arrays})
+arrays: arrayN, N channels from {min} to {max}
 sizes (um): pair_w pair_l mirror_w mirror_l tail_w tail_l cap_unit segment_w segment_l follower_w follower_l
 counts: pair_fingers tail_units (units on each of gm1 and gm4: 1 or even)";
 
 fn usage() -> String {
-    USAGE.replace("{cells}", &NAMES.join(" "))
+    let arrays: Vec<String> = SIGNED.iter().map(|n| format!("array{n}")).collect();
+    USAGE
+        .replace("{cells}", &NAMES.join(" "))
+        .replace("{arrays}", &arrays.join(" "))
+        .replace("{min}", &MIN_CHANNELS.to_string())
+        .replace("{max}", &MAX_CHANNELS.to_string())
 }
 
 fn main() -> ExitCode {
@@ -53,11 +60,11 @@ fn area(args: &[String]) -> Result<Vec<PathBuf>, String> {
         return Err(format!("name the cells to compare\n{}", usage()));
     }
     for name in names {
-        let cell = build(name, &Sizes::default())?;
-        let bbox = cell
-            .layout
-            .bbox()
-            .ok_or_else(|| format!("{name} is empty"))?;
+        let bbox = match channels_of(name) {
+            Some(n) => array(n?, &Sizes::default())?.assembly.bbox(),
+            None => build(name, &Sizes::default())?.layout.bbox(),
+        }
+        .ok_or_else(|| format!("{name} is empty"))?;
         let drawn = bbox.area() as f64 / 1e6;
         let reported = reported_area(std::path::Path::new(report), name)?;
         let difference = compare(drawn, reported).map_err(|e| format!("{name}: {e}"))?;
@@ -225,12 +232,17 @@ fn views(rest: &[String]) -> Result<Vec<PathBuf>, String> {
     }
     if names.is_empty() {
         names = NAMES.iter().map(|n| n.to_string()).collect();
+        names.extend(SIGNED.iter().map(|n| format!("array{n}")));
     }
-    let cells = names
+    // every design is built before anything is written, so that a refused name leaves no file
+    let designs = names
         .iter()
-        .map(|n| build(n, &sizes))
-        .collect::<Result<Vec<_>, _>>()?;
-    write_all(&out, &cells)
+        .map(|name| match channels_of(name) {
+            Some(n) => Ok(Design::Array(array(n?, &sizes)?)),
+            None => build(name, &sizes).map(Design::Cell),
+        })
+        .collect::<Result<Vec<_>, String>>()?;
+    write_all(&out, &designs)
 }
 
 fn set(sizes: &mut Sizes, assignment: &str) -> Result<(), String> {

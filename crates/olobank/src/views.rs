@@ -1,7 +1,9 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use design::array::Array;
 use design::Cell;
+use layout::Layout;
 
 /// The files of one cell's views, relative to the build folder.
 pub fn paths(out: &Path, name: &str) -> [PathBuf; 4] {
@@ -13,28 +15,57 @@ pub fn paths(out: &Path, name: &str) -> [PathBuf; 4] {
     ]
 }
 
-/// Writes every view of the cells, each through a temporary file, so that a failure leaves no partial file.
-pub fn write_all(out: &Path, cells: &[Cell]) -> Result<Vec<PathBuf>, String> {
+/// A cell or an array, ready for its views.
+pub enum Design {
+    Cell(Cell),
+    Array(Array),
+}
+
+impl Design {
+    pub fn name(&self) -> &str {
+        match self {
+            Design::Cell(c) => &c.circuit.name,
+            Design::Array(a) => &a.circuit.name,
+        }
+    }
+}
+
+/// The four views of one design, as bytes: GDS, ngspice netlist, LVS netlist and LEF.
+pub fn render(design: &Design) -> Result<[Vec<u8>; 4], String> {
+    let name = design.name().to_string();
+    let (gds, flat, circuit): (Vec<u8>, Layout, &circuit::Circuit) = match design {
+        Design::Cell(cell) => (
+            layout::gds::encode(&layout::gds::library(&name, &[&cell.layout])?)?,
+            cell.layout.clone(),
+            &cell.circuit,
+        ),
+        Design::Array(array) => (
+            layout::gds::encode(&layout::gds::hierarchy(&array.assembly)?)?,
+            array.assembly.flatten()?,
+            &array.circuit,
+        ),
+    };
+    let abstract_view = layout::lef::abstract_of(&flat, &circuit.ports, &["vdd"], &["vss"])?;
+    let lef = abstract_view
+        .to_string()
+        .map_err(|e| format!("{name}: cannot write LEF: {e:?}"))?;
+    Ok([
+        gds,
+        circuit::writers::ngspice(circuit)?.into_bytes(),
+        circuit::writers::lvs(circuit)?.into_bytes(),
+        lef.into_bytes(),
+    ])
+}
+
+/// Writes every view of the designs, each through a temporary file, once all of them are rendered, so that
+/// a failure leaves no partial file and a refused design leaves nothing written.
+pub fn write_all(out: &Path, designs: &[Design]) -> Result<Vec<PathBuf>, String> {
     let mut staged = vec![];
-    for cell in cells {
-        let [gds, spice, lvs, lef] = paths(out, &cell.layout.name);
-        let library = layout::gds::library(&cell.layout.name, &[&cell.layout])?;
-        let mut bytes = vec![];
-        library
-            .write(&mut bytes)
-            .map_err(|e| format!("{}: cannot encode GDS: {e:?}", cell.layout.name))?;
-        staged.push((gds, bytes));
-        staged.push((
-            spice,
-            circuit::writers::ngspice(&cell.circuit)?.into_bytes(),
-        ));
-        staged.push((lvs, circuit::writers::lvs(&cell.circuit)?.into_bytes()));
-        let abstract_view =
-            layout::lef::abstract_of(&cell.layout, &cell.circuit.ports, &["vdd"], &["vss"])?;
-        let text = abstract_view
-            .to_string()
-            .map_err(|e| format!("{}: cannot write LEF: {e:?}", cell.layout.name))?;
-        staged.push((lef, text.into_bytes()));
+    for design in designs {
+        let files = paths(out, design.name());
+        for (path, bytes) in files.into_iter().zip(render(design)?) {
+            staged.push((path, bytes));
+        }
     }
     let mut written = vec![];
     for (path, bytes) in &staged {

@@ -42,8 +42,8 @@ fn every_view_of_every_cell_is_written() {
     let out = folder("all");
     let (ok, stderr) = run(&[], &out);
     assert!(ok, "{stderr}");
-    // four views of eleven drawn cells
-    assert_eq!(files_under(&out), 44);
+    // four views of eleven drawn cells and three arrays
+    assert_eq!(files_under(&out), 56);
     for name in [
         "ota",
         "replica",
@@ -52,6 +52,9 @@ fn every_view_of_every_cell_is_written() {
         "ladder_segment",
         "channel",
         "bias",
+        "array4",
+        "array8",
+        "array10",
     ] {
         assert!(out.join("gds").join(format!("{name}.gds")).exists());
         assert!(out.join("lef").join(format!("{name}.lef")).exists());
@@ -104,6 +107,60 @@ fn bad_input_writes_nothing_and_says_why() {
         );
         assert_eq!(files_under(&out), 0, "{args:?} left files behind");
     }
+}
+
+#[test]
+fn arrays_past_the_limits_or_garbled_are_refused_with_nothing_written() {
+    let cases: [(&[&str], &str); 7] = [
+        (&["array1"], "1 channels is outside 2 to 64"),
+        (&["array65"], "65 channels is outside 2 to 64"),
+        (&["arrayx"], "is no array"),
+        (&["array"], "is no array"),
+        (&["array08"], "is no array"),
+        // a good cell before the refused array is not written either
+        (&["channel", "array65"], "outside 2 to 64"),
+        (&["array4", "array3x"], "is no array"),
+    ];
+    for (args, says) in cases {
+        let out = folder("array");
+        let output = Command::new(env!("CARGO_BIN_EXE_olobank"))
+            .arg("views")
+            .arg("--out")
+            .arg(&out)
+            .args(args)
+            .output()
+            .unwrap();
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{args:?}: {stderr}");
+        assert!(
+            stderr.contains(says),
+            "{args:?}: '{stderr}' does not say {says}"
+        );
+        assert_eq!(files_under(&out), 0, "{args:?} left files behind");
+    }
+}
+
+#[test]
+fn arrays_at_the_limits_are_written_with_every_view() {
+    let out = folder("array_edge");
+    let (ok, stderr) = run(&["array2", "array64"], &out);
+    assert!(ok, "{stderr}");
+    assert_eq!(files_under(&out), 8);
+    let netlist = std::fs::read_to_string(out.join("spice").join("array64.spice")).unwrap();
+    // 64 channels, 63 segments and the bias cell, each written out as its own instance
+    let of = |cell: &str| {
+        netlist
+            .lines()
+            .filter(|l| l.starts_with('X') && l.split_whitespace().last() == Some(cell))
+            .count()
+    };
+    assert_eq!(
+        (of("channel"), of("ladder_segment"), of("bias")),
+        (64, 63, 1)
+    );
+    assert!(netlist.contains(".subckt array64 vin vb out0 out1"));
+    assert!(!netlist.contains(" m="));
+    std::fs::remove_dir_all(&out).unwrap();
 }
 
 #[test]

@@ -1,0 +1,718 @@
+//! The tiler: N channels abutted at one pitch on their straps, one ladder segment under each channel but the
+//! last, and the bias cell at the left end, as one description for the GDS, the LEF and both netlists.
+
+use std::collections::BTreeMap;
+
+use circuit::{Circuit, Instance};
+use layout::lef::pin_shapes;
+use layout::rules::*;
+use layout::{Assembly, Layer, Layout, Placement, Rect};
+use primitives::block::{drop, via2, WIRE};
+use primitives::ladder::ladder_segment;
+
+use crate::bias::bias_cell;
+use crate::channel::{channel_cell, RISER_PITCH, STRAP};
+use crate::Sizes;
+
+/// The fewest and the most channels that the tiler builds.
+pub const MIN_CHANNELS: usize = 2;
+pub const MAX_CHANNELS: usize = 64;
+
+/// Straps that every channel carries from edge to edge at the same heights.
+pub const STRAPS: [&str; 5] = ["vss", "vb", "vin", "vcm", "vdd"];
+
+/// Nets that the bias cell hands to the array, one Metal4 riser each in the strip between the bias cell and
+/// the first channel, from the left.
+const STRIP: [&str; 5] = ["vdd", "vss", "vb", "bottom", "top"];
+
+/// Space from the channels' bottom edge down to the ladder's rings, and from the rings down to the line that
+/// carries the top tap back to the bias cell.
+const LADDER_GAP: i64 = 1_000;
+const LINE_GAP: i64 = 1_200;
+
+const CHANNEL: usize = 0;
+const SEGMENT: usize = 1;
+const BIAS: usize = 2;
+
+/// Cell names of the arrays that the project signs off.
+pub const SIGNED: [usize; 3] = [4, 8, 10];
+
+/// The array's ports: vin, vb, the outputs from the lowest centre frequency up, vcm, the supplies and the two
+/// optional overrides of the ladder's ends.
+pub fn ports(n: usize) -> Vec<String> {
+    let mut ports = vec!["vin".to_string(), "vb".to_string()];
+    ports.extend((0..n).map(|k| format!("out{k}")));
+    for p in ["vcm", "vdd", "vss", "trim_top", "trim_bottom"] {
+        ports.push(p.to_string());
+    }
+    ports
+}
+
+/// The count of channels in a name such as array8, refused outside 2 to 64 or when garbled.
+pub fn channels_of(name: &str) -> Option<Result<usize, String>> {
+    let digits = name.strip_prefix("array")?;
+    let garbled = || {
+        Err(format!(
+            "'{name}' is no array: give arrayN with N from {MIN_CHANNELS} to {MAX_CHANNELS}"
+        ))
+    };
+    if digits.is_empty() || !digits.bytes().all(|b| b.is_ascii_digit()) || digits.starts_with('0') {
+        return Some(garbled());
+    }
+    let Ok(n) = digits.parse::<usize>() else {
+        return Some(garbled());
+    };
+    if !(MIN_CHANNELS..=MAX_CHANNELS).contains(&n) {
+        return Some(Err(format!(
+            "{name}: {n} channels is outside {MIN_CHANNELS} to {MAX_CHANNELS}"
+        )));
+    }
+    Some(Ok(n))
+}
+
+/// The net of ladder tap k of n: the ends are the array's trim ports.
+pub fn tap_net(k: usize, n: usize) -> String {
+    match k {
+        0 => "trim_bottom".into(),
+        k if k + 1 == n => "trim_top".into(),
+        k => format!("tap{k}"),
+    }
+}
+
+/// A port of a placed cell, on its metal.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub owner: String,
+    pub port: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// An array: its layout as copies of the channel, segment and bias cells with the tiler's own wires, and
+/// its circuit as instances of the same cells.
+#[derive(Clone, Debug)]
+pub struct Array {
+    pub channels: usize,
+    pub pitch: i64,
+    pub assembly: Assembly,
+    pub circuit: Circuit,
+    /// each placement's instance name, in the order of the placements
+    pub owners: Vec<String>,
+    /// each cell's ports on its metal, in the cell's own coordinates
+    pub cell_pins: Vec<Vec<(String, Layer, Rect)>>,
+}
+
+impl Array {
+    /// Every port of every placed cell where its placement puts it.
+    pub fn pins(&self) -> Result<Vec<Pin>, String> {
+        let mut pins = vec![];
+        for (placement, owner) in self.assembly.placements.iter().zip(&self.owners) {
+            let cell = self
+                .cell_pins
+                .get(placement.cell)
+                .ok_or("a placement names no cell")?;
+            for (port, layer, rect) in cell {
+                pins.push(Pin {
+                    owner: owner.clone(),
+                    port: port.clone(),
+                    layer: *layer,
+                    rect: placement.apply(rect),
+                });
+            }
+        }
+        Ok(pins)
+    }
+}
+
+fn pin(pins: &[(String, Layer, Rect)], port: &str) -> Result<Rect, String> {
+    pins.iter()
+        .find(|(p, _, _)| p == port)
+        .map(|(_, _, r)| *r)
+        .ok_or_else(|| format!("array: no pin {port}"))
+}
+
+fn via3(layout: &mut Layout, x: i64, y: i64) {
+    layout.add(Layer::Via3, Rect::centred(x, y, V3_A.value, V3_A.value));
+}
+
+/// The array of n channels.
+pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
+    if !(MIN_CHANNELS..=MAX_CHANNELS).contains(&n) {
+        return Err(format!(
+            "array: {n} channels is outside {MIN_CHANNELS} to {MAX_CHANNELS}"
+        ));
+    }
+    let name = format!("array{n}");
+    let channel = channel_cell(sizes)?;
+    let segment = ladder_segment("ladder_segment", sizes.segment_w, sizes.segment_l)?;
+    let bias = bias_cell(sizes)?;
+    let cells = [&channel, &segment, &bias];
+    let cell_pins = cells
+        .iter()
+        .map(|c| pin_shapes(&c.layout, &c.circuit.ports))
+        .collect::<Result<Vec<_>, _>>()?;
+    let boxes = cells
+        .iter()
+        .map(|c| c.layout.bbox().ok_or("array: an empty cell"))
+        .collect::<Result<Vec<_>, _>>()?;
+    let pitch = boxes[CHANNEL].width();
+
+    // the bias cell turned about its y axis, so that its ports face the strip and the channels
+    let bias_width = boxes[BIAS].width();
+    let riser_x = |net: &str| -> Result<i64, String> {
+        STRIP
+            .iter()
+            .position(|s| *s == net)
+            .map(|k| bias_width + (k as i64 + 1) * RISER_PITCH)
+            .ok_or_else(|| format!("array: no riser for {net}"))
+    };
+    let first = bias_width + (STRIP.len() as i64 + 1) * RISER_PITCH;
+    let mut placements = vec![Placement {
+        cell: BIAS,
+        x: bias_width,
+        y: 0,
+        mirror_x: true,
+    }];
+    let mut owners = vec!["bias".to_string()];
+    for k in 0..n {
+        placements.push(Placement {
+            cell: CHANNEL,
+            x: first + k as i64 * pitch,
+            y: 0,
+            mirror_x: false,
+        });
+        owners.push(format!("c{k}"));
+    }
+
+    // one segment under each channel but the last, its a head under the channel's vf tap
+    let vf = pin(&cell_pins[CHANNEL], "vf")?;
+    let (a, b, ring) = (
+        pin(&cell_pins[SEGMENT], "a")?,
+        pin(&cell_pins[SEGMENT], "b")?,
+        pin(&cell_pins[SEGMENT], "vss")?,
+    );
+    let segment_y = -LADDER_GAP - boxes[SEGMENT].y1;
+    for k in 0..n - 1 {
+        placements.push(Placement {
+            cell: SEGMENT,
+            x: first + k as i64 * pitch + vf.cx() - a.cx(),
+            y: segment_y,
+            mirror_x: false,
+        });
+        owners.push(format!("s{k}"));
+    }
+    let segment_at = |k: usize| first + k as i64 * pitch + vf.cx() - a.cx();
+    let tap_x = |k: usize| first + k as i64 * pitch + vf.cx();
+    let pad_y = segment_y + a.cy();
+
+    let mut top = Layout::new(name.clone());
+    let channel_pin = |k: usize, port: &str| -> Result<Rect, String> {
+        Ok(pin(&cell_pins[CHANNEL], port)?.shift(first + k as i64 * pitch, 0))
+    };
+
+    // each tap: Metal2 from the segments' heads up to the channel's vf tap
+    let line_y1 = segment_y + boxes[SEGMENT].y0 - LINE_GAP;
+    let line = Rect::new(
+        riser_x("top")? - WIRE / 2,
+        line_y1 - STRAP,
+        tap_x(n - 1) + WIRE / 2,
+        line_y1,
+    );
+    for k in 0..n {
+        let x = tap_x(k);
+        let vf_k = channel_pin(k, "vf")?;
+        let low = if k + 1 == n { line.cy() } else { pad_y };
+        top.add(
+            Layer::Metal2,
+            Rect::new(
+                x - WIRE / 2,
+                low - WIRE / 2,
+                x + WIRE / 2,
+                vf_k.cy() + WIRE / 2,
+            ),
+        );
+        via2(&mut top, x, vf_k.cy());
+        if k > 0 {
+            // from the b head of the segment to the left
+            let from = segment_at(k - 1) + b.cx();
+            top.add(
+                Layer::Metal2,
+                Rect::new(
+                    from - WIRE / 2,
+                    pad_y - WIRE / 2,
+                    x + WIRE / 2,
+                    pad_y + WIRE / 2,
+                ),
+            );
+        }
+    }
+    // the top tap back to the bias cell, under the ladder
+    top.add(Layer::Metal3, line);
+    via2(&mut top, tap_x(n - 1), line.cy());
+
+    // each segment's ring onto the vss strap above it, from the top of its left side
+    let vss_strap = pin(&cell_pins[CHANNEL], "vss")?;
+    for k in 0..n - 1 {
+        let x = segment_at(k) + ring.cx();
+        drop(&mut top, x, segment_y + ring.y1 - WIRE / 2, vss_strap.cy());
+    }
+
+    // the bottom tap out of channel 0's vf tap to its riser
+    let vf_0 = channel_pin(0, "vf")?;
+    let bottom_line = Rect::new(riser_x("bottom")? - WIRE / 2, vf_0.y0, vf_0.x0, vf_0.y1);
+    top.add(Layer::Metal3, bottom_line);
+
+    // the strip: each bias port out to its riser, and each strap in from channel 0
+    let bias_place = placements[0];
+    let mut reach: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for net in STRIP {
+        let x = riser_x(net)?;
+        let port = bias_place.apply(&pin(&cell_pins[BIAS], net)?);
+        let out = Rect::new(port.x1, port.y0, x + WIRE / 2, port.y1);
+        top.add(Layer::Metal3, out);
+        reach.entry(net).or_default().push(out);
+    }
+    for net in ["vdd", "vss", "vb"] {
+        let strap = channel_pin(0, net)?;
+        let stub = Rect::new(riser_x(net)? - WIRE / 2, strap.y0, strap.x0, strap.y1);
+        top.add(Layer::Metal3, stub);
+        reach.entry(net).or_default().push(stub);
+    }
+    reach.entry("bottom").or_default().push(bottom_line);
+    reach.entry("top").or_default().push(line);
+    for (net, pieces) in &reach {
+        let x = riser_x(net)?;
+        let low = pieces.iter().map(|r| r.cy()).min().ok_or("no piece")?;
+        let high = pieces.iter().map(|r| r.cy()).max().ok_or("no piece")?;
+        top.add(
+            Layer::Metal4,
+            Rect::new(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2),
+        );
+        for piece in pieces {
+            via3(&mut top, x, piece.cy());
+        }
+    }
+
+    // labels on metal in the top cell
+    for net in ["vin", "vcm", "vdd", "vss", "vb"] {
+        top.label(Layer::Metal3, net, &channel_pin(0, net)?);
+    }
+    for k in 0..n {
+        top.label(Layer::Metal3, format!("out{k}"), &channel_pin(k, "out")?);
+    }
+    top.label(
+        Layer::Metal3,
+        "trim_bottom",
+        &Rect::new(
+            bottom_line.x0,
+            bottom_line.y0,
+            bottom_line.x0 + WIRE,
+            bottom_line.y1,
+        ),
+    );
+    top.label(
+        Layer::Metal3,
+        "trim_top",
+        &Rect::new(line.x0, line.y0, line.x0 + WIRE, line.y1),
+    );
+
+    // one description for both netlists
+    let ports = ports(n);
+    let port_refs: Vec<&str> = ports.iter().map(|p| p.as_str()).collect();
+    let mut circuit = Circuit::new(name.clone(), &port_refs);
+    circuit.children = vec![
+        channel.circuit.clone(),
+        segment.circuit.clone(),
+        bias.circuit.clone(),
+    ];
+    circuit.instances.push(Instance {
+        name: "bias".into(),
+        cell: bias.circuit.name.clone(),
+        nets: bias
+            .circuit
+            .ports
+            .iter()
+            .map(|p| match p.as_str() {
+                "top" => tap_net(n - 1, n),
+                "bottom" => tap_net(0, n),
+                "vref" => "vref".into(),
+                other => other.into(),
+            })
+            .collect(),
+    });
+    for k in 0..n {
+        circuit.instances.push(Instance {
+            name: format!("c{k}"),
+            cell: channel.circuit.name.clone(),
+            nets: channel
+                .circuit
+                .ports
+                .iter()
+                .map(|p| match p.as_str() {
+                    "out" => format!("out{k}"),
+                    "vf" => tap_net(k, n),
+                    other => other.into(),
+                })
+                .collect(),
+        });
+    }
+    for k in 0..n - 1 {
+        circuit.instances.push(Instance {
+            name: format!("s{k}"),
+            cell: segment.circuit.name.clone(),
+            nets: segment
+                .circuit
+                .ports
+                .iter()
+                .map(|p| match p.as_str() {
+                    "a" => tap_net(k, n),
+                    "b" => tap_net(k + 1, n),
+                    other => other.into(),
+                })
+                .collect(),
+        });
+    }
+    circuit.validate()?;
+
+    let assembly = Assembly {
+        top,
+        cells: cells.iter().map(|c| c.layout.clone()).collect(),
+        placements,
+    }
+    .at_origin();
+    let array = Array {
+        channels: n,
+        pitch,
+        assembly,
+        circuit,
+        owners,
+        cell_pins,
+    };
+    check(&array)?;
+    Ok(array)
+}
+
+/// The groups of pins that must form one net each, and every pin in one group only.
+fn expected_nets(n: usize) -> BTreeMap<String, Vec<(String, String)>> {
+    let mut nets: BTreeMap<String, Vec<(String, String)>> = BTreeMap::new();
+    let mut add = |net: String, owner: String, port: &str| {
+        nets.entry(net).or_default().push((owner, port.to_string()));
+    };
+    for k in 0..n {
+        let c = format!("c{k}");
+        for strap in STRAPS {
+            add(strap.into(), c.clone(), strap);
+        }
+        add(format!("out{k}"), c.clone(), "out");
+        add(tap_net(k, n), c, "vf");
+    }
+    for k in 0..n - 1 {
+        let s = format!("s{k}");
+        add(tap_net(k, n), s.clone(), "a");
+        add(tap_net(k + 1, n), s.clone(), "b");
+        add("vss".into(), s, "vss");
+    }
+    for (port, net) in [
+        ("top", tap_net(n - 1, n)),
+        ("bottom", tap_net(0, n)),
+        ("vref", "vref".into()),
+        ("vb", "vb".into()),
+        ("vdd", "vdd".into()),
+        ("vss", "vss".into()),
+    ] {
+        add(net, "bias".into(), port);
+    }
+    nets
+}
+
+struct Sets {
+    parent: Vec<usize>,
+}
+
+impl Sets {
+    fn new(n: usize) -> Self {
+        Sets {
+            parent: (0..n).collect(),
+        }
+    }
+    fn root(&mut self, mut i: usize) -> usize {
+        while self.parent[i] != i {
+            self.parent[i] = self.parent[self.parent[i]];
+            i = self.parent[i];
+        }
+        i
+    }
+    fn join(&mut self, a: usize, b: usize) {
+        let (a, b) = (self.root(a), self.root(b));
+        self.parent[a] = b;
+    }
+}
+
+/// True where two boxes overlap or share a piece of an edge; boxes that meet at a corner only do not join.
+fn abut(a: &Rect, b: &Rect) -> bool {
+    let dx = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let dy = a.y1.min(b.y1) - a.y0.max(b.y0);
+    dx >= 0 && dy >= 0 && (dx > 0 || dy > 0)
+}
+
+/// The metal layers that a cut joins.
+fn joins(cut: Layer) -> Option<(Layer, Layer)> {
+    match cut {
+        Layer::Via1 => Some((Layer::Metal1, Layer::Metal2)),
+        Layer::Via2 => Some((Layer::Metal2, Layer::Metal3)),
+        Layer::Via3 => Some((Layer::Metal3, Layer::Metal4)),
+        Layer::Via4 => Some((Layer::Metal4, Layer::Metal5)),
+        _ => None,
+    }
+}
+
+/// The tiler's own check of its joins: channels abut at the pitch with their straps in one straight line
+/// from edge to edge, no two cells overlap, and the tiler's wires with the cells' ports make exactly the
+/// array's nets, so that tap k reaches channel k's vf and nothing else.
+pub fn check(array: &Array) -> Result<(), String> {
+    let n = array.channels;
+    let placements = &array.assembly.placements;
+    let boxes = placements
+        .iter()
+        .map(|p| array.assembly.placed_box(p).ok_or("array: an empty cell"))
+        .collect::<Result<Vec<_>, _>>()?;
+    for (i, a) in boxes.iter().enumerate() {
+        for (j, b) in boxes.iter().enumerate().skip(i + 1) {
+            if a.overlaps(b) {
+                return Err(format!(
+                    "array: {} and {} overlap",
+                    array.owners[i], array.owners[j]
+                ));
+            }
+        }
+    }
+    let channel_box = |k: usize| -> Result<Rect, String> {
+        let i = array
+            .owners
+            .iter()
+            .position(|o| *o == format!("c{k}"))
+            .ok_or(format!("array: no channel c{k}"))?;
+        Ok(boxes[i])
+    };
+    for k in 1..n {
+        let (left, right) = (channel_box(k - 1)?, channel_box(k)?);
+        if right.x0 != left.x1 || right.y0 != left.y0 || right.x0 - left.x0 != array.pitch {
+            return Err(format!(
+                "array: c{k} does not abut c{} at the pitch of {} nm",
+                k - 1,
+                array.pitch
+            ));
+        }
+    }
+    let pins = array.pins()?;
+    let (left_edge, right_edge) = (channel_box(0)?.x0, channel_box(n - 1)?.x1);
+    for strap in STRAPS {
+        let mut pieces: Vec<Rect> = pins
+            .iter()
+            .filter(|p| p.owner.starts_with('c') && p.port == strap)
+            .map(|p| p.rect)
+            .collect();
+        pieces.sort_by_key(|r| r.x0);
+        let broken = pieces.len() != n
+            || pieces[0].x0 != left_edge
+            || pieces[n - 1].x1 != right_edge
+            || pieces
+                .windows(2)
+                .any(|w| w[1].x0 != w[0].x1 || (w[1].y0, w[1].y1) != (w[0].y0, w[0].y1));
+        if broken {
+            return Err(format!(
+                "array: the {strap} strap is not one line from edge to edge"
+            ));
+        }
+    }
+
+    // nets of the tiler's wires and the cells' ports
+    let top = &array.assembly.top;
+    let mut shapes: Vec<(Layer, Rect, Option<usize>)> = top
+        .shapes
+        .iter()
+        .map(|(layer, rect)| (*layer, *rect, None))
+        .collect();
+    for (i, p) in pins.iter().enumerate() {
+        shapes.push((p.layer, p.rect, Some(i)));
+    }
+    let mut sets = Sets::new(shapes.len());
+    for i in 0..shapes.len() {
+        for j in i + 1..shapes.len() {
+            let (la, ra, _) = shapes[i];
+            let (lb, rb, _) = shapes[j];
+            let joined = if la == lb {
+                la.is_metal() && abut(&ra, &rb)
+            } else if let Some((low, high)) = joins(la) {
+                (lb == low || lb == high) && ra.overlaps(&rb)
+            } else if let Some((low, high)) = joins(lb) {
+                (la == low || la == high) && ra.overlaps(&rb)
+            } else {
+                false
+            };
+            if joined {
+                sets.join(i, j);
+            }
+        }
+    }
+    let key = |p: &Pin| (p.owner.clone(), p.port.clone());
+    let mut found: BTreeMap<usize, Vec<(String, String)>> = BTreeMap::new();
+    for (i, (_, _, pin)) in shapes.iter().enumerate() {
+        if let Some(p) = pin {
+            let root = sets.root(i);
+            found.entry(root).or_default().push(key(&pins[*p]));
+        }
+    }
+    for (net, mut members) in expected_nets(n) {
+        members.sort();
+        let first = pins
+            .iter()
+            .position(|p| key(p) == members[0])
+            .ok_or(format!("array: no pin {:?} of {net}", members[0]))?;
+        let shape = shapes.len() - pins.len() + first;
+        let mut reached = found.get(&sets.root(shape)).cloned().unwrap_or_default();
+        reached.sort();
+        reached.dedup();
+        if reached != members {
+            let stray: Vec<String> = reached
+                .iter()
+                .filter(|m| !members.contains(m))
+                .map(|(o, p)| format!("{o}.{p}"))
+                .collect();
+            let missing: Vec<String> = members
+                .iter()
+                .filter(|m| !reached.contains(m))
+                .map(|(o, p)| format!("{o}.{p}"))
+                .collect();
+            return Err(format!(
+                "array: net {net} reaches [{}] that it should not and misses [{}]",
+                stray.join(" "),
+                missing.join(" ")
+            ));
+        }
+    }
+
+    // each top label on a piece of its own net
+    for label in &top.labels {
+        let net = label.text.as_str();
+        let on = shapes.iter().enumerate().find(|(_, (layer, r, _))| {
+            *layer == label.layer
+                && r.x0 <= label.x
+                && label.x <= r.x1
+                && r.y0 <= label.y
+                && label.y <= r.y1
+        });
+        let (i, _) = on.ok_or(format!("array: the label {net} lies on no metal"))?;
+        let root = sets.root(i);
+        let members = found.get(&root).cloned().unwrap_or_default();
+        let expected = expected_nets(n);
+        let own = expected
+            .get(net)
+            .ok_or(format!("array: the label {net} names no net"))?;
+        if !own.iter().all(|m| members.contains(m)) {
+            return Err(format!("array: the label {net} lies on another net"));
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn built(n: usize) -> Array {
+        array(n, &Sizes::default()).unwrap()
+    }
+
+    #[test]
+    fn each_tap_reaches_its_channel_and_nothing_else() {
+        for n in [2, 4, 64] {
+            let a = built(n);
+            check(&a).unwrap();
+            assert_eq!(a.circuit.instances.len(), 2 * n);
+            let nets = expected_nets(n);
+            for k in 0..n {
+                let tap = &nets[&tap_net(k, n)];
+                let channels: Vec<&String> = tap
+                    .iter()
+                    .filter(|(o, _)| o.starts_with('c'))
+                    .map(|(o, _)| o)
+                    .collect();
+                assert_eq!(channels, vec![&format!("c{k}")]);
+            }
+        }
+    }
+
+    #[test]
+    fn a_channel_moved_by_one_grid_step_breaks_a_strap() {
+        let a = built(4);
+        let grid = GRID.value;
+        for k in [0, 2, 3] {
+            for (dx, dy) in [(grid, 0), (-grid, 0), (0, grid), (0, -grid)] {
+                let mut moved = a.clone();
+                let i = moved
+                    .owners
+                    .iter()
+                    .position(|o| *o == format!("c{k}"))
+                    .unwrap();
+                moved.assembly.placements[i].x += dx;
+                moved.assembly.placements[i].y += dy;
+                assert!(check(&moved).is_err(), "c{k} moved by ({dx}, {dy}) passed");
+            }
+        }
+    }
+
+    #[test]
+    fn a_tap_wire_on_the_wrong_channel_is_caught() {
+        let a = built(4);
+        let mut wrong = a.clone();
+        // a Metal2 bridge from tap 1 to tap 2 along the heads' row
+        let pins = a.pins().unwrap();
+        let head = |owner: &str, port: &str| {
+            pins.iter()
+                .find(|p| p.owner == owner && p.port == port)
+                .unwrap()
+                .rect
+        };
+        let (from, to) = (head("s1", "a"), head("s1", "b"));
+        wrong
+            .assembly
+            .top
+            .add(Layer::Metal2, Rect::new(from.x0, from.y0, to.x1, from.y1));
+        let error = check(&wrong).unwrap_err();
+        assert!(error.contains("tap1") || error.contains("tap2"), "{error}");
+    }
+
+    #[test]
+    fn channel_counts_past_the_limits_or_garbled_are_refused() {
+        assert_eq!(channels_of("array2"), Some(Ok(2)));
+        assert_eq!(channels_of("array64"), Some(Ok(64)));
+        for bad in [
+            "array1", "array65", "array", "array4x", "array04", "array-3", "array 8",
+        ] {
+            assert!(matches!(channels_of(bad), Some(Err(_))), "{bad}");
+        }
+        assert_eq!(channels_of("channel"), None);
+        assert!(array(1, &Sizes::default()).is_err());
+        assert!(array(65, &Sizes::default()).is_err());
+    }
+
+    #[test]
+    fn ports_run_from_vin_to_the_trims_with_the_outputs_in_order() {
+        assert_eq!(
+            ports(3),
+            [
+                "vin",
+                "vb",
+                "out0",
+                "out1",
+                "out2",
+                "vcm",
+                "vdd",
+                "vss",
+                "trim_top",
+                "trim_bottom"
+            ]
+        );
+    }
+}
