@@ -1,0 +1,197 @@
+"""Benches of the arrays: the supply current of the array with its own bias cell and ladder (idd)."""
+
+import math
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import measure
+from bias import op_values
+from channel import VCM, BenchError, base, elements, environment, run_deck, subcircuit
+
+# the parts of the supply current must add up to the measured current within this share
+PARTS_TOLERANCE_PCT = 2.0
+
+# tail units of one channel on its vf tap: one each on gm1 and gm4, ten each on gm2 and gm3
+TAIL_UNITS = 22
+
+
+def array_ports(text, cell):
+    """The ports of the array, which must be vin, vb, out0 to outN-1, vcm, vdd, vss and the two trims."""
+    ports, _ = subcircuit(text, cell)
+    ports = [port.lower() for port in ports]
+    outputs = sorted((p for p in ports if re.fullmatch(r"out\d+", p)), key=lambda p: int(p[3:]))
+    n = len(outputs)
+    expected = ["vin", "vb", *(f"out{k}" for k in range(n)), "vcm", "vdd", "vss", "trim_top", "trim_bottom"]
+    if n < 2 or sorted(ports) != sorted(expected):
+        raise BenchError(f"{cell} has the ports {' '.join(ports)}, not those of an array")
+    return ports, n
+
+
+def tap_net(k, n):
+    """The net of ladder tap k of n, as the tiler names it."""
+    if k == 0:
+        return "trim_bottom"
+    if k == n - 1:
+        return "trim_top"
+    return f"tap{k}"
+
+
+def transistors(text, cell):
+    """Each transistor of a flat netlist as (name, model, drain, gate, source), nets without their pieces."""
+    _, lines = subcircuit(text, cell)
+    found = []
+    for words in elements(lines):
+        if words[0][0] in "Xx" and len(words) >= 6 and words[5].lower() in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            found.append((words[0].lower(), words[5].lower(), *(base(node) for node in words[1:4])))
+    if not found:
+        raise BenchError(f"{cell} holds no sg13_hv transistor; the idd bench needs a flat netlist")
+    return found
+
+
+def either_way(device, drain, gate, source):
+    """True where the device matches the patterns with its drain and source either way round."""
+    _, _, d, g, s = device
+    return any(
+        all(re.fullmatch(pattern, net) for pattern, net in zip((drain, gate, source), order))
+        for order in ((d, g, s), (s, g, d))
+    )
+
+
+def supply_groups(devices, n):
+    """The devices whose currents make up the supply current, in four groups by name.
+
+    tails_k: channel k's tail units, gate on its tap; followers: each channel's vdd-to-out follower; ladder: the
+    bias cell's PMOS into the top tap; bias: every other bias PMOS with a terminal on vdd."""
+    groups = {}
+    for k in range(n):
+        tails = [d for d in devices if d[1].endswith("nmos") and either_way(d, rf"xc{k}_t\d", tap_net(k, n), "vss")]
+        if len(tails) != TAIL_UNITS:
+            raise BenchError(f"channel {k} has {len(tails)} tail units on {tap_net(k, n)}, not {TAIL_UNITS}")
+        groups[f"tails{k}"] = tails
+    groups["followers"] = [
+        d for d in devices if d[1].endswith("nmos") and either_way(d, "vdd", r"xc\d+_v1", r"out\d+")
+    ]
+    if len(groups["followers"]) < n:
+        raise BenchError(f"{len(groups['followers'])} followers from vdd to an output, fewer than the {n} channels")
+    groups["ladder"] = [d for d in devices if d[1].endswith("pmos") and either_way(d, "trim_top", "xbias_pb", "vdd")]
+    if not groups["ladder"]:
+        raise BenchError("the bias cell has no PMOS from vdd into the top tap")
+    ladder = {d[0] for d in groups["ladder"]}
+    groups["bias"] = [
+        d
+        for d in devices
+        if d[1].endswith("pmos")
+        and d[0] not in ladder
+        and "vdd" in (d[2], d[4])
+        and any(net.startswith("xbias_") for net in d[2:])
+    ]
+    if not groups["bias"]:
+        raise BenchError("the bias cell has no other PMOS on vdd")
+    return groups
+
+
+def idd_figures(op, n):
+    """Figures of the idd bench from one .op: the supply per channel, and its parts, which must add up."""
+    missing = [name for name in ("idd", *(f"tails{k}" for k in range(n)), "followers", "ladder", "bias") if name not in op]
+    if missing:
+        raise BenchError(f"the .op holds no {', '.join(missing)}")
+    idd = op["idd"]
+    if not idd > 0:
+        raise BenchError(f"the array draws {idd:g} A from vdd")
+    tails = [op[f"tails{k}"] for k in range(n)]
+    channels = sum(tails) + op["followers"]
+    parts = channels + op["ladder"] + op["bias"]
+    error = 100 * abs(parts - idd) / idd
+    if error > PARTS_TOLERANCE_PCT:
+        raise BenchError(
+            f"the channels, ladder and bias cell draw {parts * 1e6:.4f} uA, {error:.2f}% off the {idd * 1e6:.4f} uA "
+            f"from vdd, more than {PARTS_TOLERANCE_PCT}%"
+        )
+    return [
+        ("idd_per_channel_ua", idd / n * 1e6),
+        ("idd_ua", idd * 1e6),
+        ("channels_ua", channels * 1e6),
+        ("followers_ua", op["followers"] * 1e6),
+        ("ladder_ua", op["ladder"] * 1e6),
+        ("bias_ua", op["bias"] * 1e6),
+        ("parts_error_pct", error),
+        ("i_bottom_na", tails[0] / TAIL_UNITS * 1e9),
+        ("i_top_na", tails[-1] / TAIL_UNITS * 1e9),
+        ("top_to_bottom", tails[-1] / tails[0]),
+    ]
+
+
+class Bench:
+    def __init__(self, cell):
+        self.cell = cell
+        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
+        self.header = Path(environment("SIGNOFF_HEADER")).resolve()
+        self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        self.text = self.netlist.read_text()
+        self.ports, self.n = array_ports(self.text, cell)
+        spiceinit = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        shutil.copy(spiceinit, self.folder / ".spiceinit")
+
+    def idd(self):
+        groups = supply_groups(transistors(self.text, self.cell), self.n)
+        current = {
+            name: " + ".join(
+                f"abs(@n.xdut.{device[0]}.n{device[1]}[ids])" for device in devices
+            )
+            for name, devices in groups.items()
+        }
+        vectors = ["idd", *groups]
+        # every port on a net of its own name; vb, the outputs and the trims are left to the array
+        lines = [
+            f"array {self.cell} idd",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f"vdd vdd 0 dc {self.vdd}",
+            "vss vss 0 0",
+            f"vcm vcm 0 dc {VCM}",
+            f"vin vin 0 dc {VCM}",
+            f"xdut {' '.join(self.ports)} {self.cell}",
+            ".control",
+            "set num_threads=1",
+            # as in the bias bench: gmin stepping from the start, past the extracted ladder's singular first step
+            "option noopiter",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "op",
+            "let idd = -i(vdd)",
+            *(f"let {name} = {expression}" for name, expression in current.items()),
+            f"wrdata idd_op.txt {' '.join(vectors)}",
+            ".endc",
+            ".end",
+            "",
+        ]
+        run_deck(self.folder, "idd", lines)
+        return idd_figures(op_values(self.folder / "idd_op.txt", vectors), self.n)
+
+
+BENCHES = ("idd",)
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in BENCHES or not re.fullmatch(r"array\d+", arguments[1]):
+        sys.exit(f"usage: filterbank.py {'|'.join(BENCHES)} arrayN")
+    bench_name, cell = arguments
+    try:
+        figures = getattr(Bench(cell), bench_name)()
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        sys.exit(f"array {bench_name}: {error}")
+    for name, value in figures:
+        if not math.isfinite(value):
+            sys.exit(f"array {bench_name}: {name} is {value}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
