@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use circuit::{Circuit, Instance};
 use layout::lef::pin_shapes;
 use layout::rules::*;
-use layout::{Assembly, Layer, Layout, Placement, Rect};
+use layout::{Assembly, Layer, Layout, Placement, Rect, Turn};
 use primitives::block::{drop, via2, WIRE};
 use primitives::ladder::ladder_segment;
 
@@ -157,21 +157,23 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
         .collect::<Result<Vec<_>, _>>()?;
     let pitch = boxes[CHANNEL].width();
 
-    // the bias cell turned about its y axis, so that its ports face the strip and the channels
-    let bias_width = boxes[BIAS].width();
+    // the bias cell turned a quarter clockwise, so that it lies no higher than a channel with its ports on top,
+    // below a row of lines that carry them to the strip
+    let bias_length = boxes[BIAS].height();
     let riser_x = |net: &str| -> Result<i64, String> {
         STRIP
             .iter()
             .position(|s| *s == net)
-            .map(|k| bias_width + (k as i64 + 1) * RISER_PITCH)
+            .map(|k| bias_length + (k as i64 + 1) * RISER_PITCH)
             .ok_or_else(|| format!("array: no riser for {net}"))
     };
-    let first = bias_width + (STRIP.len() as i64 + 1) * RISER_PITCH;
+    let first = bias_length + (STRIP.len() as i64 + 1) * RISER_PITCH;
+    let bias_top = boxes[CHANNEL].y1 - (STRIP.len() as i64 + 1) * RISER_PITCH;
     let mut placements = vec![Placement {
         cell: BIAS,
-        x: bias_width,
-        y: 0,
-        mirror_x: true,
+        x: -boxes[BIAS].y0,
+        y: bias_top + boxes[BIAS].x0,
+        turn: Turn::Clockwise,
     }];
     let mut owners = vec!["bias".to_string()];
     for k in 0..n {
@@ -179,7 +181,7 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
             cell: CHANNEL,
             x: first + k as i64 * pitch,
             y: 0,
-            mirror_x: false,
+            turn: Turn::None,
         });
         owners.push(format!("c{k}"));
     }
@@ -197,7 +199,7 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
             cell: SEGMENT,
             x: first + k as i64 * pitch + vf.cx() - a.cx(),
             y: segment_y,
-            mirror_x: false,
+            turn: Turn::None,
         });
         owners.push(format!("s{k}"));
     }
@@ -262,13 +264,25 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
     let bottom_line = Rect::new(riser_x("bottom")? - WIRE / 2, vf_0.y0, vf_0.x0, vf_0.y1);
     top.add(Layer::Metal3, bottom_line);
 
-    // the strip: each bias port out to its riser, and each strap in from channel 0
+    // the strip: each bias port up to its line and along it to its riser, the leftmost port on the highest line
+    // so that no port crosses another's line, and each strap in from channel 0
     let bias_place = placements[0];
+    let mut outlets = STRIP
+        .iter()
+        .map(|net| Ok((*net, bias_place.apply(&pin(&cell_pins[BIAS], net)?))))
+        .collect::<Result<Vec<_>, String>>()?;
+    outlets.sort_by_key(|(_, r)| r.x0);
     let mut reach: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
-    for net in STRIP {
-        let x = riser_x(net)?;
-        let port = bias_place.apply(&pin(&cell_pins[BIAS], net)?);
-        let out = Rect::new(port.x1, port.y0, x + WIRE / 2, port.y1);
+    for (rank, (net, port)) in outlets.iter().enumerate() {
+        let y = bias_top + (STRIP.len() - rank) as i64 * RISER_PITCH;
+        let rise = Rect::new(port.x0, port.y1 - WIRE, port.x1, y + WIRE / 2);
+        let out = Rect::new(
+            port.x0,
+            y - WIRE / 2,
+            riser_x(net)? + WIRE / 2,
+            y + WIRE / 2,
+        );
+        top.add(Layer::Metal3, rise);
         top.add(Layer::Metal3, out);
         reach.entry(net).or_default().push(out);
     }

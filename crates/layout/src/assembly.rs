@@ -1,23 +1,35 @@
 use crate::cell::Layout;
 use crate::geom::Rect;
 
-/// One copy of a sub-cell: mirrored about its own y axis (x to -x) when asked, then moved by (x, y).
+/// How a copy is turned about the sub-cell's origin before it is moved.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Turn {
+    None,
+    /// mirrored about the y axis, x to -x
+    MirrorX,
+    /// turned a quarter clockwise, (x, y) to (y, -x)
+    Clockwise,
+}
+
+/// One copy of a sub-cell: turned, then moved by (x, y).
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Placement {
     /// index into the assembly's cells
     pub cell: usize,
     pub x: i64,
     pub y: i64,
-    pub mirror_x: bool,
+    pub turn: Turn,
 }
 
 impl Placement {
     /// A box of the sub-cell where this copy puts it.
     pub fn apply(&self, r: &Rect) -> Rect {
-        if self.mirror_x {
-            Rect::new(self.x - r.x1, self.y + r.y0, self.x - r.x0, self.y + r.y1)
-        } else {
-            r.shift(self.x, self.y)
+        match self.turn {
+            Turn::None => r.shift(self.x, self.y),
+            Turn::MirrorX => Rect::new(self.x - r.x1, self.y + r.y0, self.x - r.x0, self.y + r.y1),
+            Turn::Clockwise => {
+                Rect::new(self.x + r.y0, self.y - r.x1, self.x + r.y1, self.y - r.x0)
+            }
         }
     }
 }
@@ -113,13 +125,13 @@ mod tests {
                     cell: 0,
                     x: 0,
                     y: 0,
-                    mirror_x: false,
+                    turn: Turn::None,
                 },
                 Placement {
                     cell: 0,
                     x: 3000,
                     y: 100,
-                    mirror_x: true,
+                    turn: Turn::MirrorX,
                 },
             ],
         };
@@ -140,10 +152,32 @@ mod tests {
                 cell: 1,
                 x: 0,
                 y: 0,
-                mirror_x: false,
+                turn: Turn::None,
             }],
             ..assembly.clone()
         };
         assert!(bad.flatten().is_err());
+    }
+
+    #[test]
+    fn a_clockwise_copy_puts_the_left_edge_on_top() {
+        let mut cell = Layout::new("unit");
+        cell.add(Layer::Metal1, Rect::new(0, 0, 1000, 200));
+        cell.add(Layer::Metal2, Rect::new(0, 150, 100, 200));
+        let assembly = Assembly {
+            top: Layout::new("top"),
+            cells: vec![cell],
+            placements: vec![Placement {
+                cell: 0,
+                x: 500,
+                y: 2000,
+                turn: Turn::Clockwise,
+            }],
+        };
+        let flat = assembly.flatten().unwrap();
+        // 1000 by 200 becomes 200 by 1000 below (500, 2000), and the Metal2 at the left end comes out on top
+        assert_eq!(assembly.bbox(), Some(Rect::new(500, 1000, 700, 2000)));
+        let metal2: Vec<Rect> = flat.on(Layer::Metal2).copied().collect();
+        assert_eq!(metal2, vec![Rect::new(650, 1900, 700, 2000)]);
     }
 }

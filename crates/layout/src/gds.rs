@@ -6,7 +6,7 @@ use gds21::{
     GdsStructRef, GdsTextElem, GdsUnits,
 };
 
-use crate::assembly::Assembly;
+use crate::assembly::{Assembly, Turn};
 use crate::cell::Layout;
 use crate::layers::{DRAWING, TEXT};
 
@@ -81,13 +81,18 @@ pub fn hierarchy(assembly: &Assembly) -> Result<GdsLibrary, String> {
             .get(placement.cell)
             .ok_or_else(|| format!("{top}: a placement names a cell that is not there"))?;
         // a reflection about the x axis turned by 180 degrees mirrors about the y axis
-        let strans = placement.mirror_x.then_some(GdsStrans {
-            reflected: true,
+        let strans = |reflected: bool, angle: f64| GdsStrans {
+            reflected,
             abs_mag: false,
             abs_angle: false,
             mag: None,
-            angle: Some(180.0),
-        });
+            angle: Some(angle),
+        };
+        let strans = match placement.turn {
+            Turn::None => None,
+            Turn::MirrorX => Some(strans(true, 180.0)),
+            Turn::Clockwise => Some(strans(false, 270.0)),
+        };
         structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: cell.name.clone(),
             xy: GdsPoint::new(coordinate(placement.x)?, coordinate(placement.y)?),

@@ -6,7 +6,7 @@ pub mod layers;
 pub mod lef;
 pub mod rules;
 
-pub use assembly::{Assembly, Placement};
+pub use assembly::{Assembly, Placement, Turn};
 pub use cell::{Label, Layout};
 pub use geom::{nm, snap_up, um, Rect};
 pub use layers::Layer;
