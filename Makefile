@@ -23,7 +23,7 @@ TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel bi
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists toolchain test format clippy cargo-test pytest guard-ring signoff area transconductor bias-temperature studies mismatch clean
+.PHONY: all views gds netlists toolchain test format clippy cargo-test pytest guard-ring signoff area transconductor bias-temperature studies mismatch bench clean
 
 all: views
 
@@ -94,6 +94,12 @@ JOBS ?= $(shell nproc)
 mismatch: views
 	$(PYTHON) benches/mismatch.py benches/mismatch_variants.toml $(STUDY)/mismatch 40 $(JOBS)
 	cp $(STUDY)/mismatch/mismatch.csv doc/mismatch.csv
+
+# wall time of olobank views against the kit's own PCells for the same transistors, outside make test
+BENCH_ARRAYS := array10 array64
+bench: $(OLOBANK)
+	$(OLOBANK) views --out build $(BENCH_ARRAYS) > /dev/null
+	$(PYTHON) benches/generation.py $(BENCH_ARRAYS) --out build/bench/generation.txt
 
 clean:
 	rm -rf build target

@@ -120,6 +120,14 @@ The temperature bench on the extracted cell at tt, from `make bias-temperature` 
 
 `tests/python/test_bias_hand.py` runs the bias and temperature benches at tt on the schematic `build/lvs/bias.spice`. It holds each segment's dV to VT ln(M) (I_L/I_core) R_seg/R_ptat, with the design values M = 8, I_L/I_core = 2 and R_ptat of 14 segments, and I_ref at 0 and 85 C to the PTAT ratio (T/300.15) R(27 C)/R(T), each within 5%. R(T) applies the tc1 and tc2 of the rppd's r3_cmc card to the body and its tc1rc and tc2rc to the two heads.
 
+## Generation benchmark
+
+`make bench` builds the release binary, writes the views of array10 and array64 into `build/` and runs `benches/generation.py`, which prints a table and keeps it in `build/bench/generation.txt`. It is not part of `make test` and holds no time against a limit. For each array, `olobank views` (all four views) is run five times, and so is a drawing of every transistor of the array's ngspice netlist as one instance of the kit's own PCell with the device's w, l and ng, written to GDS. The PCells are `nmosHV` and `pmosHV` of the SG13_dev library. A device of a subcircuit is counted once for each instance of the subcircuit. The table gives the device counts, the number of PCell variants, the median and the least time of each side and the ratio of the medians.
+
+The library is loaded in a plain `klayout.db` session by importing `sg13g2_pycell_lib` from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python`, with the `cni` package of `pycell4klayout-api` on the module path. Every PCell run takes a fresh interpreter, because the library keeps each variant that it has produced and a second run in the same process would only copy cells. The PCell side is timed from the first variant to the end of writing the GDS, without the import of the library, which the table gives on its own row. The olobank side is timed around the whole process. The PCell side draws the transistors alone, flat, with no rings, routing, capacitors or resistors, so its time is that of a part of the array.
+
+The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or a subcircuit call, a call of an unknown subcircuit, a kit device with other nodes or parameters than the generator writes, and `m=` on any line, because the project never writes it.
+
 ## Tests
 
 `make test` runs these steps in order and stops at the first that fails. The crates are tested in one `cargo test --workspace`, and the netlist writers of `circuit` are tested through the cells of `design`.
