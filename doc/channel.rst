@@ -77,8 +77,10 @@ the passband gain and leaves fc and Q alone.
 Layout
 ------
 
-The channel is 88.56 um wide, set by the cap array, and 132.09 um high. From the
-bottom edge up it holds these rows.
+The channel is 90.56 um wide and 132.09 um high. The cap array sets the width
+of 88.56 um, and the straps run 1 um past it at each side, so that channels abut
+on their straps alone in an array (*Filterbank array*). From the bottom edge up
+it holds these rows.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +118,8 @@ drops from its ring.
 
 Each mirror's NWell lies exactly NW.f (0.24 um) from the p+ ring of its own
 pair, so the space follows the rule value in the rules module. The drawn area is
-11,698 um2 against the 20,000 um2 of row area.
+11,962 um2 against the 20,000 um2 of row area (11,698 um2 before the straps
+were lengthened at commit 7c6fe56).
 
 Testbench
 ---------

@@ -158,8 +158,12 @@ Findings
      - major
      - vin and vcm straps run edge to edge at fixed heights, and the plan gives
        a port table for the array.
-     - ``release:cell:array4``, ``release:cell:array8`` and
-       ``release:cell:array10``
+     - ``signoff lvs`` of ``array4``, ``array8`` and ``array10`` in
+       ``signoff run signoff/array.toml``, with no joined key, passes at commit
+       2bb9bba. Each channel's vin and vcm straps abut those of its
+       neighbours, and the tiler's own check holds each strap as one line from
+       edge to edge (*Filterbank array*, Joins). The peak gain of every output
+       waits for the ratio bench (``array:spec:fc_ratio``).
    * - 9
      - Shorted ladder tap cannot be detected
      - A short written into the description alone leaves every drawn segment in
@@ -199,8 +203,10 @@ Findings
      - The row ``channel:spec:area`` in ``signoff lvs``: the drawn channel,
        with its transconductors two by two, the narrow dummy strips of
        ``cap_array``, the tail bank, the follower and the straps, covers
-       88.56 by 132.09 um, 11,698 um2 at commit df0e488. ``olobank area`` holds the
-       generator's box of the channel against that figure in ``make test``.
+       88.56 by 132.09 um, 11,698 um2 at commit df0e488, and 90.56 by 132.09
+       um, 11,962 um2, since its straps reach 1 um past the cell at each side
+       for the arrays (commit 7c6fe56). ``olobank area`` holds the generator's
+       box of the channel against that figure in ``make test``.
    * - 12
      - CI exceeds 60 minutes on 2 cores
      - Run one after another, RC extraction of over a thousand MIM units, long

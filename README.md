@@ -40,10 +40,10 @@ Each crate uses only those above it in the table.
 
 | Crate | Contents |
 |---|---|
-| `layout` | geometry, layers, the kit's rule values, GDS and LEF writers |
-| `circuit` | devices and netlists, the ngspice and LVS writers |
+| `layout` | geometry, layers, the kit's rule values, assemblies of placed cells, GDS and LEF writers |
+| `circuit` | devices, instances and netlists, the ngspice and LVS writers |
 | `primitives` | guard rings, device rows, mirrors and the matched pair, `cap_array`, `tail_bank`, `ladder_segment` |
-| `design` | the cell list, sizes, `ota`, `channel` and `bias`, the sizing equations and the cap_cmim model |
+| `design` | the cell list, sizes, `ota`, `channel` and `bias`, the tiler of the arrays, the sizing equations and the cap_cmim model |
 | `olobank` | the command: views, area comparison, `op` and `wc` |
 
 ## Cells
@@ -61,6 +61,7 @@ Each crate uses only those above it in the table.
 | `ladder_segment` | one straight rppd of 0.8 by 77 um with Metal2 heads, p+ ring (*Channel primitives*, Ladder segment) | a b vss |
 | `channel` | the gyrator bandpass drawn from the cells above, with a source follower on `out` (*Gyrator channel*) | vin out vcm vf vb vdd vss |
 | `bias` | the PTAT core on 14 ladder units, its start-up, the mirrors into the ladder, the replica and vb, and the bottom-tap follower (*Bias cell*) | top bottom vref vb vdd vss |
+| `array4`, `array8`, `array10` | 4, 8 or 10 channels abutted on their straps, a `ladder_segment` under each channel but the last and `bias` at the left end (*Filterbank array*) | vin vb out0 ... outN-1 vcm vdd vss trim_top trim_bottom |
 
 The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
 
@@ -68,16 +69,18 @@ Each port is labelled on metal in the top cell: tracks and the straps of `channe
 
 ## Views
 
-`olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=VALUE ...] [CELL ...]` writes, for each cell:
+`olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=VALUE ...] [CELL ... | arrayN ...]` writes, for each cell or array:
 
 | File | View |
 |---|---|
-| `build/gds/CELL.gds` | layout, 1 nm database unit |
-| `build/spice/CELL.spice` | ngspice subcircuit with the kit's model names and `ng` |
+| `build/gds/CELL.gds` | layout, 1 nm database unit; an array holds the channel, segment and bias cell as sub-structures without labels |
+| `build/spice/CELL.spice` | ngspice subcircuit with the kit's model names and `ng`; an array's file holds the subcircuits of its cells first, each instance written out |
 | `build/lvs/CELL.spice` | one device per drawn finger, compared by `signoff` |
 | `build/lef/CELL.lef` | CLASS BLOCK abstract: each port on the metal under its label, all other metal as OBS |
 
 Sizes (`pair_w`, `pair_l`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`, `cap_unit`, `segment_w`, `segment_l`, `follower_w`, `follower_l`) can be changed with `--set` in um, and the counts `pair_fingers` and `tail_units` (units of gm1 and of gm4, one or an even number) as whole numbers. `cap_unit` sets the side of the cap_cmim unit in both `cap_array` and `channel`. A missing or garbled value, a size outside the kit's range (for example a cap_cmim unit below MIM.a or an rppd body below Rppd.a or Rppd.e), an odd finger count for the pair, an odd tail unit count above one, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
+
+`arrayN` names an array of N channels, from 2 to 64. Without names, `olobank views` writes every cell and `array4`, `array8` and `array10`. An N below 2 or above 64 or a garbled name (`array`, `arrayx`, `array08`) is refused in the same way, and nothing is written, also for the other names on the line.
 
 `olobank area REPORT CELL ...` compares each cell's box from the generator with `CELL.area_um2` in a signoff report and fails beyond 1%.
 
@@ -120,6 +123,16 @@ The temperature bench on the extracted cell at tt, from `make bias-temperature` 
 
 `tests/python/test_bias_hand.py` runs the bias and temperature benches at tt on the schematic `build/lvs/bias.spice`. It holds each segment's dV to VT ln(M) (I_L/I_core) R_seg/R_ptat, with the design values M = 8, I_L/I_core = 2 and R_ptat of 14 segments, and I_ref at 0 and 85 C to the PTAT ratio (T/300.15) R(27 C)/R(T), each within 5%. R(T) applies the tc1 and tc2 of the rppd's r3_cmc card to the body and its tc1rc and tc2rc to the two heads.
 
+## Array benches
+
+The bench of the arrays is a Python command in `benches/filterbank.py` (idd), listed in `signoff/array.toml` and run by `signoff run` on the extracted `array8`, with wire resistance, at tt, slow_cold and fast_hot and 3.3 V, as the row supply_per_channel sets. The testbench holds vdd, vss, vcm at 2.0 V and vin at vcm, and nothing else: vb, the ladder and every channel's tail current come from the array's own bias cell, the trims and outputs are left open, and the top channel sits wherever the bias cell puts it. From the same .op it finds, by their nets, the tail units of each channel (gate on the channel's tap), each channel's follower, the bias cell's PMOS into the top tap and its other PMOS on vdd, and it fails unless their currents add up to the current from vdd within 2%.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| idd | .op | idd_per_channel_ua (row supply_per_channel), idd_ua, channels_ua, followers_ua, ladder_ua, bias_ua, parts_error_pct, i_bottom_na and i_top_na (the tail unit current of channel 0 and of the top channel), top_to_bottom |
+
+`tests/python/test_array_bench.py` runs the idd bench at tt on the flattened schematic of `array4` and holds the tail currents to a geometric ladder by hand and I_L to 80 I_ref. It also checks the sum of the parts just past 2% on either side, a missing part, a missing tail unit or mirror, and garbled ports.
+
 ## Generation benchmark
 
 `make bench` builds the release binary, writes the views of array10 and array64 into `build/` and runs `benches/generation.py`, which prints a table and keeps it in `build/bench/generation.txt`. It is not part of `make test` and holds no time against a limit. For each array, `olobank views` (all four views) is run five times, and so is a drawing of every transistor of the array's ngspice netlist as one instance of the kit's own PCell with the device's w, l and ng, written to GDS. The PCells are `nmosHV` and `pmosHV` of the SG13_dev library. A device of a subcircuit is counted once for each instance of the subcircuit. The table gives the device counts, the number of PCell variants, the median and the least time of each side and the ratio of the medians.
@@ -138,12 +151,12 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `make clippy` | clippy on every target, with warnings as errors |
 | `cargo test -p layout` | rule values against the kit's table, the grid and LEF pins |
 | `cargo test -p primitives` | device rows and rings at the rule limits, and the rules and centroids of `cap_array`, `tail_bank` and `ladder_segment` |
-| `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, both netlist writers and the cell lists |
-| `cargo test -p olobank` | the command line, `op`, `wc` and `area`, and the ota's gm against .ac |
+| `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, the tiler's joins for 2, 4 and 64 channels and a channel moved by one grid step, both netlist writers with instances and the cell lists |
+| `cargo test -p olobank` | the command line with arrays at and past 2 and 64 channels, `op`, `wc` and `area`, and the ota's gm against .ac |
 | `pytest` | the guard-ring check, the measurement, bench and study scripts, ngspice figures at tt against hand values, and the hand estimate of the Q spread against the schematic spreads of the mismatch study |
 | `make guard-ring` | every gate of the cells with transistors inside a closed ring |
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells of the channel, the channel benches and the planted faults |
-| `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias` and `ladder_segment`, the bias and startup benches and the bias cell's fault |
+| `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup and idd benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
 
 Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 1c56314 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
@@ -177,6 +190,7 @@ The run took 19 min 19 s up to the last step, building the crates from nothing. 
 | `gm4_half_mirror` | the tail bank draws gm4's tail unit at half width, in both views | spec:q_high |
 | `cut_well_spacing` | NW.f cut to half in the rules module, which sets the space between each mirror's NWell and its pair's p+ ring in the channel | drc |
 | `removed_startup_injector` | the bias cell is drawn without the start-up's injector, in both views | spec:bias_startup (array) |
+| `channel_edge_removed` | the channel's straps end with the rest of the cell, so abutted channels leave 60 nm between their p+ rings | drc (array) |
 
 Each fault is a patch in `tests/cases/faults/` named after it.
 
