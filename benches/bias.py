@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from channel import BenchError, base, elements, environment, nodes, run_deck, subcircuit, transistors_on
+from channel import BenchError, base, elements, environment, nodes, report, run_deck, subcircuit, transistors_on
 
 PORTS = {
     "bias": ("top", "bottom", "vref", "vb", "vdd", "vss"),
@@ -271,16 +271,7 @@ BENCHES = ("bias", "startup", "temperature")
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         sys.exit(f"usage: bias.py {'|'.join(BENCHES)}")
-    try:
-        bench = Bench()
-        figures = getattr(bench, arguments[0])()
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
-        sys.exit(f"bias {arguments[0]}: {error}")
-    for name, value in figures:
-        if not math.isfinite(value):
-            sys.exit(f"bias {arguments[0]}: {name} is {value}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    report(f"bias {arguments[0]}", lambda: getattr(Bench(), arguments[0])())
 
 
 if __name__ == "__main__":

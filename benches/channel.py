@@ -833,18 +833,23 @@ def sizing_wc(arguments):
 BENCHES = ("tune", "ac", "idd", "dr", "law", "mc", "feed")
 
 
+def report(label, run):
+    """Runs a bench and prints its figures, or exits with the reason when it fails or a figure is not finite."""
+    try:
+        figures = run()
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        sys.exit(f"{label}: {error}")
+    for name, value in figures:
+        if not math.isfinite(value):
+            sys.exit(f"{label}: {name} is {value}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         sys.exit(f"usage: channel.py {'|'.join(BENCHES)}")
-    try:
-        bench = Bench()
-        figures = getattr(bench, arguments[0])()
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
-        sys.exit(f"channel {arguments[0]}: {error}")
-    for name, value in figures:
-        if not math.isfinite(value):
-            sys.exit(f"channel {arguments[0]}: {name} is {value}")
-        print(f"{name} = {value:.6g}")
+    report(f"channel {arguments[0]}", lambda: getattr(Bench(), arguments[0])())
 
 
 if __name__ == "__main__":

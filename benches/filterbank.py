@@ -1,14 +1,12 @@
 """Benches of the arrays: the supply current of the array with its own bias cell and ladder (idd)."""
 
-import math
 import re
 import shutil
 import sys
 from pathlib import Path
 
-import measure
 from bias import op_values
-from channel import VCM, BenchError, base, elements, environment, run_deck, subcircuit
+from channel import VCM, BenchError, base, elements, environment, report, run_deck, subcircuit
 
 # the parts of the supply current must add up to the measured current within this share
 PARTS_TOLERANCE_PCT = 2.0
@@ -182,15 +180,7 @@ def main(arguments):
     if len(arguments) != 2 or arguments[0] not in BENCHES or not re.fullmatch(r"array\d+", arguments[1]):
         sys.exit(f"usage: filterbank.py {'|'.join(BENCHES)} arrayN")
     bench_name, cell = arguments
-    try:
-        figures = getattr(Bench(cell), bench_name)()
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
-        sys.exit(f"array {bench_name}: {error}")
-    for name, value in figures:
-        if not math.isfinite(value):
-            sys.exit(f"array {bench_name}: {name} is {value}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    report(f"array {bench_name}", lambda: getattr(Bench(cell), bench_name)())
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import contextlib
 import math
 import os
 import re
@@ -16,6 +17,29 @@ FAILURE = re.compile(r"(?i)\berror\b|no such (device|vector)|could not|singular 
 
 class OutputError(Exception):
     pass
+
+
+def tt_header(folder):
+    """A header with the thick-oxide, resistor and capacitor models at tt and 27 C, as signoff writes one."""
+    header = folder / "header.spice"
+    lines = [f".lib {MODELS}/cornerMOShv.lib mos_tt", f".lib {MODELS}/cornerRES.lib res_typ", f".lib {MODELS}/cornerCAP.lib cap_typ", ".temp 27", ""]
+    header.write_text("\n".join(lines))
+    return header
+
+
+@contextlib.contextmanager
+def signoff_environment(values):
+    """The SIGNOFF_ variables that a bench reads, set while the block runs and restored after it."""
+    saved = {key: os.environ.get(key) for key in values}
+    os.environ.update({key: str(value) for key, value in values.items()})
+    try:
+        yield
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
 
 
 def read_values(text, names):

@@ -1,11 +1,10 @@
-import os
 import re
 import sys
 from pathlib import Path
 
 import pytest
 
-from kit_sim import MODELS
+from kit_sim import signoff_environment, tt_header
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -53,32 +52,11 @@ def figures(tmp_path_factory):
     if not SCHEMATIC.is_file():
         pytest.fail(f"{SCHEMATIC} is missing; run make views first")
     folder = tmp_path_factory.mktemp("array_idd")
-    header = folder / "header.spice"
-    header.write_text(
-        "\n".join(
-            [
-                "* tt",
-                f".lib {MODELS}/cornerMOShv.lib mos_tt",
-                f".lib {MODELS}/cornerRES.lib res_typ",
-                f".lib {MODELS}/cornerCAP.lib cap_typ",
-                ".temp 27",
-                "",
-            ]
-        )
-    )
     netlist = folder / "cells.spice"
     netlist.write_text(flatten(SCHEMATIC.read_text(), "array4"))
-    environment = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": 3.3}
-    saved = {key: os.environ.get(key) for key in environment}
-    os.environ.update({key: str(value) for key, value in environment.items()})
-    try:
+    environment = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": tt_header(folder), "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": 3.3}
+    with signoff_environment(environment):
         return dict(array_bench.Bench("array4").idd())
-    finally:
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
 
 
 def test_the_supply_per_channel_is_the_sum_of_its_parts(figures):

@@ -1,12 +1,11 @@
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import pytest
 
-from kit_sim import MODELS, NUMBER, OutputError
+from kit_sim import MODELS, NUMBER, OutputError, signoff_environment
 from test_ladder_hand import hand_resistance, segment
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -91,16 +90,8 @@ def run_benches(folder, cell, names):
         run = folder / name
         run.mkdir()
         environment = {"SIGNOFF_DIR": run, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": 3.3, "SIGNOFF_TEMP": 27}
-        saved = {key: os.environ.get(key) for key in environment}
-        os.environ.update({key: str(value) for key, value in environment.items()})
-        try:
+        with signoff_environment(environment):
             found |= dict(getattr(bias.Bench(), name)())
-        finally:
-            for key, value in saved.items():
-                if value is None:
-                    os.environ.pop(key, None)
-                else:
-                    os.environ[key] = value
     return found
 
 

@@ -1,10 +1,11 @@
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import pytest
+
+from kit_sim import signoff_environment, tt_header
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -13,7 +14,6 @@ import measure  # noqa: E402
 
 CHARGE = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = [ROOT / "build/lvs/replica.spice", ROOT / "build/lvs/channel.spice"]
 
 
@@ -24,33 +24,13 @@ def bench(tmp_path_factory):
         if not path.is_file():
             pytest.fail(f"{path} is missing; run make views first")
     folder = tmp_path_factory.mktemp("hand")
-    header = folder / "header.spice"
-    header.write_text(
-        "\n".join(
-            [
-                f".lib {MODELS}/cornerMOShv.lib mos_tt",
-                f".lib {MODELS}/cornerRES.lib res_typ",
-                f".lib {MODELS}/cornerCAP.lib cap_typ",
-                ".temp 27",
-                "",
-            ]
-        )
-    )
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in CELLS))
     run = folder / "run"
     run.mkdir()
-    environment = {"SIGNOFF_DIR": run, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": 3.3, "SIGNOFF_TEMP": 27}
-    saved = {key: os.environ.get(key) for key in environment}
-    os.environ.update({key: str(value) for key, value in environment.items()})
-    try:
+    environment = {"SIGNOFF_DIR": run, "SIGNOFF_HEADER": tt_header(folder), "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": 3.3, "SIGNOFF_TEMP": 27}
+    with signoff_environment(environment):
         yield channel.Bench()
-    finally:
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
 
 
 def test_supply_current_is_the_sum_of_the_tails_and_the_follower(bench):

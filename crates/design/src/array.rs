@@ -339,52 +339,39 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
         segment.circuit.clone(),
         bias.circuit.clone(),
     ];
-    circuit.instances.push(Instance {
-        name: "bias".into(),
-        cell: bias.circuit.name.clone(),
-        nets: bias
-            .circuit
+    let instance = |name: String, cell: &Circuit, net: &dyn Fn(&str) -> Option<String>| Instance {
+        name,
+        cell: cell.name.clone(),
+        nets: cell
             .ports
             .iter()
-            .map(|p| match p.as_str() {
-                "top" => tap_net(n - 1, n),
-                "bottom" => tap_net(0, n),
-                "vref" => "vref".into(),
-                other => other.into(),
-            })
+            .map(|p| net(p).unwrap_or_else(|| p.clone()))
             .collect(),
-    });
+    };
+    circuit
+        .instances
+        .push(instance("bias".into(), &bias.circuit, &|p| match p {
+            "top" => Some(tap_net(n - 1, n)),
+            "bottom" => Some(tap_net(0, n)),
+            _ => None,
+        }));
     for k in 0..n {
-        circuit.instances.push(Instance {
-            name: format!("c{k}"),
-            cell: channel.circuit.name.clone(),
-            nets: channel
-                .circuit
-                .ports
-                .iter()
-                .map(|p| match p.as_str() {
-                    "out" => format!("out{k}"),
-                    "vf" => tap_net(k, n),
-                    other => other.into(),
-                })
-                .collect(),
-        });
+        circuit
+            .instances
+            .push(instance(format!("c{k}"), &channel.circuit, &|p| match p {
+                "out" => Some(format!("out{k}")),
+                "vf" => Some(tap_net(k, n)),
+                _ => None,
+            }));
     }
     for k in 0..n - 1 {
-        circuit.instances.push(Instance {
-            name: format!("s{k}"),
-            cell: segment.circuit.name.clone(),
-            nets: segment
-                .circuit
-                .ports
-                .iter()
-                .map(|p| match p.as_str() {
-                    "a" => tap_net(k, n),
-                    "b" => tap_net(k + 1, n),
-                    other => other.into(),
-                })
-                .collect(),
-        });
+        circuit
+            .instances
+            .push(instance(format!("s{k}"), &segment.circuit, &|p| match p {
+                "a" => Some(tap_net(k, n)),
+                "b" => Some(tap_net(k + 1, n)),
+                _ => None,
+            }));
     }
     circuit.validate()?;
 
