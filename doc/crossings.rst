@@ -116,3 +116,57 @@ and q_max stay within 0.2 of their values at tt_3v6.
 At commit f78d829, with 4/4 um tail units and a 3/3 um mirror, the same
 crossings gave Q of 10.52 to 10.97. Those figures belong to that earlier
 channel and close nothing for the present one.
+
+At commit 4df7ab8 the channel's straps reach 1 um past the cell at each side
+for the arrays. ``taskset -c 4,5,6,7 signoff sim -j 3 signoff/crossings.toml ac``
+ran the ac bench at the five crossings again on the extracted channel and gave
+every figure of the table above to within 0.001 (Q) and 0.001% (wc_error_pct).
+
+Arrays
+------
+
+``signoff/crossings.toml`` also holds ``array8`` and its idd bench.
+``taskset -c 4,5,6,7 signoff sim -j 3 signoff/crossings.toml idd`` at commit
+4df7ab8 ran it on the extracted array with wire resistance, at each crossing's
+own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vdd (V)
+     - supply per channel (uA)
+     - I_L (uA)
+     - tail unit current, channel 0 and channel 7 (nA)
+   * - sf
+     - 3.3
+     - 0.493
+     - 0.319
+     - 4.054, 18.91
+   * - fs
+     - 3.3
+     - 0.494
+     - 0.319
+     - 4.061, 19.10
+   * - tt_3v6
+     - 3.6
+     - 0.498
+     - 0.320
+     - 4.077, 19.24
+   * - slow_bcs
+     - 3.0
+     - 0.498
+     - 0.324
+     - 4.101, 19.20
+   * - fast_wcs
+     - 3.0
+     - 0.525
+     - 0.341
+     - 4.367, 19.83
+
+Every crossing holds the 4.0 uA of supply_per_channel, at most 0.525 uA
+(fast_wcs), and the parts of the supply add up to the current from vdd within
+0.04%. With the passives against the transistors the ladder current moves by
+under 7% from tt, because R_ptat and the ladder are drawn from the same rppd
+unit.
+

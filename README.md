@@ -112,12 +112,7 @@ The steady currents of the startup bench come from a plain .op at the full suppl
 
 No row reads the temperature bench, so `signoff run` leaves it out. `make bias-temperature` runs it at tt through `signoff sim` and keeps the output in `build/bias_temperature.txt`. The corner's process and resistor sections act on it, so it runs at any corner that `signoff sim` is given.
 
-Each run of the extracted cell, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), in the two-core `.ci/run` at commit 1c56314 described under Tests, against the `minutes` it is given:
-
-| Bench | Seconds | minutes |
-|---|---|---|
-| bias | 5.1, 4.6, 4.9 | 1 |
-| startup | 18.9, 18.8, 20.0 | 1 |
+The time of each run on two cores is in the table under Tests.
 
 The temperature bench on the extracted cell at tt, from `make bias-temperature` at commit 1c56314, gives I_ref of 3.68, 4.02 and 4.75 nA and a mean segment step of 7.20, 7.90 and 9.42 mV at 0, 27 and 85 C.
 
@@ -159,28 +154,31 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup and idd benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 1c56314 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
+Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 4df7ab8 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
 
 | Check | channel (s) | array (s) |
 |---|---|---|
-| lock | 0.0 | 0.2 |
-| drc | 11.8 | 10.5 |
-| lvs | 90.4 | 1.2 |
-| pex | 105.7 | 11.6 |
-| lef | 0.3 | 0.2 |
-| spec | 784.6 | 50.7 |
-| faults | 164.1 | 39.9 |
+| lock | 0.1 | 0.8 |
+| drc | 16.3 | 65.9 |
+| lvs | 9.7 | 43.6 |
+| pex | 85.9 | 83.6 |
+| lef | 0.4 | 2.8 |
+| spec | 824.4 | 351.4 |
+| faults | 180.3 | 84.2 |
 
-The run took 19 min 19 s up to the last step, building the crates from nothing. That step, `make area`, then failed, because it looked for the bias cell in the channel's report. It has taken each configuration's own report since. The channel's benches and its 40 mismatch samples (spec) took 13.1 minutes against the 16 of the time budget, the array's benches 0.8 minutes, and the faults of both 3.4 minutes against 8. Magic extracts each cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 (ota, tail_bank, cap_array and channel) on a core of the run's pool, so once the channel's benches have started it waits for a bench run to end. lvs and pex are that wait, which overlaps the benches and adds nothing to the total. On eight cores both take a few seconds. The channel's bench runs at commit 8722e46, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` each is given:
+The whole run took 27 min 5 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with the channel at SIGNOFF PASS and the array at SIGNOFF OPEN. The array's drc, lvs and pex, which hold the three arrays, took 3.2 minutes against the 10 of the time budget, its benches 5.9 minutes against 15, and the faults of both configurations 4.4 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 13.7 minutes against 16. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the channel's lvs and pex partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
-| Bench | Seconds | minutes |
-|---|---|---|
-| tune | 75, 87, 67 | 5 |
-| ac | 57, 53, 41 | 3 |
-| idd | 12, 11, 13 | 2 |
-| dr | 223, 228, 236 | 10 |
-| mc | at most 15 a sample, 256 for all 40 | 4 |
-| law | 34, 53, 35 | 3 |
+| Bench | Cell | Seconds | minutes |
+|---|---|---|---|
+| tune | channel | 76, 90, 73 | 5 |
+| ac | channel | 64, 53, 45 | 3 |
+| idd | channel | 14, 12, 14 | 2 |
+| dr | channel | 246, 250, 234 | 10 |
+| mc | channel | at most 15 a sample, about 7 for most of the 40 | 4 |
+| law | channel | 40, 58, 42 | 3 |
+| bias | bias | 5.3, 4.6, 6.8 | 1 |
+| startup | bias | 20.2, 18.2, 19.5 | 1 |
+| idd | array8 | 142, 132, 151 | 5 |
 
 ## Faults
 
