@@ -1,0 +1,302 @@
+Filterbank array
+================
+
+An array of N channels is built by the tiler in ``crates/design`` (``array``)
+from the signed-off ``channel``, ``ladder_segment`` and ``bias`` cells. The
+channels are placed at one pitch, with channel 0 next to the bias cell and
+channel N-1 at the right end. Each channel's vdd, vss, vb, vin and vcm straps
+end exactly on its box, so neighbours abut strap on strap and no wire is drawn
+between them. One ladder segment lies under each channel but the last, between
+tap k (channel k's vf) and tap k+1. The bias cell drives the top tap with I_L,
+holds the bottom tap at its reference and sets vb for every channel's follower
+sink, so no current enters the array from outside except through vdd (*Olobank
+filterbank architecture*, Bias generator, ladder and array, and Tiler).
+
+``olobank views arrayN`` writes the GDS, both netlists and the LEF of an array
+of 2 to 64 channels from one description. ``array4``, ``array8`` and
+``array10`` are signed off in ``signoff/array.toml``.
+
+Ports
+-----
+
+Every port is labelled on Metal3 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+     - Label on
+   * - vin
+     - common input of every channel
+     - channel 0's vin strap
+   * - vb
+     - follower bias, set by the bias cell
+     - channel 0's vb strap
+   * - out0 to outN-1
+     - channel outputs, lowest fc first
+     - each channel's follower source track
+   * - vcm
+     - common-mode reference
+     - channel 0's vcm strap
+   * - vdd, vss
+     - supplies
+     - channel 0's straps
+   * - trim_top, trim_bottom
+     - the ladder's top and bottom taps, left open in normal use and available
+       to override the ends
+     - the lines from the taps to the bias cell, in the strip
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size and place
+   * - channel
+     - 90.56 by 132.09 um at a pitch of 90.56 um. The straps run 1 um past the
+       rest of the cell at each side, so that the cap arrays of neighbours keep
+       2 um between their TopMetal1 (TM1.b, 1.64 um) and their p+ rings 2.06 um
+   * - ladder
+     - one ``ladder_segment`` (79.76 by 2.7 um with its ring) 1 um below each
+       channel but the last, its a head under the channel's vf tap
+   * - taps
+     - a Metal2 wire from the heads up to each vf tap, with a Via2 on it, and a
+       Metal2 wire from each segment's b head to the next segment's a head
+   * - segment rings
+     - a Metal2 drop from the top of each ring's left side to the vss strap
+   * - top line
+     - Metal3, 1.2 um below the rings, from the top tap back to the strip
+   * - bias cell
+     - turned a quarter clockwise, 239.08 by 128.58 um, at the left end with its
+       top 7.2 um below the channels' top. Its ports, which face its left edge
+       in the cell, come out of its upper edge
+   * - strip
+     - 7.2 um between the bias cell and channel 0, with one Metal4 riser each
+       for vdd, vss, vb, bottom and top. The bias ports run up over the cell to
+       five Metal3 lines, the leftmost port on the highest line so that no port
+       crosses another's line, and on to their risers. The vdd, vss and vb
+       straps of channel 0 and the bottom and top lines reach the same risers,
+       each joined by a Via3
+
+The array is 137.59 um high and 246.28 + 90.56 N um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Width (um)
+     - Area (um2)
+     - Channels' share
+   * - array4
+     - 608.52
+     - 83,726
+     - 57%
+   * - array8
+     - 970.76
+     - 133,567
+     - 72%
+   * - array10
+     - 1,151.88
+     - 158,487
+     - 75%
+
+The areas are the figures arrayN.area_um2 of ``signoff run
+signoff/array.toml`` at commit 2bb9bba. Before that commit the bias cell stood
+upright at the left end and set the array's height to 244.58 um (array8 210,402
+um2 at commit 56ca4ae). Turned, it fits beside the channels, which saves 37% of
+array8.
+
+Netlists
+--------
+
+Both netlists of an array hold the subcircuits ``channel``, ``ladder_segment``
+and ``bias`` first and then the array with one instance of each cell: ``bias``,
+``c0`` to ``cN-1`` and ``s0`` to ``sN-2``. The taps are the nets
+``trim_bottom``, ``tap1`` to ``tapN-2`` and ``trim_top``, and vref is an inner
+net. No instance carries m=. The GDS holds the three cells as sub-structures
+named after the array (``array8_channel`` and so on) without their labels, so
+only the top cell's labels name nets, and the LEF is written from the flattened
+layout.
+
+Joins
+-----
+
+The tiler checks its own joins before any view is written, in the generator's
+model of the array. Every placed cell is reduced to its ports on their metal,
+and the tiler's wires and vias are joined to them by touch and by cut. The
+check fails unless:
+
+* no two placed cells overlap, and each channel abuts the previous one at the
+  pitch, at the same height;
+* each strap is one line of N pieces from the left edge of channel 0 to the
+  right edge of channel N-1, at one height;
+* the wires and ports form exactly the array's nets, so that tap k reaches
+  channel k's vf, the segments' heads on either side and, at the ends, the bias
+  cell's bottom or top port, and nothing else;
+* each top label lies on metal of its own net.
+
+``cargo test -p design`` holds this for 2, 4 and 64 channels, catches a
+channel moved by one grid step (5 nm) in each of the four directions, and a
+Metal2 bridge across one segment.
+
+Supply current
+--------------
+
+The idd bench runs a .op of the extracted ``array8`` with wire resistance at
+3.3 V, with vcm at 2.0 V, vin at vcm and nothing else driven. Every channel's
+tail current comes from its own tap of the ladder. Figures of ``signoff run
+signoff/array.toml`` at commit 2bb9bba:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - supply per channel (uA, limit 4.0)
+     - 0.493
+     - 0.408
+     - 0.646
+   * - whole array (uA)
+     - 3.948
+     - 3.267
+     - 5.169
+   * - channels, with their followers (uA)
+     - 3.057
+     - 2.532
+     - 3.990
+   * - followers (uA)
+     - 1.303
+     - 1.080
+     - 1.714
+   * - ladder current I_L (uA)
+     - 0.319
+     - 0.265
+     - 0.419
+   * - bias cell without I_L (uA)
+     - 0.571
+     - 0.469
+     - 0.760
+   * - parts against the current from vdd (%)
+     - 0.008
+     - 0.010
+     - 0.008
+   * - tail unit current of channel 0 (nA)
+     - 4.058
+     - 3.352
+     - 5.360
+   * - tail unit current of channel 7 (nA)
+     - 19.00
+     - 15.75
+     - 24.45
+
+supply_per_channel is met at every corner. The channel's own idd bench finds
+its 100 kHz setting at a tail unit current I_set of 21.2, 21.8 and 22.3 nA at
+tt, slow_cold and fast_hot (the channel report). The bias cell puts channel 7
+at 90%, 72% and 110% of those currents, so the top channel does not sit at 100 kHz
+exactly. The supply row holds with a wide margin either way, because the tails
+of all eight channels carry less than half of the array's current. Where the
+channels sit in frequency is for the ratio bench.
+
+The bench also sums the currents of the tail units of each channel (gate on its
+tap), the eight followers, the bias cell's PMOS into the top tap and its other
+PMOS on vdd, and fails unless they add up to the current from vdd within 2%.
+By hand, the tails of eight channels whose tail current rises by one ratio q
+per tap carry 22 I_0 (q^8 - 1)/(q - 1). At tt, with I_0 = 4.058 nA and q =
+(19.00/4.058)^(1/7) = 1.2468, that is 1.750 uA against 1.754 uA from the
+bench.
+
+Crossings of the corners
+------------------------
+
+``signoff sim signoff/crossings.toml idd`` at commit 4df7ab8 ran the idd bench
+on the extracted ``array8`` at the five crossings of the corners. The supply per
+channel lies between 0.493 and 0.525 uA (fast_wcs), and the parts add up
+within 0.04% at each (*Channel at the crossings of the corners*, Arrays).
+
+Generation benchmark
+--------------------
+
+``make bench`` times ``olobank views`` of ``array10`` and ``array64`` against
+drawing the same transistors with the kit's own PCells (``nmosHV`` and
+``pmosHV`` of the SG13_dev library, w, l and ng from the array's netlist, one
+flat instance each, written to a GDS). Five runs of each side, pinned to two
+cores with ``taskset -c 2,3 make bench`` at commit 455e780:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - array10
+     - array64
+   * - sg13_hv_nmos and sg13_hv_pmos
+     - 594 and 189
+     - 3,618 and 1,053
+   * - PCell variants
+     - 18
+     - 18
+   * - ``olobank views``, median (ms)
+     - 40.8
+     - 105.3
+   * - PCells and GDS, median (ms)
+     - 76.3
+     - 165.8
+   * - PCells over ``olobank``
+     - 1.9
+     - 1.6
+
+The two sides do different work. ``olobank`` writes all four views of the
+whole array, rings, routing, capacitors and resistors included, and is timed
+around its process. The PCell side draws only the transistors and is timed
+inside the process, without the 0.4 to 0.5 s that the import of the library
+takes. The PCell time grows little with the array, because it is spent in
+making the 18 variants, and the instances only refer to them. The ratio moves
+with the load on the machine. Two earlier runs of the same bench while other
+runs shared the machine, one on the tiler of commit 56ca4ae and one at commit
+143bb16, gave 1.4 and 2.5 for
+``array10`` and 0.8 and 1.0 for ``array64``.
+
+The largest array
+-----------------
+
+``array64`` was checked once outside CI with ``taskset -c 0,1 signoff run
+signoff/array64.toml --only drc,lvs,lef`` at commit 2bb9bba, while other runs
+shared the machine. It covers 831,335 um2 (9,096.12 by 137.59 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Seconds
+   * - lvs
+     - pass
+     - 476
+   * - lef
+     - pass
+     - 10
+   * - drc
+     - fails on MIM.gR alone
+     - 101
+
+MIM.gR is the kit's recommended maximum of cap_cmim area on one chip, 174,800
+um2. The array holds 186,096 um2: 2,895 um2 in each channel and 800 um2 in the
+bias cell. No other rule of the deck fires. An array of 60 channels holds
+174,515 um2 and is the largest under the rule, and that only on a die with no
+other cap_cmim. The tiler still builds up to 64 channels, but an array of more
+than 60 is not DRC-clean as drawn and needs smaller capacitors.
+
+Open points
+-----------
+
+* The top channel's tail current follows the bias cell and lies off the
+  channel's 100 kHz setting as given above. The ratio, sweep and mismatch rows
+  of the array wait for their benches, and the shorted-tap fault for the tiler
+  code that draws it.
+* The bias cell keeps its own floorplan, a column 239 um long, and fills the
+  left 246 um of every array. Redrawn to the channel's height, it would take
+  about half of that.

@@ -134,6 +134,8 @@ The bench of the arrays is a Python command in `benches/filterbank.py` (idd), li
 
 The library is loaded in a plain `klayout.db` session by importing `sg13g2_pycell_lib` from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python`, with the `cni` package of `pycell4klayout-api` on the module path. Every PCell run takes a fresh interpreter, because the library keeps each variant that it has produced and a second run in the same process would only copy cells. The PCell side is timed from the first variant to the end of writing the GDS, without the import of the library, which the table gives on its own row. The olobank side is timed around the whole process. The PCell side draws the transistors alone, flat, with no rings, routing, capacitors or resistors, so its time is that of a part of the array.
 
+The figures of one run, with its commit, are in *Filterbank array* (Generation benchmark).
+
 The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or a subcircuit call, a call of an unknown subcircuit, a kit device with other nodes or parameters than the generator writes, and `m=` on any line, because the project never writes it.
 
 ## Tests
