@@ -1,12 +1,10 @@
 import math
-import shutil
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import measure
-from channel import BenchError, base, elements, environment, nodes, report, run_deck, subcircuit, transistors_on
+from channel import BenchError, SignoffBench, base, elements, nodes, report, run_deck, subcircuit, transistors_on
 
 PORTS = {
     "bias": ("top", "bottom", "vref", "vb", "vdd", "vss"),
@@ -156,16 +154,9 @@ def temperature_figures(ops):
     return figures
 
 
-class Bench:
+class Bench(SignoffBench):
     def __init__(self):
-        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
-        self.header = Path(environment("SIGNOFF_HEADER")).resolve()
-        self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        self.vdd = float(environment("SIGNOFF_VDD"))
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} does not exist")
-        self.cells = self.netlist.read_text()
+        super().__init__()
         for cell in PORTS:
             ports_of(self.cells, cell)
 
@@ -176,8 +167,6 @@ class Bench:
         if not self.core:
             raise BenchError("the bias cell has no NMOS with gate on na and source on ns")
 
-        spiceinit = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(spiceinit, self.folder / ".spiceinit")
 
     def simulate(self, name, circuit, control):
         """Runs one deck in the bench's folder and fails on any error line or exit code."""

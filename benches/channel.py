@@ -285,22 +285,29 @@ def worse_of_loads(figures):
     return combined
 
 
-class Bench:
+class SignoffBench:
+    """The run folder, header, cells and supply that signoff hands a bench, with the kit's .spiceinit in the folder."""
+
     def __init__(self):
         self.folder = Path(environment("SIGNOFF_DIR")).resolve()
         self.header = Path(environment("SIGNOFF_HEADER")).resolve()
         self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         self.vdd = float(environment("SIGNOFF_VDD"))
-        self.temp = float(environment("SIGNOFF_TEMP"))
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} does not exist")
         self.cells = self.netlist.read_text()
+        spiceinit = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        shutil.copy(spiceinit, self.folder / ".spiceinit")
+
+
+class Bench(SignoffBench):
+    def __init__(self):
+        super().__init__()
+        self.temp = float(environment("SIGNOFF_TEMP"))
         subcircuit(self.cells, "channel")
         subcircuit(self.cells, "replica")
         self.runs = 0
-        spiceinit = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(spiceinit, self.folder / ".spiceinit")
 
     # ngspice
 

@@ -1,12 +1,10 @@
 """Benches of the arrays: the supply current of the array with its own bias cell and ladder (idd)."""
 
 import re
-import shutil
 import sys
-from pathlib import Path
 
 from bias import op_values
-from channel import VCM, BenchError, base, elements, environment, report, run_deck, subcircuit
+from channel import VCM, BenchError, SignoffBench, base, elements, report, run_deck, subcircuit
 
 # the parts of the supply current must add up to the measured current within this share
 PARTS_TOLERANCE_PCT = 2.0
@@ -121,23 +119,14 @@ def idd_figures(op, n):
     ]
 
 
-class Bench:
+class Bench(SignoffBench):
     def __init__(self, cell):
+        super().__init__()
         self.cell = cell
-        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
-        self.header = Path(environment("SIGNOFF_HEADER")).resolve()
-        self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        self.vdd = float(environment("SIGNOFF_VDD"))
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} does not exist")
-        self.text = self.netlist.read_text()
-        self.ports, self.n = array_ports(self.text, cell)
-        spiceinit = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(spiceinit, self.folder / ".spiceinit")
+        self.ports, self.n = array_ports(self.cells, cell)
 
     def idd(self):
-        groups = supply_groups(transistors(self.text, self.cell), self.n)
+        groups = supply_groups(transistors(self.cells, self.cell), self.n)
         current = {
             name: " + ".join(
                 f"abs(@n.xdut.{device[0]}.n{device[1]}[ids])" for device in devices

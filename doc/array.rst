@@ -113,7 +113,7 @@ Netlists
 --------
 
 Both netlists of an array hold the subcircuits ``channel``, ``ladder_segment``
-and ``bias`` first and then the array with one instance of each cell: ``bias``,
+and ``bias`` first and then the array with one instance for each placed cell: ``bias``,
 ``c0`` to ``cN-1`` and ``s0`` to ``sN-2``. The taps are the nets
 ``trim_bottom``, ``tap1`` to ``tapN-2`` and ``trim_top``, and vref is an inner
 net. No instance carries m=. The GDS holds the three cells as sub-structures
