@@ -23,14 +23,18 @@ fn files_under(path: &Path) -> usize {
     }
 }
 
-fn run(args: &[&str], out: &Path) -> (bool, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_olobank"))
+fn views(args: &[&str], out: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_olobank"))
         .arg("views")
         .arg("--out")
         .arg(out)
         .args(args)
         .output()
-        .unwrap();
+        .unwrap()
+}
+
+fn run(args: &[&str], out: &Path) -> (bool, String) {
+    let output = views(args, out);
     (
         output.status.success(),
         String::from_utf8_lossy(&output.stderr).into_owned(),
@@ -123,13 +127,7 @@ fn arrays_past_the_limits_or_garbled_are_refused_with_nothing_written() {
     ];
     for (args, says) in cases {
         let out = folder("array");
-        let output = Command::new(env!("CARGO_BIN_EXE_olobank"))
-            .arg("views")
-            .arg("--out")
-            .arg(&out)
-            .args(args)
-            .output()
-            .unwrap();
+        let output = views(args, &out);
         let stderr = String::from_utf8_lossy(&output.stderr);
         assert_eq!(output.status.code(), Some(2), "{args:?}: {stderr}");
         assert!(
