@@ -34,7 +34,7 @@ const CHANNEL: usize = 0;
 const SEGMENT: usize = 1;
 const BIAS: usize = 2;
 
-/// Cell names of the arrays that the project signs off.
+/// Channel counts of the arrays that the project signs off.
 pub const SIGNED: [usize; 3] = [4, 8, 10];
 
 /// The array's ports: vin, vb, the outputs from the lowest centre frequency up, vcm, the supplies and the two

@@ -5,8 +5,6 @@ use crate::geom::Rect;
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Turn {
     None,
-    /// mirrored about the y axis, x to -x
-    MirrorX,
     /// turned a quarter clockwise, (x, y) to (y, -x)
     Clockwise,
 }
@@ -26,7 +24,6 @@ impl Placement {
     pub fn apply(&self, r: &Rect) -> Rect {
         match self.turn {
             Turn::None => r.shift(self.x, self.y),
-            Turn::MirrorX => Rect::new(self.x - r.x1, self.y + r.y0, self.x - r.x0, self.y + r.y1),
             Turn::Clockwise => {
                 Rect::new(self.x + r.y0, self.y - r.x1, self.x + r.y1, self.y - r.x0)
             }
@@ -110,7 +107,7 @@ mod tests {
     use crate::layers::Layer;
 
     #[test]
-    fn a_mirrored_copy_turns_about_its_own_y_axis_and_keeps_only_top_labels() {
+    fn copies_are_moved_and_keep_only_top_labels() {
         let mut cell = Layout::new("unit");
         cell.add(Layer::Metal1, Rect::new(0, 0, 1000, 200));
         cell.add(Layer::Metal2, Rect::new(800, 0, 1000, 500));
@@ -129,20 +126,19 @@ mod tests {
                 },
                 Placement {
                     cell: 0,
-                    x: 3000,
+                    x: 2000,
                     y: 100,
-                    turn: Turn::MirrorX,
+                    turn: Turn::None,
                 },
             ],
         };
         let flat = assembly.flatten().unwrap();
         let metal2: Vec<Rect> = flat.on(Layer::Metal2).copied().collect();
-        // the mirrored copy spans 2000 to 3000, with its Metal2 at its left end
         assert_eq!(
             metal2,
             vec![
                 Rect::new(800, 0, 1000, 500),
-                Rect::new(2000, 100, 2200, 600)
+                Rect::new(2800, 100, 3000, 600)
             ]
         );
         assert_eq!(assembly.bbox(), Some(Rect::new(0, 0, 3000, 600)));

@@ -80,18 +80,16 @@ pub fn hierarchy(assembly: &Assembly) -> Result<GdsLibrary, String> {
         let cell = subcells
             .get(placement.cell)
             .ok_or_else(|| format!("{top}: a placement names a cell that is not there"))?;
-        // a reflection about the x axis turned by 180 degrees mirrors about the y axis
-        let strans = |reflected: bool, angle: f64| GdsStrans {
-            reflected,
-            abs_mag: false,
-            abs_angle: false,
-            mag: None,
-            angle: Some(angle),
-        };
+        // a quarter clockwise is 270 degrees counter-clockwise in GDS
         let strans = match placement.turn {
             Turn::None => None,
-            Turn::MirrorX => Some(strans(true, 180.0)),
-            Turn::Clockwise => Some(strans(false, 270.0)),
+            Turn::Clockwise => Some(GdsStrans {
+                reflected: false,
+                abs_mag: false,
+                abs_angle: false,
+                mag: None,
+                angle: Some(270.0),
+            }),
         };
         structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: cell.name.clone(),
