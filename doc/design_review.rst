@@ -221,10 +221,10 @@ Findings
        clean clone. On a clean clone pinned to two cores at commit 8722e46,
        ``.ci/run`` took 17 min 23 s, the channel's benches with their 40
        mismatch samples 12.8 minutes against 16 and the faults 2.7 minutes
-       against 8. At commit 4df7ab8, with the arrays 4, 8 and 10 and the idd
-       bench of array8, the same run took 27 min 5 s, the arrays' drc, lvs and
-       pex 3.2 minutes against 10 and the array's benches 5.9 minutes against
-       15. The ratio, sweep, drift and ptat benches remain in the pending
+       against 8. At commit 1b2db7a, with the arrays 4, 8 and 10 and the idd
+       bench of array8, the same run took 28 min 4 s, the arrays' drc, lvs and
+       pex 3.6 minutes against 10, the array's benches 4.8 minutes against 15
+       and the channel's benches 15.4 minutes against 16. The ratio, sweep, drift and ptat benches remain in the pending
        list.
 
 Second review

@@ -156,31 +156,31 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup and idd benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 4df7ab8 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
+Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 1b2db7a with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
 
 | Check | channel (s) | array (s) |
 |---|---|---|
-| lock | 0.1 | 0.8 |
-| drc | 16.3 | 65.9 |
-| lvs | 9.7 | 43.6 |
-| pex | 85.9 | 83.6 |
-| lef | 0.4 | 2.8 |
-| spec | 824.4 | 351.4 |
-| faults | 180.3 | 84.2 |
+| lock | 0.1 | 2.0 |
+| drc | 13.5 | 78.2 |
+| lvs | 8.5 | 59.6 |
+| pex | 104.6 | 77.6 |
+| lef | 0.4 | 7.1 |
+| spec | 922.8 | 289.4 |
+| faults | 212.6 | 73.0 |
 
-The whole run took 27 min 5 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with the channel at SIGNOFF PASS and the array at SIGNOFF OPEN. The array's drc, lvs and pex, which hold the three arrays, took 3.2 minutes against the 10 of the time budget, its benches 5.9 minutes against 15, and the faults of both configurations 4.4 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 13.7 minutes against 16. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the channel's lvs and pex partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The whole run took 28 min 4 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with the channel at SIGNOFF PASS and the array at SIGNOFF OPEN. The array's drc, lvs and pex, which hold the three arrays, took 3.6 minutes against the 10 of the time budget, its benches 4.8 minutes against 15, and the faults of both configurations 4.8 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 15.4 minutes against 16, where the same run at commit 4df7ab8 took 13.7 minutes with the same benches, so that step is close to its budget. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the channel's lvs and pex partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Cell | Seconds | minutes |
 |---|---|---|---|
-| tune | channel | 76, 90, 73 | 5 |
-| ac | channel | 64, 53, 45 | 3 |
-| idd | channel | 14, 12, 14 | 2 |
-| dr | channel | 246, 250, 234 | 10 |
-| mc | channel | at most 15 a sample, about 7 for most of the 40 | 4 |
-| law | channel | 40, 58, 42 | 3 |
-| bias | bias | 5.3, 4.6, 6.8 | 1 |
-| startup | bias | 20.2, 18.2, 19.5 | 1 |
-| idd | array8 | 142, 132, 151 | 5 |
+| tune | channel | 97, 104, 77 | 5 |
+| ac | channel | 63, 60, 47 | 3 |
+| idd | channel | 14, 12, 15 | 2 |
+| dr | channel | 274, 274, 278 | 10 |
+| mc | channel | at most 19 a sample | 4 |
+| law | channel | 44, 65, 47 | 3 |
+| bias | bias | 5.0, 4.9, 5.2 | 1 |
+| startup | bias | 16.7, 17.4, 20.3 | 1 |
+| idd | array8 | 107, 142, 100 | 5 |
 
 ## Faults
 
