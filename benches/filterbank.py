@@ -1,4 +1,4 @@
-"""Benches of the arrays: the supply current of the array with its own bias cell and ladder (idd)."""
+"""Benches of the arrays, each run from the array's own bias cell and ladder."""
 
 import re
 import sys
@@ -56,10 +56,12 @@ def either_way(device, drain, gate, source):
 
 
 def supply_groups(devices, n):
-    """The devices whose currents make up the supply current, in four groups by name.
+    """The devices whose currents make up the supply current, found by their nets.
 
-    tails_k: channel k's tail units, gate on its tap; followers: each channel's vdd-to-out follower; ladder: the
-    bias cell's PMOS into the top tap; bias: every other bias PMOS with a terminal on vdd."""
+    Group tails_k holds the tail units of channel k, whose gates are on its tap, and group followers the
+    follower of each channel from vdd to its output. Group ladder is the bias cell's PMOS into the top tap, and
+    group bias every other PMOS of the bias cell with a terminal on vdd.
+    """
     groups = {}
     for k in range(n):
         tails = [d for d in devices if d[1].endswith("nmos") and either_way(d, rf"xc{k}_t\d", tap_net(k, n), "vss")]
@@ -89,7 +91,7 @@ def supply_groups(devices, n):
 
 
 def idd_figures(op, n):
-    """Figures of the idd bench from one .op: the supply per channel, and its parts, which must add up."""
+    """Figures of the idd bench from one .op, the supply per channel and then its parts, which must add up."""
     missing = [name for name in ("idd", *(f"tails{k}" for k in range(n)), "followers", "ladder", "bias") if name not in op]
     if missing:
         raise BenchError(f"the .op holds no {', '.join(missing)}")
