@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 
 `bash .ci/run` runs `bash scripts/test.sh` and prints `signoff/pending`. On a machine that already has everything, `make test` alone runs the same tests.
 
-`PDK_ROOT` must name the root of the kits (`/opt/pdk` on this machine). The rule and model tests of the crates, `olobank op`, the benches and pytest read the kit's DRC decks, ngspice models and `.spiceinit` under it, so `make test` fails without it, although `make` alone does not need it. `PYTHON_EXE` names a Python with the klayout module, and `signoff` passes it to the tools that it calls. Where it is unset, `signoff` sets it to its own Python. The project's scripts run under `python3` instead, which must import klayout as well.
+`PDK_ROOT` must name the folder that holds the kit folder `ihp-sg13g2`. The rule and model tests of the crates, `olobank op`, the benches and pytest read the kit's DRC decks, ngspice models and `.spiceinit` under it, so `make test` fails without it, although `make` alone does not need it. `PYTHON_EXE` names a Python with the klayout module, and `signoff` passes it to the tools that it calls. Where it is unset, `signoff` sets it to its own Python. The project's scripts run under `python3` instead, which must import klayout as well.
 
 An empty HOME, as in CI, is allowed. Where `RUSTUP_HOME` is unset and `$HOME/.rustup` holds no toolchain, the Makefile uses the toolchains in `/root/.rustup`, and where cargo is not on the PATH it adds `/root/.cargo/bin`, because this machine keeps Rust there. Cargo then downloads the crates into `$HOME/.cargo`.
 
@@ -96,7 +96,13 @@ The sizing module (`crates/design`, `sizing`) holds the transconductor's gm in w
 
 ## Channel benches
 
-The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml` and run by `signoff run` on the extracted channel at tt, slow_cold and fast_hot, and mc over 40 mismatch samples at tt. These are the corners of the locked limits, in which slow_cold takes the kit's worst-case resistor and capacitor corners (wcs) and fast_hot its best-case ones (bcs). The tune and ac rows hold the channel at the Q-10 setting, the 10:10:1:1 ratio of the tails of gm2, gm3, gm4 and gm1, which is fixed in layout and gives Q = 10 to first order. Each bench writes ngspice decks with the header and cells that `signoff` supplies and measures with `benches/measure.py`. It feeds `replica` with a testbench current I_set, which sets vf and so the centre frequency, feeds vb from a second `replica` with 200 nA and holds vcm at 2.0 V. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. `signoff/crossings.toml` holds the crossings of the corners, at which `signoff sim signoff/crossings.toml ac` runs the ac bench outside CI, again whenever the channel's sizes or floorplan change (*Channel at the crossings of the corners*). The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`. The mc bench gives Q and fc at the nominal 50 kHz I_set, and again with vf held at the nominal tap voltage. A tap is a node of the ladder, and in the array its voltage is the vf of one channel. `make studies` runs the ac bench on a schematic with an 8/4 um mirror, and the feed bench (THD with vf fed through the replica and with vf held) on the drawn channel and on the earlier 4/4 um bank, through `benches/study.py`. `make mismatch` builds each variant of `benches/mismatch_variants.toml` from its sizes and runs the mc bench on 40 fixed-seed mismatch samples of its schematic (`benches/mismatch.py`), and writes `doc/mismatch.csv`. `benches/mismatch_hand.py` gives the same spread by hand from the kit's mismatch coefficients. Methods, figures and the runs that made them are in *Gyrator channel*, *Channel Q under mismatch* and *Q-bias law*.
+The benches of the channel's rows are Python commands in `benches/channel.py` (tune, ac, idd, dr, mc and law), listed in `signoff/channel.toml`. `signoff run` runs them on the extracted channel at tt, slow_cold and fast_hot, the corners of the locked limits, and mc over 40 mismatch samples at tt. Slow_cold takes the kit's worst-case resistor and capacitor corners (wcs) and fast_hot its best-case ones (bcs).
+
+Each bench writes ngspice decks with the header and cells that `signoff` supplies and measures with `benches/measure.py`. The testbench feeds `replica` with a current I_set, which sets vf and so the centre frequency, feeds vb from a second `replica` with 200 nA and holds vcm at 2.0 V. The tune and ac rows hold the channel at the Q-10 setting, the 10:10:1:1 ratio of the tails of gm2, gm3, gm4 and gm1, which is fixed in layout and gives Q = 10 to first order. The ac, dr and tune benches run with `out` open and at the permitted load (1 pF in parallel with 10 Mohm) and print the worse figure of each row. The searches run in Python on figures that each ngspice run writes, so no bench uses an ngspice measure that may fail and none lists `may_fail`.
+
+The mc bench gives Q and fc at the nominal 50 kHz I_set, and again with vf held at the nominal tap voltage. A tap is a node of the ladder, and in the array its voltage is the vf of one channel. `signoff/crossings.toml` holds the crossings of the corners, at which `signoff sim signoff/crossings.toml ac` runs the ac bench outside CI, again whenever the channel's sizes or floorplan change (*Channel at the crossings of the corners*).
+
+`make studies` runs the ac bench on a schematic with an 8/4 um mirror, and the feed bench (THD with vf fed through the replica and with vf held) on the drawn channel and on the earlier 4/4 um bank, through `benches/study.py`. `make mismatch` builds each variant of `benches/mismatch_variants.toml` from its sizes, runs the mc bench on 40 fixed-seed mismatch samples of its schematic (`benches/mismatch.py`) and writes `doc/mismatch.csv`. `benches/mismatch_hand.py` gives the same spread by hand from the kit's mismatch coefficients. Methods, figures and the runs that made them are in *Gyrator channel*, *Channel Q under mismatch* and *Q-bias law*.
 
 ## Bias benches
 
