@@ -108,3 +108,61 @@ def test_missing_garbled_and_empty_inputs_fail(tmp_path):
     with pytest.raises(guard_ring.CheckError, match="nothing to judge"):
         guard_ring.problems(empty)
     assert guard_ring.main([]) == 2
+
+
+PAIR = [(0, 0), (3, 0)]
+INNER = (-1, -1, 6, 3)
+OUTER = (-3, -3, 8, 5)
+
+
+def open_sides(x0, y0, x1, y1):
+    bottom, _, left, right = ring_sides(x0, y0, x1, y1)
+    return [bottom, left, right]
+
+
+def nested(tmp_path, inner, outer, inner_contacts, outer_contacts, inner_first):
+    rings = [inner, outer] if inner_first else [outer, inner]
+    return write(tmp_path, PAIR, rings, inner_contacts + outer_contacts)
+
+
+def test_a_pair_with_no_ring_fails(tmp_path):
+    found = guard_ring.problems(write(tmp_path, PAIR, [], []))[1]
+    assert len(found) == 2 and all("no closed p+ ring" in line for line in found)
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_a_closed_inner_ring_passes_inside_an_open_outer_ring(tmp_path, inner_first):
+    path = nested(tmp_path, ring_sides(*INNER), open_sides(*OUTER), contacted(*INNER), contacted(*OUTER), inner_first)
+    assert guard_ring.problems(path)[1] == []
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_an_uncontacted_inner_ring_fails_inside_a_contacted_outer_ring(tmp_path, inner_first):
+    path = nested(tmp_path, ring_sides(*INNER), ring_sides(*OUTER), [], contacted(*OUTER), inner_first)
+    found = guard_ring.problems(path)[1]
+    assert len(found) == 2 and all("further than" in line for line in found)
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_a_contacted_inner_ring_passes_inside_an_uncontacted_outer_ring(tmp_path, inner_first):
+    path = nested(tmp_path, ring_sides(*INNER), ring_sides(*OUTER), contacted(*INNER), [], inner_first)
+    assert guard_ring.problems(path)[1] == []
+
+
+def test_two_closed_contacted_rings_pass(tmp_path):
+    path = nested(tmp_path, ring_sides(*INNER), ring_sides(*OUTER), contacted(*INNER), contacted(*OUTER), True)
+    assert guard_ring.problems(path)[1] == []
+    assert guard_ring.main([str(path)]) == 0
+
+
+def test_two_open_rings_fail(tmp_path):
+    path = nested(tmp_path, open_sides(*INNER), open_sides(*OUTER), contacted(*INNER), contacted(*OUTER), True)
+    found = guard_ring.problems(path)[1]
+    assert len(found) == 2 and all("no closed p+ ring" in line for line in found)
+
+
+def test_two_uncontacted_rings_fail_once_for_each_gate(tmp_path):
+    path = nested(tmp_path, ring_sides(*INNER), ring_sides(*OUTER), [], [], True)
+    found = guard_ring.problems(path)[1]
+    assert len(found) == 2 and all("further than" in line for line in found)
+    assert guard_ring.main([str(path)]) == 1
