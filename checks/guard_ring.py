@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fails a layout in which any transistor lacks a closed, contacted guard ring of the right tap around it.
+"""Fails a layout in which the innermost guard ring of the right tap around any transistor is missing, open, or short of contacts or Metal1.
 
 usage: guard_ring.py GDS [GDS ...]
 """
@@ -35,16 +35,19 @@ def read(path):
 
 
 def rings_around(gate, taps):
-    """The merged tap polygons that close round the gate."""
+    """The merged tap polygons whose bounding box takes in the gate, innermost first, each with whether it closes round the gate."""
     found = []
     for ring in taps.each_merged():
-        if ring.holes() == 0:
+        if not gate.bbox().inside(ring.bbox()):
             continue
-        hull = db.Region(db.SimplePolygon([point for point in ring.each_point_hull()]))
-        inside = hull - db.Region(ring)
-        if not db.Region(gate).inside(inside).is_empty():
-            found.append(ring)
-    return found
+        closed = False
+        if ring.holes() > 0:
+            hull = db.Region(db.SimplePolygon([point for point in ring.each_point_hull()]))
+            inside = hull - db.Region(ring)
+            closed = not db.Region(gate).inside(inside).is_empty()
+        found.append((ring.bbox().area(), closed, ring))
+    found.sort(key=lambda entry: entry[0])
+    return [(closed, ring) for _, closed, ring in found]
 
 
 def problems(path):
@@ -61,10 +64,15 @@ def problems(path):
         for gate in kind_gates.each_merged():
             place = gate.bbox().center().to_dtype(dbu)
             rings = rings_around(gate, taps)
-            if not rings:
+            if not any(closed for closed, _ in rings):
                 found.append(f"{name}: the {kind} gate at ({place.x:.3f}, {place.y:.3f}) has no closed {tap} ring around it")
                 continue
-            ring = db.Region(rings[0])
+            # only the innermost ring is judged, because it is the device's own and an outer ring cannot make up for a gap in it
+            closed, ring = rings[0]
+            if not closed:
+                found.append(f"{name}: the innermost {tap} ring round the {kind} gate at ({place.x:.3f}, {place.y:.3f}) is open")
+                continue
+            ring = db.Region(ring)
             reached = (shapes["cont"] & ring).sized(reach)
             if not (ring - reached).is_empty():
                 found.append(f"{name}: the {tap} ring round ({place.x:.3f}, {place.y:.3f}) has tap further than {CONTACT_REACH_UM} um from a contact")

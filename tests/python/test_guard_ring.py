@@ -131,6 +131,14 @@ def test_a_pair_with_no_ring_fails(tmp_path):
 
 
 @pytest.mark.parametrize("inner_first", [True, False])
+def test_an_open_inner_ring_fails_inside_a_closed_outer_ring(tmp_path, inner_first):
+    # the pair's own ring is judged, and a closed ring further out does not stand in for its gap
+    path = nested(tmp_path, open_sides(*INNER), ring_sides(*OUTER), contacted(*INNER), contacted(*OUTER), inner_first)
+    found = guard_ring.problems(path)[1]
+    assert len(found) == 2 and all("is open" in line for line in found)
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
 def test_a_closed_inner_ring_passes_inside_an_open_outer_ring(tmp_path, inner_first):
     path = nested(tmp_path, ring_sides(*INNER), open_sides(*OUTER), contacted(*INNER), contacted(*OUTER), inner_first)
     assert guard_ring.problems(path)[1] == []
@@ -166,3 +174,13 @@ def test_two_uncontacted_rings_fail_once_for_each_gate(tmp_path):
     found = guard_ring.problems(path)[1]
     assert len(found) == 2 and all("further than" in line for line in found)
     assert guard_ring.main([str(path)]) == 1
+
+
+def test_a_tie_is_taken_as_an_open_ring_once_its_box_takes_in_the_gate(tmp_path):
+    # the gate spans x 0.8 to 1.2, and the L-shaped tie inside the closed ring reaches it or stops one grid step short
+    for end, fails in ((1.199, False), (1.2, True)):
+        tie = [box(-1.4, -1.4, -1, 3.4), box(-1.4, -1.4, end, -1)]
+        path = write(tmp_path, [(0, 0)], [ring_sides(-2, -2, 4, 4), tie], contacted(-2, -2, 4, 4))
+        found = guard_ring.problems(path)[1]
+        assert bool(found) == fails, (end, found)
+        assert not fails or "is open" in found[0]
