@@ -157,7 +157,7 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, the tiler's joins for 2, 4 and 64 channels and a channel moved by one grid step, both netlist writers with instances and the cell lists |
 | `cargo test -p olobank` | the command line with arrays at and past 2 and 64 channels, `op`, `wc` and `area`, and the ota's gm against .ac |
 | `pytest` | the guard-ring check, the measurement, bench and study scripts, ngspice figures at tt against hand values, and the hand estimate of the Q spread against the schematic spreads of the mismatch study |
-| `make guard-ring` | every gate of the cells with transistors inside a closed ring |
+| `make guard-ring` | every gate of the cells with transistors inside a closed ring of its own, contacted and covered by Metal1, judged at the innermost ring around it |
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells of the channel, the channel benches and the planted faults |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup and idd benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
