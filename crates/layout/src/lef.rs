@@ -109,6 +109,42 @@ pub fn abstract_of(
     Ok(library)
 }
 
+/// The LEF text of a library of one macro. lef21 0.2 writes the macro's first line as `MACRO name ;`, which
+/// the LEF reference does not allow and OpenROAD refuses, so that one line is mended after lef21 writes.
+pub fn write(library: &LefLibrary) -> Result<String, String> {
+    let [cell] = library.macros.as_slice() else {
+        return Err(format!(
+            "a LEF abstract holds one macro, not {}",
+            library.macros.len()
+        ));
+    };
+    let text = library
+        .to_string()
+        .map_err(|e| format!("{}: cannot write LEF: {e:?}", cell.name))?;
+    mend_macro_line(&text, &cell.name)
+}
+
+fn mend_macro_line(text: &str, name: &str) -> Result<String, String> {
+    let written = format!("MACRO {name} ; \n");
+    let mut mended = 0;
+    let mut out = String::with_capacity(text.len());
+    for line in text.split_inclusive('\n') {
+        if line == written {
+            mended += 1;
+            out.push_str(&format!("MACRO {name}\n"));
+        } else {
+            out.push_str(line);
+        }
+    }
+    // a lef21 that writes the line right leaves nothing to mend, and this must then be taken out
+    if mended != 1 {
+        return Err(format!(
+            "{name}: lef21 wrote {mended} lines `MACRO {name} ;` where exactly one was to be mended"
+        ));
+    }
+    Ok(out)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -127,10 +163,7 @@ mod tests {
     #[test]
     fn pins_follow_the_port_order_and_the_rest_is_obstruction() {
         let ports = ["vss".to_string(), "a".to_string()];
-        let text = abstract_of(&probe(), &ports, &[], &["vss"])
-            .unwrap()
-            .to_string()
-            .unwrap();
+        let text = write(&abstract_of(&probe(), &ports, &[], &["vss"]).unwrap()).unwrap();
         let vss = text.find("PIN vss").unwrap();
         let a = text.find("PIN a").unwrap();
         assert!(vss < a);
@@ -154,5 +187,53 @@ mod tests {
         moved.place(&probe(), 100, 0);
         assert!(abstract_of(&moved, &["a".to_string()], &[], &[]).is_err());
         assert!(abstract_of(&moved.at_origin(), &["a".to_string()], &[], &[]).is_ok());
+    }
+
+    #[test]
+    fn only_the_macro_line_differs_from_lef21() {
+        let library = abstract_of(&probe(), &["a".to_string()], &[], &[]).unwrap();
+        let before = library.to_string().unwrap();
+        let after = write(&library).unwrap();
+        let before: Vec<&str> = before.lines().collect();
+        let after: Vec<&str> = after.lines().collect();
+        assert_eq!(before.len(), after.len());
+        let changed: Vec<usize> = (0..before.len())
+            .filter(|&i| before[i] != after[i])
+            .collect();
+        assert_eq!(changed, [1]);
+        assert_eq!(before[1], "MACRO probe ; ");
+        assert_eq!(after[1], "MACRO probe");
+    }
+
+    #[test]
+    fn the_mend_changes_exactly_one_line_or_fails() {
+        let once = "VERSION 5.8 ; \nMACRO probe ; \nEND probe \nEND LIBRARY \n";
+        assert_eq!(
+            mend_macro_line(once, "probe").unwrap(),
+            "VERSION 5.8 ; \nMACRO probe\nEND probe \nEND LIBRARY \n"
+        );
+
+        // already right, twice, another name, indented, unspaced, empty
+        for text in [
+            "MACRO probe\nEND probe \n",
+            "MACRO probe ; \nMACRO probe ; \n",
+            "MACRO probes ; \nEND probes \n",
+            "    MACRO probe ; \n",
+            "MACRO probe ;\n",
+            "",
+        ] {
+            assert!(mend_macro_line(text, "probe").is_err(), "{text:?}");
+        }
+        assert!(mend_macro_line("MACRO probes ; \n", "probes").is_ok());
+    }
+
+    #[test]
+    fn a_library_of_other_than_one_macro_is_refused() {
+        let mut library = abstract_of(&probe(), &["a".to_string()], &[], &[]).unwrap();
+        let cell = library.macros[0].clone();
+        library.macros.push(cell);
+        assert!(write(&library).is_err());
+        library.macros.clear();
+        assert!(write(&library).is_err());
     }
 }

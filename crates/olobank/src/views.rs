@@ -46,9 +46,7 @@ pub fn render(design: &Design) -> Result<[Vec<u8>; 4], String> {
         ),
     };
     let abstract_view = layout::lef::abstract_of(&flat, &circuit.ports, &["vdd"], &["vss"])?;
-    let lef = abstract_view
-        .to_string()
-        .map_err(|e| format!("{name}: cannot write LEF: {e:?}"))?;
+    let lef = layout::lef::write(&abstract_view)?;
     Ok([
         gds,
         circuit::writers::ngspice(circuit)?.into_bytes(),
