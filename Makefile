@@ -23,7 +23,7 @@ TRANSISTOR_CELLS := hv_nmos hv_pmos mirror pair replica ota tail_bank channel bi
 PYTHON ?= python3
 PYTESTS := $(wildcard tests/python/test_*.py)
 
-.PHONY: all views gds netlists toolchain test format clippy cargo-test pytest guard-ring signoff area transconductor bias-temperature studies mismatch bench clean
+.PHONY: all views gds netlists toolchain test format clippy cargo-test pytest guard-ring lef-read signoff area transconductor bias-temperature studies mismatch bench clean
 
 all: views
 
@@ -41,7 +41,7 @@ toolchain:
 	rustup component list --installed | grep -q '^clippy' || rustup component add clippy
 	$(CARGO) fetch --locked
 
-test: format clippy cargo-test pytest guard-ring signoff area
+test: format clippy cargo-test pytest guard-ring lef-read signoff area
 
 format:
 	$(CARGO) fmt --all --check
@@ -59,6 +59,11 @@ endif
 
 guard-ring: views
 	$(PYTHON) checks/guard_ring.py $(TRANSISTOR_CELLS:%=build/gds/%.gds)
+
+# every LEF in build/lef read by OpenROAD after the kit's technology LEF, and the MACRO line of lef21 0.2 refused
+lef-read: views
+	$(PYTHON) checks/lef_read.py $(CELLS:%=build/lef/%.lef) $(ARRAYS:%=build/lef/%.lef) build/lef/*.lef
+	$(PYTHON) checks/lef_read.py --refused tests/cases/lef/hv_nmos_macro_semicolon.lef
 
 signoff: views
 	signoff run signoff/channel.toml

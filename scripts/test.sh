@@ -9,6 +9,7 @@ if ! command -v make >/dev/null; then
 fi
 command -v signoff >/dev/null || { echo "signoff is not installed on this machine" >&2; exit 1; }
 command -v ngspice >/dev/null || { echo "ngspice is not installed on this machine" >&2; exit 1; }
+command -v openroad >/dev/null || { echo "openroad is not installed on this machine" >&2; exit 1; }
 
 # rustup and cargo run under make, which chooses the toolchain
 make toolchain
