@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Fails unless OpenROAD reads every LEF after the kit's technology LEF, with no error and no warning that names the file or its macro.
+"""Fails unless OpenROAD reads every LEF after the kit's technology LEF, with no error, no warning while it reads a file
+and no warning that names a file or its macro.
 
 usage: lef_read.py [--refused] LEF [LEF ...]
 """
@@ -112,11 +113,18 @@ def judge(returncode, log, expected, refused=False):
             problems.append(f"OpenROAD did not read {path}")
         elif sorted(macros.get(str(path), [])) != sorted(cells):
             problems.append(f"{path}: OpenROAD read {sorted(macros.get(str(path), []))} where the file holds {sorted(cells)}")
+    # a warning such as an undefined layer names neither the file nor the macro, so every warning while a
+    # file is read counts as well
     named = [Path(path).name for path in expected] + [cell[0] for cells in expected.values() for cell in cells]
+    reading = False
     for number, line in enumerate(lines):
-        if line.startswith("[ERROR"):
+        if line.startswith("lef_read start "):
+            reading = True
+        elif line.startswith(("lef_read read ", "lef_read refused ")):
+            reading = False
+        elif line.startswith("[ERROR"):
             problems.append(f"OpenROAD: {line}")
-        elif line.startswith("[WARNING") and number > start and any(names(line, word) for word in named):
+        elif line.startswith("[WARNING") and number > start and (reading or any(names(line, word) for word in named)):
             problems.append(f"OpenROAD: {line}")
     return problems
 

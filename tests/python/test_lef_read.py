@@ -45,12 +45,19 @@ def test_a_clean_read_passes():
 
 @pytest.mark.parametrize("named", ["probe.lef", str(PROBE), "macro probe", "probe/a"])
 def test_a_warning_naming_the_file_or_the_macro_fails(named):
-    assert lef_read.judge(0, log(f"[WARNING ODB-0001] something about {named}"), EXPECTED) != []
+    text = log().replace("lef_read done", f"[WARNING ODB-0001] something about {named}\nlef_read done")
+    assert lef_read.judge(0, text, EXPECTED) != []
+
+
+def test_a_warning_while_the_file_is_read_fails():
+    assert lef_read.judge(0, log("[WARNING ODB-0176] error: undefined layer (Metal9) referenced"), EXPECTED) != []
 
 
 @pytest.mark.parametrize("named", ["probes", "probe_2", "aprobe.lef", "build/lef/probe2.lef"])
-def test_a_warning_naming_another_cell_or_file_passes(named):
-    assert lef_read.judge(0, log(f"[WARNING ODB-0001] something about {named}"), EXPECTED) == []
+def test_a_warning_after_the_read_naming_another_cell_or_file_passes(named):
+    text = log().replace("lef_read done", f"[WARNING ODB-0001] something about {named}\nlef_read done")
+    assert lef_read.judge(0, text, EXPECTED) == []
+    assert lef_read.judge(0, log().replace("lef_read done", "[WARNING ODB-0001] probe\nlef_read done"), EXPECTED) != []
 
 
 def test_a_warning_of_the_technology_lef_passes_and_an_error_of_it_fails():
@@ -131,6 +138,12 @@ def test_openroad_refuses_the_old_macro_line_and_reads_the_mended_one(tmp_path):
     assert lef_read.main(["--refused", str(path)]) == 1
     assert lef_read.main([str(path), str(CASE)]) == 1
     assert lef_read.main(["--refused", str(CASE), str(path)]) == 1
+
+
+def test_openroad_reads_a_pin_on_an_undefined_layer_with_a_warning_that_fails(tmp_path):
+    path = mended(tmp_path)
+    path.write_text(path.read_text().replace("LAYER Metal3 ;", "LAYER Metal9 ;", 1))
+    assert lef_read.main([str(path)]) == 1
 
 
 def test_no_file_is_a_usage_error():
