@@ -1,6 +1,3 @@
-//! The tiler: N channels abutted at one pitch on their straps, one ladder segment under each channel but the
-//! last, and the bias cell at the left end, as one description for the GDS, the LEF and both netlists.
-
 use std::collections::BTreeMap;
 
 use circuit::{Circuit, Instance};
@@ -135,7 +132,7 @@ fn via3(layout: &mut Layout, x: i64, y: i64) {
     layout.add(Layer::Via3, Rect::centred(x, y, V3_A.value, V3_A.value));
 }
 
-/// The array of n channels.
+/// An array is handed back only once it passes `check`.
 pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
     if !(MIN_CHANNELS..=MAX_CHANNELS).contains(&n) {
         return Err(format!(
