@@ -464,6 +464,20 @@ fn joins(cut: Layer) -> Option<(Layer, Layer)> {
     }
 }
 
+/// True where exactly count pieces, in any order, run from left to right as one line at one height.
+fn one_line(mut pieces: Vec<Rect>, count: usize, left: i64, right: i64) -> bool {
+    pieces.sort_by_key(|r| r.x0);
+    let (Some(first), Some(last)) = (pieces.first(), pieces.last()) else {
+        return false;
+    };
+    pieces.len() == count
+        && first.x0 == left
+        && last.x1 == right
+        && pieces
+            .windows(2)
+            .all(|w| w[1].x0 == w[0].x1 && (w[1].y0, w[1].y1) == (w[0].y0, w[0].y1))
+}
+
 /// The tiler's own check of its joins: channels abut at the pitch with their straps in one straight line
 /// from edge to edge, no two cells overlap, and the tiler's wires with the cells' ports make exactly the
 /// array's nets, so that tap k reaches channel k's vf and nothing else.
@@ -505,19 +519,12 @@ pub fn check(array: &Array) -> Result<(), String> {
     let pins = array.pins()?;
     let (left_edge, right_edge) = (channel_box(0)?.x0, channel_box(n - 1)?.x1);
     for strap in STRAPS {
-        let mut pieces: Vec<Rect> = pins
+        let pieces: Vec<Rect> = pins
             .iter()
             .filter(|p| p.owner.starts_with('c') && p.port == strap)
             .map(|p| p.rect)
             .collect();
-        pieces.sort_by_key(|r| r.x0);
-        let broken = pieces.len() != n
-            || pieces[0].x0 != left_edge
-            || pieces[n - 1].x1 != right_edge
-            || pieces
-                .windows(2)
-                .any(|w| w[1].x0 != w[0].x1 || (w[1].y0, w[1].y1) != (w[0].y0, w[0].y1));
-        if broken {
+        if !one_line(pieces, n, left_edge, right_edge) {
             return Err(format!(
                 "array: the {strap} strap is not one line from edge to edge"
             ));
