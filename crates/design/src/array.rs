@@ -483,6 +483,11 @@ fn one_line(mut pieces: Vec<Rect>, count: usize, left: i64, right: i64) -> bool 
 /// array's nets, so that tap k reaches channel k's vf and nothing else.
 pub fn check(array: &Array) -> Result<(), String> {
     let n = array.channels;
+    if !(MIN_CHANNELS..=MAX_CHANNELS).contains(&n) {
+        return Err(format!(
+            "array: {n} channels is outside {MIN_CHANNELS} to {MAX_CHANNELS}"
+        ));
+    }
     let placements = &array.assembly.placements;
     let boxes = placements
         .iter()
@@ -944,13 +949,18 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "check subtracts one from the channel count before it looks at it, so an array of no channels panics"]
-    fn an_array_of_no_channels_fails_the_check() {
-        let none = Array {
-            channels: 0,
-            ..built(4)
-        };
-        assert!(check(&none).is_err());
+    fn a_channel_count_of_none_or_past_the_limits_fails_the_check() {
+        let a = built(4);
+        for channels in [0, MIN_CHANNELS - 1, MAX_CHANNELS + 1] {
+            let wrong = Array {
+                channels,
+                ..a.clone()
+            };
+            assert_eq!(
+                check(&wrong),
+                Err(format!("array: {channels} channels is outside 2 to 64"))
+            );
+        }
     }
 
     #[test]
