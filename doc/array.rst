@@ -138,9 +138,15 @@ check fails unless:
   cell's bottom or top port, and nothing else;
 * each top label lies on metal of its own net.
 
-``cargo test -p design`` holds this for 2, 4 and 64 channels, catches a
-channel moved by one grid step (5 nm) in each of the four directions, and a
-Metal2 bridge across one segment.
+``cargo test -p design`` holds this for 2, 4 and 64 channels and for the three
+signed-off arrays. Each condition is also broken by one small change to a built
+``array4``, which must fail with that condition's own message: a channel moved
+by one grid step (5 nm) in each of the four directions, a segment moved one
+step into its channel, a pitch one step off the channel width, a strap one step
+short of either channel edge, a Metal2 bridge across one segment, the riser of
+tap 1 moved onto channel 2, and a label one step off its metal, on another
+layer, on another net or naming no net. An array with a channel count outside
+2 to 64, a lost owner, a placement of no cell or no ports fails as well.
 
 Supply current
 --------------
