@@ -136,7 +136,8 @@ check fails unless:
 * the wires and ports form exactly the array's nets, so that tap k reaches
   channel k's vf, the segments' heads on either side and, at the ends, the bias
   cell's bottom or top port, and nothing else;
-* each top label lies on metal of its own net.
+* each top label lies on metal of its own net, and every port of the array
+  carries exactly one label.
 
 ``cargo test -p design`` holds this for 2, 4 and 64 channels and for the three
 signed-off arrays. Each condition is also broken by one small change to a built
@@ -145,7 +146,8 @@ by one grid step (5 nm) in each of the four directions, a segment moved one
 step into its channel, a pitch one step off the channel width, a strap one step
 short of either channel edge, a Metal2 bridge across one segment, the riser of
 tap 1 moved onto channel 2, and a label one step off its metal, on another
-layer, on another net or naming no net. An array with a channel count outside
+layer, on another net or naming no net, and a port whose label is taken out
+or doubled. An array with a channel count outside
 2 to 64, a lost owner, a placement of no cell or no ports fails as well.
 
 Supply current

@@ -623,6 +623,16 @@ pub fn check(array: &Array) -> Result<(), String> {
             return Err(format!("array: the label {net} lies on another net"));
         }
     }
+
+    // every port labelled exactly once
+    for port in ports(n) {
+        let count = top.labels.iter().filter(|l| l.text == port).count();
+        if count != 1 {
+            return Err(format!(
+                "array: the port {port} has {count} labels, not one"
+            ));
+        }
+    }
     Ok(())
 }
 
@@ -914,6 +924,24 @@ mod tests {
         assert_eq!(
             check(&renamed),
             Err("array: the label out4 names no net".into())
+        );
+    }
+
+    #[test]
+    fn a_port_without_its_label_or_with_two_fails() {
+        let mut lost = built(4);
+        lost.assembly.top.labels.retain(|l| l.text != "out3");
+        assert_eq!(
+            check(&lost),
+            Err("array: the port out3 has 0 labels, not one".into())
+        );
+
+        let mut twice = built(4);
+        let copy = label_of(&mut twice, "vcm").clone();
+        twice.assembly.top.labels.push(copy);
+        assert_eq!(
+            check(&twice),
+            Err("array: the port vcm has 2 labels, not one".into())
         );
     }
 
