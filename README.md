@@ -26,6 +26,7 @@ An empty HOME, as in CI, is allowed. Where `RUSTUP_HOME` is unset and `$HOME/.ru
 | `signoff` | the project's sign-off: DRC, LVS and extraction with the kit's decks, Magic and KLayout, and the specification rows |
 | IHP SG13G2 under `$PDK_ROOT` | rules, decks, device models |
 | KLayout, Magic, ngspice | called by `signoff` |
+| OpenROAD (`openroad`) | `make lef-read`, which reads every LEF after the kit's technology LEF |
 | Python 3 with klayout and pytest from the Python registry | the guard-ring check and the tests |
 | Python 3 with numpy and scipy from the Python registry | the bench measurements in `benches/` |
 | GNU make | the targets below |
@@ -79,6 +80,8 @@ Each port is labelled on metal in the top cell: tracks and the straps of `channe
 | `build/lef/CELL.lef` | CLASS BLOCK abstract: each port on the metal under its label, all other metal as OBS |
 
 Sizes (`pair_w`, `pair_l`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`, `cap_unit`, `segment_w`, `segment_l`, `follower_w`, `follower_l`) can be changed with `--set` in um, and the counts `pair_fingers` and `tail_units` (units of gm1 and of gm4, one or an even number) as whole numbers. `cap_unit` sets the side of the cap_cmim unit in both `cap_array` and `channel`. A missing or garbled value, a size outside the kit's range (for example a cap_cmim unit below MIM.a or an rppd body below Rppd.a or Rppd.e), an odd finger count for the pair, an odd tail unit count above one, an unknown cell or a kit other than ihp-sg13g2 is refused with a message and exit code 2, and no file is written.
+
+lef21 0.2 writes the macro's first line as `MACRO name ;`, which the LEF reference does not allow and OpenROAD refuses, and its newest published release writes the same line. `layout::lef::write` therefore corrects that one line after lef21 has written the library and fails unless exactly one line changed. The correction leaves every other byte as lef21 writes it, so lef21 keeps the rest of the format without a second writer to maintain, and a lef21 that writes the line correctly makes the correction fail, which shows that it must then be taken out.
 
 `arrayN` names an array of N channels, from 2 to 64. Without names, `olobank views` writes every cell and `array4`, `array8` and `array10`. An N below 2 or above 64 or a garbled name (`array`, `arrayx`, `array08`) is refused in the same way, and nothing is written, also for the other names on the line.
 
@@ -154,10 +157,11 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `make clippy` | clippy on every target, with warnings as errors |
 | `cargo test -p layout` | rule values against the kit's table, the grid and LEF pins |
 | `cargo test -p primitives` | device rows and rings at the rule limits, and the rules and centroids of `cap_array`, `tail_bank` and `ladder_segment` |
-| `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, the tiler's joins for 2, 4 and 64 channels and a channel moved by one grid step, both netlist writers with instances and the cell lists |
+| `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, the tiler's joins for 2, 4 and 64 channels with each condition of its check broken by one small change, both netlist writers with instances and the cell lists |
 | `cargo test -p olobank` | the command line with arrays at and past 2 and 64 channels, `op`, `wc` and `area`, and the ota's gm against .ac |
 | `pytest` | the guard-ring check, the measurement, bench and study scripts, ngspice figures at tt against hand values, and the hand estimate of the Q spread against the schematic spreads of the mismatch study |
 | `make guard-ring` | every gate of the cells with transistors inside a closed ring of its own, contacted and covered by Metal1, judged at the innermost ring around it |
+| `make lef-read` | every LEF in `build/lef` read by OpenROAD after the kit's technology LEF with no error or warning and with the pins and obstructions of the file, and a LEF with the `MACRO name ;` line of lef21 0.2 refused |
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells of the channel, the channel benches and the planted faults |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup and idd benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
