@@ -10,6 +10,9 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 # a figure may move by this share between the solvers
 TOLERANCE_PCT = 0.1
 
+# residuals near zero, held to the share of their bound instead of their own value
+BOUNDS = {"parts_error_pct": 2.0}
+
 
 class StudyError(Exception):
     pass
@@ -45,9 +48,9 @@ def runs(spec):
     return {log.parent.relative_to(spec).as_posix(): log for log in logs}
 
 
-def difference_pct(a, b):
-    """|b - a| against the larger magnitude, in percent; zero when both are zero."""
-    scale = max(abs(a), abs(b))
+def difference_pct(a, b, name=None):
+    """|b - a| against the larger magnitude, or against the bound of a residual, in percent."""
+    scale = BOUNDS.get(name) or max(abs(a), abs(b))
     return 0.0 if scale == 0 else abs(b - a) / scale * 100
 
 
@@ -62,8 +65,8 @@ def compare(reference, other):
         a, b = figures(log), figures(second[run])
         if a.keys() != b.keys():
             raise StudyError(f"{run}: the runs printed different figures: {', '.join(sorted(a.keys() ^ b.keys()))}")
-        worst = max(a, key=lambda name: difference_pct(a[name], b[name]))
-        rows.append((run, worst, a[worst], b[worst], difference_pct(a[worst], b[worst])))
+        worst = max(a, key=lambda name: difference_pct(a[name], b[name], name))
+        rows.append((run, worst, a[worst], b[worst], difference_pct(a[worst], b[worst], worst)))
     return rows
 
 

@@ -74,3 +74,13 @@ def test_a_garbled_or_empty_log_fails(tmp_path):
         solver_study.figures(empty / "command.log")
     with pytest.raises(solver_study.StudyError, match="does not exist"):
         solver_study.figures(tmp_path / "none.log")
+
+
+def test_a_residual_is_held_to_its_bound_and_not_to_its_own_value(tmp_path):
+    # parts_error_pct is bounded at 2%, so it may move by 0.002 percentage points
+    inside = pair(tmp_path / "inside", {"idd/tt": {"parts_error_pct": 0.008}}, {"idd/tt": {"parts_error_pct": 0.0099}})
+    assert solver_study.main(*inside) == 0
+    past = pair(tmp_path / "past", {"idd/tt": {"parts_error_pct": 0.008}}, {"idd/tt": {"parts_error_pct": 0.0101}})
+    assert solver_study.main(*past) == 1
+    [row] = solver_study.compare(*pair(tmp_path / "own", {"idd/tt": {"idd_ua": 0.008}}, {"idd/tt": {"idd_ua": 0.0081}}))
+    assert row[4] == pytest.approx(0.0001 / 0.0081 * 100)
