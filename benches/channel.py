@@ -322,6 +322,7 @@ class Bench(SignoffBench):
             f".include {self.header}",
             *(f".include {path}" for path in netlists or [self.netlist]),
             *([f".include {cells}"] if law else []),
+            ".option klu",
             f"vdd vdd 0 {self.vdd}",
             "vss vss 0 0",
             f"vbias bias 0 {self.vdd}",

@@ -141,6 +141,7 @@ class Bench(SignoffBench):
             f"array {self.cell} idd",
             f".include {self.header}",
             f".include {self.netlist}",
+            ".option klu",
             f"vdd vdd 0 dc {self.vdd}",
             "vss vss 0 0",
             f"vcm vcm 0 dc {VCM}",
