@@ -311,7 +311,7 @@ class Bench(SignoffBench):
 
     # ngspice
 
-    def simulate(self, name, circuit, control, law=False, netlists=None):
+    def simulate(self, name, circuit, control, law=False, netlists=None, klu=True):
         """Runs one deck in the bench's folder and fails on any error line or exit code."""
         self.runs += 1
         cells = self.folder / "channel_law.spice"
@@ -322,7 +322,7 @@ class Bench(SignoffBench):
             f".include {self.header}",
             *(f".include {path}" for path in netlists or [self.netlist]),
             *([f".include {cells}"] if law else []),
-            ".option klu",
+            *([".option klu"] if klu else []),
             f"vdd vdd 0 {self.vdd}",
             "vss vss 0 0",
             f"vbias bias 0 {self.vdd}",
@@ -695,7 +695,8 @@ class Bench(SignoffBench):
             "setplot noise1",
             f"wrdata noise_{load}.txt onoise_spectrum",
         ]
-        folder = self.simulate(f"noise_{load}", self.channel_circuit(load=load), control)
+        # ngspice 45 runs no .noise under KLU
+        folder = self.simulate(f"noise_{load}", self.channel_circuit(load=load), control, klu=False)
         spectrum = measure.read_wrdata(folder / f"noise_{load}.txt", ["frequency", "onoise_spectrum"])
         return measure.band_noise(spectrum["frequency"], spectrum["onoise_spectrum"], resonance.f_low, resonance.f_high)
 
