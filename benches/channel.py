@@ -731,7 +731,8 @@ class Bench(SignoffBench):
                 f"wrdata {tag}_{index}.txt v(out)",
                 "destroy all",
             ]
-        folder = self.simulate(tag, self.channel_circuit(source, load, held), control)
+        # the 1.4 mV THD moved by up to 9% under KLU, so transients keep the default solver
+        folder = self.simulate(tag, self.channel_circuit(source, load, held), control, klu=False)
         runs = []
         for index in range(len(amplitudes)):
             data = measure.read_wrdata(folder / f"{tag}_{index}.txt", ["time", "v(out)"])
