@@ -2,8 +2,6 @@ transconductor: gm, 1% THD input and tail node of the ota against tail current
 xrep vf vss replica
 xdut inp inn out vf vdd vss ota
 
-.option klu
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias bias 0 {vdd}
