@@ -308,10 +308,11 @@ class Bench(SignoffBench):
         subcircuit(self.cells, "channel")
         subcircuit(self.cells, "replica")
         self.runs = 0
+        self.klu = True
 
     # ngspice
 
-    def simulate(self, name, circuit, control, law=False, netlists=None, klu=True):
+    def simulate(self, name, circuit, control, law=False, netlists=None, klu=None):
         """Runs one deck in the bench's folder and fails on any error line or exit code."""
         self.runs += 1
         cells = self.folder / "channel_law.spice"
@@ -322,7 +323,7 @@ class Bench(SignoffBench):
             f".include {self.header}",
             *(f".include {path}" for path in netlists or [self.netlist]),
             *([f".include {cells}"] if law else []),
-            *([".option klu"] if klu else []),
+            *([".option klu"] if (self.klu if klu is None else klu) else []),
             f"vdd vdd 0 {self.vdd}",
             "vss vss 0 0",
             f"vbias bias 0 {self.vdd}",
@@ -627,6 +628,8 @@ class Bench(SignoffBench):
         ]
 
     def dr(self):
+        # the THD at 1.4 mV moved by up to 0.9% with only the .ac searches under KLU, so dr keeps the default solver
+        self.klu = False
         figures = {}
         guess = slope = None
         for load in LOADS:
