@@ -175,6 +175,8 @@ class Bench(SignoffBench):
             f".include {self.header}",
             f".include {self.netlist}",
             *circuit,
+            # the kit's .spiceinit leaves KLU commented out, and KLU gives the default solver's figures in half the time
+            ".option klu",
             ".control",
             "set num_threads=1",
             # the plain Newton start meets a singular matrix on the extracted ladder at fast_hot before gmin

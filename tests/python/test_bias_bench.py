@@ -319,6 +319,7 @@ def test_the_bias_bench_prints_every_figure(signoff, capsys):
     assert "vil top t0 dc 0" in deck
     assert "xseg7 t6 bottom vss ladder_segment" in deck
     assert "let iref = abs(@n.xdut.xrep.nsg13_hv_nmos[ids])" in deck
+    assert deck.index(".option klu") < deck.index(".control")
 
 
 @pytest.mark.parametrize("spoil", ["missing", "garbled"])
@@ -360,6 +361,7 @@ def test_the_startup_bench_reads_both_cases(signoff, capsys):
     ramp_deck = (signoff / "run/startup.sp").read_text()
     assert "pwl(0 0 1e-05 3.3 0.0001 3.3" in ramp_deck
     assert f"tran {bias.STEP:g} {bias.STOP:g} 0 {bias.STEP:g}" in ramp_deck
+    assert ".option klu" in deck and ".option klu" in ramp_deck
 
 
 def test_the_temperature_bench_runs_each_temperature(signoff, capsys):
@@ -370,6 +372,7 @@ def test_the_temperature_bench_runs_each_temperature(signoff, capsys):
     assert float(printed["iref_85c_na"]) == pytest.approx(4.45)
     deck = (signoff / "run/temperature.sp").read_text()
     assert deck.index("option temp=0") < deck.index("option temp=27") < deck.index("option temp=85")
+    assert ".option klu" in deck
 
 
 def test_a_bench_without_a_replica_fails(signoff):
