@@ -314,8 +314,9 @@ to drain and p2 only its diode voltage, and that accounts for 0.3 points of the
 voltage across R_ptat. I_L is 2.010 to 2.014 I_core and I_ref is 1.013 to 1.016
 I_core / 40, so I_ref lies 3.4 to 3.7% above its hand value. The 10 units in
 series cost the replica branch the most, with vref near 0.4 V against 2.6 V on
-the mirror's diode. Every dV agrees with the issue's test against the hand value
-to 2.9%, inside its 5%.
+the mirror's diode. Every dV lies within 2.9% of the hand value, inside the 5%
+that ``test_segment_step_against_the_ptat_hand_value`` allows on the drawn
+schematic.
 
 Why the core has cascodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -593,10 +594,11 @@ VT / R_seg. Figures at tt, 3.3 V:
 
 From 0 to 85 C, I_ref rises by a factor of 1.2912 against 1.2915 by hand
 (358.15 K / 273.15 K times R_seg at 0 C over R_seg at 85 C), and dV by 1.3093
-against 1.3112, within 0.2% in both, inside the 5% of the issue's test. The
-offsets of 3.6 to 3.8% in I_ref and 2.7 to 3.0% in dV above the hand values stay
-nearly constant over the range. vref falls from 0.440 to 0.313 V, and the tap
-error stays between 0.039 and 0.054 mV.
+against 1.3112, within 0.2% in both. That is inside the 5% that
+``test_reference_current_against_the_ptat_ratio`` allows the ratio of I_ref on
+the drawn schematic. The offsets of 3.6 to 3.8% in I_ref and 2.7 to 3.0% in dV
+above the hand values stay nearly constant over the range. vref falls from
+0.440 to 0.313 V, and the tap error stays between 0.039 and 0.054 mV.
 
 Figures
 -------
@@ -721,7 +723,7 @@ value`` for each figure. ``PDK_ROOT`` must name the kits. Variants of the cell
 are built from the study netlist by edits of named devices, and each edit must
 hit exactly one device and node, or the study stops
 (``tests/python/test_bias_study.py``). Every figure above comes from commit
-97e8310, pinned with ``taskset -c 5,6`` on this machine.
+97e8310, with every command pinned to two cores (``taskset -c 5,6``).
 
 .. list-table::
    :header-rows: 1
@@ -762,8 +764,8 @@ of the follower gives identical figures with either method. A start-up bench
 that reads I_L at 100 us needs the same option, or a current taken from a
 device.
 
-Not run here
-------------
+Not covered
+-----------
 
 The studies do not cover the drawn and extracted cell, which Figures and
 Crossings of the corners give. The cell's mismatch and the ratio bench on an
