@@ -669,9 +669,18 @@ therefore caught by the ramp.
 Crossings of the corners
 ------------------------
 
-``signoff sim signoff/crossings.toml bias`` and ``... startup`` at commit
-5b5c4ef, with the trapezoidal rule on the ramp before 2124a64 took Gear, ran both benches on the extracted cell at the five crossings of
-*Channel at the crossings of the corners*. Both rows hold at each.
+The bias and startup benches were run at commit 3173c8d on the extracted cell
+at the five crossings of *Channel at the crossings of the corners*, with Gear
+on the start-up ramp and KLU in every deck (Method notes). The views are those
+that ``make views`` writes at that commit.
+
+.. code-block:: sh
+
+   make views
+   taskset -c 6,7 signoff sim -j 2 signoff/crossings.toml bias
+   taskset -c 6,7 signoff sim -j 2 signoff/crossings.toml startup
+
+Both commands exited 0 in 23 s and 42 s, and no deck printed a warning.
 
 .. list-table::
    :header-rows: 1
@@ -687,13 +696,13 @@ Crossings of the corners
      - 319.3
      - 7.907
      - 0.042
-     - 0.00047
+     - 0.00048
    * - fs, 3.3 V, 27 C
      - 4.021
      - 318.9
      - 7.898
      - 0.042
-     - 0.00041
+     - 0.00045
    * - tt, 3.6 V, 27 C
      - 4.042
      - 320.8
@@ -705,13 +714,22 @@ Crossings of the corners
      - 324.0
      - 7.194
      - 0.038
-     - 0.00054
+     - 0.00046
    * - ff with wcs, 3.0 V, 85 C
      - 4.307
      - 341.2
      - 9.394
      - 0.053
      - 0.00026
+
+Every crossing holds the locked limits of tap_follow (1 mV) and bias_startup
+(1%). The largest tap error is 0.053 mV (ff with wcs), and the largest start-up
+error is 0.00051% (tt at 3.6 V), taken from the reference current 100 us after
+the ramp. With the passives against the transistors I_L moves by under 7% from
+tt, because R_ptat and the ladder are drawn from the same rppd unit, while dV
+follows the temperature. The same two benches at the parent commit c950f4e,
+with the default solver, give every figure of the table to the digits shown
+except current_error_pct, which lies within 0.00003 percentage points.
 
 Studies
 -------
@@ -763,6 +781,34 @@ only by the rppd, so little damps the trapezoidal rule there. The same step run
 of the follower gives identical figures with either method. A start-up bench
 that reads I_L at 100 us needs the same option, or a current taken from a
 device.
+
+Every deck of the bias, startup and temperature benches sets ``.option klu``,
+which the kit's .spiceinit leaves commented out. At commit 3173c8d the three
+benches gave every figure of the default solver at commit c950f4e at tt,
+slow_cold and fast_hot to the six digits that they print. The tap error and the
+start-up deviations lie near zero, so they were compared against their limits
+(1 mV and 1%), and they agree to within 0.0003% of them. The .op values of
+every deck agree to within 0.00003%. The default solver printed one warning of the r3_cmc
+model, V(i1,c) greater than vmax on the first ladder segment, during the gmin
+stepping of the 0 C .op of the temperature bench at fast_hot, and KLU printed
+none. KLU ran each bench command 1.6 to 3.8 times faster. The times below span
+the three corners, and for the default solver two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Default solver (s)
+     - KLU (s)
+   * - bias
+     - 5.6 to 8.1
+     - 2.8 to 3.3
+   * - startup
+     - 18.1 to 27.5
+     - 7.3 to 11.3
+   * - temperature
+     - 12.1 to 17.2
+     - 6.0 to 7.1
 
 Not covered
 -----------
