@@ -413,6 +413,11 @@ probed its extracted netlist with its own decks. It raised two more cases.
        tail units and the 4/2 um mirror. Q lies between 9.74 and 10.29 and
        wc_error_pct is at most 1.66% at the five crossings, inside every
        locked limit of the ac bench (*Channel at the crossings of the
-       corners*). The bias cell, the ladder and the arrays are not built, and
-       ``release:study:crossings`` in ``signoff/pending`` holds their
-       crossings open.
+       corners*). The bias and startup benches ran at the same crossings at
+       commit 3173c8d on the extracted bias cell and ladder segments, and
+       tap_follow and bias_startup hold at each (*Bias cell*, Crossings of
+       the corners). The idd bench of array8 ran there at commit 4df7ab8, and
+       supply_per_channel holds at each (*Channel at the crossings of the
+       corners*, Arrays). The ratio, sweep and drift benches of the arrays
+       are not built, so ``release:study:crossings`` in ``signoff/pending``
+       holds their crossings open.
