@@ -669,7 +669,7 @@ therefore caught by the ramp.
 Crossings of the corners
 ------------------------
 
-The bias and startup benches were run at commit 3173c8d on the extracted cell
+The bias and startup benches were run at commit bbe9416 on the extracted cell
 at the five crossings of *Channel at the crossings of the corners*, with Gear
 on the start-up ramp and KLU in every deck (Method notes). The views are those
 that ``make views`` writes at that commit.
@@ -783,7 +783,7 @@ that reads I_L at 100 us needs the same option, or a current taken from a
 device.
 
 Every deck of the bias, startup and temperature benches sets ``.option klu``,
-which the kit's .spiceinit leaves commented out. At commit 3173c8d the three
+which the kit's .spiceinit leaves commented out. At commit bbe9416 the three
 benches gave every figure of the default solver at commit c950f4e at tt,
 slow_cold and fast_hot to the six digits that they print. The tap error and the
 start-up deviations lie near zero, so they were compared against their limits

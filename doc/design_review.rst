@@ -414,7 +414,7 @@ probed its extracted netlist with its own decks. It raised two more cases.
        wc_error_pct is at most 1.66% at the five crossings, inside every
        locked limit of the ac bench (*Channel at the crossings of the
        corners*). The bias and startup benches ran at the same crossings at
-       commit 3173c8d on the extracted bias cell and ladder segments, and
+       commit bbe9416 on the extracted bias cell and ladder segments, and
        tap_follow and bias_startup hold at each (*Bias cell*, Crossings of
        the corners). The idd bench of array8 ran there at commit 4df7ab8, and
        supply_per_channel holds at each (*Channel at the crossings of the
