@@ -421,3 +421,43 @@ probed its extracted netlist with its own decks. It raised two more cases.
        corners*, Arrays). The ratio, sweep and drift benches of the arrays
        are not built, so ``release:study:crossings`` in ``signoff/pending``
        holds their crossings open.
+
+Random draws of generator mutations
+-----------------------------------
+
+Two reviews scored the project's checks against a random draw of ten
+mutations of the generator. Each mutation changes one site of the named files
+(a constant, an operator or a call) in a copy of the project. A draw is a
+score and never gates CI. Each survivor that changes the design stands in
+``signoff/pending`` as a ``misses:`` row, and a survivor that leaves every
+view or the merged masks as they were is counted as equivalent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 46
+
+   * - Seed
+     - Files drawn from
+     - Score
+     - Survivors
+   * - 2026122304
+     - ``channel.rs``, ``tail_bank.rs``, ``cap_array.rs``, ``ring.rs`` and
+       ``block.rs``
+     - 3 equivalent, 4 of the other 7 caught
+     - The low end of every Metal2 drop 50 nm shorter in ``block.rs``
+       (``misses:m2_drop_low_end``), the cap array's dummies numbered from 64
+       (``misses:cap_dummy_numbering``) and the tail bank's vf gap 210 nm
+       wider (``misses:tail_bank_vf_gap``).
+   * - 2026122305
+     - ``array.rs``, ``bias.rs`` and ``ladder.rs`` (377 sites)
+     - 7 of 10 caught, by ``signoff`` drc (5), lvs (3) and the workspace
+       tests (2), some by more than one
+     - ``CORE_FINGERS`` 4 to 5 in ``bias.rs`` (``misses:bias_core_fingers``),
+       the strip's Metal4 risers 250 nm wide instead of 300 nm in
+       ``array.rs`` (``misses:strip_riser_width``), and a Metal3 rise in
+       ``array.rs`` that ends at its line instead of overlapping it, which is
+       equivalent because the merged mask is unchanged.
+
+The draw with seed 2026122305 was judged by ``cargo test``, ``make`` and
+``signoff run signoff/array.toml --only drc,lvs,lef``, with the spec checks
+as well wherever a netlist changed.
