@@ -137,6 +137,26 @@ The bench of the arrays is a Python command in `benches/filterbank.py` (idd), li
 
 `tests/python/test_array_bench.py` runs the idd bench at tt on the flattened schematic of `array4` and holds the tail currents to a geometric ladder by hand and I_L to 80 I_ref. It also checks the sum of the parts just past 2% on either side, a missing part, a missing tail unit or mirror, and garbled ports.
 
+## Solver
+
+ngspice solves with its sparse solver unless a deck sets `.option klu`, which the kit's `.spiceinit` leaves commented out. The tune, ac, idd, mc and law benches of the channel, the bias, startup and temperature benches of the bias cell and the idd bench of the arrays set it. The dr bench and the transconductor bench keep the default solver, because ngspice 45 runs no .noise under KLU and their figures moved by more than the 0.1% that a change of solver may move a figure. `benches/solver_study.py` compares every figure that the benches of two `signoff` runs printed and fails beyond 0.1%. A residual near zero, such as parts_error_pct, is held to 0.1% of its bound instead.
+
+The default solver ran at commit c950f4e (`signoff run signoff/channel.toml -j 2 --only spec` and the same for `signoff/array.toml`, each pinned to two cores). KLU ran with the benches of commit 0fb7aae in the same way and at the same time on two other cores, the bias benches at commit bbe9416 with `signoff sim signoff/array.toml BENCH --corner CORNER` (*Bias cell*, Method notes), and the transconductor bench with `make transconductor` at both.
+
+| Bench | Worst change under KLU | Seconds at tt, slow_cold, fast_hot, default | With KLU | Solver kept |
+|---|---|---|---|---|
+| tune | 0.005% (q_at_fc_low_open) | 103, 113, 96 | 38, 44, 27 | KLU |
+| ac | 0.025% (wc_error_pct_open) | 77, 66, 49 | 37, 30, 27 | KLU |
+| idd (channel) | 0.0002% | 22, 18, 14 | 7, 7, 10 | KLU |
+| mc | 0.001% | at most 18 a sample | at most 8 a sample | KLU |
+| law | 0.001% | 48, 70, 51 | 15, 32, 18 | KLU |
+| dr | 9.3% (thd_1m4_pct_load) with every deck but .noise on KLU, 0.89% with only the .ac searches | 265, 268, 291 | 107, 112, 101 | default |
+| transconductor | 3.4% (vd_thd1_20n), and ib by up to 1.05% | | | default |
+| bias, startup, temperature | 0.0003% | | | KLU |
+| idd (array8) | 0.002% of the 2% bound (parts_error_pct), every other figure unchanged | 185, 171, 116 | 25, 32, 20 | KLU |
+
+The 1.4 mV THD of the dr bench (about 0.03%) lies near the floor of the transient's numerical error, so a change of the operating point by a part in 1e5 moves it by a few percent. With the dr bench wholly on the default solver its figures equal those of the default run (`signoff sim signoff/channel.toml dr` at commit 87e2277). No run with KLU printed a vmax warning of the rppd model.
+
 ## Generation benchmark
 
 `make bench` builds the release binary, writes the views of array10 and array64 into `build/` and runs `benches/generation.py`, which prints a table and keeps it in `build/bench/generation.txt`. It is not part of `make test` and holds no time against a limit. For each array, `olobank views` (all four views) is run five times, and so is a drawing of every transistor of the array's ngspice netlist as one instance of the kit's own PCell with the device's w, l and ng, written to GDS. The PCells are `nmosHV` and `pmosHV` of the SG13_dev library. A device of a subcircuit is counted once for each instance of the subcircuit. The table gives the device counts, the number of PCell variants, the median and the least time of each side and the ratio of the medians.
