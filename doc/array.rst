@@ -119,7 +119,8 @@ and ``bias`` first and then the array with one instance for each placed cell: ``
 net. No instance carries m=. The GDS holds the three cells as sub-structures
 named after the array (``array8_channel`` and so on) without their labels, so
 only the top cell's labels name nets, and the LEF is written from the flattened
-layout.
+layout. ``make lef-read`` has OpenROAD read each array's LEF after the kit's
+technology LEF (array8 with 15 pins and 6,078 obstructions).
 
 Joins
 -----

@@ -95,7 +95,7 @@ The sizing module (`crates/design`, `sizing`) holds the transconductor's gm in w
 
 `olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D` prints the damped centre frequency of the tank from gm_in, gms_in and gm_d of each half of gm2, gm3 and gm4 and the two capacitances. The ac bench calls it for the row wc_agreement.
 
-`make transconductor` runs the bench `benches/transconductor.sp` through `signoff sim` on the extracted `ota` at every corner: gm, gm/Ib, the 1% THD input and the tail node from 1 to 300 nA. `signoff run` does not run it, because no specification row reads it. The output of `signoff sim` is kept in `build/transconductor.txt`. Because `signoff sim` prints only the first 30 figures of a corner, `benches/sim_figures.py` reads every figure from each corner's `post.log`. The target fails on a failed run or post-script, a missing corner or figure, or a garbled value, and otherwise writes every figure at every corner to `build/transconductor.csv`. The figures, with the runs that made them, are in *Transconductor characterisation*.
+`make transconductor` runs the bench `benches/transconductor.sp` through `signoff sim` on the extracted `ota` at every corner, for gm, gm/Ib, the 1% THD input and the tail node from 1 to 300 nA. No specification row reads it, so `signoff run` leaves it out. `benches/sim_figures.py` reads every figure from each corner's `post.log`, since `signoff sim` prints only the first 30, and writes them to `build/transconductor.csv`. A failed run, a missing corner or figure or a garbled value fails the target. The figures and their runs are in *Transconductor characterisation*.
 
 ## Channel benches
 
