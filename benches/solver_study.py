@@ -1,11 +1,9 @@
 """Compares every figure that the benches of two signoff runs printed, for a change of ngspice solver."""
 
-import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+from sim_figures import read_figures
 
 # a figure may move by this share between the solvers
 TOLERANCE_PCT = 0.1
@@ -19,22 +17,13 @@ class StudyError(Exception):
 
 
 def figures(log):
-    """Every 'name = value' line that a bench printed, as floats, in the order printed."""
+    """Every 'name = value' line that a bench printed, as floats."""
     if not log.is_file():
         raise StudyError(f"{log} does not exist")
-    found = {}
-    for number, line in enumerate(log.read_text().splitlines(), 1):
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise StudyError(f"{log}, line {number}: {name} is not a number: {text}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{log}, line {number}: {name} is {text}")
-        found[name] = value
+    found, garbled = read_figures(log.read_text())
+    if garbled:
+        name, line = next(iter(garbled.items()))
+        raise StudyError(f"{log}: {name} is not a finite number: {line}")
     if not found:
         raise StudyError(f"{log} holds no figure")
     return found
