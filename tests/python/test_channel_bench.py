@@ -414,6 +414,30 @@ def test_bench_needs_the_header(signoff, monkeypatch):
         channel.Bench()
 
 
+def test_decks_solve_with_klu_except_noise_transients_and_dr(signoff, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(channel, "run_deck", lambda folder, name, lines: decks.update({name: lines}))
+    bench = channel.Bench()
+    bench.simulate("ac", ["r1 out 0 1"], ["op"])
+    bench.simulate("noise", ["r1 out 0 1"], ["op"], klu=False)
+    bench.klu = False
+    bench.simulate("dr_ac", ["r1 out 0 1"], ["op"])
+    assert decks["ac"].index(".option klu") < decks["ac"].index(".control")
+    assert ".option klu" not in decks["noise"]
+    assert ".option klu" not in decks["dr_ac"]
+
+
+def test_dr_turns_klu_off_before_its_first_deck(signoff, monkeypatch):
+    bench = channel.Bench()
+
+    def first_deck(*args, **kwargs):
+        raise RuntimeError(f"klu {bench.klu}")
+
+    monkeypatch.setattr(bench, "find_settings", first_deck)
+    with pytest.raises(RuntimeError, match="klu False"):
+        bench.dr()
+
+
 def test_bench_needs_the_replica(signoff):
     (signoff / "cells.spice").write_text(CHANNEL)
     with pytest.raises(channel.BenchError, match="no subcircuit replica"):
