@@ -186,31 +186,31 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup and idd benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 1b2db7a with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
+Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 23f7539 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
 
 | Check | channel (s) | array (s) |
 |---|---|---|
-| lock | 0.1 | 2.0 |
-| drc | 13.5 | 78.2 |
-| lvs | 8.5 | 59.6 |
-| pex | 104.6 | 77.6 |
-| lef | 0.4 | 7.1 |
-| spec | 922.8 | 289.4 |
-| faults | 212.6 | 73.0 |
+| lock | 0.1 | 1.1 |
+| drc | 19.8 | 64.8 |
+| lvs | 10.8 | 42.0 |
+| pex | 20.4 | 94.8 |
+| lef | 0.7 | 3.7 |
+| spec | 632.4 | 139.0 |
+| faults | 108.2 | 73.6 |
 
-The whole run took 28 min 4 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with the channel at SIGNOFF PASS and the array at SIGNOFF OPEN. The array's drc, lvs and pex, which hold the three arrays, took 3.6 minutes against the 10 of the time budget, its benches 4.8 minutes against 15, and the faults of both configurations 4.8 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 15.4 minutes against 16, where the same run at commit 4df7ab8 took 13.7 minutes with the same benches, so that step is close to its budget. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the channel's lvs and pex partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The whole run took 18 min 33 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with the channel at SIGNOFF PASS and the array at SIGNOFF OPEN. The array's drc, lvs and pex, which hold the three arrays, took 3.4 minutes against the 10 of the time budget, its benches 2.3 minutes against 15, and the faults of both configurations 3.0 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 10.5 minutes against 16, where the same run at commit 1b2db7a, before KLU, took 15.4 minutes. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the channel's lvs and pex partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Cell | Seconds | minutes |
 |---|---|---|---|
-| tune | channel | 97, 104, 77 | 5 |
-| ac | channel | 63, 60, 47 | 3 |
-| idd | channel | 14, 12, 15 | 2 |
-| dr | channel | 274, 274, 278 | 10 |
-| mc | channel | at most 19 a sample | 4 |
-| law | channel | 44, 65, 47 | 3 |
-| bias | bias | 5.0, 4.9, 5.2 | 1 |
-| startup | bias | 16.7, 17.4, 20.3 | 1 |
-| idd | array8 | 107, 142, 100 | 5 |
+| tune | channel | 29, 42, 31 | 5 |
+| ac | channel | 25, 21, 19 | 3 |
+| idd | channel | 7, 6, 6 | 2 |
+| dr | channel | 258, 266, 270 | 10 |
+| mc | channel | at most 7.3 a sample | 4 |
+| law | channel | 17, 26, 23 | 3 |
+| bias | bias | 2, 2, 2 | 1 |
+| startup | bias | 6, 6, 6 | 1 |
+| idd | array8 | 18, 22, 22 | 5 |
 
 ## Faults
 
