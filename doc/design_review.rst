@@ -225,10 +225,10 @@ Findings
        bench of array8, the same run took 28 min 4 s, the arrays' drc, lvs and
        pex 3.6 minutes against 10, the array's benches 4.8 minutes against 15
        and the channel's benches 15.4 minutes against 16. At commit 23f7539,
-       with KLU in every bench deck but those of dr and the transconductor
-       (the Solver section of the olobank-tiler README), the same run took 18 min 33 s, the
-       channel's benches 10.5 minutes and the array's 2.3 minutes. The ratio,
-       sweep, drift and ptat benches remain in the pending list.
+       with KLU in every bench deck but those of dr and the transconductor (the
+       Solver section of the olobank-tiler README), the same run took 18 min 33
+       s, the channel's benches 10.5 minutes and the array's 2.3 minutes. The
+       ratio, sweep, drift and ptat benches remain in the pending list.
 
 Second review
 -------------
