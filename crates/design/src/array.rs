@@ -5,7 +5,8 @@ use layout::lef::pin_shapes;
 use layout::rules::*;
 use layout::{Assembly, Layer, Layout, Placement, Rect, Turn};
 use primitives::block::{drop, via2, WIRE};
-use primitives::ladder::ladder_segment;
+use primitives::ladder::{folded_segment, length_for, resistance, SHEET_TYPICAL};
+use primitives::Cell;
 
 use crate::bias::bias_cell;
 use crate::channel::{channel_cell, RISER_PITCH, STRAP};
@@ -30,6 +31,38 @@ const LINE_GAP: i64 = 1_200;
 const CHANNEL: usize = 0;
 const SEGMENT: usize = 1;
 const BIAS: usize = 2;
+
+/// The array whose ladder step the others scale from.
+pub const REFERENCE_CHANNELS: usize = 8;
+
+/// Bodies in series and the body length of the ladder segment of an n-channel array. Every array spans the
+/// same band, so the step scales as ln r = ln(f_top/f_bottom)/(n-1) from the reference array's one unit,
+/// the same rppd unit as R_ptat. A step above one unit folds into the fewest odd count of bodies no longer
+/// than the unit.
+pub fn segment_shape(n: usize, sizes: &Sizes) -> Result<(usize, i64), String> {
+    if n < MIN_CHANNELS {
+        return Err(format!("array: {n} channels have no ladder"));
+    }
+    let scale = (REFERENCE_CHANNELS - 1) as f64 / (n - 1) as f64;
+    let unit = resistance(sizes.segment_w, sizes.segment_l, SHEET_TYPICAL);
+    let mut bodies = (scale - 1e-9).ceil().max(1.0) as usize;
+    if bodies % 2 == 0 {
+        bodies += 1;
+    }
+    let length = length_for(sizes.segment_w, scale * unit / bodies as f64, SHEET_TYPICAL)?;
+    Ok((bodies, length))
+}
+
+/// The ladder segment of an n-channel array; the reference array's is the plain unit.
+pub fn segment_cell(n: usize, sizes: &Sizes) -> Result<Cell, String> {
+    let (bodies, length) = segment_shape(n, sizes)?;
+    let name = if (bodies, length) == (1, sizes.segment_l) {
+        "ladder_segment".to_string()
+    } else {
+        format!("ladder_segment_n{n}")
+    };
+    folded_segment(&name, sizes.segment_w, length, bodies)
+}
 
 /// Channel counts of the arrays that the project signs off.
 pub const SIGNED: [usize; 3] = [4, 8, 10];
@@ -141,7 +174,7 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
     }
     let name = format!("array{n}");
     let channel = channel_cell(sizes)?;
-    let segment = ladder_segment("ladder_segment", sizes.segment_w, sizes.segment_l)?;
+    let segment = segment_cell(n, sizes)?;
     let bias = bias_cell(sizes)?;
     let cells = [&channel, &segment, &bias];
     let cell_pins = cells
@@ -202,7 +235,7 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
     }
     let segment_at = |k: usize| first + k as i64 * pitch + vf.cx() - a.cx();
     let tap_x = |k: usize| first + k as i64 * pitch + vf.cx();
-    let pad_y = segment_y + a.cy();
+    let (a_y, b_y) = (segment_y + a.cy(), segment_y + b.cy());
 
     let mut top = Layout::new(name.clone());
     let channel_pin = |k: usize, port: &str| -> Result<Rect, String> {
@@ -220,7 +253,12 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
     for k in 0..n {
         let x = tap_x(k);
         let vf_k = channel_pin(k, "vf")?;
-        let low = if k + 1 == n { line.cy() } else { pad_y };
+        // a folded segment's b lies below its a, so an inner tap comes down to the b of the segment on its left
+        let low = match k {
+            0 => a_y,
+            k if k + 1 == n => line.cy(),
+            _ => a_y.min(b_y),
+        };
         top.add(
             Layer::Metal2,
             Rect::new(
@@ -238,9 +276,9 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
                 Layer::Metal2,
                 Rect::new(
                     from - WIRE / 2,
-                    pad_y - WIRE / 2,
+                    b_y - WIRE / 2,
                     x + WIRE / 2,
-                    pad_y + WIRE / 2,
+                    b_y + WIRE / 2,
                 ),
             );
         }
@@ -387,7 +425,50 @@ pub fn array(n: usize, sizes: &Sizes) -> Result<Array, String> {
         cell_pins,
     };
     check(&array)?;
+    mim_limit(&array)?;
     Ok(array)
+}
+
+/// cap_cmim area of an array in nm2, from every placed cell's MIM and the tiler's own.
+pub fn mim_area(assembly: &Assembly) -> i128 {
+    let cells: Vec<i128> = assembly
+        .cells
+        .iter()
+        .map(|c| c.area_of(Layer::Mim))
+        .collect();
+    assembly.top.area_of(Layer::Mim)
+        + assembly
+            .placements
+            .iter()
+            .map(|p| cells.get(p.cell).copied().unwrap_or(0))
+            .sum::<i128>()
+}
+
+/// Refuses an array that holds more cap_cmim than MIM.gR allows on one chip, naming the largest that keeps it.
+fn mim_limit(array: &Array) -> Result<(), String> {
+    let area = mim_area(&array.assembly);
+    let limit = MIM_GR.value as i128;
+    if area <= limit {
+        return Ok(());
+    }
+    let cells = &array.assembly.cells;
+    let each = |cell: usize| cells.get(cell).map_or(0, |c| c.area_of(Layer::Mim));
+    let (channel, segment) = (each(CHANNEL), each(SEGMENT));
+    // bias, top and n (channel + segment) - segment, with one segment fewer than channels
+    let fixed = area - array.channels as i128 * (channel + segment) + segment;
+    let most = (limit - fixed).max(0) / (channel + segment).max(1);
+    let largest = if most >= MIN_CHANNELS as i128 {
+        format!("the largest array that keeps it is array{most}")
+    } else {
+        format!("not even array{MIN_CHANNELS} keeps it")
+    };
+    Err(format!(
+        "array{}: {:.0} um2 of cap_cmim is above {} ({:.0} um2 on one chip); {largest}",
+        array.channels,
+        area as f64 / 1e6,
+        MIM_GR.name,
+        limit as f64 / 1e6
+    ))
 }
 
 /// The groups of pins that must form one net each, and every pin in one group only.
@@ -677,7 +758,7 @@ mod tests {
 
     #[test]
     fn each_tap_reaches_its_channel_and_nothing_else() {
-        for n in [2, 4, 64] {
+        for n in [2, 4, 60] {
             let a = built(n);
             check(&a).unwrap();
             assert_eq!(a.circuit.instances.len(), 2 * n);
@@ -822,10 +903,7 @@ mod tests {
     fn a_bridge_across_a_segment_joins_two_taps() {
         let mut wrong = built(4);
         let (from, to) = (pin_of(&wrong, "s1", "a"), pin_of(&wrong, "s1", "b"));
-        wrong
-            .assembly
-            .top
-            .add(Layer::Metal2, Rect::new(from.x0, from.y0, to.x1, from.y1));
+        wrong.assembly.top.add(Layer::Metal2, from.union(&to));
         assert_eq!(
             check(&wrong),
             Err(
@@ -1003,6 +1081,77 @@ mod tests {
         assert_eq!(channels_of("channel"), None);
         assert!(array(1, &Sizes::default()).is_err());
         assert!(array(65, &Sizes::default()).is_err());
+    }
+
+    #[test]
+    fn the_largest_array_keeps_mim_gr_and_one_more_channel_is_refused() {
+        let largest = built(60);
+        assert!(mim_area(&largest.assembly) <= MIM_GR.value as i128);
+        for n in [61, 64] {
+            let refused = array(n, &Sizes::default()).unwrap_err();
+            assert!(
+                refused.contains("above MIM.gR")
+                    && refused.ends_with("the largest array that keeps it is array60"),
+                "{refused}"
+            );
+        }
+    }
+
+    #[test]
+    fn the_mim_limit_counts_every_cell_and_the_tiler_own_shapes() {
+        let mut a = built(60);
+        let spare = MIM_GR.value as i128 - mim_area(&a.assembly);
+        assert_eq!(mim_limit(&a), Ok(()));
+
+        // a square just over the spare area, and one just under it
+        let side = (spare as f64).sqrt().ceil() as i64;
+        let mut under = a.clone();
+        under
+            .assembly
+            .top
+            .add(Layer::Mim, Rect::new(0, 0, side - 1, side - 1));
+        assert!((side - 1) as i128 * (side - 1) as i128 <= spare);
+        assert_eq!(mim_limit(&under), Ok(()));
+        a.assembly.top.add(Layer::Mim, Rect::new(0, 0, side, side));
+        let refused = mim_limit(&a).unwrap_err();
+        assert!(refused.ends_with("keeps it is array59"), "{refused}");
+    }
+
+    #[test]
+    fn smaller_capacitors_let_the_most_channels_through() {
+        let sizes = Sizes {
+            cap_unit: 8_500,
+            ..Sizes::default()
+        };
+        let a = array(MAX_CHANNELS, &sizes).unwrap();
+        assert!(mim_area(&a.assembly) <= MIM_GR.value as i128);
+    }
+
+    #[test]
+    fn each_array_steps_its_ladder_over_the_same_span() {
+        let sizes = Sizes::default();
+        let unit = resistance(sizes.segment_w, sizes.segment_l, SHEET_TYPICAL);
+        assert_eq!(segment_shape(8, &sizes), Ok((1, sizes.segment_l)));
+        assert_eq!(
+            segment_cell(8, &sizes).unwrap().circuit.name,
+            "ladder_segment"
+        );
+        for n in [2, 3, 4, 7, 9, 10, 60] {
+            let (bodies, length) = segment_shape(n, &sizes).unwrap();
+            let step = bodies as f64 * resistance(sizes.segment_w, length, SHEET_TYPICAL);
+            let span = step * (n - 1) as f64 / (7.0 * unit);
+            assert!((span - 1.0).abs() < 1e-3, "array{n}: span {span}");
+            assert!(
+                bodies % 2 == 1 && length <= sizes.segment_l,
+                "array{n}: {bodies} x {length}"
+            );
+            let cell = segment_cell(n, &sizes).unwrap();
+            assert_eq!(cell.circuit.resistors.len(), bodies, "array{n}");
+        }
+        // array4 steps by seven thirds of the unit in three bodies, array10 by seven ninths in one
+        assert_eq!(segment_shape(4, &sizes).unwrap().0, 3);
+        assert_eq!(segment_shape(10, &sizes).unwrap().0, 1);
+        assert!(segment_shape(1, &sizes).is_err());
     }
 
     #[test]

@@ -151,8 +151,8 @@ fn an_array_writes_each_subcircuit_once_before_it_and_flattens_to_its_cells() {
         .filter_map(|l| l.strip_prefix(".subckt "))
         .map(|l| l.split_whitespace().next().unwrap())
         .collect();
-    assert_eq!(defined, ["channel", "ladder_segment", "bias", "array3"]);
-    assert!(text.contains("Xs1 tap1 trim_top vss ladder_segment\n"));
+    assert_eq!(defined, ["channel", "ladder_segment_n3", "bias", "array3"]);
+    assert!(text.contains("Xs1 tap1 trim_top vss ladder_segment_n3\n"));
     assert!(text.contains("Xc0 vin out0 vcm trim_bottom vb vdd vss channel\n"));
 
     // the flat circuit holds every device of every instance, with its inner nets named after the instance
@@ -165,7 +165,8 @@ fn an_array_writes_each_subcircuit_once_before_it_and_flattens_to_its_cells() {
             .len()
     };
     assert_eq!(flat.devices.len(), 3 * count("channel") + count("bias"));
-    assert_eq!(flat.resistors.len(), 2 + design::bias::PTAT_SEGMENTS);
+    // each of the two segments folds into five bodies, so that array3 spans the band of array8
+    assert_eq!(flat.resistors.len(), 2 * 5 + design::bias::PTAT_SEGMENTS);
     assert!(flat
         .devices
         .iter()

@@ -105,6 +105,34 @@ impl Layout {
         moved
     }
 
+    /// Area in nm2 that the shapes of one layer cover, each point counted once.
+    pub fn area_of(&self, layer: Layer) -> i128 {
+        let rects: Vec<&Rect> = self.on(layer).collect();
+        let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+        xs.sort_unstable();
+        xs.dedup();
+        let mut area = 0;
+        for strip in xs.windows(2) {
+            let mut spans: Vec<(i64, i64)> = rects
+                .iter()
+                .filter(|r| r.x0 <= strip[0] && r.x1 >= strip[1])
+                .map(|r| (r.y0, r.y1))
+                .collect();
+            spans.sort_unstable();
+            let mut covered = 0;
+            let mut reach = i64::MIN;
+            for (y0, y1) in spans {
+                let start = y0.max(reach);
+                if y1 > start {
+                    covered += (y1 - start) as i128;
+                }
+                reach = reach.max(y1);
+            }
+            area += covered * (strip[1] - strip[0]) as i128;
+        }
+        area
+    }
+
     pub fn bbox_of(&self, layer: Layer) -> Option<Rect> {
         self.on(layer).copied().reduce(|a, b| a.union(&b))
     }

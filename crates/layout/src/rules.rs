@@ -118,6 +118,7 @@ rules! {
     MIM_E = "MIM.e", 600;
     MIM_F = "MIM.f", 1_300_000;
     MIM_G = "MIM.g", 5_625_000_000;
+    MIM_GR = "MIM.gR", 174_800_000_000;
 
     SAL_A = "Sal.a", 420;
     SAL_B = "Sal.b", 420;
@@ -148,7 +149,7 @@ pub const HV_L_MAX: i64 = 10_000;
 impl Rule {
     /// Whether the value is an area, in square nanometres.
     pub fn is_area(&self) -> bool {
-        matches!(self.name, "M1.d" | "M2.d" | "MIM.f" | "MIM.g")
+        matches!(self.name, "M1.d" | "M2.d" | "MIM.f" | "MIM.g" | "MIM.gR")
     }
 
     /// The key of this rule in the kit's DRC table (sg13g2_tech_default.json).

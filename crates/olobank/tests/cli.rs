@@ -115,9 +115,15 @@ fn bad_input_writes_nothing_and_says_why() {
 
 #[test]
 fn arrays_past_the_limits_or_garbled_are_refused_with_nothing_written() {
-    let cases: [(&[&str], &str); 7] = [
+    let cases: [(&[&str], &str); 10] = [
         (&["array1"], "1 channels is outside 2 to 64"),
         (&["array65"], "65 channels is outside 2 to 64"),
+        (
+            &["array61"],
+            "array61: 177410 um2 of cap_cmim is above MIM.gR",
+        ),
+        (&["array64"], "the largest array that keeps it is array60"),
+        (&["channel", "array61"], "above MIM.gR"),
         (&["arrayx"], "is no array"),
         (&["array"], "is no array"),
         (&["array08"], "is no array"),
@@ -141,11 +147,11 @@ fn arrays_past_the_limits_or_garbled_are_refused_with_nothing_written() {
 #[test]
 fn arrays_at_the_limits_are_written_with_every_view() {
     let out = folder("array_edge");
-    let (ok, stderr) = run(&["array2", "array64"], &out);
+    let (ok, stderr) = run(&["array2", "array60"], &out);
     assert!(ok, "{stderr}");
     assert_eq!(files_under(&out), 8);
-    let netlist = std::fs::read_to_string(out.join("spice").join("array64.spice")).unwrap();
-    // 64 channels, 63 segments and the bias cell, each written out as its own instance
+    let netlist = std::fs::read_to_string(out.join("spice").join("array60.spice")).unwrap();
+    // 60 channels, 59 segments and the bias cell, each written out as its own instance
     let of = |cell: &str| {
         netlist
             .lines()
@@ -153,10 +159,10 @@ fn arrays_at_the_limits_are_written_with_every_view() {
             .count()
     };
     assert_eq!(
-        (of("channel"), of("ladder_segment"), of("bias")),
-        (64, 63, 1)
+        (of("channel"), of("ladder_segment_n60"), of("bias")),
+        (60, 59, 1)
     );
-    assert!(netlist.contains(".subckt array64 vin vb out0 out1"));
+    assert!(netlist.contains(".subckt array60 vin vb out0 out1"));
     assert!(!netlist.contains(" m="));
     std::fs::remove_dir_all(&out).unwrap();
 }

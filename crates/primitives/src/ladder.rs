@@ -23,6 +23,20 @@ pub fn resistance(w: i64, l: i64, sheet: f64) -> f64 {
     sheet * l / (w + WIDTH_OFFSET_UM) + 2.0 * HEAD_OHM_UM / w
 }
 
+/// Body length in nm, on the grid, of an rppd of width w nm whose resistance at the given sheet is ohms.
+pub fn length_for(w: i64, ohms: f64, sheet: f64) -> Result<i64, String> {
+    let w_um = w as f64 / 1e3;
+    let squares = (ohms - 2.0 * HEAD_OHM_UM / w_um) / sheet;
+    let grid = GRID.value;
+    let l = (squares * (w_um + WIDTH_OFFSET_UM) * 1e3 / grid as f64).round() as i64 * grid;
+    if !(squares.is_finite() && l > 0) {
+        return Err(format!(
+            "rppd: {ohms:.1} ohm is no body of width {w_um:.3} um, the heads alone are more"
+        ));
+    }
+    Ok(l)
+}
+
 /// Refuses a body that the kit does not allow, before anything is drawn.
 pub fn check_body(w: i64, l: i64) -> Result<(), String> {
     let grid = GRID.value;
@@ -50,9 +64,15 @@ pub fn check_body(w: i64, l: i64) -> Result<(), String> {
     Ok(())
 }
 
-/// The metal over one head: contacts across the poly, Metal1 and Metal2 pads joined by Via1 above them.
-fn head(layout: &mut Layout, column: i64, w: i64) -> Rect {
-    let rows = spread(CNT_D.value, w - CNT_D.value, CNT_A.value, CNT_B.value);
+/// The metal over one head: contacts across the poly and a Metal1 pad, and where the head is a terminal a
+/// Metal2 pad joined by Via1 above it.
+fn head(layout: &mut Layout, column: i64, y: i64, w: i64, terminal: bool) -> Rect {
+    let rows = spread(
+        y + CNT_D.value,
+        y + w - CNT_D.value,
+        CNT_A.value,
+        CNT_B.value,
+    );
     for y in &rows {
         layout.add(
             Layer::Cont,
@@ -68,6 +88,9 @@ fn head(layout: &mut Layout, column: i64, w: i64) -> Rect {
     let grow = |size: i64| snap_up((PAD - size).max(0), 2 * GRID.value) / 2;
     pad = pad.grow_xy(grow(pad.width()), grow(pad.height()));
     layout.add(Layer::Metal1, pad);
+    if !terminal {
+        return pad;
+    }
     layout.add(Layer::Metal2, pad);
 
     let via_x = column + (CNT_A.value - V1_A.value) / 2;
@@ -87,46 +110,91 @@ fn head(layout: &mut Layout, column: i64, w: i64) -> Rect {
 
 /// One rppd body of width w and length l, in nm, with contact heads and its ends on Metal2.
 pub fn ladder_segment(name: &str, w: i64, l: i64) -> Result<Cell, String> {
+    folded_segment(name, w, l, 1)
+}
+
+/// Space between the polys of neighbouring bodies of a folded segment.
+pub const FOLD_GAP: i64 = 1_000;
+
+/// An odd count of rppd bodies of width w and length l in series, stacked from the top down in one ring and
+/// joined on Metal1 at alternate ends, so that a lies at the left of the top body and b at the right of the
+/// bottom one. Only a and b carry Metal2, so a tap may run over the inner joins on Metal2.
+pub fn folded_segment(name: &str, w: i64, l: i64, bodies: usize) -> Result<Cell, String> {
     check_body(w, l).map_err(|e| format!("{name}: {e}"))?;
+    if bodies % 2 == 0 {
+        return Err(format!(
+            "{name}: {bodies} bodies would put a and b at the same end; the count must be odd"
+        ));
+    }
     let mut layout = Layout::new(name);
-
-    // body along x, salicide blocked over exactly its length
     let reach = RPPD_C.value + CNT_A.value + CNT_D.value;
-    let poly = Rect::new(-reach, 0, l + reach, w);
-    let body = Rect::new(0, 0, l, w);
-    let block = Rect::new(0, -SAL_C.value, l, w + SAL_C.value);
-    let implant = poly.grow(RPPD_B.value.max(RPPD_D.value));
-    layout.add(Layer::GatPoly, poly);
-    layout.add(Layer::PolyRes, body);
-    layout.add(Layer::SalBlock, block);
-    layout.add(Layer::PSd, implant);
-    layout.add(Layer::ExtBlock, implant);
+    let pitch = w + FOLD_GAP;
+    let mut inner: Option<Rect> = None;
+    let mut ends = vec![];
+    for k in 0..bodies {
+        let y = -(k as i64) * pitch;
 
-    // heads, their contacts at exactly Rppd.c from the block
-    let left = head(&mut layout, -RPPD_C.value - CNT_A.value, w);
-    let right = head(&mut layout, l + RPPD_C.value, w);
+        // body along x, salicide blocked over exactly its length
+        let poly = Rect::new(-reach, y, l + reach, y + w);
+        let body = Rect::new(0, y, l, y + w);
+        let block = Rect::new(0, y - SAL_C.value, l, y + w + SAL_C.value);
+        let implant = poly.grow(RPPD_B.value.max(RPPD_D.value));
+        layout.add(Layer::GatPoly, poly);
+        layout.add(Layer::PolyRes, body);
+        layout.add(Layer::SalBlock, block);
+        layout.add(Layer::PSd, implant);
+        layout.add(Layer::ExtBlock, implant);
 
-    // the ring's own pSD keeps EXTB.c from the resistor
-    let inner = implant
-        .grow(EXTB_C.value + PSD_C1.value)
-        .union(&block.grow(SAL_D.value))
-        .union(&left.grow(M1_B.value))
-        .union(&right.grow(M1_B.value));
+        // heads, their contacts at exactly Rppd.c from the block
+        let left = head(&mut layout, -RPPD_C.value - CNT_A.value, y, w, k == 0);
+        let right = head(&mut layout, l + RPPD_C.value, y, w, k + 1 == bodies);
+        ends.push((left, right));
+
+        // the ring's own pSD keeps EXTB.c from the resistor
+        let around = implant
+            .grow(EXTB_C.value + PSD_C1.value)
+            .union(&block.grow(SAL_D.value))
+            .union(&left.grow(M1_B.value))
+            .union(&right.grow(M1_B.value));
+        inner = Some(inner.map_or(around, |r| r.union(&around)));
+    }
+
+    // each body on to the next, at the right below an even body and at the left below an odd one
+    for k in 0..bodies - 1 {
+        let (upper, lower) = match k % 2 {
+            0 => (ends[k].1, ends[k + 1].1),
+            _ => (ends[k].0, ends[k + 1].0),
+        };
+        layout.add(Layer::Metal1, upper.union(&lower));
+    }
+
+    let inner = inner.ok_or(format!("{name}: no body"))?;
     let ring = draw_ring(&mut layout, RingKind::PTap, "vss", inner);
-
-    layout.label(Layer::Metal2, "a", &left);
-    layout.label(Layer::Metal2, "b", &right);
+    let (a, b) = (ends[0].0, ends[bodies - 1].1);
+    layout.label(Layer::Metal2, "a", &a);
+    layout.label(Layer::Metal2, "b", &b);
     layout.label(Layer::Metal1, "vss", &ring.left());
 
     let mut circuit = Circuit::new(name, &["a", "b", "vss"]);
-    circuit.resistors.push(Resistor {
-        name: "r".into(),
-        a: "a".into(),
-        b: "b".into(),
-        body: "vss".into(),
-        w,
-        l,
-    });
+    let node = |k: usize| match k {
+        0 => "a".to_string(),
+        k if k == bodies => "b".to_string(),
+        k => format!("fold{k}"),
+    };
+    for k in 0..bodies {
+        circuit.resistors.push(Resistor {
+            name: if bodies == 1 {
+                "r".into()
+            } else {
+                format!("r{k}")
+            },
+            a: node(k),
+            b: node(k + 1),
+            body: "vss".into(),
+            w,
+            l,
+        });
+    }
     circuit.validate()?;
     Ok(Cell {
         layout: layout.at_origin(),

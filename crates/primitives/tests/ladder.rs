@@ -1,7 +1,9 @@
 use circuit::Resistor;
 use layout::rules::*;
 use layout::{Layer, Layout, Rect};
-use primitives::ladder::{check_body, ladder_segment, resistance, SHEET_TYPICAL};
+use primitives::ladder::{
+    check_body, folded_segment, ladder_segment, length_for, resistance, SHEET_TYPICAL,
+};
 use primitives::ring::{is_closed, RING};
 
 fn intersect(a: &Rect, b: &Rect) -> Option<Rect> {
@@ -245,4 +247,54 @@ fn head_pads_keep_their_minimum_area() {
             );
         }
     }
+}
+
+#[test]
+fn a_folded_segment_chains_its_bodies_from_a_at_the_top_left_to_b_at_the_bottom_right() {
+    let cell = folded_segment("folded", 800, 59_830, 3).unwrap();
+    let mut bodies = magic_body(&cell.layout);
+    assert_eq!(bodies.len(), 3, "{bodies:?}");
+    bodies.sort_by_key(|r| -r.y0);
+    for body in &bodies {
+        assert_eq!((body.width(), body.height()), (59_830, 800), "{body}");
+    }
+    let label = |text: &str| cell.layout.labels.iter().find(|l| l.text == text).unwrap();
+    let (a, b) = (label("a"), label("b"));
+    assert!(a.x < bodies[0].x0 && a.y > bodies[0].y0 && a.y < bodies[0].y1);
+    assert!(b.x > bodies[2].x1 && b.y > bodies[2].y0 && b.y < bodies[2].y1);
+
+    // Metal2 over a and b alone, so that a tap can pass over the inner joins
+    assert_eq!(cell.layout.on(Layer::Metal2).count(), 2);
+    let chain: Vec<(&str, &str)> = cell
+        .circuit
+        .resistors
+        .iter()
+        .map(|r| (r.a.as_str(), r.b.as_str()))
+        .collect();
+    assert_eq!(chain, [("a", "fold1"), ("fold1", "fold2"), ("fold2", "b")]);
+    let inner = cell.layout.bbox_of(Layer::Activ).unwrap().grow(-RING);
+    assert!(is_closed(&cell.layout, &inner).is_ok());
+}
+
+#[test]
+fn a_fold_of_one_body_is_the_plain_segment_and_an_even_fold_is_refused() {
+    let plain = ladder_segment("s", 800, 77_000).unwrap();
+    let folded = folded_segment("s", 800, 77_000, 1).unwrap();
+    assert_eq!(plain.layout.shapes, folded.layout.shapes);
+    assert_eq!(plain.circuit.resistors, folded.circuit.resistors);
+    for bodies in [0, 2, 4] {
+        let error = folded_segment("s", 800, 77_000, bodies).unwrap_err();
+        assert!(error.contains("odd"), "{bodies}: {error}");
+    }
+}
+
+#[test]
+fn the_body_length_for_a_resistance_inverts_the_hand_resistance() {
+    for (w, l) in [(800, 77_000), (800, 8_890), (1000, 10_000)] {
+        let ohms = resistance(w, l, SHEET_TYPICAL);
+        assert_eq!(length_for(w, ohms, SHEET_TYPICAL), Ok(l), "{w}/{l}");
+    }
+    // the heads alone carry 87.5 ohm on a 0.8 um body
+    assert!(length_for(800, 80.0, SHEET_TYPICAL).is_err());
+    assert!(length_for(800, f64::NAN, SHEET_TYPICAL).is_err());
 }
