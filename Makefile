@@ -101,7 +101,7 @@ mismatch: views
 	cp $(STUDY)/mismatch/mismatch.csv doc/mismatch.csv
 
 # wall time of olobank views against the kit's own PCells for the same transistors, outside make test
-BENCH_ARRAYS := array10 array64
+BENCH_ARRAYS := array10 array60
 bench: $(OLOBANK)
 	$(OLOBANK) views --out build $(BENCH_ARRAYS) > /dev/null
 	$(PYTHON) benches/generation.py $(BENCH_ARRAYS) --out build/bench/generation.txt
