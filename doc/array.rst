@@ -13,8 +13,9 @@ sink, so no current enters the array from outside except through vdd (*Olobank
 filterbank architecture*, Bias generator, ladder and array, and Tiler).
 
 ``olobank views arrayN`` writes the GDS, both netlists and the LEF of an array
-of 2 to 64 channels from one description. ``array4``, ``array8`` and
-``array10`` are signed off in ``signoff/array.toml``.
+of 2 to 64 channels from one description, as long as its cap_cmim keeps MIM.gR
+(at most 60 channels at the default sizes, see The largest array). ``array4``,
+``array8`` and ``array10`` are signed off in ``signoff/array.toml``.
 
 Ports
 -----
@@ -60,11 +61,13 @@ Floorplan
        rest of the cell at each side, so that the cap arrays of neighbours keep
        2 um between their TopMetal1 (TM1.b, 1.64 um) and their p+ rings 2.06 um
    * - ladder
-     - one ``ladder_segment`` (79.76 by 2.7 um with its ring) 1 um below each
-       channel but the last, its a head under the channel's vf tap
+     - one segment 1 um below each channel but the last, its a head under the
+       channel's vf tap (``array8``'s is the ``ladder_segment`` unit, 79.76 by
+       2.7 um with its ring; see Ladder step)
    * - taps
-     - a Metal2 wire from the heads up to each vf tap, with a Via2 on it, and a
-       Metal2 wire from each segment's b head to the next segment's a head
+     - a Metal2 wire from each vf tap down to the a head below it, or to the
+       b head of the segment on its left where that lies lower, with a Via2 on
+       vf, and a Metal2 wire from each segment's b head to the next tap
    * - segment rings
      - a Metal2 drop from the top of each ring's left side to the vss strap
    * - top line
@@ -81,7 +84,8 @@ Floorplan
        straps of channel 0 and the bottom and top lines reach the same risers,
        each joined by a Via3
 
-The array is 137.59 um high and 246.28 + 90.56 N um wide.
+The array is 246.28 + 90.56 N um wide. It is 137.59 um high where each segment
+is one body, and 141.19 um high with the three bodies of ``array4``.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +96,8 @@ The array is 137.59 um high and 246.28 + 90.56 N um wide.
      - Channels' share
    * - array4
      - 608.52
-     - 83,726
-     - 57%
+     - 85,917
+     - 56%
    * - array8
      - 970.76
      - 133,567
@@ -104,7 +108,8 @@ The array is 137.59 um high and 246.28 + 90.56 N um wide.
      - 75%
 
 The areas are the figures arrayN.area_um2 of ``signoff run
-signoff/array.toml`` at commit 2bb9bba. Before that commit the bias cell stood
+signoff/array.toml --only drc,lvs,pex,lef`` at commit 6f67794 (``array8`` and
+``array10`` as at commit 2bb9bba). Before commit 2bb9bba the bias cell stood
 upright at the left end and set the array's height to 244.58 um (array8 210,402
 um2 at commit 56ca4ae). Turned, it fits beside the channels, which saves 37% of
 array8.
@@ -112,8 +117,9 @@ array8.
 Netlists
 --------
 
-Both netlists of an array hold the subcircuits ``channel``, ``ladder_segment``
-and ``bias`` first and then the array with one instance for each placed cell: ``bias``,
+Both netlists of an array hold the subcircuits ``channel``, its segment
+(``ladder_segment`` in ``array8``, ``ladder_segment_nN`` in the others) and
+``bias`` first and then the array with one instance for each placed cell: ``bias``,
 ``c0`` to ``cN-1`` and ``s0`` to ``sN-2``. The taps are the nets
 ``trim_bottom``, ``tap1`` to ``tapN-2`` and ``trim_top``, and vref is an inner
 net. No instance carries m=. The GDS holds the three cells as sub-structures
@@ -140,7 +146,7 @@ check fails unless:
 * each top label lies on metal of its own net, and every port of the array
   carries exactly one label.
 
-``cargo test -p design`` holds this for 2, 4 and 64 channels and for the three
+``cargo test -p design`` holds this for 2, 4 and 60 channels and for the three
 signed-off arrays. Each condition is also broken by one small change to a built
 ``array4``, which must fail with that condition's own message: a channel moved
 by one grid step (5 nm) in each of the four directions, a segment moved one
@@ -150,6 +156,109 @@ tap 1 moved onto channel 2, and a label one step off its metal, on another
 layer, on another net or naming no net, and a port whose label is taken out
 or doubled. An array with a channel count outside
 2 to 64, a lost owner, a placement of no cell or no ports fails as well.
+
+Ladder step
+-----------
+
+Every array spans the plan's band, 20 to 100 kHz at tt, so its design ratio
+r = (f_top/f_bottom)^(1/(N-1)) and the tap step dV that sets it fall with
+ln r, as 1/(N-1). The bias cell and its ladder current I_L are the same in
+every array, so the tiler scales the segment. ``array8``'s segment is one rppd
+unit, the 0.8 by 77 um body of which R_ptat is made. The segment of an
+N-channel array has 7/(N-1) times its resistance, so every ladder holds seven
+units from bottom to top tap and the top tap sits at the same voltage. The
+step keeps the PTAT ratio of the bias cell, because the unit and the segments
+share one sheet, and the heads are 0.35% of a unit.
+
+A segment of more than one unit is folded into the fewest odd count of bodies
+no longer than the unit, 1.8 um apart in one ring and joined on Metal1 at
+alternate ends. a stays at the left of the top body and b at the right of the
+bottom one, and only a and b carry Metal2, so the tap from vf to the b head on
+its left passes over the inner joins. Body lengths are set from the rppd's
+hand resistance at res_typ, heads included, on the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Bodies
+     - Body length (um)
+     - Step against ``array8``
+   * - array2
+     - 7
+     - 77.0
+     - 7.000
+   * - array3
+     - 5
+     - 53.82
+     - 3.500
+   * - array4
+     - 3
+     - 59.83
+     - 2.333
+   * - array8
+     - 1
+     - 77.0
+     - 1
+   * - array10
+     - 1
+     - 59.83
+     - 0.778
+   * - array60
+     - 1
+     - 8.895
+     - 0.1186
+
+The spacing bench (``benches/spacing.py``) runs one .ac of each extracted
+array at tt, on its own bias cell and ladder, with vin driven on vcm and every
+output at the permitted load (1 pF in parallel with 10 Mohm). It reads every
+channel's centre frequency from that one grid of 200 points a decade from 5 to
+400 kHz. No row reads it, so ``signoff run`` leaves it out. Figures of
+``taskset -c 0-3 signoff sim --corner tt signoff/array.toml spacing`` at
+commit 797c089 (135 s for the three arrays):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - array4
+     - array8
+     - array10
+   * - fc0 to fcN-1 (kHz)
+     - 20.83, 34.48, 56.43, 90.77
+     - 20.83, 25.88, 32.07, 39.69, 49.00, 60.34, 74.07, 90.57
+     - 20.79, 24.62, 29.13, 34.42, 40.64, 47.91, 56.38, 66.23, 77.64, 90.77
+   * - design ratio r
+     - 1.7100
+     - 1.2585
+     - 1.1958
+   * - adjacent ratios
+     - 1.655 to 1.609
+     - 1.242 to 1.223
+     - 1.184 to 1.169
+   * - worst ratio error (%)
+     - 5.93
+     - 2.85
+     - 2.23
+   * - fc_top/fc_bottom
+     - 4.357
+     - 4.347
+     - 4.366
+
+Every array now spans the same 20.8 to 90.8 kHz, and ``array4`` no longer
+holds the lower half of ``array8``'s band (20.8, 25.9, 32.1 and 39.7 kHz
+before, *Design review*, finding 26). The span is short of 5 by the same 13% in
+every array, because every ratio lies below its design value and falls from
+the bottom pair to the top. The whole shortfall is spread over N-1 pairs, so
+``array4`` loses the most in each. Centring dV on the ratio measured on the
+extracted ``array8`` (*Design review*, finding 25) belongs to the ratio bench.
+
+The grid was checked once against a second simulation on the same run folder,
+an .ac of 4,000 points a decade around each peak of ``array8``. It gave 20.832
+and 90.572 kHz for channels 0 and 7, 0.006% and 0.004% from the bench. The
+lower four channels of ``array8`` also agree, to the three figures given, with
+the fifth review's own probe of the earlier ``array4``, whose taps sat at the
+same voltages.
 
 Supply current
 --------------
@@ -230,82 +339,72 @@ within 0.04% at each (*Channel at the crossings of the corners*, Arrays).
 Generation benchmark
 --------------------
 
-``make bench`` times ``olobank views`` of ``array10`` and ``array64`` against
+``make bench`` times ``olobank views`` of ``array10`` and ``array60`` against
 drawing the same transistors with the kit's own PCells (``nmosHV`` and
 ``pmosHV`` of the SG13_dev library, w, l and ng from the array's netlist, one
 flat instance each, written to a GDS). Five runs of each side, pinned to two
-cores with ``taskset -c 2,3 make bench`` at commit 455e780:
+cores with ``taskset -c 2,3 make bench`` at commit 01f5f6f while other runs
+shared the machine:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - array10
-     - array64
+     - array60
    * - sg13_hv_nmos and sg13_hv_pmos
      - 594 and 189
-     - 3,618 and 1,053
+     - 3,394 and 989
    * - PCell variants
      - 18
      - 18
    * - ``olobank views``, median (ms)
-     - 40.8
-     - 105.3
+     - 30.3
+     - 86.5
    * - PCells and GDS, median (ms)
-     - 76.3
-     - 165.8
+     - 52.8
+     - 79.6
    * - PCells over ``olobank``
-     - 1.9
-     - 1.6
+     - 1.7
+     - 0.9
 
 The two sides do different work. ``olobank`` writes all four views of the
 whole array, rings, routing, capacitors and resistors included, and is timed
 around its process. The PCell side draws only the transistors and is timed
-inside the process, without the 0.4 to 0.5 s that the import of the library
-takes. The PCell time grows little with the array, because it is spent in
-making the 18 variants, and the instances only refer to them. The ratio moves
-with the load on the machine. Two earlier runs of the same bench while other
-runs shared the machine, one on the tiler of commit 56ca4ae and one at commit
-143bb16, gave 1.4 and 2.5 for
-``array10`` and 0.8 and 1.0 for ``array64``.
+inside the process, without the 0.3 s that the import of the library takes.
+The PCell time grows little with the array, because it is spent in making the
+18 variants, and the instances only refer to them. The ratio moves with the
+load on the machine. Earlier runs of the same bench with ``array64`` in place
+of ``array60``, while other runs shared the machine, gave 1.4 to 2.5 for
+``array10`` and 0.8 to 1.6 for ``array64``.
 
 The largest array
 -----------------
 
-``array64`` was checked once outside CI with ``taskset -c 0,1 signoff run
-signoff/array64.toml --only drc,lvs,lef`` at commit 2bb9bba, while other runs
-shared the machine. It covers 831,335 um2 (9,096.12 by 137.59 um).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Result
-     - Seconds
-   * - lvs
-     - pass
-     - 476
-   * - lef
-     - pass
-     - 10
-   * - drc
-     - fails on MIM.gR alone
-     - 101
-
 MIM.gR is the kit's recommended maximum of cap_cmim area on one chip, 174,800
-um2. The array holds 186,096 um2: 2,895 um2 in each channel and 800 um2 in the
-bias cell. No other rule of the deck fires. An array of 60 channels holds
-174,515 um2 and is the largest under the rule, and that only on a die with no
-other cap_cmim. The tiler still builds up to 64 channels, but an array of more
-than 60 is not DRC-clean as drawn and needs smaller capacitors.
+um2. Each channel holds 2,895 um2 and the bias cell 800 um2, so an array of 60
+channels holds 174,515 um2 and is the largest under the rule, and that only on
+a die with no other cap_cmim. The tiler measures the cap_cmim of every array
+that it builds, and ``olobank views`` refuses a larger one with the rule and
+the largest array in its message and writes nothing (``array61`` holds 177,410
+um2). Smaller capacitors (``--set cap_unit``) let more channels through, up to
+the tiler's own 64.
+
+``array60`` was checked once outside CI with ``taskset -c 2,3 signoff run
+signoff/array60.toml -j 2 --only drc,lvs,lef`` on the views of commit 6f67794,
+while other runs shared the machine. It covers 781,495 um2 (5,679.88 by 137.59
+um). Every check passed, MIM.gR included: drc in 88 s, lvs in 260 s and lef in
+8 s. ``array64``, checked in the same way at commit 2bb9bba, is 6,042.12 um
+wide and failed on MIM.gR alone with 186,096 um2.
 
 Open points
 -----------
 
-* The top channel's tail current follows the bias cell and lies off the
-  channel's 100 kHz setting as given above. The ratio, sweep and mismatch rows
-  of the array wait for their benches, and the shorted-tap fault for the tiler
-  code that draws it.
+* Every array spans 20.8 to 90.8 kHz at tt, 13% short of the band, and its
+  top channel lies off the channel's 100 kHz setting, until dV is centred on
+  the measured ratio (Ladder step). The ratio, sweep and mismatch rows of the
+  array wait for their benches, and the shorted-tap fault for the tiler code
+  that draws it.
 * The bias cell keeps its own floorplan, a column 239 um long, and fills the
   left 246 um of every array. Redrawn to the channel's height, it would take
   about half of that.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The design review of the Olobank filterbank plan raised twelve findings, and
-three later reviews raised further cases. The tables below give each finding
+four later reviews raised further cases. The tables below give each finding
 with its failing case, the change made to the plan and the place where this
 project answers it. That place is a sign-off run or test where the part exists,
 and otherwise the row of ``signoff/pending`` that keeps it open until the part
@@ -424,6 +424,47 @@ probed its extracted netlist with its own decks. It raised two more cases.
        corners*, Arrays). The ratio, sweep and drift benches of the arrays
        are not built, so ``release:study:crossings`` in ``signoff/pending``
        holds their crossings open.
+
+Fifth review
+------------
+
+A fifth review probed the extracted ``array8`` and ``array4`` on their own
+bias cells with its own decks and measurement, and raised two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 28 22
+
+   * - Case
+     - Finding
+     - Failing case
+     - Rule adopted
+     - Status
+   * - 25
+     - The spacing is compressed, which spends the ratio margin before
+       mismatch
+     - Every adjacent ratio of ``array8`` lies below 1.2585 at each corner,
+       from -1.3% at the bottom pair to -2.8% at the top at tt, so fc7/fc0 is
+       4.35 against 5.
+     - dV is centred on the ratio measured on the extracted ``array8`` at tt,
+       after it is set from kappa.
+     - Open. The spacing bench at commit 797c089 gives the same ratios (-1.3%
+       to -2.85%, span 4.347) and the same shortfall in ``array4`` and
+       ``array10`` (*Filterbank array*, Ladder step). The centring comes with
+       the ratio bench, which holds fc_ratio and fc_ratio_mismatch.
+   * - 26
+     - Every array is spaced as ``array8``
+     - The extracted ``array4`` had its channels at 20.8, 25.9, 32.1 and 39.7
+       kHz at tt, the lower half of ``array8``, because the bias cell steps
+       every tap by the same dV whatever N is.
+     - The tiler sets dV from N so that every array spans 20 to 100 kHz at
+       tt.
+     - The segment of an N-channel array has 7/(N-1) times the unit's
+       resistance, folded into an odd count of bodies above one unit, at
+       commit 6f67794. One .ac of each extracted array at tt (commit 797c089)
+       puts ``array4``, ``array8`` and ``array10`` between 20.8 and 90.8 kHz,
+       in order, with spans of 4.36, 4.35 and 4.37 (*Filterbank array*,
+       Ladder step). The sweep bench on ``array4`` is not built yet.
 
 Random draws of generator mutations
 -----------------------------------

@@ -62,7 +62,7 @@ Each crate uses only those above it in the table.
 | `ladder_segment` | one straight rppd of 0.8 by 77 um with Metal2 heads, p+ ring (*Channel primitives*, Ladder segment) | a b vss |
 | `channel` | the gyrator bandpass drawn from the cells above, with a source follower on `out` (*Gyrator channel*) | vin out vcm vf vb vdd vss |
 | `bias` | the PTAT core on 14 ladder units, its start-up, the mirrors into the ladder, the replica and vb, and the bottom-tap follower (*Bias cell*) | top bottom vref vb vdd vss |
-| `array4`, `array8`, `array10` | 4, 8 or 10 channels abutted on their straps, a `ladder_segment` under each channel but the last and `bias` at the left end (*Filterbank array*) | vin vb out0 ... outN-1 vcm vdd vss trim_top trim_bottom |
+| `array4`, `array8`, `array10` | 4, 8 or 10 channels abutted on their straps, a ladder segment under each channel but the last and `bias` at the left end, the segment scaled so that every array spans 20 to 100 kHz (*Filterbank array*) | vin vb out0 ... outN-1 vcm vdd vss trim_top trim_bottom |
 
 The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
 
@@ -83,7 +83,7 @@ Sizes (`pair_w`, `pair_l`, `mirror_w`, `mirror_l`, `tail_w`, `tail_l`, `cap_unit
 
 lef21 0.2 writes the macro's first line as `MACRO name ;`, which the LEF reference does not allow and OpenROAD refuses, and its newest published release writes the same line. `layout::lef::write` therefore corrects that one line after lef21 has written the library and fails unless exactly one line changed. The correction leaves every other byte as lef21 writes it, so lef21 keeps the rest of the format without a second writer to maintain, and a lef21 that writes the line correctly makes the correction fail, which shows that it must then be taken out.
 
-`arrayN` names an array of N channels, from 2 to 64. Without names, `olobank views` writes every cell and `array4`, `array8` and `array10`. An N below 2 or above 64 or a garbled name (`array`, `arrayx`, `array08`) is refused in the same way, and nothing is written, also for the other names on the line.
+`arrayN` names an array of N channels, from 2 to 64, whose cap_cmim keeps MIM.gR, the kit's most cap_cmim area on one chip (174,800 um2). At the default sizes that is at most 60 channels, and `array61` is refused with a message that names the rule and the largest array. Without names, `olobank views` writes every cell and `array4`, `array8` and `array10`. An N below 2 or above 64, an array over MIM.gR or a garbled name (`array`, `arrayx`, `array08`) is refused in the same way, and nothing is written, also for the other names on the line.
 
 `olobank area REPORT CELL ...` compares each cell's box from the generator with `CELL.area_um2` in a signoff report and fails beyond 1%.
 
@@ -134,6 +134,9 @@ The bench of the arrays is a Python command in `benches/filterbank.py` (idd), li
 | Bench | Analysis | Figures |
 |---|---|---|
 | idd | .op | idd_per_channel_ua (row supply_per_channel), idd_ua, channels_ua, followers_ua, ladder_ua, bias_ua, parts_error_pct, i_bottom_na and i_top_na (the tail unit current of channel 0 and of the top channel), top_to_bottom |
+| spacing | one .ac of each of `array4`, `array8` and `array10` at tt, every output at 1 pF and 10 Mohm | per array: fc0_hz to fcN-1_hz, each adjacent ratio, design_ratio, ratio_error_pct and worst_pair, span and span_error_pct, in_order |
+
+No row reads the spacing bench, so `signoff run` leaves it out and `signoff sim --corner tt signoff/array.toml spacing` runs it (*Filterbank array*, Ladder step). `tests/python/test_spacing.py` holds its figures to a geometric array by hand, picks the worst pair in either order, refuses missing or garbled frequencies and checks its one grid against a refined one.
 
 `tests/python/test_array_bench.py` runs the idd bench at tt on the flattened schematic of `array4` and holds the tail currents to a geometric ladder by hand and I_L to 80 I_ref. It also checks the sum of the parts just past 2% on either side, a missing part, a missing tail unit or mirror, and garbled ports.
 
@@ -159,7 +162,7 @@ The 1.4 mV THD of the dr bench (about 0.03%) lies near the floor of the transien
 
 ## Generation benchmark
 
-`make bench` builds the release binary, writes the views of array10 and array64 into `build/` and runs `benches/generation.py`, which prints a table and keeps it in `build/bench/generation.txt`. It is not part of `make test` and holds no time against a limit. For each array, `olobank views` (all four views) is run five times, and so is a drawing of every transistor of the array's ngspice netlist as one instance of the kit's own PCell with the device's w, l and ng, written to GDS. The PCells are `nmosHV` and `pmosHV` of the SG13_dev library. A device of a subcircuit is counted once for each instance of the subcircuit. The table gives the device counts, the number of PCell variants, the median and the least time of each side and the ratio of the medians.
+`make bench` builds the release binary, writes the views of array10 and array60 into `build/` and runs `benches/generation.py`, which prints a table and keeps it in `build/bench/generation.txt`. It is not part of `make test` and holds no time against a limit. For each array, `olobank views` (all four views) is run five times, and so is a drawing of every transistor of the array's ngspice netlist as one instance of the kit's own PCell with the device's w, l and ng, written to GDS. The PCells are `nmosHV` and `pmosHV` of the SG13_dev library. A device of a subcircuit is counted once for each instance of the subcircuit. The table gives the device counts, the number of PCell variants, the median and the least time of each side and the ratio of the medians.
 
 The library is loaded in a plain `klayout.db` session by importing `sg13g2_pycell_lib` from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python`, with the `cni` package of `pycell4klayout-api` on the module path. Every PCell run takes a fresh interpreter, because the library keeps each variant that it has produced and a second run in the same process would only copy cells. The PCell side is timed from the first variant to the end of writing the GDS, without the import of the library, which the table gives on its own row. The olobank side is timed around the whole process. The PCell side draws the transistors alone, flat, with no rings, routing, capacitors or resistors, so its time is that of a part of the array.
 
@@ -175,10 +178,10 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 |---|---|
 | `make format` | `cargo fmt --check` over the workspace |
 | `make clippy` | clippy on every target, with warnings as errors |
-| `cargo test -p layout` | rule values against the kit's table, the grid and LEF pins |
-| `cargo test -p primitives` | device rows and rings at the rule limits, and the rules and centroids of `cap_array`, `tail_bank` and `ladder_segment` |
-| `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, the tiler's joins for 2, 4 and 64 channels with each condition of its check broken by one small change, both netlist writers with instances and the cell lists |
-| `cargo test -p olobank` | the command line with arrays at and past 2 and 64 channels, `op`, `wc` and `area`, and the ota's gm against .ac |
+| `cargo test -p layout` | rule values against the kit's table, the grid, LEF pins and the area that a layer covers |
+| `cargo test -p primitives` | device rows and rings at the rule limits, and the rules and centroids of `cap_array`, `tail_bank` and `ladder_segment`, folded or not |
+| `cargo test -p design` | the sizing equations, the channel's wiring, tails and straps, the tiler's joins for 2, 4 and 60 channels with each condition of its check broken by one small change, the ladder step of each N, MIM.gR at 60 and 61 channels, both netlist writers with instances and the cell lists |
+| `cargo test -p olobank` | the command line with arrays at and past 2 and 60 channels and past 64, `op`, `wc` and `area`, and the ota's gm against .ac |
 | `pytest` | the guard-ring check, the measurement, bench and study scripts, ngspice figures at tt against hand values, and the hand estimate of the Q spread against the schematic spreads of the mismatch study |
 | `make guard-ring` | every gate of the cells with transistors inside a closed ring of its own, contacted and covered by Metal1, judged at the innermost ring around it |
 | `make lef-read` | every LEF in `build/lef` read by OpenROAD after the kit's technology LEF with no error or warning and with the pins and obstructions of the file, and a LEF with the `MACRO name ;` line of lef21 0.2 refused |
