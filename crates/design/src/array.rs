@@ -46,7 +46,7 @@ pub fn segment_shape(n: usize, sizes: &Sizes) -> Result<(usize, i64), String> {
     let scale = (REFERENCE_CHANNELS - 1) as f64 / (n - 1) as f64;
     let unit = resistance(sizes.segment_w, sizes.segment_l, SHEET_TYPICAL);
     let mut bodies = (scale - 1e-9).ceil().max(1.0) as usize;
-    if bodies % 2 == 0 {
+    if bodies.is_multiple_of(2) {
         bodies += 1;
     }
     let length = length_for(sizes.segment_w, scale * unit / bodies as f64, SHEET_TYPICAL)?;

@@ -121,7 +121,7 @@ pub const FOLD_GAP: i64 = 1_000;
 /// bottom one. Only a and b carry Metal2, so a tap may run over the inner joins on Metal2.
 pub fn folded_segment(name: &str, w: i64, l: i64, bodies: usize) -> Result<Cell, String> {
     check_body(w, l).map_err(|e| format!("{name}: {e}"))?;
-    if bodies % 2 == 0 {
+    if bodies.is_multiple_of(2) {
         return Err(format!(
             "{name}: {bodies} bodies would put a and b at the same end; the count must be odd"
         ));
