@@ -263,10 +263,24 @@ same voltages.
 Supply current
 --------------
 
-The idd bench runs a .op of the extracted ``array8`` with wire resistance at
-3.3 V, with vcm at 2.0 V, vin at vcm and nothing else driven. Every channel's
-tail current comes from its own tap of the ladder. Figures of ``signoff run
-signoff/array.toml`` at commit 2bb9bba:
+The idd bench runs the extracted ``array8`` with wire resistance at 3.3 V, with
+vcm at 2.0 V, vin at vcm and every output open. It has two cases. In the bias
+case nothing else is driven, and every channel's tail current comes from its
+own tap of the ladder. In the trim case a source on trim_top drives the top tap
+and vin carries an AC amplitude of 1 V. The source's voltage is searched until
+fc of out7 lies within 0.2% of 100 kHz, the tolerance of the channel's own
+searches. The search starts at the bias case's top tap voltage and takes secant
+steps on log fc against the voltage, the first with the slope of the log tail
+current between taps 6 and 7, and fails after 10 searches. Each search measures
+fc as the channel's searches do, with an .ac over a factor of 4 either side of
+the expected fc and a second one around the peak. A .op at the voltage found
+then gives the figures. supply_per_channel reads idd_per_channel_ua of the trim
+case, which is the current from vdd plus the magnitudes of the currents of the
+trim, vcm and vin sources, divided by 8. A source that sinks current is counted
+as well, so the figure can never fall below the array's own draw.
+
+Figures of ``taskset -c 4-7 signoff sim -j 3 signoff/array.toml idd`` at commit
+e468506:
 
 .. list-table::
    :header-rows: 1
@@ -275,21 +289,73 @@ signoff/array.toml`` at commit 2bb9bba:
      - tt
      - slow_cold
      - fast_hot
-   * - supply per channel (uA, limit 4.0)
+   * - supply per channel, trim case (uA, limit 4.0)
+     - 0.512
+     - 0.459
+     - 0.633
+   * - all sources, trim case (uA)
+     - 4.095
+     - 3.671
+     - 5.065
+   * - from vdd, trim case (uA)
+     - 4.073
+     - 3.615
+     - 5.040
+   * - trim source into trim_top (nA)
+     - 21.7
+     - 55.3
+     - -24.8
+   * - top tap, trim case and bias case (V)
+     - 0.4611 and 0.4573
+     - 0.5413 and 0.5308
+     - 0.3347 and 0.3387
+   * - fc of out7, trim case (kHz)
+     - 100.02
+     - 99.97
+     - 100.03
+   * - tail unit current of channel 7, trim case (nA)
+     - 21.08
+     - 21.64
+     - 22.36
+   * - channels with their followers, trim case (uA)
+     - 3.183
+     - 2.881
+     - 3.861
+   * - parts against the sources, trim case (%)
+     - 0.008
+     - 0.009
+     - 0.008
+   * - searches
+     - 3
+     - 3
+     - 3
+   * - supply per channel, bias case (uA)
      - 0.493
      - 0.408
      - 0.646
-   * - whole array (uA)
+   * - whole array, bias case (uA)
      - 3.948
      - 3.267
      - 5.169
-   * - channels, with their followers (uA)
+   * - channels with their followers, bias case (uA)
      - 3.057
      - 2.532
      - 3.990
+   * - parts against the current from vdd, bias case (%)
+     - 0.008
+     - 0.010
+     - 0.008
+   * - tail unit current of channel 7, bias case (nA)
+     - 19.00
+     - 15.75
+     - 24.45
+   * - tail unit current of channel 0 (nA)
+     - 4.058
+     - 3.354
+     - 5.359
    * - followers (uA)
      - 1.303
-     - 1.080
+     - 1.079
      - 1.714
    * - ladder current I_L (uA)
      - 0.319
@@ -299,34 +365,42 @@ signoff/array.toml`` at commit 2bb9bba:
      - 0.571
      - 0.469
      - 0.760
-   * - parts against the current from vdd (%)
-     - 0.008
-     - 0.010
-     - 0.008
-   * - tail unit current of channel 0 (nA)
-     - 4.058
-     - 3.352
-     - 5.360
-   * - tail unit current of channel 7 (nA)
-     - 19.00
-     - 15.75
-     - 24.45
 
-supply_per_channel is met at every corner. The channel's own idd bench finds
-its 100 kHz setting at a tail unit current I_set of 21.2, 21.8 and 22.3 nA at
-tt, slow_cold and fast_hot (the channel report). The bias cell puts channel 7
-at 90%, 72% and 110% of those currents, so the top channel does not sit at 100 kHz
-exactly. The supply row holds with a wide margin either way, because the tails
-of all eight channels carry less than half of the array's current. Where the
-channels sit in frequency is for the ratio bench.
+The followers, I_L, the rest of the bias cell and channel 0 agree between the
+two cases within 0.1%, so they are given once, from the trim case.
+
+supply_per_channel is met at every corner. The bias case puts channel 7 at
+90%, 72% and 110% of its 100 kHz current at tt, slow_cold and fast_hot. The
+trim raises the top tap by 3.8 and 10.5 mV at tt and slow_cold, and lowers it
+by 3.9 mV at fast_hot, where the source sinks part of I_L. Against the bias
+case the supply per channel rises by 3.7% and 12.4% and falls by 2.0%, because
+the tails of the upper channels follow the top tap and the trim current itself
+is at most 1.5% of the total. The channel's own idd bench finds its 100 kHz
+setting at a tail unit current of 21.2, 21.8 and 22.3 nA (the channel report),
+and channel 7 of the array sits within 0.8% of those. At tt ``signoff sim
+signoff/channel.toml idd --corner tt`` at commit e468506 gave iset_100k_na =
+21.18 nA, 0.5% above the array's 21.08 nA.
 
 The bench also sums the currents of the tail units of each channel (gate on its
 tap), the eight followers, the bias cell's PMOS into the top tap and its other
-PMOS on vdd, and fails unless they add up to the current from vdd within 2%.
-By hand, the tails of eight channels whose tail current rises by one ratio q
-per tap carry 22 I_0 (q^8 - 1)/(q - 1). At tt, with I_0 = 4.058 nA and q =
-(19.00/4.058)^(1/7) = 1.2468, that is 1.750 uA against 1.754 uA from the
-bench.
+PMOS on vdd, and in the trim case the magnitude of the trim current. It fails
+unless they add up to the current of the sources within 2% in each case. By
+hand, the tails of eight channels whose tail current rises by one ratio q per
+tap carry 22 I_0 (q^8 - 1)/(q - 1). In the bias case at tt, with I_0 = 4.058
+nA and q = (19.00/4.058)^(1/7) = 1.2468, that is 1.750 uA against 1.754 uA
+from the bench. In the trim case, with q = (21.08/4.058)^(1/7) = 1.2654, it is
+1.875 uA against 1.880 uA.
+
+The .ac decks of the search start their .op from the bias case's net voltages
+(.nodeset), which takes one .op of the extracted array from 16 s of gmin
+stepping to about 1 s. One .ac of about 200 points then adds 6 s, and each
+search needs two. Nets joined only to rppd units take no nodeset, because KLU
+aborts on one there. The .op of the figures steps gmin from the start, as in
+the bias case, since from the nodesets it read the current from vdd 0.07% low.
+The bench took 79, 82 and 76 s at tt, slow_cold and fast_hot with the three
+run together on four cores, and 74, 79 and 74 s with two at a time on two cores
+(``taskset -c 4,5 signoff sim -j 2``), against about 19 s for the bias case
+alone.
 
 Crossings of the corners
 ------------------------
