@@ -280,7 +280,7 @@ trim, vcm and vin sources, divided by 8. A source that sinks current is counted
 as well, so the figure can never fall below the array's own draw.
 
 Figures of ``taskset -c 4-7 signoff sim -j 3 signoff/array.toml idd`` at commit
-e468506:
+6135208:
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +378,7 @@ the tails of the upper channels follow the top tap and the trim current itself
 is at most 1.5% of the total. The channel's own idd bench finds its 100 kHz
 setting at a tail unit current of 21.2, 21.8 and 22.3 nA (the channel report),
 and channel 7 of the array sits within 0.8% of those. At tt ``signoff sim
-signoff/channel.toml idd --corner tt`` at commit e468506 gave iset_100k_na =
+signoff/channel.toml idd --corner tt`` at commit 6135208 gave iset_100k_na =
 21.18 nA, 0.5% above the array's 21.08 nA.
 
 The bench also sums the currents of the tail units of each channel (gate on its
@@ -405,10 +405,13 @@ alone.
 Crossings of the corners
 ------------------------
 
-``signoff sim signoff/crossings.toml idd`` at commit 4df7ab8 ran the idd bench
-on the extracted ``array8`` at the five crossings of the corners. The supply per
-channel lies between 0.493 and 0.525 uA (fast_wcs), and the parts add up
-within 0.04% at each (*Channel at the crossings of the corners*, Arrays).
+``signoff sim -j 4 signoff/crossings.toml idd`` with the bench of commit
+6135208 ran both cases of the idd bench on the extracted ``array8`` at the five
+crossings of the corners. In the trim case the supply per channel lies between
+0.489 uA (slow_bcs) and 0.591 uA (fast_wcs), each search ended after three
+steps, and the parts add up within 0.034% at each. The bias case had given
+0.493 to 0.525 uA at commit 4df7ab8 (*Channel at the crossings of the
+corners*, Arrays).
 
 Generation benchmark
 --------------------

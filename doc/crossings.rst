@@ -126,47 +126,56 @@ Arrays
 ------
 
 ``signoff/crossings.toml`` also holds ``array8`` and its idd bench.
-``taskset -c 4,5,6,7 signoff sim -j 3 signoff/crossings.toml idd`` at commit
-4df7ab8 ran it on the extracted array with wire resistance, at each crossing's
-own supply.
+``taskset -c 4-7 signoff sim -j 4 signoff/crossings.toml idd`` with the bench
+of commit 6135208 ran both of its cases on the extracted array with wire
+resistance, at each crossing's own supply. In the trim case a source on
+trim_top sets fc of out7 to 100 kHz (*Filterbank array*, Supply current).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - vdd (V)
-     - supply per channel (uA)
+     - supply per channel, trim and bias case (uA)
+     - trim current (nA)
      - I_L (uA)
-     - tail unit current, channel 0 and channel 7 (nA)
+     - tail unit current, channel 0 and channel 7 at 100 kHz (nA)
    * - sf
      - 3.3
-     - 0.493
+     - 0.514, 0.493
+     - 24.5
      - 0.319
-     - 4.054, 18.91
+     - 4.055, 21.25
    * - fs
      - 3.3
-     - 0.494
+     - 0.510, 0.494
+     - 18.9
      - 0.319
-     - 4.061, 19.10
+     - 4.062, 20.91
    * - tt_3v6
      - 3.6
-     - 0.498
+     - 0.515, 0.498
+     - 19.0
      - 0.320
-     - 4.077, 19.24
+     - 4.078, 21.07
    * - slow_bcs
      - 3.0
-     - 0.498
+     - 0.489, 0.498
+     - -18.2
      - 0.324
-     - 4.101, 19.20
+     - 4.100, 17.62
    * - fast_wcs
      - 3.0
-     - 0.525
+     - 0.591, 0.525
+     - 74.5
      - 0.341
-     - 4.367, 19.83
+     - 4.369, 27.50
 
-Every crossing holds the 4.0 uA of supply_per_channel, at most 0.525 uA
-(fast_wcs), and the parts of the supply add up to the current from vdd within
-0.04%. With the passives against the transistors the ladder current moves by
-under 7% from tt, because R_ptat and the ladder are drawn from the same rppd
-unit.
+Every crossing holds the 4.0 uA of supply_per_channel, at most 0.591 uA
+(fast_wcs), and the parts of the supply add up to the current of the sources
+within 0.034%. Each search ended after three steps, with fc of out7 within
+0.03% of 100 kHz. The bias case's figures equal those of the earlier run at
+commit 4df7ab8. With the passives against the transistors the ladder current
+moves by under 7% from tt, because R_ptat and the ladder are drawn from the
+same rppd unit.
 

@@ -419,9 +419,9 @@ probed its extracted netlist with its own decks. It raised two more cases.
        corners*). The bias and startup benches ran at the same crossings at
        commit bbe9416 on the extracted bias cell and ladder segments, and
        tap_follow and bias_startup hold at each (*Bias cell*, Crossings of
-       the corners). The idd bench of array8 ran there at commit 4df7ab8, and
-       supply_per_channel holds at each (*Channel at the crossings of the
-       corners*, Arrays). The ratio, sweep and drift benches of the arrays
+       the corners). The idd bench of array8 ran there with the bench of commit
+       6135208, and supply_per_channel holds at each with the top channel at
+       100 kHz (*Channel at the crossings of the corners*, Arrays). The ratio, sweep and drift benches of the arrays
        are not built, so ``release:study:crossings`` in ``signoff/pending``
        holds their crossings open.
 

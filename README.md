@@ -129,16 +129,23 @@ The temperature bench on the extracted cell at tt, from `make bias-temperature` 
 
 ## Array benches
 
-The bench of the arrays is a Python command in `benches/filterbank.py` (idd), listed in `signoff/array.toml` and run by `signoff run` on the extracted `array8`, with wire resistance, at tt, slow_cold and fast_hot and 3.3 V, as the row supply_per_channel sets. The testbench holds vdd, vss, vcm at 2.0 V and vin at vcm, and nothing else: vb, the ladder and every channel's tail current come from the array's own bias cell, the trims and outputs are left open, and the top channel sits wherever the bias cell puts it. From the same .op it finds, by their nets, the tail units of each channel (gate on the channel's tap), each channel's follower, the bias cell's PMOS into the top tap and its other PMOS on vdd, and it fails unless their currents add up to the current from vdd within 2%.
+The bench of the arrays is a Python command in `benches/filterbank.py` (idd), listed in `signoff/array.toml` and run by `signoff run` on the extracted `array8`, with wire resistance, at tt, slow_cold and fast_hot and 3.3 V, as the row supply_per_channel sets. The testbench holds vdd, vss, vcm at 2.0 V and vin at vcm, and leaves vb and the outputs to the array. In its bias case nothing else is driven, so every tail current comes from the array's own bias cell. In its trim case a source on trim_top drives the top tap, and its voltage is searched by secant steps on log fc until fc of out7 lies within 0.2% of 100 kHz. A .op at that voltage gives the row's figure, which is the current from vdd plus the magnitudes of the currents of the trim, vcm and vin sources, divided by N. In each case the bench finds, by their nets, the tail units of each channel, each channel's follower, the bias cell's PMOS into the top tap and its other PMOS on vdd. It fails unless their currents, with the trim current in the trim case, add up to the current of the sources within 2%.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| idd | .op | idd_per_channel_ua (row supply_per_channel), idd_ua, channels_ua, followers_ua, ladder_ua, bias_ua, parts_error_pct, i_bottom_na and i_top_na (the tail unit current of channel 0 and of the top channel), top_to_bottom |
+| idd | .op of the bias case; .ac search of the trim voltage, then .op | idd_per_channel_ua (row supply_per_channel), drawn_ua, idd_ua, channels_ua, followers_ua, ladder_ua, bias_ua, i_trim_na, parts_error_pct, i_bottom_na, i_top_na, top_to_bottom, fc_top_hz, v_trim_v, searches; the bias case's figures with _bias before the unit, and v_top_bias_v |
 | spacing | one .ac of each of `array4`, `array8` and `array10` at tt, every output at 1 pF and 10 Mohm | per array: fc0_hz to fcN-1_hz, each adjacent ratio, design_ratio, ratio_error_pct and worst_pair, span and span_error_pct, in_order |
 
 No row reads the spacing bench, so `signoff run` leaves it out and `signoff sim --corner tt signoff/array.toml spacing` runs it (*Filterbank array*, Ladder step). `tests/python/test_spacing.py` holds its figures to a geometric array by hand, picks the worst pair in either order, refuses missing or garbled frequencies and checks its one grid against a refined one.
 
-`tests/python/test_array_bench.py` runs the idd bench at tt on the flattened schematic of `array4` and holds the tail currents to a geometric ladder by hand and I_L to 80 I_ref. It also checks the sum of the parts just past 2% on either side, a missing part, a missing tail unit or mirror, and garbled ports.
+`tests/python/test_array_bench.py` runs the idd bench at tt on the flattened schematic of `array4`. It holds both cases' tail currents to a geometric ladder by hand and I_L to 80 I_ref, and checks that the trim case puts the top channel within 0.2% of 100 kHz with a trim current whose sign follows the tap's shift. Without simulation it checks:
+
+- the sum of the parts just past 2% on either side, in both cases;
+- a missing part or source current, and a garbled or non-positive value;
+- a sinking source counted by its magnitude, in both signs;
+- a search that does not converge within its count, or that leaves the supply;
+- a missing tail unit or mirror, and garbled ports;
+- that no net on rppd units alone takes a nodeset.
 
 ## Solver
 
