@@ -126,6 +126,14 @@ is w by l. pSD and EXTBlock enclose the poly by Rppd.b and Rppd.d. Each head
 is brought up to a Metal2 pad through Via1, and a closed p+ ring keeps EXTB.c
 from the resistor's EXTBlock.
 
+``folded_segment`` stacks an odd count of such bodies 1.8 um apart in one ring,
+each 0.8 um wide and of one length, and joins them in series on Metal1 at
+alternate ends. Only the outer heads carry Metal2 and Via1, ``a`` at the left
+of the top body and ``b`` at the right of the bottom one, so the ports lie
+where they lie on one body and a Metal2 wire may cross the inner joins. The
+tiler draws the segment of every array but ``array8`` with it (*Filterbank
+array*, Ladder step), and one body gives exactly ``ladder_segment``.
+
 .. list-table::
    :header-rows: 1
 
