@@ -5,8 +5,8 @@ import re
 import sys
 
 import measure
-from channel import VCM, BenchError, SignoffBench, report, run_deck
-from filterbank import array_ports
+from channel import VCM, BenchError, report
+from filterbank import Bench
 
 # the plan's band, which every array spans at tt
 F_BOTTOM = 20e3
@@ -49,52 +49,40 @@ def spacing_figures(centres):
     return figures
 
 
-class Bench(SignoffBench):
-    def spacing(self, cell):
-        ports, n = array_ports(self.cells, cell)
-        lines = [
-            f"array {cell} spacing",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            ".option klu",
-            f"vdd vdd 0 dc {self.vdd}",
-            "vss vss 0 0",
-            f"vcm vcm 0 dc {VCM}",
-            f"vin vin 0 dc {VCM} ac 1",
-            f"xdut {' '.join(ports)} {cell}",
-            # every output at the permitted load
-            *(f"cload{k} out{k} vss 1p" for k in range(n)),
-            *(f"rload{k} out{k} vss 10meg" for k in range(n)),
-            ".control",
-            "set num_threads=1",
-            # as in the idd bench: gmin stepping from the start, past the extracted ladder's singular first step
-            "option noopiter",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"ac dec {PER_DECADE} {START:g} {STOP:g}",
-            *(f"let mag{k} = abs(v(out{k}))" for k in range(n)),
-            f"wrdata {cell}_ac.txt {' '.join(f'mag{k}' for k in range(n))}",
-            ".endc",
-            ".end",
-            "",
-        ]
-        run_deck(self.folder, f"{cell}_spacing", lines)
-        names = [f"mag{k}" for k in range(n)]
-        data = measure.read_wrdata(self.folder / f"{cell}_ac.txt", ["frequency", *names])
-        centres = [measure.resonance(data["frequency"], data[name]).fc for name in names]
-        return spacing_figures(centres)
+def spacing(cell):
+    """Figures of one array from one .ac, every output at the permitted load."""
+    bench = Bench(cell)
+    n = bench.n
+    elements = [
+        f"vin vin 0 dc {VCM} ac 1",
+        *(f"cload{k} out{k} vss 1p" for k in range(n)),
+        *(f"rload{k} out{k} vss 10meg" for k in range(n)),
+    ]
+    control = [
+        # as in the idd bench: gmin stepping from the start, past the extracted ladder's singular first step
+        "option noopiter",
+        f"ac dec {PER_DECADE} {START:g} {STOP:g}",
+        *(f"let mag{k} = abs(v(out{k}))" for k in range(n)),
+        f"wrdata {cell}_ac.txt {' '.join(f'mag{k}' for k in range(n))}",
+    ]
+    bench.deck(f"{cell}_spacing", elements, control)
+    names = [f"mag{k}" for k in range(n)]
+    data = measure.read_wrdata(bench.folder / f"{cell}_ac.txt", ["frequency", *names])
+    centres = [measure.resonance(data["frequency"], data[name]).fc for name in names]
+    return spacing_figures(centres)
 
-    def arrays(self, cells):
-        figures = []
-        for cell in cells:
-            figures += [(f"{cell}_{name}", value) for name, value in self.spacing(cell)]
-        return figures
+
+def arrays(cells):
+    figures = []
+    for cell in cells:
+        figures += [(f"{cell}_{name}", value) for name, value in spacing(cell)]
+    return figures
 
 
 def main(arguments):
     if not arguments or not all(re.fullmatch(r"array\d+", cell) for cell in arguments):
         sys.exit("usage: spacing.py arrayN ...")
-    report("array spacing", lambda: Bench().arrays(arguments))
+    report("array spacing", lambda: arrays(arguments))
 
 
 if __name__ == "__main__":
