@@ -214,8 +214,8 @@ array at tt, on its own bias cell and ladder, with vin driven on vcm and every
 output at the permitted load (1 pF in parallel with 10 Mohm). It reads every
 channel's centre frequency from that one grid of 200 points a decade from 5 to
 400 kHz. No row reads it, so ``signoff run`` leaves it out. Figures of
-``taskset -c 0-3 signoff sim --corner tt signoff/array.toml spacing`` at
-commit 797c089 (135 s for the three arrays):
+``taskset -c 2-5 signoff sim --corner tt signoff/array.toml spacing`` at
+commit 93a4a77 (51 s for the three arrays once extracted):
 
 .. list-table::
    :header-rows: 1
@@ -253,8 +253,8 @@ the bottom pair to the top. The whole shortfall is spread over N-1 pairs, so
 ``array4`` loses the most in each. Centring dV on the ratio measured on the
 extracted ``array8`` (*Design review*, finding 25) belongs to the ratio bench.
 
-The grid was checked once against a second simulation on the same run folder,
-an .ac of 4,000 points a decade around each peak of ``array8``. It gave 20.832
+The grid was checked once against a second simulation on the bench's extracted
+netlist, an .ac of 4,000 points a decade around each peak of ``array8``. It gave 20.832
 and 90.572 kHz for channels 0 and 7, 0.006% and 0.004% from the bench. The
 lower four channels of ``array8`` also agree, to the three figures given, with
 the fifth review's own probe of the earlier ``array4``, whose taps sat at the

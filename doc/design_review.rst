@@ -448,7 +448,7 @@ bias cells with its own decks and measurement, and raised two more cases.
        4.35 against 5.
      - dV is centred on the ratio measured on the extracted ``array8`` at tt,
        after it is set from kappa.
-     - Open. The spacing bench at commit 797c089 gives the same ratios (-1.3%
+     - Open. The spacing bench at commit 93a4a77 gives the same ratios (-1.3%
        to -2.85%, span 4.347) and the same shortfall in ``array4`` and
        ``array10`` (*Filterbank array*, Ladder step). The centring comes with
        the ratio bench, which holds fc_ratio and fc_ratio_mismatch.
@@ -461,7 +461,7 @@ bias cells with its own decks and measurement, and raised two more cases.
        tt.
      - The segment of an N-channel array has 7/(N-1) times the unit's
        resistance, folded into an odd count of bodies above one unit, at
-       commit 6f67794. One .ac of each extracted array at tt (commit 797c089)
+       commit 6f67794. One .ac of each extracted array at tt (commit 93a4a77)
        puts ``array4``, ``array8`` and ``array10`` between 20.8 and 90.8 kHz,
        in order, with spans of 4.36, 4.35 and 4.37 (*Filterbank array*,
        Ladder step). The sweep bench on ``array4`` is not built yet.
