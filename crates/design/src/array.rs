@@ -454,9 +454,9 @@ fn mim_limit(array: &Array) -> Result<(), String> {
     let cells = &array.assembly.cells;
     let each = |cell: usize| cells.get(cell).map_or(0, |c| c.area_of(Layer::Mim));
     let (channel, segment) = (each(CHANNEL), each(SEGMENT));
-    // bias, top and n (channel + segment) - segment, with one segment fewer than channels
+    // the bias cell and the tiler's own shapes, then m channels with one segment fewer
     let fixed = area - array.channels as i128 * (channel + segment) + segment;
-    let most = (limit - fixed).max(0) / (channel + segment).max(1);
+    let most = (limit - fixed + segment).max(0) / (channel + segment).max(1);
     let largest = if most >= MIN_CHANNELS as i128 {
         format!("the largest array that keeps it is array{most}")
     } else {
