@@ -227,8 +227,11 @@ Findings
        and the channel's benches 15.4 minutes against 16. At commit 23f7539,
        with KLU in every bench deck but those of dr and the transconductor (the
        Solver section of the olobank-tiler README), the same run took 18 min 33
-       s, the channel's benches 10.5 minutes and the array's 2.3 minutes. The
-       ratio, sweep, drift and ptat benches remain in the pending list.
+       s, the channel's benches 10.5 minutes and the array's 2.3 minutes. At
+       commit 9859d3d, with the trim case of the array's idd bench, it took
+       18 min 4 s, the channel's benches 9.3 minutes and the array's 3.5
+       minutes. The ratio, sweep, drift and ptat benches remain in the
+       pending list.
 
 Second review
 -------------
