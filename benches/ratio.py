@@ -9,7 +9,6 @@ from channel import BenchError, report
 from spacing import spacing_figures
 
 CHANNELS = 8
-TAPS = ["v(trim_bottom)", *(f"v(xdut.tap{k})" for k in range(1, CHANNELS - 1)), "v(trim_top)"]
 
 
 def centres(path, n=CHANNELS):
@@ -25,24 +24,9 @@ def centres(path, n=CHANNELS):
     return found
 
 
-def tap_steps(path):
-    """The voltage across each segment, bottom first, from the taps at the operating point."""
-    data = measure.read_wrdata(path, TAPS)
-    if len(data[TAPS[0]]) != 1:
-        raise BenchError(f"{path} holds {len(data[TAPS[0]])} operating points, not one")
-    taps = [float(data[name][0]) for name in TAPS]
-    return [upper - lower for lower, upper in zip(taps, taps[1:])]
-
-
-def ratio_figures(fcs, steps):
-    figures = spacing_figures(fcs)
-    figures += [("fc_bottom_hz", fcs[0]), ("fc_top_hz", fcs[-1])]
-    figures += [(f"dv{k}_mv", step * 1e3) for k, step in enumerate(steps)]
-    return figures
-
-
 def ratio(folder):
-    return ratio_figures(centres(folder / "ratio_ac.txt"), tap_steps(folder / "ratio_taps.txt"))
+    fcs = centres(folder / "ratio_ac.txt")
+    return spacing_figures(fcs) + [("fc_bottom_hz", fcs[0]), ("fc_top_hz", fcs[-1])]
 
 
 def main():

@@ -33,10 +33,6 @@ set wr_vecnames
 * gmin stepping from the start, past the extracted ladder's singular first step
 option noopiter
 
-* ladder taps, bottom to top
-op
-wrdata ratio_taps.txt v(trim_bottom) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(trim_top)
-
 * one grid holds every channel's peak and both of its -3 dB edges
 ac dec 200 5k 400k
 foreach k 0 1 2 3 4 5 6 7

@@ -12,7 +12,6 @@ from channel import BenchError  # noqa: E402
 
 GRID = np.geomspace(5e3, 400e3, 381)
 DESIGN = spacing.design_ratio(8)
-STEP = 7.9e-3
 
 
 def bandpass(frequency, fc, q=10.0):
@@ -29,16 +28,13 @@ def geometric(factors=None):
     return centres
 
 
-def write_run(folder, centres, magnitudes=None, taps=None):
+def write_run(folder, centres, magnitudes=None):
     columns = {f"mag{k}": bandpass(GRID, fc) for k, fc in enumerate(centres)}
     columns.update(magnitudes or {})
     names = list(columns)
     rows = [" ".join(["frequency", *names])]
     rows += [" ".join(f"{value:.10e}" for value in (f, *(columns[n][i] for n in names))) for i, f in enumerate(GRID)]
     (folder / "ratio_ac.txt").write_text("\n".join(rows) + "\n")
-    taps = taps if taps is not None else [0.4 + k * STEP for k in range(8)]
-    header = ["xdut.scale", *ratio.TAPS]
-    (folder / "ratio_taps.txt").write_text(" ".join(header) + "\n" + " ".join(f"{v:.10e}" for v in [0.5, *taps]) + "\n")
     return folder
 
 
@@ -52,7 +48,6 @@ def test_a_geometric_array_has_no_ratio_error(tmp_path):
     assert figures["fc_bottom_hz"] == pytest.approx(20e3, rel=1e-4)
     assert figures["fc_top_hz"] == pytest.approx(100e3, rel=1e-4)
     assert [figures[f"ratio{k}"] for k in range(7)] == pytest.approx([DESIGN] * 7, rel=1e-4)
-    assert [figures[f"dv{k}_mv"] for k in range(7)] == pytest.approx([STEP * 1e3] * 7)
 
 
 @pytest.mark.parametrize("factor", [1.0805, 0.9195])
@@ -103,23 +98,6 @@ def test_an_empty_ac_file_fails(tmp_path):
     write_run(tmp_path, geometric())
     (tmp_path / "ratio_ac.txt").write_text("")
     with pytest.raises(Exception, match="empty"):
-        ratio.ratio(tmp_path)
-
-
-def test_missing_or_garbled_taps_fail(tmp_path):
-    write_run(tmp_path, geometric(), taps=[0.4 + k * STEP for k in range(7)])
-    with pytest.raises(Exception):
-        ratio.ratio(tmp_path)
-    (tmp_path / "ratio_taps.txt").unlink()
-    with pytest.raises(Exception, match="ratio_taps"):
-        ratio.ratio(tmp_path)
-
-
-def test_taps_of_more_than_one_operating_point_fail(tmp_path):
-    write_run(tmp_path, geometric())
-    path = tmp_path / "ratio_taps.txt"
-    path.write_text(path.read_text() + path.read_text().splitlines()[1] + "\n")
-    with pytest.raises(BenchError, match="operating points"):
         ratio.ratio(tmp_path)
 
 

@@ -32,7 +32,8 @@ def agrees(hand, simulated):
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory):
-    """The ratio bench's own deck on the flat schematic of array8 at tt, and the kappa of the pair's tail units."""
+    """The ratio bench's own deck on the flat schematic of array8 at tt, then the step across the pair's segment and
+    the kappa of its tail units from a .op of the same circuit."""
     if not SCHEMATIC.is_file():
         pytest.fail(f"{SCHEMATIC} is missing; run make views first")
     folder = tmp_path_factory.mktemp("ratio_hand")
@@ -50,28 +51,28 @@ def schematic_run(tmp_path_factory):
         f".include {netlist}",
     ]
     circuit = body[: body.index(".control")]
-    control = ["option noopiter", "op"]
+    control = ["option noopiter", "op", f"let step = v(xdut.tap{UPPER}) - v(xdut.tap{LOWER})", "print step"]
     for k, unit in units.items():
         control += [f"let kappa{k} = {VT:.9e} * {unit}[gm] / {unit}[ids]", f"print kappa{k}"]
     lines += [*circuit, ".control", "set num_threads=1", *control, ".endc", ".end"]
     output = run_deck(folder, "kappa", lines)
-    kappas = read_values(output, [f"kappa{k}" for k in units])
-    return dict(ratio.ratio(folder)), kappas
+    values = read_values(output, ["step", *(f"kappa{k}" for k in units)])
+    return dict(ratio.ratio(folder)), values
 
 
 def test_the_pair_ratio_by_hand_from_the_operating_point(schematic_run):
-    figures, kappas = schematic_run
-    kappa = (kappas[f"kappa{LOWER}"] + kappas[f"kappa{UPPER}"]) / 2
-    hand = hand_ratio(kappa, figures[f"dv{LOWER}_mv"] * 1e-3)
+    figures, values = schematic_run
+    kappa = (values[f"kappa{LOWER}"] + values[f"kappa{UPPER}"]) / 2
+    hand = hand_ratio(kappa, values["step"])
     simulated = figures[f"ratio{LOWER}"]
     assert 0.6 < kappa < 0.85
     assert agrees(hand, simulated), f"hand {hand:.5f} against .ac {simulated:.5f}"
 
 
 def test_the_hand_check_catches_a_doubled_step_or_a_swapped_pair(schematic_run):
-    figures, kappas = schematic_run
-    kappa = (kappas[f"kappa{LOWER}"] + kappas[f"kappa{UPPER}"]) / 2
-    step = figures[f"dv{LOWER}_mv"] * 1e-3
+    figures, values = schematic_run
+    kappa = (values[f"kappa{LOWER}"] + values[f"kappa{UPPER}"]) / 2
+    step = values["step"]
     simulated = figures[f"ratio{LOWER}"]
     assert not agrees(hand_ratio(kappa, 2 * step), simulated)
     assert not agrees(hand_ratio(kappa, step / 2), simulated)
