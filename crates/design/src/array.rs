@@ -35,15 +35,20 @@ const BIAS: usize = 2;
 /// The array whose ladder step the others scale from.
 pub const REFERENCE_CHANNELS: usize = 8;
 
+/// The reference array's step in rppd units. One unit, the step that the kappa of the tail units asks for,
+/// left every adjacent ratio of the extracted array8 below the design ratio at tt (1.2421 at the bottom pair
+/// to 1.2227 at the top), so the step is lengthened until the two end pairs lie equally far either side of it.
+pub const REFERENCE_STEP: f64 = 1.10;
+
 /// Bodies in series and the body length of the ladder segment of an n-channel array. Every array spans the
-/// same band, so the step scales as ln r = ln(f_top/f_bottom)/(n-1) from the reference array's one unit,
-/// the same rppd unit as R_ptat. A step above one unit folds into the fewest odd count of bodies no longer
-/// than the unit.
+/// same band, so the step scales as ln r = ln(f_top/f_bottom)/(n-1) from the reference array's step, drawn
+/// from the same rppd unit as R_ptat. A step above one unit folds into the fewest odd count of bodies no
+/// longer than the unit.
 pub fn segment_shape(n: usize, sizes: &Sizes) -> Result<(usize, i64), String> {
     if n < MIN_CHANNELS {
         return Err(format!("array: {n} channels have no ladder"));
     }
-    let scale = (REFERENCE_CHANNELS - 1) as f64 / (n - 1) as f64;
+    let scale = REFERENCE_STEP * (REFERENCE_CHANNELS - 1) as f64 / (n - 1) as f64;
     let unit = resistance(sizes.segment_w, sizes.segment_l, SHEET_TYPICAL);
     let mut bodies = (scale - 1e-9).ceil().max(1.0) as usize;
     if bodies.is_multiple_of(2) {
@@ -1131,15 +1136,10 @@ mod tests {
     fn each_array_steps_its_ladder_over_the_same_span() {
         let sizes = Sizes::default();
         let unit = resistance(sizes.segment_w, sizes.segment_l, SHEET_TYPICAL);
-        assert_eq!(segment_shape(8, &sizes), Ok((1, sizes.segment_l)));
-        assert_eq!(
-            segment_cell(8, &sizes).unwrap().circuit.name,
-            "ladder_segment"
-        );
-        for n in [2, 3, 4, 7, 9, 10, 60] {
+        for n in [2, 3, 4, 7, 8, 9, 10, 60] {
             let (bodies, length) = segment_shape(n, &sizes).unwrap();
             let step = bodies as f64 * resistance(sizes.segment_w, length, SHEET_TYPICAL);
-            let span = step * (n - 1) as f64 / (7.0 * unit);
+            let span = step * (n - 1) as f64 / (7.0 * REFERENCE_STEP * unit);
             assert!((span - 1.0).abs() < 1e-3, "array{n}: span {span}");
             assert!(
                 bodies % 2 == 1 && length <= sizes.segment_l,
@@ -1148,7 +1148,12 @@ mod tests {
             let cell = segment_cell(n, &sizes).unwrap();
             assert_eq!(cell.circuit.resistors.len(), bodies, "array{n}");
         }
-        // array4 steps by seven thirds of the unit in three bodies, array10 by seven ninths in one
+        // array8 steps by 1.1 units in three bodies, array4 by 2.57 in three, array10 by 0.856 in one
+        assert_eq!(segment_shape(8, &sizes).unwrap().0, 3);
+        assert_eq!(
+            segment_cell(8, &sizes).unwrap().circuit.name,
+            "ladder_segment_n8"
+        );
         assert_eq!(segment_shape(4, &sizes).unwrap().0, 3);
         assert_eq!(segment_shape(10, &sizes).unwrap().0, 1);
         assert!(segment_shape(1, &sizes).is_err());
