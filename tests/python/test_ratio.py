@@ -48,6 +48,17 @@ def test_a_geometric_array_has_no_ratio_error(tmp_path):
     assert figures["fc_bottom_hz"] == pytest.approx(20e3, rel=1e-4)
     assert figures["fc_top_hz"] == pytest.approx(100e3, rel=1e-4)
     assert [figures[f"ratio{k}"] for k in range(7)] == pytest.approx([DESIGN] * 7, rel=1e-4)
+    assert figures["peak_gain_min"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["peak_gain_max"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(2, 5), (5, 2)])
+def test_the_least_and_greatest_peak_gain_are_picked_in_either_order(tmp_path, low, high):
+    centres = geometric()
+    magnitudes = {f"mag{low}": 0.8 * bandpass(GRID, centres[low]), f"mag{high}": 1.1 * bandpass(GRID, centres[high])}
+    figures = figures_of(write_run(tmp_path, centres, magnitudes))
+    assert figures["peak_gain_min"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["peak_gain_max"] == pytest.approx(1.1, rel=1e-3)
 
 
 @pytest.mark.parametrize("factor", [1.0805, 0.9195])
