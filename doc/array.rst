@@ -85,7 +85,8 @@ Floorplan
        each joined by a Via3
 
 The array is 246.28 + 90.56 N um wide. It is 137.59 um high where each segment
-is one body, and 141.19 um high with the three bodies of ``array4``.
+is one body (``array10``), and 141.19 um high with the three bodies of
+``array4`` and ``array8``.
 
 .. list-table::
    :header-rows: 1
@@ -100,25 +101,24 @@ is one body, and 141.19 um high with the three bodies of ``array4``.
      - 56%
    * - array8
      - 970.76
-     - 133,567
-     - 72%
+     - 137,062
+     - 70%
    * - array10
      - 1,151.88
      - 158,487
      - 75%
 
 The areas are the figures arrayN.area_um2 of ``signoff run
-signoff/array.toml --only drc,lvs,pex,lef`` at commit 6f67794 (``array8`` and
-``array10`` as at commit 2bb9bba). Before commit 2bb9bba the bias cell stood
+signoff/array.toml --only drc,lvs,lef`` at commit 2763b15. Before commit 2bb9bba the bias cell stood
 upright at the left end and set the array's height to 244.58 um (array8 210,402
-um2 at commit 56ca4ae). Turned, it fits beside the channels, which saves 37% of
+um2 at commit 56ca4ae). Turned, it fits beside the channels, which saved 37% of
 array8.
 
 Netlists
 --------
 
 Both netlists of an array hold the subcircuits ``channel``, its segment
-(``ladder_segment`` in ``array8``, ``ladder_segment_nN`` in the others) and
+(``ladder_segment_nN``) and
 ``bias`` first and then the array with one instance for each placed cell: ``bias``,
 ``c0`` to ``cN-1`` and ``s0`` to ``sN-2``. The taps are the nets
 ``trim_bottom``, ``tap1`` to ``tapN-2`` and ``trim_top``, and vref is an inner
@@ -163,12 +163,13 @@ Ladder step
 Every array spans the plan's band, 20 to 100 kHz at tt, so its design ratio
 r = (f_top/f_bottom)^(1/(N-1)) and the tap step dV that sets it fall with
 ln r, as 1/(N-1). The bias cell and its ladder current I_L are the same in
-every array, so the tiler scales the segment. ``array8``'s segment is one rppd
-unit, the 0.8 by 77 um body of which R_ptat is made. The segment of an
-N-channel array has 7/(N-1) times its resistance, so every ladder holds seven
-units from bottom to top tap and the top tap sits at the same voltage. The
-step keeps the PTAT ratio of the bias cell, because the unit and the segments
-share one sheet, and the heads are 0.35% of a unit.
+every array, so the tiler scales the segment. Its unit is the 0.8 by 77 um
+rppd body of which R_ptat is made. ``array8`` steps by 1.10 units, the step
+centred on the measured ratio (Adjacent ratio), and the segment of an
+N-channel array has 1.10 x 7/(N-1) units, so every ladder holds 7.7 units from
+bottom to top tap and the top tap sits at the same voltage. The step keeps the
+PTAT ratio of the bias cell, because the unit and the segments share one sheet,
+and the heads are 0.35% of a unit.
 
 A segment of more than one unit is folded into the fewest odd count of bodies
 no longer than the unit, 1.8 um apart in one ring and joined on Metal1 at
@@ -183,39 +184,39 @@ hand resistance at res_typ, heads included, on the 5 nm grid.
    * - Array
      - Bodies
      - Body length (um)
-     - Step against ``array8``
+     - Step (units)
    * - array2
-     - 7
-     - 77.0
-     - 7.000
+     - 9
+     - 65.84
+     - 7.700
    * - array3
      - 5
-     - 53.82
-     - 3.500
+     - 59.225
+     - 3.850
    * - array4
      - 3
-     - 59.83
-     - 2.333
+     - 65.84
+     - 2.567
    * - array8
-     - 1
-     - 77.0
-     - 1
+     - 3
+     - 28.06
+     - 1.100
    * - array10
      - 1
-     - 59.83
-     - 0.778
+     - 65.84
+     - 0.856
    * - array60
      - 1
-     - 8.895
-     - 0.1186
+     - 9.81
+     - 0.1305
 
 The spacing bench (``benches/spacing.py``) runs one .ac of each extracted
 array at tt, on its own bias cell and ladder, with vin driven on vcm and every
 output at the permitted load (1 pF in parallel with 10 Mohm). It reads every
 channel's centre frequency from that one grid of 200 points a decade from 5 to
 400 kHz. No row reads it, so ``signoff run`` leaves it out. Figures of
-``taskset -c 2-5 signoff sim --corner tt signoff/array.toml spacing`` at
-commit 93a4a77 (51 s for the three arrays once extracted):
+``taskset -c 6,7 signoff sim -j 2 --corner tt signoff/array.toml spacing`` on
+the views of commit 2763b15:
 
 .. list-table::
    :header-rows: 1
@@ -225,40 +226,225 @@ commit 93a4a77 (51 s for the three arrays once extracted):
      - array8
      - array10
    * - fc0 to fcN-1 (kHz)
-     - 20.83, 34.48, 56.43, 90.77
-     - 20.83, 25.88, 32.07, 39.69, 49.00, 60.34, 74.07, 90.57
-     - 20.79, 24.62, 29.13, 34.42, 40.64, 47.91, 56.38, 66.23, 77.64, 90.77
+     - 20.83, 36.24, 62.15, 104.20
+     - 20.83, 26.44, 33.49, 42.31, 53.31, 66.94, 83.69, 104.09
+     - 20.79, 25.04, 30.12, 36.19, 43.41, 51.99, 62.12, 74.04, 88.00, 104.24
    * - design ratio r
      - 1.7100
      - 1.2585
      - 1.1958
    * - adjacent ratios
-     - 1.655 to 1.609
-     - 1.242 to 1.223
-     - 1.184 to 1.169
+     - 1.740 to 1.677
+     - 1.269 to 1.244
+     - 1.204 to 1.185
    * - worst ratio error (%)
-     - 5.93
-     - 2.85
-     - 2.23
+     - 1.96
+     - 1.16
+     - 0.94
    * - fc_top/fc_bottom
-     - 4.357
-     - 4.347
-     - 4.366
+     - 5.002
+     - 4.997
+     - 5.014
 
-Every array now spans the same 20.8 to 90.8 kHz, and ``array4`` no longer
-holds the lower half of ``array8``'s band (20.8, 25.9, 32.1 and 39.7 kHz
-before, *Design review*, finding 26). The span is short of 5 by the same 13% in
-every array, because every ratio lies below its design value and falls from
-the bottom pair to the top. The whole shortfall is spread over N-1 pairs, so
-``array4`` loses the most in each. Centring dV on the ratio measured on the
-extracted ``array8`` (*Design review*, finding 25) belongs to the ratio bench.
+Every array spans the same 20.8 to 104.2 kHz, a factor of 5.00 to 5.01. In
+each the ratio falls from the bottom pair to the top by about 2%, which
+``array4`` takes over three pairs and ``array10`` over nine. The band lies 4%
+above the plan's 20 to 100 kHz, because channel 0 sits at 20.83 kHz on the
+bias cell's reference current, and trim_bottom and trim_top move it where an
+application needs it.
 
-The grid was checked once against a second simulation on the bench's extracted
-netlist, an .ac of 4,000 points a decade around each peak of ``array8``. It gave 20.832
-and 90.572 kHz for channels 0 and 7, 0.006% and 0.004% from the bench. The
-lower four channels of ``array8`` also agree, to the three figures given, with
-the fifth review's own probe of the earlier ``array4``, whose taps sat at the
-same voltages.
+With one unit for ``array8`` (commit 93a4a77) the same bench put every array
+between 20.8 and 90.8 kHz, spans of 4.36, 4.35 and 4.37 and worst errors of
+5.93%, 2.85% and 2.23%. The grid was checked then against a second simulation
+on the bench's extracted netlist, an .ac of 4,000 points a decade around each
+peak of ``array8``. It gave 20.832 and 90.572 kHz for channels 0 and 7, 0.006%
+and 0.004% from the bench.
+
+Adjacent ratio
+--------------
+
+The ratio bench is the plain deck ``benches/ratio.sp`` with the post script
+``benches/ratio.py``. It runs the extracted ``array8`` with wire resistance on
+its own bias cell and ladder, with vin at vcm (2.0 V) carrying an AC amplitude
+of 1 V, every output at the permitted load and the trims open. One .ac of 200
+points a decade from 5 to 400 kHz holds every channel's peak, which the
+project's peak measurement refines by a parabola on the log-frequency grid.
+ratio_error_pct is the worst |fc(k+1)/fc(k) / r - 1| over the seven pairs,
+with r = 5^(1/7) = 1.2585. The bench fails when an output has no peak inside
+the grid. The deck probes no inner net, because a planted short between two
+taps removes a tap's net from the extracted netlist.
+
+The bench runs at the three corners for fc_ratio and in 10 fixed-seed mismatch
+samples at tt for fc_ratio_mismatch. ``signoff`` loads the kit's ``_mismatch``
+sections for the samples, and the kit gives mismatch for every device that the
+array holds. The sg13_hv MOS devices vary in threshold and current factor with
+their gate area. Each rppd instance draws its own sheet, width and length
+(0.35% between two 0.8 by 77 um units in one sample), and each cap_cmim
+instance its own area factor (0.1% sigma for a 9.075 um unit). All three were
+sampled, with the extracted wiring left nominal.
+
+Centring
+~~~~~~~~
+
+dV was first set from the kappa of the tail units (*Bias cell*, Choice of M,
+R_ptat and the mirror ratios), with one unit per segment of ``array8``. The
+tail units run at kappa 0.71 to 0.73, and fc rises as I_f to a power near 0.95,
+so every ratio fell short of r and the shortfall grew with the channel's
+current. ``signoff sim signoff/array.toml ratio`` on the views of commit
+5a7a3cc gave, at tt, ratios from 1.2421 at the bottom pair to 1.2227 at the
+top (-1.30% to -2.85%), 2.81% and 3.21% worst at slow_cold and fast_hot, and
+in the 10 samples a worst of 4.57 to 7.36%. The step of ``array8`` was then
+lengthened until the two end pairs lay equally far either side of r at tt,
+which scales every ln ratio by 2 ln r / (ln 1.2421 + ln 1.2227) = 1.10. The
+tiler applies the same factor to every array (``REFERENCE_STEP`` in
+``crates/design``, Ladder step).
+
+Results
+~~~~~~~
+
+Figures of ``taskset -c 0,1 signoff sim -j 2 signoff/array.toml ratio`` on the
+views of commit 2763b15 (13 runs, about 42 s each on one core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ratio_error_pct (limit 8)
+     - 1.16
+     - 1.14
+     - 1.54
+   * - fc_bottom and fc_top (kHz)
+     - 20.83, 104.09
+     - 17.09, 85.57
+     - 25.49, 123.14
+   * - ratio of pairs 0 to 6
+     - 1.2693, 1.2665, 1.2634, 1.2599, 1.2556, 1.2502, 1.2439
+     - 1.2698, 1.2670, 1.2639, 1.2604, 1.2560, 1.2505, 1.2442
+     - 1.2625, 1.2596, 1.2569, 1.2538, 1.2496, 1.2449, 1.2391
+   * - fc_top/fc_bottom
+     - 4.997
+     - 5.008
+     - 4.831
+   * - peak gain, least and greatest
+     - 0.826, 0.861
+     - 0.810, 0.839
+     - 0.842, 0.882
+
+The corners move the band by the reference current (fc_bottom from 17.1 to
+25.5 kHz), and the ratios by 0.6% at most, because dV follows VT through the
+PTAT current and both resistors share one sheet. fast_hot runs lowest, since
+kappa falls with temperature (0.713 at 85 C against 0.725 at 27 C). Every
+output peaks near the follower's gain, so vin reaches every channel's gyrator
+(*Design review*, finding 8). The peak gains were read from the runs' own .ac
+files with the post script of commit 5002b75 and later, which prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ratio_error_pct
+     - worst pair
+     - fc_bottom and fc_top (kHz)
+   * - 1
+     - 5.06
+     - 6
+     - 22.61, 112.57
+   * - 2
+     - 4.82
+     - 4
+     - 21.35, 108.14
+   * - 3
+     - 3.83
+     - 0
+     - 21.31, 110.36
+   * - 4
+     - 5.71
+     - 1
+     - 22.30, 116.84
+   * - 5
+     - 3.59
+     - 5
+     - 20.66, 98.65
+   * - 6
+     - 4.59
+     - 5
+     - 24.12, 115.41
+   * - 7
+     - 4.83
+     - 3
+     - 22.99, 117.84
+   * - 8
+     - 3.37
+     - 5
+     - 16.37, 83.45
+   * - 9
+     - 5.90
+     - 2
+     - 18.26, 85.59
+   * - 10
+     - 3.91
+     - 5
+     - 18.65, 92.07
+
+Every sample holds the 8% of fc_ratio_mismatch, the worst at 5.90%. Over the
+10 samples each pair's ratio spreads with a sigma of 2.2 to 2.9% of r. The
+band moves far more (fc_bottom from 16.4 to 24.1 kHz), mostly with the bias
+cell's reference and the replica, which shift every channel together. The
+samples of the two designs are different draws, because the kit's generator is
+consumed instance by instance and the centred ladder holds more rppd bodies.
+
+Hand check
+~~~~~~~~~~
+
+``tests/python/test_ratio_hand.py`` runs the bench's own deck on the flat
+schematic of ``array8`` at tt, and a .op of the same circuit for the step
+across segment 3 and the kappa of one gm2 tail unit of channels 3 and 4
+(VT gm/Id). By hand the pair's current ratio is exp(kappa dV / VT). On the
+views of commit 2763b15 dV is 8.694 mV and kappa 0.7263 and 0.7240, which gives
+1.2760 against the .ac ratio 1.2607, 1.2% apart (limit 2%). The difference is
+the power of about 0.95 with which fc follows the tail current. A doubled or
+halved dV, or the pair taken the other way round, is more than 2% off.
+
+Crossings of the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``taskset -c 6,7 signoff sim -j 2 signoff/crossings.toml ratio idd`` ran the
+ratio bench and the idd bench on the extracted ``array8`` of commit 2763b15 at
+the five crossings of the corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ratio_error_pct
+     - fc_bottom and fc_top (kHz)
+     - supply per channel, trim case and bias case (uA)
+   * - sf
+     - 1.25
+     - 20.67, 102.72
+     - 0.512, 0.517
+   * - fs
+     - 1.08
+     - 21.00, 105.49
+     - 0.509, 0.518
+   * - tt at 3.6 V
+     - 1.08
+     - 20.95, 105.49
+     - 0.514, 0.522
+   * - ss with bcs
+     - 1.56
+     - 25.08, 123.67
+     - 0.492, 0.523
+   * - ff with wcs
+     - 1.21
+     - 17.37, 84.96
+     - 0.587, 0.549
+
+Every crossing holds fc_ratio and supply_per_channel, each trim search ended
+after three steps, and the parts of the supply add up within 0.034%. The worst pair is the top one at each.
 
 Supply current
 --------------
@@ -401,17 +587,6 @@ The bench took 79, 82 and 76 s at tt, slow_cold and fast_hot with the three
 run together on four cores, and 74, 79 and 74 s with two at a time on two cores
 (``taskset -c 4,5 signoff sim -j 2``), against about 19 s for the bias case
 alone.
-
-Crossings of the corners
-------------------------
-
-``signoff sim -j 4 signoff/crossings.toml idd`` with the bench of commit
-6135208 ran both cases of the idd bench on the extracted ``array8`` at the five
-crossings of the corners. In the trim case the supply per channel lies between
-0.489 uA (slow_bcs) and 0.591 uA (fast_wcs), each search ended after three
-steps, and the parts add up within 0.034% at each. The bias case had given
-0.493 to 0.525 uA at commit 4df7ab8 (*Channel at the crossings of the
-corners*, Arrays).
 
 Generation benchmark
 --------------------
