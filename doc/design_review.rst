@@ -162,8 +162,10 @@ Findings
        ``signoff run signoff/array.toml``, with no joined key, passes at commit
        2bb9bba. Each channel's vin and vcm straps abut those of its
        neighbours, and the tiler's own check holds each strap as one line from
-       edge to edge (*Filterbank array*, Joins). The peak gain of every output
-       waits for the ratio bench (``array:spec:fc_ratio``).
+       edge to edge (*Filterbank array*, Joins). The ratio bench on the
+       extracted ``array8`` of commit 2763b15 finds every output's peak gain
+       between 0.810 and 0.882 at the three corners, the gain of its follower
+       (*Filterbank array*, Adjacent ratio).
    * - 9
      - Shorted ladder tap cannot be detected
      - A short written into the description alone leaves every drawn segment in
@@ -171,7 +173,13 @@ Findings
      - major
      - The fault is a Metal2 jumper over one segment, drawn by the same tiler
        code that writes the join into the description.
-     - ``release:fault:shorted_ladder_tap``
+     - ``shorted_ladder_tap`` in ``signoff/array.toml``, a patch that draws a
+       Metal2 jumper over the segment under channel 3 and writes tap 3 on the
+       net of tap 4. The faulted ``array4`` and ``array8`` are clean in drc and
+       lvs on the views of commit 2763b15, and one .ac of the faulted extracted
+       ``array8`` of the earlier one-unit ladder put channels 3 and 4 at 39.700
+       and 39.688 kHz, a ratio error of 20.6%. The faults check of ``signoff
+       run signoff/array.toml`` catches it by spec:fc_ratio.
    * - 10
      - fc ratio fails at fast_hot with a fixed ladder current
      - With a fixed I_L the tap step follows the rppd sheet resistance while
@@ -189,8 +197,12 @@ Findings
        (``test_segment_step_against_the_ptat_hand_value``: 7.90 mV on the
        schematic at tt against 7.68 mV). The extracted bias cell gives 7.90,
        7.17 and 9.42 mV at tt, slow_cold and fast_hot at commit 2124a64, each
-       in proportion to the corner's VT to within 0.3%. The ratio row waits
-       for the array.
+       in proportion to the corner's VT to within 0.3%. On the extracted
+       ``array8`` of commit 2763b15 the ratio bench gives a worst error of
+       1.16%, 1.14% and 1.54% at tt, slow_cold and fast_hot (row fc_ratio),
+       with the top pair 1.16% and 1.54% short at tt and fast_hot, and 1.08 to
+       1.56% at the five crossings, 1.21% at ff with wcs and 1.56% at ss with
+       bcs (*Filterbank array*, Adjacent ratio).
    * - 11
      - Area budget too small
      - A cap array with a full dummy ring and TopMetal1 buses, megaohm ladder
@@ -230,8 +242,9 @@ Findings
        s, the channel's benches 10.5 minutes and the array's 2.3 minutes. At
        commit 9859d3d, with the trim case of the array's idd bench, it took
        18 min 4 s, the channel's benches 9.3 minutes and the array's 3.5
-       minutes. The ratio, sweep, drift and ptat benches remain in the
-       pending list.
+       minutes. The ratio bench, 13 runs of about 42 s each, is in the
+       two-core run of the README's Tests section; the drift and ptat benches
+       remain in the pending list.
 
 Second review
 -------------
@@ -264,9 +277,12 @@ design review that the plan carries.
        11.46 (row q_window_mismatch) with a spread of 5.4% of its mean (row
        q_sigma). fc spreads by 3.9% with I_set held and by 1.6% with vf held
        at its tap voltage, which is what a ladder tap leaves to each channel.
-       The ratio bench of the array is not built yet, and the case stays held
-       by the locked row ``array:spec:fc_ratio_mismatch`` (10 fixed-seed
-       samples, each held to 8%), which stands in ``signoff/pending``.
+       For the array, the ratio bench runs 10 fixed-seed mismatch samples of
+       the extracted ``array8`` of commit 2763b15 at tt, with the kit's
+       mismatch of the MOS devices, the rppd bodies and the cap_cmim units.
+       The worst adjacent ratio error of each sample lies between 3.37 and
+       5.90% (row fc_ratio_mismatch, limit 8%), and each pair's ratio spreads
+       with a sigma of 2.2 to 2.9% (*Filterbank array*, Adjacent ratio).
        The kit's mismatch model puts the threshold sigma of the 4/2 um
        sg13_hv_pmos of the mirror at 4.5 mV um over the square root of its
        area, 1.6 mV, or about 5.6% of a mirror's gain at its gm/Id of 25 /V.
@@ -451,10 +467,12 @@ bias cells with its own decks and measurement, and raised two more cases.
        4.35 against 5.
      - dV is centred on the ratio measured on the extracted ``array8`` at tt,
        after it is set from kappa.
-     - Open. The spacing bench at commit 93a4a77 gives the same ratios (-1.3%
-       to -2.85%, span 4.347) and the same shortfall in ``array4`` and
-       ``array10`` (*Filterbank array*, Ladder step). The centring comes with
-       the ratio bench, which holds fc_ratio and fc_ratio_mismatch.
+     - The ratio bench on the extracted ``array8`` with one unit per segment
+       gave -1.30% to -2.85% at tt (views of commit 5a7a3cc) and a worst of
+       7.36% in its 10 samples. The tiler's reference step became 1.10 units
+       at commit 2763b15, which puts the end pairs at +0.86% and -1.16% at tt,
+       fc7/fc0 at 4.997 and the worst of 10 samples at 5.90% (*Filterbank
+       array*, Adjacent ratio).
    * - 26
      - Every array is spaced as ``array8``
      - The extracted ``array4`` had its channels at 20.8, 25.9, 32.1 and 39.7
@@ -466,8 +484,9 @@ bias cells with its own decks and measurement, and raised two more cases.
        resistance, folded into an odd count of bodies above one unit, at
        commit 6f67794. One .ac of each extracted array at tt (commit 93a4a77)
        puts ``array4``, ``array8`` and ``array10`` between 20.8 and 90.8 kHz,
-       in order, with spans of 4.36, 4.35 and 4.37 (*Filterbank array*,
-       Ladder step). The sweep bench on ``array4`` is not built yet.
+       in order, with spans of 4.36, 4.35 and 4.37. With the centred step of
+       commit 2763b15 the same bench gives 5.002, 4.997 and 5.014, every array
+       from 20.8 to 104.2 kHz (*Filterbank array*, Ladder step).
 
 Random draws of generator mutations
 -----------------------------------

@@ -129,14 +129,17 @@ The temperature bench on the extracted cell at tt, from `make bias-temperature` 
 
 ## Array benches
 
-The bench of the arrays is a Python command in `benches/filterbank.py` (idd), listed in `signoff/array.toml` and run by `signoff run` on the extracted `array8`, with wire resistance, at tt, slow_cold and fast_hot and 3.3 V, as the row supply_per_channel sets. The testbench holds vdd, vss, vcm at 2.0 V and vin at vcm, and leaves vb and the outputs to the array. In its bias case nothing else is driven, so every tail current comes from the array's own bias cell. In its trim case a source on trim_top drives the top tap, and its voltage is searched by secant steps on log fc until fc of out7 lies within 0.2% of 100 kHz. A .op at that voltage gives the row's figure, which is the current from vdd plus the magnitudes of the currents of the trim, vcm and vin sources, divided by N. In each case the bench finds, by their nets, the tail units of each channel, each channel's follower, the bias cell's PMOS into the top tap and its other PMOS on vdd. It fails unless their currents, with the trim current in the trim case, add up to the current of the sources within 2%.
+The ratio bench is a plain ngspice deck, `benches/ratio.sp`, whose post script `benches/ratio.py` measures what it wrote. It runs the extracted `array8` with wire resistance on its own bias cell and ladder, with vin at vcm carrying an AC amplitude, every output at the permitted load and the trims open, at tt, slow_cold and fast_hot for fc_ratio and in 10 fixed-seed mismatch samples at tt for fc_ratio_mismatch (*Filterbank array*, Adjacent ratio). The idd bench is a Python command in `benches/filterbank.py`, listed in `signoff/array.toml` and run by `signoff run` on the extracted `array8`, with wire resistance, at tt, slow_cold and fast_hot and 3.3 V, as the row supply_per_channel sets. The testbench holds vdd, vss, vcm at 2.0 V and vin at vcm, and leaves vb and the outputs to the array. In its bias case nothing else is driven, so every tail current comes from the array's own bias cell. In its trim case a source on trim_top drives the top tap, and its voltage is searched by secant steps on log fc until fc of out7 lies within 0.2% of 100 kHz. A .op at that voltage gives the row's figure, which is the current from vdd plus the magnitudes of the currents of the trim, vcm and vin sources, divided by N. In each case the bench finds, by their nets, the tail units of each channel, each channel's follower, the bias cell's PMOS into the top tap and its other PMOS on vdd. It fails unless their currents, with the trim current in the trim case, add up to the current of the sources within 2%.
 
 | Bench | Analysis | Figures |
 |---|---|---|
+| ratio | one .ac of 200 points a decade from 5 to 400 kHz, every output at 1 pF and 10 Mohm | ratio_error_pct (rows fc_ratio and fc_ratio_mismatch), worst_pair, ratio0 to ratio6, design_ratio, fc0_hz to fc7_hz, fc_bottom_hz, fc_top_hz, span, span_error_pct, in_order, peak_gain_min, peak_gain_max |
 | idd | .op of the bias case; .ac search of the trim voltage, then .op | idd_per_channel_ua (row supply_per_channel), drawn_ua, idd_ua, channels_ua, followers_ua, ladder_ua, bias_ua, i_trim_na, parts_error_pct, i_bottom_na, i_top_na, top_to_bottom, fc_top_hz, v_trim_v, searches; the bias case's figures with _bias before the unit, and v_top_bias_v |
 | spacing | one .ac of each of `array4`, `array8` and `array10` at tt, every output at 1 pF and 10 Mohm | per array: fc0_hz to fcN-1_hz, each adjacent ratio, design_ratio, ratio_error_pct and worst_pair, span and span_error_pct, in_order |
 
 No row reads the spacing bench, so `signoff run` leaves it out and `signoff sim --corner tt signoff/array.toml spacing` runs it (*Filterbank array*, Ladder step). `tests/python/test_spacing.py` holds its figures to a geometric array by hand, picks the worst pair in either order, refuses missing or garbled frequencies and checks its one grid against a refined one.
+
+`tests/python/test_ratio.py` holds the ratio bench's measurement to synthetic responses: a pair just past and just inside 8% in each direction, the worst pair and the least and greatest peak gain in either order, an output with no peak, a missing output, and a garbled or empty .ac file, and the post script exits non-zero without its file. `tests/python/test_ratio_hand.py` runs the bench's deck on the flat schematic of `array8` at tt and holds the ratio of channels 3 and 4 within 2% of exp(kappa dV / VT), with dV and the tail units' kappa (VT gm/Id) from a .op, and shows that a doubled or halved dV or a swapped pair falls outside.
 
 `tests/python/test_array_bench.py` runs the idd bench at tt on the flattened schematic of `array4`. It holds both cases' tail currents to a geometric ladder by hand and I_L to 80 I_ref, and checks that the trim case puts the top channel within 0.2% of 100 kHz with a trim current whose sign follows the tap's shift. Without simulation it checks:
 
@@ -193,7 +196,7 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `make guard-ring` | every gate of the cells with transistors inside a closed ring of its own, contacted and covered by Metal1, judged at the innermost ring around it |
 | `make lef-read` | every LEF in `build/lef` read by OpenROAD after the kit's technology LEF with no error or warning and with the pins and obstructions of the file, and a LEF with the `MACRO name ;` line of lef21 0.2 refused |
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells of the channel, the channel benches and the planted faults |
-| `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup and idd benches and the faults of the bias cell and the arrays |
+| `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup, idd and ratio benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
 
 Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 9859d3d with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
@@ -233,6 +236,7 @@ The idd bench of the arrays took 18 to 22 s a corner at commit 23f7539, before i
 | `cut_well_spacing` | NW.f cut to half in the rules module, which sets the space between each mirror's NWell and its pair's p+ ring in the channel | drc |
 | `removed_startup_injector` | the bias cell is drawn without the start-up's injector, in both views | spec:bias_startup (array) |
 | `channel_edge_removed` | the channel's straps end with the rest of the cell, so abutted channels leave 60 nm between their p+ rings | drc (array) |
+| `shorted_ladder_tap` | a Metal2 jumper across the ladder segment under channel 3 (the top segment in `array4`), with the join written into the description, so channels 3 and 4 of `array8` sit on one tap | spec:fc_ratio (array) |
 
 Each fault is a patch in `tests/cases/faults/` named after it.
 
