@@ -125,57 +125,65 @@ every figure of the table above to within 0.001 (Q) and 0.001% (wc_error_pct).
 Arrays
 ------
 
-``signoff/crossings.toml`` also holds ``array8`` and its idd bench.
-``taskset -c 4-7 signoff sim -j 4 signoff/crossings.toml idd`` with the bench
-of commit 6135208 ran both of its cases on the extracted array with wire
-resistance, at each crossing's own supply. In the trim case a source on
-trim_top sets fc of out7 to 100 kHz (*Filterbank array*, Supply current).
+``signoff/crossings.toml`` also holds ``array8`` with its ratio and idd
+benches. ``taskset -c 6,7 signoff sim -j 2 signoff/crossings.toml ratio idd``
+ran both on the extracted array of commit 2763b15, with the centred ladder
+step, with wire resistance and at each crossing's own supply. In the idd
+bench's trim case a source on trim_top sets fc of out7 to 100 kHz (*Filterbank
+array*, Supply current), and the ratio bench runs the array on its own bias
+cell (*Filterbank array*, Adjacent ratio).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - vdd (V)
+     - ratio_error_pct
      - supply per channel, trim and bias case (uA)
      - trim current (nA)
      - I_L (uA)
      - tail unit current, channel 0 and channel 7 at 100 kHz (nA)
    * - sf
      - 3.3
-     - 0.514, 0.493
-     - 24.5
+     - 1.25
+     - 0.512, 0.517
+     - -5.8
      - 0.319
-     - 4.055, 21.25
+     - 4.054, 21.37
    * - fs
      - 3.3
-     - 0.510, 0.494
-     - 18.9
+     - 1.08
+     - 0.509, 0.518
+     - -11.6
      - 0.319
-     - 4.062, 20.91
+     - 4.061, 20.96
    * - tt_3v6
      - 3.6
-     - 0.515, 0.498
-     - 19.0
+     - 1.08
+     - 0.514, 0.522
+     - -11.6
      - 0.320
-     - 4.078, 21.07
+     - 4.077, 21.12
    * - slow_bcs
      - 3.0
-     - 0.489, 0.498
-     - -18.2
+     - 1.56
+     - 0.492, 0.523
+     - -46.0
      - 0.324
-     - 4.100, 17.62
+     - 4.099, 17.66
    * - fast_wcs
      - 3.0
-     - 0.591, 0.525
-     - 74.5
+     - 1.21
+     - 0.587, 0.549
+     - 37.1
      - 0.341
-     - 4.369, 27.50
+     - 4.368, 27.53
 
-Every crossing holds the 4.0 uA of supply_per_channel, at most 0.591 uA
-(fast_wcs), and the parts of the supply add up to the current of the sources
-within 0.034%. Each search ended after three steps, with fc of out7 within
-0.03% of 100 kHz. The bias case's figures equal those of the earlier run at
-commit 4df7ab8. With the passives against the transistors the ladder current
-moves by under 7% from tt, because R_ptat and the ladder are drawn from the
-same rppd unit.
-
+Every crossing holds the 8% of fc_ratio, at most 1.56% (slow_bcs, top pair),
+and the 4.0 uA of supply_per_channel, at most 0.587 uA (fast_wcs). The parts
+of the supply add up to the current of the sources within 0.034%, and each
+search ended after three steps. With the centred step the bias case puts the
+top channel above 100 kHz at four crossings, so the trim source sinks part of
+I_L there. With the passives against the transistors the ladder current moves
+by under 7% from tt, because R_ptat and the ladder are drawn from the same
+rppd unit.
