@@ -465,8 +465,8 @@ case, which is the current from vdd plus the magnitudes of the currents of the
 trim, vcm and vin sources, divided by 8. A source that sinks current is counted
 as well, so the figure can never fall below the array's own draw.
 
-Figures of ``taskset -c 4-7 signoff sim -j 3 signoff/array.toml idd`` at commit
-6135208:
+Figures of ``taskset -c 6,7 signoff sim -j 2 signoff/array.toml idd`` on the
+views of commit 2763b15, with the centred ladder step:
 
 .. list-table::
    :header-rows: 1
@@ -476,37 +476,37 @@ Figures of ``taskset -c 4-7 signoff sim -j 3 signoff/array.toml idd`` at commit
      - slow_cold
      - fast_hot
    * - supply per channel, trim case (uA, limit 4.0)
-     - 0.512
-     - 0.459
-     - 0.633
+     - 0.511
+     - 0.455
+     - 0.638
    * - all sources, trim case (uA)
-     - 4.095
-     - 3.671
-     - 5.065
+     - 4.087
+     - 3.643
+     - 5.104
    * - from vdd, trim case (uA)
-     - 4.073
-     - 3.615
-     - 5.040
+     - 4.078
+     - 3.616
+     - 5.043
    * - trim source into trim_top (nA)
-     - 21.7
-     - 55.3
-     - -24.8
+     - -8.7
+     - 26.4
+     - -60.2
    * - top tap, trim case and bias case (V)
-     - 0.4611 and 0.4573
-     - 0.5413 and 0.5308
-     - 0.3347 and 0.3387
+     - 0.4612 and 0.4629
+     - 0.5414 and 0.5359
+     - 0.3349 and 0.3453
    * - fc of out7, trim case (kHz)
-     - 100.02
-     - 99.97
-     - 100.03
+     - 100.01
+     - 99.99
+     - 99.98
    * - tail unit current of channel 7, trim case (nA)
-     - 21.08
-     - 21.64
-     - 22.36
+     - 21.16
+     - 21.66
+     - 22.43
    * - channels with their followers, trim case (uA)
-     - 3.183
-     - 2.881
-     - 3.861
+     - 3.188
+     - 2.882
+     - 3.864
    * - parts against the sources, trim case (%)
      - 0.008
      - 0.009
@@ -516,29 +516,29 @@ Figures of ``taskset -c 4-7 signoff sim -j 3 signoff/array.toml idd`` at commit
      - 3
      - 3
    * - supply per channel, bias case (uA)
-     - 0.493
-     - 0.408
-     - 0.646
+     - 0.517
+     - 0.428
+     - 0.676
    * - whole array, bias case (uA)
-     - 3.948
-     - 3.267
-     - 5.169
+     - 4.137
+     - 3.423
+     - 5.410
    * - channels with their followers, bias case (uA)
-     - 3.057
-     - 2.532
-     - 3.990
+     - 3.247
+     - 2.688
+     - 4.231
    * - parts against the current from vdd, bias case (%)
      - 0.008
-     - 0.010
-     - 0.008
+     - 0.009
+     - 0.007
    * - tail unit current of channel 7, bias case (nA)
-     - 19.00
-     - 15.75
-     - 24.45
+     - 22.15
+     - 18.35
+     - 28.45
    * - tail unit current of channel 0 (nA)
-     - 4.058
-     - 3.354
-     - 5.359
+     - 4.057
+     - 3.353
+     - 5.358
    * - followers (uA)
      - 1.303
      - 1.079
@@ -556,26 +556,32 @@ The followers, I_L, the rest of the bias cell and channel 0 agree between the
 two cases within 0.1%, so they are given once, from the trim case.
 
 supply_per_channel is met at every corner. The bias case puts channel 7 at
-90%, 72% and 110% of its 100 kHz current at tt, slow_cold and fast_hot. The
-trim raises the top tap by 3.8 and 10.5 mV at tt and slow_cold, and lowers it
-by 3.9 mV at fast_hot, where the source sinks part of I_L. Against the bias
-case the supply per channel rises by 3.7% and 12.4% and falls by 2.0%, because
-the tails of the upper channels follow the top tap and the trim current itself
-is at most 1.5% of the total. The channel's own idd bench finds its 100 kHz
-setting at a tail unit current of 21.2, 21.8 and 22.3 nA (the channel report),
-and channel 7 of the array sits within 0.8% of those. At tt ``signoff sim
-signoff/channel.toml idd --corner tt`` at commit 6135208 gave iset_100k_na =
-21.18 nA, 0.5% above the array's 21.08 nA.
+105%, 85% and 127% of its 100 kHz current at tt, slow_cold and fast_hot. The
+trim lowers the top tap by 1.7 and 10.5 mV at tt and fast_hot, where the source
+sinks part of I_L, and raises it by 5.5 mV at slow_cold. Against the bias case
+the supply per channel falls by 1.2% and 5.7% at tt and fast_hot and rises by
+6.4% at slow_cold, because the tails of the upper channels follow the top tap
+and the trim current itself is at most 1.2% of the total. The channel's own idd
+bench finds its 100 kHz setting at a tail unit current of 21.2, 21.8 and 22.3
+nA (the channel report), and channel 7 of the array sits within 0.6% of those.
+
+The bias cell draws I_L and the currents of its core, mirrors, replica and
+follower, 0.890 uA at tt. That is 21.5% of the array's 4.137 uA in the bias
+case, and 21.4% and 21.8% at slow_cold and fast_hot. Every array carries the
+same bias cell, so its share falls with N, to about 35% in ``array4`` and 18%
+in ``array10`` at tt if each channel draws the 0.406 uA that a channel of
+``array8`` draws on average with its follower. The followers take 31.5% of
+``array8`` and the channels' tail units 47.0%.
 
 The bench also sums the currents of the tail units of each channel (gate on its
 tap), the eight followers, the bias cell's PMOS into the top tap and its other
 PMOS on vdd, and in the trim case the magnitude of the trim current. It fails
 unless they add up to the current of the sources within 2% in each case. By
 hand, the tails of eight channels whose tail current rises by one ratio q per
-tap carry 22 I_0 (q^8 - 1)/(q - 1). In the bias case at tt, with I_0 = 4.058
-nA and q = (19.00/4.058)^(1/7) = 1.2468, that is 1.750 uA against 1.754 uA
-from the bench. In the trim case, with q = (21.08/4.058)^(1/7) = 1.2654, it is
-1.875 uA against 1.880 uA.
+tap carry 22 I_0 (q^8 - 1)/(q - 1). In the bias case at tt, with I_0 = 4.0575
+nA and q = (22.15/4.0575)^(1/7) = 1.2744, that is 1.938 uA against 1.943 uA
+from the bench (channels less followers). In the trim case, with q =
+(21.164/4.0572)^(1/7) = 1.2662, it is 1.880 uA against 1.884 uA.
 
 The .ac decks of the search start their .op from the bias case's net voltages
 (.nodeset), which takes one .op of the extracted array from 16 s of gmin
