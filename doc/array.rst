@@ -658,11 +658,12 @@ wide and failed on MIM.gR alone with 186,096 um2.
 Open points
 -----------
 
-* Every array spans 20.8 to 90.8 kHz at tt, 13% short of the band, and its
-  top channel lies off the channel's 100 kHz setting, until dV is centred on
-  the measured ratio (Ladder step). The ratio, sweep and mismatch rows of the
-  array wait for their benches, and the shorted-tap fault for the tiler code
-  that draws it.
+* Every array spans 20.8 to 104.2 kHz at tt, the band's factor of 5 placed 4%
+  high by the bias cell's reference current. Only the trims set the ends
+  exactly (Ladder step).
+* The centring holds for tt. The ratio still falls by about 2% from the bottom
+  pair to the top, so the end pairs keep 6.8% of margin against 8% before
+  mismatch, and the worst of the 10 samples leaves 2.1%.
 * The bias cell keeps its own floorplan, a column 239 um long, and fills the
   left 246 um of every array. Redrawn to the channel's height, it would take
   about half of that.
