@@ -126,6 +126,9 @@ def sweep_figures(sweep, centres):
     errors = [100 * abs(frequency / fc - 1) for frequency, fc in zip(frequencies, centres)]
     worst = max(range(len(errors)), key=lambda k: errors[k])
 
+    # a channel whose fc lies outside the sweep still peaks, on the sweep's start or end, so it is counted apart
+    crossed = sum(sweep.frequency.min() < fc < sweep.frequency.max() for fc in centres)
+
     figures = []
     for k, (peak, fc, frequency) in enumerate(zip(found, centres, frequencies)):
         figures += [
@@ -139,6 +142,7 @@ def sweep_figures(sweep, centres):
         ("min_gap_us", min(gaps) * 1e6),
         ("sweep_error_pct", errors[worst]),
         ("worst_channel", float(worst)),
+        ("channels_crossed", float(crossed)),
     ]
     return figures
 

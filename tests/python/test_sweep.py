@@ -88,7 +88,7 @@ def test_the_script_prints_every_figure(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {*(f"{kind}{k}_{unit}" for k in range(4) for kind, unit in
                               [("peak", "us"), ("fc", "hz"), ("sweep", "hz"), ("envelope", "mv")]),
-                            "order_ok", "min_gap_us", "sweep_error_pct", "worst_channel"}
+                            "order_ok", "min_gap_us", "sweep_error_pct", "worst_channel", "channels_crossed"}
     assert float(printed["order_ok"]) == 1.0
 
 
@@ -124,6 +124,15 @@ def test_the_worst_frequency_error_is_picked_in_either_order(tmp_path, low, high
     assert values["order_ok"] == 1.0
     assert values["sweep_error_pct"] == pytest.approx(max(low, high), abs=0.1)
     assert values["worst_channel"] == (1.0 if low > high else 2.0)
+
+
+@pytest.mark.parametrize("top, crossed", [(99.5e3, 4.0), (100.5e3, 3.0)])
+def test_a_channel_above_the_start_of_the_sweep_is_not_counted_as_crossed(tmp_path, top, crossed):
+    # the synthetic sweep starts at 100 kHz
+    centres = [*CENTRES[:3], top]
+    values = figures(run_folder(tmp_path, centres=centres))
+    assert values["channels_crossed"] == crossed
+    assert values["order_ok"] == 1.0
 
 
 def test_a_channel_that_never_peaks_fails(tmp_path, monkeypatch):
