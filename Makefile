@@ -85,7 +85,9 @@ bias-temperature: views
 	bash -o pipefail -c 'signoff sim signoff/array.toml temperature --corner tt | tee build/bias_temperature.txt'
 
 # schematic studies of the channel, outside sign-off: an 8/4 um mirror at the three corners, and THD
-# with vf fed through the replica against vf held, for the 4/4 um bank and the drawn channel at tt
+# with vf fed through the replica against vf held, for the 4/4 um bank and the drawn channel at tt;
+# then the sweep bench's envelopes on the extracted array4 (doc/sweep.png) and its sweep durations on
+# the schematic array4
 STUDY := build/study
 studies: views
 	$(OLOBANK) views --out $(STUDY)/mirror_8_4 --set mirror_w=8 --set mirror_l=4 channel replica > /dev/null
@@ -93,6 +95,10 @@ studies: views
 	$(OLOBANK) views --out $(STUDY)/bank_4_4 --set tail_w=4 --set mirror_w=3 --set mirror_l=3 channel replica > /dev/null
 	$(PYTHON) benches/study.py $(STUDY)/bank_4_4/lvs feed $(STUDY)/bank_4_4/feed tt
 	$(PYTHON) benches/study.py build/lvs feed $(STUDY)/drawn/feed tt
+	bash -o pipefail -c 'signoff sim --corner tt signoff/array.toml sweep | tee $(STUDY)/sweep.txt'
+	$(PYTHON) benches/sweep_plot.py build/signoff/array.sim.sweep/spec/sweep/tt doc/sweep.png \
+		"signoff sim --corner tt signoff/array.toml sweep" "$$(git describe --always --dirty)"
+	bash -o pipefail -c '$(PYTHON) benches/sweep_study.py build/spice $(STUDY)/sweep $(JOBS) 16 8 4 2 1 | tee $(STUDY)/sweep_study.txt'
 
 # the tail bank against mismatch: 40 fixed-seed samples of each variant's schematic at tt
 JOBS ?= $(shell nproc)

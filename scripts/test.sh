@@ -13,6 +13,6 @@ command -v openroad >/dev/null || { echo "openroad is not installed on this mach
 
 # rustup and cargo run under make, which chooses the toolchain
 make toolchain
-python3 -m pip install --quiet --disable-pip-version-check klayout pytest numpy scipy
+python3 -m pip install --quiet --disable-pip-version-check klayout pytest numpy scipy matplotlib
 
 make test
