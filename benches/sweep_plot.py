@@ -39,7 +39,9 @@ def plot(folder, out, command, revision):
     axes.set_ylabel("envelope (mV)")
     axes.legend(loc="upper right", fontsize=8, title="dashed: sweep at fc, dot: peak", title_fontsize=8)
     axes.grid(alpha=0.3)
-    axes.set_title(f"array4 envelopes under the 2 ms sweep, 20 mV\n{command} at {revision}", fontsize=9)
+    duration_ms = (run.time[-1] - run.time[0]) * 1e3
+    axes.set_title(f"array4 envelopes under the {duration_ms:g} ms sweep, {run.amplitude * 1e3:.3g} mV\n"
+                   f"{command} at {revision}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
