@@ -98,7 +98,7 @@ studies: views
 	bash -o pipefail -c 'signoff sim --corner tt signoff/array.toml sweep | tee $(STUDY)/sweep.txt'
 	$(PYTHON) benches/sweep_plot.py build/signoff/array.sim.sweep/spec/sweep/tt doc/sweep.png \
 		"signoff sim --corner tt signoff/array.toml sweep" "$$(git describe --always --dirty)"
-	bash -o pipefail -c '$(PYTHON) benches/sweep_study.py build/spice $(STUDY)/sweep $(JOBS) 16 8 4 2 1 | tee $(STUDY)/sweep_study.txt'
+	bash -o pipefail -c '$(PYTHON) benches/sweep_study.py build/spice $(STUDY)/sweep $(JOBS) 16 10 8 4 2 1 | tee $(STUDY)/sweep_study.txt'
 
 # the tail bank against mismatch: 40 fixed-seed samples of each variant's schematic at tt
 JOBS ?= $(shell nproc)
