@@ -594,6 +594,219 @@ run together on four cores, and 74, 79 and 74 s with two at a time on two cores
 (``taskset -c 4,5 signoff sim -j 2``), against about 19 s for the bias case
 alone.
 
+Sweep
+-----
+
+The sweep bench runs the extracted ``array4`` on its own bias cell and ladder
+under a downward hyperbolic sweep and finds the time at which each channel's
+envelope peaks. Its deck (``benches/sweep.sp``) holds vdd, vss and vcm at
+2.0 V, leaves vb and both trims to the array, and loads every output with the
+permitted load. The input is vcm + A sin((2 pi/a) ln(1 + a t/T0)), whose
+period T(t) = T0 + a t grows linearly from T0 = 10 us (100 kHz) to T1 = 250 us
+(4 kHz) over D = 2 ms, so a = (T1 - T0)/D = 0.12. The deck first runs an .ac of
+200 points a decade from 5 to 400 kHz, from which each channel's fc is measured
+as in the spacing bench, and then the transient with a step of 0.25 us. The
+outputs are linearized onto that step and written together with the sweep
+frequency 1/T(t), so the post script (``benches/sweep.py``) reads the sweep
+from the deck and never restates it.
+
+The amplitude A is 20 mV. At 50 kHz the channel's 1% THD input is 55.6 to
+64.9 mV over the corners, where its gain is 1.2 to 1.6 dB compressed
+(*Gyrator channel*, Results). Compression grows about as the square of the
+input, so at 20 mV it is near 0.15 dB. A swept channel also reaches only about
+60% of its steady output (the envelope heights below), which keeps its tank
+further inside the linear range.
+
+The script subtracts each output's value at t = 0, which is the .op, takes the
+magnitude of the analytic signal (``scipy.signal.hilbert``) as the envelope,
+and places its peak at the vertex of a parabola through the three highest
+samples. sweepK_hz is the sweep frequency at that time. A peak is resolved to
+one period of its channel at fc, or to the step where that is longer. The step
+gives 40 samples a period at 100 kHz, so the periods of ``array4`` (9.3 to 58.5
+us over the corners) set the resolution. order_ok is 1 when the channels,
+taken in order of falling fc, peak one after another, each more than its own
+resolution after the channel above. Adjacent peaks lie 3.5 to 4.2 periods of
+the lower channel apart at every corner, so the order is read with a margin
+of more than three. The script exits non-zero when an envelope stays below 5%
+of the input amplitude, when it is highest within one resolution of the end of
+the run, or when a record or one of its columns is missing or garbled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - order_ok (row sweep_order, at least 1)
+     - 1
+     - 1
+     - 1
+   * - fc0 to fc3 (kHz)
+     - 20.83, 34.48, 56.43, 90.77
+     - 17.09, 28.30, 46.36, 74.63
+     - 25.49, 41.71, 67.53, 107.60
+   * - peak0 to peak3 (us)
+     - 418.9, 219.8, 101.8, 32.0
+     - 528.5, 285.4, 141.5, 55.1
+     - 326.0, 167.1, 71.8, 19.6
+   * - sweep frequency at the peak over fc
+     - 0.796, 0.797, 0.798, 0.796
+     - 0.797, 0.798, 0.800, 0.807
+     - 0.799, 0.798, 0.795, 0.753
+   * - envelope peak (mV)
+     - 9.77, 9.92, 10.07, 8.82
+     - 9.62, 9.74, 9.78, 10.72
+     - 9.89, 10.07, 10.31, 6.10
+   * - closest adjacent peaks (us)
+     - 69.7
+     - 86.4
+     - 52.3
+   * - sweep_error_pct (channel)
+     - 20.43 (3)
+     - 20.28 (0)
+     - 24.73 (3)
+   * - channels_crossed
+     - 4
+     - 4
+     - 3
+
+The figures are those of ``taskset -c 4,5 signoff sim -j 2 signoff/array.toml
+sweep`` at commit a0df53c. Each corner took 104 to 112 s with two runs at a
+time on two cores, and the whole command took 3 min 56 s with the extraction.
+At fast_hot channel 3 lies at 107.6 kHz, above the sweep's 100 kHz start, so
+its envelope peaks on the onset of the sweep and not on a crossing. It still
+peaks first, but channels_crossed counts only the channels whose fc lies inside
+the sweep.
+
+.. image:: sweep.png
+
+The plot is written by ``make studies`` from the run at tt (its title names
+the command and commit). A dashed line marks the time at which the sweep passes
+each fc. After its peak each envelope beats, because the channel rings at its
+own fc while the sweep moves on.
+
+Lag of the peaks
+~~~~~~~~~~~~~~~~
+
+Every channel peaks after the sweep has passed its fc, when the sweep
+frequency has fallen to about 0.80 fc, in every channel and at every corner.
+The lag is that of any resonator swept in finite time, and it is the same share
+of fc in every channel. Near fc the sweep frequency falls at df/dt = -a f^2, so
+it crosses a channel's bandwidth fc/Q in 1/(a Q fc), while the envelope settles
+with the time constant tau = Q/(pi fc). Their ratio, pi/(a Q^2), is 0.26 for
+a = 0.12 and Q = 10, and it holds for every fc. The complex envelope of an
+ideal resonator follows dA/dx = -A + exp(-i mu x^2/2), with x the time from the
+crossing in units of tau and mu = 2 a Q^2/pi, so one number sets the lag x_p.
+A slow sweep (mu well below 1) peaks 2 tau late, where the sweep frequency lies
+2aQ/pi below fc. A fast one rings the channel up like a step, and the lag
+falls to 0.62 tau at 2 ms. The sweep frequency at the peak is
+fc/(1 + a Q x_p/pi).
+
+``benches/sweep_study.py`` runs the bench's deck, with only its duration
+changed, on the schematic ``array4`` at tt (``build/spice/array4.spice`` with
+the tt header of ``signoff/array.limits.toml``), and solves the envelope
+equation of an ideal resonator of Q 10 for the same sweep. Figures of
+``taskset -c 4,5 python3 benches/sweep_study.py build/spice build/study/sweep 2
+16 8 4 2 1`` at commit 1d93dca, two runs at a time on two cores, with the 10 ms
+sweep from a run of the same script for that duration alone (``taskset -c 5
+python3 benches/sweep_study.py build/spice build/study/sweep10 1 10``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - D (ms)
+     - a
+     - sweep frequency at the peak over fc
+     - sweep_error_pct
+     - ideal Q 10 (%)
+     - envelope peak (mV)
+     - run (s)
+   * - 1
+     - 0.24
+     - 0.707 to 0.721
+     - 29.28
+     - 26.33
+     - 6.1 to 8.6
+     - 21
+   * - 2
+     - 0.12
+     - 0.788 to 0.800
+     - 21.18
+     - 19.24
+     - 8.1 to 9.9
+     - 36
+   * - 4
+     - 0.06
+     - 0.851 to 0.863
+     - 14.95
+     - 13.48
+     - 10.3 to 11.9
+     - 66
+   * - 8
+     - 0.03
+     - 0.901 to 0.908
+     - 9.87
+     - 9.05
+     - 12.8 to 13.7
+     - 156
+   * - 10
+     - 0.024
+     - 0.916 to 0.922
+     - 8.43
+     - 7.88
+     - 13.5 to 14.1
+     - 135
+   * - 16
+     - 0.015
+     - 0.936 to 0.940
+     - 6.42
+     - 5.80
+     - 14.6 to 15.0
+     - 276
+
+Every channel peaks in order at every duration. The schematic array's error
+is 7 to 11% larger than the ideal resonator's, although its Q at tt is 9.7 to
+9.9, and its 2 ms figure lies 0.8 points above that of the extracted array. The ideal
+resonator keeps the sweep frequency within 10% of fc from D = 6.8 ms, the
+schematic array from about 8 ms, where it holds by 0.13 points, and 10 ms
+leaves 1.6 points. The extracted ``array4`` at 8 ms gives 9.45% (channel 0),
+with the sweep frequency at 0.905 to 0.912 of fc and the order kept. That run,
+``signoff sim --corner tt --at duration=8m signoff/array.toml sweep`` at
+commit a0df53c, outlasted the bench's 5 minutes, so the deck that signoff
+wrote was run again with ngspice alone on one core (6 min 43 s) and measured
+with ``benches/sweep.py``.
+
+The 1 ms sweep of the architecture's time budget keeps the order but puts
+every peak near 0.71 fc, 29% off on the schematic, and would take about half
+of the 2 ms bench's time. An 8 ms sweep meets the 10% with little margin and
+takes about 7 minutes of one core at each corner, 20 core-minutes for the
+three, against the 15 minutes that the time budget gives all benches of the
+array. The bench therefore keeps the 2 ms sweep, whose order is what the row
+sweep_order reads, and the 10% is left open.
+
+``tests/python/test_sweep.py`` holds the script to synthetic envelopes without
+ngspice. Gaussian bursts at each channel's fc, centred on chosen times, must
+give those peak times and the sweep frequency there. Channels swapped in time
+and two peaks 0.9 resolutions apart must clear order_ok, and two peaks 1.1
+resolutions apart must keep it.
+The worst frequency error is picked in either order, an envelope just above
+and just below the floor is measured or refused, and a channel above the
+sweep's start is not counted as crossed. A channel that never peaks, one
+without signal, a garbled or non-uniform transient and a missing column or
+file must make the script exit non-zero.
+
+Crossings of the corners
+------------------------
+
+``signoff sim -j 4 signoff/crossings.toml idd`` with the bench of commit
+6135208 ran both cases of the idd bench on the extracted ``array8`` at the five
+crossings of the corners. In the trim case the supply per channel lies between
+0.489 uA (slow_bcs) and 0.591 uA (fast_wcs), each search ended after three
+steps, and the parts add up within 0.034% at each. The bias case had given
+0.493 to 0.525 uA at commit 4df7ab8 (*Channel at the crossings of the
+corners*, Arrays).
+
 Generation benchmark
 --------------------
 
@@ -664,6 +877,18 @@ Open points
 * The centring holds for tt. The ratio still falls by about 2% from the bottom
   pair to the top, so the end pairs keep 6.8% of margin against 8% before
   mismatch, and the worst of the 10 samples leaves 2.1%.
+* Every array spans 20.8 to 90.8 kHz at tt, 13% short of the band, and its
+  top channel lies off the channel's 100 kHz setting, until dV is centred on
+  the measured ratio (Ladder step). The ratio and mismatch rows of the array
+  wait for their benches, and the shorted-tap fault for the tiler code that
+  draws it.
+* Under the 2 ms sweep every channel of ``array4`` peaks when the sweep has
+  fallen to about 0.80 of its fc, where the sweep frequency at the peak should
+  lie within 10% of fc. The schematic and extracted arrays meet the 10% from
+  an 8 ms sweep, which the time budget does not hold (Sweep).
+* At fast_hot the top channel of ``array4`` lies at 107.6 kHz, above the
+  sweep's 100 kHz start, so it peaks on the onset of the sweep. Centring dV on
+  the measured ratio will raise it further.
 * The bias cell keeps its own floorplan, a column 239 um long, and fills the
   left 246 um of every array. Redrawn to the channel's height, it would take
   about half of that.
