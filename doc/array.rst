@@ -765,17 +765,17 @@ python3 benches/sweep_study.py build/spice build/study/sweep10 1 10``):
      - 14.6 to 15.0
      - 276
 
-Every channel peaks in order at every duration. The schematic array's error
-is 7 to 11% larger than the ideal resonator's, although its Q at tt is 9.7 to
-9.9, and its 2 ms figure lies 0.8 points above that of the extracted array. The ideal
-resonator keeps the sweep frequency within 10% of fc from D = 6.8 ms, the
+Every channel peaks in order at every duration. The schematic array's error is
+7 to 11% larger than the ideal resonator's, although its Q at tt is 9.7 to 9.9,
+and its 2 ms figure lies 0.8 points above that of the extracted array. The
+ideal resonator keeps the sweep frequency within 10% of fc from D = 6.8 ms, the
 schematic array from about 8 ms, where it holds by 0.13 points, and 10 ms
 leaves 1.6 points. The extracted ``array4`` at 8 ms gives 9.45% (channel 0),
 with the sweep frequency at 0.905 to 0.912 of fc and the order kept. That run,
-``signoff sim --corner tt --at duration=8m signoff/array.toml sweep`` at
-commit a0df53c, outlasted the bench's 5 minutes, so the deck that signoff
-wrote was run again with ngspice alone on one core (6 min 43 s) and measured
-with ``benches/sweep.py``.
+``signoff sim --corner tt --at duration=8m signoff/array.toml sweep`` at commit
+a0df53c, outlasted the bench's 5 minutes, so the deck that signoff wrote was
+run again with ngspice alone on one core (6 min 43 s) and measured with
+``benches/sweep.py``.
 
 The 1 ms sweep of the architecture's time budget keeps the order but puts
 every peak near 0.71 fc, 29% off on the schematic, and would take about half
