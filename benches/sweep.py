@@ -16,8 +16,8 @@ OUTPUTS = [f"v(out{k})" for k in range(CHANNELS)]
 MAGNITUDES = [f"mag{k}" for k in range(CHANNELS)]
 # an envelope that never reaches this share of the input amplitude carries no signal
 SIGNAL_FLOOR = 0.05
-# the grid is uniform when every step lies this close to the first
-GRID_TOLERANCE = 1e-6
+# share of a step by which any step may differ from the first, because wrdata prints nine digits
+GRID_TOLERANCE = 1e-3
 
 
 class Peak(NamedTuple):

@@ -187,6 +187,17 @@ def test_a_transient_off_a_uniform_grid_fails(tmp_path, monkeypatch):
     assert exits_non_zero(folder, monkeypatch)
 
 
+@pytest.mark.parametrize("share, uniform", [(0.9e-3, True), (1.1e-3, False)])
+def test_a_step_just_inside_and_past_the_grid_tolerance(share, uniform):
+    steps = np.arange(100) * STEP
+    steps[50] += share * STEP
+    if uniform:
+        assert sweep.uniform_step(steps) == pytest.approx(STEP)
+    else:
+        with pytest.raises(sweep.measure.MeasureError, match="uniform"):
+            sweep.uniform_step(steps)
+
+
 @pytest.mark.parametrize("missing", ["v(out2)", "fsweep", "v(vin)"])
 def test_a_missing_output_fails(tmp_path, monkeypatch, missing):
     folder = run_folder(tmp_path)
