@@ -689,19 +689,20 @@ own fc while the sweep moves on.
 Lag of the peaks
 ~~~~~~~~~~~~~~~~
 
-Every channel peaks after the sweep has passed its fc, when the sweep frequency
-has fallen to about 0.80 fc, in every channel and at every corner. The lag is
-that of any resonator swept in finite time, and it is the same share of fc in
-every channel. Near fc the sweep frequency falls at df/dt = -a f^2, so it
-crosses a channel's bandwidth fc/Q in 1/(a Q fc), while the envelope settles
-with the time constant tau = Q/(pi fc). Their ratio, pi/(a Q^2), is 0.26 for a
-= 0.12 and Q = 10, and it does not depend on fc. The complex envelope of an
-ideal resonator follows dA/dx = -A + exp(-i mu x^2/2), with x the time from the
-crossing in units of tau and mu = 2 a Q^2/pi, so one number sets the lag x_p. A
-slow sweep (mu well below 1) peaks 2 tau late, where the sweep frequency lies
-below fc by a share of about 2aQ/pi. A fast one rings the channel up like a
-step, and the lag falls to 0.62 tau at 2 ms. The sweep frequency at the peak is
-fc/(1 + a Q x_p/pi).
+Every channel peaks after the sweep has passed its fc, when the sweep
+frequency has fallen to about 0.80 fc, in every channel and at every corner
+but channel 3 at fast_hot, which lies above the sweep. The lag is that of any
+resonator swept in finite time, and it is the same share of fc in every
+channel. Near fc the sweep frequency falls at df/dt = -a f^2, so it crosses a
+channel's bandwidth fc/Q in 1/(a Q fc), while the envelope settles with the
+time constant tau = Q/(pi fc). Their ratio, pi/(a Q^2), is 0.26 for Q = 10 and
+a = 0.12, and it does not depend on fc. The complex envelope of an ideal
+resonator follows dA/dx = -A + exp(-i mu x^2/2), with x the time from the
+crossing in units of tau and mu = 2 a Q^2/pi, so one number sets the lag x_p.
+A slow sweep (mu well below 1) peaks 2 tau late, where the sweep frequency
+lies below fc by a share of about 2aQ/pi. A fast one rings the channel up like
+a step, and the lag falls to 0.62 tau at 2 ms. The sweep frequency at the peak
+is fc/(1 + a Q x_p/pi).
 
 ``benches/sweep_study.py`` runs the bench's deck, with only its duration
 changed, on the schematic ``array4`` at tt (``build/spice/array4.spice`` with
