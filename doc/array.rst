@@ -797,17 +797,6 @@ sweep's start is not counted as crossed. A channel that never peaks, one
 without signal, a garbled or non-uniform transient and a missing column or
 file must make the script exit non-zero.
 
-Crossings of the corners
-------------------------
-
-``signoff sim -j 4 signoff/crossings.toml idd`` with the bench of commit
-6135208 ran both cases of the idd bench on the extracted ``array8`` at the five
-crossings of the corners. In the trim case the supply per channel lies between
-0.489 uA (slow_bcs) and 0.591 uA (fast_wcs), each search ended after three
-steps, and the parts add up within 0.034% at each. The bias case had given
-0.493 to 0.525 uA at commit 4df7ab8 (*Channel at the crossings of the
-corners*, Arrays).
-
 Generation benchmark
 --------------------
 
