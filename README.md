@@ -9,7 +9,7 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell into `build/` |
-| `bash scripts/test.sh` | installs what the tests use where it is missing (make through apt, rustfmt and clippy through rustup and the crates through `cargo fetch`, both in `make toolchain`, and klayout, pytest, numpy and scipy through pip), then runs `make test` |
+| `bash scripts/test.sh` | installs what the tests use where it is missing (make through apt, rustfmt and clippy through rustup and the crates through `cargo fetch`, both in `make toolchain`, and klayout, pytest, numpy, scipy and matplotlib through pip), then runs `make test` |
 
 `bash .ci/run` runs `bash scripts/test.sh` and prints `signoff/pending`. On a machine that already has everything, `make test` alone runs the same tests.
 
@@ -29,6 +29,7 @@ An empty HOME, as in CI, is allowed. Where `RUSTUP_HOME` is unset and `$HOME/.ru
 | OpenROAD (`openroad`) | `make lef-read`, which reads every LEF after the kit's technology LEF |
 | Python 3 with klayout and pytest from the Python registry | the guard-ring check and the tests |
 | Python 3 with numpy and scipy from the Python registry | the bench measurements in `benches/` |
+| Python 3 with matplotlib from the Python registry | the sweep plot of `make studies` |
 | GNU make | the targets below |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN is the verdict when every failing item stands in `signoff/pending`. A specification row marked stretch in the locked limits is measured and printed and gates nothing.
@@ -134,10 +135,13 @@ The ratio bench is a plain ngspice deck, `benches/ratio.sp`, whose post script `
 | Bench | Analysis | Figures |
 |---|---|---|
 | ratio | one .ac of 200 points a decade from 5 to 400 kHz, every output at 1 pF and 10 Mohm | ratio_error_pct (rows fc_ratio and fc_ratio_mismatch), worst_pair, ratio0 to ratio6, design_ratio, fc0_hz to fc7_hz, fc_bottom_hz, fc_top_hz, span, span_error_pct, in_order, peak_gain_min, peak_gain_max |
+| sweep | .ac of `array4` at the permitted load, then a 2 ms transient under a downward hyperbolic sweep from 100 kHz to 4 kHz at 20 mV | order_ok (row sweep_order), peak0_us to peak3_us, fc0_hz to fc3_hz, sweep0_hz to sweep3_hz, envelope0_mv to envelope3_mv, min_gap_us, sweep_error_pct, worst_channel, channels_crossed |
 | idd | .op of the bias case; .ac search of the trim voltage, then .op | idd_per_channel_ua (row supply_per_channel), drawn_ua, idd_ua, channels_ua, followers_ua, ladder_ua, bias_ua, i_trim_na, parts_error_pct, i_bottom_na, i_top_na, top_to_bottom, fc_top_hz, v_trim_v, searches; the bias case's figures with _bias before the unit, and v_top_bias_v |
 | spacing | one .ac of each of `array4`, `array8` and `array10` at tt, every output at 1 pF and 10 Mohm | per array: fc0_hz to fcN-1_hz, each adjacent ratio, design_ratio, ratio_error_pct and worst_pair, span and span_error_pct, in_order |
 
 No row reads the spacing bench, so `signoff run` leaves it out and `signoff sim --corner tt signoff/array.toml spacing` runs it (*Filterbank array*, Ladder step). `tests/python/test_spacing.py` holds its figures to a geometric array by hand, picks the worst pair in either order, refuses missing or garbled frequencies and checks its one grid against a refined one.
+
+The sweep bench is the deck `benches/sweep.sp`, measured by `benches/sweep.py` from the envelope of each output (*Filterbank array*, Sweep). `tests/python/test_sweep.py` holds the measurement to synthetic envelopes out of order, closer than the resolution, never peaking, without signal, off a uniform grid, garbled or missing, and picks the worst frequency error in either order.
 
 `tests/python/test_ratio.py` holds the ratio bench's measurement to synthetic responses: a pair just past and just inside 8% in each direction, the worst pair and the least and greatest peak gain in either order, an output with no peak, a missing output, and a garbled or empty .ac file, and the post script exits non-zero without its file. `tests/python/test_ratio_hand.py` runs the bench's deck on the flat schematic of `array8` at tt and holds the ratio of channels 3 and 4 within 2% of exp(kappa dV / VT), with dV and the tail units' kappa (VT gm/Id) from a .op, and shows that a doubled or halved dV or a swapped pair falls outside.
 
@@ -196,7 +200,7 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `make guard-ring` | every gate of the cells with transistors inside a closed ring of its own, contacted and covered by Metal1, judged at the innermost ring around it |
 | `make lef-read` | every LEF in `build/lef` read by OpenROAD after the kit's technology LEF with no error or warning and with the pins and obstructions of the file, and a LEF with the `MACRO name ;` line of lef21 0.2 refused |
 | `signoff run signoff/channel.toml` | DRC, LVS, extraction and LEF of the ten cells of the channel, the channel benches and the planted faults |
-| `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup, idd and ratio benches and the faults of the bias cell and the arrays |
+| `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup, idd, ratio and sweep benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
 
 Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 9859d3d with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
