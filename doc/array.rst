@@ -643,41 +643,43 @@ the run, or when a record or one of its columns is missing or garbled.
      - 1
      - 1
    * - fc0 to fc3 (kHz)
-     - 20.83, 34.48, 56.43, 90.77
-     - 17.09, 28.30, 46.36, 74.63
-     - 25.49, 41.71, 67.53, 107.60
+     - 20.83, 36.24, 62.15, 104.20
+     - 17.09, 29.75, 51.07, 85.70
+     - 25.49, 43.78, 74.22, 123.22
    * - peak0 to peak3 (us)
-     - 418.9, 219.8, 101.8, 32.0
-     - 528.5, 285.4, 141.5, 55.1
-     - 326.0, 167.1, 71.8, 19.6
+     - 418.9, 204.2, 85.6, 21.3
+     - 528.5, 268.0, 121.6, 37.4
+     - 326.0, 155.3, 56.3, 13.5
    * - sweep frequency at the peak over fc
-     - 0.796, 0.797, 0.798, 0.796
-     - 0.797, 0.798, 0.800, 0.807
-     - 0.799, 0.798, 0.795, 0.753
+     - 0.796, 0.800, 0.794, 0.765
+     - 0.797, 0.797, 0.796, 0.805
+     - 0.799, 0.798, 0.804, 0.699
    * - envelope peak (mV)
-     - 9.77, 9.92, 10.07, 8.82
-     - 9.62, 9.74, 9.78, 10.72
-     - 9.89, 10.07, 10.31, 6.10
+     - 9.77, 9.90, 9.77, 6.57
+     - 9.62, 9.78, 9.98, 9.68
+     - 9.89, 10.06, 10.85, 4.49
    * - closest adjacent peaks (us)
-     - 69.7
-     - 86.4
-     - 52.3
+     - 64.3
+     - 84.2
+     - 42.8
    * - sweep_error_pct (channel)
-     - 20.43 (3)
-     - 20.28 (0)
-     - 24.73 (3)
+     - 23.54 (3)
+     - 20.37 (2)
+     - 30.15 (3)
    * - channels_crossed
-     - 4
+     - 3
      - 4
      - 3
 
-The figures are those of ``taskset -c 4,5 signoff sim -j 2 signoff/array.toml
-sweep`` at commit a0df53c. Each corner took 104 to 112 s with two runs at a
-time on two cores, and the whole command took 3 min 56 s with the extraction.
-At fast_hot channel 3 lies at 107.6 kHz, above the sweep's 100 kHz start, so
-its envelope peaks on the onset of the sweep and not on a crossing. It still
-peaks first, but channels_crossed counts only the channels whose fc lies inside
-the sweep.
+The figures are those of ``taskset -c 6,7 signoff sim -j 2 signoff/array.toml
+sweep`` on the views of commit 2763b15, with the centred ladder step and the
+bench of commit 10da2b4. Each corner took 110 s with two runs at a time on two
+cores. At tt and fast_hot channel 3 lies at 104.2 and 123.2 kHz, above the
+sweep's 100 kHz start, so its envelope peaks on the onset of the sweep and not
+on a crossing, lower and at 0.77 and 0.70 of its fc. It still peaks first, but
+channels_crossed counts only the channels whose fc lies inside the sweep. With
+one unit per segment of ``array8`` (commit a0df53c) channel 3 lay at 90.8 kHz
+at tt and was crossed, and only fast_hot's lay above the start.
 
 .. image:: sweep.png
 
@@ -690,8 +692,8 @@ Lag of the peaks
 ~~~~~~~~~~~~~~~~
 
 Every channel peaks after the sweep has passed its fc, when the sweep
-frequency has fallen to about 0.80 fc, in every channel and at every corner
-but channel 3 at fast_hot, which lies above the sweep. The lag is that of any
+frequency has fallen to about 0.80 fc, in every channel that the sweep crosses
+and at every corner. The lag is that of any
 resonator swept in finite time, and it is the same share of fc in every
 channel. Near fc the sweep frequency falls at df/dt = -a f^2, so it crosses a
 channel's bandwidth fc/Q in 1/(a Q fc), while the envelope settles with the
@@ -705,7 +707,7 @@ a step, and the lag falls to 0.62 tau at 2 ms. The sweep frequency at the peak
 is fc/(1 + a Q x_p/pi).
 
 ``benches/sweep_study.py`` runs the bench's deck, with only its duration
-changed, on the schematic ``array4`` at tt (``build/spice/array4.spice`` with
+changed, on the schematic ``array4`` of the one-unit ladder at tt (``build/spice/array4.spice`` with
 the tt header of ``signoff/array.limits.toml``), and solves the envelope
 equation of an ideal resonator of Q 10 for the same sweep. Figures of
 ``taskset -c 4,5 python3 benches/sweep_study.py build/spice build/study/sweep 2
@@ -777,6 +779,13 @@ with the sweep frequency at 0.905 to 0.912 of fc and the order kept. That run,
 a0df53c, outlasted the bench's 5 minutes, so the deck that signoff wrote was
 run again with ngspice alone on one core (6 min 43 s) and measured with
 ``benches/sweep.py``.
+
+On the schematic ``array4`` of the centred step (commit 2763b15, ``taskset -c
+2-5 python3 benches/sweep_study.py build/spice DIR 4 16 10 8 4 2 1``) channel 3
+lies at 109.2 kHz, above the sweep, and sets sweep_error_pct at every duration
+(12.6% at 16 ms, 25.3% at 2 ms). The three channels that the sweep crosses
+peak at 0.792 to 0.798 of fc at 2 ms, at 0.905 at 8 ms and at 0.936 to 0.939
+at 16 ms, as before.
 
 The 1 ms sweep of the architecture's time budget keeps the order but puts
 every peak near 0.71 fc, 29% off on the schematic, and would take about half
