@@ -242,9 +242,10 @@ Findings
        s, the channel's benches 10.5 minutes and the array's 2.3 minutes. At
        commit 9859d3d, with the trim case of the array's idd bench, it took
        18 min 4 s, the channel's benches 9.3 minutes and the array's 3.5
-       minutes. The ratio bench, 13 runs of about 42 s each, is in the
-       two-core run of the README's Tests section; the drift and ptat benches
-       remain in the pending list.
+       minutes. The ratio bench, 13 runs of about 42 s each, and the sweep
+       bench, a 2 ms sweep of about 110 s a corner in place of the plan's 1 ms
+       (*Filterbank array*, Sweep), are in the two-core run of the README's
+       Tests section; the drift and ptat benches remain in the pending list.
 
 Second review
 -------------
@@ -302,7 +303,9 @@ design review that the plan carries.
        that load and give each row the worse figure. The load moves Q by at
        most 0.05 on the extracted channel at commit df0e488.
        ``test_follower_hand.py`` holds the follower's gain and its pole
-       (1.51 MHz at tt at commit ab42d0b) against gm, gmb and the load. The ratio bench of the array is not built yet.
+       (1.51 MHz at tt at commit ab42d0b) against gm, gmb and the load. The ratio
+       and sweep benches of the arrays run every output at the permitted load
+       (*Filterbank array*, Adjacent ratio and Sweep).
 
 Third review
 ------------
@@ -438,11 +441,12 @@ probed its extracted netlist with its own decks. It raised two more cases.
        corners*). The bias and startup benches ran at the same crossings at
        commit bbe9416 on the extracted bias cell and ladder segments, and
        tap_follow and bias_startup hold at each (*Bias cell*, Crossings of
-       the corners). The idd bench of array8 ran there with the bench of commit
-       6135208, and supply_per_channel holds at each with the top channel at
-       100 kHz (*Channel at the crossings of the corners*, Arrays). The ratio, sweep and drift benches of the arrays
-       are not built, so ``release:study:crossings`` in ``signoff/pending``
-       holds their crossings open.
+       the corners). The ratio and idd benches of ``array8`` ran there on the views of
+       commit 2763b15, and fc_ratio and supply_per_channel hold at each, the
+       latter with the top channel at 100 kHz (*Channel at the crossings of
+       the corners*, Arrays). The drift bench is not built and the sweep
+       bench was not run there, so ``release:study:crossings`` in
+       ``signoff/pending`` holds the arrays' crossings open.
 
 Fifth review
 ------------
@@ -486,7 +490,11 @@ bias cells with its own decks and measurement, and raised two more cases.
        puts ``array4``, ``array8`` and ``array10`` between 20.8 and 90.8 kHz,
        in order, with spans of 4.36, 4.35 and 4.37. With the centred step of
        commit 2763b15 the same bench gives 5.002, 4.997 and 5.014, every array
-       from 20.8 to 104.2 kHz (*Filterbank array*, Ladder step).
+       from 20.8 to 104.2 kHz (*Filterbank array*, Ladder step). The sweep
+       bench finds the four channels of the extracted ``array4`` peaking in
+       order at the three corners (row sweep_order), each about 0.80 of its fc
+       late, with channel 3 above the sweep's start at tt and fast_hot
+       (``misses:sweep_peak_lag`` and ``misses:sweep_top_above_start``).
 
 Random draws of generator mutations
 -----------------------------------
