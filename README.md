@@ -203,33 +203,35 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup, idd, ratio and sweep benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 9859d3d with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
+Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 395278e with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
 
 | Check | channel (s) | array (s) |
 |---|---|---|
-| lock | 0.2 | 0.4 |
-| drc | 12.7 | 62.5 |
-| lvs | 13.1 | 28.8 |
-| pex | 39.6 | 64.2 |
-| lef | 0.4 | 4.2 |
-| spec | 559.0 | 210.8 |
-| faults | 83.1 | 70.6 |
+| lock | 0.1 | 0.1 |
+| drc | 12.1 | 68.1 |
+| lvs | 7.1 | 47.0 |
+| pex | 12.7 | 76.2 |
+| lef | 0.3 | 6.0 |
+| spec | 573.6 | 561.8 |
+| faults | 95.9 | 168.0 |
 
-The whole run took 18 min 4 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with the channel at SIGNOFF PASS and the array at SIGNOFF OPEN. The array's drc, lvs and pex, which hold the three arrays, took 2.6 minutes against the 10 of the time budget, its benches 3.5 minutes against 15, and the faults of both configurations 2.6 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 9.3 minutes against 16, where the same run at commit 1b2db7a, before KLU, took 15.4 minutes. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the channel's lvs and pex partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The whole run took 26 min 4 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with both configurations at SIGNOFF PASS. The array's drc, lvs and pex, which hold the three arrays, took 3.2 minutes against the 10 of the time budget, its benches 9.4 minutes against 15 (which also hold the drift and ptat benches still to come), and the faults of both configurations 4.4 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 9.6 minutes against 16. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the lvs and pex of the larger cells partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Cell | Seconds | minutes |
 |---|---|---|---|
-| tune | channel | 37, 31, 33 | 5 |
-| ac | channel | 28, 21, 17 | 3 |
-| idd | channel | 6, 6, 8 | 2 |
-| dr | channel | 227, 231, 233 | 10 |
+| tune | channel | 27, 33, 24 | 5 |
+| ac | channel | 23, 20, 17 | 3 |
+| idd | channel | 6, 6, 6 | 2 |
+| dr | channel | 232, 236, 255 | 10 |
 | mc | channel | at most 7 a sample | 4 |
-| law | channel | 14, 22, 17 | 3 |
-| bias | bias | 2, 2, 2 | 1 |
-| startup | bias | 6, 8, 6 | 1 |
-| idd | array8 | 69, 74, 78 | 5 |
+| law | channel | 15, 21, 15 | 3 |
+| bias | bias | 2, 3, 2 | 1 |
+| startup | bias | 6, 8, 8 | 1 |
+| idd | array8 | 72, 75, 76 | 5 |
+| ratio | array8 | 23, 27, 24, and at most 36 a sample | 3 |
+| sweep | array4 | 122, 119, 117 | 5 |
 
-The idd bench of the arrays took 18 to 22 s a corner at commit 23f7539, before its trim case, whose search runs six .ac of the extracted array8. The spacing bench is not part of CI.
+The sweep bench runs a 2 ms sweep where the time budget plans 1 ms, because at 1 ms the envelope peaks lie further from the sweep's frequency (*Filterbank array*, Sweep). The spacing bench is not part of CI.
 
 ## Faults
 
