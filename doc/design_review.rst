@@ -242,10 +242,12 @@ Findings
        s, the channel's benches 10.5 minutes and the array's 2.3 minutes. At
        commit 9859d3d, with the trim case of the array's idd bench, it took
        18 min 4 s, the channel's benches 9.3 minutes and the array's 3.5
-       minutes. The ratio bench, 13 runs of about 42 s each, and the sweep
-       bench, a 2 ms sweep of about 110 s a corner in place of the plan's 1 ms
-       (*Filterbank array*, Sweep), are in the two-core run of the README's
-       Tests section; the drift and ptat benches remain in the pending list.
+       minutes. At commit 395278e, with the ratio bench (13 runs) and the
+       sweep bench (a 2 ms sweep of about 120 s a corner in place of the
+       plan's 1 ms, *Filterbank array*, Sweep), it took 26 min 4 s, the
+       array's benches 9.4 minutes against 15, the channel's 9.6 minutes and
+       the faults 4.4 minutes. The drift and ptat benches remain in the
+       pending list.
 
 Second review
 -------------
