@@ -678,7 +678,7 @@ cores. At tt and fast_hot channel 3 lies at 104.2 and 123.2 kHz, above the
 sweep's 100 kHz start, so its envelope peaks on the onset of the sweep and not
 on a crossing, lower and at 0.77 and 0.70 of its fc. It still peaks first, but
 channels_crossed counts only the channels whose fc lies inside the sweep. With
-one unit per segment of ``array8`` (commit a0df53c) channel 3 lay at 90.8 kHz
+one unit per segment of ``array8`` (views of commit 6b945af) channel 3 lay at 90.8 kHz
 at tt and was crossed, and only fast_hot's lay above the start.
 
 .. image:: sweep.png
@@ -707,11 +707,12 @@ a step, and the lag falls to 0.62 tau at 2 ms. The sweep frequency at the peak
 is fc/(1 + a Q x_p/pi).
 
 ``benches/sweep_study.py`` runs the bench's deck, with only its duration
-changed, on the schematic ``array4`` of the one-unit ladder at tt (``build/spice/array4.spice`` with
-the tt header of ``signoff/array.limits.toml``), and solves the envelope
+changed, on the schematic ``array4`` of the one-unit ladder at tt
+(``build/spice/array4.spice`` with the tt header of ``signoff/array.limits.toml``), and solves the envelope
 equation of an ideal resonator of Q 10 for the same sweep. Figures of
 ``taskset -c 4,5 python3 benches/sweep_study.py build/spice build/study/sweep 2
-16 8 4 2 1`` at commit 1d93dca, two runs at a time on two cores, with the 10 ms
+16 8 4 2 1`` with the script of commit 6363276 on the views of commit
+6b945af, two runs at a time on two cores, with the 10 ms
 sweep from a run of the same script for that duration alone (``taskset -c 5
 python3 benches/sweep_study.py build/spice build/study/sweep10 1 10``):
 
@@ -775,8 +776,8 @@ ideal resonator keeps the sweep frequency within 10% of fc from D = 6.8 ms, the
 schematic array from about 8 ms, where it holds by 0.13 points, and 10 ms
 leaves 1.6 points. The extracted ``array4`` at 8 ms gives 9.45% (channel 0),
 with the sweep frequency at 0.905 to 0.912 of fc and the order kept. That run,
-``signoff sim --corner tt --at duration=8m signoff/array.toml sweep`` at commit
-a0df53c, outlasted the bench's 5 minutes, so the deck that signoff wrote was
+``signoff sim --corner tt --at duration=8m signoff/array.toml sweep`` with the
+bench of commit 9db60eb on the views of commit 6b945af, outlasted the bench's 5 minutes, so the deck that signoff wrote was
 run again with ngspice alone on one core (6 min 43 s) and measured with
 ``benches/sweep.py``.
 
