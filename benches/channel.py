@@ -521,17 +521,21 @@ class Bench(SignoffBench):
             raise BenchError(f"{error} (output {load}; sweep ends: {ends})") from None
 
     def ac(self):
-        at_50k = SETTINGS.index(50e3)
         settings = {load: self.find_settings(f"ac_{load}", SETTINGS, load) for load in LOADS}
-        sized = self.wc_from_op([currents[at_50k] for currents, _ in settings.values()])
+        sized = self.wc_from_op([current for currents, _ in settings.values() for current in currents])
+        wcs = iter(sized["wc"])
         figures = {}
-        for (load, (currents, found)), wc in zip(settings.items(), sized["wc"]):
+        for load, (currents, found) in settings.items():
             q_min, q_max = measure.least_and_greatest([r.q for r in found])
-            figures[load] = [("q_min", q_min), ("q_max", q_max), ("q_50k", found[at_50k].q)]
+            figures[load] = [("q_min", q_min), ("q_max", q_max), ("q_50k", found[SETTINGS.index(50e3)].q)]
+            errors = []
             for target, current, result in zip(SETTINGS, currents, found):
                 tag = f"{target / 1e3:g}k"
-                figures[load] += [(f"fc_{tag}_hz", result.fc), (f"iset_{tag}_na", current * 1e9), (f"gain_{tag}", result.peak)]
-            figures[load] += [("wc_hz", wc), ("wc_error_pct", 100 * abs(wc - found[at_50k].fc) / found[at_50k].fc)]
+                wc = next(wcs)
+                errors.append(100 * abs(wc - result.fc) / result.fc)
+                figures[load] += [(f"fc_{tag}_hz", result.fc), (f"iset_{tag}_na", current * 1e9), (f"gain_{tag}", result.peak),
+                                  (f"wc_{tag}_hz", wc), (f"wc_error_{tag}_pct", errors[-1])]
+            figures[load] += [("wc_error_pct", measure.worse_of(errors, "max"))]
         return worse_of_loads(figures) + [(name, sized[name]) for name in ("c1_f", "c2_f", "c1_parasitic_f", "c2_parasitic_f")]
 
     def schematic(self):
@@ -550,8 +554,9 @@ class Bench(SignoffBench):
         return paths, text
 
     def wc_from_op(self, currents):
-        """The sizing module's damped wc at each I_set, from each transconductor's devices at the operating point,
-        with C1 and C2 the cap_cmim units at that point and the extracted capacitance on v1 and v2, none on the schematic."""
+        """The damped wc at each I_set from the paper's weak-inversion gm of gm2, gm3 and gm4, with the kappa of each
+        input device and diode and each tail current from an .op of the schematic, and C1 and C2 the cap_cmim units at
+        that point plus the extracted capacitance on v1 and v2, none on the schematic."""
         netlists, text = self.schematic()
         on_schematic = netlists == [self.netlist]
         parasitic = {label: parasitic_capacitance(self.cells, net, schematic=on_schematic) for label, net in (("c1", "v1"), ("c2", "v2"))}
@@ -568,6 +573,12 @@ class Bench(SignoffBench):
                 terms = " + ".join(f"@n.xdut.{n}.nsg13_hv_nmos[{quantity}]" for n in names)
                 lets.append(f"let {key}_{quantity} = {terms}")
                 vectors.append(f"{key}_{quantity}")
+        for gm, tail in (("gm2", "t2"), ("gm3", "t3"), ("gm4", "t4")):
+            units = transistors_on(text, tail, "vf", "vss")
+            if not units:
+                raise BenchError(f"the channel has no tail unit on {tail}, so {gm} has no Ib")
+            lets.append(f"let {gm}_ib = " + " + ".join(f"abs(@n.xdut.{n}.nsg13_hv_nmos[ids])" for n in units))
+            vectors.append(f"{gm}_ib")
         for label, units in (("c1", c1_units), ("c2", c2_units)):
             lets.append(f"let {label} = " + " + ".join(f"@c.xdut.{n}.c1[capacitance]" for n in units))
             vectors.append(label)
@@ -584,14 +595,17 @@ class Bench(SignoffBench):
             for label in ("c1", "c2"):
                 sized[f"{label}_f"] = value[label] + parasitic[label]
                 sized[f"{label}_parasitic_f"] = parasitic[label]
-            arguments = ["--c1", f"{sized['c1_f']:.9e}", "--c2", f"{sized['c2_f']:.9e}"]
+            arguments = ["--temp", f"{self.temp:g}", "--c1", f"{sized['c1_f']:.9e}", "--c2", f"{sized['c2_f']:.9e}"]
             for gm in ("gm2", "gm3", "gm4"):
+                arguments += [f"--ib{gm[-1]}", f"{value[f'{gm}_ib']:.9e}"]
                 for half in ("p", "n"):
-                    gm_in = value[f"{gm}_in_{half}_gm"]
-                    gms_in = gm_in + value[f"{gm}_in_{half}_gmb"] + value[f"{gm}_in_{half}_gds"]
-                    # gate and drain of the diode move together
-                    gm_d = value[f"{gm}_deg_{half}_gm"] + value[f"{gm}_deg_{half}_gds"]
-                    arguments += [f"--{gm}", f"{gm_in:.9e}:{gms_in:.9e}:{gm_d:.9e}"]
+                    kappas = []
+                    for device in ("in", "deg"):
+                        key = f"{gm}_{device}_{half}"
+                        # kappa = gm / (gm + gmb + gds), the diode's as well as the input device's
+                        gms = value[f"{key}_gm"] + value[f"{key}_gmb"] + value[f"{key}_gds"]
+                        kappas.append(f"{value[f'{key}_gm']:.9e}:{gms:.9e}")
+                    arguments += [f"--{gm}", ":".join(kappas)]
             sized["wc"].append(sizing_wc(arguments))
         return sized
 

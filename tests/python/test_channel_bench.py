@@ -475,15 +475,20 @@ GM_DEVICES = [f"{gm}_pair_{role}_{half}" for gm in ("gm2", "gm3", "gm4") for rol
 # every transconductor device that the operating point reads
 FULL_CHANNEL = CHANNEL.replace(".ends channel", "".join(
     f"X{device}_f0 d{index} vcm s{index} vss sg13_hv_nmos w=8u l=2u\n"
-    for index, device in enumerate(GM_DEVICES) if f"X{device}_f0 " not in CHANNEL) + ".ends channel")
+    for index, device in enumerate(GM_DEVICES) if f"X{device}_f0 " not in CHANNEL)
+    + "Xtail_0_2_t2_f0 t2 vf vss vss sg13_hv_nmos w=4u l=4u\n.ends channel")
 
 
-def op_bench(signoff, monkeypatch, channel_text):
+# operating-point values of the fake .op by the end of the vector's name; every other vector reads 1e-9
+OP_VALUES = {"c1": "2e-12", "c2": "2e-12", "_gm": "8e-10", "_gmb": "1.5e-10", "_gds": "5e-11", "gm2_ib": "1.2e-7", "gm4_ib": "1.1e-8"}
+
+
+def op_bench(signoff, monkeypatch, channel_text, schematic=FULL_CHANNEL):
     """A bench on channel_text whose operating point gives 2 pF on each capacitor, and the arguments it gives the sizing module."""
     (signoff / "cells.spice").write_text(REPLICA + channel_text)
     lvs = signoff / "project/build/lvs"
     lvs.mkdir(parents=True)
-    (lvs / "channel.spice").write_text(FULL_CHANNEL)
+    (lvs / "channel.spice").write_text(schematic)
     (lvs / "replica.spice").write_text(REPLICA)
     monkeypatch.chdir(signoff / "project")
     passed = []
@@ -492,12 +497,12 @@ def op_bench(signoff, monkeypatch, channel_text):
         for line in control:
             if line.startswith("wrdata"):
                 _, file, *vectors = line.split()
-                values = ["2e-12" if vector in ("c1", "c2") else "1e-9" for vector in vectors]
+                values = [next((v for k, v in OP_VALUES.items() if vector.endswith(k)), "1e-9") for vector in vectors]
                 (self.folder / file).write_text(" ".join(vectors) + "\n" + " ".join(values) + "\n")
         return self.folder
 
     def sizing_wc(arguments):
-        passed.append(dict(zip(arguments[0::2], arguments[1::2])))
+        passed.append(arguments)
         return 50e3
 
     monkeypatch.setattr(channel.Bench, "simulate", simulate)
@@ -505,19 +510,50 @@ def op_bench(signoff, monkeypatch, channel_text):
     return channel.Bench(), passed
 
 
+def options(arguments):
+    """The sizing module's arguments as a dict of lists, one entry for each time an option is given."""
+    given = {}
+    for option, value in zip(arguments[0::2], arguments[1::2]):
+        given.setdefault(option, []).append(value)
+    return given
+
+
 def test_wc_from_op_on_the_schematic_adds_no_parasitic(signoff, monkeypatch):
     bench, passed = op_bench(signoff, monkeypatch, FULL_CHANNEL)
     sized = bench.wc_from_op([1e-8])
     assert (sized["c1_parasitic_f"], sized["c2_parasitic_f"]) == (0.0, 0.0)
-    assert float(passed[0]["--c1"]) == float(passed[0]["--c2"]) == 2e-12
+    assert float(options(passed[0])["--c1"][0]) == float(options(passed[0])["--c2"][0]) == 2e-12
 
 
 def test_wc_from_op_adds_the_extracted_capacitance(signoff, monkeypatch):
     bench, passed = op_bench(signoff, monkeypatch, EXTRACTED)
     sized = bench.wc_from_op([1e-8])
     assert sized["c1_parasitic_f"] == pytest.approx(1.7e-15, rel=1e-9, abs=0)
-    assert float(passed[0]["--c1"]) == pytest.approx(2e-12 + 1.7e-15, rel=1e-9)
-    assert float(passed[0]["--c2"]) == pytest.approx(2e-12 + 3.3e-15, rel=1e-9)
+    assert float(options(passed[0])["--c1"][0]) == pytest.approx(2e-12 + 1.7e-15, rel=1e-9)
+    assert float(options(passed[0])["--c2"][0]) == pytest.approx(2e-12 + 3.3e-15, rel=1e-9)
+
+
+def test_wc_from_op_gives_each_kappa_and_tail_current(signoff, monkeypatch):
+    bench, passed = op_bench(signoff, monkeypatch, FULL_CHANNEL)
+    bench.temp = 85.0
+    bench.wc_from_op([1e-8, 2e-8])
+    assert len(passed) == 2
+    given = options(passed[1])
+    assert given["--temp"] == ["85"]
+    assert [float(given[f"--ib{n}"][0]) for n in (2, 3, 4)] == [1.2e-7, 1e-9, 1.1e-8]
+    # gm and gm + gmb + gds of the input device, then of the diode, for each half
+    for gm in ("--gm2", "--gm3", "--gm4"):
+        assert len(given[gm]) == 2
+        for value in given[gm]:
+            assert [float(word) for word in value.split(":")] == pytest.approx([8e-10, 1e-9, 8e-10, 1e-9])
+
+
+def test_wc_from_op_without_a_tail_unit_fails(signoff, monkeypatch):
+    no_gm3_tail = FULL_CHANNEL.replace("Xtail_0_3_t3_f0 t3 vf", "Xtail_0_3_t3_f0 t3 vb")
+    bench, passed = op_bench(signoff, monkeypatch, no_gm3_tail, no_gm3_tail)
+    with pytest.raises(channel.BenchError, match="no tail unit on t3, so gm3 has no Ib"):
+        bench.wc_from_op([1e-8])
+    assert passed == []
 
 
 def test_wc_from_op_on_an_extracted_channel_without_c_lines_fails(signoff, monkeypatch):
@@ -919,14 +955,33 @@ def test_ac_takes_the_least_and_greatest_q_over_the_settings_and_the_loads(tmp_p
         found = [measure.Resonance(target, 0.9, 0.95 * target, 1.05 * target, q) for target, q in zip(targets, qs[load])]
         return [channel.AMPS_PER_HZ * target for target in targets], found
 
-    sized = {"wc": [52e3, 50.5e3], "c1_f": 2e-12, "c2_f": 2e-12, "c1_parasitic_f": 1.7e-15, "c2_parasitic_f": 3.3e-15}
+    sized = {"wc": [20.2e3, 52e3, 100e3, 20e3, 50.5e3, 106e3], "c1_f": 2e-12, "c2_f": 2e-12, "c1_parasitic_f": 1.7e-15, "c2_parasitic_f": 3.3e-15}
     monkeypatch.setattr(channel.Bench, "find_settings", find_settings)
     monkeypatch.setattr(channel.Bench, "wc_from_op", lambda self, currents: sized)
     figures = dict(bare_bench(tmp_path).ac())
     assert (figures["q_min_open"], figures["q_max_open"]) == (9.3, 10.9)
     assert (figures["q_min_load"], figures["q_max_load"]) == (9.6, 11.2)
     assert (figures["q_min"], figures["q_max"]) == (9.3, 11.2)
-    assert figures["wc_error_pct"] == figures["wc_error_pct_open"] == pytest.approx(4.0)
+    # the worst setting is 50 kHz with the open output and 100 kHz at the load
+    assert figures["wc_error_pct_open"] == pytest.approx(4.0)
+    assert figures["wc_error_100k_pct_open"] == pytest.approx(0.0)
+    assert figures["wc_error_pct"] == figures["wc_error_pct_load"] == pytest.approx(6.0)
+    assert figures["wc_error_20k_pct_load"] == pytest.approx(0.0)
+    assert figures["wc_100k_hz_load"] == 106e3
+
+
+def test_ac_takes_the_worst_wc_error_in_either_order(tmp_path, monkeypatch):
+    def find_settings(self, name, targets, load="open"):
+        found = [measure.Resonance(target, 0.9, 0.95 * target, 1.05 * target, 10.0) for target in targets]
+        return [channel.AMPS_PER_HZ * target for target in targets], found
+
+    monkeypatch.setattr(channel.Bench, "find_settings", find_settings)
+    worst = {}
+    for order in ([23e3, 50e3, 101e3], [20.2e3, 50e3, 115e3]):
+        sized = {"wc": order * 2, "c1_f": 2e-12, "c2_f": 2e-12, "c1_parasitic_f": 0.0, "c2_parasitic_f": 0.0}
+        monkeypatch.setattr(channel.Bench, "wc_from_op", lambda self, currents, sized=sized: sized)
+        worst[order[0]] = dict(bare_bench(tmp_path).ac())["wc_error_pct"]
+    assert worst == {23e3: pytest.approx(15.0), 20.2e3: pytest.approx(15.0)}
 
 
 # find_settings on a fake law

@@ -10,7 +10,8 @@ use olobank::KIT;
 
 const USAGE: &str = "usage: olobank views [--kit ihp-sg13g2] [--out build] [--set NAME=VALUE ...] [CELL ... | arrayN ...]
        olobank area REPORT CELL ...
-       olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D (each --gm once for each half)
+       olobank wc --temp C --c1 F --c2 F --ib2 A --ib3 A --ib4 A --gm2 GM:GMS:GM_D:GMS_D --gm3 ... --gm4 ...
+                  (each --gm once for each half of its pair)
        olobank op [--limits FILE] [--corner NAME] [--vcm V] [--cap F] [--out DIR] CURRENT ...
 cells: {cells} (default: all, and the arrays {arrays})
 arrays: arrayN, N channels from {min} to {max}
@@ -142,11 +143,14 @@ fn op(args: &[String]) -> Result<Vec<PathBuf>, String> {
     Ok(vec![])
 }
 
-/// Damped centre frequency of the tank from each transconductor's input device and diode at the operating point.
+/// Damped centre frequency of the tank from the paper's weak-inversion gm of gm2, gm3 and gm4, with each device's
+/// kappa and each tail current from the operating point.
 fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
+    let mut temp = None;
     let mut c1 = None;
     let mut c2 = None;
-    let mut halves: [Vec<f64>; 3] = Default::default();
+    let mut tails: [Option<f64>; 3] = [None; 3];
+    let mut kappas: [Vec<(f64, f64)>; 3] = Default::default();
     let mut words = args.iter();
     while let Some(word) = words.next() {
         let value = words
@@ -155,32 +159,48 @@ fn wc(args: &[String]) -> Result<Vec<PathBuf>, String> {
         let number =
             |text: &str| parse_value(text).ok_or(format!("{word}: '{text}' is not a number"));
         match word.as_str() {
+            "--temp" => temp = Some(number(value)?),
             "--c1" => c1 = Some(number(value)?),
             "--c2" => c2 = Some(number(value)?),
+            "--ib2" | "--ib3" | "--ib4" => {
+                let index = word[4..].parse::<usize>().map_err(|_| "no index")? - 2;
+                if tails[index].replace(number(value)?).is_some() {
+                    return Err(format!("{word} is given twice"));
+                }
+            }
             "--gm2" | "--gm3" | "--gm4" => {
                 let parts: Vec<&str> = value.split(':').collect();
-                let [gm_in, gms_in, gm_d] = parts[..] else {
-                    return Err(format!("{word}: '{value}' is not IN:GMS:D"));
+                let [gm_in, gms_in, gm_d, gms_d] = parts[..] else {
+                    return Err(format!("{word}: '{value}' is not GM:GMS:GM_D:GMS_D"));
                 };
-                let gm = design::sizing::gm_from_op(number(gm_in)?, number(gms_in)?, number(gm_d)?)
-                    .map_err(|e| format!("{word}: {e}"))?;
-                halves[word[4..].parse::<usize>().map_err(|_| "no index")? - 2].push(gm);
+                let kappa = |gm: &str, gms: &str| {
+                    design::sizing::kappa_from_op(number(gm)?, number(gms)?)
+                        .map_err(|e| format!("{word}: {e}"))
+                };
+                let pair = (kappa(gm_in, gms_in)?, kappa(gm_d, gms_d)?);
+                kappas[word[4..].parse::<usize>().map_err(|_| "no index")? - 2].push(pair);
             }
             _ => return Err(format!("unknown option '{word}'\n{}", usage())),
         }
     }
+    let vt = design::sizing::thermal_voltage(temp.ok_or("--temp is missing")?)?;
     let c1 = c1.ok_or("--c1 is missing")?;
     let c2 = c2.ok_or("--c2 is missing")?;
     let mut gm = [0.0; 3];
-    for (index, values) in halves.iter().enumerate() {
-        if values.len() != 2 {
+    for (index, halves) in kappas.iter().enumerate() {
+        let ib = tails[index].ok_or(format!("--ib{} is missing", index + 2))?;
+        if halves.len() != 2 {
             return Err(format!(
                 "--gm{} needs both halves of its pair, given {}",
                 index + 2,
-                values.len()
+                halves.len()
             ));
         }
-        gm[index] = (values[0] + values[1]) / 2.0;
+        for &(kappa_in, kappa_d) in halves {
+            gm[index] += design::sizing::gm_weak_devices(ib, kappa_in, kappa_d, vt)
+                .map_err(|e| format!("gm{}: {e}", index + 2))?
+                / 2.0;
+        }
     }
     let wc = design::sizing::damped_wc(gm[0], gm[1], gm[2], c1, c2)?;
     println!(

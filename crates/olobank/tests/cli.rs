@@ -199,75 +199,118 @@ fn wc(args: &[&str]) -> (bool, String, String) {
     )
 }
 
-const HALVES: [&str; 12] = [
+const HALVES: [&str; 24] = [
+    "--temp",
+    "27",
+    "--c1",
+    "2p",
+    "--c2",
+    "2p",
+    "--ib2",
+    "100n",
+    "--ib3",
+    "100n",
+    "--ib4",
+    "10n",
     "--gm2",
-    "1u:1.2u:1u",
+    "0.85u:1u:0.8u:1u",
     "--gm2",
-    "1u:1.2u:1u",
+    "0.85u:1u:0.8u:1u",
     "--gm3",
-    "1u:1.2u:1u",
+    "0.85u:1u:0.8u:1u",
     "--gm3",
-    "1u:1.2u:1u",
+    "0.85u:1u:0.8u:1u",
     "--gm4",
-    "0.1u:0.12u:0.1u",
+    "0.085u:0.1u:0.08u:0.1u",
     "--gm4",
-    "0.1u:0.12u:0.1u",
+    "0.085u:0.1u:0.08u:0.1u",
 ];
 
-#[test]
-fn wc_from_the_halves_of_each_pair() {
-    // gm = 1u 1u / (1.2u + 1u) = 0.4545 uS, gm4 a tenth of it;
-    // sqrt(4 gm^2 / (2p)^2 - (gm4 / 2p)^2) / 2 / (2 pi) = 36,126 Hz
-    let mut args = vec!["--c1", "2p", "--c2", "2p"];
-    args.extend(HALVES);
-    let (ok, stdout, stderr) = wc(&args);
-    assert!(ok, "{stderr}");
-    let value: f64 = stdout
+fn wc_hz(args: &[&str]) -> f64 {
+    let (ok, stdout, stderr) = wc(args);
+    assert!(ok, "{args:?}: {stderr}");
+    stdout
         .lines()
         .find_map(|l| l.strip_prefix("wc_hz = "))
         .expect("no wc_hz line")
         .parse()
-        .unwrap();
-    assert!((value / 36_126.3 - 1.0).abs() < 1e-4, "{value}");
+        .unwrap()
+}
 
-    // the halves are averaged, so their order does not matter
-    let mut swapped = vec!["--c1", "2p", "--c2", "2p"];
-    swapped.extend(["--gm2", "1u:1.2u:1u", "--gm2", "2u:1.2u:1u"]);
-    swapped.extend(&HALVES[4..]);
-    let mut reversed = vec!["--c1", "2p", "--c2", "2p"];
-    reversed.extend(["--gm2", "2u:1.2u:1u", "--gm2", "1u:1.2u:1u"]);
-    reversed.extend(&HALVES[4..]);
-    assert_eq!(wc(&swapped).1, wc(&reversed).1);
+/// HALVES with the value after the n-th occurrence of an option replaced.
+fn with(option: &str, occurrence: usize, value: &'static str) -> Vec<&'static str> {
+    let mut args = HALVES.to_vec();
+    let at = args
+        .iter()
+        .enumerate()
+        .filter(|(_, word)| **word == option)
+        .nth(occurrence)
+        .unwrap()
+        .0;
+    args[at + 1] = value;
+    args
+}
+
+#[test]
+fn wc_from_the_weak_inversion_gm_of_each_half() {
+    // VT = 25.865 mV at 27 C; gm2 = 0.85 * 0.8 * 100n / (2 * 1.8 * VT) = 0.73029 uS, gm4 a tenth of it;
+    // sqrt(4 gm2^2 / (2p)^2 - (gm4 / 2p)^2) / 2 / (2 pi) = 58,041.9 Hz
+    let value = wc_hz(&HALVES);
+    assert!((value / 58_041.9 - 1.0).abs() < 1e-5, "{value}");
+
+    // at 85 C, VT is larger by 358.15 / 300.15, and every gm smaller by as much
+    let hot = wc_hz(&with("--temp", 0, "85"));
+    assert!(
+        (hot / (58_041.9 * 300.15 / 358.15) - 1.0).abs() < 1e-5,
+        "{hot}"
+    );
+
+    // the halves are averaged, so their order does not matter; 0.75 against 0.85 gives gm2 = 0.68733 uS
+    let first = with("--gm2", 1, "0.75u:1u:0.8u:1u");
+    let second = with("--gm2", 0, "0.75u:1u:0.8u:1u");
+    assert_eq!(wc(&first).1, wc(&second).1);
+    assert!(wc(&first).1.contains("gm2 = 6.87331"), "{}", wc(&first).1);
+
+    // the diode's kappa enters as kappa_d / (1 + kappa_d), the input's as kappa_in, so swapping them changes gm
+    let swapped = with("--gm2", 0, "0.8u:1u:0.85u:1u");
+    let swapped = [
+        &swapped[..14],
+        &["--gm2", "0.8u:1u:0.85u:1u"],
+        &swapped[16..],
+    ]
+    .concat();
+    assert!(
+        wc(&swapped).1.contains("gm2 = 7.1055"),
+        "{}",
+        wc(&swapped).1
+    );
+
+    // gm2 and gm3 take their own tail currents
+    let unequal = wc_hz(&with("--ib3", 0, "400n"));
+    assert!(
+        (unequal / (58_041.9 * (4.0f64 - 0.01 / 4.0).sqrt() / (4.0f64 - 0.01).sqrt() * 2.0) - 1.0)
+            .abs()
+            < 1e-4,
+        "{unequal}"
+    );
 }
 
 #[test]
 fn wc_refuses_missing_or_garbled_values() {
-    let cases: [(Vec<&str>, &str); 5] = [
-        (HALVES.to_vec(), "--c1 is missing"),
+    let cases: [(Vec<&str>, &str); 9] = [
+        (HALVES[2..].to_vec(), "--temp is missing"),
+        ([&HALVES[..10], &HALVES[12..]].concat(), "--ib4 is missing"),
         (
-            [&["--c1", "2p", "--c2", "2p"][..], &HALVES[..10]].concat(),
-            "--gm4 needs both halves",
+            [&HALVES[..], &["--ib2", "100n"]].concat(),
+            "--ib2 is given twice",
         ),
-        (
-            [&["--c1", "2p", "--c2", "2x"][..], &HALVES[..]].concat(),
-            "'2x' is not a number",
-        ),
-        (
-            [
-                &["--c1", "2p", "--c2", "2p", "--gm2", "1u:1u"][..],
-                &HALVES[2..],
-            ]
-            .concat(),
-            "is not IN:GMS:D",
-        ),
-        (
-            [
-                &["--c1", "2p", "--c2", "2p", "--gm2", "1u:1.2u:-1u"][..],
-                &HALVES[2..],
-            ]
-            .concat(),
-            "positive",
-        ),
+        (HALVES[..22].to_vec(), "--gm4 needs both halves"),
+        (with("--c2", 0, "2x"), "'2x' is not a number"),
+        (with("--gm2", 0, "1u:1u:1u"), "is not GM:GMS:GM_D:GMS_D"),
+        (with("--ib4", 0, "-10n"), "tail current"),
+        // kappa just at 1, for the input device and for the diode
+        (with("--gm3", 1, "1u:1u:0.8u:1u"), "between 0 and 1"),
+        (with("--gm4", 0, "0.085u:0.1u:0.1u:0.1u"), "between 0 and 1"),
     ];
     for (args, says) in cases {
         let (ok, _, stderr) = wc(&args);
@@ -277,4 +320,7 @@ fn wc_refuses_missing_or_garbled_values() {
             "{args:?}: '{stderr}' does not say {says}"
         );
     }
+
+    // just inside 1 is a kappa
+    assert!(wc(&with("--gm3", 1, "0.999u:1u:0.8u:1u")).0);
 }

@@ -94,7 +94,7 @@ The sizing module (`crates/design`, `sizing`) holds the transconductor's gm in w
 
 `olobank op [--limits signoff/channel.limits.toml] [--corner tt] [--vcm 2.0] [--cap 2p] [--out build/op] CURRENT ...` runs ngspice on the schematic netlist of `ota`, fed from `replica` at each tail current, at a corner of the limits file. It prints each device's kappa, gm three ways (from the operating point, from the weak-inversion equation with each device's kappa, and from .ac), the output conductance and the Q predicted for a channel with this ota as gm2 and gm3 and a second run at a tenth of the current as gm1 and gm4. A missing device, an unread or repeated value, or any ngspice error fails with exit code 2.
 
-`olobank wc --c1 F --c2 F --gm2 IN:GMS:D --gm3 IN:GMS:D --gm4 IN:GMS:D` prints the damped centre frequency of the tank from gm_in, gms_in and gm_d of each half of gm2, gm3 and gm4 and the two capacitances. The ac bench calls it for the row wc_agreement.
+`olobank wc --temp C --c1 F --c2 F --ib2 A --ib3 A --ib4 A --gm2 GM:GMS:GM_D:GMS_D --gm3 ... --gm4 ...` prints the damped centre frequency of the tank from the paper's weak-inversion gm of gm2, gm3 and gm4, kappa_in kappa_d Ib / (2 (1 + kappa_d) VT), with VT at the temperature C. Each `--gm` is given once for each half of its pair, with gm and gms (gm + gmb + gds) of the input device and then of the diode, from which the sizing module takes each kappa as gm/gms. `--ibN` is the tail current of gmN. The ac bench calls it for the row wc_agreement.
 
 `make transconductor` runs the bench `benches/transconductor.sp` through `signoff sim` on the extracted `ota` at every corner, for gm, gm/Ib, the 1% THD input and the tail node from 1 to 300 nA. No specification row reads it, so `signoff run` leaves it out. `benches/sim_figures.py` reads every figure from each corner's `post.log`, since `signoff sim` prints only the first 30, and writes them to `build/transconductor.csv`. A failed run, a missing corner or figure or a garbled value fails the target. The figures and their runs are in *Transconductor characterisation*.
 
