@@ -350,8 +350,17 @@ pub fn channel_cell(sizes: &Sizes) -> Result<Cell, String> {
     let follower_box = moved_to(&mut follower, follower_x, sink_box.y1 + BLOCK_GAP)?;
 
     // two rows of transconductors, the lower ones (gm2, gm3) upright and the upper ones (gm1, gm4) mirrored
+    // gm3 sits at the right edge, or further left where a narrow pair would put its t3 and t4 risers past
+    // the ends of the bank's tracks
     let row = (bank_ring.y1.max(follower_box.y1) + BLOCK_GAP) - unit_box.y0;
-    let right = width - unit_box.x1;
+    let bank_reach = labelled_tracks(&bank, bank_at.0, bank_at.1)?
+        .iter()
+        .filter(|t| t.net == "t3" || t.net == "t4")
+        .map(|t| t.rect.x1)
+        .min()
+        .ok_or("channel: the tail bank has no t3 or t4 track")?;
+    let last_tail_riser = units[2].pair.ring.inner.x0 + RISER_PITCH / 2 + RISER_PITCH;
+    let right = (width - unit_box.x1).min(bank_reach - WIRE / 2 - last_tail_riser);
     let left = right - unit_box.width() - UNIT_GAP;
     let [gm1, gm2, gm3, gm4] = &mut units[..] else {
         return Err("channel: four transconductors".into());

@@ -38,8 +38,8 @@ pub struct Sizes {
 impl Default for Sizes {
     fn default() -> Self {
         Sizes {
-            pair_w: 8000,
-            pair_l: 2000,
+            pair_w: 16_000,
+            pair_l: 1000,
             pair_fingers: 2,
             mirror_w: 4000,
             mirror_l: 2000,

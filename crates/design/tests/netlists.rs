@@ -36,7 +36,7 @@ fn the_ota_holds_the_planned_devices() {
         let d = find(nets);
         assert_eq!(
             (d.kind, d.w, d.l),
-            (MosKind::HvNmos, 8000, 2000),
+            (MosKind::HvNmos, 16_000, 1000),
             "{nets:?}"
         );
     }

@@ -100,6 +100,7 @@ fn devices_just_above_each_minimum_are_drawn_to_the_rules() {
         GAT_A4.value + GRID.value,
     );
     assert_row_keeps_rules(MosKind::HvNmos, 8000, 2000);
+    assert_row_keeps_rules(MosKind::HvNmos, 8000, 1000);
     assert_row_keeps_rules(MosKind::HvPmos, HV_W_MAX, HV_L_MAX);
 }
 

@@ -52,10 +52,10 @@ Each crate uses only those above it in the table.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `hv_nmos` | sg13_hv_nmos 8/2 um in two fingers, p+ ring | d g s vss |
+| `hv_nmos` | sg13_hv_nmos 16/1 um in two fingers, p+ ring | d g s vss |
 | `hv_pmos` | sg13_hv_pmos 4/2 um, n+ ring in NWell | d g s vdd |
 | `mirror` | PMOS mirror of two 4/2 um units with dummies, n+ ring | x out vdd |
-| `pair` | 8/2 um input pair and degeneration diodes in ABBA with dummies, p+ ring | inp inn x out tail vss |
+| `pair` | 16/1 um input pair and degeneration diodes, two fingers each, in ABBA with dummies, p+ ring | inp inn x out tail vss |
 | `replica` | diode-connected 10/4 um tail unit with dummies in its own ring | vf vss |
 | `ota` | the source-degenerated transconductor, `mirror` above `pair` above a 10/4 um tail unit | inp inn out vf vdd vss |
 | `cap_array` | C1 and C2 in mirror-symmetric columns of cap_cmim units on one centroid (*Channel primitives*, Capacitor array) | c1 c2 vss |
