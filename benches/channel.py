@@ -586,7 +586,9 @@ class Bench(SignoffBench):
         control = []
         for index, current in enumerate(currents):
             control += [f"alter iset dc = {current:.6e}", "op", *lets, f"wrdata wc_op_{index}.txt " + " ".join(vectors)]
-        folder = self.simulate("wc_op", self.channel_circuit(), control, netlists=netlists)
+        # the default solver, because KLU finds the matrix singular at the noise node of a 16/1 um device on the
+        # first iteration at sf and voids the run; both reach the same operating point to a part in 1e5
+        folder = self.simulate("wc_op", self.channel_circuit(), control, netlists=netlists, klu=False)
 
         sized = {"wc": []}
         for index in range(len(currents)):

@@ -493,7 +493,8 @@ def op_bench(signoff, monkeypatch, channel_text, schematic=FULL_CHANNEL):
     monkeypatch.chdir(signoff / "project")
     passed = []
 
-    def simulate(self, name, circuit, control, law=False, netlists=None):
+    def simulate(self, name, circuit, control, law=False, netlists=None, klu=None):
+        passed.append(("klu", klu))
         for line in control:
             if line.startswith("wrdata"):
                 _, file, *vectors = line.split()
@@ -522,23 +523,24 @@ def test_wc_from_op_on_the_schematic_adds_no_parasitic(signoff, monkeypatch):
     bench, passed = op_bench(signoff, monkeypatch, FULL_CHANNEL)
     sized = bench.wc_from_op([1e-8])
     assert (sized["c1_parasitic_f"], sized["c2_parasitic_f"]) == (0.0, 0.0)
-    assert float(options(passed[0])["--c1"][0]) == float(options(passed[0])["--c2"][0]) == 2e-12
+    assert float(options(passed[1])["--c1"][0]) == float(options(passed[1])["--c2"][0]) == 2e-12
 
 
 def test_wc_from_op_adds_the_extracted_capacitance(signoff, monkeypatch):
     bench, passed = op_bench(signoff, monkeypatch, EXTRACTED)
     sized = bench.wc_from_op([1e-8])
     assert sized["c1_parasitic_f"] == pytest.approx(1.7e-15, rel=1e-9, abs=0)
-    assert float(options(passed[0])["--c1"][0]) == pytest.approx(2e-12 + 1.7e-15, rel=1e-9)
-    assert float(options(passed[0])["--c2"][0]) == pytest.approx(2e-12 + 3.3e-15, rel=1e-9)
+    assert float(options(passed[1])["--c1"][0]) == pytest.approx(2e-12 + 1.7e-15, rel=1e-9)
+    assert float(options(passed[1])["--c2"][0]) == pytest.approx(2e-12 + 3.3e-15, rel=1e-9)
 
 
 def test_wc_from_op_gives_each_kappa_and_tail_current(signoff, monkeypatch):
     bench, passed = op_bench(signoff, monkeypatch, FULL_CHANNEL)
     bench.temp = 85.0
     bench.wc_from_op([1e-8, 2e-8])
-    assert len(passed) == 2
-    given = options(passed[1])
+    # one .op deck on the default solver, then the sizing module once for each current
+    assert passed[0] == ("klu", False) and len(passed) == 3
+    given = options(passed[2])
     assert given["--temp"] == ["85"]
     assert [float(given[f"--ib{n}"][0]) for n in (2, 3, 4)] == [1.2e-7, 1e-9, 1.1e-8]
     # gm and gm + gmb + gds of the input device, then of the diode, for each half
