@@ -302,8 +302,8 @@ tiler applies the same factor to every array (``REFERENCE_STEP`` in
 Results
 ~~~~~~~
 
-Figures of ``taskset -c 0,1 signoff sim -j 2 signoff/array.toml ratio`` on the
-views of commit 2763b15 (13 runs, about 42 s each on one core):
+Figures of ``signoff run signoff/array.toml`` on the views of commit ca0e852,
+with the 16/1 um inputs and diodes of the channel:
 
 .. list-table::
    :header-rows: 1
@@ -313,33 +313,37 @@ views of commit 2763b15 (13 runs, about 42 s each on one core):
      - slow_cold
      - fast_hot
    * - ratio_error_pct (limit 8)
-     - 1.16
-     - 1.14
-     - 1.54
+     - 1.33
+     - 1.35
+     - 0.79
    * - fc_bottom and fc_top (kHz)
-     - 20.83, 104.09
-     - 17.09, 85.57
-     - 25.49, 123.14
+     - 21.54, 114.90
+     - 17.67, 94.33
+     - 26.36, 135.89
    * - ratio of pairs 0 to 6
-     - 1.2693, 1.2665, 1.2634, 1.2599, 1.2556, 1.2502, 1.2439
-     - 1.2698, 1.2670, 1.2639, 1.2604, 1.2560, 1.2505, 1.2442
-     - 1.2625, 1.2596, 1.2569, 1.2538, 1.2496, 1.2449, 1.2391
+     - 1.2752, 1.2736, 1.2724, 1.2709, 1.2691, 1.2666, 1.2633
+     - 1.2755, 1.2738, 1.2726, 1.2711, 1.2692, 1.2666, 1.2634
+     - 1.2685, 1.2668, 1.2661, 1.2647, 1.2631, 1.2610, 1.2580
    * - fc_top/fc_bottom
-     - 4.997
-     - 5.008
-     - 4.831
+     - 5.333
+     - 5.338
+     - 5.155
    * - peak gain, least and greatest
-     - 0.826, 0.861
-     - 0.810, 0.839
-     - 0.842, 0.882
+     - 0.769, 0.816
+     - 0.752, 0.791
+     - 0.783, 0.839
 
-The corners move the band by the reference current (fc_bottom from 17.1 to
-25.5 kHz), and the ratios by 0.6% at most, because dV follows VT through the
+The corners move the band by the reference current (fc_bottom from 17.7 to
+26.4 kHz), and the ratios by 0.6% at most, because dV follows VT through the
 PTAT current and both resistors share one sheet. fast_hot runs lowest, since
-kappa falls with temperature (0.713 at 85 C against 0.725 at 27 C). Every
-output peaks near the follower's gain, so vin reaches every channel's gyrator
-(*Design review*, finding 8). The peak gains were read from the runs' own .ac
-files with the post script of commit 5002b75 and later, which prints them.
+kappa falls with temperature. Every output peaks near the follower's gain, so
+vin reaches every channel's gyrator (*Design review*, finding 8).
+
+The reference step of 1.10 units was centred on the channel with 8/2 um inputs
+and diodes, whose pairs at the top of the band lay in moderate inversion. With
+16/1 um devices gm follows the tail current more closely there, so the ratios
+now lie between 0.04% below and 1.35% above 1.2585, the widest at the bottom
+pair, and the band reaches 114.9 kHz at tt.
 
 .. list-table::
    :header-rows: 1
@@ -349,52 +353,49 @@ files with the post script of commit 5002b75 and later, which prints them.
      - worst pair
      - fc_bottom and fc_top (kHz)
    * - 1
-     - 5.06
-     - 6
-     - 22.61, 112.57
-   * - 2
-     - 4.82
-     - 4
-     - 21.35, 108.14
-   * - 3
-     - 3.83
-     - 0
-     - 21.31, 110.36
-   * - 4
-     - 5.71
-     - 1
-     - 22.30, 116.84
-   * - 5
-     - 3.59
-     - 5
-     - 20.66, 98.65
-   * - 6
-     - 4.59
-     - 5
-     - 24.12, 115.41
-   * - 7
-     - 4.83
-     - 3
-     - 22.99, 117.84
-   * - 8
-     - 3.37
-     - 5
-     - 16.37, 83.45
-   * - 9
-     - 5.90
+     - 1.49
      - 2
-     - 18.26, 85.59
-   * - 10
-     - 3.91
+     - 22.65, 114.76
+   * - 2
+     - 3.07
+     - 4
+     - 18.99, 101.58
+   * - 3
+     - 3.96
+     - 2
+     - 20.14, 106.24
+   * - 4
+     - 3.70
+     - 2
+     - 24.55, 137.95
+   * - 5
+     - 3.25
      - 5
-     - 18.65, 92.07
+     - 21.93, 118.58
+   * - 6
+     - 5.14
+     - 4
+     - 17.25, 92.45
+   * - 7
+     - 6.00
+     - 4
+     - 19.81, 110.68
+   * - 8
+     - 5.15
+     - 1
+     - 25.18, 141.53
+   * - 9
+     - 3.15
+     - 2
+     - 22.00, 109.00
+   * - 10
+     - 4.96
+     - 4
+     - 18.59, 101.02
 
-Every sample holds the 8% of fc_ratio_mismatch, the worst at 5.90%. Over the
-10 samples each pair's ratio spreads with a sigma of 2.2 to 2.9% of r. The
-band moves far more (fc_bottom from 16.4 to 24.1 kHz), mostly with the bias
-cell's reference and the replica, which shift every channel together. The
-samples of the two designs are different draws, because the kit's generator is
-consumed instance by instance and the centred ladder holds more rppd bodies.
+Every sample holds the 8% of fc_ratio_mismatch, the worst at 6.00%. The band
+moves far more than any ratio (fc_bottom from 17.3 to 25.2 kHz), mostly with
+the bias cell's reference and the replica, which shift every channel together.
 
 Hand check
 ~~~~~~~~~~

@@ -66,7 +66,8 @@ Circuit
      - 1
 
 Each transconductor is the ``pair`` and ``mirror`` blocks of the signed-off
-``ota`` (8/2 um inputs and diodes, 4/2 um PMOS mirror, dummies at both ends)
+``ota`` (16/1 um inputs and diodes in two fingers, 4/2 um PMOS mirror, dummies
+at both ends)
 without its tail unit. The tails come from ``tail_bank``, and C1 (v1 to vss) and
 C2 (v2 to vss) from ``cap_array``. The follower is an 8/2 um sg13_hv_nmos in two
 fingers with its drain on vdd, and its sink is one 10/4 um tail unit with
@@ -77,7 +78,7 @@ the passband gain and leaves fc and Q alone.
 Layout
 ------
 
-The channel is 90.56 um wide and 132.09 um high. The cap array sets the width
+The channel is 90.56 um wide and 140.09 um high. The cap array sets the width
 of 88.56 um, and the straps run 1 um past it at each side, so that channels abut
 on their straps alone in an array (*Filterbank array*). From the bottom edge up
 it holds these rows.
@@ -118,8 +119,12 @@ drops from its ring.
 
 Each mirror's NWell lies exactly NW.f (0.24 um) from the p+ ring of its own
 pair, so the space follows the rule value in the rules module. The drawn area is
-11,962 um2 against the 20,000 um2 of row area (11,698 um2 before the straps
-were lengthened at commit 7c6fe56).
+12,687 um2 against the 20,000 um2 of row area.
+
+gm3 sits at the right edge unless its t3 and t4 risers would then pass the ends
+of the tail bank's Metal3 tracks, in which case it moves left until they meet
+them. With 6/6 um tail units the narrow pair cannot span from those tracks to
+the follower's v1 riser, and the generator refuses the channel.
 
 Testbench
 ---------
@@ -156,11 +161,14 @@ supply.
      - fc_low_hz, fc_high_hz
    * - ac
      - secant search on log I_set for 20, 50 and 100 kHz to 0.2%, then the
-       refined .ac at each setting. wc_error_pct compares the .ac peak at 50 kHz
-       with the damped wc that ``olobank wc`` computes from gm_in, gms_in and
-       gm_d of the input devices and diodes of gm2, gm3 and gm4, taken from an
-       .op of the schematic netlist at the same corner and I_set, and C1 and C2
-       as the cap_cmim units plus every extracted capacitance on v1 and v2.
+       refined .ac at each setting. wc_error_pct is the worst, over the three
+       settings, of the .ac peak against the damped wc that ``olobank wc``
+       computes from the paper's weak-inversion gm, kappa_in kappa_d Ib /
+       (2 (1 + kappa_d) VT), for gm2, gm3 and gm4. Each kappa is gm/(gm + gmb +
+       gds) of the input device or diode and Ib the current of the
+       transconductor's tail units, from an .op of the schematic netlist at the
+       same corner and I_set, and C1 and C2 are the cap_cmim units plus every
+       extracted capacitance on v1 and v2.
      - q_min, q_max, wc_error_pct
    * - idd
      - .op at the 100 kHz setting; the channel's vdd current, which holds the
@@ -218,13 +226,9 @@ sample's header, made once per run under a file lock and shared by every sample.
 Results
 -------
 
-All figures below come from ``signoff run signoff/channel.toml`` in ``bash
-.ci/run`` on a clean clone at commit 8722e46, pinned to two cores, on the
-netlists that Magic extracted with wire resistance and capacitance. That run
-ended SIGNOFF PASS: drc, lvs, pex, lef, every row and the three planted faults
-passed. Every figure equals that of the sign-off run at commit df0e488 except
-those of the dr bench, whose fitted 1% THD input moves dr_db by at most 0.02 dB
-against the earlier search.
+All figures below come from ``signoff run signoff/channel.toml`` at commit
+ca0e852, on the netlists that Magic extracted with wire resistance and
+capacitance. drc, lvs, pex, lef, every row and the three planted faults passed.
 
 .. list-table::
    :header-rows: 1
@@ -236,64 +240,64 @@ against the earlier search.
      - fast_hot
    * - ac.q_min
      - at least 7.5
-     - 9.88
-     - 9.57
-     - 10.16
+     - 9.64
+     - 9.50
+     - 9.76
    * - ac.q_max
      - at most 12.5
-     - 10.21
-     - 10.06
-     - 10.38
+     - 10.05
+     - 9.86
+     - 10.22
    * - ac.wc_error_pct
      - at most 10
-     - 1.36
-     - 1.36
-     - 1.56
+     - 3.38
+     - 3.73
+     - 3.33
    * - idd.idd_ua (3.3 V)
      - at most 4.0
-     - 0.892
-     - 0.902
-     - 0.921
+     - 0.847
+     - 0.850
+     - 0.879
    * - dr.dr_db
      - at least 34
-     - 42.64
-     - 43.59
-     - 42.87
+     - 41.49
+     - 42.47
+     - 42.06
    * - dr.thd_1m4_pct (stretch)
      - at most 0.1
-     - 0.0291
-     - 0.0290
-     - 0.0239
+     - 0.0326
+     - 0.0307
+     - 0.0264
    * - law.q_exponent (stretch)
      - none
-     - 0.982
-     - 0.974
-     - 0.989
+     - 1.024
+     - 1.022
+     - 1.025
    * - tune.fc_low_hz (a bound)
      - at most 20,000
-     - 2,645
-     - 2,614
-     - 2,480
+     - 2,694
+     - 2,667
+     - 2,523
    * - tune.fc_high_hz
      - at least 100,000
-     - 511,933
-     - 408,983
-     - 710,727
+     - 2,898,010 (a bound)
+     - 2,332,850
+     - 2,908,350 (a bound)
 
-The area is 11,698 um2 (limit 20,000). Over 40 mismatch samples at tt, with
-I_set fixed at 10.03 nA, Q at 50 kHz lies between 9.35 and 11.46 (row
-q_window_mismatch, 7.5 to 12.5), its mean is 10.22 and its spread is 5.4% of
+The area is 12,687 um2 (limit 20,000). Over 40 mismatch samples at tt, with
+I_set fixed at 9.48 nA, Q at 50 kHz lies between 9.01 and 11.14 (row
+q_window_mismatch, 7.5 to 12.5), its mean is 9.82 and its spread is 4.5% of
 its mean (row q_sigma, stretch, at most 15%). fc spreads by 3.9% of its mean
 over the same samples, mostly through the replica's own mismatch, because I_set
-and not vf is held. With vf held at the tap voltage of 0.434 V it spreads by
-1.6%. The choice of the tail units and the mirror, and the figures of the
-earlier 4/4 um bank, are in *Channel Q under mismatch*.
+and not vf is held. With vf held at the tap voltage of 0.432 V it spreads by
+1.5%. The choice of the tail units and the mirror is in *Channel Q under
+mismatch*.
 
 In every row the worse load differs from the other by little. The permitted
-load raises Q by at most 0.06 and lowers the 50 kHz gain by about 1%, and the
-open output gives the lesser dynamic range by 0.3 to 0.5 dB.
+load raises Q by at most 0.04 and lowers the 50 kHz gain by about 1%, and the
+open output gives the lesser dynamic range by 0.2 to 0.3 dB.
 
-At the 1% THD input the passband gain already lies 1.2 to 1.6 dB below its
+At the 1% THD input the passband gain already lies 1.0 to 1.3 dB below its
 small-signal value (gain_compression_db, not a row). The tank filters the
 harmonics of the transconductors out of ``out``, from which THD is taken, so
 the channel compresses well before its output shows 1% of distortion. The
@@ -307,66 +311,62 @@ dynamic range is taken at the 1% THD input regardless.
      - slow_cold
      - fast_hot
    * - I_set at 20, 50 and 100 kHz (nA, open output)
-     - 3.88, 10.03, 21.18
-     - 3.94, 10.24, 21.84
-     - 4.13, 10.65, 22.33
+     - 3.75, 9.48, 19.22
+     - 3.80, 9.60, 19.51
+     - 4.01, 10.12, 20.48
    * - gain at 50 kHz, open and loaded
-     - 0.852, 0.844
-     - 0.837, 0.830
-     - 0.865, 0.856
+     - 0.795, 0.788
+     - 0.781, 0.774
+     - 0.805, 0.797
    * - C1 and C2 in the wc figure (pF)
-     - 2.134, 2.078
-     - 2.332, 2.275
-     - 1.937, 1.880
+     - 2.130, 2.076
+     - 2.327, 2.273
+     - 1.933, 1.879
+   * - wc error at 20, 50 and 100 kHz (%, loaded output)
+     - 1.39, 2.15, 3.38
+     - 1.46, 2.32, 3.73
+     - 1.52, 2.21, 3.33
    * - input for 1% THD at 50 kHz (mV peak, open output)
-     - 55.6
-     - 57.0
-     - 64.9
+     - 50.1
+     - 51.6
+     - 60.9
    * - gain compression at the 1% THD input (dB, open and loaded)
-     - 1.23, 1.33
-     - 1.45, 1.56
-     - 1.28, 1.44
+     - 0.96, 1.02
+     - 1.19, 1.27
+     - 1.07, 1.18
    * - input-referred noise in the -3 dB band (uV rms, open output)
-     - 289.8
-     - 266.6
-     - 329.8
+     - 298.4
+     - 274.7
+     - 339.7
    * - supply current of the tails and of the follower (uA)
-     - 0.466, 0.204
-     - 0.477, 0.204
-     - 0.494, 0.204
+     - 0.424, 0.204
+     - 0.427, 0.204
+     - 0.454, 0.204
 
-The extracted capacitance adds 135 fF to v1 and 78 fF to v2, so C1 and C2 differ
-by 57 fF. v1 carries more wiring than v2 (two risers from the top bus, the
-follower's gate and the outputs of three transconductors), and the 17 fF between
-v1 and v2 counts in both. With this capacitance in the sizing module's wc,
-the .ac peak lies 1.4 to 1.6% below it, against 1.5 to 1.8% on the schematic
-with the cap_cmim units alone. The rest is of the order of the gate and junction
-capacitance of the devices on v1 and v2, which the wc figure leaves out.
-
-Against the 4/4 um bank and 3/3 um mirror of commit b851de5, Q sits 0.4 to 0.9
-lower at every corner (10.32 to 11.23 there), and the 1% THD input falls from
-77 to 86 mV to 56 to 65 mV, so the dynamic range drops by 2.8 to 4.1 dB to
-42.6 dB at tt, 8.6 dB above its limit. The larger tail units couple more of the
-input into vf, whose replica feed is a high impedance (*Channel Q under
-mismatch*, Cost in THD).
+The extracted capacitance adds 130 fF to v1 and 76 fF to v2, so C1 and C2 differ
+by 54 fF. v1 carries more wiring than v2 (two risers from the top bus, the
+follower's gate and the outputs of three transconductors), and the capacitance
+between v1 and v2 counts in both. The hand wc lies above the .ac peak at every
+setting. Its error grows with the setting, because the devices of gm2 and gm3,
+each at about 96 nA at the 100 kHz setting, approach moderate inversion, where
+the paper's gm exceeds the gm of the operating point. The rest is of the order
+of the gate and junction capacitance of the devices on v1 and v2, which the wc
+figure leaves out.
 
 Tuning range
 ~~~~~~~~~~~~
 
-The channel holds Q inside its window from below the start of the sweep up to
-several hundred kHz. At the 0.5 nA start Q is 10.25 (tt), 10.12 (slow_cold) and
-10.40 (fast_hot), so the window's lower end lies below the sweep, and fc_low is
-the fc of the first point, printed as an upper bound. In the run of
-``bash .ci/run`` at commit 74b61f0, with the earlier 4/4 um tail units and a
-sweep that started at 0.05 nA, Q was still 10.5 at 267 Hz (tt). The upper end lies inside the sweep at every corner, where
-Q falls below 7.5. The last point inside the window is at 158 nA and 512 kHz
-(tt, open output), 126 nA and 409 kHz (slow_cold) and 251 nA and 712 kHz
-(fast_hot), with Q of 7.5 to 7.7 there. The permitted load moves the upper end
-by under 0.1%. Both rows are met with a margin of more than a factor of 4. Each
-run writes the 14 points that it measured, 12 followed and 2 at the upper end,
-to ``tune_sweep_open.txt`` and ``tune_sweep_load.txt`` in the bench's folder.
-Every point agrees to the last printed digit with the same point of the full
-sweep of 34 in the sign-off run at commit df0e488.
+The channel holds Q inside its window from below the start of the sweep to
+above 2 MHz. At the 0.5 nA start Q is 9.55 (tt), 9.41 (slow_cold) and 9.66
+(fast_hot), so the window's lower end lies below the sweep, and fc_low is the fc
+of the first point, printed as an upper bound. At tt and fast_hot Q is still
+inside the window at the 1 uA end of the sweep (8.31 and 9.45 with the open
+output, at 2.91 and 2.92 MHz), so fc_high is the fc of that point, printed as a
+lower bound. At slow_cold the open output leaves the window above 794 nA, where
+the last point inside it gives 2.33 MHz with Q of 7.86, and the loaded output
+stays inside it to the end of the sweep. Both rows are met with a margin of
+more than a factor of 7. Each run writes the points that it measured to
+``tune_sweep_open.txt`` and ``tune_sweep_load.txt`` in the bench's folder.
 
 Second looks
 ------------
@@ -415,7 +415,7 @@ Faults
 
 The run above caught each planted fault of the channel. With gm4's tail unit at
 half width in the tail bank (``gm4_half_mirror``) the ac bench measured Q from
-21.5 to 23.4 at the three corners, against 12.5. With NW.f cut to 0.12 um
+20.7 to 22.1 at the three corners, against 12.5. With NW.f cut to 0.12 um
 (``cut_well_spacing``) drc found the four places where a mirror's NWell meets
 its pair's p+ ring. The ``ota`` keeps a wider space and stays clean under that
 fault.

@@ -10,25 +10,23 @@ library and the ac bench of the channel's configuration, and no specification
 rows. Every cell is extracted with wire resistance and capacitance.
 
 The crossings are run again whenever the channel's sizes or floorplan change.
-The figures below describe the channel with 10/4 um tail units and a 4/2 um load
-mirror. They come from commit ab42d0b, outside CI, on two cores, with the views
-that ``make views`` writes at that commit. Those views are byte for byte the
-ones of the sign-off run at commit df0e488.
+The figures below describe the channel with 16/1 um inputs and diodes, 10/4 um
+tail units and a 4/2 um load mirror. They come from commit ca0e852, outside CI,
+with the views that ``make views`` writes at that commit, and the sf crossing
+from commit fa47a97, whose bench runs the .op of the wc figure on the default
+solver (*Gyrator channel*, Testbench).
 
 .. code-block:: sh
 
    make views
-   taskset -c 6,7 signoff run signoff/crossings.toml -v
-   taskset -c 6,7 signoff sim -j 2 signoff/crossings.toml ac
+   taskset -c 1 signoff sim signoff/crossings.toml ac
+   taskset -c 1 signoff sim signoff/crossings.toml ac --corner sf
 
-``signoff run`` passed drc, lvs, pex and lef on all ten cells in 11 s, with
-cap_array and ladder_segment extracted with resistance (136 and 3 resistors of
-wiring). The run ends SIGNOFF FAIL at its spec check, because the configuration
-holds no specification row, and for the same reason it runs no bench.
-``signoff sim`` then ran the ac bench at the five crossings on the extracted
-channel and replica in 152 s and exited 0. Extraction matched the schematic
-uniquely for both cells, and every figure below is taken from the bench's log at
-each crossing (``build/signoff/crossings.sim.ac/spec/ac``).
+drc, lvs, pex and lef of the cells are those of ``signoff run
+signoff/channel.toml`` on the same views. ``signoff sim`` ran the ac bench at
+the five crossings on the extracted channel and replica, and every figure below
+is taken from the bench's log at each crossing
+(``build/signoff/crossings.sim.ac/spec/ac``).
 
 Results
 -------
@@ -55,83 +53,79 @@ the open output first and the load second.
      - 3.3
      - 27
      - typ/typ
-     - 9.840
-     - 10.193
-     - 10.084, 10.105
-     - 1.337
-     - 10.124, 10.124
+     - 9.634
+     - 10.032
+     - 9.789, 9.810
+     - 3.420
+     - 9.551, 9.551
    * - fs
      - fs
      - 3.3
      - 27
      - typ/typ
-     - 9.918
-     - 10.230
-     - 10.137, 10.159
-     - 1.375
-     - 9.934, 9.934
+     - 9.654
+     - 10.068
+     - 9.815, 9.836
+     - 3.344
+     - 9.400, 9.401
    * - tt_3v6
      - tt
      - 3.6
      - 27
      - typ/typ
-     - 9.896
-     - 10.224
-     - 10.125, 10.147
-     - 1.268
-     - 10.016, 10.016
+     - 9.692
+     - 10.097
+     - 9.848, 9.869
+     - 3.295
+     - 9.465, 9.466
    * - slow_bcs
      - ss
      - 3.0
      - 0
      - bcs/bcs
-     - 9.994
-     - 10.294
-     - 10.208, 10.232
-     - 1.656
-     - 8.414, 8.415
+     - 9.725
+     - 10.177
+     - 9.900, 9.923
+     - 3.627
+     - 7.946, 7.947
    * - fast_wcs
      - ff
      - 3.0
      - 85
      - wcs/wcs
-     - 9.735
-     - 10.119
-     - 9.993, 10.014
-     - 1.274
-     - 12.943, 12.944
+     - 9.513
+     - 9.880
+     - 9.658, 9.677
+     - 3.399
+     - 12.210, 12.210
 
 Every crossing holds the locked Q window of 7.5 to 12.5 (rows q_low and q_high)
-and the 10% of wc_agreement. Q lies between 9.735 (fast_wcs) and 10.294
-(slow_bcs), inside the 9.57 to 10.38 that ``signoff run signoff/channel.toml``
-gives at the three locked corners at commit df0e488. wc_error_pct is at most
-1.656 (slow_bcs). At every crossing Q is highest at the 20 kHz setting and
-lowest at 100 kHz. No bench failed.
+and the 10% of wc_agreement. Q lies between 9.513 (fast_wcs) and 10.177
+(slow_bcs), inside the 9.50 to 10.22 that ``signoff run signoff/channel.toml``
+gives at the three locked corners at commit ca0e852. wc_error_pct is at most
+3.627 (slow_bcs), at the 100 kHz setting. At every crossing Q is highest at
+the 20 kHz setting and lowest at 100 kHz.
 
-With the passives against the transistors, C1 in the wc figure is 1.937 pF at
-slow_bcs and 2.333 pF at fast_wcs, against 2.134 pF at typical. I_set at 50 kHz
-is then 8.41 nA at slow_bcs (0 C) and 12.94 nA at fast_wcs (85 C), while q_min
+At commit ca0e852 the bench failed at sf, because KLU found the matrix
+singular at the noise node of one 16/1 um input device in the .op of the wc
+figure, and ngspice went on by gmin stepping. That .op now runs on the default
+solver, which reaches the same operating point to a part in 1e5 at tt.
+
+With the passives against the transistors, C1 in the wc figure is 1.932 pF at
+slow_bcs and 2.328 pF at fast_wcs, against 2.130 pF at typical. I_set at 50 kHz
+is then 7.95 nA at slow_bcs (0 C) and 12.21 nA at fast_wcs (85 C), while q_min
 and q_max stay within 0.2 of their values at tt_3v6.
-
-At commit f78d829, with 4/4 um tail units and a 3/3 um mirror, the same
-crossings gave Q of 10.52 to 10.97. Those figures belong to that earlier
-channel and close nothing for the present one.
-
-At commit 4df7ab8 the channel's straps reach 1 um past the cell at each side
-for the arrays. ``taskset -c 4,5,6,7 signoff sim -j 3 signoff/crossings.toml ac``
-ran the ac bench at the five crossings again on the extracted channel and gave
-every figure of the table above to within 0.001 (Q) and 0.001% (wc_error_pct).
 
 Arrays
 ------
 
 ``signoff/crossings.toml`` also holds ``array8`` with its ratio and idd
-benches. ``taskset -c 6,7 signoff sim -j 2 signoff/crossings.toml ratio idd``
-ran both on the extracted array of commit 2763b15, with the centred ladder
-step, with wire resistance and at each crossing's own supply. In the idd
-bench's trim case a source on trim_top sets fc of out7 to 100 kHz (*Filterbank
-array*, Supply current), and the ratio bench runs the array on its own bias
-cell (*Filterbank array*, Adjacent ratio).
+benches. ``taskset -c 0 signoff sim signoff/crossings.toml ratio`` and
+``taskset -c 0,1 signoff sim signoff/crossings.toml idd`` ran both on the
+extracted array of commit ca0e852, with wire resistance and at each crossing's
+own supply. In the idd bench's trim case a source on trim_top sets fc of out7
+to 100 kHz (*Filterbank array*, Supply current), and the ratio bench runs the
+array on its own bias cell (*Filterbank array*, Adjacent ratio).
 
 .. list-table::
    :header-rows: 1
@@ -145,45 +139,44 @@ cell (*Filterbank array*, Adjacent ratio).
      - tail unit current, channel 0 and channel 7 at 100 kHz (nA)
    * - sf
      - 3.3
-     - 1.25
-     - 0.512, 0.517
-     - -5.8
+     - 1.26
+     - 0.500, 0.517
+     - -24.9
      - 0.319
-     - 4.054, 21.37
+     - 4.058, 19.36
    * - fs
      - 3.3
-     - 1.08
-     - 0.509, 0.518
-     - -11.6
+     - 1.39
+     - 0.498, 0.518
+     - -29.4
      - 0.319
-     - 4.061, 20.96
+     - 4.065, 19.10
    * - tt_3v6
      - 3.6
-     - 1.08
-     - 0.514, 0.522
-     - -11.6
+     - 1.45
+     - 0.502, 0.523
+     - -29.9
      - 0.320
-     - 4.077, 21.12
+     - 4.081, 19.21
    * - slow_bcs
      - 3.0
-     - 1.56
-     - 0.492, 0.523
-     - -46.0
+     - 1.39
+     - 0.482, 0.523
+     - -64.8
      - 0.324
-     - 4.099, 17.66
+     - 4.103, 16.04
    * - fast_wcs
      - 3.0
-     - 1.21
-     - 0.587, 0.549
-     - 37.1
+     - 0.72
+     - 0.565, 0.549
+     - 16.0
      - 0.341
-     - 4.368, 27.53
+     - 4.372, 24.91
 
-Every crossing holds the 8% of fc_ratio, at most 1.56% (slow_bcs, top pair),
-and the 4.0 uA of supply_per_channel, at most 0.587 uA (fast_wcs). The parts
-of the supply add up to the current of the sources within 0.034%, and each
-search ended after three steps. With the centred step the bias case puts the
-top channel above 100 kHz at four crossings, so the trim source sinks part of
-I_L there. With the passives against the transistors the ladder current moves
-by under 7% from tt, because R_ptat and the ladder are drawn from the same
-rppd unit.
+Every crossing holds the 8% of fc_ratio, at most 1.45% (tt_3v6), and the
+4.0 uA of supply_per_channel, at most 0.565 uA (fast_wcs). The parts of the
+supply add up to the current of the sources within 0.036%, and each search
+ended within three steps. The bias case puts the top channel above 100 kHz at
+four crossings, so the trim source sinks part of I_L there. With the passives
+against the transistors the ladder current moves by under 7% from tt, because
+R_ptat and the ladder are drawn from the same rppd unit.

@@ -136,21 +136,21 @@ Findings
        sit at different values of it. One common kappa puts the hand gm off by 9 to 14%
        before any corner is applied.
      - major
-     - gm of each transconductor from its own input device and diode at the
-       operating point, gm = gm_in gm_d/(gms_in + gm_d), with C1 and C2 from
-       the corner's netlist.
+     - gm of each transconductor from the paper's weak-inversion form with
+       its own input device's and diode's kappa, gm = kappa_in kappa_d Ib /
+       (2 (1 + kappa_d) VT), each kappa and Ib read from the operating point,
+       with C1 and C2 from the corner's netlist.
      - Sizing unit test ``gm_with_separate_kappas`` (kappa_in and kappa_d
        unequal, in both orders) and ``sizing_gm_against_ac``, which holds gm
-       from the devices' own kappa within 10% and from gm_in, gms_in and gm_d
-       within 1% of an .ac of the ota at 10, 100 and 200 nA (tt). The measured
-       kappas and the differences are in the transconductor characterisation.
-       In the channel, the ac bench passes each transconductor's gm_in, gms_in
-       and gm_d from an .op of the schematic netlist, and C1 and C2 as the
-       cap_cmim units plus the extracted capacitance on v1 and v2, to
-       ``olobank wc`` (``damped_wc_with_unequal_capacitors``). The row
-       wc_agreement reads 1.36 to 1.56% on the extracted channel at the three
-       corners at commit df0e488, with 135 fF of wiring on v1 and 78 fF on v2,
-       and 1.27 to 1.66% at the crossings of the corners at commit ab42d0b.
+       from the devices' own kappa within 10% of an .ac of the ota at 10, 100
+       and 200 nA (tt). In the channel, the ac bench passes gm and gms of each
+       input device and diode of gm2, gm3 and gm4 and their tail currents from
+       an .op of the schematic netlist, and C1 and C2 as the cap_cmim units
+       plus the extracted capacitance on v1 and v2, to ``olobank wc``
+       (``wc_from_the_weak_inversion_gm_of_each_half``). The row wc_agreement,
+       the worst of the 20, 50 and 100 kHz settings, reads 3.33 to 3.73% on
+       the extracted channel at the three corners at commit ca0e852 and 3.29
+       to 3.63% at the crossings of the corners.
    * - 8
      - vin and vcm not joined across an array
      - Only vdd, vss and the ladder cross the channel edges. An array then has
@@ -497,6 +497,12 @@ bias cells with its own decks and measurement, and raised two more cases.
        order at the three corners (row sweep_order), each about 0.80 of its fc
        late, with channel 3 above the sweep's start at tt and fast_hot
        (``misses:sweep_peak_lag`` and ``misses:sweep_top_above_start``).
+   * - 27
+     - Hand wc above the .ac peak at 100 kHz
+     - The 8/2 um devices of gm2 and gm3 in moderate inversion put the
+       paper's wc 10.8 to 14.1% high.
+     - Inputs and diodes of 16/1 um.
+     - wc_agreement 3.33 to 3.73% at commit ca0e852.
 
 Random draws of generator mutations
 -----------------------------------

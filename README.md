@@ -156,7 +156,7 @@ The sweep bench is the deck `benches/sweep.sp`, measured by `benches/sweep.py` f
 
 ## Solver
 
-ngspice solves with its sparse solver unless a deck sets `.option klu`, which the kit's `.spiceinit` leaves commented out. The tune, ac, idd, mc and law benches of the channel, the bias, startup and temperature benches of the bias cell and the idd bench of the arrays set it. The dr bench and the transconductor bench keep the default solver, because ngspice 45 runs no .noise under KLU and their figures moved by more than the 0.1% that a change of solver may move a figure. `benches/solver_study.py` compares every figure that the benches of two `signoff` runs printed and fails beyond 0.1%. A residual near zero, such as parts_error_pct, is held to 0.1% of its bound instead.
+ngspice solves with its sparse solver unless a deck sets `.option klu`, which the kit's `.spiceinit` leaves commented out. The tune, ac, idd, mc and law benches of the channel, the bias, startup and temperature benches of the bias cell and the idd bench of the arrays set it. The .op of the ac bench's wc figure, on the schematic, keeps the default solver, because KLU finds the matrix singular at the noise node of a 16/1 um input device at the sf crossing. The dr bench and the transconductor bench keep the default solver, because ngspice 45 runs no .noise under KLU and their figures moved by more than the 0.1% that a change of solver may move a figure. `benches/solver_study.py` compares every figure that the benches of two `signoff` runs printed and fails beyond 0.1%. A residual near zero, such as parts_error_pct, is held to 0.1% of its bound instead.
 
 The default solver ran at commit c950f4e (`signoff run signoff/channel.toml -j 2 --only spec` and the same for `signoff/array.toml`, each pinned to two cores). KLU ran with the benches of commit 0fb7aae in the same way and at the same time on two other cores, the bias benches at commit bbe9416 with `signoff sim signoff/array.toml BENCH --corner CORNER` (*Bias cell*, Method notes), and the transconductor bench with `make transconductor` at both.
 
