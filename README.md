@@ -203,33 +203,33 @@ The netlist reader refuses any line other than a comment, `.subckt`, `.ends` or 
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and LEF of `bias`, `ladder_segment`, `array4`, `array8` and `array10`, the bias, startup, idd, ratio and sweep benches and the faults of the bias cell and the arrays |
 | `olobank area` | each cell's box against the area in the signoff report |
 
-Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit 395278e with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
+Wall time of each check from `build/signoff/channel/report.json` and `build/signoff/array/report.json`, at commit d3af578 with `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, pinned to two cores:
 
 | Check | channel (s) | array (s) |
 |---|---|---|
-| lock | 0.1 | 0.1 |
-| drc | 12.1 | 68.1 |
-| lvs | 7.1 | 47.0 |
-| pex | 12.7 | 76.2 |
-| lef | 0.3 | 6.0 |
-| spec | 573.6 | 561.8 |
-| faults | 95.9 | 168.0 |
+| lock | 0.3 | 2.1 |
+| drc | 20.0 | 78.8 |
+| lvs | 11.7 | 27.3 |
+| pex | 49.5 | 60.6 |
+| lef | 0.5 | 7.1 |
+| spec | 585.8 | 609.1 |
+| faults | 83.4 | 176.1 |
 
-The whole run took 26 min 4 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with both configurations at SIGNOFF PASS. The array's drc, lvs and pex, which hold the three arrays, took 3.2 minutes against the 10 of the time budget, its benches 9.4 minutes against 15 (which also hold the drift and ptat benches still to come), and the faults of both configurations 4.4 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 9.6 minutes against 16. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the lvs and pex of the larger cells partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
+The whole run took 27 min 41 s against the 60 minutes that CI may take, building the crates from nothing, and ended green with both configurations at SIGNOFF PASS. The array's drc, lvs and pex, which hold the three arrays, took 2.8 minutes against the 10 of the time budget, its benches 10.2 minutes against 15 (which also hold the drift and ptat benches still to come), and the faults of both configurations 4.3 minutes against 8. The channel's benches and its 40 mismatch samples (spec) took 9.8 minutes against 16. Magic extracts each small cell in about a second, but `signoff` runs it for a cell of over 1,000 um2 on a core of the run's pool, so the lvs and pex of the larger cells partly wait for bench runs to end. Each bench run, in seconds at tt, slow_cold and fast_hot (from the first to the last file of its run folder), against the `minutes` it is given:
 
 | Bench | Cell | Seconds | minutes |
 |---|---|---|---|
-| tune | channel | 27, 33, 24 | 5 |
-| ac | channel | 23, 20, 17 | 3 |
-| idd | channel | 6, 6, 6 | 2 |
-| dr | channel | 232, 236, 255 | 10 |
-| mc | channel | at most 7 a sample | 4 |
-| law | channel | 15, 21, 15 | 3 |
-| bias | bias | 2, 3, 2 | 1 |
-| startup | bias | 6, 8, 8 | 1 |
-| idd | array8 | 72, 75, 76 | 5 |
-| ratio | array8 | 23, 27, 24, and at most 36 a sample | 3 |
-| sweep | array4 | 122, 119, 117 | 5 |
+| tune | channel | 36, 47, 35 | 5 |
+| ac | channel | 20, 19, 18 | 3 |
+| idd | channel | 6, 5, 4 | 2 |
+| dr | channel | 223, 250, 256 | 10 |
+| mc | channel | at most 10 a sample | 4 |
+| law | channel | 25, 23, 15 | 3 |
+| bias | bias | 2, 2, 2 | 1 |
+| startup | bias | 7, 8, 7 | 1 |
+| idd | array8 | 87, 67, 78 | 5 |
+| ratio | array8 | 37, 49, 32, and at most 36 a sample | 3 |
+| sweep | array4 | 127, 127, 150 | 5 |
 
 The sweep bench runs a 2 ms sweep where the time budget plans 1 ms, because at 1 ms the envelope peaks lie further from the sweep's frequency (*Filterbank array*, Sweep). The spacing bench is not part of CI.
 
