@@ -57,13 +57,13 @@ Floorplan
    * - Part
      - Size and place
    * - channel
-     - 90.56 by 132.09 um at a pitch of 90.56 um. The straps run 1 um past the
+     - 90.56 by 140.09 um at a pitch of 90.56 um. The straps run 1 um past the
        rest of the cell at each side, so that the cap arrays of neighbours keep
        2 um between their TopMetal1 (TM1.b, 1.64 um) and their p+ rings 2.06 um
    * - ladder
      - one segment 1 um below each channel but the last, its a head under the
-       channel's vf tap (``array8``'s is the ``ladder_segment`` unit, 79.76 by
-       2.7 um with its ring; see Ladder step)
+       channel's vf tap (the segment of each array is scaled from the
+       ``ladder_segment`` unit, 79.76 by 2.7 um with its ring; see Ladder step)
    * - taps
      - a Metal2 wire from each vf tap down to the a head below it, or to the
        b head of the segment on its left where that lies lower, with a Via2 on
@@ -84,8 +84,8 @@ Floorplan
        straps of channel 0 and the bottom and top lines reach the same risers,
        each joined by a Via3
 
-The array is 246.28 + 90.56 N um wide. It is 137.59 um high where each segment
-is one body (``array10``), and 141.19 um high with the three bodies of
+The array is 246.28 + 90.56 N um wide. It is 145.59 um high where each segment
+is one body (``array10``), and 149.19 um high with the three bodies of
 ``array4`` and ``array8``.
 
 .. list-table::
@@ -97,22 +97,22 @@ is one body (``array10``), and 141.19 um high with the three bodies of
      - Channels' share
    * - array4
      - 608.52
-     - 85,917
+     - 90,785
      - 56%
    * - array8
      - 970.76
-     - 137,062
+     - 144,828
      - 70%
    * - array10
      - 1,151.88
-     - 158,487
-     - 75%
+     - 167,702
+     - 76%
 
-The areas are the figures arrayN.area_um2 of ``signoff run
-signoff/array.toml --only drc,lvs,lef`` at commit 2763b15. Before commit 2bb9bba the bias cell stood
-upright at the left end and set the array's height to 244.58 um (array8 210,402
-um2 at commit 56ca4ae). Turned, it fits beside the channels, which saved 37% of
-array8.
+The areas are the figures arrayN.area_um2 of ``signoff run signoff/array.toml``,
+run by ``.ci/run`` on a clean clone of commit 77a8fa1, whose views are those of
+commit ca0e852. Before commit 2bb9bba the bias cell stood upright at the left
+end and set the array's height to 244.58 um (array8 210,402 um2 at commit
+56ca4ae). Turned, it fits beside the channels, which saved 37% of array8.
 
 Netlists
 --------
@@ -160,7 +160,7 @@ or doubled. An array with a channel count outside
 Ladder step
 -----------
 
-Every array spans the plan's band, 20 to 100 kHz at tt, so its design ratio
+Every array is drawn for the plan's band of 20 to 100 kHz, so its design ratio
 r = (f_top/f_bottom)^(1/(N-1)) and the tap step dV that sets it fall with
 ln r, as 1/(N-1). The bias cell and its ladder current I_L are the same in
 every array, so the tiler scales the segment. Its unit is the 0.8 by 77 um
@@ -215,8 +215,8 @@ array at tt, on its own bias cell and ladder, with vin driven on vcm and every
 output at the permitted load (1 pF in parallel with 10 Mohm). It reads every
 channel's centre frequency from that one grid of 200 points a decade from 5 to
 400 kHz. No row reads it, so ``signoff run`` leaves it out. Figures of
-``taskset -c 6,7 signoff sim -j 2 --corner tt signoff/array.toml spacing`` on
-the views of commit 2763b15:
+``taskset -c 6,7 signoff sim -j 2 --corner tt signoff/array.toml spacing`` on a
+clean clone of commit 77a8fa1, whose views are those of commit ca0e852:
 
 .. list-table::
    :header-rows: 1
@@ -226,32 +226,34 @@ the views of commit 2763b15:
      - array8
      - array10
    * - fc0 to fcN-1 (kHz)
-     - 20.83, 36.24, 62.15, 104.20
-     - 20.83, 26.44, 33.49, 42.31, 53.31, 66.94, 83.69, 104.09
-     - 20.79, 25.04, 30.12, 36.19, 43.41, 51.99, 62.12, 74.04, 88.00, 104.24
+     - 21.54, 37.95, 66.42, 115.01
+     - 21.54, 27.47, 34.99, 44.52, 56.58, 71.80, 90.95, 114.90
+     - 21.50, 25.98, 31.38, 37.89, 45.71, 55.11, 66.37, 79.85, 95.93, 115.06
    * - design ratio r
      - 1.7100
      - 1.2585
      - 1.1958
    * - adjacent ratios
-     - 1.740 to 1.677
-     - 1.269 to 1.244
-     - 1.204 to 1.185
+     - 1.761 to 1.732
+     - 1.275 to 1.263
+     - 1.208 to 1.199
    * - worst ratio error (%)
-     - 1.96
-     - 1.16
-     - 0.94
+     - 3.01
+     - 1.33
+     - 1.06
    * - fc_top/fc_bottom
-     - 5.002
-     - 4.997
-     - 5.014
+     - 5.339
+     - 5.333
+     - 5.352
 
-Every array spans the same 20.8 to 104.2 kHz, a factor of 5.00 to 5.01. In
-each the ratio falls from the bottom pair to the top by about 2%, which
-``array4`` takes over three pairs and ``array10`` over nine. The band lies 4%
-above the plan's 20 to 100 kHz, because channel 0 sits at 20.83 kHz on the
-bias cell's reference current, and trim_bottom and trim_top move it where an
-application needs it.
+Every array spans the same 21.5 to 115.1 kHz, a factor of 5.33 to 5.35, with
+the trims open. Every adjacent ratio lies above its design value, and the
+ratio falls from the bottom pair to the top by 1.7% in ``array4``, 0.9% in
+``array8`` and 0.8% in ``array10``. The reference step of 1.10 units was
+centred on the channel with 8/2 um inputs and diodes (Adjacent ratio,
+Results), so the factor lies 7% above the band's 5. Channel 0 sits at 21.5
+kHz on the bias cell's reference current, 8% above the plan's 20 kHz, and
+trim_bottom and trim_top move the ends where an application needs them.
 
 With one unit for ``array8`` (commit 93a4a77) the same bench put every array
 between 20.8 and 90.8 kHz, spans of 4.36, 4.35 and 4.37 and worst errors of
@@ -403,18 +405,20 @@ Hand check
 ``tests/python/test_ratio_hand.py`` runs the bench's own deck on the flat
 schematic of ``array8`` at tt, and a .op of the same circuit for the step
 across segment 3 and the kappa of one gm2 tail unit of channels 3 and 4
-(VT gm/Id). By hand the pair's current ratio is exp(kappa dV / VT). On the
-views of commit 2763b15 dV is 8.694 mV and kappa 0.7263 and 0.7240, which gives
-1.2760 against the .ac ratio 1.2607, 1.2% apart (limit 2%). The difference is
-the power of about 0.95 with which fc follows the tail current. A doubled or
-halved dV, or the pair taken the other way round, is more than 2% off.
+(VT gm/Id). By hand the pair's current ratio is exp(kappa dV / VT). With the
+test of commit 77a8fa1 on its own views (those of commit ca0e852) dV is 8.694
+mV and kappa 0.7264 and 0.7240, which gives 1.2760 against the .ac ratio
+1.2717, 0.3% apart (limit 2%). The difference is the power of about 0.99 with
+which fc follows the tail current. A doubled or halved dV, or the pair taken
+the other way round, is more than 2% off.
 
 Crossings of the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``taskset -c 6,7 signoff sim -j 2 signoff/crossings.toml ratio idd`` ran the
-ratio bench and the idd bench on the extracted ``array8`` of commit 2763b15 at
-the five crossings of the corners:
+``taskset -c 0 signoff sim signoff/crossings.toml ratio`` and ``taskset -c 0,1
+signoff sim signoff/crossings.toml idd`` ran the ratio bench and the idd bench
+on the extracted ``array8`` of commit ca0e852 at the five crossings of the
+corners (*Channel at the crossings of the corners*, Arrays):
 
 .. list-table::
    :header-rows: 1
@@ -424,28 +428,29 @@ the five crossings of the corners:
      - fc_bottom and fc_top (kHz)
      - supply per channel, trim case and bias case (uA)
    * - sf
-     - 1.25
-     - 20.67, 102.72
-     - 0.512, 0.517
+     - 1.26
+     - 21.39, 113.52
+     - 0.500, 0.517
    * - fs
-     - 1.08
-     - 21.00, 105.49
-     - 0.509, 0.518
+     - 1.39
+     - 21.70, 116.28
+     - 0.498, 0.518
    * - tt at 3.6 V
-     - 1.08
-     - 20.95, 105.49
-     - 0.514, 0.522
+     - 1.45
+     - 21.67, 116.51
+     - 0.502, 0.523
    * - ss with bcs
-     - 1.56
-     - 25.08, 123.67
-     - 0.492, 0.523
+     - 1.39
+     - 26.03, 138.40
+     - 0.482, 0.523
    * - ff with wcs
-     - 1.21
-     - 17.37, 84.96
-     - 0.587, 0.549
+     - 0.72
+     - 17.91, 92.54
+     - 0.565, 0.549
 
 Every crossing holds fc_ratio and supply_per_channel, each trim search ended
-after three steps, and the parts of the supply add up within 0.034%. The worst pair is the top one at each.
+within three steps, and the parts of the supply add up within 0.036%. The
+worst pair is the bottom one at each.
 
 Supply current
 --------------
@@ -466,8 +471,8 @@ case, which is the current from vdd plus the magnitudes of the currents of the
 trim, vcm and vin sources, divided by 8. A source that sinks current is counted
 as well, so the figure can never fall below the array's own draw.
 
-Figures of ``taskset -c 6,7 signoff sim -j 2 signoff/array.toml idd`` on the
-views of commit 2763b15, with the centred ladder step:
+Figures of ``signoff run signoff/array.toml``, run by ``.ci/run`` on a clean
+clone of commit 77a8fa1, whose views are those of commit ca0e852:
 
 .. list-table::
    :header-rows: 1
@@ -477,69 +482,69 @@ views of commit 2763b15, with the centred ladder step:
      - slow_cold
      - fast_hot
    * - supply per channel, trim case (uA, limit 4.0)
-     - 0.511
-     - 0.455
-     - 0.638
+     - 0.499
+     - 0.436
+     - 0.626
    * - all sources, trim case (uA)
-     - 4.087
-     - 3.643
-     - 5.104
+     - 3.989
+     - 3.491
+     - 5.012
    * - from vdd, trim case (uA)
-     - 4.078
-     - 3.616
-     - 5.043
+     - 3.962
+     - 3.482
+     - 4.930
    * - trim source into trim_top (nA)
-     - -8.7
-     - 26.4
-     - -60.2
+     - -27.2
+     - 8.2
+     - -81.9
    * - top tap, trim case and bias case (V)
-     - 0.4612 and 0.4629
-     - 0.5414 and 0.5359
-     - 0.3349 and 0.3453
+     - 0.4577 and 0.4629
+     - 0.5376 and 0.5359
+     - 0.3311 and 0.3453
    * - fc of out7, trim case (kHz)
-     - 100.01
-     - 99.99
+     - 100.00
      - 99.98
+     - 100.00
    * - tail unit current of channel 7, trim case (nA)
-     - 21.16
-     - 21.66
-     - 22.43
+     - 19.23
+     - 19.35
+     - 20.60
    * - channels with their followers, trim case (uA)
-     - 3.188
-     - 2.882
-     - 3.864
+     - 3.072
+     - 2.748
+     - 3.751
    * - parts against the sources, trim case (%)
      - 0.008
      - 0.009
      - 0.008
    * - searches
      - 3
-     - 3
+     - 2
      - 3
    * - supply per channel, bias case (uA)
      - 0.517
      - 0.428
-     - 0.676
+     - 0.677
    * - whole array, bias case (uA)
-     - 4.137
-     - 3.423
-     - 5.410
+     - 4.139
+     - 3.425
+     - 5.413
    * - channels with their followers, bias case (uA)
-     - 3.247
-     - 2.688
-     - 4.231
+     - 3.249
+     - 2.690
+     - 4.234
    * - parts against the current from vdd, bias case (%)
      - 0.008
      - 0.009
-     - 0.007
+     - 0.008
    * - tail unit current of channel 7, bias case (nA)
-     - 22.15
-     - 18.35
-     - 28.45
+     - 22.18
+     - 18.38
+     - 28.49
    * - tail unit current of channel 0 (nA)
-     - 4.057
-     - 3.353
-     - 5.358
+     - 4.061
+     - 3.356
+     - 5.363
    * - followers (uA)
      - 1.303
      - 1.079
@@ -557,17 +562,18 @@ The followers, I_L, the rest of the bias cell and channel 0 agree between the
 two cases within 0.1%, so they are given once, from the trim case.
 
 supply_per_channel is met at every corner. The bias case puts channel 7 at
-105%, 85% and 127% of its 100 kHz current at tt, slow_cold and fast_hot. The
-trim lowers the top tap by 1.7 and 10.5 mV at tt and fast_hot, where the source
-sinks part of I_L, and raises it by 5.5 mV at slow_cold. Against the bias case
-the supply per channel falls by 1.2% and 5.7% at tt and fast_hot and rises by
-6.4% at slow_cold, because the tails of the upper channels follow the top tap
-and the trim current itself is at most 1.2% of the total. The channel's own idd
-bench finds its 100 kHz setting at a tail unit current of 21.2, 21.8 and 22.3
-nA (the channel report), and channel 7 of the array sits within 0.6% of those.
+115%, 95% and 138% of its 100 kHz current at tt, slow_cold and fast_hot. The
+trim lowers the top tap by 5.2 and 14.3 mV at tt and fast_hot, where the source
+sinks part of I_L, and raises it by 1.7 mV at slow_cold. Against the bias case
+the supply per channel falls by 3.6% and 7.4% at tt and fast_hot and rises by
+1.9% at slow_cold, because the tails of the upper channels follow the top tap
+and the trim current itself is at most 1.6% of the total. The channel's own idd
+bench finds its 100 kHz setting at a tail unit current of 19.22, 19.48 and
+20.46 nA in the same run (figure iset_100k_na), and channel 7 of the array sits
+within 0.7% of those.
 
 The bias cell draws I_L and the currents of its core, mirrors, replica and
-follower, 0.890 uA at tt. That is 21.5% of the array's 4.137 uA in the bias
+follower, 0.890 uA at tt. That is 21.5% of the array's 4.139 uA in the bias
 case, and 21.4% and 21.8% at slow_cold and fast_hot. Every array carries the
 same bias cell, so its share falls with N, to about 35% in ``array4`` and 18%
 in ``array10`` at tt if each channel draws the 0.406 uA that a channel of
@@ -579,10 +585,10 @@ tap), the eight followers, the bias cell's PMOS into the top tap and its other
 PMOS on vdd, and in the trim case the magnitude of the trim current. It fails
 unless they add up to the current of the sources within 2% in each case. By
 hand, the tails of eight channels whose tail current rises by one ratio q per
-tap carry 22 I_0 (q^8 - 1)/(q - 1). In the bias case at tt, with I_0 = 4.0575
-nA and q = (22.15/4.0575)^(1/7) = 1.2744, that is 1.938 uA against 1.943 uA
+tap carry 22 I_0 (q^8 - 1)/(q - 1). In the bias case at tt, with I_0 = 4.0621
+nA and q = (22.181/4.0621)^(1/7) = 1.2744, that is 1.940 uA against 1.946 uA
 from the bench (channels less followers). In the trim case, with q =
-(21.164/4.0572)^(1/7) = 1.2662, it is 1.880 uA against 1.884 uA.
+(19.230/4.0610)^(1/7) = 1.2488, it is 1.765 uA against 1.768 uA.
 
 The .ac decks of the search start their .op from the bias case's net voltages
 (.nodeset), which takes one .op of the extracted array from 16 s of gmin
@@ -611,10 +617,10 @@ outputs are linearized onto that step and written together with the sweep
 frequency 1/T(t), so the post script (``benches/sweep.py``) reads the sweep
 from the deck and never restates it.
 
-The amplitude A is 20 mV. At 50 kHz the channel's 1% THD input is 55.6 to
-64.9 mV over the corners, where its gain is 1.2 to 1.6 dB compressed
+The amplitude A is 20 mV. At 50 kHz the channel's 1% THD input is 50.1 to
+60.9 mV over the corners, where its gain is 1.0 to 1.2 dB compressed
 (*Gyrator channel*, Results). Compression grows about as the square of the
-input, so at 20 mV it is near 0.15 dB. A swept channel also reaches only about
+input, so at 20 mV it is below 0.2 dB. A swept channel also reaches only about
 60% of its steady output (the envelope heights below), which keeps its tank
 further inside the linear range.
 
@@ -623,12 +629,12 @@ magnitude of the analytic signal (``scipy.signal.hilbert``) as the envelope,
 and places its peak at the vertex of a parabola through the three highest
 samples. sweepK_hz is the sweep frequency at that time. A peak is resolved to
 one period of its channel at fc, or to the step where that is longer. The step
-gives 40 samples a period at 100 kHz, so the periods of ``array4`` (9.3 to 58.5
+gives 40 samples a period at 100 kHz, so the periods of ``array4`` (7.4 to 56.6
 us over the corners) set the resolution. order_ok is 1 when the channels,
 taken in order of falling fc, peak one after another, each more than its own
-resolution after the channel above. Adjacent peaks lie 3.5 to 4.2 periods of
+resolution after the channel above. Adjacent peaks lie 2.9 to 4.5 periods of
 the lower channel apart at every corner, so the order is read with a margin
-of more than three. The script exits non-zero when an envelope stays below 5%
+of more than two. The script exits non-zero when an envelope stays below 5%
 of the input amplitude, when it is highest within one resolution of the end of
 the run, or when a record or one of its columns is missing or garbled.
 
@@ -644,43 +650,41 @@ the run, or when a record or one of its columns is missing or garbled.
      - 1
      - 1
    * - fc0 to fc3 (kHz)
-     - 20.83, 36.24, 62.15, 104.20
-     - 17.09, 29.75, 51.07, 85.70
-     - 25.49, 43.78, 74.22, 123.22
+     - 21.54, 37.95, 66.42, 115.01
+     - 17.67, 31.15, 54.54, 94.48
+     - 26.36, 45.85, 79.36, 135.98
    * - peak0 to peak3 (us)
-     - 418.9, 204.2, 85.6, 21.3
-     - 528.5, 268.0, 121.6, 37.4
-     - 326.0, 155.3, 56.3, 13.5
+     - 401.2, 192.0, 74.1, 16.4
+     - 504.7, 251.9, 107.7, 28.5
+     - 312.8, 144.0, 47.3, 10.4
    * - sweep frequency at the peak over fc
-     - 0.796, 0.800, 0.794, 0.765
-     - 0.797, 0.797, 0.796, 0.805
-     - 0.799, 0.798, 0.804, 0.699
+     - 0.798, 0.798, 0.797, 0.726
+     - 0.802, 0.798, 0.800, 0.788
+     - 0.798, 0.799, 0.804, 0.654
    * - envelope peak (mV)
-     - 9.77, 9.90, 9.77, 6.57
-     - 9.62, 9.78, 9.98, 9.68
-     - 9.89, 10.06, 10.85, 4.49
+     - 9.36, 9.36, 9.54, 4.85
+     - 9.23, 9.26, 9.55, 7.54
+     - 9.43, 9.45, 10.03, 3.39
    * - closest adjacent peaks (us)
-     - 64.3
-     - 84.2
-     - 42.8
+     - 57.7
+     - 79.2
+     - 36.9
    * - sweep_error_pct (channel)
-     - 23.54 (3)
-     - 20.37 (2)
-     - 30.15 (3)
+     - 27.36 (3)
+     - 21.16 (3)
+     - 34.61 (3)
    * - channels_crossed
      - 3
      - 4
      - 3
 
-The figures are those of ``taskset -c 6,7 signoff sim -j 2 signoff/array.toml
-sweep`` on the views of commit 2763b15, with the centred ladder step and the
-bench of commit 10da2b4. Each corner took 110 s with two runs at a time on two
-cores. At tt and fast_hot channel 3 lies at 104.2 and 123.2 kHz, above the
+The figures are those of ``signoff run signoff/array.toml``, run by
+``.ci/run`` on a clean clone of commit 77a8fa1, whose views are those of commit
+ca0e852. At tt and fast_hot channel 3 lies at 115.0 and 136.0 kHz, above the
 sweep's 100 kHz start, so its envelope peaks on the onset of the sweep and not
-on a crossing, lower and at 0.77 and 0.70 of its fc. It still peaks first, but
-channels_crossed counts only the channels whose fc lies inside the sweep. With
-one unit per segment of ``array8`` (views of commit 6b945af) channel 3 lay at 90.8 kHz
-at tt and was crossed, and only fast_hot's lay above the start.
+on a crossing, lower and at 0.73 and 0.65 of its fc. It still peaks first, but
+channels_crossed counts only the channels whose fc lies inside the sweep. At
+slow_cold channel 3 lies at 94.5 kHz and is crossed.
 
 .. image:: sweep.png
 
@@ -872,24 +876,22 @@ wide and failed on MIM.gR alone with 186,096 um2.
 Open points
 -----------
 
-* Every array spans 20.8 to 104.2 kHz at tt, the band's factor of 5 placed 4%
-  high by the bias cell's reference current. Only the trims set the ends
-  exactly (Ladder step).
-* The centring holds for tt. The ratio still falls by about 2% from the bottom
-  pair to the top, so the end pairs keep 6.8% of margin against 8% before
-  mismatch, and the worst of the 10 samples leaves 2.1%.
-* Every array spans 20.8 to 90.8 kHz at tt, 13% short of the band, and its
-  top channel lies off the channel's 100 kHz setting, until dV is centred on
-  the measured ratio (Ladder step). The ratio and mismatch rows of the array
-  wait for their benches, and the shorted-tap fault for the tiler code that
-  draws it.
-* Under the 2 ms sweep every channel of ``array4`` peaks when the sweep has
-  fallen to about 0.80 of its fc, where the sweep frequency at the peak should
-  lie within 10% of fc. The schematic and extracted arrays meet the 10% from
-  an 8 ms sweep, which the time budget does not hold (Sweep).
-* At fast_hot the top channel of ``array4`` lies at 107.6 kHz, above the
-  sweep's 100 kHz start, so it peaks on the onset of the sweep. Centring dV on
-  the measured ratio will raise it further.
+* Every array spans 21.5 to 115.1 kHz at tt with the trims open, a factor of
+  5.33 to 5.35 against the band's 5, because the reference step of 1.10 units
+  was centred on the channel with 8/2 um inputs and diodes. Only the trims set
+  the ends exactly (Ladder step).
+* Every ratio of ``array8`` lies between 0.04% below and 1.35% above its
+  design value at the three corners, so the pairs keep 6.6% of margin against
+  8% before mismatch, and the worst of the 10 samples leaves 2.0% (Adjacent
+  ratio).
+* Under the 2 ms sweep every channel of ``array4`` that the sweep crosses
+  peaks when the sweep has fallen to about 0.80 of its fc, where the sweep
+  frequency at the peak should lie within 10% of fc. The schematic and
+  extracted arrays meet the 10% from an 8 ms sweep, which the time budget does
+  not hold (Sweep).
+* At tt and fast_hot the top channel of ``array4`` lies at 115.0 and 136.0
+  kHz, above the sweep's 100 kHz start, so it peaks on the onset of the sweep
+  (Sweep).
 * The bias cell keeps its own floorplan, a column 239 um long, and fills the
   left 246 um of every array. Redrawn to the channel's height, it would take
   about half of that.

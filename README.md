@@ -63,7 +63,7 @@ Each crate uses only those above it in the table.
 | `ladder_segment` | one straight rppd of 0.8 by 77 um with Metal2 heads, p+ ring (*Channel primitives*, Ladder segment) | a b vss |
 | `channel` | the gyrator bandpass drawn from the cells above, with a source follower on `out` (*Gyrator channel*) | vin out vcm vf vb vdd vss |
 | `bias` | the PTAT core on 14 ladder units, its start-up, the mirrors into the ladder, the replica and vb, and the bottom-tap follower (*Bias cell*) | top bottom vref vb vdd vss |
-| `array4`, `array8`, `array10` | 4, 8 or 10 channels abutted on their straps, a ladder segment under each channel but the last and `bias` at the left end, the segment scaled so that every array spans 20 to 100 kHz (*Filterbank array*) | vin vb out0 ... outN-1 vcm vdd vss trim_top trim_bottom |
+| `array4`, `array8`, `array10` | 4, 8 or 10 channels abutted on their straps, a ladder segment under each channel but the last and `bias` at the left end, the segment scaled so that every array spans the same band, 21.5 to 115.1 kHz at tt with the trims open (the corners move the band, *Filterbank array*) | vin vb out0 ... outN-1 vcm vdd vss trim_top trim_bottom |
 
 The guard ring has no cell of its own, because a cell without devices is refused by the LVS check. It is signed off inside `hv_nmos` and `hv_pmos`, and `ring::is_closed` checks its closure in the generator's own model.
 
